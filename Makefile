@@ -1,0 +1,89 @@
+# =============================================================================
+# Makefile   Caudal netlists, benches, tests and sign-off
+# =============================================================================
+
+PDK_ROOT   ?= /opt/pdk
+PDK        ?= sky130A
+PYTHON     ?= python3
+XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+KIT_LIB    := $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice
+CORNER     ?= tt
+
+LEAVES := subring vtoi phase_buffer sampler_load tap_buffer prescaler \
+          program_counter swallow_counter pfd charge_pump loop_filter bias ref_buffer
+PRESENT  := $(basename $(notdir $(wildcard xschem/*.net)))
+SHEETS   := $(addprefix xschem/,$(addsuffix .sch,$(PRESENT)))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(PRESENT)))
+
+.PHONY: all netlists sheets test unit loop bands signoff cell-bench model-run clean
+.DELETE_ON_ERROR:
+
+all: netlists build/model/vco.osdi
+
+# -----------------------------------------------------------------------------
+# Leaf schematics and their netlists
+# -----------------------------------------------------------------------------
+
+sheets: $(SHEETS)
+netlists: $(NETLISTS) build/header_tt.spice build/model/vco.osdi
+
+xschem/%.sch: xschem/%.net tools/schematic.py
+	$(PYTHON) tools/schematic.py $< $@
+
+build/xschem/%.spice: xschem/%.sch | build/xschem
+	@mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(abspath build/xschem) $< > build/xschem/$*.log 2>&1
+	@test -s $@ || { cat build/xschem/$*.log; exit 1; }
+
+build/xschem:
+	mkdir -p $@
+
+# Header for running a cell bench by hand at typical
+build/header_tt.spice: | build/xschem
+	printf '.lib $(KIT_LIB) tt\n.option wnflag=1\n.temp 27\n.param vdd=1.8\n' > $@
+
+# -----------------------------------------------------------------------------
+# Cell benches while designing: make cell-bench CELL=subring
+# -----------------------------------------------------------------------------
+
+cell-bench: netlists
+	mkdir -p build/cells/$(CELL)
+	cd build/cells/$(CELL) && ngspice -b $(abspath benches/cells/$(CELL).spice) > run.log 2>&1; \
+	    status=$$?; grep -E '^[a-z_0-9]+ *= ' run.log; exit $$status
+
+clean:
+	rm -rf build
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	    echo; echo "== signoff/pending =="; cat signoff/pending; exit $$status
+
+test: netlists unit signoff
+
+# The typical transistor loop run with its figures
+loop: netlists
+	signoff sim signoff/caudal.toml loop --corner $(CORNER)
+
+bands: netlists
+	signoff sim signoff/caudal.toml bands --corner $(CORNER)
+
+# -----------------------------------------------------------------------------
+# Behavioural loop
+# -----------------------------------------------------------------------------
+
+build/model/vco.osdi: model/vco.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+model-run: build/model/vco.osdi
+	cd build/model && ngspice -b ../../model/loop_model.spice

@@ -1,0 +1,330 @@
+subring cell bench: one ring at fixed control voltage
+* =============================================================================
+* subring.spice One sub-ring, frequency against band and vctrl
+* =============================================================================
+
+.include ../../build/header_tt.spice
+.include ../../build/xschem/subring.spice
+.include ../../build/xschem/vtoi.spice
+
+* -----------------------------------------------------------------------------
+* Supplies and bias cell stand-in
+* -----------------------------------------------------------------------------
+Vsupply  VDD      0  {vdd}
+Vload    VDD_load 0  {vdd}
+Vground  VSS      0  0
+XMB1    bias_ref bias_ref VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2    ibias bias_ref VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRB      bias_ref VSS VSS sky130_fd_pr__res_high_po_0p35 L=100 mult=1
+
+* -----------------------------------------------------------------------------
+* Control voltage through the filter resistor
+* -----------------------------------------------------------------------------
+Vset     vset 0 0.9
+XRF      vctrl vset VSS sky130_fd_pr__res_high_po_0p69 L=16 mult=1
+
+* -----------------------------------------------------------------------------
+* Ring enable and stop through kit inverters
+* -----------------------------------------------------------------------------
+* The operating point is solved with the rings held off; en2 rises at 0.3 ns, stop falls at 2 ns
+Ven2      en2_in 0 PWL(0 {vdd} 0.3n {vdd} 0.35n 0)
+XMen2N  en2 en2_in VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMen2P  en2 en2_in VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Vstart    start_in 0 PWL(0 0 2n 0 2.05n {vdd})
+XMstartN stop start_in VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMstartP stop start_in VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* -----------------------------------------------------------------------------
+* Ring under test
+* -----------------------------------------------------------------------------
+Ven1     en1 0 {vdd}
+Vseg0    seg0 0 {vdd}
+Vseg1    seg1 0 {vdd}
+Vseg2    seg2 0 {vdd}
+Vseg3    seg3 0 {vdd}
+Vseg4    seg4 0 {vdd}
+Vseg5    seg5 0 {vdd}
+Vseg6    seg6 0 {vdd}
+Vseg7    seg7 0 {vdd}
+Vband0   band0 0 0
+Vband1   band1 0 0
+Vband2   band2 0 0
+XV       vctrl ibias nbias pbias VDD VSS vtoi
+X1       vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7 vc8 vc9 vc10 vc11 vc12 vc13 vc14 vc15 nbias pbias en1 en2 seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 band0 band1 band2 stop VDD VSS subring
+
+* -----------------------------------------------------------------------------
+* Next stages on every common node
+* -----------------------------------------------------------------------------
+XMP0N   phase0 vc0 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP0P   phase0 vc0 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT0N   tap0 vc0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT0P   tap0 vc0 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW0     vc0 VSS 10f   $ estimated wire load
+XMP1N   phase1 vc1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1P   phase1 vc1 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT1N   tap1 vc1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT1P   tap1 vc1 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW1     vc1 VSS 10f   $ estimated wire load
+XMP2N   phase2 vc2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2P   phase2 vc2 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT2N   tap2 vc2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT2P   tap2 vc2 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW2     vc2 VSS 10f   $ estimated wire load
+XMP3N   phase3 vc3 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP3P   phase3 vc3 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT3N   tap3 vc3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT3P   tap3 vc3 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW3     vc3 VSS 10f   $ estimated wire load
+XMP4N   phase4 vc4 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP4P   phase4 vc4 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT4N   tap4 vc4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT4P   tap4 vc4 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW4     vc4 VSS 10f   $ estimated wire load
+XMP5N   phase5 vc5 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP5P   phase5 vc5 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT5N   tap5 vc5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT5P   tap5 vc5 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW5     vc5 VSS 10f   $ estimated wire load
+XMP6N   phase6 vc6 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP6P   phase6 vc6 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT6N   tap6 vc6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT6P   tap6 vc6 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW6     vc6 VSS 10f   $ estimated wire load
+XMP7N   phase7 vc7 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP7P   phase7 vc7 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT7N   tap7 vc7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT7P   tap7 vc7 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW7     vc7 VSS 10f   $ estimated wire load
+XMP8N   phase8 vc8 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP8P   phase8 vc8 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT8N   tap8 vc8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT8P   tap8 vc8 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW8     vc8 VSS 10f   $ estimated wire load
+XMP9N   phase9 vc9 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP9P   phase9 vc9 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT9N   tap9 vc9 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT9P   tap9 vc9 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW9     vc9 VSS 10f   $ estimated wire load
+XMP10N  phase10 vc10 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP10P  phase10 vc10 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT10N  tap10 vc10 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT10P  tap10 vc10 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW10    vc10 VSS 10f   $ estimated wire load
+XMP11N  phase11 vc11 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP11P  phase11 vc11 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT11N  tap11 vc11 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT11P  tap11 vc11 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW11    vc11 VSS 10f   $ estimated wire load
+XMP12N  phase12 vc12 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP12P  phase12 vc12 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT12N  tap12 vc12 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT12P  tap12 vc12 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW12    vc12 VSS 10f   $ estimated wire load
+XMP13N  phase13 vc13 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP13P  phase13 vc13 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT13N  tap13 vc13 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT13P  tap13 vc13 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW13    vc13 VSS 10f   $ estimated wire load
+XMP14N  phase14 vc14 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP14P  phase14 vc14 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT14N  tap14 vc14 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT14P  tap14 vc14 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW14    vc14 VSS 10f   $ estimated wire load
+XMP15N  phase15 vc15 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP15P  phase15 vc15 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT15N  tap15 vc15 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT15P  tap15 vc15 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW15    vc15 VSS 10f   $ estimated wire load
+
+* -----------------------------------------------------------------------------
+* Known 500 MHz pair for the period measurement
+* -----------------------------------------------------------------------------
+Vknown   known  0 PULSE(0 {vdd} 0.1n 50p 50p 0.95n 2n)
+Vknownb  knownb 0 PULSE({vdd} 0 0.1n 50p 50p 0.95n 2n)
+Rknown   known  0 1meg
+Rknownb  knownb 0 1meg
+
+.options method=trap
+
+.control
+set num_threads=1
+let failures = 0
+
+* period measurement on the known pair
+tran 20p 12n 0 32p
+let ta = -1
+let tb = -1
+meas tran ta when v(known)=v(knownb) rise=1 td=1n
+meas tran tb when v(known)=v(knownb) rise=5 td=1n
+let known_mhz = 4/(tb - ta)/1e6
+if abs(known_mhz - 500) > 0.5
+  let failures = failures + 1
+end
+echo "check_known_mhz = $&known_mhz"
+
+* band 0
+alter vband0 dc = 0
+alter vband1 dc = 0
+alter vband2 dc = 0
+alter vset dc = 0.5
+tran 20p 25n 0 32p
+let ta = -1
+let tb = -1
+meas tran ta when v(vc0)=v(vc8) rise=1 td=5n
+meas tran tb when v(vc0)=v(vc8) rise=7 td=5n
+if ta > 0 and tb > ta
+  let f = 6/(tb - ta)/1e6
+else
+  let f = 0
+  let failures = failures + 1
+end
+let freq_band0_vctrl0p5_mhz = f
+echo "freq_band0_vctrl0p5_mhz = $&freq_band0_vctrl0p5_mhz"
+alter vset dc = 0.9
+tran 20p 25n 0 32p
+let ta = -1
+let tb = -1
+meas tran ta when v(vc0)=v(vc8) rise=1 td=5n
+meas tran tb when v(vc0)=v(vc8) rise=7 td=5n
+if ta > 0 and tb > ta
+  let f = 6/(tb - ta)/1e6
+else
+  let f = 0
+  let failures = failures + 1
+end
+let freq_band0_vctrl0p9_mhz = f
+echo "freq_band0_vctrl0p9_mhz = $&freq_band0_vctrl0p9_mhz"
+alter vset dc = 1.3
+tran 20p 25n 0 32p
+let ta = -1
+let tb = -1
+meas tran ta when v(vc0)=v(vc8) rise=1 td=5n
+meas tran tb when v(vc0)=v(vc8) rise=7 td=5n
+if ta > 0 and tb > ta
+  let f = 6/(tb - ta)/1e6
+else
+  let f = 0
+  let failures = failures + 1
+end
+let freq_band0_vctrl1p3_mhz = f
+echo "freq_band0_vctrl1p3_mhz = $&freq_band0_vctrl1p3_mhz"
+
+* band 3
+alter vband0 dc = 1.8
+alter vband1 dc = 1.8
+alter vband2 dc = 0
+alter vset dc = 0.5
+tran 20p 25n 0 32p
+let ta = -1
+let tb = -1
+meas tran ta when v(vc0)=v(vc8) rise=1 td=5n
+meas tran tb when v(vc0)=v(vc8) rise=7 td=5n
+if ta > 0 and tb > ta
+  let f = 6/(tb - ta)/1e6
+else
+  let f = 0
+  let failures = failures + 1
+end
+let freq_band3_vctrl0p5_mhz = f
+echo "freq_band3_vctrl0p5_mhz = $&freq_band3_vctrl0p5_mhz"
+alter vset dc = 0.9
+tran 20p 25n 0 32p
+let ta = -1
+let tb = -1
+meas tran ta when v(vc0)=v(vc8) rise=1 td=5n
+meas tran tb when v(vc0)=v(vc8) rise=7 td=5n
+if ta > 0 and tb > ta
+  let f = 6/(tb - ta)/1e6
+else
+  let f = 0
+  let failures = failures + 1
+end
+let t1 = -1
+meas tran t1 when v(vc1)=v(vc9) rise=1 td=5n
+let phase_step = (t1 - ta) * f * 16e6
+if phase_step < 0.7 or phase_step > 1.3
+  let failures = failures + 1
+end
+echo "phase_step_of_t16 = $&phase_step"
+meas tran isup avg i(Vsupply) from=ta to=tb
+let supply_ma = -isup * 1e3
+echo "supply_ma = $&supply_ma"
+let freq_band3_vctrl0p9_mhz = f
+echo "freq_band3_vctrl0p9_mhz = $&freq_band3_vctrl0p9_mhz"
+alter vset dc = 1.3
+tran 20p 25n 0 32p
+let ta = -1
+let tb = -1
+meas tran ta when v(vc0)=v(vc8) rise=1 td=5n
+meas tran tb when v(vc0)=v(vc8) rise=7 td=5n
+if ta > 0 and tb > ta
+  let f = 6/(tb - ta)/1e6
+else
+  let f = 0
+  let failures = failures + 1
+end
+let freq_band3_vctrl1p3_mhz = f
+echo "freq_band3_vctrl1p3_mhz = $&freq_band3_vctrl1p3_mhz"
+
+* band 7
+alter vband0 dc = 1.8
+alter vband1 dc = 1.8
+alter vband2 dc = 1.8
+alter vset dc = 0.5
+tran 20p 25n 0 32p
+let ta = -1
+let tb = -1
+meas tran ta when v(vc0)=v(vc8) rise=1 td=5n
+meas tran tb when v(vc0)=v(vc8) rise=7 td=5n
+if ta > 0 and tb > ta
+  let f = 6/(tb - ta)/1e6
+else
+  let f = 0
+  let failures = failures + 1
+end
+let freq_band7_vctrl0p5_mhz = f
+echo "freq_band7_vctrl0p5_mhz = $&freq_band7_vctrl0p5_mhz"
+alter vset dc = 0.9
+tran 20p 25n 0 32p
+let ta = -1
+let tb = -1
+meas tran ta when v(vc0)=v(vc8) rise=1 td=5n
+meas tran tb when v(vc0)=v(vc8) rise=7 td=5n
+if ta > 0 and tb > ta
+  let f = 6/(tb - ta)/1e6
+else
+  let f = 0
+  let failures = failures + 1
+end
+let freq_band7_vctrl0p9_mhz = f
+echo "freq_band7_vctrl0p9_mhz = $&freq_band7_vctrl0p9_mhz"
+alter vset dc = 1.3
+tran 20p 25n 0 32p
+let ta = -1
+let tb = -1
+meas tran ta when v(vc0)=v(vc8) rise=1 td=5n
+meas tran tb when v(vc0)=v(vc8) rise=7 td=5n
+if ta > 0 and tb > ta
+  let f = 6/(tb - ta)/1e6
+else
+  let f = 0
+  let failures = failures + 1
+end
+let freq_band7_vctrl1p3_mhz = f
+echo "freq_band7_vctrl1p3_mhz = $&freq_band7_vctrl1p3_mhz"
+
+* gain at 625 MHz in band 3 from the bracketing pair
+if freq_band3_vctrl0p9_mhz > 625
+  let kvco = (freq_band3_vctrl0p9_mhz - freq_band3_vctrl0p5_mhz) / 0.4
+else
+  let kvco = (freq_band3_vctrl1p3_mhz - freq_band3_vctrl0p9_mhz) / 0.4
+end
+echo "kvco_band3_mhz_per_v = $&kvco"
+echo "measurement_failures = $&failures"
+if failures > 0
+  quit 1
+end
+quit 0
+.endc
+
+.end

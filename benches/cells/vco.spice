@@ -1,0 +1,334 @@
+vco cell bench: three sub-rings, join shift and run time
+* =============================================================================
+* vco.spice     Three sub-rings, frequency against ring count
+* =============================================================================
+
+.include ../../build/header_tt.spice
+.include ../../build/xschem/subring.spice
+.include ../../build/xschem/vtoi.spice
+.include ../../spice/vco.spice
+
+* -----------------------------------------------------------------------------
+* Supplies and bias cell stand-in
+* -----------------------------------------------------------------------------
+Vsupply  VDD      0  {vdd}
+Vload    VDD_load 0  {vdd}
+Vground  VSS      0  0
+XMB1    bias_ref bias_ref VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2    ibias bias_ref VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRB      bias_ref VSS VSS sky130_fd_pr__res_high_po_0p35 L=100 mult=1
+
+* -----------------------------------------------------------------------------
+* Control voltage through the filter resistor
+* -----------------------------------------------------------------------------
+Vset     vset 0 0.9
+XRF      vctrl vset VSS sky130_fd_pr__res_high_po_0p69 L=16 mult=1
+
+* -----------------------------------------------------------------------------
+* Ring enable and stop through kit inverters
+* -----------------------------------------------------------------------------
+* The operating point is solved with the rings held off; en2 rises at 0.3 ns, stop falls at 2 ns
+Ven2_1    en2_1_in 0 PWL(0 {vdd} 0.3n {vdd} 0.35n 0)
+XMen2_1N en2_1 en2_1_in VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMen2_1P en2_1 en2_1_in VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Ven2_2    en2_2_in 0 PWL(0 {vdd} 0.3n {vdd} 0.35n 0)
+XMen2_2N en2_2 en2_2_in VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMen2_2P en2_2 en2_2_in VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Ven2_3    en2_3_in 0 PWL(0 {vdd} 0.3n {vdd} 0.35n 0)
+XMen2_3N en2_3 en2_3_in VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMen2_3P en2_3 en2_3_in VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Vstart    start_in 0 PWL(0 0 2n 0 2.05n {vdd})
+XMstartN stop start_in VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMstartP stop start_in VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* -----------------------------------------------------------------------------
+* Oscillator under test
+* -----------------------------------------------------------------------------
+Ven1_1   en1_1 0 {vdd}
+Ven1_2   en1_2 0 {vdd}
+Ven1_3   en1_3 0 {vdd}
+Vs1_0    s1_0 0 {vdd}
+Vs1_1    s1_1 0 {vdd}
+Vs1_2    s1_2 0 {vdd}
+Vs1_3    s1_3 0 {vdd}
+Vs1_4    s1_4 0 {vdd}
+Vs1_5    s1_5 0 {vdd}
+Vs1_6    s1_6 0 {vdd}
+Vs1_7    s1_7 0 {vdd}
+Vs2_0    s2_0 0 {vdd}
+Vs2_1    s2_1 0 {vdd}
+Vs2_2    s2_2 0 {vdd}
+Vs2_3    s2_3 0 {vdd}
+Vs2_4    s2_4 0 {vdd}
+Vs2_5    s2_5 0 {vdd}
+Vs2_6    s2_6 0 {vdd}
+Vs2_7    s2_7 0 {vdd}
+Vs3_0    s3_0 0 {vdd}
+Vs3_1    s3_1 0 {vdd}
+Vs3_2    s3_2 0 {vdd}
+Vs3_3    s3_3 0 {vdd}
+Vs3_4    s3_4 0 {vdd}
+Vs3_5    s3_5 0 {vdd}
+Vs3_6    s3_6 0 {vdd}
+Vs3_7    s3_7 0 {vdd}
+Vband0   band0 0 {vdd}
+Vband1   band1 0 {vdd}
+Vband2   band2 0 0
+X1       vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7 vc8 vc9 vc10 vc11 vc12 vc13 vc14 vc15 vctrl ibias en1_1 en2_1 en1_2 en2_2 en1_3 en2_3
++ s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s1_7
++ s2_0 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6 s2_7
++ s3_0 s3_1 s3_2 s3_3 s3_4 s3_5 s3_6 s3_7
++ band0 band1 band2 stop VDD VSS vco
+
+* -----------------------------------------------------------------------------
+* Next stages on every common node
+* -----------------------------------------------------------------------------
+XMP0N   phase0 vc0 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP0P   phase0 vc0 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT0N   tap0 vc0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT0P   tap0 vc0 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW0     vc0 VSS 10f   $ estimated wire load
+XMP1N   phase1 vc1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1P   phase1 vc1 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT1N   tap1 vc1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT1P   tap1 vc1 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW1     vc1 VSS 10f   $ estimated wire load
+XMP2N   phase2 vc2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2P   phase2 vc2 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT2N   tap2 vc2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT2P   tap2 vc2 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW2     vc2 VSS 10f   $ estimated wire load
+XMP3N   phase3 vc3 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP3P   phase3 vc3 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT3N   tap3 vc3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT3P   tap3 vc3 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW3     vc3 VSS 10f   $ estimated wire load
+XMP4N   phase4 vc4 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP4P   phase4 vc4 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT4N   tap4 vc4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT4P   tap4 vc4 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW4     vc4 VSS 10f   $ estimated wire load
+XMP5N   phase5 vc5 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP5P   phase5 vc5 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT5N   tap5 vc5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT5P   tap5 vc5 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW5     vc5 VSS 10f   $ estimated wire load
+XMP6N   phase6 vc6 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP6P   phase6 vc6 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT6N   tap6 vc6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT6P   tap6 vc6 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW6     vc6 VSS 10f   $ estimated wire load
+XMP7N   phase7 vc7 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP7P   phase7 vc7 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT7N   tap7 vc7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT7P   tap7 vc7 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW7     vc7 VSS 10f   $ estimated wire load
+XMP8N   phase8 vc8 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP8P   phase8 vc8 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT8N   tap8 vc8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT8P   tap8 vc8 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW8     vc8 VSS 10f   $ estimated wire load
+XMP9N   phase9 vc9 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP9P   phase9 vc9 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT9N   tap9 vc9 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT9P   tap9 vc9 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW9     vc9 VSS 10f   $ estimated wire load
+XMP10N  phase10 vc10 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP10P  phase10 vc10 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT10N  tap10 vc10 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT10P  tap10 vc10 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW10    vc10 VSS 10f   $ estimated wire load
+XMP11N  phase11 vc11 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP11P  phase11 vc11 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT11N  tap11 vc11 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT11P  tap11 vc11 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW11    vc11 VSS 10f   $ estimated wire load
+XMP12N  phase12 vc12 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP12P  phase12 vc12 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT12N  tap12 vc12 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT12P  tap12 vc12 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW12    vc12 VSS 10f   $ estimated wire load
+XMP13N  phase13 vc13 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP13P  phase13 vc13 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT13N  tap13 vc13 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT13P  tap13 vc13 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW13    vc13 VSS 10f   $ estimated wire load
+XMP14N  phase14 vc14 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP14P  phase14 vc14 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT14N  tap14 vc14 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT14P  tap14 vc14 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW14    vc14 VSS 10f   $ estimated wire load
+XMP15N  phase15 vc15 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP15P  phase15 vc15 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT15N  tap15 vc15 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT15P  tap15 vc15 VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW15    vc15 VSS 10f   $ estimated wire load
+
+.options method=trap
+
+.control
+set num_threads=1
+let failures = 0
+
+* one_ring: segments per ring (8, 0, 0)
+alter ven1_1 dc = 1.8
+alter @ven2_1[pwl] = [ 0 1.8 0.3n 1.8 0.35n 0 ]
+alter vs1_0 dc = 1.8
+alter vs1_1 dc = 1.8
+alter vs1_2 dc = 1.8
+alter vs1_3 dc = 1.8
+alter vs1_4 dc = 1.8
+alter vs1_5 dc = 1.8
+alter vs1_6 dc = 1.8
+alter vs1_7 dc = 1.8
+alter ven1_2 dc = 0
+alter @ven2_2[pwl] = [ 0 1.8 0.3n 1.8 0.35n 1.8 ]
+alter vs2_0 dc = 0
+alter vs2_1 dc = 0
+alter vs2_2 dc = 0
+alter vs2_3 dc = 0
+alter vs2_4 dc = 0
+alter vs2_5 dc = 0
+alter vs2_6 dc = 0
+alter vs2_7 dc = 0
+alter ven1_3 dc = 0
+alter @ven2_3[pwl] = [ 0 1.8 0.3n 1.8 0.35n 1.8 ]
+alter vs3_0 dc = 0
+alter vs3_1 dc = 0
+alter vs3_2 dc = 0
+alter vs3_3 dc = 0
+alter vs3_4 dc = 0
+alter vs3_5 dc = 0
+alter vs3_6 dc = 0
+alter vs3_7 dc = 0
+rusage cputime
+tran 20p 30n 0 32p
+rusage cputime
+let ta = -1
+let tb = -1
+meas tran ta when v(vc0)=v(vc8) rise=1 td=8n
+meas tran tb when v(vc0)=v(vc8) rise=13 td=8n
+if ta > 0 and tb > ta
+  let f = 12/(tb - ta)/1e6
+else
+  let f = 0
+  let failures = failures + 1
+end
+let freq_one_ring_mhz = f
+echo "freq_one_ring_mhz = $&freq_one_ring_mhz"
+meas tran isup avg i(Vsupply) from=ta to=tb
+let supply_one_ring_ma = -isup * 1e3
+echo "supply_one_ring_ma = $&supply_one_ring_ma"
+
+* two_rings: segments per ring (6, 6, 0)
+alter ven1_1 dc = 1.8
+alter @ven2_1[pwl] = [ 0 1.8 0.3n 1.8 0.35n 0 ]
+alter vs1_0 dc = 1.8
+alter vs1_1 dc = 1.8
+alter vs1_2 dc = 1.8
+alter vs1_3 dc = 1.8
+alter vs1_4 dc = 1.8
+alter vs1_5 dc = 1.8
+alter vs1_6 dc = 0
+alter vs1_7 dc = 0
+alter ven1_2 dc = 1.8
+alter @ven2_2[pwl] = [ 0 1.8 0.3n 1.8 0.35n 0 ]
+alter vs2_0 dc = 1.8
+alter vs2_1 dc = 1.8
+alter vs2_2 dc = 1.8
+alter vs2_3 dc = 1.8
+alter vs2_4 dc = 1.8
+alter vs2_5 dc = 1.8
+alter vs2_6 dc = 0
+alter vs2_7 dc = 0
+alter ven1_3 dc = 0
+alter @ven2_3[pwl] = [ 0 1.8 0.3n 1.8 0.35n 1.8 ]
+alter vs3_0 dc = 0
+alter vs3_1 dc = 0
+alter vs3_2 dc = 0
+alter vs3_3 dc = 0
+alter vs3_4 dc = 0
+alter vs3_5 dc = 0
+alter vs3_6 dc = 0
+alter vs3_7 dc = 0
+rusage cputime
+tran 20p 30n 0 32p
+rusage cputime
+let ta = -1
+let tb = -1
+meas tran ta when v(vc0)=v(vc8) rise=1 td=8n
+meas tran tb when v(vc0)=v(vc8) rise=13 td=8n
+if ta > 0 and tb > ta
+  let f = 12/(tb - ta)/1e6
+else
+  let f = 0
+  let failures = failures + 1
+end
+let freq_two_rings_mhz = f
+echo "freq_two_rings_mhz = $&freq_two_rings_mhz"
+meas tran isup avg i(Vsupply) from=ta to=tb
+let supply_two_rings_ma = -isup * 1e3
+echo "supply_two_rings_ma = $&supply_two_rings_ma"
+
+* three_rings: segments per ring (4, 4, 4)
+alter ven1_1 dc = 1.8
+alter @ven2_1[pwl] = [ 0 1.8 0.3n 1.8 0.35n 0 ]
+alter vs1_0 dc = 1.8
+alter vs1_1 dc = 1.8
+alter vs1_2 dc = 1.8
+alter vs1_3 dc = 1.8
+alter vs1_4 dc = 0
+alter vs1_5 dc = 0
+alter vs1_6 dc = 0
+alter vs1_7 dc = 0
+alter ven1_2 dc = 1.8
+alter @ven2_2[pwl] = [ 0 1.8 0.3n 1.8 0.35n 0 ]
+alter vs2_0 dc = 1.8
+alter vs2_1 dc = 1.8
+alter vs2_2 dc = 1.8
+alter vs2_3 dc = 1.8
+alter vs2_4 dc = 0
+alter vs2_5 dc = 0
+alter vs2_6 dc = 0
+alter vs2_7 dc = 0
+alter ven1_3 dc = 1.8
+alter @ven2_3[pwl] = [ 0 1.8 0.3n 1.8 0.35n 0 ]
+alter vs3_0 dc = 1.8
+alter vs3_1 dc = 1.8
+alter vs3_2 dc = 1.8
+alter vs3_3 dc = 1.8
+alter vs3_4 dc = 0
+alter vs3_5 dc = 0
+alter vs3_6 dc = 0
+alter vs3_7 dc = 0
+rusage cputime
+tran 20p 100n 0 32p
+rusage cputime
+let ta = -1
+let tb = -1
+meas tran ta when v(vc0)=v(vc8) rise=1 td=8n
+meas tran tb when v(vc0)=v(vc8) rise=13 td=8n
+if ta > 0 and tb > ta
+  let f = 12/(tb - ta)/1e6
+else
+  let f = 0
+  let failures = failures + 1
+end
+let freq_three_rings_mhz = f
+echo "freq_three_rings_mhz = $&freq_three_rings_mhz"
+meas tran isup avg i(Vsupply) from=ta to=tb
+let supply_three_rings_ma = -isup * 1e3
+echo "supply_three_rings_ma = $&supply_three_rings_ma"
+
+let join_two = 100 * (freq_two_rings_mhz / freq_one_ring_mhz - 1)
+let join_three = 100 * (freq_three_rings_mhz / freq_one_ring_mhz - 1)
+echo "join_shift_two_rings_pct = $&join_two"
+echo "join_shift_three_rings_pct = $&join_three"
+echo "measurement_failures = $&failures"
+if failures > 0
+  quit 1
+end
+quit 0
+.endc
+
+.end

@@ -1,0 +1,30 @@
+# =============================================================================
+# bands.py   Band coverage figures from ring-bench frequencies
+# =============================================================================
+
+from caudal.measure import MeasureError
+
+SLOWEST = 7
+FASTEST = 0
+
+
+def coverage(table, patterns, bands, low, high):
+    """fmin (largest bottom of the slowest band), fmax (smallest top of the fastest band) and the smallest
+    overlap of adjacent bands in percent, over every pattern. table maps (pattern, band, vctrl) to Hz."""
+    bottoms, tops, overlaps = [], [], []
+    for pattern in patterns:
+        for band in bands:
+            try:
+                if table[(pattern, band, high)] <= table[(pattern, band, low)]:
+                    raise MeasureError(f"band {band} does not rise with control voltage ({pattern})")
+            except KeyError:
+                raise MeasureError(f"no point for band {band} ({pattern})") from None
+        bottoms.append(table[(pattern, SLOWEST, low)])
+        tops.append(table[(pattern, FASTEST, high)])
+        for band in bands:
+            if band == SLOWEST:
+                continue
+            faster_bottom = table[(pattern, band, low)]
+            slower_top = table[(pattern, band + 1, high)]
+            overlaps.append(100 * (slower_top - faster_bottom) / faster_bottom)
+    return max(bottoms), min(tops), min(overlaps)

@@ -1,0 +1,202 @@
+# =============================================================================
+# measure.py   Edge, phase and power measurements on waveforms
+# =============================================================================
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Waveform input
+# -----------------------------------------------------------------------------
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file as {name: (time, value)}; names in the order written."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: unreadable waveform file: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: {table.shape[1]} columns and {table.shape[0]} rows, expected {2 * len(names)} columns")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: holds values that are not finite")
+    return {name: checked(table[:, 2 * k], table[:, 2 * k + 1], name) for k, name in enumerate(names)}
+
+
+def checked(time, value, name="waveform"):
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError(f"{name}: time and value must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError(f"{name}: holds values that are not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{name}: time runs backwards")
+    return time, value
+
+
+# -----------------------------------------------------------------------------
+# Edges
+# -----------------------------------------------------------------------------
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which the waveform crosses level, by linear interpolation."""
+    time, value = checked(time, value)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge is rise or fall, not {edge!r}")
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(edges, start=None, stop=None):
+    """Mean frequency from edges of one kind between start and stop."""
+    edges = np.asarray(edges, float)
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} edges in the window, too few for a frequency")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# -----------------------------------------------------------------------------
+# Phase against the reference
+# -----------------------------------------------------------------------------
+
+def phase_errors(reference, feedback, start, stop):
+    """For each reference edge in [start, stop), the nearest feedback edge minus it.
+
+    Positive means the feedback edge comes late.
+    """
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    chosen = reference[(reference >= start) & (reference < stop)]
+    if chosen.size == 0:
+        raise MeasureError(f"no reference edge between {start:g} and {stop:g} s")
+    if feedback.size == 0:
+        raise MeasureError("no feedback edge at all")
+    errors = []
+    for edge in chosen:
+        nearest = feedback[np.argmin(np.abs(feedback - edge))]
+        errors.append(nearest - edge)
+    return np.array(errors)
+
+
+def lock_error(reference, feedback, start, stop, cycles=None):
+    """Largest |feedback - reference| over the reference edges in the window."""
+    errors = phase_errors(reference, feedback, start, stop)
+    if cycles is not None and errors.size < cycles:
+        raise MeasureError(f"{errors.size} reference edges in the lock window, {cycles} needed")
+    return float(np.max(np.abs(errors)))
+
+
+def output_phase(reference, output, period, start, stop):
+    """Time from each reference edge in the window to the output edge nearest it, folded into +-period/2."""
+    reference, output = np.asarray(reference, float), np.asarray(output, float)
+    chosen = reference[(reference >= start) & (reference < stop)]
+    if chosen.size == 0:
+        raise MeasureError(f"no reference edge between {start:g} and {stop:g} s")
+    if output.size == 0:
+        raise MeasureError("no output edge at all")
+    offsets = np.array([output[np.argmin(np.abs(output - edge))] - edge for edge in chosen])
+    if np.any(np.abs(offsets) > period / 2 * 1.001):
+        raise MeasureError("an output edge is missing near a reference edge")
+    return offsets
+
+
+def join_step(reference, output, period, baseline, after):
+    """Largest movement of the output phase from its mean over the baseline window, over the window after.
+
+    baseline and after are (start, stop) times.
+    """
+    before = output_phase(reference, output, period, *baseline)
+    later = output_phase(reference, output, period, *after)
+    return float(np.max(np.abs(later - np.mean(before))))
+
+
+# -----------------------------------------------------------------------------
+# Supply power
+# -----------------------------------------------------------------------------
+
+def average_power(time, current, volts, start, stop):
+    """Mean supply power between start and stop; current is drawn from the supply (positive)."""
+    time, current = checked(time, current, "supply current")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"power window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    if not math.isfinite(volts) or volts <= 0:
+        raise MeasureError(f"supply of {volts} V")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    drawn = np.interp(grid, time, current)
+    return float(volts * np.trapezoid(drawn, grid) / (stop - start))
+
+
+# -----------------------------------------------------------------------------
+# Divider count and correction sign
+# -----------------------------------------------------------------------------
+
+def edges_between(gates, edges):
+    """Number of edges in each interval between consecutive gate edges."""
+    gates, edges = np.asarray(gates, float), np.asarray(edges, float)
+    if gates.size < 2:
+        raise MeasureError(f"{gates.size} gate edges, two or more needed")
+    return np.array([np.count_nonzero((edges >= start) & (edges < stop)) for start, stop in zip(gates[:-1], gates[1:])])
+
+
+def pulse_widths(rises, falls, starts):
+    """Width of the pulse that rises nearest after each start time (0 where none rises within 2 ns)."""
+    rises, falls = np.asarray(rises, float), np.asarray(falls, float)
+    widths = []
+    for start in np.asarray(starts, float):
+        after = rises[(rises >= start - 1e-9) & (rises < start + 2e-9)]
+        if after.size == 0:
+            widths.append(0.0)
+            continue
+        ends = falls[falls > after[0]]
+        if ends.size == 0:
+            raise MeasureError(f"the pulse rising at {after[0]:g} s never falls")
+        widths.append(ends[0] - after[0])
+    return np.array(widths)
+
+
+def wrong_corrections(errors, net, threshold):
+    """Cycles whose phase error exceeds threshold but whose net pump pulse has the other sign."""
+    errors, net = np.asarray(errors, float), np.asarray(net, float)
+    if errors.shape != net.shape or errors.size == 0:
+        raise MeasureError("phase errors and pump pulses must pair up")
+    judged = np.abs(errors) > threshold
+    return int(np.count_nonzero(judged & (np.sign(errors) != np.sign(net))))
+
+
+# -----------------------------------------------------------------------------
+# Phase spacing
+# -----------------------------------------------------------------------------
+
+def spacing_error(phases, start, stop):
+    """Largest deviation of adjacent rising edges from T/16, over the window; phases in order 0..15."""
+    if len(phases) < 2:
+        raise MeasureError("fewer than two phases")
+    period = 1 / frequency(phases[0], start, stop)
+    count = len(phases)
+    worst = 0.0
+    for index in range(count):
+        here = np.asarray(phases[index], float)
+        there = np.asarray(phases[(index + 1) % count], float)
+        here = here[(here >= start) & (here < stop - period)]
+        if here.size == 0:
+            raise MeasureError(f"phase {index} has no edge in the window")
+        for edge in here:
+            later = there[there > edge]
+            if later.size == 0:
+                raise MeasureError(f"phase {(index + 1) % count} has no edge after {edge:g} s")
+            worst = max(worst, abs(later[0] - edge - period / count))
+    return worst

@@ -1,0 +1,266 @@
+# =============================================================================
+# pll.py   Decks of the whole IP for the ring and loop benches
+# =============================================================================
+
+import numpy as np
+
+from caudal import measure, spice
+
+LEVELS = ("spice/vco.spice", "spice/divider.spice", "spice/caudal_pll.spice")
+REF_PERIOD = 32e-9
+MAX_STEP = 32e-12
+PHASES = [f"ph{k}" for k in range(16)]
+CONTROLS = (["en1_1", "en2_1", "en1_2", "en2_2", "en1_3", "en2_3"]
+            + [f"s{ring}_{k}" for ring in (1, 2, 3) for k in range(8)]
+            + ["band0", "band1", "band2", "stop", "n0", "n1", "n2", "n3", "n4", "gain0", "gain1", "gain2", "gain3",
+               "cp_en", "preset0", "preset1", "p0", "p1", "p2", "sw0", "sw1", "div_rst", "pfd_rst"])
+PORTS = ["ref_in", *PHASES, *CONTROLS, "ref", "fb", "vctrl", "vdd_ip", "0"]
+
+# The rings' operating point converges only with their current off, so every run
+# starts with en2 low and stop high, then raises en2 and releases stop.
+EN2_RISE = 0.3e-9
+STOP_RELEASE = 2e-9
+
+
+# -----------------------------------------------------------------------------
+# Codes
+# -----------------------------------------------------------------------------
+
+def divider_code(ratio):
+    """Program and swallow values for N = 4 P + S."""
+    if not 16 <= ratio <= 24:
+        raise ValueError(f"N = {ratio} is outside 16 to 24")
+    program = min(6, ratio // 4)
+    swallow = ratio - 4 * program
+    return program, swallow
+
+
+def bits(value, names):
+    return {name: (value >> k) & 1 for k, name in enumerate(names)}
+
+
+def static_codes(ratio, band, gain, segments):
+    """Levels of every control for a steady state; segments is (ring1, ring2, ring3) enabled counts."""
+    program, swallow = divider_code(ratio)
+    levels = dict.fromkeys(CONTROLS, 0)
+    levels |= bits(ratio, ["n0", "n1", "n2", "n3", "n4"]) | bits(gain, ["gain0", "gain1", "gain2", "gain3"])
+    levels |= bits(band, ["band0", "band1", "band2"]) | bits(program, ["p0", "p1", "p2"]) | bits(swallow, ["sw0", "sw1"])
+    for ring, count in enumerate(segments, 1):
+        if not 0 <= count <= 8:
+            raise ValueError(f"ring {ring}: {count} segments")
+        levels[f"en1_{ring}"] = levels[f"en2_{ring}"] = int(count > 0)
+        for k in range(count):
+            levels[f"s{ring}_{k}"] = 1
+    return levels
+
+
+def starting(vdd, level):
+    """PWL of an en2 line: low at the operating point, then at its level."""
+    return f"pwl(0 0 {EN2_RISE:g} 0 {EN2_RISE + 50e-12:g} {level * vdd:g})"
+
+
+def instance(nodes=None):
+    nodes = nodes or {}
+    return "xpll " + " ".join(nodes.get(port, port) for port in PORTS) + " caudal_pll"
+
+
+# -----------------------------------------------------------------------------
+# Ring bench: free-running frequency at fixed control voltage
+# -----------------------------------------------------------------------------
+
+def ring_deck(corner, points, stop_time=30e-9, phases=False):
+    """One ngspice run that measures every point; a point is (vctrl, band, segments)."""
+    vdd = corner.vdd
+    lines = ["* Caudal ring bench", corner.includes(*LEVELS), "", instance(),
+             f"vsupply vdd_ip 0 dc {vdd}",
+             f"vstop stop 0 pwl(0 {vdd} {STOP_RELEASE:g} {vdd} {STOP_RELEASE + 50e-12:g} 0)",
+             "vref ref_in 0 dc 0", "vcontrol vctrl 0 dc 0.9"]
+    fixed = static_codes(20, 0, 8, (8, 0, 0))
+    for name in CONTROLS:
+        if name.startswith("en2"):
+            lines.append(f"v_{name} {name} 0 {starting(vdd, fixed[name])}")
+        elif name != "stop":
+            lines.append(f"v_{name} {name} 0 dc {fixed[name] * vdd:g}")
+    lines += [".option method=trap klu", ".control", "set wr_vecnames=0"]
+    for index, (vctrl, band, segments) in enumerate(points):
+        levels = static_codes(20, band, 8, segments) | {"div_rst": 1, "pfd_rst": 1, "cp_en": 0}
+        lines.append(f"alter vcontrol dc={vctrl:g}")
+        for name in CONTROLS:
+            if name.startswith("en2"):
+                lines.append(f"alter @v_{name}[pwl] = [ {starting(vdd, levels[name])[4:-1]} ]")
+            elif name != "stop":
+                lines.append(f"alter v_{name} dc={levels[name] * vdd:g}")
+        saved = " ".join(f"v({name})" for name in (PHASES if phases else PHASES[:1]))
+        lines += [f"tran {MAX_STEP:g} {stop_time:g}", f"wrdata point{index}.txt {saved} i(vsupply)", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_points(corner, points, folder, name="ring", stop_time=30e-9, minutes=60, phases=False):
+    """Frequency (Hz) and supply current (A) of each point, after the rings have started.
+
+    With phases, each result also holds the rising edges of all sixteen phases and the window start.
+    """
+    spice.run(ring_deck(corner, points, stop_time, phases), folder, name, minutes)
+    names = PHASES if phases else PHASES[:1]
+    results = []
+    for index in range(len(points)):
+        waves = measure.read_wrdata(folder / f"point{index}.txt", [*names, "supply"])
+        edges = [measure.crossings(*waves[phase], corner.vdd / 2) for phase in names]
+        time = waves["supply"][0]
+        start = max(stop_time / 3, STOP_RELEASE + 2e-9)
+        current = -waves["supply"][1]
+        result = (measure.frequency(edges[0], start=start), measure.average_power(time, current, 1.0, start, stop_time))
+        results.append(result + ((edges, start),) if phases else result)
+    return results
+
+
+def lock_point(frequencies, voltages, target):
+    """Control voltage for the target frequency and the gain there, by piecewise-linear interpolation."""
+    frequencies, voltages = np.asarray(frequencies, float), np.asarray(voltages, float)
+    order = np.argsort(voltages)
+    frequencies, voltages = frequencies[order], voltages[order]
+    if np.any(np.diff(frequencies) <= 0):
+        raise measure.MeasureError("frequency does not rise with control voltage")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise measure.MeasureError(f"{target / 1e6:g} MHz lies outside {frequencies[0] / 1e6:.1f} to {frequencies[-1] / 1e6:.1f} MHz")
+    index = min(np.searchsorted(frequencies, target), len(frequencies) - 1)
+    index = max(index, 1)
+    slope = (frequencies[index] - frequencies[index - 1]) / (voltages[index] - voltages[index - 1])
+    return float(voltages[index - 1] + (target - frequencies[index - 1]) / slope), float(slope)
+
+
+# -----------------------------------------------------------------------------
+# Loop run: the whole IP closed, with a stimulus through kit buffers
+# -----------------------------------------------------------------------------
+
+class Timeline:
+    """Edges of the loop run; every control step follows a reference edge by one nanosecond."""
+
+    def __init__(self, first_ref, join=0.8e-6, stop_time=3.35e-6, steps=8, interval=8):
+        self.first_ref = first_ref
+        self.stop_time = stop_time
+        self.pfd_release = first_ref - 12e-9
+        # The divider is released while stop still holds the ring, away from any clock edge.
+        self.div_release = 1.5e-9
+        cycles = int(np.ceil((join - first_ref) / REF_PERIOD))
+        self.join = first_ref + cycles * REF_PERIOD + 1e-9
+        self.ring_on = self.join + REF_PERIOD
+        self.steps = [self.ring_on + REF_PERIOD + k * interval * REF_PERIOD for k in range(steps)]
+        if self.pfd_release <= self.div_release:
+            raise ValueError("the reference starts before the divider is released")
+
+    def reference_edges(self):
+        count = int((self.stop_time - self.first_ref) / REF_PERIOD) + 1
+        return self.first_ref + REF_PERIOD * np.arange(count)
+
+
+def segment_schedule(timeline):
+    """Rising or falling time of each stepped segment line, one ring to three: 8,0,0 to 4,4,4."""
+    events = {}
+    for index, time in enumerate(timeline.steps):
+        if index % 2 == 0:
+            events[f"s2_{index // 2}"] = ("rise", time)
+        else:
+            events[f"s3_{index // 2}"] = ("rise", time)
+            events[f"s1_{7 - index // 2}"] = ("fall", time)
+    return events
+
+
+def pwl(vdd, start_level, edges, slew=100e-12):
+    """PWL text for a digital line from its start level and a list of switching times."""
+    points, level = [(0.0, start_level)], start_level
+    for time in sorted(edges):
+        points += [(time, level), (time + slew, vdd - level)]
+        level = vdd - level
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def loop_deck(corner, vlock, band, gain, ratio, timeline, filter_nodes, segments=(8, 0, 0), join=False,
+              ref_delay=0.0, wave="loop.txt", pfd_hold=False):
+    """The whole transistor loop, codes preset and the control voltage set on the filter's capacitors."""
+    vdd = corner.vdd
+    levels = static_codes(ratio, band, gain, segments)
+    levels |= {"cp_en": 1, "div_rst": 0, "pfd_rst": 0, "stop": 0}
+    stepped = {"stop": (1, [STOP_RELEASE]), "div_rst": (1, [timeline.div_release]),
+               "pfd_rst": (1, [] if pfd_hold else [timeline.pfd_release])}
+    for ring, count in enumerate(segments, 1):
+        if count:
+            stepped[f"en2_{ring}"] = (0, [EN2_RISE])
+    if join:
+        stepped["en1_23"] = (0, [timeline.join])
+        stepped["en2_23"] = (0, [timeline.ring_on])
+        for name, (kind, time) in segment_schedule(timeline).items():
+            stepped[name] = (int(kind == "fall"), [time])
+    nodes = {name: ("vdd_ip" if level else "0") for name, level in levels.items()}
+    nodes |= {name: name for name in stepped}
+    if join:
+        nodes |= {"en1_2": "en1_23", "en1_3": "en1_23", "en2_2": "en2_23", "en2_3": "en2_23"}
+    lines = ["* Caudal loop run", corner.includes(*LEVELS), '.include "stdcells.spice"', "", instance(nodes),
+             f"vsupply vdd_ip 0 dc {vdd}", f"vstimulus vdd_stim 0 dc {vdd}", "",
+             "* reference through 50 ohm with 200 ps edges",
+             f"vrefsrc ref_src 0 pulse(0 {vdd} {timeline.first_ref - REF_PERIOD - ref_delay:.6g} 200p 200p 15.8n {REF_PERIOD:g})",
+             "rref ref_src ref_in 50", "", "* controls through kit buffers"]
+    lines += buffered_controls(vdd, stepped)
+    lines.append(".ic " + " ".join(f"v({node})={vlock:.6g}" for node in filter_nodes))
+    saved = "v(ref) v(fb) v(ph0) v(vctrl) i(vsupply) v(xpll.up) v(xpll.dn)"
+    lines += [".option method=trap klu", ".control", "set wr_vecnames=0", f"save {saved}",
+              f"tran {MAX_STEP:g} {timeline.stop_time:.6g}", f"wrdata {wave} {saved}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def buffered_controls(vdd, stepped):
+    """Each stepped control from a PWL source through a kit buffer on the stimulus supply."""
+    lines = []
+    for name, (start, edges) in stepped.items():
+        lines.append(f"vs_{name} drive_{name} 0 {pwl(vdd, start * vdd, edges)}")
+        lines.append(f"xs_{name} drive_{name} 0 0 vdd_stim vdd_stim {name} sky130_fd_sc_hd__buf_1")
+    return lines
+
+
+def read_loop(path, vdd):
+    """Rising edges of ref, fb, ph0, up and dn, falling edges of up and dn, supply current and vctrl."""
+    waves = measure.read_wrdata(path, ["ref", "fb", "ph0", "vctrl", "supply", "up", "dn"])
+    edges = {name: measure.crossings(*waves[name], vdd / 2) for name in ("ref", "fb", "ph0", "up", "dn")}
+    edges |= {f"{name}_fall": measure.crossings(*waves[name], vdd / 2, "fall") for name in ("up", "dn")}
+    time, current = waves["supply"]
+    return edges, (time, -current), waves["vctrl"]
+
+
+# -----------------------------------------------------------------------------
+# Settling run: transistor PFD, pump and filter around a behavioural
+# oscillator and divider fitted to the ring bench
+# -----------------------------------------------------------------------------
+
+def settle_deck(corner, vlock, kvco, band, gain, ratio, first_ref, start_error, stop_time, ref_delay=0.0,
+                wave="settle.txt"):
+    vdd = corner.vdd
+    levels = static_codes(ratio, band, gain, (8, 0, 0)) | {"cp_en": 1, "preset0": 0, "preset1": 0}
+    tie = {name: ("vdd_ip" if levels[name] else "0") for name in levels}
+    codes = " ".join(tie[name] for name in ["n0", "n1", "n2", "n3", "n4", "gain0", "gain1", "gain2", "gain3",
+                                           "cp_en", "preset0", "preset1"])
+    target = ratio / REF_PERIOD
+    # FB rises where phase / N passes 2 pi k, first at first_ref + start_error
+    phase = -2 * np.pi * target * (first_ref + start_error)
+    pfd_release = first_ref - 12e-9
+    lines = ["* Caudal settling run, behavioural oscillator and divider", corner.includes(), '.include "stdcells.spice"', "",
+             "xref    ref_in ref vdd_ip 0 ref_buffer",
+             "xpfd    ref fb pfd_rst up dn vdd_ip 0 pfd",
+             f"xpump   up dn {codes} ib_cp vctrl vdd_ip 0 charge_pump",
+             "xfilter vctrl 0 loop_filter",
+             "xbias   ib_vtoi ib_cp vdd_ip 0 bias",
+             "xvtoi   vctrl ib_vtoi nbias pbias vdd_ip 0 vtoi",
+             "", "* behavioural oscillator and divider, fitted to the ring bench at this corner",
+             "nvco vctrl phase vco_out vco_fit",
+             f".model vco_fit caudal_vco f0={target:.9g} v0={vlock:.9g} kvco={kvco:.9g} vdd={vdd:g}",
+             "nfb phase fb divide_fit",
+             f".model divide_fit caudal_edge ratio={ratio} rate={2 * np.pi / REF_PERIOD:.9g} vdd={vdd:g} sharpness=200",
+             "", f"vsupply vdd_ip 0 dc {vdd}", f"vstimulus vdd_stim 0 dc {vdd}",
+             f"vrefsrc ref_src 0 pulse(0 {vdd} {first_ref - REF_PERIOD - ref_delay:.6g} 200p 200p 15.8n {REF_PERIOD:g})",
+             "rref ref_src ref_in 50"]
+    lines += buffered_controls(vdd, {"pfd_rst": (1, [pfd_release])})
+    lines.append(f".ic v(vctrl)={vlock:.6g} v(xfilter.vz)={vlock:.6g} v(phase)={phase:.9g}")
+    saved = "v(ref) v(fb) v(vctrl)"
+    lines += [".option method=trap klu", ".control", "set wr_vecnames=0", f"save {saved}",
+              f"tran {MAX_STEP:g} {stop_time:.6g}", f"wrdata {wave} {saved}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,56 @@
+# =============================================================================
+# test_bands.py   Known answers for band coverage
+# =============================================================================
+
+import pytest
+
+from caudal.bands import coverage
+from caudal.measure import MeasureError
+
+LOW, HIGH = 0.5, 1.3
+
+
+def ladder(bottom, step, span, pattern="one"):
+    """Bands falling by step per code from code 0, each spanning span (ratio of top to bottom)."""
+    table = {}
+    for band in range(8):
+        start = bottom / step ** band
+        table[(pattern, band, LOW)] = start
+        table[(pattern, band, HIGH)] = start * span
+    return table
+
+
+def test_coverage_known_answer():
+    table = ladder(800e6, 1.1, 1.2)
+    fmin, fmax, overlap = coverage(table, ["one"], range(8), LOW, HIGH)
+    assert fmin == pytest.approx(800e6 / 1.1 ** 7)
+    assert fmax == pytest.approx(960e6)
+    assert overlap == pytest.approx(100 * (1.2 / 1.1 - 1))
+
+
+def test_coverage_takes_the_worst_pattern_in_either_order():
+    good = ladder(800e6, 1.1, 1.2, "one")
+    poor = ladder(780e6, 1.1, 1.15, "three")
+    table = good | poor
+    first = coverage(table, ["one", "three"], range(8), LOW, HIGH)
+    second = coverage(table, ["three", "one"], range(8), LOW, HIGH)
+    assert first == second
+    assert first[0] == pytest.approx(800e6 / 1.1 ** 7)
+    assert first[1] == pytest.approx(780e6 * 1.15)
+    assert first[2] == pytest.approx(100 * (1.15 / 1.1 - 1))
+
+
+def test_gap_gives_negative_overlap():
+    table = ladder(800e6, 1.3, 1.2)
+    assert coverage(table, ["one"], range(8), LOW, HIGH)[2] < 0
+
+
+def test_falling_band_or_missing_point_fails():
+    table = ladder(800e6, 1.1, 1.2)
+    table[("one", 3, HIGH)] = table[("one", 3, LOW)] * 0.9
+    with pytest.raises(MeasureError):
+        coverage(table, ["one"], range(8), LOW, HIGH)
+    table = ladder(800e6, 1.1, 1.2)
+    del table[("one", 5, LOW)]
+    with pytest.raises(MeasureError):
+        coverage(table, ["one"], range(8), LOW, HIGH)
