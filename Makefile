@@ -27,6 +27,9 @@ all: netlists build/model/vco.osdi
 sheets: $(SHEETS)
 netlists: $(NETLISTS) build/header_tt.spice build/model/vco.osdi
 
+xschem/subring.net: tools/subring_netlist.py
+	$(PYTHON) tools/subring_netlist.py $@
+
 xschem/%.sch: xschem/%.net tools/schematic.py
 	$(PYTHON) tools/schematic.py $< $@
 

@@ -19,29 +19,30 @@ def figure(name, value):
 def main():
     corner = spice.Corner()
     low, high = 0.5, corner.vdd - 0.5
-    points = [(v, band, PATTERNS[mode]) for mode in ("one ring", "three rings") for band in BANDS for v in (low, high)]
+    one, three = PATTERNS["one ring"], PATTERNS["three rings"]
+    points = [(v, band, one) for band in BANDS for v in (low, high)] + [(low, 7, three), (high, 0, three)]
     results = pll.ring_points(corner, points, corner.folder / "bands", "bands", stop_time=14e-9)
-    table = {}
-    for (vctrl, band, pattern), (frequency, _) in zip(points, results):
-        table[(pattern, band, vctrl)] = frequency
-    fmin, fmax, overlap = coverage(table, [PATTERNS["one ring"], PATTERNS["three rings"]], BANDS, low, high)
+    table = {(pattern, band, vctrl): frequency for (vctrl, band, pattern), (frequency, _) in zip(points, results)}
+    fmin, fmax, overlap = coverage(table, [one], BANDS, low, high)
+    # three rings: the ends of the range only
+    fmin, fmax = max(fmin, table[(three, 7, low)]), min(fmax, table[(three, 0, high)])
     figure("fmin_mhz", fmin / 1e6)
     figure("fmax_mhz", fmax / 1e6)
     figure("overlap_pct", overlap)
 
     # join shift and spacing at mid control, band nearest 625 MHz
     middle = (low + high) / 2
-    near = min(BANDS, key=lambda band: abs(table[(PATTERNS["one ring"], band, low)] + table[(PATTERNS["one ring"], band, high)] - 1250e6))
+    near = min(BANDS, key=lambda band: abs(table[(one, band, low)] + table[(one, band, high)] - 1250e6))
     joined = [(middle, near, pattern) for pattern in PATTERNS.values()]
     found = pll.ring_points(corner, joined, corner.folder / "join", "join", stop_time=30e-9, phases=True)
-    one, two, three = (f for f, _, _ in found)
+    single, double, triple = (f for f, _, _ in found)
     stop = 30e-9
     for (_, _, (edges, start)), label in zip(found, ("1ring", "2ring", "3ring")):
         figure(f"spacing_{label}_ps", measure.spacing_error(edges, start, stop) * 1e12)
     figure("join_band", near)
-    figure("join_shift_2ring_pct", 100 * (two - one) / one)
-    figure("join_shift_3ring_pct", 100 * (three - one) / one)
-    figure("join_shift_pct", max(abs(two - one), abs(three - one)) / one * 100)
+    figure("join_shift_2ring_pct", 100 * (double - single) / single)
+    figure("join_shift_3ring_pct", 100 * (triple - single) / single)
+    figure("join_shift_pct", 100 * max(abs(double - single), abs(triple - single)) / single)
     figure("cpu_minutes", spice.cpu_minutes())
 
 

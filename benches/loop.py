@@ -31,7 +31,7 @@ def figure(name, value):
 def find_lock(corner, folder):
     vdd = corner.vdd
     coarse = tuple(min(v, vdd - 0.5) for v in COARSE)
-    band, tried = 3, {}
+    band, tried = 2, {}
     for _ in range(8):
         points = [(v, band, (8, 0, 0)) for v in coarse]
         tried[band] = [f for f, _ in pll.ring_points(corner, points, folder / f"band{band}", f"band{band}", stop_time=16e-9)]

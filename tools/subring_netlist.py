@@ -11,20 +11,19 @@ from pathlib import Path
 # Sizes (um)
 # -----------------------------------------------------------------------------
 
-MAIN_N, MAIN_P           = 1.0, 2.5
-CROSS_N, CROSS_P         = 0.42, 0.84
-CROSS_N_LENGTH           = 0.15
-STARVE_N, STARVE_P       = 6.0, 18.0
-STARVE_LENGTH            = 0.3
-SWITCH_N, SWITCH_P       = 10.0, 20.0
-RAIL_DECAP_SIDE          = 15.0
-AUX_N, AUX_P             = 0.42, 0.42
-AUX_LENGTH               = 1.0
-AUX_SHIFT                = 10
+MAIN_N, MAIN_P           = 1.0, 2.5          # stronger than the starving devices
+CROSS_N, CROSS_P         = 0.42, 0.42        # weak latch, a stage flips it
+CROSS_LENGTH             = 0.3
+STARVE_N, STARVE_P       = 8.0, 40.0         # 625 MHz in band 1 at 0.9 V, tt
+STARVE_LENGTH            = 0.15              # minimum, to keep the bias-line charge small
+PRE_N, PRE_P             = 0.42, 0.84        # one gate on the ring node
+HOLD_N, HOLD_P           = 0.84, 2.0         # overrides a starved stage
+AUX_N, AUX_P             = 0.42, 0.42        # steers, never forces, the ring
+AUX_LENGTH               = 2.0
+AUX_SHIFT                = 11                # vc lags its ring node by about three stages
 AUX_FOOT, AUX_HEAD       = 4.0, 8.0
-STOP_N, STOP_P           = 0.84, 2.0
-VARACTOR_W, VARACTOR_L   = 1.0, 1.0
-BAND_SIDES               = (1.0, 1.48, 2.17)
+VARACTOR_W, VARACTOR_L   = 0.5, 0.8
+BAND_SIDES               = (1.0, 1.41, 2.0)  # binary by area
 BAND_SWITCH              = (0.42, 0.84, 1.68)
 
 # Segment input devices as (nfet W, nfet L, pfet W): one unit, half, one and a half
@@ -34,7 +33,7 @@ UNIT_HALF = (0.63, 0.15, 1.26)
 SEGMENTS  = [UNIT] * 4 + [HALF] * 2 + [UNIT_HALF] * 2
 VARACTOR_SEGMENTS = 4
 
-PARAMETERS = ["MAIN_N", "MAIN_P", "CROSS_N", "CROSS_P", "CROSS_N_LENGTH", "STARVE_N", "STARVE_P", "STARVE_LENGTH", "SWITCH_N", "SWITCH_P", "RAIL_DECAP_SIDE",
+PARAMETERS = ["HOLD_N", "HOLD_P", "PRE_N", "PRE_P", "MAIN_N", "MAIN_P", "CROSS_N", "CROSS_P", "CROSS_LENGTH", "STARVE_N", "STARVE_P", "STARVE_LENGTH", 
               "AUX_N", "AUX_P", "AUX_LENGTH", "AUX_SHIFT", "AUX_FOOT", "AUX_HEAD", "VARACTOR_W", "VARACTOR_L", "BAND_SIDES", "BAND_SWITCH",
               "SEGMENTS"]
 
@@ -82,36 +81,33 @@ def build(p):
         net.fet("n", f"{signal}_n", signal, "VSS", "VSS", wn, 0.15, reason)
         net.fet("p", f"{signal}_n", signal, "VDD", "VDD", wp, 0.15, "2.5x nfet for a centred threshold")
 
-    # Switching the sources, not the gates, keeps the shared bias lines still when a ring joins
-    net.section("Ring current switches")
-    net.fet("n", "ground_ring", "en2", "VSS", "VSS", p["SWITCH_N"], 0.15, "a few ohms under four starving rails")
-    net.fet("p", "supply_ring", "en2_n", "VDD", "VDD", p["SWITCH_P"], 0.15, "a few ohms under four starving rails")
-
-    net.section("Starving devices")
-    for q in range(4):
-        net.fet("n", f"rail_n{q}", "nbias", "ground_ring", "VSS", p["STARVE_N"], p["STARVE_LENGTH"],
-                "mirror of the vtoi diode, sets the ring current")
-        net.fet("p", f"rail_p{q}", "pbias", "supply_ring", "VDD", p["STARVE_P"], p["STARVE_LENGTH"],
-                "mirror of the vtoi diode, sets the ring current")
-        net.cap(f"rail_n{q}", "VSS", p["RAIL_DECAP_SIDE"], "rail carries the average, not the edge current")
-        net.cap("VDD", f"rail_p{q}", p["RAIL_DECAP_SIDE"], "rail carries the average, not the edge current")
+    # The starving gates are switched, not the sources: a shared source node would join
+    # ring nodes of different phase through the starving devices of an off ring.
+    net.section("Starving gates")
+    net.fet("n", "nbias_ring", "en2", "nbias", "VSS", 1.0, 0.15, "passes the low NMOS bias")
+    net.fet("n", "nbias_ring", "en2_n", "VSS", "VSS", 0.42, 0.15, "holds the starving NMOS off")
+    net.fet("n", "pbias_ring", "en2", "pbias", "VSS", 1.0, 0.15, "pbias sits below a PMOS threshold, so a full gate")
+    net.fet("p", "pbias_ring", "en2_n", "pbias", "VDD", 1.0, 0.15, "other half of the transmission gate")
+    net.fet("p", "pbias_ring", "en2", "VDD", "VDD", 0.42, 0.15, "holds the starving PMOS off")
 
     net.section("Ring stages")
     for m in range(16):
-        q = m % 4
-        net.fet("n", ring(m), ring(m + 7), f"rail_n{q}", "VSS", p["MAIN_N"], 0.15, "small so the starving device limits")
-        net.fet("p", ring(m), ring(m + 7), f"rail_p{q}", "VDD", p["MAIN_P"], 0.15, "2.5x nfet for equal edges")
+        net.fet("n", f"sn{m}", "nbias_ring", "VSS", "VSS", p["STARVE_N"], p["STARVE_LENGTH"], "mirror of the vtoi diode, sets the edge current")
+        net.fet("p", f"sp{m}", "pbias_ring", "VDD", "VDD", p["STARVE_P"], p["STARVE_LENGTH"], "mirror of the vtoi diode, sets the edge current")
+        net.fet("n", ring(m), ring(m + 7), f"sn{m}", "VSS", p["MAIN_N"], 0.15, "stronger than its starving device")
+        net.fet("p", ring(m), ring(m + 7), f"sp{m}", "VDD", p["MAIN_P"], 0.15, "stronger than its starving device")
 
-    # Starved like the stages, so the latch never outruns the ring at low current
+    # Unstarved, so an off ring keeps every pair complementary; weak, so a starved stage
+    # still flips it. The sixteen stages alone form an even loop with a static state,
+    # which the pairs break.
     net.section("Cross-coupled pairs")
     for m in range(16):
-        q = m % 4
-        net.fet("n", ring(m), ring(m + 8), f"rail_n{q}", "VSS", p["CROSS_N"], p["CROSS_N_LENGTH"], "about a third of a stage")
-        net.fet("p", ring(m), ring(m + 8), f"rail_p{q}", "VDD", p["CROSS_P"], 0.15, "about a third of a stage")
+        net.fet("n", ring(m), ring(m + 8), "VSS", "VSS", p["CROSS_N"], p["CROSS_LENGTH"], "weak latch, breaks the static state")
+        net.fet("p", ring(m), ring(m + 8), "VDD", "VDD", p["CROSS_P"], p["CROSS_LENGTH"], "weak latch, breaks the static state")
 
     net.section("Stop hold")
-    net.fet("n", ring(0), "stop", "VSS", "VSS", STOP_N, 0.15, "overrides a starved stage")
-    net.fet("p", ring(8), "stop_n", "VDD", "VDD", STOP_P, 0.15, "overrides a starved stage")
+    net.fet("n", ring(0), "stop", "VSS", "VSS", p["HOLD_N"], 0.15, "overrides a starved stage")
+    net.fet("p", ring(8), "stop_n", "VDD", "VDD", p["HOLD_P"], 0.15, "overrides a starved stage")
 
     # One header and footer for all sixteen: the rail ripple repeats every T/16 and is the same for every phase
     net.section("Auxiliary inputs")
@@ -122,14 +118,21 @@ def build(p):
         net.fet("p", target, common(j), "aux_head", "VDD", p["AUX_P"], p["AUX_LENGTH"], "weak so the ring is steered, not forced")
         net.fet("n", target, common(j), "aux_foot", "VSS", p["AUX_N"], p["AUX_LENGTH"], "weak so the ring is steered, not forced")
 
+    # One small inverter a node carries the eight segment inputs, so the ring node
+    # sees one gate instead of eight and the common-mode loop through aux is inverting.
+    net.section("Segment pre-drivers")
+    for k in range(16):
+        net.fet("n", f"pre{k}", ring(k), "VSS", "VSS", p["PRE_N"], 0.15, "drives eight segment inputs at fan-out 3")
+        net.fet("p", f"pre{k}", ring(k), "VDD", "VDD", p["PRE_P"], 0.15, "2x nfet for equal edges")
+
     net.section("Output segments")
     for i, (wn, ln, wp) in enumerate(p["SEGMENTS"]):
         for pair in range(8):
             net.fet("p", f"head{i}_{pair}", f"seg{i}_n", "VDD", "VDD", round(2 * wp, 2), 0.15, "shared by one complementary pair")
             net.fet("n", f"foot{i}_{pair}", f"seg{i}", "VSS", "VSS", round(2 * wn, 2), 0.15, "shared by one complementary pair")
             for k in (pair, pair + 8):
-                net.fet("p", common(k), ring(k + 8), f"head{i}_{pair}", "VDD", wp, 0.15, "segment drive weight")
-                net.fet("n", common(k), ring(k + 8), f"foot{i}_{pair}", "VSS", wn, ln, "segment drive weight")
+                net.fet("p", common(k), f"pre{k}", f"head{i}_{pair}", "VDD", wp, 0.15, "segment drive weight")
+                net.fet("n", common(k), f"pre{k}", f"foot{i}_{pair}", "VSS", wn, ln, "segment drive weight")
 
     net.section("Common-node varactors")
     for i in range(VARACTOR_SEGMENTS):

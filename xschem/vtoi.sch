@@ -64,11 +64,11 @@ C {lab_pin.sym} 380 960 0 0 {name=l32 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 420 930 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 960 0 1 {name=l34 sig_type=std_logic lab=VDD}
 T {sets ring PMOS current equal to NMOS} 490 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1080 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1080 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {lab_pin.sym} 400 1050 0 1 {name=l35 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 400 1110 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {absorbs the gate charge of a joining ring} 490 1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1200 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {14 pF, ten times the starving gates of a joining ring} 490 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1200 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {lab_pin.sym} 400 1170 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 1230 0 1 {name=l38 sig_type=std_logic lab=pbias}
-T {absorbs the gate charge of a joining ring} 490 1180 0 0 0.2 0.2 {}
+T {14 pF, ten times the starving gates of a joining ring} 490 1180 0 0 0.2 0.2 {}
