@@ -13,11 +13,47 @@ Each entry is a failure met while building Caudal, its cause and the fix taken.
 
 The first cut of the sub-ring ran at 399 to 418 MHz in band 0 over the whole
 control range at tt (one ring, cell bench). Its own load limited it: main
-inverters of 2/6 um loaded each other, eight segment-buffer inputs and the
-cross-coupled pairs added more, and starving devices of 12/48 um shared by four
-inverters never limited the current. The ring was resized so that the starving
-devices set the current, with small main inverters, weak cross-coupled pairs and
-minimum segment inputs; the band capacitors set the range.
+inverters of 2/6 um loaded each other, eight segment-buffer inputs sat on every
+ring node, and starving devices of 12/48 um shared by four inverters never
+limited the current. A second cut moved the cross-coupled pairs onto the starved
+rails and added rail decoupling, and then stalled in a static state with
+ring(k) equal to ring(k+8) at low current. The ring now has one pre-driver on
+each node that carries the eight segment inputs, starving devices of its own
+on every node, and weak unstarved cross-coupled pairs (0.42 um, L = 0.3 um).
+Its PMOS starving devices are five times the NMOS width, because at the bias
+vtoi gives the kit's PMOS carries less than half the NMOS current.
+
+Its gain is still low: about 65 MHz/V at 625 MHz in band 1 at tt (one ring,
+schematic, sub-ring sizing bench), against the 250 to 400 MHz/V the loop was
+designed for, because the ring is only partly starve-limited. The pump gain
+code runs out at 15 and the loop closes at about 0.4 of its nominal gain.
+
+Shared starving rails
+---------------------
+
+With one starving pair shared by four nodes, the floating rails of an off ring
+joined ring nodes of different phase through the main inverters, the same fault
+that the second reading found in shared segment headers (S1). A hold of the off
+ring's nodes then fought itself through those rails. Per-node starving devices
+remove the path, and the starving gates rather than their sources are switched
+by en2.
+
+Starving-gate charge
+--------------------
+
+Sixteen starving devices a polarity load each bias line with about a
+picofarad a ring. When a ring's en2 rose, its gates shared charge with the bias
+line and the ring ran far below its frequency for tens of nanoseconds. The
+starving devices use the minimum length and vtoi carries 14 pF on each bias
+line. A ring that joins in lock still dips the shared bias by about a tenth of
+its gate charge ratio; the join run must show what that costs.
+
+MIM multiplier
+--------------
+
+The kit's MIM model ignores MF; only the m= that xschem writes beside it
+multiplies. Band capacitors are therefore binary by area (sides 1, 1.41 and
+2 um).
 
 2. Operating point of the rings
 ===============================

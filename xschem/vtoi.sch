@@ -24,16 +24,16 @@ C {lab_pin.sym} 380 120 0 0 {name=l6 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 420 150 0 1 {name=l7 sig_type=std_logic lab=source}
 C {lab_pin.sym} 420 120 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {low threshold and small overdrive for headroom at 1.3 V} 490 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 400 240 0 0 {name=R1 L=76 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 240 0 0 {name=R1 L=30 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 270 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 400 210 0 1 {name=l10 sig_type=std_logic lab=source}
 C {lab_pin.sym} 380 240 0 0 {name=l11 sig_type=std_logic lab=VSS}
-T {sets the slope of current against vctrl} 490 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 400 360 0 0 {name=R2 L=48 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {slope: starving current 0.6 to 1.4 of centre over the control range} 490 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 360 0 0 {name=R2 L=80 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 390 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 400 330 0 1 {name=l13 sig_type=std_logic lab=input}
 C {lab_pin.sym} 380 360 0 0 {name=l14 sig_type=std_logic lab=VSS}
-T {floor current sets the bottom of the range} 490 340 0 0 0.2 0.2 {}
+T {floor current keeps the ring running at 0.5 V} 490 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=M3 W=8 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 510 0 1 {name=l15 sig_type=std_logic lab=input}
 C {lab_pin.sym} 380 480 0 0 {name=l16 sig_type=std_logic lab=input}

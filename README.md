@@ -1,0 +1,81 @@
+# Caudal
+
+Caudal is a 16-phase clock PLL IP for the receive side of a four-lane serial
+PHY, on SKY130 at 1.8 V. It multiplies a 31.25 MHz reference by N = 16 to 24
+and sends sixteen equally spaced phases from 500 to 750 MHz to four eighth-rate
+lanes, so each lane runs at 4 to 6 Gb/s. The oscillator uses the parallel-ring
+technique: three identical eight-stage current-starved sub-rings drive shared
+common phase nodes through segmented enable buffers, so one, two or three rings
+can run and power can be traded for jitter while the loop stays locked
+(*A multi-phase PLL with one to three parallel sub-VCOs for a reconfigurable
+eighth-rate 25 Gb/s CDR*, sections II.A and II.B).
+
+This is a first cut: every analog block exists on transistors and the loop
+locks at 625 MHz at the typical corner, while most rows of the specification
+are still open (section 3).
+
+## 1. Block diagram
+
+```
+REF 31.25 MHz -> ref_buffer -> pfd -> charge_pump -> loop_filter -> vctrl -> vtoi -> nbias, pbias
+                                ^     (N, gain code,                                       |
+                                |      presets, cp_en)                        subring x3 -> vc0..vc15
+               program_counter, swallow_counter <- prescaler 4/5 <- tap_buffer <- vc0         |
+               (dummy tap_buffer on vc1..vc15)                 phase_buffer x16 -> PH0..PH15 -> sampler_load x16
+                                           bias (beta multiplier) -> vtoi, charge_pump
+```
+
+Leaf cells are xschem schematics in `xschem/`; the levels above them are
+hand-written SPICE in `spice/` (`vco.spice`, `divider.spice`, `caudal_pll.spice`).
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Open items
+
+Every row that is not met, and every part of the specification that is not
+built yet, is listed with its reason in `signoff/pending`, which CI prints.
+The logic (start-up sequencer, band search, ring-enable sequencer, lock
+detection, registers, standby), the fitted behavioural model with its jitter
+budget, the sub-ring layout, the spacing and spur benches and the planted
+faults are not built yet. Until the sequencer exists, the loop runs drive the
+ring enables, segments, resets and stop through kit standard cells
+(`sky130_fd_sc_hd__buf_1`) from a piecewise-linear stimulus.
+
+## 4. Set-up and commands
+
+The machine needs ngspice 45, xschem, OpenVAF, GNU make, Python 3, the sky130A
+kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run
+whose last line reads `SIGNOFF PASS` is signed off; today the verdict is
+`SIGNOFF OPEN`, because rows stand on the pending list.
+
+The typical transistor loop run, with its figures:
+
+    make loop
+
+The tests that CI runs (Python packages, netlists, unit tests, `signoff run`
+on every configuration in `signoff/`, then the pending list):
+
+    bash .ci/run
+
+`make test` is the same without the package install. `make bands` runs the
+ring bench at typical, `make cell-bench CELL=name` one cell's bench, and
+`CAUDAL_LOOP=join make loop` the plan's whole 3.35 us transistor run with the
+join of rings 2 and 3 (several CPU-hours; not part of CI).
+
+## 5. Repository
+
+The following table gives the main folders.
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells: device lists (`.net`) and the xschem sheets placed from them by `tools/schematic.py` |
+| `spice/` | hand-written levels: vco, divider, whole IP |
+| `benches/` | ring bench (`bands.py`), loop bench (`loop.py`), cell benches (`cells/`) |
+| `caudal/` | measurements and deck builders used by the benches |
+| `model/` | behavioural oscillator (Verilog-A) and loop deck |
+| `signoff/` | sign-off configuration, the specification's limits, pending list |
+| `doc/` | datasheet, design review, design notes |
+| `tests/` | unit tests of every measurement |
+| `tools/` | schematic placement and the sub-ring generator |
