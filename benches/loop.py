@@ -35,11 +35,15 @@ def find_lock(corner, folder):
     for _ in range(8):
         points = [(v, band, (8, 0, 0)) for v in coarse]
         tried[band] = [f for f, _ in pll.ring_points(corner, points, folder / f"band{band}", f"band{band}", stop_time=16e-9)]
-        low, high = tried[band][0], tried[band][-1]
-        step = 1 if TARGET < low else -1 if TARGET > high else 0
-        if step == 0 or not 0 <= band + step <= 7 or band + step in tried:
+        low, middle, high = tried[band]
+        if low <= TARGET <= high:
             break
-        band += step
+        # about 8 % a band; code 7 is the slowest
+        step = int(np.clip(round(np.log(middle / TARGET) / np.log(1.08)), -3, 3)) or (1 if TARGET < low else -1)
+        following = int(np.clip(band + step, 0, 7))
+        if following == band or following in tried:
+            break
+        band = following
     guess, _ = pll.lock_point(tried[band], coarse, TARGET)
     fine = [guess - 0.04, guess + 0.04]
     found = [f for f, _ in pll.ring_points(corner, [(v, band, (8, 0, 0)) for v in fine], folder / "fine", "fine", stop_time=16e-9)]

@@ -101,14 +101,8 @@ def lock_error(reference, feedback, start, stop, cycles=None):
 
 
 def output_phase(reference, output, period, start, stop):
-    """Time from each reference edge in the window to the output edge nearest it, folded into +-period/2."""
-    reference, output = np.asarray(reference, float), np.asarray(output, float)
-    chosen = reference[(reference >= start) & (reference < stop)]
-    if chosen.size == 0:
-        raise MeasureError(f"no reference edge between {start:g} and {stop:g} s")
-    if output.size == 0:
-        raise MeasureError("no output edge at all")
-    offsets = np.array([output[np.argmin(np.abs(output - edge))] - edge for edge in chosen])
+    """Time from each reference edge in the window to the output edge nearest it, within +-period/2."""
+    offsets = phase_errors(reference, output, start, stop)
     if np.any(np.abs(offsets) > period / 2 * 1.001):
         raise MeasureError("an output edge is missing near a reference edge")
     return offsets

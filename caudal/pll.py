@@ -54,6 +54,16 @@ def static_codes(ratio, band, gain, segments):
     return levels
 
 
+def ring_held(vdd):
+    """The held state of every ring as initial conditions: nodes 0 to 7 low, 8 to 15 high.
+
+    Off rings are free latches in a loop with the common nodes, and without these the
+    operating point fails at ff_cold and falls back to a slow transient start.
+    """
+    values = [f"v(xpll.xvco.x{ring}.ring{k})={0 if k < 8 else vdd:g}" for ring in (1, 2, 3) for k in range(16)]
+    return ".ic " + " ".join(values)
+
+
 def starting(vdd, level):
     """PWL of an en2 line: low at the operating point, then at its level."""
     return f"pwl(0 0 {EN2_RISE:g} 0 {EN2_RISE + 50e-12:g} {level * vdd:g})"
@@ -81,7 +91,7 @@ def ring_deck(corner, points, stop_time=30e-9, phases=False):
             lines.append(f"v_{name} {name} 0 {starting(vdd, fixed[name])}")
         elif name != "stop":
             lines.append(f"v_{name} {name} 0 dc {fixed[name] * vdd:g}")
-    lines += [".option method=trap klu", ".control", "set wr_vecnames=0"]
+    lines += [ring_held(vdd), ".option method=trap klu", ".control", "set wr_vecnames=0"]
     for index, (vctrl, band, segments) in enumerate(points):
         levels = static_codes(20, band, 8, segments) | {"div_rst": 1, "pfd_rst": 1, "cp_en": 0}
         lines.append(f"alter vcontrol dc={vctrl:g}")
@@ -203,6 +213,7 @@ def loop_deck(corner, vlock, band, gain, ratio, timeline, filter_nodes, segments
              "rref ref_src ref_in 50", "", "* controls through kit buffers"]
     lines += buffered_controls(vdd, stepped)
     lines.append(".ic " + " ".join(f"v({node})={vlock:.6g}" for node in filter_nodes))
+    lines.append(ring_held(vdd))
     saved = "v(ref) v(fb) v(ph0) v(vctrl) i(vsupply) v(xpll.up) v(xpll.dn)"
     lines += [".option method=trap klu", ".control", "set wr_vecnames=0", f"save {saved}",
               f"tran {MAX_STEP:g} {timeline.stop_time:.6g}", f"wrdata {wave} {saved}", "quit", ".endc", ".end"]
