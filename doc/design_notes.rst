@@ -63,6 +63,13 @@ stepping both failed on the operating point and the run then crawled. Every
 deck now starts the rings with en2 low and stop high, raises en2 at 0.3 ns and
 releases stop at 2 ns, as the wake sequence does.
 
+At ff_cold the operating point still failed: with en2 low every pair of an off
+ring is a free latch in a loop through the pre-drivers, the segments, the
+common nodes and the auxiliary inputs, and ngspice fell back to a transient
+start of about five minutes a run. The decks now give every ring node its held
+level as an initial condition (nodes 0 to 7 low, 8 to 15 high), which is the
+state that stop leaves, and the operating point converges at once.
+
 3. Multi-finger devices binned by total width
 =============================================
 
@@ -110,3 +117,12 @@ settling run with behavioural oscillator and divider fitted to the ring bench
 around the transistor PFD, pump and filter, and ten reference cycles of the
 whole transistor deck started in lock. The join has no such split; its run is a
 make target outside CI (section 7 of the datasheet gives its state).
+
+8. Ring-bench window
+====================
+
+At 0.5 V the slowest band with three rings runs near 270 MHz at tt and 220 MHz
+at ss_hot (ring bench, schematic), so a 10 ns measuring window held fewer than
+three rising edges and the bench stopped. The band points now run for 22 ns and
+measure from 4 ns.
+

@@ -35,9 +35,10 @@ The following table lists the first review's findings.
        2,400 devices in all (650 a sub-ring), decks save only the nodes the
        figures need, the first loop work times 100 ns of the whole deck.
      - loop bench, cpu_minutes at every corner. The timing showed about four
-       CPU-hours a corner for the whole 3.35 us run even at 2,330 devices, so
+       CPU-hours a corner for the whole 3.35 us run at about 2,400 devices, so
        lock uses the specification's split and the join run is a make target
-       outside CI (design notes, entry 7).
+       outside CI (design notes, entry 7). The first cut holds 2,492
+       transistors, 687 in a sub-ring, over the budget of 2,400 and 650.
    * - R2
      - serious
      - The filter resistor alone moves loop gain from 0.83 to 1.21 over the
