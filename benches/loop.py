@@ -63,9 +63,9 @@ def first_feedback(corner, folder, codes, segments=(8, 0, 0)):
     edges, supply, _ = pll.read_loop(folder / "open.txt", corner.vdd)
     feedback = edges["fb"][edges["fb"] > trial.div_release + RATIO / TARGET / 2]
     references = edges["ref"][edges["ref"] > trial.first_ref - pll.REF_PERIOD / 2]
-    if feedback.size == 0 or references.size == 0:
-        raise measure.MeasureError("no feedback or reference edge with the loop open")
-    return feedback[0], references[0] - trial.first_ref
+    if feedback.size < 2 or references.size == 0:
+        raise measure.MeasureError("fewer than two feedback edges or no reference edge with the loop open")
+    return feedback[0], references[0] - trial.first_ref, feedback[1] - feedback[0]
 
 
 def settling(corner, folder, vlock, kvco, band, gain):
@@ -90,7 +90,7 @@ def settling(corner, folder, vlock, kvco, band, gain):
 
 def join_run(corner, folder, codes):
     """The plan's whole timeline on transistors: lock from the start error, then rings 2 and 3 join."""
-    fb_first, ref_delay = first_feedback(corner, folder, codes)
+    fb_first, ref_delay, _ = first_feedback(corner, folder, codes)
     timeline = pll.Timeline(first_ref=fb_first - START_ERROR)
     deck = pll.loop_deck(corner, *codes, timeline, FILTER_NODES, join=True, ref_delay=ref_delay, wave="join.txt")
     spice.run(deck, folder, "join", minutes=600)
@@ -122,8 +122,16 @@ def main(mode):
         figure("cpu_minutes", spice.cpu_minutes())
         return
 
-    # ten reference cycles on transistors, started in lock
-    fb_first, ref_delay = first_feedback(corner, folder, codes)
+    # ten reference cycles on transistors, started in lock. The ring points run
+    # while the starving bias still settles from en2, so the control voltage is
+    # corrected once from the FB period of the whole deck.
+    _, _, period = first_feedback(corner, folder, codes)
+    figure("open_frequency_mhz", RATIO / period / 1e6)
+    vlock -= (RATIO / period - TARGET) / kvco
+    figure("vlock_loop_v", vlock)
+    codes = (vlock, band, gain, RATIO)
+    fb_first, ref_delay, period = first_feedback(corner, folder, codes)
+    figure("open_frequency_loop_mhz", RATIO / period / 1e6)
     figure("ref_buffer_delay_ps", ref_delay * 1e12)
     timeline = pll.Timeline(first_ref=fb_first, stop_time=fb_first + (LOCK_CYCLES + 0.5) * pll.REF_PERIOD)
     deck = pll.loop_deck(corner, *codes, timeline, FILTER_NODES, ref_delay=ref_delay)
@@ -133,7 +141,9 @@ def main(mode):
     errors = measure.phase_errors(edges["ref"], edges["fb"], *window)
     counts = measure.edges_between(edges["fb"][edges["fb"] >= window[0]], edges["ph0"])
     references = edges["ref"][(edges["ref"] >= window[0]) & (edges["ref"] < window[1])]
-    net = measure.pulse_widths(edges["up"], edges["up_fall"], references) - measure.pulse_widths(edges["dn"], edges["dn_fall"], references)
+    reach = pll.REF_PERIOD / 2
+    net = (measure.pulse_widths(edges["up"], edges["up_fall"], references, reach)
+           - measure.pulse_widths(edges["dn"], edges["dn_fall"], references, reach))
     figure("lock_error_ps", measure.lock_error(edges["ref"], edges["fb"], *window, cycles=LOCK_CYCLES) * 1e12)
     figure("count_error", int(np.max(np.abs(counts - RATIO))))
     figure("wrong_corrections", measure.wrong_corrections(errors, net, SIGN_THRESHOLD))

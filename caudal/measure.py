@@ -146,19 +146,20 @@ def edges_between(gates, edges):
     return np.array([np.count_nonzero((edges >= start) & (edges < stop)) for start, stop in zip(gates[:-1], gates[1:])])
 
 
-def pulse_widths(rises, falls, starts):
-    """Width of the pulse that rises nearest after each start time (0 where none rises within 2 ns)."""
+def pulse_widths(rises, falls, starts, reach=2e-9):
+    """Width of the pulse that rises nearest each start time, within reach (0 where none does)."""
     rises, falls = np.asarray(rises, float), np.asarray(falls, float)
     widths = []
     for start in np.asarray(starts, float):
-        after = rises[(rises >= start - 1e-9) & (rises < start + 2e-9)]
-        if after.size == 0:
+        near = rises[np.abs(rises - start) <= reach]
+        if near.size == 0:
             widths.append(0.0)
             continue
-        ends = falls[falls > after[0]]
+        rise = near[np.argmin(np.abs(near - start))]
+        ends = falls[falls > rise]
         if ends.size == 0:
-            raise MeasureError(f"the pulse rising at {after[0]:g} s never falls")
-        widths.append(ends[0] - after[0])
+            raise MeasureError(f"the pulse rising at {rise:g} s never falls")
+        widths.append(ends[0] - rise)
     return np.array(widths)
 
 

@@ -110,7 +110,42 @@ CHARACTERISTICS
 The following table gives the transistors of each block, counted as netlist
 instances (a kit device with mult counts once).
 
-BLOCKS
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 46
+
+   * - Block
+     - Each
+     - In the IP
+     - Note
+   * - subring
+     - 687
+     - 2,061
+     - three instances; 48 MIM band capacitors each
+   * - charge_pump
+     - 108
+     - 108
+     - steered sources, replica and dummy-node amplifiers, N and G DACs
+   * - divider (prescaler, program and swallow counters)
+     - 115
+     - 115
+     - TSPC 4/5 prescaler, Johnson program counter, swallow decode
+   * - pfd
+     - 28
+     - 28
+     - reset path of about 350 ps
+   * - phase_buffer, sampler_load, tap_buffer
+     - 4, 2, 4
+     - 160
+     - sixteen of each
+   * - bias, vtoi, ref_buffer
+     - 9, 7, 4
+     - 20
+     -
+   * - Total
+     -
+     - 2,492
+     - budget 2,400, and 650 a sub-ring; both are exceeded (design review, R1)
 
 6. Verification status
 ======================

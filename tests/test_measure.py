@@ -188,6 +188,15 @@ def test_pulse_widths_known_answer():
         measure.pulse_widths(rises, falls[:1], starts)
 
 
+def test_pulse_widths_reach_a_leading_pulse():
+    starts = np.array([32e-9])
+    rises = np.array([28e-9, 32.05e-9])
+    falls = np.array([32.4e-9, 32.4e-9])
+    assert measure.pulse_widths(rises[:1], falls[:1], starts) == pytest.approx([0.0])
+    assert measure.pulse_widths(rises[:1], falls[:1], starts, reach=16e-9) == pytest.approx([4.4e-9])
+    assert measure.pulse_widths(rises, falls, starts, reach=16e-9) == pytest.approx([0.35e-9])
+
+
 def test_wrong_corrections_sign():
     errors = np.array([20e-12, -20e-12, 1e-13, 30e-12])
     assert measure.wrong_corrections(errors, np.array([19e-12, -21e-12, -1e-12, 29e-12]), 2e-12) == 0

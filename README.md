@@ -30,7 +30,33 @@ hand-written SPICE in `spice/` (`vco.spice`, `divider.spice`, `caudal_pll.spice`
 
 ## 2. Results
 
-RESULTS_TABLE
+The following table gives the figures of the first cut. Every figure comes from
+the schematic netlists (no layout exists yet), from the bench and corner named,
+in runs of `signoff sim` on the committed design. Limits are the specification's.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Lock error, ten REF cycles on transistors started in lock | LOCK_TT ps | 50 ps | loop bench, lock run, tt |
+| Oscillator cycles per FB period minus N | COUNT_TT | 0 | loop bench, lock run, tt |
+| Cycles with the pump pulse against the phase error | WRONG_TT | 0 | loop bench, lock run, tt |
+| Settling from 0.2 ns, largest error in the ten REF cycles before 0.8 us | 21.1 ps tt, 18.8 ps ff_cold | 50 ps | loop bench, settling run (behavioural oscillator and divider fitted at the corner, transistor PFD, pump and filter) |
+| Lock point at 625 MHz, one ring | band 1, 0.874 V, 190 MHz/V, gain code 13 | | loop bench, ring points, tt |
+| Lock point at 625 MHz, one ring | band 5, 0.819 V, 207 MHz/V, gain code 12 | | loop bench, ring points, ff_cold |
+| Lock point at ss_hot | no band reaches 625 MHz (fastest band 474 to 564 MHz) | | loop bench, ring points, ss_hot |
+| Supply power, one ring / three rings, 625 MHz | POWER1 / POWER3 mW | 40 mW (three rings) | loop bench, lock run (one ring) and open-loop run (three rings), tt |
+| One-ring power as a share of three-ring power | RATIO % | 55 % (stretch) | loop bench, tt |
+| Slowest-band bottom (fmin) | 353 MHz tt, 266 MHz ss_hot, FMIN_FF MHz ff_cold | at most 500 MHz | ring bench |
+| Fastest-band top (fmax) | 743 MHz tt, 559 MHz ss_hot, FMAX_FF MHz ff_cold | at least 750 MHz | ring bench |
+| Smallest adjacent-band overlap | 13.1 % tt, 1.3 % ss_hot, OVL_FF % ff_cold | at least 5 % | ring bench |
+| Free-running change, one ring to two / three | -2.1 / -3.0 % tt, -3.2 / -4.8 % ss_hot | 0.2 % (join budget) | ring bench, fixed vctrl |
+| Adjacent-phase spacing error, one / three rings, no mismatch | 33.6 / 8.2 ps tt, 37.7 / 14.0 ps ss_hot | 10 ps (own row, one ring) | ring bench |
+| Transistors | 2,492 (687 a sub-ring) | 2,400 (650) | netlist count |
+| CPU time | CPU_LOOP | 30 min a corner (plan) | loop and ring benches |
+
+The join of rings 2 and 3 in lock has not been simulated on transistors: the
+whole 3.35 us transistor run would take about four CPU-hours a corner (design
+notes, entry 7). Random jitter, relock, bandwidth, phase margin, spur and
+spacing over mismatch have no bench yet.
 
 ## 3. Open items
 
