@@ -102,7 +102,73 @@ released one reference half-cycle before the first compared edge.
 4. Characteristics
 ==================
 
-CHARACTERISTICS
+The following table gives the first cut's figures. Each comes from the
+schematic netlists at the corner named; the runs are described in section 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 12 18
+
+   * - Figure
+     - Value
+     - Limit
+     - Run
+   * - Settling from a 0.2 ns phase error, largest error in the ten REF
+       cycles before 0.8 us
+     - 21.1 ps tt, 18.8 ps ff_cold; ss_hot not run
+     - 50 ps
+     - settling run
+   * - Lock error, ten REF cycles on transistors started in lock
+     - LOCK_TT
+     - 50 ps
+     - lock run, tt
+   * - Lock point at 625 MHz, one ring
+     - band 1, 0.874 V, 190 MHz/V, gain code 13 (tt); band 5, 0.819 V,
+       207 MHz/V, gain code 12 (ff_cold); no band reaches 625 MHz at ss_hot
+     -
+     - ring points of the loop bench
+   * - Supply power at 625 MHz, one ring
+     - 11.5 mW
+     -
+     - lock run, tt
+   * - Slowest-band bottom, fastest-band top, smallest overlap
+     - 353 MHz, 743 MHz, 13.1 % (tt); 266 MHz, 559 MHz, 1.3 % (ss_hot);
+       498.9 MHz, 963.9 MHz, 16.6 % (ff_cold)
+     - 500 MHz, 750 MHz, 5 %
+     - ring bench
+   * - Free-running change at fixed vctrl, one ring to two and to three
+     - -2.1 % and -3.0 % (tt); -3.2 % and -4.8 % (ss_hot)
+     - 0.2 %
+     - ring bench
+   * - Adjacent-phase spacing error without mismatch, one, two, three rings
+     - 33.6, 16.6, 8.2 ps (tt); 37.7, 22.1, 14.0 ps (ss_hot)
+     - 10 ps
+     - ring bench
+   * - Charge pump, UP and DOWN at N = 20, G = 8, vctrl 0.9 V
+     - 95.8 uA, mismatch 0.01 % (tt)
+     -
+     - pump cell bench
+   * - Pump offset with matched 300 ps pulses
+     - -7.1 ps tt, -5.0 ps ss_hot, -2.5 ps ff_cold
+     -
+     - pump cell bench
+   * - Pump leakage, cp_en low
+     - 32 pA at ss_hot
+     - 1 nA (relock budget)
+     - pump cell bench
+   * - Divider ratio, first FB edge after reset
+     - exactly N for N = 16 to 24; first edge on clock edge N
+     -
+     - divider cell bench, tt and ff_cold
+   * - Phase-buffer edge into a sampler load, 20-80 %
+     - 54.6 ps rise, 51.6 ps fall at ss_hot, 750 MHz
+     -
+     - phase-buffer cell bench
+
+The filter is R = 8.4 kohm, C1 = 45 pF and C2 = 2.3 pF, set for fc = 1.9 MHz and
+b = 20 at Icp = 100 uA, N = 20 and Kvco = 300 MHz/V. With the measured 190 MHz/V
+the gain code runs to 13 of its 15, so the loop closes at about 1.03 of its
+nominal gain at tt.
 
 5. Blocks
 =========
@@ -150,9 +216,36 @@ instances (a kit device with mult counts once).
 6. Verification status
 ======================
 
-STATUS
+Every block was simulated at tt in its own cell bench with its real load, and
+the pump, divider and phase buffers also at ss_hot and ff_cold. The ring and
+loop benches ran at all three corners. The following were not run or not built:
+the plan's whole 3.35 us transistor run with the join of rings 2 and 3 (section
+7), the model bench (bandwidth, phase margin, jitter, relock, agreement with
+transistors), the spur and spacing benches, the logic and its flow, the
+sub-ring layout, the planted faults and the crossing corners. The pending list
+(``signoff/pending``) names each with its reason, and no figure above replaces
+it.
+
+At ss_hot the fastest band tops at 564 MHz with one ring, so the loop bench
+stops there and every row judged at that corner stays open. The ring's
+free-running frequency falls by 2 to 5 % when rings join at a fixed control
+voltage, so the varactor compensation does not work yet, and its one-ring
+phase spacing is 34 to 38 ps.
 
 7. Loop runs and CPU time
 =========================
 
-CPUTIME
+The whole transistor deck (2,492 transistors plus the stimulus buffers) runs at
+about 90 ms of CPU a time point with KLU, at about 21 ps a time point. The
+plan's 3.35 us run with the join would take about four CPU-hours a corner, so
+CI runs the specification's split for lock:
+
+- a settling run, with a Verilog-A oscillator and divider fitted to the loop
+  bench's ring points at the corner around the transistor PFD, pump, filter,
+  bias and reference buffer, from a 0.2 ns start error to 0.8 us;
+- ten REF cycles of the whole transistor deck started in lock, with the control
+  voltage set from the ring points and corrected once from the FB period of an
+  open-loop run of the same deck.
+
+The join run is ``CAUDAL_LOOP=join make loop``; it has not been run. CPU time of
+the benches, one thread each: CPU_TABLE

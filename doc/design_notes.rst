@@ -23,10 +23,12 @@ on every node, and weak unstarved cross-coupled pairs (0.42 um, L = 0.3 um).
 Its PMOS starving devices are five times the NMOS width, because at the bias
 vtoi gives the kit's PMOS carries less than half the NMOS current.
 
-Its gain is still low: about 65 MHz/V at 625 MHz in band 1 at tt (one ring,
-schematic, sub-ring sizing bench), against the 250 to 400 MHz/V the loop was
-designed for, because the ring is only partly starve-limited. The pump gain
-code runs out at 15 and the loop closes at about 0.4 of its nominal gain.
+Its gain was then only about 41 MHz/V at 625 MHz (loop bench ring points, tt),
+because vtoi moved the starving current by just 1.4 times over the control
+range, and the pump gain code ran out at 15. A steeper vtoi (degeneration
+resistor L = 30 instead of 76, floor resistor L = 80 instead of 48) moves the
+current 0.6 to 1.4 times its centre, and the gain at 625 MHz is now 190 MHz/V
+at tt and 207 MHz/V at ff_cold (loop bench ring points, schematic).
 
 Shared starving rails
 ---------------------
@@ -126,3 +128,14 @@ at ss_hot (ring bench, schematic), so a 10 ns measuring window held fewer than
 three rising edges and the bench stopped. The band points now run for 22 ns and
 measure from 4 ns.
 
+9. Ring points slower than the running loop
+===========================================
+
+The first lock run on transistors at tt started with the control voltage that
+the ring points gave for 625 MHz, and the oscillator ran at 645 MHz: the ring
+points measure from 4 ns after stop is released, while the starving bias is
+still recovering from the charge of the gates that en2 connected. The loop
+slewed vctrl by 0.18 V in ten REF cycles and the FB error grew to 4.5 ns. The
+loop bench now measures the FB period of the whole deck with the loop open and
+corrects the control voltage once by the measured gain before the lock run.
+The lasting fix is to start the rings with their bias already settled.

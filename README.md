@@ -45,9 +45,9 @@ in runs of `signoff sim` on the committed design. Limits are the specification's
 | Lock point at ss_hot | no band reaches 625 MHz (fastest band 474 to 564 MHz) | | loop bench, ring points, ss_hot |
 | Supply power, one ring / three rings, 625 MHz | POWER1 / POWER3 mW | 40 mW (three rings) | loop bench, lock run (one ring) and open-loop run (three rings), tt |
 | One-ring power as a share of three-ring power | RATIO % | 55 % (stretch) | loop bench, tt |
-| Slowest-band bottom (fmin) | 353 MHz tt, 266 MHz ss_hot, FMIN_FF MHz ff_cold | at most 500 MHz | ring bench |
-| Fastest-band top (fmax) | 743 MHz tt, 559 MHz ss_hot, FMAX_FF MHz ff_cold | at least 750 MHz | ring bench |
-| Smallest adjacent-band overlap | 13.1 % tt, 1.3 % ss_hot, OVL_FF % ff_cold | at least 5 % | ring bench |
+| Slowest-band bottom (fmin) | 353 MHz tt, 266 MHz ss_hot, 498.9 MHz ff_cold | at most 500 MHz | ring bench |
+| Fastest-band top (fmax) | 743 MHz tt, 559 MHz ss_hot, 963.9 MHz ff_cold | at least 750 MHz | ring bench |
+| Smallest adjacent-band overlap | 13.1 % tt, 1.3 % ss_hot, 16.6 % ff_cold | at least 5 % | ring bench |
 | Free-running change, one ring to two / three | -2.1 / -3.0 % tt, -3.2 / -4.8 % ss_hot | 0.2 % (join budget) | ring bench, fixed vctrl |
 | Adjacent-phase spacing error, one / three rings, no mismatch | 33.6 / 8.2 ps tt, 37.7 / 14.0 ps ss_hot | 10 ps (own row, one ring) | ring bench |
 | Transistors | 2,492 (687 a sub-ring) | 2,400 (650) | netlist count |
