@@ -13,7 +13,7 @@ Vss vss 0 0
 Xbias ib_vtoi ib_cp vdd vss bias
 
 * loads: diode of the vtoi input and the pump's ibias port
-XMload ib_vtoi ib_vtoi vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMload ib_vtoi ib_vtoi vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcp vss vss vss vss vss vss vss vss vss vss vss vss vss vss ib_cp vc vdd vss charge_pump
 Xlf vc vss loop_filter
 

@@ -13,7 +13,7 @@ Vss vss 0 0
 * DC part: pump held at a control voltage by the meter source
 * -----------------------------------------------------------------------------
 Xbias1 ibv1 ib1 vdd vss bias
-XMld1 ibv1 ibv1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMld1 ibv1 ibv1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vup up 0 0
 Vdn dn 0 0
 Ven en 0 {vdd}
@@ -30,13 +30,13 @@ Vm vm 0 0.9
 * Transient part: preset into the loop filter, then matched pulses
 * -----------------------------------------------------------------------------
 Xbias2 ibv2 ib2 vdd vss bias
-XMld2 ibv2 ibv2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMld2 ibv2 ibv2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vsp0 sp0 0 pwl(0 0 0.2u 0 0.201u {vdd} 3.2u {vdd} 3.201u 0 6.2u 0 6.201u {vdd} 9.2u {vdd} 9.201u 0)
 Vsp1 sp1 0 pwl(0 0 3.2u 0 3.201u {vdd} 9.2u {vdd} 9.201u 0)
 Vsen sen 0 pwl(0 0 9.4u 0 9.401u {vdd})
 Vpulse pls 0 pulse({vdd} 0 9.5u 50p 50p 300p 32n)
-XMdrvn plsb pls vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-XMdrvp plsb pls vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMdrvn plsb pls vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdrvp plsb pls vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcp2 plsb plsb vss vss n2 vss n4 vss vss vss g3 sen sp0 sp1 ib2 vc vdd vss charge_pump
 Xlf vc vss loop_filter
 
