@@ -11,14 +11,14 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Xbias ib_v ib_cp vdd vss bias
-XMld ib_v ib_v vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMld ib_v ib_v vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * -----------------------------------------------------------------------------
 * Clock buffers: inverted sources behind kit inverters
 * -----------------------------------------------------------------------------
 .subckt driver a y vdd vss
-XMn y a vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-XMp y a vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMn y a vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 Vref refs 0 pulse({vdd} 0 10n {edge} {edge} {tref/2} {tref})
 Vfb0 fbs0 0 pulse({vdd} 0 10n {edge} {edge} {tref/2} {tref})
