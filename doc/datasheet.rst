@@ -165,6 +165,13 @@ schematic netlists at the corner named; the runs are described in section 7.
      -
      - phase-buffer cell bench
 
+The tuning curves and the settling run at tt are drawn below by
+``tools/plots.py`` from the ring-bench and loop-bench run folders.
+
+.. image:: img/tuning_tt.png
+
+.. image:: img/settling_tt.png
+
 The filter is R = 8.4 kohm, C1 = 45 pF and C2 = 2.3 pF, set for fc = 1.9 MHz and
 b = 20 at Icp = 100 uA, N = 20 and Kvco = 300 MHz/V. With the measured 190 MHz/V
 the gain code runs to 13 of its 15, so the loop closes at about 1.03 of its

@@ -53,6 +53,10 @@ in runs of `signoff sim` on the committed design. Limits are the specification's
 | Transistors | 2,492 (687 a sub-ring) | 2,400 (650) | netlist count |
 | CPU time | CPU_LOOP | 30 min a corner (plan) | loop and ring benches |
 
+The tuning curves (ring bench, tt, one ring) and the settling run at tt are
+plotted in `doc/img/tuning_tt.png` and `doc/img/settling_tt.png`; both are drawn
+by `tools/plots.py` (needs matplotlib) from the run folders of those benches.
+
 The join of rings 2 and 3 in lock has not been simulated on transistors: the
 whole 3.35 us transistor run would take about four CPU-hours a corner (design
 notes, entry 7). Random jitter, relock, bandwidth, phase margin, spur and
