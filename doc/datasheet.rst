@@ -19,9 +19,12 @@ second-order and passive (res_high_po and cap_mim_m3_1), and the pump current
 follows N and a 4-bit gain code, so the loop gain can be held constant when the
 oscillator gain moves with the corner.
 
-This edition covers the first cut. Every analog block is on transistors and the
-loop locks at 625 MHz at the typical corner. The logic, the fitted model, the
-layout and most rows of the specification are still open (section 6).
+This edition covers the first cut. Every analog block is on transistors. Around
+the transistor PFD, pump and filter, with the oscillator and divider fitted to
+the transistor ring, the loop settles into lock at 625 MHz at tt and ff_cold;
+ten REF cycles of the whole transistor deck do not hold lock yet. The logic,
+the fitted model, the layout and most rows of the specification are still open
+(section 6).
 
 2. Ports
 ========
@@ -137,11 +140,13 @@ schematic netlists at the corner named; the runs are described in section 7.
      - 500 MHz, 750 MHz, 5 %
      - ring bench
    * - Free-running change at fixed vctrl, one ring to two and to three
-     - -2.1 % and -3.0 % (tt); -3.2 % and -4.8 % (ss_hot)
+     - -2.1 % and -3.0 % (tt); -3.2 % and -4.8 % (ss_hot); +0.34 % and
+       +0.13 % (ff_cold)
      - 0.2 %
      - ring bench
    * - Adjacent-phase spacing error without mismatch, one, two, three rings
-     - 33.6, 16.6, 8.2 ps (tt); 37.7, 22.1, 14.0 ps (ss_hot)
+     - 33.6, 16.6, 8.2 ps (tt); 37.7, 22.1, 14.0 ps (ss_hot); 29.8, 13.9,
+       4.8 ps (ff_cold)
      - 10 ps
      - ring bench
    * - Charge pump, UP and DOWN at N = 20, G = 8, vctrl 0.9 V
@@ -234,10 +239,10 @@ sub-ring layout, the planted faults and the crossing corners. The pending list
 it.
 
 At ss_hot the fastest band tops at 564 MHz with one ring, so the loop bench
-stops there and every row judged at that corner stays open. The ring's
-free-running frequency falls by 2 to 5 % when rings join at a fixed control
-voltage, so the varactor compensation does not work yet, and its one-ring
-phase spacing is 34 to 38 ps.
+stops there and every row judged at that corner stays open. At tt and ss_hot
+the ring's free-running frequency falls by 3.0 to 4.8 % when three rings join
+at a fixed control voltage, so the varactor compensation does not work there
+yet, and its one-ring phase spacing is 30 to 38 ps.
 
 7. Loop runs and CPU time
 =========================

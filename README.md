@@ -10,9 +10,12 @@ can run and power can be traded for jitter while the loop stays locked
 (*A multi-phase PLL with one to three parallel sub-VCOs for a reconfigurable
 eighth-rate 25 Gb/s CDR*, sections II.A and II.B).
 
-This is a first cut: every analog block exists on transistors and the loop
-locks at 625 MHz at the typical corner, while most rows of the specification
-are still open (section 3).
+This is a first cut. Every analog block exists on transistors. With the
+oscillator and divider fitted to the transistor ring around the transistor PFD,
+pump and filter, the loop settles into lock at 625 MHz at tt and ff_cold. The
+ten REF cycles of the whole transistor deck do not hold lock yet, because the
+oscillator starts 0.5 % off frequency, and most rows of the specification are
+still open (section 3).
 
 ## 1. Block diagram
 
@@ -48,8 +51,8 @@ in runs of `signoff sim` on the committed design. Limits are the specification's
 | Slowest-band bottom (fmin) | 353 MHz tt, 266 MHz ss_hot, 498.9 MHz ff_cold | at most 500 MHz | ring bench |
 | Fastest-band top (fmax) | 743 MHz tt, 559 MHz ss_hot, 963.9 MHz ff_cold | at least 750 MHz | ring bench |
 | Smallest adjacent-band overlap | 13.1 % tt, 1.3 % ss_hot, 16.6 % ff_cold | at least 5 % | ring bench |
-| Free-running change, one ring to two / three | -2.1 / -3.0 % tt, -3.2 / -4.8 % ss_hot | 0.2 % (join budget) | ring bench, fixed vctrl |
-| Adjacent-phase spacing error, one / three rings, no mismatch | 33.6 / 8.2 ps tt, 37.7 / 14.0 ps ss_hot | 10 ps (own row, one ring) | ring bench |
+| Free-running change, one ring to two / three | -2.1 / -3.0 % tt, -3.2 / -4.8 % ss_hot, +0.34 / +0.13 % ff_cold | 0.2 % (join budget) | ring bench, fixed vctrl |
+| Adjacent-phase spacing error, one / three rings, no mismatch | 33.6 / 8.2 ps tt, 37.7 / 14.0 ps ss_hot, 29.8 / 4.8 ps ff_cold | 10 ps (own row, one ring) | ring bench |
 | Transistors | 2,492 (687 a sub-ring) | 2,400 (650) | netlist count |
 | CPU time | CPU_LOOP | 30 min a corner (plan) | loop and ring benches |
 
