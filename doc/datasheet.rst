@@ -122,7 +122,7 @@ schematic netlists at the corner named; the runs are described in section 7.
      - 50 ps
      - settling run
    * - Lock error, ten REF cycles on transistors started in lock
-     - LOCK_TT
+     - not finished in this session (the behavioural loop at the same 0.5 % offset peaks near 310 ps) (not met)
      - 50 ps
      - lock run, tt
    * - Lock point at 625 MHz, one ring
@@ -260,4 +260,4 @@ CI runs the specification's split for lock:
   open-loop run of the same deck.
 
 The join run is ``CAUDAL_LOOP=join make loop``; it has not been run. CPU time of
-the benches, one thread each: CPU_TABLE
+the benches, one thread each: loop bench 56.7 CPU-minutes at tt in the version before the second open-loop run (which adds about 8); ss_hot stops after its ring points; ff_cold was not completed. Ring bench 41.9 (tt), 28.7 (ss_hot), 74.5 (ff_cold).

@@ -39,22 +39,22 @@ in runs of `signoff sim` on the committed design. Limits are the specification's
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lock error, ten REF cycles on transistors started in lock | LOCK_TT ps | 50 ps | loop bench, lock run, tt |
-| Oscillator cycles per FB period minus N | COUNT_TT | 0 | loop bench, lock run, tt |
-| Cycles with the pump pulse against the phase error | WRONG_TT | 0 | loop bench, lock run, tt |
+| Lock error, ten REF cycles on transistors started in lock | not finished in this session (the behavioural loop at the same 0.5 % offset peaks near 310 ps) (not met) | 50 ps | loop bench, lock run, tt |
+| Oscillator cycles per FB period minus N | 0 (earlier lock-run version) | 0 | loop bench, lock run, tt |
+| Cycles with the pump pulse against the phase error | not judged yet | 0 | loop bench, lock run, tt |
 | Settling from 0.2 ns, largest error in the ten REF cycles before 0.8 us | 21.1 ps tt, 18.8 ps ff_cold | 50 ps | loop bench, settling run (behavioural oscillator and divider fitted at the corner, transistor PFD, pump and filter) |
 | Lock point at 625 MHz, one ring | band 1, 0.874 V, 190 MHz/V, gain code 13 | | loop bench, ring points, tt |
 | Lock point at 625 MHz, one ring | band 5, 0.819 V, 207 MHz/V, gain code 12 | | loop bench, ring points, ff_cold |
 | Lock point at ss_hot | no band reaches 625 MHz (fastest band 474 to 564 MHz) | | loop bench, ring points, ss_hot |
-| Supply power, one ring / three rings, 625 MHz | POWER1 / POWER3 mW | 40 mW (three rings) | loop bench, lock run (one ring) and open-loop run (three rings), tt |
-| One-ring power as a share of three-ring power | RATIO % | 55 % (stretch) | loop bench, tt |
+| Supply power, one ring / three rings, 625 MHz | 11.5 / 14.2 mW (at vctrl 0.874 V, before the control-voltage correction) | 40 mW (three rings) | loop bench, lock run (one ring) and open-loop run (three rings), tt |
+| One-ring power as a share of three-ring power | 81 % | 55 % (stretch) | loop bench, tt |
 | Slowest-band bottom (fmin) | 353 MHz tt, 266 MHz ss_hot, 498.9 MHz ff_cold | at most 500 MHz | ring bench |
 | Fastest-band top (fmax) | 743 MHz tt, 559 MHz ss_hot, 963.9 MHz ff_cold | at least 750 MHz | ring bench |
 | Smallest adjacent-band overlap | 13.1 % tt, 1.3 % ss_hot, 16.6 % ff_cold | at least 5 % | ring bench |
 | Free-running change, one ring to two / three | -2.1 / -3.0 % tt, -3.2 / -4.8 % ss_hot, +0.34 / +0.13 % ff_cold | 0.2 % (join budget) | ring bench, fixed vctrl |
 | Adjacent-phase spacing error, one / three rings, no mismatch | 33.6 / 8.2 ps tt, 37.7 / 14.0 ps ss_hot, 29.8 / 4.8 ps ff_cold | 10 ps (own row, one ring) | ring bench |
 | Transistors | 2,492 (687 a sub-ring) | 2,400 (650) | netlist count |
-| CPU time | CPU_LOOP | 30 min a corner (plan) | loop and ring benches |
+| CPU time | loop bench 56.7 CPU-minutes at tt in the version before the second open-loop run (which adds about 8); ss_hot stops after its ring points; ff_cold was not completed. Ring bench 41.9 (tt), 28.7 (ss_hot), 74.5 (ff_cold). | 30 min a corner (plan) | loop and ring benches |
 
 The tuning curves (ring bench, tt, one ring) and the settling run at tt are
 plotted in `doc/img/tuning_tt.png` and `doc/img/settling_tt.png`; both are drawn
@@ -95,7 +95,8 @@ on every configuration in `signoff/`, then the pending list):
 `make test` is the same without the package install. `make bands` runs the
 ring bench at typical, `make cell-bench CELL=name` one cell's bench, and
 `CAUDAL_LOOP=join make loop` the plan's whole 3.35 us transistor run with the
-join of rings 2 and 3 (several CPU-hours; not part of CI).
+join of rings 2 and 3 (several CPU-hours, so the loop bench's `minutes` in
+`signoff/caudal.toml` must first be raised; not part of CI and not run yet).
 
 ## 5. Repository
 
