@@ -122,7 +122,7 @@ schematic netlists at the corner named; the runs are described in section 7.
      - 50 ps
      - settling run
    * - Lock error, ten REF cycles on transistors started in lock
-     - not finished in this session (the behavioural loop at the same 0.5 % offset peaks near 310 ps) (not met)
+     - not met; the run did not finish in this session (the behavioural loop at the same 0.5 % offset peaks near 310 ps)
      - 50 ps
      - lock run, tt
    * - Lock point at 625 MHz, one ring
