@@ -21,7 +21,7 @@ def main():
     low, high = 0.5, corner.vdd - 0.5
     one, three = PATTERNS["one ring"], PATTERNS["three rings"]
     points = [(v, band, one) for band in BANDS for v in (low, high)] + [(low, 7, three), (high, 0, three)]
-    results = pll.ring_points(corner, points, corner.folder / "bands", "bands", stop_time=22e-9)
+    results = pll.ring_points(corner, points, corner.folder / "bands", "bands", stop_time=30e-9)
     table = {(pattern, band, vctrl): frequency for (vctrl, band, pattern), (frequency, _) in zip(points, results)}
     fmin, fmax, overlap = coverage(table, [one], BANDS, low, high)
     # three rings: the ends of the range only

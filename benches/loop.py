@@ -3,172 +3,229 @@
 # loop.py   Loop runs of the whole IP
 # =============================================================================
 
-import os
 import sys
 
 import numpy as np
 
 from caudal import measure, pll, spice
+from caudal.bands import pick_band
 
 TARGET = 625e6
 RATIO = 20
-START_ERROR = 0.2e-9
+START_ERROR = 0.15e-9
 NOMINAL_GAIN = 300e6
 FILTER_NODES = ["vctrl", "xpll.xfilter.vz"]
-COARSE = (0.5, 0.9, 1.3)
-LOCK_CYCLES = 10
-SIGN_THRESHOLD = 2e-12
+# C1 / C2 of the loop filter, both MIM, so the same at every corner
+FILTER_RATIO = 19.55
+SIGN_THRESHOLD = 3e-12
+
+# Whole-deck cost measured on the first-cut deck (100 ns at tt and ff_cold) is
+# 3.6 and 5.2 CPU-seconds per simulated ns, so the 1.06 us run breaks the
+# 90-minute bound and the lock part splits: the settling run covers edges 1 to
+# 19 and the transistor run starts in lock at edge 10.
+SPLIT_EDGE = 10
+LOCK_WINDOW = (10, 19)
+POWER_WINDOW = (29, 33)
+JOIN_WINDOW = (20, 33)
+
+OPEN_STOP = 42e-9
+OPEN_WINDOW = (16e-9, 42e-9)
+RING_STOP = 28e-9
 
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-# -----------------------------------------------------------------------------
-# Ring: band, lock voltage and gain at the target
-# -----------------------------------------------------------------------------
-
-def find_lock(corner, folder):
-    vdd = corner.vdd
-    coarse = tuple(min(v, vdd - 0.5) for v in COARSE)
-    band, tried = 2, {}
-    for _ in range(8):
-        points = [(v, band, (8, 0, 0)) for v in coarse]
-        tried[band] = [f for f, _ in pll.ring_points(corner, points, folder / f"band{band}", f"band{band}", stop_time=16e-9)]
-        low, middle, high = tried[band]
-        if low <= TARGET <= high:
-            break
-        # about 8 % a band; code 7 is the slowest
-        step = int(np.clip(round(np.log(middle / TARGET) / np.log(1.08)), -3, 3)) or (1 if TARGET < low else -1)
-        following = int(np.clip(band + step, 0, 7))
-        if following == band or following in tried:
-            break
-        band = following
-    guess, _ = pll.lock_point(tried[band], coarse, TARGET)
-    fine = [guess - 0.04, guess + 0.04]
-    found = [f for f, _ in pll.ring_points(corner, [(v, band, (8, 0, 0)) for v in fine], folder / "fine", "fine", stop_time=16e-9)]
-    vlock, gain = pll.lock_point(found, fine, TARGET)
-    return band, vlock, gain
+def gain_code(kvco):
+    """Pump gain code that holds code x Kvco at the nominal loop gain."""
+    return int(np.clip(round(8 * NOMINAL_GAIN / kvco), 1, 15))
 
 
 # -----------------------------------------------------------------------------
-# Runs
+# Band search and two-point gain on ring points
 # -----------------------------------------------------------------------------
 
-def first_feedback(corner, folder, codes, segments=(8, 0, 0)):
-    """First FB edge and the REF buffer's delay, with the loop open."""
-    trial = pll.Timeline(first_ref=70e-9, stop_time=90e-9)
-    deck = pll.loop_deck(corner, *codes, trial, FILTER_NODES, segments=segments, wave="open.txt", pfd_hold=True)
-    spice.run(deck, folder, "open", minutes=60)
-    edges, supply, _ = pll.read_loop(folder / "open.txt", corner.vdd)
-    feedback = edges["fb"][edges["fb"] > trial.div_release + RATIO / TARGET / 2]
-    references = edges["ref"][edges["ref"] > trial.first_ref - pll.REF_PERIOD / 2]
-    if feedback.size < 2 or references.size == 0:
-        raise measure.MeasureError("fewer than two feedback edges or no reference edge with the loop open")
-    return feedback[0], references[0] - trial.first_ref, feedback[1] - feedback[0]
+def find_band(corner, folder):
+    """Binary search over the eight band codes at VDD/2, as the start-up logic does; code 7 is the slowest.
 
+    The slowest band that reaches the target at VDD/2 is kept, so the loop locks at or below
+    mid-range, where the gain is highest; with none, the fastest band.
+    """
+    middle = corner.vdd / 2
+    low, high = 0, 7
+    seen = {}
+    while low <= high:
+        band = (low + high) // 2
+        (found, _), = pll.ring_points(corner, [(middle, band, pll.ONE_RING)], folder / f"band{band}", "band",
+                                      stop_time=RING_STOP)
+        seen[band] = found
+        if found > TARGET:
+            low = band + 1
+        else:
+            high = band - 1
+    return pick_band(seen, TARGET), seen
+
+
+def two_point_gain(corner, folder, band):
+    """Frequency at VDD/2 - 0.15 V and + 0.15 V; the lock voltage by interpolation and the gain there."""
+    voltages = [corner.vdd / 2 - 0.15, corner.vdd / 2 + 0.15]
+    found = [f for f, _ in pll.ring_points(corner, [(v, band, pll.ONE_RING) for v in voltages], folder / "gain",
+                                           "gain", stop_time=RING_STOP)]
+    gain = (found[1] - found[0]) / (voltages[1] - voltages[0])
+    if gain <= 0:
+        raise measure.MeasureError(f"band {band}: frequency does not rise with control voltage")
+    guess = voltages[0] + (TARGET - found[0]) / gain
+    if not 0.5 <= guess <= corner.vdd - 0.5:
+        raise measure.MeasureError(f"band {band} needs {guess:.3f} V for {TARGET / 1e6:g} MHz, outside the control range")
+    return guess, gain, found
+
+
+# -----------------------------------------------------------------------------
+# Open-loop runs of the whole deck
+# -----------------------------------------------------------------------------
+
+class OpenRuns:
+    """Whole deck with the PFD held in reset, the control voltage held on the filter."""
+
+    def __init__(self, corner, folder, band, gain_code):
+        self.corner, self.folder = corner, folder
+        self.band, self.gain_code = band, gain_code
+        self.count = 0
+        self.seconds_per_ns = []
+
+    def __call__(self, vctrl):
+        self.count += 1
+        name = f"open{self.count}"
+        wave = self.folder / f"{name}.txt"
+        timeline = pll.Timeline(first_ref=40e-9, stop_time=OPEN_STOP)
+        deck = pll.loop_deck(self.corner, vctrl, self.band, self.gain_code, RATIO, timeline, FILTER_NODES,
+                             wave=wave.name, pfd_hold=True)
+        before = spice.cpu_minutes()
+        spice.run(deck, self.folder, name, minutes=30, outputs=[wave.name])
+        self.seconds_per_ns.append((spice.cpu_minutes() - before) * 60 / (OPEN_STOP * 1e9))
+        edges, _, _, _ = pll.read_loop(wave, self.corner.vdd)
+        found = measure.settled_frequency(edges["ph0"], *OPEN_WINDOW)
+        figure(f"open{self.count}_vctrl_v", vctrl)
+        figure(f"open{self.count}_frequency_mhz", found / 1e6)
+        feedback = edges["fb"][edges["fb"] > timeline.div_release]
+        references = edges["ref"]
+        if feedback.size == 0 or references.size == 0:
+            raise measure.MeasureError(f"{name}: no feedback or no reference edge with the loop open")
+        nominal = (references[0] - timeline.first_ref) % pll.REF_PERIOD
+        return found, (feedback[0], nominal)
+
+
+# -----------------------------------------------------------------------------
+# Settling run: behavioural oscillator and divider, transistor PFD, pump, filter
+# -----------------------------------------------------------------------------
 
 def settling(corner, folder, vlock, kvco, band, gain):
-    """Behavioural oscillator and divider around the transistor PFD, pump and filter."""
+    """Edges 1 to 19 from the start error; returns the phase error at the split edge."""
     probe = pll.settle_deck(corner, vlock, kvco, band, gain, RATIO, 70e-9, 0.0, 80e-9, wave="probe.txt")
-    spice.run(probe, folder, "settle_probe", minutes=20)
+    spice.run(probe, folder, "settle_probe", minutes=20, outputs=["probe.txt"])
     waves = measure.read_wrdata(folder / "probe.txt", ["ref", "fb", "vctrl"])
     references = measure.crossings(*waves["ref"], corner.vdd / 2)
     ref_delay = references[references > 70e-9 - pll.REF_PERIOD / 2][0] - 70e-9
+
     timeline = pll.Timeline(first_ref=40e-9)
-    deck = pll.settle_deck(corner, vlock, kvco, band, gain, RATIO, timeline.first_ref, START_ERROR, timeline.join,
+    stop = timeline.edge(LOCK_WINDOW[1] + 1)
+    deck = pll.settle_deck(corner, vlock, kvco, band, gain, RATIO, timeline.first_ref, START_ERROR, stop,
                            ref_delay=ref_delay)
-    spice.run(deck, folder, "settle", minutes=40)
+    spice.run(deck, folder, "settle", minutes=40, outputs=["settle.txt"])
     waves = measure.read_wrdata(folder / "settle.txt", ["ref", "fb", "vctrl"])
     reference = measure.crossings(*waves["ref"], corner.vdd / 2)
     feedback = measure.crossings(*waves["fb"], corner.vdd / 2)
-    start = measure.phase_errors(reference, feedback, timeline.first_ref - 1e-9, timeline.first_ref + 1e-9)[0]
-    window = (timeline.join - LOCK_CYCLES * pll.REF_PERIOD, timeline.join)
-    figure("settle_start_error_ps", start * 1e12)
-    figure("settle_lock_error_ps", measure.lock_error(reference, feedback, *window, cycles=LOCK_CYCLES) * 1e12)
+    errors = measure.phase_errors(reference, feedback, *timeline.window(1, LOCK_WINDOW[1]))
+    figure("settle_start_error_ps", errors[0] * 1e12)
+    figure("settle_lock_error_ps", measure.lock_error(reference, feedback, *timeline.window(*LOCK_WINDOW),
+                                                      cycles=LOCK_WINDOW[1] - LOCK_WINDOW[0] + 1) * 1e12)
+    return errors[SPLIT_EDGE - 1]
 
 
-def join_run(corner, folder, codes):
-    """The plan's whole timeline on transistors: lock from the start error, then rings 2 and 3 join."""
-    fb_first, ref_delay, _ = first_feedback(corner, folder, codes)
-    timeline = pll.Timeline(first_ref=fb_first - START_ERROR)
-    deck = pll.loop_deck(corner, *codes, timeline, FILTER_NODES, join=True, ref_delay=ref_delay, wave="join.txt")
-    spice.run(deck, folder, "join", minutes=600)
-    edges, (time, current), _ = pll.read_loop(folder / "join.txt", corner.vdd)
-    before = (timeline.join - LOCK_CYCLES * pll.REF_PERIOD, timeline.join)
-    last = (timeline.stop_time - LOCK_CYCLES * pll.REF_PERIOD, timeline.stop_time)
-    figure("join_lock_error_ps", measure.lock_error(edges["ref"], edges["fb"], *before, cycles=LOCK_CYCLES) * 1e12)
-    figure("join_step_ps", measure.join_step(edges["ref"], edges["ph0"], 1 / TARGET, before, (timeline.join, timeline.stop_time)) * 1e12)
-    figure("join_power_1ring_mw", measure.average_power(time, current, corner.vdd, *before) * 1e3)
-    figure("join_power_3ring_mw", measure.average_power(time, current, corner.vdd, *last) * 1e3)
+# -----------------------------------------------------------------------------
+# Transistor run: edges 10 to 33, started in lock, rings 2 and 3 join
+# -----------------------------------------------------------------------------
+
+def transistor_run(corner, folder, codes, feedback_first, ref_delay, start_error):
+    timeline = pll.Timeline(first_ref=feedback_first - start_error, first=SPLIT_EDGE)
+    deck = pll.loop_deck(corner, *codes, timeline, FILTER_NODES, join=True, ref_delay=ref_delay, wave="loop.txt")
+    before = spice.cpu_minutes()
+    spice.run(deck, folder, "loop", minutes=90, outputs=["loop.txt"])
+    figure("deck_cpu_s_per_ns", (spice.cpu_minutes() - before) * 60 / (timeline.stop_time * 1e9))
+    edges, (time, current), (_, vctrl), (_, vz) = pll.read_loop(folder / "loop.txt", corner.vdd)
+    return timeline, edges, time, current, vctrl, vz
 
 
-def main(mode):
+def lock_figures(timeline, edges, time, vctrl, vz):
+    window = timeline.window(*LOCK_WINDOW)
+    cycles = LOCK_WINDOW[1] - LOCK_WINDOW[0] + 1
+    errors = measure.phase_errors(edges["ref"], edges["fb"], *window)
+    figure("lock_start_error_ps", errors[0] * 1e12)
+    figure("lock_error_ps", measure.lock_error(edges["ref"], edges["fb"], *window, cycles=cycles) * 1e12)
+    figure("count_error", measure.count_error(edges["fb"], edges["ph0"], RATIO, *window))
+    # charge over each REF cycle, from 2 ns before its edge to 2 ns before the next
+    references = edges["ref"][(edges["ref"] >= window[0]) & (edges["ref"] < window[1])]
+    instants = np.append(references, references[-1] + pll.REF_PERIOD) - 2e-9
+    charges = measure.charge_steps(time, vctrl, vz, instants, FILTER_RATIO)
+    figure("wrong_corrections", measure.wrong_corrections(errors, charges, SIGN_THRESHOLD))
+
+
+def join_figures(corner, timeline, edges, time, current):
+    one = measure.average_power(time, current, corner.vdd, *timeline.window(*LOCK_WINDOW))
+    three = measure.average_power(time, current, corner.vdd, timeline.edge(POWER_WINDOW[0]),
+                                  timeline.edge(POWER_WINDOW[1]))
+    baseline = timeline.window(LOCK_WINDOW[1], LOCK_WINDOW[1])
+    after = timeline.window(JOIN_WINDOW[0], JOIN_WINDOW[1])
+    step = measure.join_step(edges["ref"], edges["ph0"], edges["fb"], 1 / TARGET, baseline, after)
+    figure("join_step_ps", step * 1e12)
+    figure("power_1ring_mw", one * 1e3)
+    figure("power_3ring_mw", three * 1e3)
+    figure("power_ratio_pct", 100 * one / three)
+
+
+def main():
     corner = spice.Corner()
     folder = corner.folder
     spice.standard_cells(["sky130_fd_sc_hd__buf_1"], folder)
 
-    band, vlock, kvco = find_lock(corner, folder)
-    gain = int(np.clip(round(8 * NOMINAL_GAIN / kvco), 1, 15))
+    band, seen = find_band(corner, folder)
+    for code, found in sorted(seen.items()):
+        figure(f"band{code}_mid_mhz", found / 1e6)
+    guess, ring_gain, _ = two_point_gain(corner, folder, band)
     figure("band_code", band)
+    figure("ring_kvco_mhz_per_v", ring_gain / 1e6)
+
+    # lock voltage on the whole deck, within 0.005 % of the target; the pump
+    # is off in these runs, so its gain code does not matter yet
+    runs = OpenRuns(corner, folder, band, gain_code(ring_gain))
+    vlock, found, (feedback_first, ref_delay), points = pll.secant(runs, guess, ring_gain, TARGET)
+    (v0, f0), (v1, f1) = points[0], points[-1]
+    kvco = (f1 - f0) / (v1 - v0) if abs(v1 - v0) > 5e-3 else ring_gain
+    code = gain_code(kvco)
     figure("vlock_v", vlock)
+    figure("open_frequency_mhz", found / 1e6)
     figure("kvco_mhz_per_v", kvco / 1e6)
-    figure("gain_code", gain)
-    codes = (vlock, band, gain, RATIO)
-
-    # settling from the start error, behavioural oscillator and divider
-    settling(corner, folder, vlock, kvco, band, gain)
-    if mode == "settle":
-        figure("cpu_minutes", spice.cpu_minutes())
-        return
-
-    # ten reference cycles on transistors, started in lock. The ring points run
-    # while the starving bias still settles from en2, so the control voltage is
-    # corrected once from the FB period of the whole deck.
-    _, _, period = first_feedback(corner, folder, codes)
-    figure("open_frequency_mhz", RATIO / period / 1e6)
-    vlock -= (RATIO / period - TARGET) / kvco
-    figure("vlock_loop_v", vlock)
-    codes = (vlock, band, gain, RATIO)
-    fb_first, ref_delay, period = first_feedback(corner, folder, codes)
-    figure("open_frequency_loop_mhz", RATIO / period / 1e6)
+    figure("gain_code", code)
+    figure("open_cpu_s_per_ns", max(runs.seconds_per_ns))
     figure("ref_buffer_delay_ps", ref_delay * 1e12)
-    timeline = pll.Timeline(first_ref=fb_first, stop_time=fb_first + (LOCK_CYCLES + 0.5) * pll.REF_PERIOD)
-    deck = pll.loop_deck(corner, *codes, timeline, FILTER_NODES, ref_delay=ref_delay)
-    spice.run(deck, folder, "lock", minutes=90)
-    edges, (time, current), _ = pll.read_loop(folder / "loop.txt", corner.vdd)
-    window = (timeline.first_ref - 1e-9, timeline.stop_time)
-    errors = measure.phase_errors(edges["ref"], edges["fb"], *window)
-    counts = measure.edges_between(edges["fb"][edges["fb"] >= window[0]], edges["ph0"])
-    references = edges["ref"][(edges["ref"] >= window[0]) & (edges["ref"] < window[1])]
-    reach = pll.REF_PERIOD / 2
-    net = (measure.pulse_widths(edges["up"], edges["up_fall"], references, reach)
-           - measure.pulse_widths(edges["dn"], edges["dn_fall"], references, reach))
-    figure("lock_error_ps", measure.lock_error(edges["ref"], edges["fb"], *window, cycles=LOCK_CYCLES) * 1e12)
-    figure("count_error", int(np.max(np.abs(counts - RATIO))))
-    figure("wrong_corrections", measure.wrong_corrections(errors, net, SIGN_THRESHOLD))
-    power_window = (references[0], references[0] + LOCK_CYCLES * pll.REF_PERIOD)
-    one = measure.average_power(time, current, corner.vdd, *power_window)
-    figure("power_1ring_mw", one * 1e3)
 
-    if mode == "join":
-        join_run(corner, folder, codes)
+    # edges 1 to 19 on the behavioural oscillator and divider
+    start_error = settling(corner, folder, vlock, kvco, band, code)
 
-    # three rings, loop open, typical corner only
-    if corner.name == "tt":
-        trial = pll.Timeline(first_ref=70e-9, stop_time=118e-9)
-        deck = pll.loop_deck(corner, *codes, trial, FILTER_NODES, segments=(4, 4, 4), wave="three.txt", pfd_hold=True)
-        spice.run(deck, folder, "three", minutes=60)
-        _, (time, current), _ = pll.read_loop(folder / "three.txt", corner.vdd)
-        three = measure.average_power(time, current, corner.vdd, trial.stop_time - 2 * pll.REF_PERIOD, trial.stop_time)
-        figure("power_3ring_mw", three * 1e3)
-        figure("power_ratio_pct", 100 * one / three)
+    # edges 10 to 33 on transistors
+    codes = (vlock, band, code, RATIO)
+    timeline, edges, time, current, vctrl, vz = transistor_run(corner, folder, codes, feedback_first, ref_delay,
+                                                               start_error)
+    lock_figures(timeline, edges, time, vctrl, vz)
+    join_figures(corner, timeline, edges, time, current)
     figure("cpu_minutes", spice.cpu_minutes())
 
 
 if __name__ == "__main__":
     try:
-        main(os.environ.get("CAUDAL_LOOP") or (sys.argv[1] if len(sys.argv) > 1 else "loop"))
+        main()
     except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         print(f"loop.py: {error}", file=sys.stderr)
+        figure("cpu_minutes", spice.cpu_minutes())
         raise SystemExit(1)

@@ -28,3 +28,14 @@ def coverage(table, patterns, bands, low, high):
             slower_top = table[(pattern, band + 1, high)]
             overlaps.append(100 * (slower_top - faster_bottom) / faster_bottom)
     return max(bottoms), min(tops), min(overlaps)
+
+
+def pick_band(seen, target):
+    """Slowest band (highest code) whose frequency at mid control reaches the target; with none, the fastest.
+
+    seen maps band codes to their frequencies in Hz.
+    """
+    if not seen:
+        raise MeasureError("no band was measured")
+    reaching = [band for band, found in seen.items() if found >= target]
+    return max(reaching) if reaching else min(seen)

@@ -70,6 +70,17 @@ def frequency(edges, start=None, stop=None):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def settled_frequency(edges, start, stop, tolerance=5e-4):
+    """Mean frequency over the window, refused unless its two halves agree within tolerance (a fraction)."""
+    middle = (start + stop) / 2
+    first, second = frequency(edges, start, middle), frequency(edges, middle, stop)
+    whole = frequency(edges, start, stop)
+    if abs(second - first) > tolerance * whole:
+        raise MeasureError(f"frequency still moving: {first / 1e6:.4f} MHz then {second / 1e6:.4f} MHz "
+                           f"in the halves of {start * 1e9:g} to {stop * 1e9:g} ns")
+    return whole
+
+
 # -----------------------------------------------------------------------------
 # Phase against the reference
 # -----------------------------------------------------------------------------
@@ -108,14 +119,23 @@ def output_phase(reference, output, period, start, stop):
     return offsets
 
 
-def join_step(reference, output, period, baseline, after):
-    """Largest movement of the output phase from its mean over the baseline window, over the window after.
+def join_step(reference, output, feedback, period, baseline, after):
+    """Largest movement of the output phase against the reference from its mean over the baseline window.
 
-    baseline and after are (start, stop) times.
+    The output repeats every period, so whole periods are taken from the feedback edges, which
+    move with it and repeat only once a reference period. baseline and after are (start, stop) times.
     """
+    reference_period = np.median(np.diff(np.asarray(reference, float)))
     before = output_phase(reference, output, period, *baseline)
     later = output_phase(reference, output, period, *after)
-    return float(np.max(np.abs(later - np.mean(before))))
+    coarse_before = phase_errors(reference, feedback, *baseline)
+    coarse_later = phase_errors(reference, feedback, *after)
+    if np.any(np.abs(np.append(coarse_before, coarse_later)) > reference_period / 2 * 0.999):
+        raise MeasureError("the feedback slipped by half a reference period or more")
+    fine = later - np.mean(before)
+    coarse = coarse_later - np.mean(coarse_before)
+    moved = fine + period * np.round((coarse - fine) / period)
+    return float(np.max(np.abs(moved)))
 
 
 # -----------------------------------------------------------------------------
@@ -146,30 +166,45 @@ def edges_between(gates, edges):
     return np.array([np.count_nonzero((edges >= start) & (edges < stop)) for start, stop in zip(gates[:-1], gates[1:])])
 
 
-def pulse_widths(rises, falls, starts, reach=2e-9):
-    """Width of the pulse that rises nearest each start time, within reach (0 where none does)."""
-    rises, falls = np.asarray(rises, float), np.asarray(falls, float)
-    widths = []
-    for start in np.asarray(starts, float):
-        near = rises[np.abs(rises - start) <= reach]
-        if near.size == 0:
-            widths.append(0.0)
-            continue
-        rise = near[np.argmin(np.abs(near - start))]
-        ends = falls[falls > rise]
-        if ends.size == 0:
-            raise MeasureError(f"the pulse rising at {rise:g} s never falls")
-        widths.append(ends[0] - rise)
-    return np.array(widths)
+def count_error(gates, edges, ratio, start, stop, least=10):
+    """Largest difference from ratio of the edges counted in each gate period that starts in the window."""
+    gates = np.asarray(gates, float)
+    inside = np.nonzero((gates >= start) & (gates < stop))[0]
+    if inside.size == 0 or inside[-1] + 1 >= gates.size:
+        raise MeasureError("no whole gate period starts in the window")
+    chosen = gates[inside[0]:inside[-1] + 2]
+    if chosen.size - 1 < least:
+        raise MeasureError(f"{chosen.size - 1} gate periods in the window, {least} needed")
+    return int(np.max(np.abs(edges_between(chosen, edges) - ratio)))
 
 
-def wrong_corrections(errors, net, threshold):
-    """Cycles whose phase error exceeds threshold but whose net pump pulse has the other sign."""
-    errors, net = np.asarray(errors, float), np.asarray(net, float)
-    if errors.shape != net.shape or errors.size == 0:
-        raise MeasureError("phase errors and pump pulses must pair up")
+def charge_steps(time, vctrl, vz, instants, ratio):
+    """Net charge into the filter between consecutive instants, in units of C2 volts.
+
+    The filter is C2 on vctrl and C1 on vz behind R, so the stored charge is
+    C2 (vctrl + ratio vz) with ratio = C1 / C2.
+    """
+    time, vctrl = checked(time, vctrl, "vctrl")
+    _, vz = checked(time, vz, "vz")
+    instants = np.asarray(instants, float)
+    if instants.size < 2 or instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasureError("charge instants lie outside the run")
+    stored = np.interp(instants, time, vctrl) + ratio * np.interp(instants, time, vz)
+    return np.diff(stored)
+
+
+def wrong_corrections(errors, charges, threshold, least=4):
+    """Cycles whose phase error exceeds threshold but whose net filter charge has the other sign.
+
+    A late FB edge (positive error) must add charge. At least least cycles must be judged.
+    """
+    errors, charges = np.asarray(errors, float), np.asarray(charges, float)
+    if errors.shape != charges.shape or errors.size == 0:
+        raise MeasureError("phase errors and charge steps must pair up")
     judged = np.abs(errors) > threshold
-    return int(np.count_nonzero(judged & (np.sign(errors) != np.sign(net))))
+    if np.count_nonzero(judged) < least:
+        raise MeasureError(f"{np.count_nonzero(judged)} cycles with an error over {threshold * 1e12:g} ps, {least} needed")
+    return int(np.count_nonzero(judged & (np.sign(errors) != np.sign(charges))))
 
 
 # -----------------------------------------------------------------------------

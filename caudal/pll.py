@@ -16,10 +16,12 @@ CONTROLS = (["en1_1", "en2_1", "en1_2", "en2_2", "en1_3", "en2_3"]
                "cp_en", "preset0", "preset1", "p0", "p1", "p2", "sw0", "sw1", "div_rst", "pfd_rst"])
 PORTS = ["ref_in", *PHASES, *CONTROLS, "ref", "fb", "vctrl", "vdd_ip", "0"]
 
-# The rings' operating point converges only with their current off, so every run
-# starts with en2 low and stop high, then raises en2 and releases stop.
-EN2_RISE = 0.3e-9
+# Every run solves its operating point with the bias on (en2 at its level) while
+# stop and the stage-node initial conditions hold the rings; stop is released at
+# 2 ns, so the starving bias is settled when the rings start.
 STOP_RELEASE = 2e-9
+# the ring's own start-up, ten cycles or so
+RING_SETTLE = 8e-9
 
 
 # -----------------------------------------------------------------------------
@@ -64,11 +66,6 @@ def ring_held(vdd):
     return ".ic " + " ".join(values)
 
 
-def starting(vdd, level):
-    """PWL of an en2 line: low at the operating point, then at its level."""
-    return f"pwl(0 0 {EN2_RISE:g} 0 {EN2_RISE + 50e-12:g} {level * vdd:g})"
-
-
 def instance(nodes=None):
     nodes = nodes or {}
     return "xpll " + " ".join(nodes.get(port, port) for port in PORTS) + " caudal_pll"
@@ -87,18 +84,14 @@ def ring_deck(corner, points, stop_time=30e-9, phases=False):
              "vref ref_in 0 dc 0", "vcontrol vctrl 0 dc 0.9"]
     fixed = static_codes(20, 0, 8, (8, 0, 0))
     for name in CONTROLS:
-        if name.startswith("en2"):
-            lines.append(f"v_{name} {name} 0 {starting(vdd, fixed[name])}")
-        elif name != "stop":
+        if name != "stop":
             lines.append(f"v_{name} {name} 0 dc {fixed[name] * vdd:g}")
     lines += [ring_held(vdd), ".option method=trap klu", ".control", "set wr_vecnames=0"]
     for index, (vctrl, band, segments) in enumerate(points):
         levels = static_codes(20, band, 8, segments) | {"div_rst": 1, "pfd_rst": 1, "cp_en": 0}
         lines.append(f"alter vcontrol dc={vctrl:g}")
         for name in CONTROLS:
-            if name.startswith("en2"):
-                lines.append(f"alter @v_{name}[pwl] = [ {starting(vdd, levels[name])[4:-1]} ]")
-            elif name != "stop":
+            if name != "stop":
                 lines.append(f"alter v_{name} dc={levels[name] * vdd:g}")
         saved = " ".join(f"v({name})" for name in (PHASES if phases else PHASES[:1]))
         lines += [f"tran {MAX_STEP:g} {stop_time:g}", f"wrdata point{index}.txt {saved} i(vsupply)", "destroy all"]
@@ -111,16 +104,18 @@ def ring_points(corner, points, folder, name="ring", stop_time=30e-9, minutes=60
 
     With phases, each result also holds the rising edges of all sixteen phases and the window start.
     """
-    spice.run(ring_deck(corner, points, stop_time, phases), folder, name, minutes)
+    spice.run(ring_deck(corner, points, stop_time, phases), folder, name, minutes,
+              outputs=[f"point{index}.txt" for index in range(len(points))])
     names = PHASES if phases else PHASES[:1]
     results = []
     for index in range(len(points)):
         waves = measure.read_wrdata(folder / f"point{index}.txt", [*names, "supply"])
         edges = [measure.crossings(*waves[phase], corner.vdd / 2) for phase in names]
         time = waves["supply"][0]
-        start = max(stop_time / 3, STOP_RELEASE + 2e-9)
+        start = STOP_RELEASE + RING_SETTLE
         current = -waves["supply"][1]
-        result = (measure.frequency(edges[0], start=start), measure.average_power(time, current, 1.0, start, stop_time))
+        result = (measure.settled_frequency(edges[0], start, stop_time),
+                  measure.average_power(time, current, 1.0, start, stop_time))
         results.append(result + ((edges, start),) if phases else result)
     return results
 
@@ -140,41 +135,77 @@ def lock_point(frequencies, voltages, target):
     return float(voltages[index - 1] + (target - frequencies[index - 1]) / slope), float(slope)
 
 
+def secant(frequency_at, start, gain, target, tolerance=5e-5, runs=4):
+    """Control voltage whose frequency lies within tolerance (a fraction) of target, by the secant method.
+
+    frequency_at(v) returns (frequency, anything); gain (Hz/V) sets the second voltage. The result
+    is (v, frequency, anything, points) of the accepted run. Raises MeasureError when runs are spent first.
+    """
+    points = []
+    voltage = start
+    while len(points) < runs:
+        found, extra = frequency_at(voltage)
+        points.append((voltage, found))
+        if abs(found - target) <= tolerance * target:
+            return voltage, found, extra, points
+        if len(points) == 1:
+            voltage += (target - found) / gain
+            continue
+        (v0, f0), (v1, f1) = points[-2:]
+        if (f1 - f0) * (v1 - v0) <= 0:
+            raise measure.MeasureError("frequency does not rise with control voltage between secant runs")
+        voltage = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+    last = points[-1][1]
+    raise measure.MeasureError(f"{runs} secant runs end {100 * (last - target) / target:+.4f} % from "
+                               f"{target / 1e6:g} MHz, outside {100 * tolerance:g} %")
+
+
 # -----------------------------------------------------------------------------
 # Loop run: the whole IP closed, with a stimulus through kit buffers
 # -----------------------------------------------------------------------------
 
 class Timeline:
-    """Edges of the loop run; every control step follows a reference edge by one nanosecond."""
+    """Edges of the loop run, numbered as the plan numbers REF edges; every control step follows its REF edge by 1 ns.
 
-    def __init__(self, first_ref, join=0.8e-6, stop_time=3.35e-6, steps=8, interval=8):
+    first is the number of the first compared edge (1 for the whole run, 10 for a run started in lock).
+    """
+
+    def __init__(self, first_ref, first=1, last=33, en1=20, en2=21, drive=23, stop_time=None):
+        if not first <= en1 < en2 < drive <= last:
+            raise ValueError(f"edges {first}, {en1}, {en2}, {drive}, {last} are out of order")
         self.first_ref = first_ref
-        self.stop_time = stop_time
+        self.first = first
+        self.last = last
         self.pfd_release = first_ref - 12e-9
         # The divider is released while stop still holds the ring, away from any clock edge.
         self.div_release = 1.5e-9
-        cycles = int(np.ceil((join - first_ref) / REF_PERIOD))
-        self.join = first_ref + cycles * REF_PERIOD + 1e-9
-        self.ring_on = self.join + REF_PERIOD
-        self.steps = [self.ring_on + REF_PERIOD + k * interval * REF_PERIOD for k in range(steps)]
+        self.en1 = self.edge(en1) + 1e-9
+        self.en2 = self.edge(en2) + 1e-9
+        self.drive = self.edge(drive) + 1e-9
+        self.stop_time = stop_time if stop_time is not None else self.edge(last) + 2e-9
         if self.pfd_release <= self.div_release:
             raise ValueError("the reference starts before the divider is released")
 
-    def reference_edges(self):
-        count = int((self.stop_time - self.first_ref) / REF_PERIOD) + 1
-        return self.first_ref + REF_PERIOD * np.arange(count)
+    def edge(self, number):
+        """Time of REF edge number."""
+        return self.first_ref + (number - self.first) * REF_PERIOD
+
+    def window(self, start, stop):
+        """From 1 ns before edge start to 1 ns before edge stop + 1: edges start to stop inclusive."""
+        return self.edge(start) - 1e-9, self.edge(stop) + REF_PERIOD - 1e-9
 
 
-def segment_schedule(timeline):
-    """Rising or falling time of each stepped segment line, one ring to three: 8,0,0 to 4,4,4."""
-    events = {}
-    for index, time in enumerate(timeline.steps):
-        if index % 2 == 0:
-            events[f"s2_{index // 2}"] = ("rise", time)
-        else:
-            events[f"s3_{index // 2}"] = ("rise", time)
-            events[f"s1_{7 - index // 2}"] = ("fall", time)
-    return events
+ONE_RING = (8, 0, 0)
+THREE_RINGS = (4, 4, 4)
+
+
+def drive_step(one=ONE_RING, three=THREE_RINGS):
+    """Segment lines that change at the drive step, each with its new level."""
+    changes = {}
+    for ring, (before, after) in enumerate(zip(one, three), 1):
+        for k in range(min(before, after), max(before, after)):
+            changes[f"s{ring}_{k}"] = int(after > before)
+    return changes
 
 
 def pwl(vdd, start_level, edges, slew=100e-12):
@@ -194,14 +225,11 @@ def loop_deck(corner, vlock, band, gain, ratio, timeline, filter_nodes, segments
     levels |= {"cp_en": 1, "div_rst": 0, "pfd_rst": 0, "stop": 0}
     stepped = {"stop": (1, [STOP_RELEASE]), "div_rst": (1, [timeline.div_release]),
                "pfd_rst": (1, [] if pfd_hold else [timeline.pfd_release])}
-    for ring, count in enumerate(segments, 1):
-        if count:
-            stepped[f"en2_{ring}"] = (0, [EN2_RISE])
     if join:
-        stepped["en1_23"] = (0, [timeline.join])
-        stepped["en2_23"] = (0, [timeline.ring_on])
-        for name, (kind, time) in segment_schedule(timeline).items():
-            stepped[name] = (int(kind == "fall"), [time])
+        stepped["en1_23"] = (0, [timeline.en1])
+        stepped["en2_23"] = (0, [timeline.en2])
+        for name, level in drive_step().items():
+            stepped[name] = (1 - level, [timeline.drive])
     nodes = {name: ("vdd_ip" if level else "0") for name, level in levels.items()}
     nodes |= {name: name for name in stepped}
     if join:
@@ -209,12 +237,12 @@ def loop_deck(corner, vlock, band, gain, ratio, timeline, filter_nodes, segments
     lines = ["* Caudal loop run", corner.includes(*LEVELS), '.include "stdcells.spice"', "", instance(nodes),
              f"vsupply vdd_ip 0 dc {vdd}", f"vstimulus vdd_stim 0 dc {vdd}", "",
              "* reference through 50 ohm with 200 ps edges",
-             f"vrefsrc ref_src 0 pulse(0 {vdd} {timeline.first_ref - REF_PERIOD - ref_delay:.6g} 200p 200p 15.8n {REF_PERIOD:g})",
+             f"vrefsrc ref_src 0 pulse(0 {vdd} {(timeline.first_ref - ref_delay) % REF_PERIOD:.6g} 200p 200p 15.8n {REF_PERIOD:g})",
              "rref ref_src ref_in 50", "", "* controls through kit buffers"]
     lines += buffered_controls(vdd, stepped)
     lines.append(".ic " + " ".join(f"v({node})={vlock:.6g}" for node in filter_nodes))
     lines.append(ring_held(vdd))
-    saved = "v(ref) v(fb) v(ph0) v(vctrl) i(vsupply) v(xpll.up) v(xpll.dn)"
+    saved = "v(ref) v(fb) v(ph0) v(vctrl) v(xpll.xfilter.vz) i(vsupply)"
     lines += [".option method=trap klu", ".control", "set wr_vecnames=0", f"save {saved}",
               f"tran {MAX_STEP:g} {timeline.stop_time:.6g}", f"wrdata {wave} {saved}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -230,12 +258,11 @@ def buffered_controls(vdd, stepped):
 
 
 def read_loop(path, vdd):
-    """Rising edges of ref, fb, ph0, up and dn, falling edges of up and dn, supply current and vctrl."""
-    waves = measure.read_wrdata(path, ["ref", "fb", "ph0", "vctrl", "supply", "up", "dn"])
-    edges = {name: measure.crossings(*waves[name], vdd / 2) for name in ("ref", "fb", "ph0", "up", "dn")}
-    edges |= {f"{name}_fall": measure.crossings(*waves[name], vdd / 2, "fall") for name in ("up", "dn")}
+    """Rising edges of ref, fb and ph0, the supply current drawn, and the waveforms of vctrl and vz."""
+    waves = measure.read_wrdata(path, ["ref", "fb", "ph0", "vctrl", "vz", "supply"])
+    edges = {name: measure.crossings(*waves[name], vdd / 2) for name in ("ref", "fb", "ph0")}
     time, current = waves["supply"]
-    return edges, (time, -current), waves["vctrl"]
+    return edges, (time, -current), waves["vctrl"], waves["vz"]
 
 
 # -----------------------------------------------------------------------------

@@ -11,7 +11,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FATAL = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
-                   r"no such vector|singular matrix|unable to open|undefined parameter|could not find a valid modelname")
+                   r"no such vector|singular matrix|unable to open|undefined parameter|could not find a valid modelname|"
+                   r"is not a valid .* line, ignored|no such command|too (few|many) parameters for subcircuit|"
+                   r"interrupted due to error")
 
 
 class SimulationError(RuntimeError):
@@ -54,10 +56,15 @@ def standard_cells(names, folder):
     return path
 
 
-def run(deck, folder, name, minutes=60):
-    """Run one deck in batch mode; return the log. Raise when ngspice reports an error."""
+def run(deck, folder, name, minutes=60, outputs=()):
+    """Run one deck in batch mode; return the log. Raise when ngspice reports an error.
+
+    Each of outputs (file names in folder) is deleted first and must exist afterwards.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
     path = folder / f"{name}.spice"
     path.write_text(deck)
     log = folder / f"{name}.log"
@@ -70,10 +77,18 @@ def run(deck, folder, name, minutes=60):
     except FileNotFoundError:
         raise SimulationError("ngspice is not installed") from None
     text = log.read_text(errors="replace")
-    bad = [line.strip() for line in text.split("\n") if FATAL.search(line)]
+    bad = failures(text)
     if done.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice exit {done.returncode}: {bad[0] if bad else 'see log'} ({log})")
+    missing = [output for output in outputs if not (folder / output).is_file()]
+    if missing:
+        raise SimulationError(f"{name}: ngspice wrote no {', '.join(missing)} ({log})")
     return text
+
+
+def failures(text):
+    """Lines of an ngspice log that void its results."""
+    return [line.strip() for line in text.split("\n") if FATAL.search(line)]
 
 
 def cpu_minutes():

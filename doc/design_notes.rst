@@ -138,4 +138,45 @@ still recovering from the charge of the gates that en2 connected. The loop
 slewed vctrl by 0.18 V in ten REF cycles and the FB error grew to 4.5 ns. The
 loop bench now measures the FB period of the whole deck with the loop open and
 corrects the control voltage once by the measured gain before the lock run.
-The lasting fix is to start the rings with their bias already settled.
+The lasting fix is to start the rings with their bias already settled (entry
+10).
+
+10. Bias settled at the operating point
+=======================================
+
+Raising en2 at 0.3 ns in every deck put each ring point and each open run
+inside the recovery of the starving bias. With the operating point solved with
+en2 high while stop and the ring-node initial conditions hold the rings, the
+whole deck at 0.874 V in band 1 runs at 651 MHz at tt, where the old ring
+points gave 625 MHz (100 ns timing run of the loop deck, schematic). The
+operating point still converges, through dynamic gmin stepping. Every frequency
+reading is now refused unless the two halves of its window agree within
+0.05 %, and the lock voltage comes from a secant on open runs of the whole
+deck, refused beyond 0.005 % of 625 MHz. The periods settle within about ten
+cycles of the release of stop, so open runs measure from 16 ns.
+
+11. Band chosen at the top of the control range
+===============================================
+
+Picking the band whose frequency at VDD/2 lies nearest 625 MHz chose band 2
+at tt (596.7 MHz against 655.7 MHz in band 1), so the loop had to lock near
+1.15 V. The gain there falls well below the 152 MHz/V that the two points at
+0.75 and 1.05 V give, and the first open run at 1.118 V read 620.8 MHz
+(loop bench, tt, schematic). Band search now keeps the slowest band that
+reaches the target at VDD/2, so the loop locks at or below mid-range, where
+vtoi has its highest gain.
+
+12. Cost of the whole deck against the 1.06 us timeline
+=======================================================
+
+100 ns of the whole first-cut deck, closed, cost 6.0 CPU-minutes at tt and
+8.6 at ff_cold (3.6 and 5.2 CPU-seconds per simulated ns; a time step of 25 ps
+instead of 32 ps saved 6 % at tt and nothing at ff_cold). The revised plan's
+1.06 us run would then take about 65 CPU-minutes at tt and 94 at ff_cold before
+the ring points and open runs, over the bound of 90 minutes for the slowest
+corner. The lock part is therefore split as the plan allows: the settling run
+covers REF edges 1 to 19 from 0.15 ns on the oscillator and divider fitted at
+the corner, and the whole transistor deck starts in lock at edge 10, with the
+phase error that the settling run has there, and runs the rest of the
+timeline (lock window 10 to 19, EN1 at 20, EN2 at 21, the drive step at 23,
+end at 33).

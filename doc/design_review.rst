@@ -34,11 +34,11 @@ The following table lists the first review's findings.
      - Segment headers and footers shared, one equivalent sampler a lane,
        2,400 devices in all (650 a sub-ring), decks save only the nodes the
        figures need, the first loop work times 100 ns of the whole deck.
-     - loop bench, cpu_minutes at every corner. The timing showed about four
-       CPU-hours a corner for the whole 3.35 us run at about 2,400 devices, so
-       lock uses the specification's split and the join run is a make target
-       outside CI (design notes, entry 7). The first cut holds 2,492
-       transistors, 687 in a sub-ring, over the budget of 2,400 and 650.
+     - loop bench, cpu_minutes and deck_cpu_s_per_ns at every corner. The
+       3.35 us run was replaced by the 1.06 us timeline of the revised plan
+       (F9). The first cut holds 2,492 transistors, 687 in a sub-ring, over
+       the budget, and costs more than the revised plan's bound, so lock uses
+       the specification's split (design notes, entries 7 and 12).
    * - R2
      - serious
      - The filter resistor alone moves loop gain from 0.83 to 1.21 over the
@@ -55,9 +55,10 @@ The following table lists the first review's findings.
        ss_hot.
      - Residual free-running step at most 0.2 % at every corner, run ends at
        least 0.45 us after the last step.
-     - bands bench, join_shift_pct at every corner. The timeline keeps 0.69 us
-       after the last step (unit test of the timeline). join_step is not run in
-       CI.
+     - bands bench, join_shift_pct at every corner; loop bench, join_step_ps
+       at tt and ff_cold on transistors. The eight steps were replaced by one
+       drive step (F9), and join_step stays open while the first-cut ring
+       moves 3 % on a join.
    * - R4
      - serious
      - One varactor per ring following its own buffers leaves a 2.5 %
@@ -90,8 +91,9 @@ The following table lists the first review's findings.
      - serious
      - From a 0.5 ns start error the loop has not settled by the join.
      - Start error 0.2 ns, lock window the ten REF cycles before 0.8 us.
-     - loop bench settling run (settle_start_error_ps, settle_lock_error_ps)
-       and the join run's timeline.
+     - loop bench: settling run from the revised plan's 0.15 ns
+       (settle_start_error_ps, settle_lock_error_ps over edges 10 to 19) and
+       the transistor run over the same window (lock_error_ps).
    * - R9
      - moderate
      - A model with 0.7 times the loop gain scores 17.9 % when the error is
@@ -158,3 +160,121 @@ each.
      - locked cleared on standby entry, set only after a settled count and a
        fixed wait.
      - Not built yet (logic); listed as pending.
+
+3. Findings of the review of the first landing
+==============================================
+
+The first landing was reviewed as built (netlists, benches, tests and CI
+logs), and its revised plan was read once more (F15 to F20). The following
+table gives what covers each finding now. Findings marked not built belong to
+the repair of the oscillator, the logic and the model, which has not been
+done yet; each stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 42 44
+
+   * - Id
+     - Severity
+     - Failing case
+     - Covered by
+   * - F1
+     - serious
+     - A joining ring's starving gates pull charge from the shared bias lines.
+     - Not built yet (per-ring bias diodes). join_step_ps of the loop bench
+       shows the cost on transistors.
+   * - F2
+     - serious
+     - The fastest band tops at 559 MHz at ss_hot.
+     - Not built yet. bands bench at every corner.
+   * - F3
+     - serious
+     - Drive and switched varactors do not track, so a join moves the
+       free-running frequency 3 to 5 %.
+     - Not built yet. bands bench, join_shift_pct.
+   * - F4
+     - serious
+     - Off rings leave the common nodes unequally loaded.
+     - Not built yet. bands bench, spacing_1ring_ps.
+   * - F5
+     - moderate
+     - The subring has no wire-load estimates.
+     - Not built yet.
+   * - F6
+     - moderate
+     - A 4-bit gain code saturates.
+     - Not built yet (the pump keeps four bits). The loop bench prints the
+       code it presets.
+   * - F7
+     - moderate
+     - vtoi mirrors devices of unequal length.
+     - Not built yet.
+   * - F8
+     - serious
+     - Ring points are read inside the bias recovery.
+     - Every deck solves its operating point with en2 at its level while stop
+       holds the rings, and every frequency reading is refused unless the
+       halves of its window agree within 0.05 % (unit test of the window
+       check; ring and loop benches).
+   * - F9
+     - serious
+     - CI costs about 320 CPU-minutes and the 3.35 us run four CPU-hours.
+     - The loop run follows the 1.06 us timeline with one drive step. The
+       device count and the ring bench's single-transient stepping are not
+       built yet.
+   * - F10
+     - serious
+     - Three-ring power from the wrong run, corrections judged on PFD pulses,
+       counts on one FB period.
+     - Three-ring power over edges 29 to 33 of the transistor run; the sign
+       of the filter charge over each REF cycle against the error, with at
+       least four judged cycles; counts over ten FB periods (unit tests with
+       an inverted response and a single period, which fail).
+   * - F11
+     - moderate
+     - Palindromic codes and untried mutations hide a reversed bit order.
+     - Not done yet.
+   * - F12
+     - moderate
+     - Machine-placed sheets with no wires are regenerated from device lists.
+     - Not done yet.
+   * - F13
+     - moderate
+     - Figures of superseded code in the README and pending list.
+     - README and datasheet figures name their run of the current code.
+   * - F14
+     - moderate
+     - numpy 1 allowed, ngspice failures missed, stale output files read.
+     - numpy 2 required; the log filter catches the four missed messages;
+       every declared output is deleted before its run and required after it
+       (unit tests with each message, a garbled deck and a stale file).
+   * - F15
+     - serious
+     - Counting FB over 512 REF cycles cannot resolve a 0.05 % residual.
+     - Not built yet (logic).
+   * - F16
+     - serious
+     - A trim that can only add capacitance cannot correct a negative step.
+     - Not built yet.
+   * - F17
+     - serious
+     - Scaling by device count understates the cost of a faster deck.
+     - 100 ns of the whole deck timed at tt and ff_cold before the timeline
+       was built on (design notes, entry 12); the loop bench prints
+       deck_cpu_s_per_ns and open_cpu_s_per_ns.
+   * - F18
+     - serious
+     - A start 0.02 % off frequency spoils the lock window and the model
+       comparison.
+     - The lock voltage comes from a secant on open runs of the whole deck and
+       is refused beyond 0.005 % (unit tests of the stop rule); start error
+       0.15 ns. The model comparison is not built yet.
+   * - F19
+     - serious
+     - EN1 and EN2 inside the lock window.
+     - Lock window at edges 10 to 19, join baseline at edge 19 (unit test of
+       the timeline). enable_kick_ps is not built yet.
+   * - F20
+     - moderate
+     - Rings of about 1.1 mW leave the one-ring stretch row out of reach.
+     - Not built yet. loop bench, power_ratio_pct at tt.

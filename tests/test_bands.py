@@ -4,7 +4,7 @@
 
 import pytest
 
-from caudal.bands import coverage
+from caudal.bands import coverage, pick_band
 from caudal.measure import MeasureError
 
 LOW, HIGH = 0.5, 1.3
@@ -54,3 +54,16 @@ def test_falling_band_or_missing_point_fails():
     del table[("one", 5, LOW)]
     with pytest.raises(MeasureError):
         coverage(table, ["one"], range(8), LOW, HIGH)
+
+
+def test_pick_band_keeps_the_slowest_that_reaches():
+    assert pick_band({3: 542e6, 1: 655.7e6, 2: 596.7e6}, 625e6) == 1
+    assert pick_band({1: 655.7e6, 2: 626e6, 3: 542e6}, 625e6) == 2
+    assert pick_band({3: 700e6, 5: 660e6, 6: 640e6, 7: 630e6}, 625e6) == 7
+    assert pick_band({7: 630e6, 6: 640e6, 5: 660e6, 3: 700e6}, 625e6) == 7
+
+
+def test_pick_band_without_reach_takes_the_fastest():
+    assert pick_band({3: 450e6, 1: 530e6, 0: 560e6}, 625e6) == 0
+    with pytest.raises(MeasureError):
+        pick_band({}, 625e6)

@@ -47,6 +47,18 @@ def test_frequency_known_answer():
     assert measure.frequency(edges) != pytest.approx(312.5e6, rel=0.1)
 
 
+def test_settled_frequency_refuses_a_moving_clock():
+    edges = np.arange(0, 60) * 1.6e-9
+    assert measure.settled_frequency(edges, 0, 90e-9) == pytest.approx(625e6, rel=1e-9)
+    slowing = np.cumsum(np.linspace(1.6e-9, 1.6032e-9, 60))
+    with pytest.raises(MeasureError):
+        measure.settled_frequency(slowing, 0, 90e-9)
+    speeding = np.cumsum(np.linspace(1.6032e-9, 1.6e-9, 60))
+    with pytest.raises(MeasureError):
+        measure.settled_frequency(speeding, 0, 90e-9)
+    assert measure.settled_frequency(slowing, 0, 90e-9, tolerance=3e-3) == pytest.approx(624.4e6, rel=1e-3)
+
+
 def test_frequency_needs_edges():
     with pytest.raises(MeasureError):
         measure.frequency([1e-9, 2e-9])
@@ -98,27 +110,44 @@ def test_lock_error_window_and_count():
         measure.lock_error(reference, [], 0, 1)
 
 
+def locked_clocks(moves, cycles=40, ratio=20, period=1.6e-9):
+    """REF, an output of period and FB of ratio periods; moves maps a REF edge number to a phase jump from there."""
+    reference = np.arange(cycles) * ratio * period
+    output = np.arange(-ratio, (cycles + 1) * ratio) * period
+    for edge, jump in moves.items():
+        output[output > (edge - 0.5) * ratio * period] += jump
+    return reference, output, output[::ratio]
+
+
 def test_join_step_from_baseline():
-    period = 1.6e-9
-    reference = np.arange(40) * 32e-9
-    output = np.concatenate([np.arange(-20, 820) * period])
-    output = output.astype(float)
-    moved = output.copy()
-    moved[output > 20 * 32e-9] += 60e-12
-    moved[output > 30 * 32e-9] -= 25e-12
-    step = measure.join_step(reference, moved, period, (0, 10 * 32e-9), (10 * 32e-9, 40 * 32e-9))
+    period, window = 1.6e-9, 32e-9
+    reference, output, feedback = locked_clocks({20: 60e-12, 30: -25e-12})
+    step = measure.join_step(reference, output, feedback, period, (0, 10 * window), (10 * window, 40 * window))
     assert step == pytest.approx(60e-12)
-    moved = output.copy()
-    moved[output > 20 * 32e-9] -= 60e-12
-    moved[output > 30 * 32e-9] += 25e-12
-    assert measure.join_step(reference, moved, period, (0, 10 * 32e-9), (10 * 32e-9, 40 * 32e-9)) == pytest.approx(60e-12)
+    reference, output, feedback = locked_clocks({20: -60e-12, 30: 25e-12})
+    assert measure.join_step(reference, output, feedback, period, (0, 10 * window), (10 * window, 40 * window)) == \
+        pytest.approx(60e-12)
+    reference, output, feedback = locked_clocks({20: 25e-12, 30: -60e-12})
+    assert measure.join_step(reference, output, feedback, period, (0, 10 * window), (10 * window, 40 * window)) == \
+        pytest.approx(35e-12)
+
+
+def test_join_step_counts_whole_output_periods():
+    period, window = 1.6e-9, 32e-9
+    for jump in (2.1e-9, -2.1e-9, 1.0e-9):
+        reference, output, feedback = locked_clocks({20: jump})
+        step = measure.join_step(reference, output, feedback, period, (0, 10 * window), (10 * window, 40 * window))
+        assert step == pytest.approx(abs(jump), abs=1e-15)
 
 
 def test_join_step_missing_output_fails():
     period = 1.6e-9
     reference = np.arange(10) * 32e-9
     with pytest.raises(MeasureError):
-        measure.join_step(reference, np.array([5e-9]), period, (0, 5 * 32e-9), (5 * 32e-9, 10 * 32e-9))
+        measure.join_step(reference, np.array([5e-9]), reference, period, (0, 5 * 32e-9), (5 * 32e-9, 10 * 32e-9))
+    reference, output, feedback = locked_clocks({20: 17e-9})
+    with pytest.raises(MeasureError):
+        measure.join_step(reference, output, feedback, period, (0, 10 * 32e-9), (10 * 32e-9, 40 * 32e-9))
 
 
 # -----------------------------------------------------------------------------
@@ -178,31 +207,62 @@ def test_edges_between_counts_ratio():
         measure.edges_between([1e-9], output)
 
 
-def test_pulse_widths_known_answer():
-    starts = np.array([0.0, 32e-9])
-    rises = np.array([0.1e-9, 32.1e-9])
-    falls = np.array([0.45e-9, 32.7e-9])
-    assert measure.pulse_widths(rises, falls, starts) == pytest.approx([0.35e-9, 0.6e-9])
-    assert measure.pulse_widths(rises[:1], falls[:1], starts) == pytest.approx([0.35e-9, 0.0])
+def test_count_error_known_answer():
+    period = 1.6e-9
+    output = np.arange(0, 400) * period + 0.1e-9
+    feedback = np.arange(0, 20) * 20 * period
+    assert measure.count_error(feedback, output, 20, 0, 12 * 32e-9) == 0
+    assert measure.count_error(feedback, output[::2], 20, 0, 12 * 32e-9) == 10
+    extra = np.sort(np.append(output, [5 * 32e-9 + 0.5e-9]))
+    assert measure.count_error(feedback, extra, 20, 0, 12 * 32e-9) == 1
+
+
+def test_count_error_needs_ten_periods():
+    period = 1.6e-9
+    output = np.arange(0, 400) * period + 0.1e-9
+    feedback = np.arange(0, 20) * 20 * period
     with pytest.raises(MeasureError):
-        measure.pulse_widths(rises, falls[:1], starts)
+        measure.count_error(feedback[:2], output, 20, 0, 12 * 32e-9)
+    with pytest.raises(MeasureError):
+        measure.count_error(feedback, output, 20, 0, 5 * 32e-9)
+    with pytest.raises(MeasureError):
+        measure.count_error(feedback, output, 20, 100e-6, 101e-6)
 
 
-def test_pulse_widths_reach_a_leading_pulse():
-    starts = np.array([32e-9])
-    rises = np.array([28e-9, 32.05e-9])
-    falls = np.array([32.4e-9, 32.4e-9])
-    assert measure.pulse_widths(rises[:1], falls[:1], starts) == pytest.approx([0.0])
-    assert measure.pulse_widths(rises[:1], falls[:1], starts, reach=16e-9) == pytest.approx([4.4e-9])
-    assert measure.pulse_widths(rises, falls, starts, reach=16e-9) == pytest.approx([0.35e-9])
+def test_charge_steps_known_answer():
+    time = np.linspace(0, 100e-9, 1001)
+    # 1 mV onto C2 at 10 ns, then shared into C1 (ratio 19): vctrl and vz meet at 0.05 mV
+    vctrl = np.where(time < 10e-9, 0.0, 1e-3)
+    vctrl = np.where(time < 50e-9, vctrl, 0.05e-3)
+    vz = np.where(time < 50e-9, 0.0, 0.05e-3)
+    steps = measure.charge_steps(time, vctrl, vz, [5e-9, 30e-9, 70e-9, 90e-9], 19)
+    assert steps == pytest.approx([1e-3, 0.0, 0.0], abs=1e-12)
+    steps = measure.charge_steps(time, -vctrl, -vz, [5e-9, 70e-9], 19)
+    assert steps == pytest.approx([-1e-3], abs=1e-12)
+    with pytest.raises(MeasureError):
+        measure.charge_steps(time, vctrl, vz, [5e-9, 200e-9], 19)
+    with pytest.raises(MeasureError):
+        measure.charge_steps(time, vctrl, vz[:10], [5e-9, 30e-9], 19)
 
 
 def test_wrong_corrections_sign():
-    errors = np.array([20e-12, -20e-12, 1e-13, 30e-12])
-    assert measure.wrong_corrections(errors, np.array([19e-12, -21e-12, -1e-12, 29e-12]), 2e-12) == 0
-    assert measure.wrong_corrections(errors, -np.array([19e-12, -21e-12, -1e-12, 29e-12]), 2e-12) == 3
+    errors = np.array([20e-12, -20e-12, 1e-13, 30e-12, -8e-12])
+    charges = np.array([2e-3, -2e-3, -1e-4, 3e-3, -1e-3])
+    assert measure.wrong_corrections(errors, charges, 2e-12) == 0
+    assert measure.wrong_corrections(errors, -charges, 2e-12) == 4
+    swapped = charges.copy()
+    swapped[[0, 4]] = swapped[[4, 0]]
+    assert measure.wrong_corrections(errors, swapped, 2e-12) == 2
     with pytest.raises(MeasureError):
         measure.wrong_corrections(errors, errors[:2], 2e-12)
+
+
+def test_wrong_corrections_need_four_judged_cycles():
+    errors = np.array([20e-12, 1e-12, -1e-12, 30e-12])
+    with pytest.raises(MeasureError):
+        measure.wrong_corrections(errors, np.sign(errors), 2e-12)
+    with pytest.raises(MeasureError):
+        measure.wrong_corrections(np.full(10, 1e-12), np.ones(10), 2e-12)
 
 
 # -----------------------------------------------------------------------------

@@ -59,32 +59,77 @@ def test_lock_point_out_of_range_and_falling_fail():
 
 def test_timeline_follows_the_plan():
     timeline = pll.Timeline(first_ref=40e-9)
-    assert timeline.join == pytest.approx(0.8e-6 + 1e-9, abs=pll.REF_PERIOD)
-    assert timeline.ring_on - timeline.join == pytest.approx(pll.REF_PERIOD)
-    assert len(timeline.steps) == 8
-    assert np.diff(timeline.steps) == pytest.approx(np.full(7, 8 * pll.REF_PERIOD))
-    assert 2.6e-6 < timeline.steps[-1] < 2.75e-6
-    assert timeline.stop_time - timeline.steps[-1] >= 0.45e-6
+    assert timeline.edge(1) == pytest.approx(40e-9)
+    assert timeline.en1 - timeline.edge(20) == pytest.approx(1e-9)
+    assert timeline.en2 - timeline.en1 == pytest.approx(pll.REF_PERIOD)
+    assert timeline.drive - timeline.en2 == pytest.approx(2 * pll.REF_PERIOD)
+    assert 1.05e-6 < timeline.stop_time < 1.1e-6
+    assert timeline.stop_time > timeline.edge(33)
+    start, stop = timeline.window(10, 19)
+    assert start < timeline.edge(10) < timeline.edge(19) < stop < timeline.en1
+
+
+def test_timeline_started_in_lock_keeps_the_edges():
+    whole = pll.Timeline(first_ref=40e-9)
+    split = pll.Timeline(first_ref=whole.edge(10), first=10)
+    assert split.edge(10) == pytest.approx(whole.edge(10))
+    assert split.en1 == pytest.approx(whole.en1)
+    assert split.drive == pytest.approx(whole.drive)
+    assert split.stop_time == pytest.approx(whole.stop_time)
     with pytest.raises(ValueError):
         pll.Timeline(first_ref=10e-9)
+    with pytest.raises(ValueError):
+        pll.Timeline(first_ref=40e-9, en1=22, en2=21)
 
 
-def test_segment_schedule_ends_four_each():
-    timeline = pll.Timeline(first_ref=40e-9)
-    events = pll.segment_schedule(timeline)
-    rises = [name for name, (kind, _) in events.items() if kind == "rise"]
-    falls = [name for name, (kind, _) in events.items() if kind == "fall"]
-    assert sorted(rises) == sorted([f"s2_{k}" for k in range(4)] + [f"s3_{k}" for k in range(4)])
-    assert sorted(falls) == [f"s1_{k}" for k in range(4, 8)]
-    running = [8, 0, 0]
-    totals = []
-    for time in timeline.steps:
-        for name, (kind, when) in events.items():
-            if when == time:
-                running[int(name[1]) - 1] += 1 if kind == "rise" else -1
-        totals.append(sum(running))
-    assert running == [4, 4, 4]
-    assert all(b >= a for a, b in zip(totals, totals[1:]))
+def test_drive_step_goes_from_one_ring_to_three():
+    changes = pll.drive_step()
+    rises = sorted(name for name, level in changes.items() if level)
+    falls = sorted(name for name, level in changes.items() if not level)
+    assert rises == sorted([f"s2_{k}" for k in range(4)] + [f"s3_{k}" for k in range(4)])
+    assert falls == [f"s1_{k}" for k in range(4, 8)]
+    assert pll.drive_step((4, 4, 4), (8, 0, 0)) == {name: 1 - level for name, level in changes.items()}
+
+
+# -----------------------------------------------------------------------------
+# Secant on the control voltage
+# -----------------------------------------------------------------------------
+
+def curved(voltage):
+    """A tuning curve that bends, 625 MHz at 0.955 V."""
+    return 300e6 + 400e6 * voltage - 1e8 * (voltage - 0.2) ** 2, None
+
+
+def test_secant_lands_within_the_tolerance():
+    runs = []
+
+    def frequency_at(voltage):
+        runs.append(voltage)
+        return curved(voltage)
+
+    voltage, found, _, points = pll.secant(frequency_at, 0.7, 350e6, 625e6)
+    assert abs(found - 625e6) <= 5e-5 * 625e6
+    assert voltage == pytest.approx(0.9550, abs=2e-4)
+    assert len(points) == len(runs) <= 4
+
+
+def test_secant_stops_on_its_count():
+    with pytest.raises(MeasureError):
+        pll.secant(curved, 0.2, 350e6, 625e6, runs=2)
+    with pytest.raises(MeasureError):
+        pll.secant(curved, 0.7, 350e6, 625e6, tolerance=1e-12, runs=3)
+
+
+def test_secant_accepts_only_inside_the_tolerance():
+    found = pll.secant(lambda v: (625e6 * (1 + 4e-5), "first"), 0.8, 350e6, 625e6)
+    assert found[2] == "first" and len(found[3]) == 1
+    with pytest.raises(MeasureError):
+        pll.secant(lambda v: (625e6 * (1 + 6e-5), None), 0.8, 350e6, 625e6)
+
+
+def test_secant_refuses_a_falling_curve():
+    with pytest.raises(MeasureError):
+        pll.secant(lambda v: (900e6 - 300e6 * v, None), 0.5, 300e6, 625e6)
 
 
 def test_pwl_levels_toggle():

@@ -5,7 +5,8 @@
 """Usage: plots.py BANDS_RUN LOOP_RUN OUTPUT_FOLDER
 
 BANDS_RUN is a ring-bench run folder (holding bands/point*.txt) and LOOP_RUN a
-loop-bench run folder (holding settle.txt), both from signoff sim at tt.
+loop-bench run folder (holding settle.txt and loop.txt), both from signoff sim
+at tt.
 """
 
 import sys
@@ -17,7 +18,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from caudal import measure  # noqa: E402
+from caudal import measure, pll  # noqa: E402
 
 VDD = 1.8
 LOW, HIGH = 0.5, VDD - 0.5
@@ -30,7 +31,7 @@ def tuning(run, output):
         for offset in (0, 1):
             waves = measure.read_wrdata(run / "bands" / f"point{2 * band + offset}.txt", ["ph0", "supply"])
             edges = measure.crossings(*waves["ph0"], VDD / 2)
-            frequencies.append(measure.frequency(edges, start=4e-9) / 1e6)
+            frequencies.append(measure.frequency(edges, start=pll.STOP_RELEASE + pll.RING_SETTLE) / 1e6)
         axes.plot([LOW, HIGH], frequencies, marker="o", label=f"band {band}")
     axes.axhspan(500, 750, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
@@ -52,9 +53,27 @@ def settling(run, output):
     axes.axhline(0, color="0.6")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("FB - REF (ps)")
-    axes.set_title("Settling from 0.2 ns, tt (loop bench settling run)", fontsize=9)
+    axes.set_title("Settling from 0.15 ns, tt, behavioural oscillator and divider (loop bench)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output / "settling_tt.png")
+
+
+def lock_and_join(run, output):
+    edges, _, _, _ = pll.read_loop(run / "loop.txt", VDD)
+    reference = edges["ref"][edges["ref"] > edges["fb"][0] - 2e-9]
+    errors = measure.phase_errors(reference, edges["fb"], reference[0] - 1e-9, reference[-1] + 1e-9)
+    numbers = 10 + np.arange(errors.size)
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    axes.plot(numbers, errors * 1e12, marker=".")
+    axes.axhline(0, color="0.6")
+    for edge, label in ((20, "EN1"), (21, "EN2"), (23, "drive step")):
+        axes.axvline(edge, color="0.75", linestyle=":")
+        axes.text(edge, axes.get_ylim()[1], label, fontsize=6, rotation=90, va="top")
+    axes.set_xlabel("REF edge")
+    axes.set_ylabel("FB - REF (ps)")
+    axes.set_title("Lock and join of rings 2 and 3, tt, schematic (loop bench)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output / "lock_join_tt.png")
 
 
 if __name__ == "__main__":
@@ -64,3 +83,4 @@ if __name__ == "__main__":
     folder.mkdir(parents=True, exist_ok=True)
     tuning(Path(sys.argv[1]), folder)
     settling(Path(sys.argv[2]), folder)
+    lock_and_join(Path(sys.argv[2]), folder)
