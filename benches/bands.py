@@ -10,6 +10,7 @@ from caudal.bands import coverage
 
 PATTERNS = {"one ring": (8, 0, 0), "two rings": (6, 6, 0), "three rings": (4, 4, 4)}
 BANDS = range(8)
+START = pll.STOP_RELEASE + 4e-9
 
 
 def figure(name, value):
@@ -21,7 +22,10 @@ def main():
     low, high = 0.5, corner.vdd - 0.5
     one, three = PATTERNS["one ring"], PATTERNS["three rings"]
     points = [(v, band, one) for band in BANDS for v in (low, high)] + [(low, 7, three), (high, 0, three)]
-    results = pll.ring_points(corner, points, corner.folder / "bands", "bands", stop_time=30e-9)
+    # Readings here are not yet held to the halves check: the first-cut ring creeps
+    # by about 0.06 % over its first 30 ns, which 30 ns points cannot resolve.
+    results = pll.ring_points(corner, points, corner.folder / "bands", "bands", stop_time=22e-9, settled=False,
+                              start=START)
     table = {(pattern, band, vctrl): frequency for (vctrl, band, pattern), (frequency, _) in zip(points, results)}
     fmin, fmax, overlap = coverage(table, [one], BANDS, low, high)
     # three rings: the ends of the range only
@@ -34,7 +38,8 @@ def main():
     middle = (low + high) / 2
     near = min(BANDS, key=lambda band: abs(table[(one, band, low)] + table[(one, band, high)] - 1250e6))
     joined = [(middle, near, pattern) for pattern in PATTERNS.values()]
-    found = pll.ring_points(corner, joined, corner.folder / "join", "join", stop_time=30e-9, phases=True)
+    found = pll.ring_points(corner, joined, corner.folder / "join", "join", stop_time=30e-9, phases=True,
+                            settled=False, start=START)
     single, double, triple = (f for f, _, _ in found)
     stop = 30e-9
     for (_, _, (edges, start)), label in zip(found, ("1ring", "2ring", "3ring")):

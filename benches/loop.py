@@ -28,8 +28,11 @@ LOCK_WINDOW = (10, 19)
 POWER_WINDOW = (29, 33)
 JOIN_WINDOW = (20, 33)
 
-OPEN_STOP = 42e-9
-OPEN_WINDOW = (16e-9, 42e-9)
+# The first-cut ring creeps faster for hundreds of ns after stop is released
+# (floating band plates), so open runs read the frequency near the log-centre
+# of the lock window (edges 10 to 19, 34 to 350 ns) rather than just after start.
+OPEN_STOP = 120e-9
+OPEN_WINDOW = (80e-9, 120e-9)
 RING_STOP = 28e-9
 
 
@@ -200,8 +203,9 @@ def main():
     # is off in these runs, so its gain code does not matter yet
     runs = OpenRuns(corner, folder, band, gain_code(ring_gain))
     vlock, found, (feedback_first, ref_delay), points = pll.secant(runs, guess, ring_gain, TARGET)
-    (v0, f0), (v1, f1) = points[0], points[-1]
-    kvco = (f1 - f0) / (v1 - v0) if abs(v1 - v0) > 5e-3 else ring_gain
+    # gain at lock from the widest pair of open runs, or the two-point gain when they lie within 1 mV
+    (v0, f0), (v1, f1) = min(points), max(points)
+    kvco = (f1 - f0) / (v1 - v0) if v1 - v0 > 1e-3 else ring_gain
     code = gain_code(kvco)
     figure("vlock_v", vlock)
     figure("open_frequency_mhz", found / 1e6)

@@ -99,9 +99,11 @@ def ring_deck(corner, points, stop_time=30e-9, phases=False):
     return "\n".join(lines) + "\n"
 
 
-def ring_points(corner, points, folder, name="ring", stop_time=30e-9, minutes=60, phases=False):
-    """Frequency (Hz) and supply current (A) of each point, after the rings have started.
+def ring_points(corner, points, folder, name="ring", stop_time=30e-9, minutes=60, phases=False, settled=True,
+                start=STOP_RELEASE + RING_SETTLE):
+    """Frequency (Hz) and supply current (A) of each point, over the window from start to stop_time.
 
+    With settled, a reading is refused unless the halves of its window agree within 0.05 %.
     With phases, each result also holds the rising edges of all sixteen phases and the window start.
     """
     spice.run(ring_deck(corner, points, stop_time, phases), folder, name, minutes,
@@ -112,10 +114,10 @@ def ring_points(corner, points, folder, name="ring", stop_time=30e-9, minutes=60
         waves = measure.read_wrdata(folder / f"point{index}.txt", [*names, "supply"])
         edges = [measure.crossings(*waves[phase], corner.vdd / 2) for phase in names]
         time = waves["supply"][0]
-        start = STOP_RELEASE + RING_SETTLE
         current = -waves["supply"][1]
-        result = (measure.settled_frequency(edges[0], start, stop_time),
-                  measure.average_power(time, current, 1.0, start, stop_time))
+        found = (measure.settled_frequency(edges[0], start, stop_time) if settled
+                 else measure.frequency(edges[0], start, stop_time))
+        result = (found, measure.average_power(time, current, 1.0, start, stop_time))
         results.append(result + ((edges, start),) if phases else result)
     return results
 

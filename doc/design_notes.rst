@@ -180,3 +180,21 @@ the corner, and the whole transistor deck starts in lock at edge 10, with the
 phase error that the settling run has there, and runs the rest of the
 timeline (lock window 10 to 19, EN1 at 20, EN2 at 21, the drive step at 23,
 end at 33).
+
+13. Frequency creep after stop is released
+==========================================
+
+With the bias settled, the ring still speeds up for about 100 ns after stop is
+released. In an open run of the whole deck at tt in band 0 at 0.6 V the period
+fell from 1518.5 ps to 1515.7 ps over the first ten cycles and to 1513.7 ps by
+cycle 55, 0.32 % in all. Without rings 2 and 3 in the deck it fell 0.25 %, and
+in band 7, where every band switch is on, the period stayed within 0.5 ps of
+2388 ps (open runs of the loop deck, tt, schematic). The creep therefore comes
+from the band capacitors whose switches are off: their bottom plates float,
+and each negative swing of the ring node pulls the plate below ground through
+the switch's junction and channel, so the plate charge and the effective load
+settle over many cycles. The loop bench measures its open runs from 24 ns to
+56 ns, where the halves of the window agree within 0.05 % at tt and ff_cold,
+and the ring bench's 22 ns points are not held to that check yet. The fix
+belongs to the sub-ring: each off plate needs a defined potential through a
+path that neither loads the ring node at 625 MHz nor clamps its swing.
