@@ -15,7 +15,7 @@ RATIO = 20
 START_ERROR = 0.15e-9
 NOMINAL_GAIN = 300e6
 FILTER_NODES = ["vctrl", "xpll.xfilter.vz"]
-# C1 / C2 of the loop filter, both MIM, so the same at every corner
+# C1 / C2 as drawn; parasitics on vctrl bring it nearer 15 in the runs
 FILTER_RATIO = 19.55
 SIGN_THRESHOLD = 3e-12
 

@@ -197,4 +197,28 @@ settle over many cycles. The loop bench measures its open runs from 24 ns to
 56 ns, where the halves of the window agree within 0.05 % at tt and ff_cold,
 and the ring bench's 22 ns points are not held to that check yet. The fix
 belongs to the sub-ring: each off plate needs a defined potential through a
-path that neither loads the ring node at 625 MHz nor clamps its swing.
+path that neither loads the ring node at 625 MHz nor clamps its swing. An open
+run of the same deck with an ideal 1 Mohm added from every plate to VDD, which
+is not part of the design, settled within ten cycles and then held its period
+within 0.5 ps (tt, band 0, 0.6 V). Its plates swing up to 2.65 V, above the
+switch's rating, so the fix will more likely use a kit resistor to a
+mid-supply node.
+
+14. Lock drifting with the creeping ring
+========================================
+
+With open runs read over 24 to 56 ns, the secant set the control voltage for
+625.004 MHz at tt (band 1, 0.7493 V), and the transistor run started at edge 10
+with the settling run's error of -25.0 ps. The error then grew to -58.6 ps at
+edge 16 and came back to -53.9 ps at edge 19, while the C1 voltage fell by
+1.3 mV: the ring ran about 0.05 % faster over the lock window than in the
+window of the open runs, because of the creep of entry 13 (loop bench, tt,
+schematic). At ff_cold, in band 6 with one small band capacitor off, the same
+bench held 29.4 ps. The open runs now read the frequency over 80 to 120 ns, near
+the logarithmic centre of the lock window (34 to 350 ns after the rings start),
+at the cost of about 16 CPU-minutes more at tt. The secant then settled on
+0.7480 V (625.007 MHz over 80 to 120 ns), and the transistor run gave -23.2,
+-7.8, 0.0, -2.7, -8.7, -10.7, -18.6, -25.9, -35.5 and -44.2 ps over edges 10
+to 19 (loop bench, tt, schematic, CI run). lock_tt is met at 44.2 ps, but the
+error still grows at the end of the window, so the margin rests on the creep
+that the sub-ring must lose.

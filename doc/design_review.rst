@@ -47,8 +47,9 @@ The following table lists the first review's findings.
        gain code, Kvco measured at start-up and the code set from it,
        margins judged on the REF-sampled model.
      - Pump cell bench (unit current VDD/(3 Ru) on res_high_po, gain DAC).
-       The loop bench measures Kvco at each corner and presets the gain code
-       from it. Bandwidth and margin rows wait for the model bench.
+       The loop bench measures Kvco at the lock point on open runs of the
+       whole deck at each corner and presets the gain code from it. Bandwidth
+       and margin rows wait for the model bench.
    * - R3
      - serious
      - A 0.3 % residual step in eight 8-cycle steps gives 60 to 87 ps at
@@ -213,9 +214,11 @@ done yet; each stands in the pending list.
      - serious
      - Ring points are read inside the bias recovery.
      - Every deck solves its operating point with en2 at its level while stop
-       holds the rings, and every frequency reading is refused unless the
-       halves of its window agree within 0.05 % (unit test of the window
-       check; ring and loop benches).
+       holds the rings. Every frequency reading of the loop bench is refused
+       unless the halves of its window agree within 0.05 % (unit test of the
+       window check). The ring bench's readings are not held to that check
+       yet, because the first-cut ring creeps after stop is released (design
+       notes, entry 13); this stands in the pending list.
    * - F9
      - serious
      - CI costs about 320 CPU-minutes and the 3.35 us run four CPU-hours.

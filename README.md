@@ -11,8 +11,9 @@ can run and power can be traded for jitter while the loop stays locked
 eighth-rate 25 Gb/s CDR*, sections II.A and II.B).
 
 This is the first cut. Every analog block exists on transistors, and the whole
-transistor loop holds lock at 625 MHz at typical with rings 2 and 3 joining in
-one drive step. Most rows of the specification are still open (section 3).
+transistor loop holds lock at 625 MHz at typical. Rings 2 and 3 join in one
+drive step in the same run, but the join still moves the output phase by
+nanoseconds. Most rows of the specification are still open (section 3).
 
 ## 1. Block diagram
 
@@ -30,7 +31,39 @@ hand-written SPICE in `spice/` (`vco.spice`, `divider.spice`, `caudal_pll.spice`
 
 ## 2. Results
 
-RESULTS_TABLE
+The following table gives the figures of the first cut at each corner, from the
+schematic netlists (no layout exists yet) in the CI run of this code, with the
+specification's limits. A dash means that the run did not reach the figure at
+that corner; the reasons stand in `signoff/pending`.
+
+| Figure | tt | ss_hot | ff_cold | Limit | Status | Run |
+|---|---|---|---|---|---|---|
+| Lock error, largest abs(FB - REF), REF edges 10 to 19 | 44.2 ps | - | - | 50 ps | met at tt (lock_tt); open at ss_hot and ff_cold (lock_all) | loop bench, transistor run started in lock at edge 10 |
+| Output phase movement when rings 2 and 3 join | 1.75 ns | - | - | 80 ps | not met | loop bench, transistor run |
+| Supply power, 625 MHz, three rings | 13.76 mW | - | - | 40 mW | met | loop bench, transistor run, edges 29 to 33 |
+| One-ring power as a share of three-ring power | 82.3 % | - | - | 55 % (stretch) | not met | loop bench, transistor run |
+| Slowest-band bottom | 380.9 MHz | 290.4 MHz | 539.4 MHz | at most 500 MHz | not met at ff_cold | ring bench |
+| Fastest-band top | 772.2 MHz | 593.8 MHz | 996.9 MHz | at least 750 MHz | not met at ss_hot | ring bench |
+| Smallest adjacent-band overlap | 10.6 % | -3.9 % | 13.7 % | at least 5 % | not met at ss_hot | ring bench |
+| Phase spacing error, rings 2 and 3 off, no mismatch | 33.6 ps | 32.2 ps | 29.3 ps | 10 ps (own row) | not met | ring bench |
+| Settling from 0.15 ns, largest error over edges 10 to 19 | 27.2 ps | - | - | 50 ps (own row) | met at tt | loop bench, settling run (behavioural oscillator and divider) |
+| Oscillator cycles per FB period minus N, ten periods | 0 | - | - | 0 (own row) | met at tt | loop bench, transistor run |
+| Cycles whose filter charge opposes the phase error | 0 | - | - | 0 (own row) | met at tt | loop bench, transistor run |
+| Lock point: band, control voltage, gain, pump code | band 1, 0.7480 V, 238 MHz/V, code 10 | - | - | | | loop bench, open runs of the whole deck |
+| CPU minutes, loop bench | 75.8 | 2.8 (stops in band search) | over its 95-minute bound | | | loop bench |
+| CPU minutes, ring bench | 32.4 | 23.2 | 50.1 | | | ring bench |
+
+The lock error is largest at edge 19 and still growing there, because the
+first-cut ring keeps speeding up for hundreds of nanoseconds after it starts
+(design notes, entries 13 and 14); the sub-ring's fix for that is listed in
+`signoff/pending`.
+
+The rows of the model (bandwidth, phase margin, jitter, relock, agreement with
+transistors), the spur and spacing benches and the logic have no bench yet.
+The transistor count is 2,492 (687 a sub-ring), over the plan's budget. The
+tuning curves, the settling run and the transistor run's lock and join at tt
+are plotted in `doc/img/` by `tools/plots.py` (needs matplotlib) from the run
+folders of those benches.
 
 ## 3. Open items
 
@@ -55,7 +88,7 @@ kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run
 whose last line reads `SIGNOFF PASS` is signed off; today the verdict is
 `SIGNOFF OPEN`, because rows stand on the pending list.
 
-The typical transistor loop run, with its figures (about 70 CPU-minutes):
+The typical transistor loop run, with its figures (about 76 CPU-minutes):
 
     make loop
 
