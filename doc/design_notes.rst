@@ -138,8 +138,8 @@ still recovering from the charge of the gates that en2 connected. The loop
 slewed vctrl by 0.18 V in ten REF cycles and the FB error grew to 4.5 ns. The
 loop bench now measures the FB period of the whole deck with the loop open and
 corrects the control voltage once by the measured gain before the lock run.
-The lasting fix is to start the rings with their bias already settled (entry
-10).
+The lasting fix, which replaced this correction, is to start the rings with
+their bias already settled (entry 10).
 
 10. Bias settled at the operating point
 =======================================
