@@ -122,21 +122,6 @@ def ring_points(corner, points, folder, name="ring", stop_time=30e-9, minutes=60
     return results
 
 
-def lock_point(frequencies, voltages, target):
-    """Control voltage for the target frequency and the gain there, by piecewise-linear interpolation."""
-    frequencies, voltages = np.asarray(frequencies, float), np.asarray(voltages, float)
-    order = np.argsort(voltages)
-    frequencies, voltages = frequencies[order], voltages[order]
-    if np.any(np.diff(frequencies) <= 0):
-        raise measure.MeasureError("frequency does not rise with control voltage")
-    if not frequencies[0] <= target <= frequencies[-1]:
-        raise measure.MeasureError(f"{target / 1e6:g} MHz lies outside {frequencies[0] / 1e6:.1f} to {frequencies[-1] / 1e6:.1f} MHz")
-    index = min(np.searchsorted(frequencies, target), len(frequencies) - 1)
-    index = max(index, 1)
-    slope = (frequencies[index] - frequencies[index - 1]) / (voltages[index] - voltages[index - 1])
-    return float(voltages[index - 1] + (target - frequencies[index - 1]) / slope), float(slope)
-
-
 def secant(frequency_at, start, gain, target, tolerance=5e-5, runs=4):
     """Control voltage whose frequency lies within tolerance (a fraction) of target, by the secant method.
 
@@ -177,7 +162,6 @@ class Timeline:
             raise ValueError(f"edges {first}, {en1}, {en2}, {drive}, {last} are out of order")
         self.first_ref = first_ref
         self.first = first
-        self.last = last
         self.pfd_release = first_ref - 12e-9
         # The divider is released while stop still holds the ring, away from any clock edge.
         self.div_release = 1.5e-9

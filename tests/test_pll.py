@@ -34,29 +34,6 @@ def test_static_codes_bits():
         pll.static_codes(20, 0, 8, (9, 0, 0))
 
 
-def test_lock_point_known_line():
-    voltages = [0.5, 0.9, 1.3]
-    frequencies = [500e6 + 300e6 * (v - 0.5) for v in voltages]
-    vlock, gain = pll.lock_point(frequencies, voltages, 625e6)
-    assert vlock == pytest.approx(0.5 + 125 / 300)
-    assert gain == pytest.approx(300e6)
-
-
-def test_lock_point_order_does_not_matter():
-    voltages = [1.3, 0.5, 0.9]
-    frequencies = [740e6, 500e6, 600e6]
-    vlock, gain = pll.lock_point(frequencies, voltages, 625e6)
-    assert vlock == pytest.approx(0.9 + 25 / 350)
-    assert gain == pytest.approx(350e6)
-
-
-def test_lock_point_out_of_range_and_falling_fail():
-    with pytest.raises(MeasureError):
-        pll.lock_point([500e6, 600e6], [0.5, 1.3], 625e6)
-    with pytest.raises(MeasureError):
-        pll.lock_point([700e6, 600e6], [0.5, 1.3], 625e6)
-
-
 def test_timeline_follows_the_plan():
     timeline = pll.Timeline(first_ref=40e-9)
     assert timeline.edge(1) == pytest.approx(40e-9)
