@@ -2,7 +2,6 @@
 # test_pll.py   Codes, timeline and lock point of the loop benches
 # =============================================================================
 
-import numpy as np
 import pytest
 
 from caudal import pll
