@@ -39,3 +39,20 @@ def pick_band(seen, target):
         raise MeasureError("no band was measured")
     reaching = [band for band, found in seen.items() if found >= target]
     return max(reaching) if reaching else min(seen)
+
+
+# Each bit alone must slow the ring more than the bit below it, and the top bit alone
+# more than the two lower bits together. A bit order slipped in the sub-ring keeps the
+# same set of eight capacitances, so coverage alone never shows it.
+ORDER_PAIRS = ((0, 1), (1, 2), (2, 4), (3, 4))
+
+
+def order_errors(seen):
+    """Pairs of band codes (faster, slower) whose measured frequencies are not in that order.
+
+    seen maps the band codes 0 to 4 to frequencies in Hz.
+    """
+    missing = sorted({code for pair in ORDER_PAIRS for code in pair} - set(seen))
+    if missing:
+        raise MeasureError(f"no reading for band codes {missing}")
+    return [(faster, slower) for faster, slower in ORDER_PAIRS if not seen[faster] > seen[slower]]

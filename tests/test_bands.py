@@ -4,7 +4,7 @@
 
 import pytest
 
-from caudal.bands import coverage, pick_band
+from caudal.bands import coverage, order_errors, pick_band
 from caudal.measure import MeasureError
 
 LOW, HIGH = 0.5, 1.3
@@ -67,3 +67,39 @@ def test_pick_band_without_reach_takes_the_fastest():
     assert pick_band({3: 450e6, 1: 530e6, 0: 560e6}, 625e6) == 0
     with pytest.raises(MeasureError):
         pick_band({}, 625e6)
+
+
+# -----------------------------------------------------------------------------
+# Band bit order
+# -----------------------------------------------------------------------------
+
+BINARY = {code: 700e6 / (1 + 0.05 * code) for code in range(8)}
+
+
+def test_binary_bands_are_in_order():
+    assert order_errors(BINARY) == []
+
+
+def test_swapped_outer_bits_are_caught():
+    swapped = {code: BINARY[(code & 2) | ((code & 1) << 2) | ((code & 4) >> 2)] for code in range(8)}
+    assert order_errors(swapped) == [(1, 2), (2, 4), (3, 4)]
+
+
+def test_each_bit_alone_and_adjacent_swap():
+    lower = dict(BINARY)
+    lower[1], lower[2] = BINARY[2], BINARY[1]
+    assert order_errors(lower) == [(1, 2)]
+    upper = dict(BINARY)
+    upper[3], upper[4] = BINARY[4], BINARY[3]
+    assert order_errors(upper) == [(3, 4)]
+
+
+def test_equal_readings_are_not_in_order():
+    flat = dict(BINARY)
+    flat[4] = flat[2]
+    assert (2, 4) in order_errors(flat)
+
+
+def test_missing_code_fails():
+    with pytest.raises(MeasureError):
+        order_errors({0: 7e8, 1: 6e8, 2: 5e8, 4: 4e8})

@@ -1,0 +1,35 @@
+#!/usr/bin/env python3
+# =============================================================================
+# band_order.py   Ring bench: band bits in weight order
+# =============================================================================
+
+import sys
+
+from caudal import measure, pll, spice
+from caudal.bands import ORDER_PAIRS, order_errors
+
+CODES = sorted({code for pair in ORDER_PAIRS for code in pair})
+STOP = 28e-9
+
+
+def main():
+    corner = spice.Corner()
+    middle = corner.vdd / 2
+    points = [(middle, code, pll.ONE_RING) for code in CODES]
+    results = pll.ring_points(corner, points, corner.folder / "order", "order", stop_time=STOP)
+    seen = {code: frequency for code, (frequency, _) in zip(CODES, results)}
+    for code in CODES:
+        print(f"band{code}_mhz = {seen[code] / 1e6:.6g}")
+    wrong = order_errors(seen)
+    for faster, slower in wrong:
+        print(f"# band {faster} is not faster than band {slower}")
+    print(f"order_errors = {len(wrong)}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.3g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"band_order.py: {error}", file=sys.stderr)
+        raise SystemExit(1)
