@@ -14,7 +14,8 @@ T {R, zero at fc / 4.4} 450 -20 0 0 0.2 0.2 {}
 T {C1, integrating capacitor} 450 190 0 0 0.2 0.2 {}
 N 100 0 200 0 {lab=vctrl}
 N 200 0 400 0 {lab=vctrl}
-N 400 60 400 120 {lab=vz}
+N 400 60 400 90 {lab=vz}
+N 400 90 400 120 {lab=vz}
 N 200 60 200 240 {lab=VSS}
 N 400 180 400 240 {lab=VSS}
 N 100 240 200 240 {lab=VSS}
@@ -29,3 +30,4 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 150 0 0 {name=C1 model=cap_mim_m3_1 W=47.4 L=47.4 MF=10 spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l1 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 400 90 3 0 {name=l2 sig_type=std_logic lab=vz}

@@ -15,7 +15,8 @@ T {clocked tail of a 4 to 6 Gb/s sampler, one per lane} 910 50 0 0 0.2 0.2 {}
 T {four 1 um precharge devices in each lane's sampler} 910 -90 0 0 0.2 0.2 {}
 N 60 0 160 0 {lab=clk}
 N 160 0 330 0 {lab=clk}
-N 390 0 560 0 {lab=lanes}
+N 390 0 470 0 {lab=lanes}
+N 470 0 560 0 {lab=lanes}
 N 560 0 780 0 {lab=lanes}
 N 780 -70 780 0 {lab=lanes}
 N 780 0 780 70 {lab=lanes}
@@ -49,6 +50,7 @@ m=1
 value=18f
 footprint=1206
 device="ceramic capacitor"}
+C {lab_wire.sym} 470 0 0 0 {name=l1 sig_type=std_logic lab=lanes}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -70 0 0 {name=M2
 W=1
 L=0.15
