@@ -11,7 +11,7 @@ CORNER     ?= tt
 
 LEAVES := subring vtoi phase_buffer sampler_load tap_buffer prescaler \
           program_counter swallow_counter pfd charge_pump loop_filter bias ref_buffer
-PRESENT  := $(basename $(notdir $(wildcard xschem/*.net)))
+PRESENT  := $(basename $(notdir $(wildcard xschem/*.sch)))
 SHEETS   := $(addprefix xschem/,$(addsuffix .sch,$(PRESENT)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(PRESENT)))
 
