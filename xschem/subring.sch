@@ -9,14 +9,14 @@ T {Control} 340 -200 0 0 0.5 0.5 {}
 T {Bias} 340 540 0 0 0.5 0.5 {}
 T {Auxiliary rails} 840 540 0 0 0.5 0.5 {}
 T {Stop hold} 1220 540 0 0 0.5 0.5 {}
-T {Ring stages} 2000 540 0 0 0.5 0.5 {}
+T {Ring stages} 2500 540 0 0 0.5 0.5 {}
 T {Drive eight headers and
-sixteen varactors} 1580 170 0 0 0.2 0.2 {}
+sixteen varactors} 1580 200 0 0 0.2 0.2 {}
 T {The starving gates are switched, not the sources. A shared
 source node would join ring nodes of different phase through
-the starving devices of an off ring.} 340 1240 0 0 0.2 0.2 {}
-T {pbias sits below a PMOS
-threshold, so a full gate} 560 1140 0 0 0.2 0.2 {}
+the starving devices of an off ring.} 340 1190 0 0 0.2 0.2 {}
+T {pbias sits below a PMOS threshold,
+so it needs a full transmission gate.} 700 1060 0 0 0.2 0.2 {}
 T {Shared by all sixteen nodes
 for a small drop. The rail ripple
 repeats every T/16 and is the
@@ -26,7 +26,7 @@ Only ring0 and ring8 are held.} 1220 980 0 0 0.2 0.2 {}
 T {Ring nodes keep the names ring0 to ring15 because
 benches set initial conditions on them. The auxiliary
 input of ring(m) is vc(m+5), since vc lags its ring
-node by about three stages.} 2000 1060 0 0 0.2 0.2 {}
+node by about three stages.} 2500 1060 0 0 0.2 0.2 {}
 N 340 -60 1520 -60 {lab=VDD}
 N 340 320 1520 320 {lab=VSS}
 N 420 -60 420 50 {lab=VDD}
@@ -53,24 +53,24 @@ N 1520 190 1520 320 {lab=VSS}
 N 1480 80 1480 160 {bus=true lab=seg7,seg6,seg5,seg4,seg3,seg2,seg1,seg0}
 N 1440 120 1480 120 {bus=true lab=seg7,seg6,seg5,seg4,seg3,seg2,seg1,seg0}
 N 1520 120 1560 120 {bus=true lab=seg7_n,seg6_n,seg5_n,seg4_n,seg3_n,seg2_n,seg1_n,seg0_n}
-N 380 720 450 720 {lab=nbias}
-N 510 720 640 720 {lab=nbias_ring}
-N 640 720 720 720 {lab=nbias_ring}
-N 640 720 640 750 {lab=nbias_ring}
-N 640 810 640 860 {lab=VSS}
-N 480 650 480 680 {lab=en2}
-N 480 720 480 750 {lab=VSS}
-N 450 1020 450 1120 {lab=pbias}
-N 380 1070 450 1070 {lab=pbias}
-N 510 1020 510 1120 {lab=pbias_ring}
-N 510 1070 640 1070 {lab=pbias_ring}
-N 640 1070 720 1070 {lab=pbias_ring}
-N 640 1030 640 1070 {lab=pbias_ring}
-N 640 940 640 970 {lab=VDD}
-N 480 950 480 980 {lab=en2}
-N 480 1020 480 1050 {lab=VSS}
-N 480 1160 480 1190 {lab=en2_n}
-N 480 1090 480 1120 {lab=VDD}
+N 380 760 480 760 {lab=nbias}
+N 480 730 480 760 {lab=nbias}
+N 480 640 480 670 {lab=nbias_ring}
+N 480 640 680 640 {lab=nbias_ring}
+N 680 640 760 640 {lab=nbias_ring}
+N 680 640 680 670 {lab=nbias_ring}
+N 680 730 680 780 {lab=VSS}
+N 480 990 480 1050 {lab=pbias}
+N 380 1020 480 1020 {lab=pbias}
+N 480 900 480 930 {lab=pbias_ring}
+N 480 900 620 900 {lab=pbias_ring}
+N 480 1110 480 1140 {lab=pbias_ring}
+N 480 1140 620 1140 {lab=pbias_ring}
+N 620 900 620 1140 {lab=pbias_ring}
+N 620 1020 680 1020 {lab=pbias_ring}
+N 680 1020 760 1020 {lab=pbias_ring}
+N 680 910 680 1020 {lab=pbias_ring}
+N 680 820 680 850 {lab=VDD}
 N 920 640 920 670 {lab=VDD}
 N 920 730 920 760 {lab=aux_head}
 N 920 840 920 870 {lab=aux_foot}
@@ -79,41 +79,41 @@ N 1320 640 1320 670 {lab=VDD}
 N 1320 730 1320 760 {lab=ring8}
 N 1320 840 1320 870 {lab=ring0}
 N 1320 930 1320 960 {lab=VSS}
-N 1850 680 2050 680 {bus=true lab=ring14,ring13,ring12,ring11,ring10,ring9,ring8,ring7}
-N 1850 700 2050 700 {bus=true lab=ring6,ring5,ring4,ring3,ring2,ring1,ring0,ring15}
-N 1850 730 2050 730 {bus=true lab=vc12,vc11,vc10,vc9,vc8,vc7,vc6,vc5}
-N 1850 750 2050 750 {bus=true lab=vc4,vc3,vc2,vc1,vc0,vc15,vc14,vc13}
-N 1850 780 2050 780 {lab=nbias_ring}
-N 1850 800 2050 800 {lab=pbias_ring}
-N 1850 830 2050 830 {lab=aux_head}
-N 1850 850 2050 850 {lab=aux_foot}
-N 1850 880 2050 880 {bus=true lab=seg7,seg6,seg5,seg4,seg3,seg2,seg1,seg0}
-N 1850 900 2050 900 {bus=true lab=seg7_n,seg6_n,seg5_n,seg4_n,seg3_n,seg2_n,seg1_n,seg0_n}
-N 1850 920 2050 920 {bus=true lab=band2,band1,band0}
-N 2350 740 2450 740 {bus=true lab=ring7,ring6,ring5,ring4,ring3,ring2,ring1,ring0}
-N 2350 760 2450 760 {bus=true lab=ring15,ring14,ring13,ring12,ring11,ring10,ring9,ring8}
-N 2350 840 2450 840 {bus=true lab=vc7,vc6,vc5,vc4,vc3,vc2,vc1,vc0}
-N 2350 860 2450 860 {bus=true lab=vc15,vc14,vc13,vc12,vc11,vc10,vc9,vc8}
-N 2200 600 2200 640 {lab=VDD}
-N 2200 960 2200 1000 {lab=VSS}
-C {opin.sym} 2900 600 0 0 {name=p1 lab=vc0}
-C {opin.sym} 2900 630 0 0 {name=p2 lab=vc1}
-C {opin.sym} 2900 660 0 0 {name=p3 lab=vc2}
-C {opin.sym} 2900 690 0 0 {name=p4 lab=vc3}
-C {opin.sym} 2900 720 0 0 {name=p5 lab=vc4}
-C {opin.sym} 2900 750 0 0 {name=p6 lab=vc5}
-C {opin.sym} 2900 780 0 0 {name=p7 lab=vc6}
-C {opin.sym} 2900 810 0 0 {name=p8 lab=vc7}
-C {opin.sym} 2900 840 0 0 {name=p9 lab=vc8}
-C {opin.sym} 2900 870 0 0 {name=p10 lab=vc9}
-C {opin.sym} 2900 900 0 0 {name=p11 lab=vc10}
-C {opin.sym} 2900 930 0 0 {name=p12 lab=vc11}
-C {opin.sym} 2900 960 0 0 {name=p13 lab=vc12}
-C {opin.sym} 2900 990 0 0 {name=p14 lab=vc13}
-C {opin.sym} 2900 1020 0 0 {name=p15 lab=vc14}
-C {opin.sym} 2900 1050 0 0 {name=p16 lab=vc15}
-C {ipin.sym} 380 720 0 0 {name=p17 lab=nbias}
-C {ipin.sym} 380 1070 0 0 {name=p18 lab=pbias}
+N 2350 680 2550 680 {bus=true lab=ring14,ring13,ring12,ring11,ring10,ring9,ring8,ring7}
+N 2350 700 2550 700 {bus=true lab=ring6,ring5,ring4,ring3,ring2,ring1,ring0,ring15}
+N 2350 730 2550 730 {bus=true lab=vc12,vc11,vc10,vc9,vc8,vc7,vc6,vc5}
+N 2350 750 2550 750 {bus=true lab=vc4,vc3,vc2,vc1,vc0,vc15,vc14,vc13}
+N 2350 780 2550 780 {lab=nbias_ring}
+N 2350 800 2550 800 {lab=pbias_ring}
+N 2350 830 2550 830 {lab=aux_head}
+N 2350 850 2550 850 {lab=aux_foot}
+N 2350 880 2550 880 {bus=true lab=seg7,seg6,seg5,seg4,seg3,seg2,seg1,seg0}
+N 2350 900 2550 900 {bus=true lab=seg7_n,seg6_n,seg5_n,seg4_n,seg3_n,seg2_n,seg1_n,seg0_n}
+N 2350 920 2550 920 {bus=true lab=band2,band1,band0}
+N 2850 740 2950 740 {bus=true lab=ring7,ring6,ring5,ring4,ring3,ring2,ring1,ring0}
+N 2850 760 2950 760 {bus=true lab=ring15,ring14,ring13,ring12,ring11,ring10,ring9,ring8}
+N 2850 840 2950 840 {bus=true lab=vc7,vc6,vc5,vc4,vc3,vc2,vc1,vc0}
+N 2850 860 2950 860 {bus=true lab=vc15,vc14,vc13,vc12,vc11,vc10,vc9,vc8}
+N 2700 600 2700 640 {lab=VDD}
+N 2700 960 2700 1000 {lab=VSS}
+C {opin.sym} 3500 600 0 0 {name=p1 lab=vc0}
+C {opin.sym} 3500 630 0 0 {name=p2 lab=vc1}
+C {opin.sym} 3500 660 0 0 {name=p3 lab=vc2}
+C {opin.sym} 3500 690 0 0 {name=p4 lab=vc3}
+C {opin.sym} 3500 720 0 0 {name=p5 lab=vc4}
+C {opin.sym} 3500 750 0 0 {name=p6 lab=vc5}
+C {opin.sym} 3500 780 0 0 {name=p7 lab=vc6}
+C {opin.sym} 3500 810 0 0 {name=p8 lab=vc7}
+C {opin.sym} 3500 840 0 0 {name=p9 lab=vc8}
+C {opin.sym} 3500 870 0 0 {name=p10 lab=vc9}
+C {opin.sym} 3500 900 0 0 {name=p11 lab=vc10}
+C {opin.sym} 3500 930 0 0 {name=p12 lab=vc11}
+C {opin.sym} 3500 960 0 0 {name=p13 lab=vc12}
+C {opin.sym} 3500 990 0 0 {name=p14 lab=vc13}
+C {opin.sym} 3500 1020 0 0 {name=p15 lab=vc14}
+C {opin.sym} 3500 1050 0 0 {name=p16 lab=vc15}
+C {ipin.sym} 380 760 0 0 {name=p17 lab=nbias}
+C {ipin.sym} 380 1020 0 0 {name=p18 lab=pbias}
 C {ipin.sym} 100 0 0 0 {name=p19 lab=en1}
 C {ipin.sym} 100 30 0 0 {name=p20 lab=en2}
 C {ipin.sym} 100 60 0 0 {name=p21 lab=seg0}
@@ -260,7 +260,7 @@ C {lab_pin.sym} 1440 120 0 0 {name=l15 sig_type=std_logic lab=seg7,seg6,seg5,seg
 C {lab_pin.sym} 1560 120 0 1 {name=l16 sig_type=std_logic lab=seg7_n,seg6_n,seg5_n,seg4_n,seg3_n,seg2_n,seg1_n,seg0_n}
 C {lab_pin.sym} 1520 80 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 160 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 480 700 1 0 {name=M9
+C {sky130_fd_pr/nfet_01v8.sym} 460 700 0 0 {name=M9
 W=1
 L=0.15
 nf=1 
@@ -274,7 +274,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 620 780 0 0 {name=M10
+C {sky130_fd_pr/nfet_01v8.sym} 660 700 0 0 {name=M10
 W=0.42
 L=0.15
 nf=1 
@@ -288,13 +288,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 480 650 0 0 {name=l19 sig_type=std_logic lab=en2}
-C {lab_pin.sym} 480 750 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 600 780 0 0 {name=l21 sig_type=std_logic lab=en2_n}
-C {lab_pin.sym} 640 780 0 1 {name=l22 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 640 860 0 1 {name=l23 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 720 720 0 1 {name=l24 sig_type=std_logic lab=nbias_ring}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1000 1 0 {name=M11
+C {lab_pin.sym} 440 700 0 0 {name=l19 sig_type=std_logic lab=en2}
+C {lab_pin.sym} 480 700 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 700 0 0 {name=l21 sig_type=std_logic lab=en2_n}
+C {lab_pin.sym} 680 700 0 1 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 780 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 760 640 0 1 {name=l24 sig_type=std_logic lab=nbias_ring}
+C {sky130_fd_pr/nfet_01v8.sym} 460 960 0 0 {name=M11
 W=1
 L=0.15
 nf=1 
@@ -308,7 +308,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 480 1140 3 0 {name=M12
+C {sky130_fd_pr/pfet_01v8.sym} 460 1080 0 0 {name=M12
 W=1
 L=0.15
 nf=1
@@ -322,7 +322,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 620 1000 0 0 {name=M13
+C {sky130_fd_pr/pfet_01v8.sym} 660 880 0 0 {name=M13
 W=0.42
 L=0.15
 nf=1
@@ -336,14 +336,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 480 950 0 0 {name=l25 sig_type=std_logic lab=en2}
-C {lab_pin.sym} 480 1050 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 480 1190 0 0 {name=l27 sig_type=std_logic lab=en2_n}
-C {lab_pin.sym} 480 1090 0 0 {name=l28 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 600 1000 0 0 {name=l29 sig_type=std_logic lab=en2}
-C {lab_pin.sym} 640 1000 0 1 {name=l30 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 640 940 0 1 {name=l31 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 720 1070 0 1 {name=l32 sig_type=std_logic lab=pbias_ring}
+C {lab_pin.sym} 440 960 0 0 {name=l25 sig_type=std_logic lab=en2}
+C {lab_pin.sym} 480 960 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 1080 0 0 {name=l27 sig_type=std_logic lab=en2_n}
+C {lab_pin.sym} 480 1080 0 1 {name=l28 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 640 880 0 0 {name=l29 sig_type=std_logic lab=en2}
+C {lab_pin.sym} 680 880 0 1 {name=l30 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 680 820 0 1 {name=l31 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 760 1020 0 1 {name=l32 sig_type=std_logic lab=pbias_ring}
 C {sky130_fd_pr/pfet_01v8.sym} 900 700 0 0 {name=M16
 W=8
 L=0.15
@@ -416,21 +416,21 @@ C {lab_pin.sym} 1320 840 0 1 {name=l45 sig_type=std_logic lab=ring0}
 C {lab_pin.sym} 1280 900 0 0 {name=l46 sig_type=std_logic lab=stop}
 C {lab_pin.sym} 1320 900 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 960 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {xschem/subring_stage.sym} 2200 800 0 0 {name=x[7:0]}
-C {lab_pin.sym} 1850 680 0 0 {name=l49 sig_type=std_logic lab=ring14,ring13,ring12,ring11,ring10,ring9,ring8,ring7}
-C {lab_pin.sym} 1850 700 0 0 {name=l50 sig_type=std_logic lab=ring6,ring5,ring4,ring3,ring2,ring1,ring0,ring15}
-C {lab_pin.sym} 1850 730 0 0 {name=l51 sig_type=std_logic lab=vc12,vc11,vc10,vc9,vc8,vc7,vc6,vc5}
-C {lab_pin.sym} 1850 750 0 0 {name=l52 sig_type=std_logic lab=vc4,vc3,vc2,vc1,vc0,vc15,vc14,vc13}
-C {lab_pin.sym} 1850 780 0 0 {name=l53 sig_type=std_logic lab=nbias_ring}
-C {lab_pin.sym} 1850 800 0 0 {name=l54 sig_type=std_logic lab=pbias_ring}
-C {lab_pin.sym} 1850 830 0 0 {name=l55 sig_type=std_logic lab=aux_head}
-C {lab_pin.sym} 1850 850 0 0 {name=l56 sig_type=std_logic lab=aux_foot}
-C {lab_pin.sym} 1850 880 0 0 {name=l57 sig_type=std_logic lab=seg7,seg6,seg5,seg4,seg3,seg2,seg1,seg0}
-C {lab_pin.sym} 1850 900 0 0 {name=l58 sig_type=std_logic lab=seg7_n,seg6_n,seg5_n,seg4_n,seg3_n,seg2_n,seg1_n,seg0_n}
-C {lab_pin.sym} 1850 920 0 0 {name=l59 sig_type=std_logic lab=band2,band1,band0}
-C {lab_pin.sym} 2450 740 0 1 {name=l60 sig_type=std_logic lab=ring7,ring6,ring5,ring4,ring3,ring2,ring1,ring0}
-C {lab_pin.sym} 2450 760 0 1 {name=l61 sig_type=std_logic lab=ring15,ring14,ring13,ring12,ring11,ring10,ring9,ring8}
-C {lab_pin.sym} 2450 840 0 1 {name=l62 sig_type=std_logic lab=vc7,vc6,vc5,vc4,vc3,vc2,vc1,vc0}
-C {lab_pin.sym} 2450 860 0 1 {name=l63 sig_type=std_logic lab=vc15,vc14,vc13,vc12,vc11,vc10,vc9,vc8}
-C {lab_pin.sym} 2200 600 0 0 {name=l64 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2200 1000 0 0 {name=l65 sig_type=std_logic lab=VSS}
+C {xschem/subring_stage.sym} 2700 800 0 0 {name=x[7:0]}
+C {lab_pin.sym} 2350 680 0 0 {name=l49 sig_type=std_logic lab=ring14,ring13,ring12,ring11,ring10,ring9,ring8,ring7}
+C {lab_pin.sym} 2350 700 0 0 {name=l50 sig_type=std_logic lab=ring6,ring5,ring4,ring3,ring2,ring1,ring0,ring15}
+C {lab_pin.sym} 2350 730 0 0 {name=l51 sig_type=std_logic lab=vc12,vc11,vc10,vc9,vc8,vc7,vc6,vc5}
+C {lab_pin.sym} 2350 750 0 0 {name=l52 sig_type=std_logic lab=vc4,vc3,vc2,vc1,vc0,vc15,vc14,vc13}
+C {lab_pin.sym} 2350 780 0 0 {name=l53 sig_type=std_logic lab=nbias_ring}
+C {lab_pin.sym} 2350 800 0 0 {name=l54 sig_type=std_logic lab=pbias_ring}
+C {lab_pin.sym} 2350 830 0 0 {name=l55 sig_type=std_logic lab=aux_head}
+C {lab_pin.sym} 2350 850 0 0 {name=l56 sig_type=std_logic lab=aux_foot}
+C {lab_pin.sym} 2350 880 0 0 {name=l57 sig_type=std_logic lab=seg7,seg6,seg5,seg4,seg3,seg2,seg1,seg0}
+C {lab_pin.sym} 2350 900 0 0 {name=l58 sig_type=std_logic lab=seg7_n,seg6_n,seg5_n,seg4_n,seg3_n,seg2_n,seg1_n,seg0_n}
+C {lab_pin.sym} 2350 920 0 0 {name=l59 sig_type=std_logic lab=band2,band1,band0}
+C {lab_pin.sym} 2950 740 0 1 {name=l60 sig_type=std_logic lab=ring7,ring6,ring5,ring4,ring3,ring2,ring1,ring0}
+C {lab_pin.sym} 2950 760 0 1 {name=l61 sig_type=std_logic lab=ring15,ring14,ring13,ring12,ring11,ring10,ring9,ring8}
+C {lab_pin.sym} 2950 840 0 1 {name=l62 sig_type=std_logic lab=vc7,vc6,vc5,vc4,vc3,vc2,vc1,vc0}
+C {lab_pin.sym} 2950 860 0 1 {name=l63 sig_type=std_logic lab=vc15,vc14,vc13,vc12,vc11,vc10,vc9,vc8}
+C {lab_pin.sym} 2700 600 0 0 {name=l64 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2700 1000 0 0 {name=l65 sig_type=std_logic lab=VSS}

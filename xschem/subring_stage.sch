@@ -18,11 +18,11 @@ T {Unstarved, so an off ring keeps every pair
 complementary. Weak (L = 0.3), so a starved
 stage still flips it. The sixteen stages alone
 form an even loop with a static state, which
-these pairs break.} 960 170 0 0 0.2 0.2 {}
+these pairs break.} 960 205 0 0 0.2 0.2 {}
 T {The ring node sees one gate instead
 of eight, and the common-mode loop
 through the auxiliary inverters stays
-inverting. Fan-out 3 into the segments.} 1320 170 0 0 0.2 0.2 {}
+inverting. Fan-out 3 into the segments.} 1320 205 0 0 0.2 0.2 {}
 T {Binary area with its perimeter} 1600 -30 0 0 0.2 0.2 {}
 T {Switch RC well under a stage delay} 1600 250 0 0 0.2 0.2 {}
 T {Header and footer are shared by the
@@ -571,9 +571,7 @@ N 2620 575 2820 575 {}
 N 2820 550 2820 575 {}
 N 2620 660 2620 690 {lab=VSS}
 N 2580 410 2580 520 {lab=pre_a}
-N 2550 465 2580 465 {lab=pre_a}
 N 2780 410 2780 520 {lab=pre_b}
-N 2750 465 2780 465 {lab=pre_b}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 300 0 0 {name=M27
 W=1.68
 L=0.15
@@ -660,8 +658,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2580 300 0 0 {name=l67 sig_type=std_logic lab=seg_n[0]}
 C {lab_pin.sym} 2580 630 0 0 {name=l68 sig_type=std_logic lab=seg[0]}
-C {lab_pin.sym} 2550 465 0 0 {name=l69 sig_type=std_logic lab=pre_a}
-C {lab_pin.sym} 2750 465 0 0 {name=l70 sig_type=std_logic lab=pre_b}
+C {lab_pin.sym} 2580 410 0 0 {name=l69 sig_type=std_logic lab=pre_a}
+C {lab_pin.sym} 2780 410 0 0 {name=l70 sig_type=std_logic lab=pre_b}
 C {lab_pin.sym} 2660 465 0 1 {name=l71 sig_type=std_logic lab=vc_a}
 C {lab_pin.sym} 2860 465 0 1 {name=l72 sig_type=std_logic lab=vc_b}
 C {lab_pin.sym} 2620 300 0 1 {name=l73 sig_type=std_logic lab=VDD}
@@ -683,9 +681,7 @@ N 3020 575 3220 575 {}
 N 3220 550 3220 575 {}
 N 3020 660 3020 690 {lab=VSS}
 N 2980 410 2980 520 {lab=pre_a}
-N 2950 465 2980 465 {lab=pre_a}
 N 3180 410 3180 520 {lab=pre_b}
-N 3150 465 3180 465 {lab=pre_b}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 300 0 0 {name=M33
 W=1.68
 L=0.15
@@ -772,8 +768,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2980 300 0 0 {name=l79 sig_type=std_logic lab=seg_n[1]}
 C {lab_pin.sym} 2980 630 0 0 {name=l80 sig_type=std_logic lab=seg[1]}
-C {lab_pin.sym} 2950 465 0 0 {name=l81 sig_type=std_logic lab=pre_a}
-C {lab_pin.sym} 3150 465 0 0 {name=l82 sig_type=std_logic lab=pre_b}
+C {lab_pin.sym} 2980 410 0 0 {name=l81 sig_type=std_logic lab=pre_a}
+C {lab_pin.sym} 3180 410 0 0 {name=l82 sig_type=std_logic lab=pre_b}
 C {lab_pin.sym} 3060 465 0 1 {name=l83 sig_type=std_logic lab=vc_a}
 C {lab_pin.sym} 3260 465 0 1 {name=l84 sig_type=std_logic lab=vc_b}
 C {lab_pin.sym} 3020 300 0 1 {name=l85 sig_type=std_logic lab=VDD}
@@ -795,9 +791,7 @@ N 3420 575 3620 575 {}
 N 3620 550 3620 575 {}
 N 3420 660 3420 690 {lab=VSS}
 N 3380 410 3380 520 {lab=pre_a}
-N 3350 465 3380 465 {lab=pre_a}
 N 3580 410 3580 520 {lab=pre_b}
-N 3550 465 3580 465 {lab=pre_b}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 300 0 0 {name=M39
 W=1.68
 L=0.15
@@ -884,8 +878,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 3380 300 0 0 {name=l91 sig_type=std_logic lab=seg_n[2]}
 C {lab_pin.sym} 3380 630 0 0 {name=l92 sig_type=std_logic lab=seg[2]}
-C {lab_pin.sym} 3350 465 0 0 {name=l93 sig_type=std_logic lab=pre_a}
-C {lab_pin.sym} 3550 465 0 0 {name=l94 sig_type=std_logic lab=pre_b}
+C {lab_pin.sym} 3380 410 0 0 {name=l93 sig_type=std_logic lab=pre_a}
+C {lab_pin.sym} 3580 410 0 0 {name=l94 sig_type=std_logic lab=pre_b}
 C {lab_pin.sym} 3460 465 0 1 {name=l95 sig_type=std_logic lab=vc_a}
 C {lab_pin.sym} 3660 465 0 1 {name=l96 sig_type=std_logic lab=vc_b}
 C {lab_pin.sym} 3420 300 0 1 {name=l97 sig_type=std_logic lab=VDD}
@@ -907,9 +901,7 @@ N 3820 575 4020 575 {}
 N 4020 550 4020 575 {}
 N 3820 660 3820 690 {lab=VSS}
 N 3780 410 3780 520 {lab=pre_a}
-N 3750 465 3780 465 {lab=pre_a}
 N 3980 410 3980 520 {lab=pre_b}
-N 3950 465 3980 465 {lab=pre_b}
 C {sky130_fd_pr/pfet_01v8.sym} 3800 300 0 0 {name=M45
 W=1.68
 L=0.15
@@ -996,8 +988,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 3780 300 0 0 {name=l103 sig_type=std_logic lab=seg_n[3]}
 C {lab_pin.sym} 3780 630 0 0 {name=l104 sig_type=std_logic lab=seg[3]}
-C {lab_pin.sym} 3750 465 0 0 {name=l105 sig_type=std_logic lab=pre_a}
-C {lab_pin.sym} 3950 465 0 0 {name=l106 sig_type=std_logic lab=pre_b}
+C {lab_pin.sym} 3780 410 0 0 {name=l105 sig_type=std_logic lab=pre_a}
+C {lab_pin.sym} 3980 410 0 0 {name=l106 sig_type=std_logic lab=pre_b}
 C {lab_pin.sym} 3860 465 0 1 {name=l107 sig_type=std_logic lab=vc_a}
 C {lab_pin.sym} 4060 465 0 1 {name=l108 sig_type=std_logic lab=vc_b}
 C {lab_pin.sym} 3820 300 0 1 {name=l109 sig_type=std_logic lab=VDD}
@@ -1019,9 +1011,7 @@ N 4220 575 4420 575 {}
 N 4420 550 4420 575 {}
 N 4220 660 4220 690 {lab=VSS}
 N 4180 410 4180 520 {lab=pre_a}
-N 4150 465 4180 465 {lab=pre_a}
 N 4380 410 4380 520 {lab=pre_b}
-N 4350 465 4380 465 {lab=pre_b}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 300 0 0 {name=M51
 W=0.84
 L=0.15
@@ -1108,8 +1098,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 4180 300 0 0 {name=l115 sig_type=std_logic lab=seg_n[4]}
 C {lab_pin.sym} 4180 630 0 0 {name=l116 sig_type=std_logic lab=seg[4]}
-C {lab_pin.sym} 4150 465 0 0 {name=l117 sig_type=std_logic lab=pre_a}
-C {lab_pin.sym} 4350 465 0 0 {name=l118 sig_type=std_logic lab=pre_b}
+C {lab_pin.sym} 4180 410 0 0 {name=l117 sig_type=std_logic lab=pre_a}
+C {lab_pin.sym} 4380 410 0 0 {name=l118 sig_type=std_logic lab=pre_b}
 C {lab_pin.sym} 4260 465 0 1 {name=l119 sig_type=std_logic lab=vc_a}
 C {lab_pin.sym} 4460 465 0 1 {name=l120 sig_type=std_logic lab=vc_b}
 C {lab_pin.sym} 4220 300 0 1 {name=l121 sig_type=std_logic lab=VDD}
@@ -1131,9 +1121,7 @@ N 4620 575 4820 575 {}
 N 4820 550 4820 575 {}
 N 4620 660 4620 690 {lab=VSS}
 N 4580 410 4580 520 {lab=pre_a}
-N 4550 465 4580 465 {lab=pre_a}
 N 4780 410 4780 520 {lab=pre_b}
-N 4750 465 4780 465 {lab=pre_b}
 C {sky130_fd_pr/pfet_01v8.sym} 4600 300 0 0 {name=M57
 W=0.84
 L=0.15
@@ -1220,8 +1208,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 4580 300 0 0 {name=l127 sig_type=std_logic lab=seg_n[5]}
 C {lab_pin.sym} 4580 630 0 0 {name=l128 sig_type=std_logic lab=seg[5]}
-C {lab_pin.sym} 4550 465 0 0 {name=l129 sig_type=std_logic lab=pre_a}
-C {lab_pin.sym} 4750 465 0 0 {name=l130 sig_type=std_logic lab=pre_b}
+C {lab_pin.sym} 4580 410 0 0 {name=l129 sig_type=std_logic lab=pre_a}
+C {lab_pin.sym} 4780 410 0 0 {name=l130 sig_type=std_logic lab=pre_b}
 C {lab_pin.sym} 4660 465 0 1 {name=l131 sig_type=std_logic lab=vc_a}
 C {lab_pin.sym} 4860 465 0 1 {name=l132 sig_type=std_logic lab=vc_b}
 C {lab_pin.sym} 4620 300 0 1 {name=l133 sig_type=std_logic lab=VDD}
@@ -1243,9 +1231,7 @@ N 5020 575 5220 575 {}
 N 5220 550 5220 575 {}
 N 5020 660 5020 690 {lab=VSS}
 N 4980 410 4980 520 {lab=pre_a}
-N 4950 465 4980 465 {lab=pre_a}
 N 5180 410 5180 520 {lab=pre_b}
-N 5150 465 5180 465 {lab=pre_b}
 C {sky130_fd_pr/pfet_01v8.sym} 5000 300 0 0 {name=M63
 W=2.52
 L=0.15
@@ -1332,8 +1318,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 4980 300 0 0 {name=l139 sig_type=std_logic lab=seg_n[6]}
 C {lab_pin.sym} 4980 630 0 0 {name=l140 sig_type=std_logic lab=seg[6]}
-C {lab_pin.sym} 4950 465 0 0 {name=l141 sig_type=std_logic lab=pre_a}
-C {lab_pin.sym} 5150 465 0 0 {name=l142 sig_type=std_logic lab=pre_b}
+C {lab_pin.sym} 4980 410 0 0 {name=l141 sig_type=std_logic lab=pre_a}
+C {lab_pin.sym} 5180 410 0 0 {name=l142 sig_type=std_logic lab=pre_b}
 C {lab_pin.sym} 5060 465 0 1 {name=l143 sig_type=std_logic lab=vc_a}
 C {lab_pin.sym} 5260 465 0 1 {name=l144 sig_type=std_logic lab=vc_b}
 C {lab_pin.sym} 5020 300 0 1 {name=l145 sig_type=std_logic lab=VDD}
@@ -1355,9 +1341,7 @@ N 5420 575 5620 575 {}
 N 5620 550 5620 575 {}
 N 5420 660 5420 690 {lab=VSS}
 N 5380 410 5380 520 {lab=pre_a}
-N 5350 465 5380 465 {lab=pre_a}
 N 5580 410 5580 520 {lab=pre_b}
-N 5550 465 5580 465 {lab=pre_b}
 C {sky130_fd_pr/pfet_01v8.sym} 5400 300 0 0 {name=M69
 W=2.52
 L=0.15
@@ -1444,8 +1428,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 5380 300 0 0 {name=l151 sig_type=std_logic lab=seg_n[7]}
 C {lab_pin.sym} 5380 630 0 0 {name=l152 sig_type=std_logic lab=seg[7]}
-C {lab_pin.sym} 5350 465 0 0 {name=l153 sig_type=std_logic lab=pre_a}
-C {lab_pin.sym} 5550 465 0 0 {name=l154 sig_type=std_logic lab=pre_b}
+C {lab_pin.sym} 5380 410 0 0 {name=l153 sig_type=std_logic lab=pre_a}
+C {lab_pin.sym} 5580 410 0 0 {name=l154 sig_type=std_logic lab=pre_b}
 C {lab_pin.sym} 5460 465 0 1 {name=l155 sig_type=std_logic lab=vc_a}
 C {lab_pin.sym} 5660 465 0 1 {name=l156 sig_type=std_logic lab=vc_b}
 C {lab_pin.sym} 5420 300 0 1 {name=l157 sig_type=std_logic lab=VDD}
