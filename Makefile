@@ -11,7 +11,7 @@ CORNER     ?= tt
 
 LEAVES := subring vtoi phase_buffer sampler_load tap_buffer prescaler \
           program_counter swallow_counter pfd charge_pump loop_filter bias ref_buffer
-PRESENT  := $(basename $(notdir $(wildcard xschem/*.sch)))
+PRESENT  := $(filter $(LEAVES),$(basename $(notdir $(wildcard xschem/*.sch))))
 SHEETS   := $(addprefix xschem/,$(addsuffix .sch,$(PRESENT)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(PRESENT)))
 
@@ -27,9 +27,6 @@ all: netlists build/model/vco.osdi
 sheets: $(SHEETS)
 netlists: $(NETLISTS) build/header_tt.spice build/model/vco.osdi
 
-xschem/subring.net: tools/subring_netlist.py
-	$(PYTHON) tools/subring_netlist.py $@
-
 xschem/%.sch: xschem/%.net tools/schematic.py
 	$(PYTHON) tools/schematic.py $< $@
 
@@ -38,6 +35,8 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(abspath build/xschem) $< > build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; exit 1; }
+
+build/xschem/subring.spice: xschem/subring_stage.sch xschem/subring_stage.sym
 
 build/xschem:
 	mkdir -p $@
