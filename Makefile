@@ -12,10 +12,9 @@ CORNER     ?= tt
 LEAVES := subring vtoi phase_buffer sampler_load tap_buffer prescaler \
           program_counter swallow_counter pfd charge_pump loop_filter bias ref_buffer
 PRESENT  := $(filter $(LEAVES),$(basename $(notdir $(wildcard xschem/*.sch))))
-SHEETS   := $(addprefix xschem/,$(addsuffix .sch,$(PRESENT)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(PRESENT)))
 
-.PHONY: all netlists sheets test unit loop bands signoff cell-bench model-run clean
+.PHONY: all netlists test unit loop bands signoff cell-bench model-run clean
 .DELETE_ON_ERROR:
 
 all: netlists build/model/vco.osdi
@@ -24,11 +23,7 @@ all: netlists build/model/vco.osdi
 # Leaf schematics and their netlists
 # -----------------------------------------------------------------------------
 
-sheets: $(SHEETS)
 netlists: $(NETLISTS) build/header_tt.spice build/model/vco.osdi
-
-xschem/%.sch: xschem/%.net tools/schematic.py
-	$(PYTHON) tools/schematic.py $< $@
 
 build/xschem/%.spice: xschem/%.sch | build/xschem
 	@mkdir -p $(HOME)/.xschem

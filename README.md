@@ -107,7 +107,7 @@ The following table gives the main folders.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: device lists (`.net`) and the xschem sheets placed from them by `tools/schematic.py` |
+| `xschem/` | leaf cells as drawn xschem sheets; the sub-ring places its stage sheet (`subring_stage.sch`) as an eight-wide bus instance |
 | `spice/` | hand-written levels: vco, divider, whole IP |
 | `benches/` | ring bench (`bands.py`), loop bench (`loop.py`), cell benches (`cells/`) |
 | `caudal/` | measurements and deck builders used by the benches |
