@@ -455,6 +455,7 @@ module caudal_sequencer #(
               cp_en    <= 1'b1;
               loop_run <= 1'b1;
               cal_done <= 1'b1;
+              cal_fail <= trim_failed || trim_best_error > trim_limit;
               state    <= RUN;
             end else
               state <= TRIM_JOIN;
@@ -465,7 +466,6 @@ module caudal_sequencer #(
         // ---------------------------------------------------------------------
 
         RUN: begin
-          cal_fail <= trim_failed;
           if (locked)
             settled <= 1'b1;
           if (!asleep)

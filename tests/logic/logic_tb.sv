@@ -377,9 +377,9 @@ module logic_tb;
     begin_case("trim_no_convergence");
     start(0.01, 0.002);
     `WAIT_FOR(cal_done, 70000, ok)
-    check(ok, "calibration did not end");
+    check(ok && cal_fail, "cal_fail not set with calibration done");
     `WAIT_FOR(locked, 1000, ok)
-    check(ok && cal_fail, "cal_fail not set");
+    check(ok, "no lock with ring 1 after a failed trim");
     cycles(300);
     check(dut.ring_running == 1 && en1 == 3'b001, "rings joined after a failed trim");
 
