@@ -59,7 +59,6 @@ module caudal_loop_model (
   real    held_charge = 0.0;               // charge delivered while the rings are stopped
   real    first_pulse = 0.0;               // ns, signed, first pump pulse after PFD release
   bit     first_pulse_seen = 1;
-  int     pulses = 0;
 
   logic   fb_divider = 0;
   logic   fb_pfd = 0;
@@ -158,7 +157,6 @@ module caudal_loop_model (
       first_pulse      = width;
       first_pulse_seen = 1;
     end
-    pulses++;
   endtask
 
   always @(posedge fb_pfd)

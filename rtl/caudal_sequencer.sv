@@ -5,6 +5,7 @@
 module caudal_sequencer #(
   parameter int BIAS_CYCLES  = 64,
   parameter int BAND_WINDOW  = 128,
+  // 12.5 % of the band window, inside the reach of the control range
   parameter int BAND_LIMIT   = 16,
   parameter int KVCO_WINDOW  = 512,
   parameter int TRIM_WINDOW  = 2048,
@@ -124,6 +125,8 @@ module caudal_sequencer #(
   assign trim_error     = $signed({1'b0, trial_count, 1'b0}) - $signed({2'b00, reference})
                           - $signed({2'b00, measure_value});
   assign trim_magnitude = trim_error < 0 ? 18'(-trim_error) : 18'(trim_error);
+  // The limit is 1/2048 of the ring-1 count (0.049 %), one trim bit of at most
+  // 0.04 % plus about one count of the reading.
   assign trim_limit     = ({2'b00, reference} + {2'b00, measure_value}) >> 11;
   assign kvco_delta     = $signed({1'b0, measure_value[11:0]}) - $signed({1'b0, kvco_low});
   assign gain_trial     = gain | search_bit;
@@ -291,7 +294,7 @@ module caudal_sequencer #(
             state          <= BAND_MEASURE;
           end
           measure_prescaler <= 1'b0;
-          measure_cycles    <= 12'(BAND_WINDOW);
+          measure_cycles    <= band_override ? 12'(KVCO_WINDOW) : 12'(BAND_WINDOW);
         end
 
         BAND_MEASURE:

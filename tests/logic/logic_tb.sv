@@ -393,6 +393,14 @@ module logic_tb;
     `WAIT_FOR(cal_done, 4000, ok)
     check(ok && cal_fail && !cp_en, "fast bands not failed");
 
+    begin_case("band_override");
+    write_register(3'd2, 8'b0000_1110);
+    write_register(3'd0, 8'd20);
+    `WAIT_FOR(dut.u_sequencer.state == dut.u_sequencer.KVCO_LOW, 100, ok)
+    check(ok && band == 3'd6, "override band not used");
+    write_register(3'd2, 8'b0001_0000);
+    check(write_error && dut.u_registers.band_override, "bad override accepted");
+
     fb_offset(0.0);
     fb_offset(0.1);
     fb_offset(-0.1);
