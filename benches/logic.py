@@ -25,7 +25,7 @@ class BenchError(RuntimeError):
 
 def simulate(folder, name, sources):
     image = folder / f"{name}.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in sources],
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", name, "-o", str(image)] + [str(path) for path in sources],
                               capture_output=True, text=True)
     if compiled.returncode != 0 or not image.exists():
         raise BenchError(f"{name}: iverilog failed\n{compiled.stderr}")
