@@ -11,25 +11,25 @@ module caudal_standby (
   output logic asleep
 );
 
-  logic request_sync;
+  logic requested;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) request_sync <= 1'b0;
-    else        request_sync <= request;
+    if (!rst_n) requested <= 1'b0;
+    else        requested <= request;
 
   // Pump and PFD are held from the falling edge before the rings stop and are
   // released on the falling edge after the rings restart, so that no REF edge
   // reaches an enabled pump while the divider is held.
   always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n)            pump_hold <= 1'b0;
-    else if (request_sync) pump_hold <= 1'b1;
-    else if (!ring_hold)   pump_hold <= 1'b0;
+    if (!rst_n)          pump_hold <= 1'b0;
+    else if (requested)  pump_hold <= 1'b1;
+    else if (!ring_hold) pump_hold <= 1'b0;
 
   // rings and divider
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)                          ring_hold <= 1'b0;
-    else if (request_sync && pump_hold)  ring_hold <= 1'b1;
-    else if (!request_sync)              ring_hold <= 1'b0;
+    if (!rst_n)                      ring_hold <= 1'b0;
+    else if (requested && pump_hold) ring_hold <= 1'b1;
+    else if (!requested)             ring_hold <= 1'b0;
 
   assign asleep = pump_hold | ring_hold;
 
