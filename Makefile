@@ -14,7 +14,7 @@ LEAVES := subring vtoi phase_buffer sampler_load tap_buffer prescaler \
 PRESENT  := $(filter $(LEAVES),$(basename $(notdir $(wildcard xschem/*.sch))))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(PRESENT)))
 
-.PHONY: all netlists test unit loop bands signoff cell-bench model-run clean
+.PHONY: all netlists test unit loop bands logic logic-synth crossings signoff cell-bench model-run clean
 .DELETE_ON_ERROR:
 
 all: netlists build/model/vco.osdi
@@ -73,6 +73,21 @@ loop: netlists
 
 bands: netlists
 	signoff sim signoff/caudal.toml bands --corner $(CORNER)
+
+# Cell benches at ss -40 C, ff 1.71 V 125 C and passives against transistors
+crossings: netlists
+	PYTHONPATH=. $(PYTHON) benches/crossings.py --jobs 2
+
+# -----------------------------------------------------------------------------
+# Logic
+# -----------------------------------------------------------------------------
+
+logic:
+	PYTHONPATH=. $(PYTHON) benches/logic.py
+
+logic-synth:
+	mkdir -p build/logic
+	yosys -p 'read_slang rtl/*.sv --top caudal_logic; synth -top caudal_logic; stat' > build/logic/synth.log
 
 # -----------------------------------------------------------------------------
 # Behavioural loop
