@@ -8,12 +8,9 @@ import sys
 import numpy as np
 
 from caudal import measure, pll, spice
-from caudal.bands import pick_band
+from caudal.rings import RATIO, TARGET, find_band, gain_code, two_point_gain
 
-TARGET = 625e6
-RATIO = 20
 START_ERROR = 0.15e-9
-NOMINAL_GAIN = 300e6
 FILTER_NODES = ["vctrl", "xpll.xfilter.vz"]
 # C1 / C2 as drawn; parasitics on vctrl bring it nearer 15 in the runs
 FILTER_RATIO = 19.55
@@ -33,55 +30,10 @@ JOIN_WINDOW = (20, 33)
 # of the lock window (edges 10 to 19, 34 to 350 ns) rather than just after start.
 OPEN_STOP = 120e-9
 OPEN_WINDOW = (80e-9, 120e-9)
-RING_STOP = 28e-9
 
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
-
-
-def gain_code(kvco):
-    """Pump gain code that holds code x Kvco at the nominal loop gain."""
-    return int(np.clip(round(8 * NOMINAL_GAIN / kvco), 1, 15))
-
-
-# -----------------------------------------------------------------------------
-# Band search and two-point gain on ring points
-# -----------------------------------------------------------------------------
-
-def find_band(corner, folder):
-    """Binary search over the eight band codes at VDD/2, as the start-up logic does; code 7 is the slowest.
-
-    The slowest band that reaches the target at VDD/2 is kept, so the loop locks at or below
-    mid-range, where the gain is highest; with none, the fastest band.
-    """
-    middle = corner.vdd / 2
-    low, high = 0, 7
-    seen = {}
-    while low <= high:
-        band = (low + high) // 2
-        (found, _), = pll.ring_points(corner, [(middle, band, pll.ONE_RING)], folder / f"band{band}", "band",
-                                      stop_time=RING_STOP)
-        seen[band] = found
-        if found > TARGET:
-            low = band + 1
-        else:
-            high = band - 1
-    return pick_band(seen, TARGET), seen
-
-
-def two_point_gain(corner, folder, band):
-    """Frequency at VDD/2 - 0.15 V and + 0.15 V; the lock voltage by interpolation and the gain there."""
-    voltages = [corner.vdd / 2 - 0.15, corner.vdd / 2 + 0.15]
-    found = [f for f, _ in pll.ring_points(corner, [(v, band, pll.ONE_RING) for v in voltages], folder / "gain",
-                                           "gain", stop_time=RING_STOP)]
-    gain = (found[1] - found[0]) / (voltages[1] - voltages[0])
-    if gain <= 0:
-        raise measure.MeasureError(f"band {band}: frequency does not rise with control voltage")
-    guess = voltages[0] + (TARGET - found[0]) / gain
-    if not 0.5 <= guess <= corner.vdd - 0.5:
-        raise measure.MeasureError(f"band {band} needs {guess:.3f} V for {TARGET / 1e6:g} MHz, outside the control range")
-    return guess, gain, found
 
 
 # -----------------------------------------------------------------------------
@@ -125,11 +77,7 @@ class OpenRuns:
 
 def settling(corner, folder, vlock, kvco, band, gain):
     """Edges 1 to 19 from the start error; returns the phase error at the split edge."""
-    probe = pll.settle_deck(corner, vlock, kvco, band, gain, RATIO, 70e-9, 0.0, 80e-9, wave="probe.txt")
-    spice.run(probe, folder, "settle_probe", minutes=20, outputs=["probe.txt"])
-    waves = measure.read_wrdata(folder / "probe.txt", ["ref", "fb", "vctrl"])
-    references = measure.crossings(*waves["ref"], corner.vdd / 2)
-    ref_delay = references[references > 70e-9 - pll.REF_PERIOD / 2][0] - 70e-9
+    ref_delay = pll.reference_delay(corner, folder, vlock, kvco, band, gain, RATIO)
 
     timeline = pll.Timeline(first_ref=40e-9)
     stop = timeline.edge(LOCK_WINDOW[1] + 1)

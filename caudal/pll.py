@@ -288,3 +288,15 @@ def settle_deck(corner, vlock, kvco, band, gain, ratio, first_ref, start_error, 
     lines += [".option method=trap klu", ".control", "set wr_vecnames=0", f"save {saved}",
               f"tran {MAX_STEP:g} {stop_time:.6g}", f"wrdata {wave} {saved}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def reference_delay(corner, folder, vlock, kvco, band, gain, ratio):
+    """Delay of the REF buffer, from a short settling run whose source edge is at 70 ns."""
+    probe = settle_deck(corner, vlock, kvco, band, gain, ratio, 70e-9, 0.0, 80e-9, wave="probe.txt")
+    spice.run(probe, folder, "settle_probe", minutes=20, outputs=["probe.txt"])
+    waves = measure.read_wrdata(folder / "probe.txt", ["ref", "fb", "vctrl"])
+    references = measure.crossings(*waves["ref"], corner.vdd / 2)
+    later = references[references > 70e-9 - REF_PERIOD / 2]
+    if later.size == 0:
+        raise measure.MeasureError("the REF buffer gave no edge in the probe run")
+    return later[0] - 70e-9
