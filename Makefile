@@ -14,7 +14,7 @@ LEAVES := subring vtoi phase_buffer sampler_load tap_buffer prescaler \
 PRESENT  := $(filter $(LEAVES),$(basename $(notdir $(wildcard xschem/*.sch))))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(PRESENT)))
 
-.PHONY: all netlists test unit loop bands logic logic-synth crossings signoff cell-bench model-run clean
+.PHONY: all netlists test unit loop bands spur logic logic-synth crossings signoff cell-bench model-run clean
 .DELETE_ON_ERROR:
 
 all: netlists build/model/vco.osdi
@@ -73,6 +73,9 @@ loop: netlists
 
 bands: netlists
 	signoff sim signoff/caudal.toml bands --corner $(CORNER)
+
+spur: netlists
+	signoff sim signoff/caudal.toml spur --corner $(CORNER)
 
 # Cell benches at ss -40 C, ff 1.71 V 125 C and passives against transistors
 crossings: netlists
