@@ -87,6 +87,7 @@ def run_one(crossing, bench, out):
         bad.append(str(error))
         found = {}
     verdict = "pass" if status == 0 and not bad else f"FAIL (exit {status}{': ' + bad[0] if bad else ''})"
+    (folder / "verdict.txt").write_text(verdict + "\n")
     return crossing, bench, verdict, found
 
 
