@@ -13,36 +13,40 @@ import numpy as np
 from caudal import measure, pll, spice
 from model import loop_params
 
-TARGET = 625e6
-BAND = (10e3, 15e6)
+TARGET    = 625e6
+BAND      = (10e3, 15e6)
 BOLTZMANN = 1.380649e-23
 
-# Allowance for the REF buffer and divider, which are not measured here
+# REF buffer and divider are not measured, so their budget share is added as it stands
 REFERENCE_ALLOWANCE = 3e-12
+
 # Pump on-time in lock, taken as the PFD reset delay. Gating by this duty d passes d of
 # the white noise, which aliases down from every REF harmonic, but only d^2 of the flicker.
-PUMP_ON_TIME = 300e-12
+PUMP_ON_TIME  = 300e-12
 PUMP_WHITE_AT = 100e6
 
-KICK_CHARGE = 1e-15
-KICK_WIDTH = 10e-12
-KICK_EDGE = 1e-12
-KICK_COUNT = 20
-KICK_GAP = 1.25
-KICK_FOCUS_WIDTH = 0.05
-KICK_FOCUS_WEIGHT = 4.0
-KICK_START = pll.STOP_RELEASE + pll.RING_SETTLE
-# the probe run that places the kicks ends here, and the kicks begin
-PROBE_STOP = KICK_START + 6e-9
-# The phase of a kick is read from edges that start this many periods after it
-READ_DELAY = 0.75
-STEPS_PER_CYCLE = 100
-BIAS_POINTS = 8
-NOISE_SWEEP = "dec 10 1k 1g"
+# -----------------------------------------------------------------------------
+# Kicks
+# -----------------------------------------------------------------------------
 
+KICK_CHARGE       = 1e-15
+KICK_WIDTH        = 10e-12
+KICK_EDGE         = 1e-12
+KICK_COUNT        = 20
+KICK_GAP          = 1.25
+KICK_FOCUS_WIDTH  = 0.05
+KICK_FOCUS_WEIGHT = 4.0
+KICK_START        = pll.STOP_RELEASE + pll.RING_SETTLE
+PROBE_STOP        = KICK_START + 6e-9
+READ_DELAY        = 0.75
+STEPS_PER_CYCLE   = 100
+BIAS_POINTS       = 10
+NOISE_SWEEP       = "dec 10 1k 1g"
+
+# ring0 and ring8 carry the stop hold devices, so ring1 stands for the fourteen plain nodes
 RING_NODE = "xpll.xvco.x1.ring1"
-RINGS = {1: pll.ONE_RING, 2: (6, 6, 0), 3: pll.THREE_RINGS}
-COMMON = [f"xpll.vc{k}" for k in range(16)]
+RINGS     = {1: pll.ONE_RING, 2: (6, 6, 0), 3: pll.THREE_RINGS}
+COMMON    = [f"xpll.vc{k}" for k in range(16)]
 
 
 @dataclass(frozen=True)
@@ -61,6 +65,7 @@ class Isf:
     phases: np.ndarray
     sensitivity: np.ndarray
     q_max: float
+    fall: float = 0.5
     linearity: float = float("nan")
 
     @property
@@ -368,18 +373,17 @@ def pump_deck(corner, vcontrol, gain, ratio=20):
     return "\n".join(lines) + "\n"
 
 
-def bias_points(waves, nodes, rising, count=BIAS_POINTS):
-    """Voltages of the forced nodes at count evenly spaced phases of the last whole cycle."""
+def bias_points(waves, nodes, rising, phases):
+    """Voltages of the forced nodes at phases (rad) of the last whole cycle."""
     rising = np.asarray(rising, float)
     if rising.size < 2:
         raise measure.MeasureError("fewer than two rising edges of the ring node")
     start, period = rising[-2], rising[-1] - rising[-2]
-    phases = 2 * math.pi * np.arange(count) / count
     points = []
     for phase in phases:
         instant = start + phase / (2 * math.pi) * period
         points.append({node: float(np.interp(instant, *waves[node])) for node in nodes})
-    return phases, points
+    return points
 
 
 # -----------------------------------------------------------------------------
@@ -390,7 +394,7 @@ def node_phase_noise(offsets, isf, bias_phases, frequency, densities, carrier):
     """One-sided phase noise (rad^2/Hz) from one node, white and flicker parts.
 
     densities[j] is the current noise (A/rootHz) at bias phase j over frequency. The white level
-    is the density at the carrier, which the ISF harmonics fold down; the excess below it is
+    is the density at the carrier, which the ISF harmonics fold down. The excess below it is
     flicker, which reaches the phase through the cycle mean of the ISF times its modulation.
     """
     offsets = np.asarray(offsets, float)
@@ -399,12 +403,21 @@ def node_phase_noise(offsets, isf, bias_phases, frequency, densities, carrier):
     white = np.array([np.exp(np.interp(math.log(carrier), log_f, np.log(row))) for row in power])
     at_kicks_white = periodic_interp(isf.phases, bias_phases, white)
     white_term = periodic_mean(isf.phases, isf.sensitivity ** 2 * at_kicks_white)
+
+    # The flicker at the rising edge comes mostly from the pull-up and at the falling edge
+    # from the pull-down, which are not correlated, while one device seen all round the
+    # cycle is. The larger of the two readings is kept.
+    cycle = isf.phases / (2 * math.pi)
+    near_rise = np.abs((cycle + 0.5) % 1 - 0.5) < np.abs((cycle - isf.fall + 0.5) % 1 - 0.5)
     flicker_term = np.zeros_like(offsets)
     for index, offset in enumerate(offsets):
         excess = np.array([max(np.exp(np.interp(math.log(offset), log_f, np.log(row))) - level, 0.0)
                            for row, level in zip(power, white)])
-        modulation = periodic_interp(isf.phases, bias_phases, np.sqrt(excess))
-        flicker_term[index] = periodic_mean(isf.phases, isf.sensitivity * modulation) ** 2
+        product = isf.sensitivity * periodic_interp(isf.phases, bias_phases, np.sqrt(excess))
+        correlated = periodic_mean(isf.phases, product) ** 2
+        separate = sum(periodic_mean(isf.phases, product * half) ** 2 for half in (near_rise, ~near_rise))
+        flicker_term[index] = max(correlated, separate)
+
     omega = 2 * math.pi * offsets
     return white_term / omega ** 2, flicker_term / omega ** 2
 
@@ -442,9 +455,9 @@ def measure_isf(corner, folder, band, vcontrol, segments, charge=KICK_CHARGE, ha
     """Kicked transients of the ring deck; the ISF samples, the reference waveforms, the frequency.
 
     A short probe run gives the period and phase on which the kicks are placed. The reference
-    run carries the same kicks at a millionth of the charge: the kick corners set time-step
-    breakpoints, and without them in the reference every kick showed a phase step of about
-    0.25 ps whatever its charge (tt, one ring).
+    run carries the same kicks at a millionth of the charge, so that both runs share the time-step
+    breakpoints of the kick corners. Against a reference without them, kicks of 0.5 and 0.25 fC
+    moved the phase by the same 0.24 ps at most phases (tt, one ring).
     """
     vdd = corner.vdd
     deck = kick_deck(corner, vcontrol, band, segments, [], 0.0, PROBE_STOP, [RING_NODE], "probe.txt")
@@ -484,16 +497,18 @@ def measure_isf(corner, folder, band, vcontrol, segments, charge=KICK_CHARGE, ha
             raise measure.MeasureError(f"{name} run drifts {drift:.2e} rad from the reference before any kick")
         results[name] = steps / (size - sizes["reference"])
     capacitance = node_capacitance(unkicked[RING_NODE], waves["kicked"][RING_NODE], kicks, charge)
-    isf = Isf(phases, results["kicked"], capacitance * vdd)
+    isf = Isf(phases, results["kicked"], capacitance * vdd, fall)
     if halves:
         isf.linearity = float(np.sqrt(np.mean((results["half"] - results["kicked"]) ** 2))
                               / np.sqrt(np.mean(results["kicked"] ** 2)))
     return isf, unkicked, rising, found
 
 
-def node_noise(corner, folder, band, vcontrol, segments, waves, rising):
+def node_noise(corner, folder, band, vcontrol, segments, waves, rising, fall):
+    """Current noise into the ring node at bias points crowded near its edges, as the kicks are."""
     nodes = running_nodes(segments) + COMMON
-    phases, points = bias_points(waves, nodes, rising)
+    phases = np.sort(2 * math.pi * target_phases(BIAS_POINTS, fall, seed=2))
+    points = bias_points(waves, nodes, rising, phases)
     outputs = [f"node{k}.txt" for k in range(len(points))]
     spice.run(frozen_deck(corner, vcontrol, band, segments, points), folder, "frozen", 30, outputs)
     spectra = [read_noise(folder / name) for name in outputs]
@@ -550,7 +565,8 @@ def estimate(corner, folder, band, vcontrol, rings, loop, gain=None, halves=Fals
     segments = RINGS[rings]
     isf, waves, rising, found = measure_isf(corner, folder, band, vcontrol, segments, halves=halves,
                                            workers=workers)
-    bias_phases, frequency, densities = node_noise(corner, folder, band, vcontrol, segments, waves, rising)
+    bias_phases, frequency, densities = node_noise(corner, folder, band, vcontrol, segments, waves, rising,
+                                                   isf.fall)
     icp, pump_frequency, pump_density = pump_noise(corner, folder, vcontrol, gain or 8)
     if gain is None:
         pump_density = pump_density * math.sqrt(loop.icp / icp)

@@ -200,22 +200,28 @@ def test_white_node_noise_follows_hajimiri():
     assert flicker == pytest.approx(0, abs=1e-30)
 
 
-def test_flicker_reaches_the_phase_through_the_isf_mean():
+def flicker_case(gamma, q_max=50e-15, offset=1e5):
     phases = golden_phases(40)
-    q_max = 50e-15
     frequency = np.geomspace(1e3, 1e9, 61)
-    white_level = 1e-11
-    corner = 10e6
-    density = white_level * np.sqrt(1 + corner / frequency)
+    density = 1e-11 * np.sqrt(1 + 10e6 / frequency)
     bias = 2 * math.pi * np.arange(8) / 8
-    offsets = np.array([1e5])
-    balanced = jitter.Isf(phases, 0.6 * np.sin(phases) / q_max, q_max)
-    _, none = jitter.node_phase_noise(offsets, balanced, bias, frequency, np.tile(density, (8, 1)), 625e6)
-    assert none[0] < 1e-4 * (white_level ** 2 * corner / 1e5) / q_max ** 2 / (2 * math.pi * 1e5) ** 2
-    offset = jitter.Isf(phases, (0.6 * np.sin(phases) + 0.2) / q_max, q_max)
-    _, flicker = jitter.node_phase_noise(offsets, offset, bias, frequency, np.tile(density, (8, 1)), 625e6)
-    excess = white_level ** 2 * (corner / 1e5 - corner / 625e6)
-    assert flicker[0] == pytest.approx(0.2 ** 2 / q_max ** 2 * excess / (2 * math.pi * 1e5) ** 2, rel=3e-2)
+    isf = jitter.Isf(phases, gamma(phases) / q_max, q_max, fall=0.5)
+    _, flicker = jitter.node_phase_noise(np.array([offset]), isf, bias, frequency, np.tile(density, (8, 1)), 625e6)
+    excess = 1e-22 * (10e6 / offset - 10e6 / 625e6)
+    return flicker[0] / (excess / q_max ** 2 / (2 * math.pi * offset) ** 2)
+
+
+def test_flicker_reaches_the_phase_through_the_isf_mean():
+    # an ISF odd about both edges upconverts nothing
+    assert flicker_case(lambda x: 0.6 * np.sin(x)) < 1e-3
+    # an offset ISF upconverts its mean, as one device seen all round the cycle
+    assert flicker_case(lambda x: 0.6 * np.sin(x) + 0.2) == pytest.approx(0.2 ** 2, rel=3e-2)
+
+
+def test_flicker_of_the_two_edges_adds_in_power():
+    # equal and opposite means at the two edges cancel only if one device made both
+    assert flicker_case(lambda x: 0.6 * np.cos(x)) == pytest.approx(2 * (0.6 / math.pi) ** 2, rel=3e-2)
+    assert flicker_case(lambda x: -0.6 * np.cos(x)) == pytest.approx(2 * (0.6 / math.pi) ** 2, rel=3e-2)
 
 
 # -----------------------------------------------------------------------------
@@ -324,3 +330,45 @@ def test_both_integrations_agree_on_a_flat_spectrum():
     assert jitter.band_rms(frequency, phase_noise) == pytest.approx(jitter.rms_jitter(frequency, jitter.ssb(phase_noise)))
     with pytest.raises(MeasureError):
         jitter.band_rms(frequency, -phase_noise)
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+class StubCorner:
+    vdd = 1.8
+
+    def includes(self, *levels):
+        return '.include "header.spice"'
+
+
+def test_frozen_deck_leaves_out_klu_and_senses_the_ring_node():
+    nodes = jitter.running_nodes((8, 0, 0)) + jitter.COMMON
+    points = [{node: 0.1 * k for node in nodes} for k in range(3)]
+    deck = jitter.frozen_deck(StubCorner(), 0.75, 1, (8, 0, 0), points)
+    assert "klu" not in deck.lower()
+    assert deck.count("\nnoise v(sense) vcontrol ") == 3
+    sensed = nodes.index(jitter.RING_NODE)
+    assert f"\nvf{sensed} {jitter.RING_NODE} 0 dc" in deck
+    assert f"\nhsense sense 0 vf{sensed} 1\n" in deck
+    assert "vcontrol vctrl 0 dc 0.75 ac 1" in deck
+    # rings 2 and 3 are held by nodesets, ring 1 by its sources
+    assert "v(xpll.xvco.x2.ring0)=0" in deck and "v(xpll.xvco.x1.ring0)=" not in deck.split(".nodeset")[1]
+
+
+def test_kick_deck_kicks_only_when_asked():
+    deck = jitter.kick_deck(StubCorner(), 0.75, 1, (4, 4, 4), [], 0.0, 30e-9, [jitter.RING_NODE], "probe.txt")
+    assert "ikick" not in deck
+    deck = jitter.kick_deck(StubCorner(), 0.75, 1, (4, 4, 4), [12e-9], 1e-15, 30e-9, [jitter.RING_NODE], "k.txt")
+    assert f"ikick 0 {jitter.RING_NODE} pwl(" in deck
+    assert "v_en2_3 en2_3 0 dc 1.8" in deck
+
+
+def test_bias_points_follow_the_last_cycle():
+    time = np.linspace(0, 10e-9, 10001)
+    waves = {"a": (time, time / 10e-9)}
+    points = jitter.bias_points(waves, ["a"], [6e-9, 8e-9], [0.0, math.pi])
+    assert [point["a"] for point in points] == pytest.approx([0.6, 0.7])
+    with pytest.raises(MeasureError):
+        jitter.bias_points(waves, ["a"], [8e-9], [0.0])
