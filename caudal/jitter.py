@@ -554,10 +554,18 @@ def combine(offsets, oscillator, carrier, pump, temperature, loop, nodes):
 
 
 def estimate(corner, folder, band, vcontrol, rings, loop, gain=None, halves=False, workers=2):
-    """Rms jitter at 625 MHz over 10 kHz to 15 MHz with its shares by source, as an estimate.
+    """Rms jitter at 625 MHz over 10 kHz to 15 MHz with its shares by source.
 
-    gain is the pump gain code; without it the code that gives loop.icp is not known, so
-    the pump's noise is taken at code 8 and scaled by loop.icp over the current measured there.
+    The result is an estimate. ngspice has no periodic noise analysis and its devices are
+    silent in transient, so the ISF of one ring node, measured with kicks, is combined with
+    .noise of that node frozen at points of its cycle. Every node of a running ring is taken
+    to be alike. Noise of the shared bias reaches each node through its starving devices and
+    is summed over the nodes as if uncorrelated. The common nodes are not kicked, and the REF
+    buffer and divider enter as their budget allowance. An oscillator that runs away from
+    625 MHz is carried there at equal time jitter.
+
+    gain is the pump gain code. Without it the pump's noise is taken at code 8 and scaled by
+    loop.icp over the current measured there.
     """
     if rings not in RINGS:
         raise ValueError(f"{rings} rings")
