@@ -222,3 +222,35 @@ at the cost of about 16 CPU-minutes more at tt. The secant then settled on
 to 19 (loop bench, tt, schematic, CI run). lock_tt is met at 44.2 ps, but the
 error still grows at the end of the window, so the margin rests on the creep
 that the sub-ring must lose.
+
+15. Sheets placed from device lists
+===================================
+
+The first cut kept each leaf as a device list, from which a script placed the
+xschem sheet as columns of devices with a label on every terminal and no
+wires, and the sub-ring's list came from a generator that also held its sizes
+and their reasons. An edit made in xschem was lost at the next build, and
+every MOS instance carried an unclosed quote in its ad attribute (xschem then
+fell back to the kit symbol's own expressions, so the junction areas were
+right by accident). Every leaf is now a drawn sheet and the source of its
+netlist: stacks drawn as stacks, wires for local nets, labels for rails and
+buses, and the reason for a size beside the device. The sub-ring places one
+drawn pseudo-differential stage as the bus instance x[7:0]; stage m holds ring
+nodes m and m+8, takes its inputs from ring nodes m+7 and m+15 and its
+auxiliary inputs from vc(m+5) and vc(m+13). Each new sheet was compared with
+the netlist it replaced by netgen (unique match) and by a device-by-device
+comparison of model, sizes and junction expressions before the device list
+was deleted, and a 30 ns ring run at tt gave the same 549.068 MHz from both
+sub-ring netlists.
+
+16. Band bits that keep their set of capacitances
+=================================================
+
+A slip in the order of the band bits keeps the same eight capacitances, so the
+coverage figures of the ring bench do not change, only which code selects
+which. The band_order bench reads band codes 0, 1, 2, 3 and 4 at mid control
+with one ring and requires each to be slower than the one before in weight
+order (0, 1, 2, 4, and 3 before 4). It read 747.2, 655.7, 596.7, 542.2 and
+513.0 MHz (band_order bench, tt, schematic, 11.5 CPU-minutes), and with the
+outer bits of the stage swapped (the planted fault) it counts three pairs out
+of order.

@@ -75,13 +75,18 @@ The following table lists the first review's findings.
      - PFD and divider held in reset in standby, staged wake, frozen lock
        windows, relock swept over the first FB edge.
      - PFD, prescaler and counters carry resets (cell benches). The standby
-       controller, the relock sweep and the standby bench at ss_hot are not
-       built yet.
+       controller holds the pump off and the PFD and divider in reset, and
+       wakes in two stages (logic bench, standby during calibration and wake
+       at first-FB offsets of -5 to +5 oscillator cycles). The relock sweep
+       of the model and the standby bench at ss_hot are not built yet.
    * - R6
      - moderate
      - Gray-count samples on the rising REF edge read k or k+1 in lock.
      - Count sampled on the falling REF edge, lock within one count.
-     - Not built yet (logic).
+     - logic bench, lock cases with FB offset by 0 and by plus and minus
+       100 ps. An event simulator resolves an edge on the sampling edge the
+       same way every time, so these cases show that lock is declared, not
+       the sampling ambiguity itself.
    * - R7
      - moderate
      - The common nodes switch about 4.9 mW whatever the ring count, so one
@@ -104,8 +109,10 @@ The following table lists the first review's findings.
    * - R10
      - moderate
      - A join interval of four REF cycles gives 97 ps at ss_hot.
-     - The register refuses intervals under eight.
-     - Not built yet (logic).
+     - The register refuses intervals under two (revised plan, one drive
+       step).
+     - logic bench, case writing a join wait of one, which is refused and
+       flagged.
    * - R11
      - moderate
      - The band bench of 32 runs took 7 to 24 minutes a corner.
@@ -151,16 +158,18 @@ each.
    * - S4
      - The lock detector passes a permanent frequency error of up to 1.5 %.
      - A running FB minus REF count across windows.
-     - Not built yet (logic); listed as pending.
+     - logic bench, case with a lasting 1 % frequency error, which must set
+       loss_of_lock.
    * - S5
      - A newly written N has no path to band search and calibration.
      - An accepted N restarts the sequence from band search.
-     - Not built yet (logic); listed as pending.
+     - logic bench, cases writing N out of range and during a join.
    * - S6
      - locked stays high through standby and relock.
      - locked cleared on standby entry, set only after a settled count and a
        fixed wait.
-     - Not built yet (logic); listed as pending.
+     - logic bench, standby entered during calibration and wake at every
+       first-FB offset.
 
 3. Findings of the review of the first landing
 ==============================================
@@ -236,11 +245,20 @@ done yet; each stands in the pending list.
    * - F11
      - moderate
      - Palindromic codes and untried mutations hide a reversed bit order.
-     - Not done yet.
+     - The band bits are checked one at a time and against the sum of the
+       lower bits (band_order row at tt, unit tests of the check with each bit
+       swapped and both orders), and a planted fault that swaps the outer band
+       bits in the sub-ring stage must fail that row. The other mutations of
+       the finding are not tried yet.
    * - F12
      - moderate
      - Machine-placed sheets with no wires are regenerated from device lists.
-     - Not done yet.
+     - Every leaf is a drawn xschem sheet and the source of its netlist; the
+       sub-ring places its drawn stage sheet as an eight-wide bus instance.
+       The placer and the sub-ring generator are removed. Each redrawn sheet
+       was compared with the netlist it replaced by netgen (unique match, same
+       sizes and junction expressions) before the device list was deleted.
+       The sheets carry no wire-load estimates on inner nodes yet (F5).
    * - F13
      - moderate
      - Figures of superseded code in the README and pending list.
@@ -254,7 +272,11 @@ done yet; each stands in the pending list.
    * - F15
      - serious
      - Counting FB over 512 REF cycles cannot resolve a 0.05 % residual.
-     - Not built yet (logic).
+     - The logic counts prescaler cycles over 2,048 REF cycles through Gray
+       code, interleaving ring-1 readings. The logic bench has trim cases
+       with a residual of +0.2 % and -0.2 %, each ending within one bit, and a
+       trim that cannot converge. The trim bank itself is not built in the
+       sub-ring yet.
    * - F16
      - serious
      - A trim that can only add capacitance cannot correct a negative step.
