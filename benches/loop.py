@@ -8,12 +8,10 @@ import sys
 import numpy as np
 
 from caudal import measure, pll, spice
-from caudal.bands import pick_band
+from caudal.model import Loop, Stimulus, measure_blocks, run_model
+from caudal.startup import RATIO, TARGET, find_band, gain_code, two_point_gain
 
-TARGET = 625e6
-RATIO = 20
 START_ERROR = 0.15e-9
-NOMINAL_GAIN = 300e6
 FILTER_NODES = ["vctrl", "xpll.xfilter.vz"]
 # C1 / C2 as drawn; parasitics on vctrl bring it nearer 15 in the runs
 FILTER_RATIO = 19.55
@@ -25,6 +23,10 @@ SIGN_THRESHOLD = 3e-12
 # 19 and the transistor run starts in lock at edge 10.
 SPLIT_EDGE = 10
 LOCK_WINDOW = (10, 19)
+# The settling run goes on to edge 100. The step response keeps a slow tail
+# (about 0.8 us at tt) of some 20 ps at edge 19, so the model comparison reads
+# each run's settled offset, and the start offset from vz, only at the end.
+SETTLE_LAST = 100
 POWER_WINDOW = (29, 33)
 JOIN_WINDOW = (20, 33)
 
@@ -33,55 +35,10 @@ JOIN_WINDOW = (20, 33)
 # of the lock window (edges 10 to 19, 34 to 350 ns) rather than just after start.
 OPEN_STOP = 120e-9
 OPEN_WINDOW = (80e-9, 120e-9)
-RING_STOP = 28e-9
 
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
-
-
-def gain_code(kvco):
-    """Pump gain code that holds code x Kvco at the nominal loop gain."""
-    return int(np.clip(round(8 * NOMINAL_GAIN / kvco), 1, 15))
-
-
-# -----------------------------------------------------------------------------
-# Band search and two-point gain on ring points
-# -----------------------------------------------------------------------------
-
-def find_band(corner, folder):
-    """Binary search over the eight band codes at VDD/2, as the start-up logic does; code 7 is the slowest.
-
-    The slowest band that reaches the target at VDD/2 is kept, so the loop locks at or below
-    mid-range, where the gain is highest; with none, the fastest band.
-    """
-    middle = corner.vdd / 2
-    low, high = 0, 7
-    seen = {}
-    while low <= high:
-        band = (low + high) // 2
-        (found, _), = pll.ring_points(corner, [(middle, band, pll.ONE_RING)], folder / f"band{band}", "band",
-                                      stop_time=RING_STOP)
-        seen[band] = found
-        if found > TARGET:
-            low = band + 1
-        else:
-            high = band - 1
-    return pick_band(seen, TARGET), seen
-
-
-def two_point_gain(corner, folder, band):
-    """Frequency at VDD/2 - 0.15 V and + 0.15 V; the lock voltage by interpolation and the gain there."""
-    voltages = [corner.vdd / 2 - 0.15, corner.vdd / 2 + 0.15]
-    found = [f for f, _ in pll.ring_points(corner, [(v, band, pll.ONE_RING) for v in voltages], folder / "gain",
-                                           "gain", stop_time=RING_STOP)]
-    gain = (found[1] - found[0]) / (voltages[1] - voltages[0])
-    if gain <= 0:
-        raise measure.MeasureError(f"band {band}: frequency does not rise with control voltage")
-    guess = voltages[0] + (TARGET - found[0]) / gain
-    if not 0.5 <= guess <= corner.vdd - 0.5:
-        raise measure.MeasureError(f"band {band} needs {guess:.3f} V for {TARGET / 1e6:g} MHz, outside the control range")
-    return guess, gain, found
 
 
 # -----------------------------------------------------------------------------
@@ -124,26 +81,51 @@ class OpenRuns:
 # -----------------------------------------------------------------------------
 
 def settling(corner, folder, vlock, kvco, band, gain):
-    """Edges 1 to 19 from the start error; returns the phase error at the split edge."""
+    """Edges 1 to SETTLE_LAST from the start error.
+
+    Returns the timeline, the phase error at each REF edge and the change of vz over the run.
+    """
     probe = pll.settle_deck(corner, vlock, kvco, band, gain, RATIO, 70e-9, 0.0, 80e-9, wave="probe.txt")
     spice.run(probe, folder, "settle_probe", minutes=20, outputs=["probe.txt"])
-    waves = measure.read_wrdata(folder / "probe.txt", ["ref", "fb", "vctrl"])
+    waves = measure.read_wrdata(folder / "probe.txt", ["ref", "fb", "vctrl", "vz"])
     references = measure.crossings(*waves["ref"], corner.vdd / 2)
     ref_delay = references[references > 70e-9 - pll.REF_PERIOD / 2][0] - 70e-9
 
     timeline = pll.Timeline(first_ref=40e-9)
-    stop = timeline.edge(LOCK_WINDOW[1] + 1)
+    stop = timeline.edge(SETTLE_LAST + 1)
     deck = pll.settle_deck(corner, vlock, kvco, band, gain, RATIO, timeline.first_ref, START_ERROR, stop,
                            ref_delay=ref_delay)
     spice.run(deck, folder, "settle", minutes=40, outputs=["settle.txt"])
-    waves = measure.read_wrdata(folder / "settle.txt", ["ref", "fb", "vctrl"])
+    waves = measure.read_wrdata(folder / "settle.txt", ["ref", "fb", "vctrl", "vz"])
     reference = measure.crossings(*waves["ref"], corner.vdd / 2)
     feedback = measure.crossings(*waves["fb"], corner.vdd / 2)
-    errors = measure.phase_errors(reference, feedback, *timeline.window(1, LOCK_WINDOW[1]))
+    errors = measure.phase_errors(reference, feedback, *timeline.window(1, SETTLE_LAST))
     figure("settle_start_error_ps", errors[0] * 1e12)
     figure("settle_lock_error_ps", measure.lock_error(reference, feedback, *timeline.window(*LOCK_WINDOW),
                                                       cycles=LOCK_WINDOW[1] - LOCK_WINDOW[0] + 1) * 1e12)
-    return errors[SPLIT_EDGE - 1]
+    _, vz = waves["vz"]
+    return timeline, errors, vz[-1] - vz[0]
+
+
+# -----------------------------------------------------------------------------
+# Model on the settling stimulus
+# -----------------------------------------------------------------------------
+
+def model_comparison(corner, folder, vlock, kvco, gain, timeline, errors, offset):
+    """step_error_pct of the fitted model against the settling run, on the same stimulus."""
+    pumps, fitted = measure_blocks(corner, folder / "blocks", RATIO, gain, [vlock], vlock)
+    loop = Loop(vdd=corner.vdd, ratio=RATIO, f0=TARGET, v0=vlock, kvco=kvco, pump=pumps[0], filter=fitted)
+    stimulus = Stimulus(first_ref=timeline.first_ref, start_error=START_ERROR, offset=offset,
+                        stop_time=timeline.edge(SETTLE_LAST + 1))
+    edges, _ = run_model(loop, stimulus, folder / "model")
+    model_errors = measure.phase_errors(edges["ref"], edges["fb"], *timeline.window(1, SETTLE_LAST))
+    figure("model_icp_ua", pumps[0].icp * 1e6)
+    figure("model_r_kohm", fitted.r / 1e3)
+    figure("model_c1_pf", fitted.c1 * 1e12)
+    figure("model_c2_pf", fitted.c2 * 1e12)
+    figure("settle_vz_change_mv", offset * 1e3)
+    figure("model_start_error_ps", model_errors[0] * 1e12)
+    figure("step_error_pct", measure.step_error(errors, model_errors, pll.REF_PERIOD))
 
 
 # -----------------------------------------------------------------------------
@@ -214,8 +196,10 @@ def main():
     figure("open_cpu_s_per_ns", max(runs.seconds_per_ns))
     figure("ref_buffer_delay_ps", ref_delay * 1e12)
 
-    # edges 1 to 19 on the behavioural oscillator and divider
-    start_error = settling(corner, folder, vlock, kvco, band, code)
+    # edges 1 to 19 on the behavioural oscillator and divider, then the model on the same stimulus
+    settle_timeline, errors, offset = settling(corner, folder, vlock, kvco, band, code)
+    model_comparison(corner, folder, vlock, kvco, code, settle_timeline, errors, offset)
+    start_error = errors[SPLIT_EDGE - 1]
 
     # edges 10 to 33 on transistors
     codes = (vlock, band, code, RATIO)

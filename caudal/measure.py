@@ -230,3 +230,53 @@ def spacing_error(phases, start, stop):
                 raise MeasureError(f"phase {(index + 1) % count} has no edge after {edge:g} s")
             worst = max(worst, abs(later[0] - edge - period / count))
     return worst
+
+
+# -----------------------------------------------------------------------------
+# Phase-step response against the model
+# -----------------------------------------------------------------------------
+
+def step_features(errors, period, tail=10, least_overshoot=0.02):
+    """First zero-crossing time and first overshoot of a phase-step error sequence.
+
+    errors holds FB - REF at consecutive REF edges, the first being the start, and must run
+    until the loop has settled: the offset is the mean of the last tail values. The crossing time is counted from the first edge and
+    interpolated between edges; the overshoot is the largest excursion past zero before the
+    error turns back, as a fraction of the start error. Both must fall before the tail.
+    """
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or errors.size < tail + 4 or not np.all(np.isfinite(errors)):
+        raise MeasureError(f"a step response needs {tail + 4} finite errors or more")
+    if not math.isfinite(period) or period <= 0:
+        raise MeasureError(f"REF period of {period} s")
+    settled = errors - np.mean(errors[-tail:])
+    start = settled[0]
+    if start == 0:
+        raise MeasureError("the step response starts at its settled value")
+    relative = settled / start
+    end = errors.size - tail
+
+    after = np.nonzero(relative[1:] <= 0)[0]
+    if after.size == 0 or after[0] + 1 >= end:
+        raise MeasureError("the step response does not cross its settled value before the tail")
+    k = after[0] + 1
+    crossing = (k - 1 + relative[k - 1] / (relative[k - 1] - relative[k])) * period
+
+    peak = k
+    while peak + 1 < errors.size and relative[peak + 1] < relative[peak]:
+        peak += 1
+    overshoot = -relative[peak]
+    if peak + 1 >= end or overshoot < least_overshoot:
+        raise MeasureError("the step response shows no overshoot before the tail")
+    return crossing, overshoot
+
+
+def step_error(transistor, model, period, tail=10):
+    """Model against transistor phase-step response, in percent: the larger of the relative
+    errors of the first zero-crossing time and of the first overshoot."""
+    transistor, model = np.asarray(transistor, float), np.asarray(model, float)
+    if transistor.shape != model.shape:
+        raise MeasureError(f"{transistor.size} transistor and {model.size} model errors do not pair up")
+    crossing, overshoot = step_features(transistor, period, tail)
+    model_crossing, model_overshoot = step_features(model, period, tail)
+    return 100 * max(abs(model_crossing - crossing) / crossing, abs(model_overshoot - overshoot) / overshoot)

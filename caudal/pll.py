@@ -284,7 +284,7 @@ def settle_deck(corner, vlock, kvco, band, gain, ratio, first_ref, start_error, 
              "rref ref_src ref_in 50"]
     lines += buffered_controls(vdd, {"pfd_rst": (1, [pfd_release])})
     lines.append(f".ic v(vctrl)={vlock:.6g} v(xfilter.vz)={vlock:.6g} v(phase)={phase:.9g}")
-    saved = "v(ref) v(fb) v(vctrl)"
+    saved = "v(ref) v(fb) v(vctrl) v(xfilter.vz)"
     lines += [".option method=trap klu", ".control", "set wr_vecnames=0", f"save {saved}",
               f"tran {MAX_STEP:g} {stop_time:.6g}", f"wrdata {wave} {saved}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -6,6 +6,7 @@ import pytest
 
 from caudal import pll
 from caudal.measure import MeasureError
+from caudal.startup import lock_point
 
 
 def test_divider_code_covers_every_ratio():
@@ -112,3 +113,48 @@ def test_pwl_levels_toggle():
     text = pll.pwl(1.8, 0.0, [1e-9, 2e-9], slew=1e-10)
     values = [float(word) for word in text[4:-1].split()]
     assert values[1::2] == [0.0, 0.0, 1.8, 1.8, 0.0]
+
+
+# -----------------------------------------------------------------------------
+# Lock point from ring points
+# -----------------------------------------------------------------------------
+
+def tuning(v):
+    return 625e6 + 238e6 * (v - 0.75) - 220e6 * (v - 0.75) ** 2
+
+
+def test_lock_point_from_a_parabola():
+    voltages = [0.70, 0.75, 1.05]
+    vlock, kvco, curvature = lock_point(voltages, [tuning(v) for v in voltages])
+    assert vlock == pytest.approx(0.75, abs=1e-9)
+    assert kvco == pytest.approx(238e6, rel=1e-6)
+    assert curvature == pytest.approx(-220e6, rel=1e-6)
+
+
+def test_lock_point_chord_bent_by_curvature():
+    voltages = [0.67, 0.77]
+    vlock, kvco, _ = lock_point(voltages, [tuning(v) for v in voltages], curvature=-220e6)
+    assert vlock == pytest.approx(0.75, abs=1e-9)
+    assert kvco == pytest.approx(238e6, rel=1e-6)
+    # a plain chord is off by the bend
+    _, chord, _ = lock_point(voltages, [tuning(v) for v in voltages])
+    assert chord == pytest.approx(238e6 + 220e6 * 0.06, rel=1e-6)
+
+
+def test_lock_point_target_moves_the_voltage():
+    voltages = [0.70, 0.80]
+    vlock, _, _ = lock_point(voltages, [tuning(v) for v in voltages], target=tuning(0.78), curvature=-220e6)
+    assert vlock == pytest.approx(0.78, abs=1e-9)
+
+
+def test_lock_point_refuses_bad_points():
+    with pytest.raises(MeasureError):
+        lock_point([0.7, 0.8], [630e6, 620e6])
+    with pytest.raises(MeasureError):
+        lock_point([0.7, 0.8], [700e6, 710e6])
+    with pytest.raises(MeasureError):
+        lock_point([0.7, 0.7], [620e6, 630e6])
+    with pytest.raises(MeasureError):
+        lock_point([0.7], [620e6])
+    with pytest.raises(MeasureError):
+        lock_point([0.7, 0.8], [620e6, float("nan")])

@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+# =============================================================================
+# model.py   Loop bandwidth and phase margin for each ring count
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+from caudal import measure, pll, spice
+from caudal.model import measure_blocks
+from caudal.startup import RATIO, RING_STOP, find_band, gain_code, lock_point, two_point_gain
+
+# This script shares its name with the model folder, so loop_params is found by path.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import loop_params  # noqa: E402
+
+FREF = 1 / pll.REF_PERIOD
+PATTERNS = {1: pll.ONE_RING, 2: (6, 6, 0), 3: pll.THREE_RINGS}
+NAMES = {1: "one ring", 2: "two rings", 3: "three rings"}
+# One extra one-ring point beside the lock guess makes a parabola with the
+# two-point pair. Joined rings run up to about 3 % faster, so their pairs
+# reach further below the guess.
+ONE_RING_STEP = 0.05
+JOINED_PAIR = (-0.08, 0.02)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main():
+    corner = spice.Corner()
+    folder = corner.folder
+
+    # band and gain code, as the start-up logic sets them
+    band, seen = find_band(corner, folder)
+    guess, two_point, found = two_point_gain(corner, folder, band)
+    code = gain_code(two_point)
+    figure("band_code", band)
+    figure("two_point_kvco_mhz_per_v", two_point / 1e6)
+    figure("gain_code", code)
+
+    # ring points near lock for every ring count
+    extra = guess - ONE_RING_STEP if guess < corner.vdd / 2 else guess + ONE_RING_STEP
+    joined = [guess + step for step in JOINED_PAIR]
+    points = [(extra, band, PATTERNS[1])] + [(v, band, PATTERNS[rings]) for rings in (2, 3) for v in joined]
+    results = [f for f, _ in pll.ring_points(corner, points, folder / "lock", "lock", stop_time=RING_STOP)]
+    two_voltages = [corner.vdd / 2 - 0.15, corner.vdd / 2 + 0.15]
+    locks = {1: lock_point([*two_voltages, extra], [*found, results[0]])}
+    curvature = locks[1][2]
+    locks[2] = lock_point(joined, results[1:3], curvature=curvature)
+    locks[3] = lock_point(joined, results[3:5], curvature=curvature)
+    for rings, (vlock, _, _) in locks.items():
+        if not 0.5 <= vlock <= corner.vdd - 0.5:
+            raise measure.MeasureError(f"{NAMES[rings]} lock at {vlock:.3f} V, outside the control range")
+
+    # pump at each lock voltage and the filter at the one-ring lock
+    voltages = [locks[rings][0] for rings in (1, 2, 3)]
+    pumps, fitted = measure_blocks(corner, folder / "blocks", RATIO, code, voltages, voltages[0])
+    figure("r_kohm", fitted.r / 1e3)
+    figure("c1_pf", fitted.c1 * 1e12)
+    figure("c2_pf", fitted.c2 * 1e12)
+
+    # REF-sampled margins
+    for rings, pump in zip((1, 2, 3), pumps):
+        vlock, kvco, _ = locks[rings]
+        margins = loop_params.analyse(fitted.r, fitted.c1, fitted.c2, pump.icp, kvco, RATIO, FREF, "impulse")
+        print(f"# {NAMES[rings]}, band {band}, gain code {code}", flush=True)
+        figure("vlock_v", vlock)
+        figure("kvco_mhz_per_v", kvco / 1e6)
+        figure("icp_ua", pump.icp * 1e6)
+        figure("up_ua", pump.up * 1e6)
+        figure("dn_ua", pump.dn * 1e6)
+        figure("leak_pa", pump.leak * 1e12)
+        figure("bandwidth_mhz", margins.fc / 1e6)
+        figure("phase_margin_deg", margins.phase_margin_deg)
+    figure("cpu_minutes", spice.cpu_minutes())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, ValueError) as error:
+        print(f"model.py: {error}", file=sys.stderr)
+        figure("cpu_minutes", spice.cpu_minutes())
+        raise SystemExit(1)

@@ -1,0 +1,79 @@
+# =============================================================================
+# startup.py   Band search and two-point gain on ring points
+# =============================================================================
+
+import numpy as np
+
+from caudal import measure, pll
+from caudal.bands import pick_band
+
+TARGET = 625e6
+RATIO = 20
+NOMINAL_GAIN = 300e6
+RING_STOP = 28e-9
+
+
+def gain_code(kvco):
+    """Pump gain code that holds code x Kvco at the nominal loop gain."""
+    return int(np.clip(round(8 * NOMINAL_GAIN / kvco), 1, 15))
+
+
+def find_band(corner, folder, target=TARGET):
+    """Binary search over the eight band codes at VDD/2, as the start-up logic does; code 7 is the slowest.
+
+    The slowest band that reaches the target at VDD/2 is kept, so the loop locks at or below
+    mid-range, where the gain is highest; with none, the fastest band.
+    """
+    middle = corner.vdd / 2
+    low, high = 0, 7
+    seen = {}
+    while low <= high:
+        band = (low + high) // 2
+        (found, _), = pll.ring_points(corner, [(middle, band, pll.ONE_RING)], folder / f"band{band}", "band",
+                                      stop_time=RING_STOP)
+        seen[band] = found
+        if found > target:
+            low = band + 1
+        else:
+            high = band - 1
+    return pick_band(seen, target), seen
+
+
+def two_point_gain(corner, folder, band, target=TARGET):
+    """Frequency at VDD/2 - 0.15 V and + 0.15 V; the lock voltage by interpolation and the gain there."""
+    voltages = [corner.vdd / 2 - 0.15, corner.vdd / 2 + 0.15]
+    found = [f for f, _ in pll.ring_points(corner, [(v, band, pll.ONE_RING) for v in voltages], folder / "gain",
+                                           "gain", stop_time=RING_STOP)]
+    gain = (found[1] - found[0]) / (voltages[1] - voltages[0])
+    if gain <= 0:
+        raise measure.MeasureError(f"band {band}: frequency does not rise with control voltage")
+    guess = voltages[0] + (target - found[0]) / gain
+    if not 0.5 <= guess <= corner.vdd - 0.5:
+        raise measure.MeasureError(f"band {band} needs {guess:.3f} V for {target / 1e6:g} MHz, outside the control range")
+    return guess, gain, found
+
+
+def lock_point(voltages, frequencies, target=TARGET, curvature=None, reach=0.05):
+    """Lock voltage and the gain there, from ring points near lock.
+
+    Three points give a parabola; two give a chord, bent by curvature (Hz/V^2) when it is given.
+    The lock voltage may lie at most reach (V) outside the points. The result is (vlock, Kvco, curvature).
+    """
+    voltages, frequencies = np.asarray(voltages, float), np.asarray(frequencies, float)
+    if voltages.shape != frequencies.shape or voltages.size not in (2, 3) or not np.all(np.isfinite(voltages)) \
+            or not np.all(np.isfinite(frequencies)) or np.unique(voltages).size != voltages.size:
+        raise measure.MeasureError("a lock point needs two or three distinct finite ring points")
+    if voltages.size == 3:
+        c, b, a = np.polyfit(voltages, frequencies, 2)
+    else:
+        c = 0.0 if curvature is None else curvature
+        b, a = np.polyfit(voltages, frequencies - c * voltages ** 2, 1)
+    roots = np.roots([c, b, a - target]) if c else np.array([(target - a) / b])
+    roots = roots[np.isreal(roots)].real
+    slopes = b + 2 * c * roots
+    usable = (slopes > 0) & (roots >= voltages.min() - reach) & (roots <= voltages.max() + reach)
+    if not np.any(usable):
+        raise measure.MeasureError(f"no rising lock point for {target / 1e6:g} MHz within {reach:g} V of "
+                                   f"{voltages.min():.3f} to {voltages.max():.3f} V")
+    index = np.argmin(np.abs(roots - np.mean(voltages)) + np.where(usable, 0, np.inf))
+    return float(roots[index]), float(slopes[index]), float(c)
