@@ -17,11 +17,11 @@ import loop_params  # noqa: E402
 FREF = 1 / pll.REF_PERIOD
 PATTERNS = {1: pll.ONE_RING, 2: (6, 6, 0), 3: pll.THREE_RINGS}
 NAMES = {1: "one ring", 2: "two rings", 3: "three rings"}
-# One extra one-ring point beside the lock guess makes a parabola with the
-# two-point pair. Joined rings run up to about 3 % faster, so their pairs
-# reach further below the guess.
-ONE_RING_STEP = 0.05
+# Joined rings run up to about 3 % faster than one ring, so their pairs reach
+# further below the one-ring lock voltage.
 JOINED_PAIR = (-0.08, 0.02)
+# A one-ring lock further than this below the two-point pair gets its own ring point.
+LOCK_REACH = 0.03
 
 
 def figure(name, value):
@@ -34,22 +34,29 @@ def main():
 
     # band and gain code, as the start-up logic sets them
     band, seen = find_band(corner, folder)
-    guess, two_point, found = two_point_gain(corner, folder, band)
+    _, two_point, found = two_point_gain(corner, folder, band)
     code = gain_code(two_point)
     figure("band_code", band)
     figure("two_point_kvco_mhz_per_v", two_point / 1e6)
     figure("gain_code", code)
 
-    # ring points near lock for every ring count
-    extra = guess - ONE_RING_STEP if guess < corner.vdd / 2 else guess + ONE_RING_STEP
-    joined = [guess + step for step in JOINED_PAIR]
-    points = [(extra, band, PATTERNS[1])] + [(v, band, PATTERNS[rings]) for rings in (2, 3) for v in joined]
+    # one ring from the band search and the two-point pair, joined rings from pairs near lock
+    middle = corner.vdd / 2
+    voltages = [middle - 0.15, middle, middle + 0.15]
+    frequencies = [found[0], seen[band], found[1]]
+    estimate, _, _ = lock_point(voltages, frequencies, reach=middle)
+    joined = [estimate + step for step in JOINED_PAIR]
+    points = [(v, band, PATTERNS[rings]) for rings in (2, 3) for v in joined]
+    outside = estimate < voltages[0] - LOCK_REACH
+    if outside:
+        points.append((estimate, band, PATTERNS[1]))
     results = [f for f, _ in pll.ring_points(corner, points, folder / "lock", "lock", stop_time=RING_STOP)]
-    two_voltages = [corner.vdd / 2 - 0.15, corner.vdd / 2 + 0.15]
-    locks = {1: lock_point([*two_voltages, extra], [*found, results[0]])}
+    if outside:
+        voltages, frequencies = [estimate, *voltages[:2]], [results[4], *frequencies[:2]]
+    locks = {1: lock_point(voltages, frequencies, reach=LOCK_REACH)}
     curvature = locks[1][2]
-    locks[2] = lock_point(joined, results[1:3], curvature=curvature)
-    locks[3] = lock_point(joined, results[3:5], curvature=curvature)
+    locks[2] = lock_point(joined, results[0:2], curvature=curvature)
+    locks[3] = lock_point(joined, results[2:4], curvature=curvature)
     for rings, (vlock, _, _) in locks.items():
         if not 0.5 <= vlock <= corner.vdd - 0.5:
             raise measure.MeasureError(f"{NAMES[rings]} lock at {vlock:.3f} V, outside the control range")
