@@ -81,7 +81,7 @@ class OpenRuns:
 # -----------------------------------------------------------------------------
 
 def settling(corner, folder, vlock, kvco, band, gain):
-    """Edges 1 to SETTLE_LAST from the start error.
+    """Edges 1 to 100 from the start error.
 
     Returns the timeline, the phase error at each REF edge and the change of vz over the run.
     """
@@ -125,6 +125,10 @@ def model_comparison(corner, folder, vlock, kvco, gain, timeline, errors, offset
     figure("model_c2_pf", fitted.c2 * 1e12)
     figure("settle_vz_change_mv", offset * 1e3)
     figure("model_start_error_ps", model_errors[0] * 1e12)
+    for name, sequence in (("settle", errors), ("model", model_errors)):
+        crossing, overshoot = measure.step_features(sequence, pll.REF_PERIOD)
+        figure(f"{name}_crossing_ns", crossing * 1e9)
+        figure(f"{name}_overshoot_pct", overshoot * 100)
     figure("step_error_pct", measure.step_error(errors, model_errors, pll.REF_PERIOD))
 
 
