@@ -43,7 +43,7 @@ def tuning(run, output):
 
 
 def settling(run, output):
-    waves = measure.read_wrdata(run / "settle.txt", ["ref", "fb", "vctrl"])
+    waves = measure.read_wrdata(run / "settle.txt", ["ref", "fb", "vctrl", "vz"])
     reference = measure.crossings(*waves["ref"], VDD / 2)
     feedback = measure.crossings(*waves["fb"], VDD / 2)
     errors = measure.phase_errors(reference, feedback, reference[1] - 1e-9, reference[-1] + 1e-9)
