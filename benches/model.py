@@ -6,6 +6,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from caudal import measure, pll, spice
 from caudal.model import measure_blocks
 from caudal.startup import RATIO, RING_STOP, find_band, gain_code, lock_point, two_point_gain
@@ -17,15 +19,28 @@ import loop_params  # noqa: E402
 FREF = 1 / pll.REF_PERIOD
 PATTERNS = {1: pll.ONE_RING, 2: (6, 6, 0), 3: pll.THREE_RINGS}
 NAMES = {1: "one ring", 2: "two rings", 3: "three rings"}
-# Joined rings run up to about 3 % faster than one ring, so their pairs reach
-# further below the one-ring lock voltage.
+# Joined rings tend to run faster than one ring, so their pairs reach further
+# below the one-ring lock voltage.
 JOINED_PAIR = (-0.08, 0.02)
-# A one-ring lock further than this below the two-point pair gets its own ring point.
+# A lock further than this outside its ring points gets a ring point of its own.
 LOCK_REACH = 0.03
 
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def joined_lock(corner, folder, band, rings, pair, found, curvature):
+    """Lock point of a joined pattern from its pair, with one more ring point when the lock lies beyond the pair."""
+    estimate, _, _ = lock_point(pair, found, curvature=curvature, reach=corner.vdd)
+    if pair[0] - LOCK_REACH <= estimate <= pair[1] + LOCK_REACH:
+        return lock_point(pair, found, curvature=curvature, reach=LOCK_REACH)
+    if not 0.4 <= estimate <= corner.vdd - 0.4:
+        raise measure.MeasureError(f"{NAMES[rings]} lock near {estimate:.3f} V, outside the control range")
+    (extra, _), = pll.ring_points(corner, [(estimate, band, PATTERNS[rings])], folder / f"lock{rings}", "lock",
+                                  stop_time=RING_STOP)
+    near = int(np.argmin(np.abs(np.asarray(pair) - estimate)))
+    return lock_point([pair[near], estimate], [found[near], extra], curvature=curvature, reach=LOCK_REACH)
 
 
 def main():
@@ -55,8 +70,8 @@ def main():
         voltages, frequencies = [estimate, *voltages[:2]], [results[4], *frequencies[:2]]
     locks = {1: lock_point(voltages, frequencies, reach=LOCK_REACH)}
     curvature = locks[1][2]
-    locks[2] = lock_point(joined, results[0:2], curvature=curvature)
-    locks[3] = lock_point(joined, results[2:4], curvature=curvature)
+    locks[2] = joined_lock(corner, folder, band, 2, joined, results[0:2], curvature)
+    locks[3] = joined_lock(corner, folder, band, 3, joined, results[2:4], curvature)
     for rings, (vlock, _, _) in locks.items():
         if not 0.5 <= vlock <= corner.vdd - 0.5:
             raise measure.MeasureError(f"{NAMES[rings]} lock at {vlock:.3f} V, outside the control range")
