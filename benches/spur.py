@@ -5,7 +5,7 @@
 
 import sys
 
-from caudal import measure, pll, rings, spice, spur
+from caudal import measure, pll, rings, spice, spur, startup
 
 FIRST_REF = 40e-9
 # The run is lengthened once when its last two groups of REF cycles disagree.
@@ -21,7 +21,7 @@ def held_in_lock(corner, folder, vlock, kvco, band, code, ref_delay):
     for count, cycles in enumerate(RUN_CYCLES, 1):
         stop = FIRST_REF + cycles * pll.REF_PERIOD + 2e-9
         wave = f"spur{count}.txt"
-        deck = pll.settle_deck(corner, vlock, kvco, band, code, rings.RATIO, FIRST_REF, 0.0, stop,
+        deck = pll.settle_deck(corner, vlock, kvco, band, code, startup.RATIO, FIRST_REF, 0.0, stop,
                                ref_delay=ref_delay, wave=wave)
         spice.run(deck, folder, f"spur{count}", minutes=30, outputs=[wave])
         references, (time, vctrl) = spur.read_run(folder / wave, corner.vdd)
@@ -44,11 +44,11 @@ def main():
     spice.standard_cells(["sky130_fd_sc_hd__buf_1"], folder)
 
     # band and gain at lock on ring points
-    band, seen = rings.find_band(corner, folder)
+    band, seen = startup.find_band(corner, folder)
     for code, found in sorted(seen.items()):
         figure(f"band{code}_mid_mhz", found / 1e6)
     vlock, kvco, (other, found) = rings.gain_at_lock(corner, folder, band, seen[band])
-    code = rings.gain_code(kvco)
+    code = startup.gain_code(kvco)
     figure("band_code", band)
     figure("gain_point_v", other)
     figure("gain_point_mhz", found / 1e6)
@@ -57,7 +57,7 @@ def main():
     figure("gain_code", code)
 
     # transistor PFD, pump and filter around the fitted oscillator
-    ref_delay = pll.reference_delay(corner, folder, vlock, kvco, band, code, rings.RATIO)
+    ref_delay = pll.reference_delay(corner, folder, vlock, kvco, band, code, startup.RATIO)
     amplitude = held_in_lock(corner, folder, vlock, kvco, band, code, ref_delay)
     figure("ripple_uv", amplitude * 1e6)
     figure("ref_spur_dbc", spur.spur_dbc(kvco, amplitude, 1 / pll.REF_PERIOD))

@@ -84,7 +84,7 @@ def settled_ripple(time, value, references, frequency, group=4, tolerance=AGREEM
 
 def read_run(path, vdd):
     """REF edges and the vctrl waveform of a settling run."""
-    waves = measure.read_wrdata(path, ["ref", "fb", "vctrl"])
+    waves = measure.read_wrdata(path, ["ref", "fb", "vctrl", "vz"])
     references = measure.crossings(*waves["ref"], vdd / 2)
     if references.size == 0:
         raise MeasureError(f"{path}: REF never rises")

@@ -117,7 +117,7 @@ def write_run(path, cycles=10):
     time, value = ripple(80e-6, 0.0, cycles=cycles)
     ref = np.where((time * F_REF) % 1 < 0.5, 1.8, 0.0)
     fb = np.zeros_like(time)
-    np.savetxt(path, np.column_stack([time, ref, time, fb, time, value]))
+    np.savetxt(path, np.column_stack([time, ref, time, fb, time, value, time, np.full_like(time, 0.9)]))
 
 
 def test_run_file_is_read(tmp_path):

@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+# =============================================================================
+# model.py   Loop bandwidth and phase margin for each ring count
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from caudal import measure, pll, spice
+from caudal.model import measure_blocks
+from caudal.startup import RATIO, RING_STOP, find_band, gain_code, lock_point, two_point_gain
+
+# This script shares its name with the model folder, so loop_params is found by path.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import loop_params  # noqa: E402
+
+FREF = 1 / pll.REF_PERIOD
+PATTERNS = {1: pll.ONE_RING, 2: (6, 6, 0), 3: pll.THREE_RINGS}
+NAMES = {1: "one ring", 2: "two rings", 3: "three rings"}
+# Joined rings tend to run faster than one ring, so their pairs reach further
+# below the one-ring lock voltage.
+JOINED_PAIR = (-0.08, 0.02)
+# A lock further than this outside its ring points gets a ring point of its own.
+LOCK_REACH = 0.03
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def joined_lock(corner, folder, band, rings, pair, found, curvature):
+    """Lock point of a joined pattern from its pair, with one more ring point when the lock lies beyond the pair."""
+    estimate, _, _ = lock_point(pair, found, curvature=curvature, reach=corner.vdd)
+    if pair[0] - LOCK_REACH <= estimate <= pair[1] + LOCK_REACH:
+        return lock_point(pair, found, curvature=curvature, reach=LOCK_REACH)
+    if not 0.4 <= estimate <= corner.vdd - 0.4:
+        raise measure.MeasureError(f"{NAMES[rings]} lock near {estimate:.3f} V, outside the control range")
+    (extra, _), = pll.ring_points(corner, [(estimate, band, PATTERNS[rings])], folder / f"lock{rings}", "lock",
+                                  stop_time=RING_STOP)
+    near = int(np.argmin(np.abs(np.asarray(pair) - estimate)))
+    return lock_point([pair[near], estimate], [found[near], extra], curvature=curvature, reach=LOCK_REACH)
+
+
+def main():
+    corner = spice.Corner()
+    folder = corner.folder
+
+    # band and gain code, as the start-up logic sets them
+    band, seen = find_band(corner, folder)
+    _, two_point, found = two_point_gain(corner, folder, band)
+    code = gain_code(two_point)
+    figure("band_code", band)
+    figure("two_point_kvco_mhz_per_v", two_point / 1e6)
+    figure("gain_code", code)
+
+    # one ring from the band search and the two-point pair, joined rings from pairs near lock
+    middle = corner.vdd / 2
+    voltages = [middle - 0.15, middle, middle + 0.15]
+    frequencies = [found[0], seen[band], found[1]]
+    estimate, _, _ = lock_point(voltages, frequencies, reach=middle)
+    joined = [estimate + step for step in JOINED_PAIR]
+    points = [(v, band, PATTERNS[rings]) for rings in (2, 3) for v in joined]
+    outside = estimate < voltages[0] - LOCK_REACH
+    if outside:
+        points.append((estimate, band, PATTERNS[1]))
+    results = [f for f, _ in pll.ring_points(corner, points, folder / "lock", "lock", stop_time=RING_STOP)]
+    if outside:
+        voltages, frequencies = [estimate, *voltages[:2]], [results[4], *frequencies[:2]]
+    locks = {1: lock_point(voltages, frequencies, reach=LOCK_REACH)}
+    curvature = locks[1][2]
+    locks[2] = joined_lock(corner, folder, band, 2, joined, results[0:2], curvature)
+    locks[3] = joined_lock(corner, folder, band, 3, joined, results[2:4], curvature)
+    for rings, (vlock, _, _) in locks.items():
+        if not 0.5 <= vlock <= corner.vdd - 0.5:
+            raise measure.MeasureError(f"{NAMES[rings]} lock at {vlock:.3f} V, outside the control range")
+
+    # pump at each lock voltage and the filter at the one-ring lock
+    voltages = [locks[rings][0] for rings in (1, 2, 3)]
+    pumps, fitted = measure_blocks(corner, folder / "blocks", RATIO, code, voltages, voltages[0])
+    figure("r_kohm", fitted.r / 1e3)
+    figure("c1_pf", fitted.c1 * 1e12)
+    figure("c2_pf", fitted.c2 * 1e12)
+
+    # REF-sampled margins
+    for rings, pump in zip((1, 2, 3), pumps):
+        vlock, kvco, _ = locks[rings]
+        margins = loop_params.analyse(fitted.r, fitted.c1, fitted.c2, pump.icp, kvco, RATIO, FREF, "impulse")
+        print(f"# {NAMES[rings]}, band {band}, gain code {code}", flush=True)
+        figure("vlock_v", vlock)
+        figure("kvco_mhz_per_v", kvco / 1e6)
+        figure("icp_ua", pump.icp * 1e6)
+        figure("up_ua", pump.up * 1e6)
+        figure("dn_ua", pump.dn * 1e6)
+        figure("leak_pa", pump.leak * 1e12)
+        figure("bandwidth_mhz", margins.fc / 1e6)
+        figure("phase_margin_deg", margins.phase_margin_deg)
+    figure("cpu_minutes", spice.cpu_minutes())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, ValueError) as error:
+        print(f"model.py: {error}", file=sys.stderr)
+        figure("cpu_minutes", spice.cpu_minutes())
+        raise SystemExit(1)
