@@ -3,12 +3,13 @@
 # model.py   Loop bandwidth and phase margin for each ring count
 # =============================================================================
 
+import json
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from caudal import measure, pll, spice
+from caudal import jitter, measure, pll, spice
 from caudal.model import measure_blocks
 from caudal.startup import RATIO, RING_STOP, find_band, gain_code, lock_point, two_point_gain
 
@@ -96,6 +97,19 @@ def main():
         figure("leak_pa", pump.leak * 1e12)
         figure("bandwidth_mhz", margins.fc / 1e6)
         figure("phase_margin_deg", margins.phase_margin_deg)
+
+    # random jitter, an estimate from the ISF and .noise
+    for rings in (1, 3):
+        vlock, kvco, _ = locks[rings]
+        pump = pumps[rings - 1]
+        loop = jitter.Loop(icp=pump.icp, kvco=kvco, r=fitted.r, c1=fitted.c1, c2=fitted.c2, n=RATIO)
+        result = jitter.estimate(corner, folder / f"jitter{rings}", band, vlock, rings, loop, gain=code, workers=1)
+        print(f"# {NAMES[rings]}: jitter estimated from the ISF and .noise, not from a noise simulation", flush=True)
+        for name, value in result.shares.items():
+            figure(f"rj_{rings}ring_{name}_ps", value)
+        figure(f"rj_{rings}ring_ps", result.rms_ps)
+        curve = {name: np.asarray(value).tolist() for name, value in result.curve.items()}
+        (folder / f"jitter{rings}" / "curve.json").write_text(json.dumps(curve))
     figure("cpu_minutes", spice.cpu_minutes())
 
 
