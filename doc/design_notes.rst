@@ -254,3 +254,70 @@ order (0, 1, 2, 4, and 3 before 4). It read 747.2, 655.7, 596.7, 542.2 and
 513.0 MHz (band_order bench, tt, schematic, 11.5 CPU-minutes), and with the
 outer bits of the stage swapped (the planted fault) it counts three pairs out
 of order.
+
+17. Crossings of the specification's ranges
+===========================================
+
+The cell benches were run once outside CI at four crossings that the sign-off
+corners do not cover (make crossings: ss at 1.71 V and -40 C with res and cap
+high, ff at 1.71 V and 125 C with res and cap low, and ss and ff transistors
+against the opposite passives). Every bench of the bias, vtoi, filter, pump,
+PFD, buffers, prescaler and divider passed except two, and the sub-ring failed
+at three crossings (schematic, first-cut sub-ring):
+
+- ss, -40 C: the sub-ring does not oscillate in bands 3 and 7 at any control
+  voltage, and band 0 runs only 366 to 384 MHz. vtoi fails its own check there
+  because the PMOS starving current is 23 % below the NMOS one (217 against
+  282 uA at 0.9 V). The cold slow corner is the worst case of the starved
+  ring, which the repair of the sub-ring must take as a design corner.
+- ss, 125 C, res and cap low: band 7 does not start at 0.5 V.
+- ff, 1.71 V, 125 C: every reading was made (band 0 reaches 773 MHz, band 7
+  bottoms at 474 MHz), but the bench stopped on a control-block expression
+  after its last measurement.
+
+These stand in the pending list under crossing-corners until the sub-ring is
+repaired.
+
+18. Reference spur
+==================
+
+The spur bench holds the transistor PFD, pump, filter, bias and reference
+buffer in lock around an oscillator fitted to the Kvco measured on the rings
+at the corner, and reads the fundamental of the vctrl ripple at 31.25 MHz over
+the last eight of 24 REF cycles. It read 73.5 uV and -71.7 dBc at tt and
+62.8 uV and -76.6 dBc at ff_cold (spur bench, schematic, run by hand before it
+was merged), some 20 dB better than the -50 dBc budget because the pump's UP
+and DN currents match within 0.05 % in its cell bench rather than the 5 % that
+the budget assumed.
+
+19. Model and the step comparison
+=================================
+
+The model bench fits the pump currents at each lock voltage and R, C1 and C2
+from an AC sweep of vctrl (refused beyond 2 % from 10 kHz to 5 MHz), and reads
+the gain code from the two-point Kvco as the logic sets it. At tt that Kvco is
+171 MHz/V (code 14), while the loop bench still sets its code from Kvco at lock
+(238 MHz/V, code 10), so the two benches run different loop gains until the
+loop bench adopts the logic's rule. The settling run now continues to REF edge
+100: at edge 19 the step response still holds about 20 ps with a time constant
+near 0.8 us, so neither the settled offset nor the change of the C1 voltage
+can be read there. step_error_pct takes the larger of the relative errors in
+the first zero-crossing time and the first overshoot, each run's settled
+offset removed. A model with 0.7 times the transistor loop gain scores 22 to
+26 % in the unit tests; the opposite error (1/0.7 times) scores only 19.5 to
+20.7 %, so the comparison is not symmetric.
+
+20. Flicker sets the ring's phase noise
+=======================================
+
+The jitter estimate combines the impulse sensitivity function of one ring node
+(20 charge kicks of 1 fC, against a run carrying the same kicks at a millionth
+of the charge, so both runs share their time-step breakpoints) with .noise of
+the whole deck frozen at ten points of the cycle, after Hajimiri and Lee, "A
+general theory of phase noise in electrical oscillators". The open-loop phase
+noise at 1 MHz came out at -91.1 dBc/Hz with one ring and -97.9 dBc/Hz with
+three at tt (hand run), far above the -114 dBc/Hz that the plan assumed,
+because flicker of the starving devices dominates up to about 10 MHz. With the
+first-cut sub-ring the estimate still lands at 9.0 ps (one ring) and 5.0 ps
+(three rings) over 10 kHz to 15 MHz at tt, but longer starving devices, which
+the plan already prefers for flicker, belong to the repair of the sub-ring.
