@@ -36,6 +36,11 @@ JOIN_WINDOW = (20, 33)
 OPEN_STOP = 120e-9
 OPEN_WINDOW = (80e-9, 120e-9)
 
+# The bench must end within its 95-minute bound. Settling and the model take
+# about 5 CPU-minutes, and the transistor run costs what the open runs cost per ns.
+BOUND_MINUTES = 95
+SETTLE_MINUTES = 5
+
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
@@ -195,6 +200,14 @@ def main():
     figure("gain_code", code)
     figure("open_cpu_s_per_ns", max(runs.seconds_per_ns))
     figure("ref_buffer_delay_ps", ref_delay * 1e12)
+
+    # Stop here when the transistor run can't end inside the bound, rather than be cut off in it
+    length = pll.Timeline(first_ref=feedback_first, first=SPLIT_EDGE).stop_time * 1e9
+    projected = spice.cpu_minutes() + SETTLE_MINUTES + length * max(runs.seconds_per_ns) / 60
+    figure("projected_cpu_minutes", projected)
+    if projected > BOUND_MINUTES:
+        raise measure.MeasureError(f"the transistor run would end near {projected:.0f} CPU-minutes, "
+                                   f"beyond the bench's bound of {BOUND_MINUTES}")
 
     # edges 1 to 19 on the behavioural oscillator and divider, then the model on the same stimulus
     settle_timeline, errors, offset = settling(corner, folder, vlock, kvco, band, code)
