@@ -227,6 +227,7 @@ else
 end
 let freq_band3_vctrl0p5_mhz = f
 echo "freq_band3_vctrl0p5_mhz = $&freq_band3_vctrl0p5_mhz"
+set band3_0p5 = "$&f"
 alter vset dc = 0.9
 tran 20p 25n 0 32p
 let ta = -1
@@ -251,6 +252,7 @@ let supply_ma = -isup * 1e3
 echo "supply_ma = $&supply_ma"
 let freq_band3_vctrl0p9_mhz = f
 echo "freq_band3_vctrl0p9_mhz = $&freq_band3_vctrl0p9_mhz"
+set band3_0p9 = "$&f"
 alter vset dc = 1.3
 tran 20p 25n 0 32p
 let ta = -1
@@ -265,6 +267,7 @@ else
 end
 let freq_band3_vctrl1p3_mhz = f
 echo "freq_band3_vctrl1p3_mhz = $&freq_band3_vctrl1p3_mhz"
+set band3_1p3 = "$&f"
 
 * band 7
 alter vband0 dc = 1.8
@@ -313,11 +316,12 @@ end
 let freq_band7_vctrl1p3_mhz = f
 echo "freq_band7_vctrl1p3_mhz = $&freq_band7_vctrl1p3_mhz"
 
-* gain at 625 MHz in band 3 from the bracketing pair
-if freq_band3_vctrl0p9_mhz > 625
-  let kvco = (freq_band3_vctrl0p9_mhz - freq_band3_vctrl0p5_mhz) / 0.4
+* gain at 625 MHz in band 3 from the bracketing pair; each tran makes a new
+* plot, so the band 3 readings are carried in variables
+if $band3_0p9 > 625
+  let kvco = ($band3_0p9 - $band3_0p5) / 0.4
 else
-  let kvco = (freq_band3_vctrl1p3_mhz - freq_band3_vctrl0p9_mhz) / 0.4
+  let kvco = ($band3_1p3 - $band3_0p9) / 0.4
 end
 echo "kvco_band3_mhz_per_v = $&kvco"
 echo "measurement_failures = $&failures"
