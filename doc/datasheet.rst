@@ -103,6 +103,67 @@ Band search probes the band codes at VDD/2 in binary order and keeps the
 slowest band that reaches the target there, so the loop locks at or below
 mid-range, where the gain of vtoi is highest.
 
+Control logic
+-------------
+
+The control logic (``rtl/``, SystemVerilog, clocked by REF) sequences start-up
+and calibration: bias settling, band search with the control preset to VDD/2
+and the pump off, the two-point Kvco reading at VDD/2 - 0.15 V and
+VDD/2 + 0.15 V that sets the gain code, lock of ring 1, the trim calibration by
+counting prescaler cycles over 2,048 REF cycles, and then the further rings.
+Lock is declared after four 64-cycle windows within one count of the REF count
+while a running FB minus REF count stays within two, and loss of lock when a
+window differs by two or more or the running count leaves that range. Standby
+stops the rings, holds the pump off and the PFD and divider in reset, keeps the
+codes and vctrl, and clears locked; wake releases the rings and divider on a
+rising REF edge and the PFD and pump on the following falling edge. The logic
+drives five gain bits, of which the present pump uses four (review F6), and
+segment and trim lines for the repaired sub-ring, which is not built yet. The
+loop runs of section 7 still take their enables from a stimulus.
+
+The registers are given in the following table. An out-of-range write, or a
+write to address 5 or above, is refused and sets write_error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 28 10 32
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+     - Accepted
+   * - 0
+     - N
+     - [4:0]
+     - 20
+     - 16 to 24; restarts from band search
+   * - 1
+     - Ring count
+     - [1:0]
+     - 3
+     - 1 to 3
+   * - 2
+     - Band override
+     - [3] enable, [2:0] band
+     - 0
+     - bits 7 to 4 zero
+   * - 3
+     - Join wait
+     - [7:0] REF cycles
+     - 2
+     - 2 or more
+   * - 4
+     - Control
+     - [0] standby, [1] clear flags
+     - 0
+     - bits 7 to 2 zero
+   * - 5
+     - Status (read only)
+     - [0] locked, [1] loss_of_lock, [2] cal_done, [3] cal_fail, [4] write_error
+     - 0
+     - writes refused
+
 4. Characteristics
 ==================
 

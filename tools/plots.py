@@ -2,13 +2,15 @@
 # =============================================================================
 # plots.py   Datasheet plots from ring and loop bench runs
 # =============================================================================
-"""Usage: plots.py BANDS_RUN LOOP_RUN OUTPUT_FOLDER
+"""Usage: plots.py BANDS_RUN LOOP_RUN MODEL_RUN OUTPUT_FOLDER
 
-BANDS_RUN is a ring-bench run folder (holding bands/point*.txt) and LOOP_RUN a
-loop-bench run folder (holding settle.txt and loop.txt), both from signoff sim
-at tt.
+BANDS_RUN is a ring-bench run folder (holding bands/point*.txt), LOOP_RUN a
+loop-bench run folder (holding settle.txt and loop.txt) and MODEL_RUN a
+model-bench run folder (holding jitter1/curve.json and jitter3/curve.json),
+all at tt.
 """
 
+import json
 import sys
 from pathlib import Path
 
@@ -76,11 +78,30 @@ def lock_and_join(run, output):
     figure.savefig(output / "lock_join_tt.png")
 
 
+def phase_noise(run, output):
+    figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.4), dpi=100, sharey=True)
+    for side, rings in zip(axes, (1, 3)):
+        curve = json.loads((run / f"jitter{rings}" / "curve.json").read_text())
+        offsets = np.asarray(curve.pop("frequency"))
+        for name, values in curve.items():
+            style = ":" if name == "oscillator_open" else "-"
+            side.semilogx(offsets, values, style, label=name.replace("_", " "))
+        side.axvspan(10e3, 15e6, color="0.93", zorder=0)
+        side.set_xlabel("offset (Hz)")
+        side.set_title(f"{rings} ring{'s' if rings > 1 else ''}", fontsize=9)
+    axes[0].set_ylabel("L(f) (dBc/Hz)")
+    axes[1].legend(fontsize=6)
+    figure.suptitle("Phase noise by source at 625 MHz, tt, estimate from ISF and .noise (model bench)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output / "phase_noise_tt.png")
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
+    if len(sys.argv) != 5:
         raise SystemExit(__doc__)
-    folder = Path(sys.argv[3])
+    folder = Path(sys.argv[4])
     folder.mkdir(parents=True, exist_ok=True)
     tuning(Path(sys.argv[1]), folder)
     settling(Path(sys.argv[2]), folder)
     lock_and_join(Path(sys.argv[2]), folder)
+    phase_noise(Path(sys.argv[3]), folder)

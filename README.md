@@ -69,26 +69,24 @@ folders of those benches.
 
 Every row that is not met, and every part of the specification that is not
 built yet, is listed with its reason in `signoff/pending`, which CI prints.
-The logic (start-up sequencer, band search, ring-enable sequencer, lock
-detection, registers, standby), the fitted behavioural model with its jitter
-budget, the sub-ring layout, the spacing and spur benches and the planted
-faults are not built yet. Until the sequencer exists, the loop run drives the
-ring enables, segments, resets and stop through kit standard cells
-(`sky130_fd_sc_hd__buf_1`) from a piecewise-linear stimulus.
-
-The ring bench does not yet hold its readings to the 0.05 % check on the halves
-of each window that the loop bench applies: the first-cut ring creeps by about
-0.06 % over its first 30 ns after stop is released (design notes, entry 13),
-and the ring bench's 22 ns points cannot resolve that.
+The largest open item is the repair of the sub-ring (per-ring bias, weighted
+output segments with their varactors and a trim bank, hold devices on every
+node, and enough speed for 750 MHz at ss_hot): until it is built, the loop
+stops in band search at ss_hot, a join moves the output phase by nanoseconds
+and the off-ring spacing misses its row. The sub-ring layout, the spacing
+bench, the relock sweep, the logic's OpenROAD flow and the pump planted fault
+are not built yet. The loop run takes its enables from a stimulus through kit
+standard cells (`sky130_fd_sc_hd__buf_1`), not yet from the logic through
+d_cosim.
 
 ## 4. Set-up and commands
 
-The machine needs ngspice 45, xschem, OpenVAF, GNU make, Python 3, the sky130A
-kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run
+The machine needs ngspice 45, xschem, OpenVAF, Icarus Verilog, GNU make,
+Python 3, the sky130A kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run
 whose last line reads `SIGNOFF PASS` is signed off; today the verdict is
 `SIGNOFF OPEN`, because rows stand on the pending list.
 
-The typical transistor loop run, with its figures (about 76 CPU-minutes):
+The typical transistor loop run, with its figures (about 80 CPU-minutes):
 
     make loop
 
@@ -97,9 +95,10 @@ on every configuration in `signoff/`, then the pending list):
 
     bash .ci/run
 
-`make test` is the same without the package install. `make bands` runs the
-ring bench at typical, `make loop CORNER=ff_cold` the loop bench at another
-corner, and `make cell-bench CELL=name` one cell's bench.
+`make test` is the same without the package install. `make bands`, `make spur`
+and `make loop CORNER=ff_cold` run one bench at one corner, `make logic` the
+logic bench, `make crossings` the cell benches at the corner crossings, and
+`make cell-bench CELL=name` one cell's bench.
 
 ## 5. Repository
 
@@ -109,10 +108,11 @@ The following table gives the main folders.
 |---|---|
 | `xschem/` | leaf cells as drawn xschem sheets; the sub-ring places its stage sheet (`subring_stage.sch`) as an eight-wide bus instance |
 | `spice/` | hand-written levels: vco, divider, whole IP |
-| `benches/` | ring bench (`bands.py`), loop bench (`loop.py`), cell benches (`cells/`) |
+| `benches/` | loop, ring, band-order, model, spur and logic benches, the crossing sweep, cell benches (`cells/`) |
 | `caudal/` | measurements and deck builders used by the benches |
-| `model/` | behavioural oscillator (Verilog-A) and loop deck |
+| `model/` | behavioural oscillator (Verilog-A), loop deck and filter design, SystemVerilog loop model for the logic bench |
 | `signoff/` | sign-off configuration, the specification's limits, pending list |
 | `doc/` | datasheet, design review, design notes |
-| `tests/` | unit tests of every measurement |
-| `tools/` | schematic placement, the sub-ring generator and the plots |
+| `rtl/` | control logic (SystemVerilog) |
+| `tests/` | unit tests of every measurement, the logic testbenches, planted faults |
+| `tools/` | datasheet plots, hand-run jitter estimate |
