@@ -82,9 +82,9 @@ d_cosim.
 ## 4. Set-up and commands
 
 The machine needs ngspice 45, xschem, OpenVAF, Icarus Verilog, GNU make,
-Python 3, the sky130A kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run
-whose last line reads `SIGNOFF PASS` is signed off; today the verdict is
-`SIGNOFF OPEN`, because rows stand on the pending list.
+Python 3, the sky130A kit under `PDK_ROOT`, and `signoff`, the project's
+sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed off;
+today the verdict is `SIGNOFF OPEN`, because rows stand on the pending list.
 
 The typical transistor loop run, with its figures (about 80 CPU-minutes):
 
