@@ -272,8 +272,10 @@ at three crossings (schematic, first-cut sub-ring):
   ring, which the repair of the sub-ring must take as a design corner.
 - ss, 125 C, res and cap low: band 7 does not start at 0.5 V.
 - ff, 1.71 V, 125 C: every reading was made (band 0 reaches 773 MHz, band 7
-  bottoms at 474 MHz), but the bench stopped on a control-block expression
-  after its last measurement.
+  bottoms at 474 MHz), but the bench then stopped, here and at ff with
+  passives high, on its own fault: its gain expression used band 3 readings
+  that were vectors of earlier plots. The bench now carries them in variables
+  and passes at tt; the two ff crossings were not run again after the fix.
 
 These stand in the pending list under crossing-corners until the sub-ring is
 repaired.
