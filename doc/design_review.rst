@@ -105,7 +105,9 @@ The following table lists the first review's findings.
      - A model with 0.7 times the loop gain scores 17.9 % when the error is
        normalised to the start error.
      - Compare first zero-crossing time and first overshoot, offsets removed.
-     - Not built yet (model agreement).
+     - loop bench, step_error_pct from first zero-crossing time and first
+       overshoot, offsets removed; the unit test of two responses whose loop
+       gains differ by 0.7 times fails as required.
    * - R10
      - moderate
      - A join interval of four REF cycles gives 97 ps at ss_hot.
@@ -213,8 +215,10 @@ done yet; each stands in the pending list.
    * - F6
      - moderate
      - A 4-bit gain code saturates.
-     - Not built yet (the pump keeps four bits). The loop bench prints the
-       code it presets.
+     - Not built yet in the pump, which keeps four bits; the logic drives
+       five. The loop and model benches print the code they preset, and the
+       model bench prints the bandwidth and phase margin that the saturated
+       code gives at ff_cold. The band-end bandwidths are not printed yet.
    * - F7
      - moderate
      - vtoi mirrors devices of unequal length.
@@ -286,14 +290,19 @@ done yet; each stands in the pending list.
      - Scaling by device count understates the cost of a faster deck.
      - 100 ns of the whole deck timed at tt and ff_cold before the timeline
        was built on (design notes, entry 12); the loop bench prints
-       deck_cpu_s_per_ns and open_cpu_s_per_ns.
+       deck_cpu_s_per_ns and open_cpu_s_per_ns, projects the transistor run's
+       cost from its open runs and stops with that reason when the run could
+       not end inside the bench's 95-minute bound (ff_cold).
    * - F18
      - serious
      - A start 0.02 % off frequency spoils the lock window and the model
        comparison.
      - The lock voltage comes from a secant on open runs of the whole deck and
        is refused beyond 0.005 % (unit tests of the stop rule); start error
-       0.15 ns. The model comparison is not built yet.
+       0.15 ns. The fitted model runs on the settling run's stimulus with the
+       start offset read from the C1 voltage, and the loop bench prints
+       step_error_pct (unit tests of the comparison, including a model at 0.7
+       times the loop gain, which must fail).
    * - F19
      - serious
      - EN1 and EN2 inside the lock window.
@@ -302,4 +311,6 @@ done yet; each stands in the pending list.
    * - F20
      - moderate
      - Rings of about 1.1 mW leave the one-ring stretch row out of reach.
-     - Not built yet. loop bench, power_ratio_pct at tt.
+     - The rings are not resized yet. loop bench, power_ratio_pct at tt;
+       model bench, rj_1ring_ps and rj_3ring_ps (an estimate from the ISF and
+       .noise).
