@@ -178,9 +178,10 @@ each.
 
 The first landing was reviewed as built (netlists, benches, tests and CI
 logs), and its revised plan was read once more (F15 to F20). The following
-table gives what covers each finding now. Findings marked not built belong to
-the repair of the oscillator, the logic and the model, which has not been
-done yet; each stands in the pending list.
+table gives what covers each finding now. The logic, the fitted model with its
+step comparison and jitter estimate, and the drawn sheets exist. Findings
+marked not built belong to the repair of the sub-ring, the pump's fifth gain
+bit and vtoi, which have not been done yet; each stands in the pending list.
 
 .. list-table::
    :header-rows: 1
