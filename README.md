@@ -10,10 +10,13 @@ can run and power can be traded for jitter while the loop stays locked
 (*A multi-phase PLL with one to three parallel sub-VCOs for a reconfigurable
 eighth-rate 25 Gb/s CDR*, sections II.A and II.B).
 
-This is the first cut. Every analog block exists on transistors, and the whole
-transistor loop holds lock at 625 MHz at typical. Rings 2 and 3 join in one
-drive step in the same run, but the join still moves the output phase by
-nanoseconds. Most rows of the specification are still open (section 3).
+Every analog block exists on transistors as a drawn xschem sheet, and the whole
+transistor loop holds lock at 625 MHz at typical. The control logic, a fitted
+behavioural model with a jitter estimate and the spur bench exist, and the
+model agrees with the transistors on the phase-step response at typical. The
+sub-ring is still the first cut: it is too slow at ss_hot, a join moves the
+output phase by nanoseconds, and many rows of the specification are still open
+(section 3).
 
 ## 1. Block diagram
 
@@ -31,39 +34,52 @@ hand-written SPICE in `spice/` (`vco.spice`, `divider.spice`, `caudal_pll.spice`
 
 ## 2. Results
 
-The following table gives the figures of the first cut at each corner, from the
-schematic netlists (no layout exists yet) in the CI run of this code, with the
+The following table gives the figures at each corner from the CI run of this
+code, on the schematic netlists (no layout exists yet), with the
 specification's limits. A dash means that the run did not reach the figure at
-that corner; the reasons stand in `signoff/pending`.
+that corner: at ss_hot every bench that needs a lock point stops in band
+search, because the first-cut ring's fastest band tops at 594 MHz, and at
+ff_cold the loop bench stops before its transistor run, which it projects at
+124 CPU-minutes against its 95-minute bound. The reasons stand in
+`signoff/pending`.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Status | Run |
 |---|---|---|---|---|---|---|
-| Lock error, largest abs(FB - REF), REF edges 10 to 19 | 44.2 ps | - | - | 50 ps | met at tt (lock_tt); open at ss_hot and ff_cold (lock_all) | loop bench, transistor run started in lock at edge 10 |
+| Lock error, largest abs(FB - REF), REF edges 10 to 19 | 41.3 ps | - | - | 50 ps | met at tt (lock_tt); open at ss_hot and ff_cold (lock_all) | loop bench, transistor run started in lock at edge 10 |
 | Output phase movement when rings 2 and 3 join | 1.75 ns | - | - | 80 ps | not met | loop bench, transistor run |
 | Supply power, 625 MHz, three rings | 13.76 mW | - | - | 40 mW | met | loop bench, transistor run, edges 29 to 33 |
 | One-ring power as a share of three-ring power | 82.3 % | - | - | 55 % (stretch) | not met | loop bench, transistor run |
-| Slowest-band bottom | 380.9 MHz | 290.4 MHz | 539.4 MHz | at most 500 MHz | not met at ff_cold | ring bench |
-| Fastest-band top | 772.2 MHz | 593.8 MHz | 996.9 MHz | at least 750 MHz | not met at ss_hot | ring bench |
-| Smallest adjacent-band overlap | 10.6 % | -3.9 % | 13.7 % | at least 5 % | not met at ss_hot | ring bench |
-| Phase spacing error, rings 2 and 3 off, no mismatch | 33.6 ps | 32.2 ps | 29.3 ps | 10 ps (own row) | not met | ring bench |
+| Model against transistors, phase-step response | 8.6 % | - | - | 20 % | met at tt | loop bench, settling run against the fitted model |
 | Settling from 0.15 ns, largest error over edges 10 to 19 | 27.2 ps | - | - | 50 ps (own row) | met at tt | loop bench, settling run (behavioural oscillator and divider) |
 | Oscillator cycles per FB period minus N, ten periods | 0 | - | - | 0 (own row) | met at tt | loop bench, transistor run |
 | Cycles whose filter charge opposes the phase error | 0 | - | - | 0 (own row) | met at tt | loop bench, transistor run |
-| Lock point: band, control voltage, gain, pump code | band 1, 0.7480 V, 238 MHz/V, code 10 | - | - | | | loop bench, open runs of the whole deck |
-| CPU minutes, loop bench | 75.8 | 2.8 (stops in band search) | over its 95-minute bound | | | loop bench |
-| CPU minutes, ring bench | 32.4 | 23.2 | 50.1 | | | ring bench |
+| Loop bandwidth, one, two, three rings | 2.44, 2.23, 2.29 MHz | - | 1.55, 1.86, 2.06 MHz | 1.4 to 2.6 MHz | met at tt and ff_cold | model bench, REF-sampled model on fitted blocks |
+| Phase margin, one, two, three rings | 59.8, 60.7, 60.4 deg | - | 59.4, 60.2, 60.4 deg | at least 55 deg | met at tt and ff_cold | model bench |
+| Random jitter 10 kHz to 15 MHz, three rings, estimate | 4.64 ps | - | 4.21 ps | 12 ps at ss_hot | not reached at ss_hot | model bench, ISF and .noise estimate |
+| Random jitter, one ring, estimate | 7.36 ps | - | 5.81 ps | 20 ps at ss_hot (stretch) | not reached at ss_hot | model bench, ISF and .noise estimate |
+| Reference spur | -71.7 dBc | - | -76.6 dBc | -35 dBc | met at tt and ff_cold | spur bench, transistor PFD, pump and filter in lock |
+| Slowest-band bottom | 380.9 MHz | 290.4 MHz | 539.4 MHz | at most 500 MHz | not met at ff_cold | ring bench |
+| Fastest-band top | 772.3 MHz | 593.8 MHz | 997.3 MHz | at least 750 MHz | not met at ss_hot | ring bench |
+| Smallest adjacent-band overlap | 10.6 % | -3.9 % | 13.8 % | at least 5 % | not met at ss_hot | ring bench |
+| Band codes 0 to 4 out of weight order | 0 | | | 0 (own row, tt) | met | band-order bench |
+| Phase spacing error, rings 2 and 3 off, no mismatch | 33.6 ps | 32.2 ps | 29.3 ps | 10 ps (own row) | not met | ring bench |
+| Free-running change at fixed vctrl, one ring to two and to three | -0.47, +0.28 % | -2.02, -2.63 % | +1.80, +3.36 % | | | ring bench |
+| Logic bench: failed checks, cases; unknown outputs after reset | 0, 17; 0 | | | 0, at least 6; 0 | met | logic bench (Icarus) |
+| Lock point: band, control voltage, gain, pump code | band 1, 0.7480 V, 238 MHz/V, code 10 | - | band 6, 0.9413 V, 123 MHz/V, code 15 | | | loop bench, open runs of the whole deck |
+| CPU minutes: loop, ring, model, spur, band-order bench | 76.9, 33.6, 43.9, 8.3, 11.0 | 2.6, 22.1, 2.1, 2.6 | 47.7 (stopped), 51.3, 65.4, 15.1 | | | each bench |
 
 The lock error is largest at edge 19 and still growing there, because the
 first-cut ring keeps speeding up for hundreds of nanoseconds after it starts
-(design notes, entries 13 and 14); the sub-ring's fix for that is listed in
-`signoff/pending`.
-
-The rows of the model (bandwidth, phase margin, jitter, relock, agreement with
-transistors), the spur and spacing benches and the logic have no bench yet.
-The transistor count is 2,492 (687 a sub-ring), over the plan's budget. The
-tuning curves, the settling run and the transistor run's lock and join at tt
-are plotted in `doc/img/` by `tools/plots.py` (needs matplotlib) from the run
-folders of those benches.
+(design notes, entries 13 and 14). The model bench sets the pump code from the
+two-point Kvco as the logic does (code 14 at tt), while the loop bench still
+sets it from Kvco at lock (code 10), so its bandwidth figures describe the
+calibrated loop rather than the loop run. Jitter is an estimate from the
+impulse sensitivity function and .noise, with the REF buffer and divider
+taken at their 3 ps allowance (design notes, entry 20). The transistor count
+is 2,492 (687 a sub-ring), over the plan's budget. The tuning curves, the
+settling run, the transistor run's lock and join and the phase noise by source
+at tt are plotted in `doc/img/` by `tools/plots.py` (needs matplotlib) from the
+run folders of those benches.
 
 ## 3. Open items
 
