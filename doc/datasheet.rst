@@ -182,7 +182,7 @@ means that the run did not reach the figure at that corner.
      - Limit
      - Run
    * - Lock error, largest abs(FB - REF) over REF edges 10 to 19
-     - 44.2 ps
+     - 41.3 ps
      - -
      - -
      - 50 ps
@@ -211,6 +211,37 @@ means that the run did not reach the figure at that corner.
      - -
      -
      - loop bench, open runs
+   * - Model against transistors, phase-step response (larger of the
+       zero-crossing and overshoot errors)
+     - 8.6 %
+     - -
+     - -
+     - 20 %
+     - loop bench, settling run against the fitted model
+   * - Loop bandwidth, one, two and three rings
+     - 2.44, 2.23, 2.29 MHz
+     - -
+     - 1.55, 1.86, 2.06 MHz
+     - 1.4 to 2.6 MHz
+     - model bench, REF-sampled model
+   * - Phase margin, one, two and three rings
+     - 59.8, 60.7, 60.4 deg
+     - -
+     - 59.4, 60.2, 60.4 deg
+     - 55 deg
+     - model bench, REF-sampled model
+   * - Random jitter 10 kHz to 15 MHz, three rings and one ring (estimate)
+     - 4.64 ps, 7.36 ps
+     - -
+     - 4.21 ps, 5.81 ps
+     - 12 ps, 20 ps (stretch), at ss_hot
+     - model bench, ISF and .noise
+   * - Reference spur
+     - -71.7 dBc
+     - -
+     - -76.6 dBc
+     - -35 dBc
+     - spur bench
    * - Output phase movement when rings 2 and 3 join
      - 1.75 ns
      - -
@@ -236,23 +267,29 @@ means that the run did not reach the figure at that corner.
      - 500 MHz
      - ring bench
    * - Fastest-band top
-     - 772.2 MHz
+     - 772.3 MHz
      - 593.8 MHz
-     - 996.9 MHz
+     - 997.3 MHz
      - 750 MHz
      - ring bench
    * - Smallest overlap of adjacent bands
      - 10.6 %
      - -3.9 %
-     - 13.7 %
+     - 13.8 %
      - 5 %
      - ring bench
    * - Free-running change at fixed vctrl, one ring to two and to three
      - -0.47 %, +0.28 %
      - -2.02 %, -2.63 %
-     - +1.80 %, +3.35 %
+     - +1.80 %, +3.36 %
      -
      - ring bench
+   * - Band codes 0 to 4 out of weight order, mid control, one ring
+     - 0
+     -
+     -
+     - 0
+     - band-order bench
    * - Adjacent-phase spacing error without mismatch, one, two, three rings
      - 33.6, 15.5, 5.7 ps
      - 32.2, 15.9, 8.4 ps
@@ -304,10 +341,22 @@ folders.
 
 .. image:: img/lock_join_tt.png
 
+.. image:: img/phase_noise_tt.png
+
 The filter is R = 8.4 kohm, C1 = 45 pF and C2 = 2.3 pF, set for fc = 1.9 MHz and
-b = 20 at Icp = 100 uA, N = 20 and Kvco = 300 MHz/V. The loop bench sets the
-pump gain code to hold the code times Kvco at its nominal value; at the low
-gains of the slow bands the 4-bit code saturates at 15 (review F6).
+b = 20 at Icp = 100 uA, N = 20 and Kvco = 300 MHz/V; the model bench fitted
+8.45 kohm, 45.2 pF and 2.52 pF at tt and 7.06 kohm, 40.1 pF and 2.21 pF at
+ff_cold. The model bench sets the pump gain code from the two-point Kvco as the
+logic does (171 MHz/V and code 14 at tt, 129 MHz/V and code 15 at ff_cold,
+where the 4-bit code saturates, review F6). The loop bench still sets its code
+from Kvco at lock (238 MHz/V and code 10 at tt), so the bandwidths above
+describe the calibrated loop rather than the loop run. Jitter is an estimate:
+the impulse sensitivity function of one ring node from 20 charge kicks,
+combined with .noise of the whole deck frozen at ten points of the cycle, the
+loop's transfers, and a 3 ps allowance for the REF buffer and divider (design
+notes, entry 20). The spur is the narrowband FM sideband of the vctrl ripple at
+31.25 MHz with the transistor PFD, pump and filter held in lock around an
+oscillator fitted to the Kvco at lock.
 
 5. Blocks
 =========
@@ -356,15 +405,24 @@ instances (a kit device with mult counts once).
 ======================
 
 Every block was simulated at tt in its own cell bench with its real load, and
-the pump, divider and phase buffers also at ss_hot and ff_cold. The ring and
-loop benches run at all three corners in CI. At ss_hot the fastest band tops at
-594 MHz, so the loop bench stops in band search and every loop row at that
-corner stays open. At ff_cold the loop bench needs more than its 95-minute
-bound (section 7). The following were not run or not built: the model bench
-(bandwidth, phase margin, jitter, relock, agreement with transistors), the spur
-and spacing benches, the logic and its flow, the sub-ring layout, the planted
-faults and the crossing corners. The pending list (``signoff/pending``) names
-each with its reason, and no figure above replaces it.
+the pump, divider and phase buffers also at ss_hot and ff_cold. The loop, ring,
+model and spur benches run at all three corners in CI, and the band-order and
+logic benches once. At ss_hot the fastest band tops at 594 MHz, so every bench
+that needs a lock point stops in band search there and its rows stay open. At
+ff_cold the loop bench stops before its transistor run, which it projects at
+124 CPU-minutes against its 95-minute bound (section 7). Two planted faults
+run in CI: the outer band bits of the sub-ring stage swapped (caught by the
+band-order row) and a sequencer that takes the drive step before EN2 (caught
+by the logic bench). The cell benches were run once at four crossings of the
+specification's ranges (design notes, entry 17): the sub-ring does not start
+in bands 3 and 7 at ss and -40 C, nor in band 7 at 0.5 V at ss and 125 C with
+passives low, and vtoi misses its own check at ss and -40 C.
+
+The following were not run or not built: the relock sweep of the model, the
+spacing bench, the standby bench, the logic's OpenROAD flow, the sub-ring
+layout, the pump's planted fault, and the repair of the sub-ring. The pending
+list (``signoff/pending``) names each with its reason, and no figure above
+replaces it.
 
 The first-cut ring keeps three faults that the loop runs show. Its free-running
 frequency creeps after stop is released because the off band capacitors float
@@ -396,5 +454,54 @@ would take more than 30 minutes:
 
 100 ns of the whole deck cost 3.6 CPU-seconds per simulated ns at tt and 5.2 at
 ff_cold, so the plan's 1.06 us run from edge 1 would take about 65 and 94
-CPU-minutes before the lock point is found; hence the split. CPU time of the
-benches in the CI run, one thread each: loop bench 75.8 CPU-minutes at tt, 2.8 at ss_hot (it stops in band search) and more than its 95-minute bound at ff_cold, where the open runs alone cost about 33; ring bench 32.4, 23.2 and 50.1. The transistor run cost 3.5 CPU-seconds per simulated ns at tt.
+CPU-minutes before the lock point is found; hence the split. After the open
+runs the bench projects the transistor run's cost from theirs and stops when
+it could not end inside its 95-minute bound. The settling run continues to REF
+edge 100, because the response still holds about 20 ps at edge 19, and the
+fitted model then runs on its stimulus for step_error_pct.
+
+CPU time of the benches in the CI run, one thread each, is given in the
+following table, in CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 15 15 25
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+     - Note
+   * - loop
+     - 76.9
+     - 2.6
+     - 47.7
+     - ss_hot stops in band search; ff_cold stops at the projection
+   * - ring (bands)
+     - 33.6
+     - 22.1
+     - 51.3
+     -
+   * - model
+     - 43.9
+     - 2.1
+     - 65.4
+     - most of it is the jitter estimate
+   * - spur
+     - 8.3
+     - 2.6
+     - 15.1
+     -
+   * - band order
+     - 11.0
+     -
+     -
+     - tt only
+   * - logic
+     - under 1
+     -
+     -
+     - no corners
+
+The transistor run cost 3.4 CPU-seconds per simulated ns at tt, and the open
+runs 3.6 at tt and 5.5 at ff_cold.
