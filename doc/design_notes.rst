@@ -241,7 +241,10 @@ auxiliary inputs from vc(m+5) and vc(m+13). Each new sheet was compared with
 the netlist it replaced by netgen (unique match) and by a device-by-device
 comparison of model, sizes and junction expressions before the device list
 was deleted, and a 30 ns ring run at tt gave the same 549.068 MHz from both
-sub-ring netlists.
+sub-ring netlists. With every sheet redrawn, the loop bench at tt gave the same
+figures up to its transistor run, and there a lock error of 41.3 ps instead of
+44.2 ps: the device order of the netlists changed, and with it the rounding of
+the simulation (loop bench, tt, schematic, CI run).
 
 16. Band bits that keep their set of capacitances
 =================================================
