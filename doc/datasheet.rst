@@ -504,4 +504,6 @@ following table, in CPU-minutes.
      - no corners
 
 The transistor run cost 3.4 CPU-seconds per simulated ns at tt, and the open
-runs 3.6 at tt and 5.5 at ff_cold.
+runs 3.6 at tt and 5.5 at ff_cold. The whole CI run, with its two planted
+faults, took 87 minutes on 8 cores, inside CI's 120-minute limit but not the
+specification's aim of 30 minutes.

@@ -111,6 +111,8 @@ on every configuration in `signoff/`, then the pending list):
 
     bash .ci/run
 
+The last CI run took 87 minutes on 8 cores.
+
 `make test` is the same without the package install. `make bands`, `make spur`
 and `make loop CORNER=ff_cold` run one bench at one corner, `make logic` the
 logic bench, `make crossings` the cell benches at the corner crossings, and
