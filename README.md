@@ -27,10 +27,12 @@ REF 31.25 MHz -> ref_buffer -> pfd -> charge_pump -> loop_filter -> vctrl -> vto
                program_counter, swallow_counter <- prescaler 4/5 <- tap_buffer <- vc0         |
                (dummy tap_buffer on vc1..vc15)                 phase_buffer x16 -> PH0..PH15 -> sampler_load x16
                                            bias (beta multiplier) -> vtoi, charge_pump
+   control logic (REF, FB, prescaler count) -> band, gain, N, presets, cp_en, resets, stop, en1, en2, segments
 ```
 
 Leaf cells are xschem schematics in `xschem/`; the levels above them are
-hand-written SPICE in `spice/` (`vco.spice`, `divider.spice`, `caudal_pll.spice`).
+hand-written SPICE in `spice/` (`vco.spice`, `divider.spice`, `caudal_pll.spice`),
+and the control logic is SystemVerilog in `rtl/`.
 
 ## 2. Results
 
