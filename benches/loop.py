@@ -20,7 +20,7 @@ SIGN_THRESHOLD = 3e-12
 # Whole-deck cost measured on the first-cut deck (100 ns at tt and ff_cold) is
 # 3.6 and 5.2 CPU-seconds per simulated ns, so the 1.06 us run breaks the
 # 90-minute bound and the lock part splits: the settling run covers edges 1 to
-# 19 and the transistor run starts in lock at edge 10.
+# 100 and the transistor run starts in lock at edge 10.
 SPLIT_EDGE = 10
 LOCK_WINDOW = (10, 19)
 # The settling run goes on to edge 100. The step response keeps a slow tail
@@ -209,7 +209,7 @@ def main():
         raise measure.MeasureError(f"the transistor run would end near {projected:.0f} CPU-minutes, "
                                    f"beyond the bench's bound of {BOUND_MINUTES}")
 
-    # edges 1 to 19 on the behavioural oscillator and divider, then the model on the same stimulus
+    # edges 1 to 100 on the behavioural oscillator and divider, then the model on the same stimulus
     settle_timeline, errors, offset = settling(corner, folder, vlock, kvco, band, code)
     model_comparison(corner, folder, vlock, kvco, code, settle_timeline, errors, offset)
     start_error = errors[SPLIT_EDGE - 1]
