@@ -183,17 +183,18 @@ def main():
     for code, found in sorted(seen.items()):
         figure(f"band{code}_mid_mhz", found / 1e6)
     guess, ring_gain, _ = two_point_gain(corner, folder, band)
+    code = gain_code(ring_gain)
     figure("band_code", band)
     figure("ring_kvco_mhz_per_v", ring_gain / 1e6)
 
-    # lock voltage on the whole deck, within 0.005 % of the target; the pump
-    # is off in these runs, so its gain code does not matter yet
-    runs = OpenRuns(corner, folder, band, gain_code(ring_gain))
+    # lock voltage on the whole deck, within 0.005 % of the target
+    runs = OpenRuns(corner, folder, band, code)
     vlock, found, (feedback_first, ref_delay), points = pll.secant(runs, guess, ring_gain, TARGET)
-    # gain at lock from the widest pair of open runs, or the two-point gain when they lie within 1 mV
+    # Kvco at lock from the widest pair of open runs, or the two-point gain when they lie
+    # within 1 mV. It describes the oscillator in the settling run and the model, while
+    # the pump keeps the two-point code, as the logic sets it.
     (v0, f0), (v1, f1) = min(points), max(points)
     kvco = (f1 - f0) / (v1 - v0) if v1 - v0 > 1e-3 else ring_gain
-    code = gain_code(kvco)
     figure("vlock_v", vlock)
     figure("open_frequency_mhz", found / 1e6)
     figure("kvco_mhz_per_v", kvco / 1e6)

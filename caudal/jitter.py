@@ -357,8 +357,7 @@ def pump_deck(corner, vcontrol, gain, ratio=20):
     vdd = corner.vdd
     levels = pll.static_codes(ratio, 0, gain, (8, 0, 0)) | {"cp_en": 1, "preset0": 0, "preset1": 0}
     tie = {name: ("vdd_ip" if levels[name] else "0") for name in levels}
-    codes = " ".join(tie[name] for name in ["n0", "n1", "n2", "n3", "n4", "gain0", "gain1", "gain2", "gain3",
-                                           "cp_en", "preset0", "preset1"])
+    codes = " ".join(tie[name] for name in pll.PUMP_CODES)
     lines = ["* Caudal pump noise", corner.includes(), "",
              f"xpump   up dn {codes} ib_cp vctrl vdd_ip 0 charge_pump",
              "xbias   ib_vtoi ib_cp vdd_ip 0 bias",
@@ -564,7 +563,7 @@ def estimate(corner, folder, band, vcontrol, rings, loop, gain=None, halves=Fals
     buffer and divider enter as their budget allowance. An oscillator that runs away from
     625 MHz is carried there at equal time jitter.
 
-    gain is the pump gain code. Without it the pump's noise is taken at code 8 and scaled by
+    gain is the pump gain code. Without it the pump's noise is taken at code 16 and scaled by
     loop.icp over the current measured there.
     """
     if rings not in RINGS:
@@ -575,7 +574,7 @@ def estimate(corner, folder, band, vcontrol, rings, loop, gain=None, halves=Fals
                                            workers=workers)
     bias_phases, frequency, densities = node_noise(corner, folder, band, vcontrol, segments, waves, rising,
                                                    isf.fall)
-    icp, pump_frequency, pump_density = pump_noise(corner, folder, vcontrol, gain or 8)
+    icp, pump_frequency, pump_density = pump_noise(corner, folder, vcontrol, gain or pll.NOMINAL_CODE)
     if gain is None:
         pump_density = pump_density * math.sqrt(loop.icp / icp)
 

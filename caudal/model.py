@@ -66,7 +66,7 @@ class Stimulus:
 
 def code_nodes(ratio, gain, enable="vdd_ip"):
     levels = pll.static_codes(ratio, 0, gain, (8, 0, 0)) | {"preset0": 0, "preset1": 0}
-    names = ["n0", "n1", "n2", "n3", "n4", "gain0", "gain1", "gain2", "gain3"]
+    names = [*pll.RATIO_PINS, *pll.GAIN_PINS]
     return " ".join(["vdd_ip" if levels[name] else "0" for name in names] + [enable, "0", "0"])
 
 

@@ -10,10 +10,14 @@ LEVELS = ("spice/vco.spice", "spice/divider.spice", "spice/caudal_pll.spice")
 REF_PERIOD = 32e-9
 MAX_STEP = 32e-12
 PHASES = [f"ph{k}" for k in range(16)]
+RATIO_PINS = [f"n{k}" for k in range(5)]
+GAIN_PINS = [f"gain{k}" for k in range(5)]
+NOMINAL_CODE = 16
+# pump inputs between dn and ibias, in port order
+PUMP_CODES = [*RATIO_PINS, *GAIN_PINS, "cp_en", "preset0", "preset1"]
 CONTROLS = (["en1_1", "en2_1", "en1_2", "en2_2", "en1_3", "en2_3"]
             + [f"s{ring}_{k}" for ring in (1, 2, 3) for k in range(8)]
-            + ["band0", "band1", "band2", "stop", "n0", "n1", "n2", "n3", "n4", "gain0", "gain1", "gain2", "gain3",
-               "cp_en", "preset0", "preset1", "p0", "p1", "p2", "sw0", "sw1", "div_rst", "pfd_rst"])
+            + ["band0", "band1", "band2", "stop", *PUMP_CODES, "p0", "p1", "p2", "sw0", "sw1", "div_rst", "pfd_rst"])
 PORTS = ["ref_in", *PHASES, *CONTROLS, "ref", "fb", "vctrl", "vdd_ip", "0"]
 
 # Every run solves its operating point with the bias on (en2 at its level) while
@@ -44,8 +48,10 @@ def bits(value, names):
 def static_codes(ratio, band, gain, segments):
     """Levels of every control for a steady state; segments is (ring1, ring2, ring3) enabled counts."""
     program, swallow = divider_code(ratio)
+    if not 0 <= gain < 2 ** len(GAIN_PINS):
+        raise ValueError(f"gain code {gain} does not fit {len(GAIN_PINS)} bits")
     levels = dict.fromkeys(CONTROLS, 0)
-    levels |= bits(ratio, ["n0", "n1", "n2", "n3", "n4"]) | bits(gain, ["gain0", "gain1", "gain2", "gain3"])
+    levels |= bits(ratio, RATIO_PINS) | bits(gain, GAIN_PINS)
     levels |= bits(band, ["band0", "band1", "band2"]) | bits(program, ["p0", "p1", "p2"]) | bits(swallow, ["sw0", "sw1"])
     for ring, count in enumerate(segments, 1):
         if not 0 <= count <= 8:
@@ -261,8 +267,7 @@ def settle_deck(corner, vlock, kvco, band, gain, ratio, first_ref, start_error, 
     vdd = corner.vdd
     levels = static_codes(ratio, band, gain, (8, 0, 0)) | {"cp_en": 1, "preset0": 0, "preset1": 0}
     tie = {name: ("vdd_ip" if levels[name] else "0") for name in levels}
-    codes = " ".join(tie[name] for name in ["n0", "n1", "n2", "n3", "n4", "gain0", "gain1", "gain2", "gain3",
-                                           "cp_en", "preset0", "preset1"])
+    codes = " ".join(tie[name] for name in PUMP_CODES)
     target = ratio / REF_PERIOD
     # FB rises where phase / N passes 2 pi k, first at first_ref + start_error
     phase = -2 * np.pi * target * (first_ref + start_error)

@@ -2,6 +2,8 @@
 # startup.py   Band search and two-point gain on ring points
 # =============================================================================
 
+import math
+
 import numpy as np
 
 from caudal import measure, pll
@@ -14,8 +16,12 @@ RING_STOP = 28e-9
 
 
 def gain_code(kvco):
-    """Pump gain code that holds code x Kvco at the nominal loop gain."""
-    return int(np.clip(round(8 * NOMINAL_GAIN / kvco), 1, 15))
+    """Pump gain code that holds code x Kvco at the nominal loop gain; code 16 at NOMINAL_GAIN (Hz/V)."""
+    if not np.isfinite(kvco) or kvco <= 0:
+        raise ValueError(f"no gain code for a Kvco of {kvco} Hz/V")
+    # halves round up, as in the logic's search
+    code = math.floor(pll.NOMINAL_CODE * NOMINAL_GAIN / kvco + 0.5)
+    return int(np.clip(code, 1, 2 ** len(pll.GAIN_PINS) - 1))
 
 
 def find_band(corner, folder, target=TARGET):

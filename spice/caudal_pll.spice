@@ -8,7 +8,7 @@
 + s2_0 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6 s2_7
 + s3_0 s3_1 s3_2 s3_3 s3_4 s3_5 s3_6 s3_7
 + band0 band1 band2 stop
-+ n0 n1 n2 n3 n4 gain0 gain1 gain2 gain3 cp_en preset0 preset1
++ n0 n1 n2 n3 n4 gain0 gain1 gain2 gain3 gain4 cp_en preset0 preset1
 + p0 p1 p2 sw0 sw1 div_rst pfd_rst
 + ref fb vctrl VDD VSS
 
@@ -17,7 +17,7 @@
 * ----------------------------------------------------------------------------
 xref    ref_in ref VDD VSS                                   ref_buffer
 xpfd    ref fb pfd_rst up dn VDD VSS                         pfd
-xpump   up dn n0 n1 n2 n3 n4 gain0 gain1 gain2 gain3 cp_en preset0 preset1 ib_cp vctrl VDD VSS charge_pump
+xpump   up dn n0 n1 n2 n3 n4 gain0 gain1 gain2 gain3 gain4 cp_en preset0 preset1 ib_cp vctrl VDD VSS charge_pump
 xfilter vctrl VSS                                            loop_filter
 xbias   ib_vtoi ib_cp VDD VSS                                bias
 

@@ -1,12 +1,18 @@
 # =============================================================================
-# test_pll.py   Codes, timeline and lock point of the loop benches
+# test_pll.py   Codes, ports, timeline and lock point of the loop benches
 # =============================================================================
+
+import math
+import re
+from pathlib import Path
 
 import pytest
 
 from caudal import pll
 from caudal.measure import MeasureError
-from caudal.startup import lock_point
+from caudal.startup import NOMINAL_GAIN, gain_code, lock_point
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_divider_code_covers_every_ratio():
@@ -22,9 +28,9 @@ def test_divider_code_covers_every_ratio():
 
 
 def test_static_codes_bits():
-    levels = pll.static_codes(20, 5, 8, (8, 0, 0))
+    levels = pll.static_codes(20, 5, 22, (8, 0, 0))
     assert [levels[f"n{k}"] for k in range(5)] == [0, 0, 1, 0, 1]
-    assert [levels[f"gain{k}"] for k in range(4)] == [0, 0, 0, 1]
+    assert [levels[f"gain{k}"] for k in range(5)] == [0, 1, 1, 0, 1]
     assert [levels[f"band{k}"] for k in range(3)] == [1, 0, 1]
     assert [levels[f"p{k}"] for k in range(3)] == [1, 0, 1]
     assert levels["en1_1"] == 1 and levels["en1_2"] == 0
@@ -32,6 +38,80 @@ def test_static_codes_bits():
     assert sum(levels[f"s2_{k}"] for k in range(8)) == 0
     with pytest.raises(ValueError):
         pll.static_codes(20, 0, 8, (9, 0, 0))
+
+
+def test_static_codes_take_every_five_bit_gain():
+    assert [pll.static_codes(20, 0, 16, (8, 0, 0))[f"gain{k}"] for k in range(5)] == [0, 0, 0, 0, 1]
+    assert [pll.static_codes(20, 0, 9, (8, 0, 0))[f"gain{k}"] for k in range(5)] == [1, 0, 0, 1, 0]
+    assert all(pll.static_codes(20, 0, 31, (8, 0, 0))[f"gain{k}"] for k in range(5))
+    for code in (32, -1):
+        with pytest.raises(ValueError):
+            pll.static_codes(20, 0, code, (8, 0, 0))
+
+
+# -----------------------------------------------------------------------------
+# Gain code from the two-point Kvco
+# -----------------------------------------------------------------------------
+
+def test_gain_code_is_16_at_the_nominal_gain():
+    assert gain_code(NOMINAL_GAIN) == 16
+    assert gain_code(300e6) == 16
+
+
+def test_gain_code_known_answers():
+    assert gain_code(171e6) == 28
+    assert gain_code(238e6) == 20
+    assert gain_code(400e6) == 12
+
+
+def test_gain_code_saturates_at_half_and_halves_at_twice_the_nominal():
+    assert gain_code(NOMINAL_GAIN / 2) == 31
+    assert gain_code(129e6) == 31
+    assert gain_code(2 * NOMINAL_GAIN) == 8
+    assert gain_code(20 * NOMINAL_GAIN) == 1
+
+
+def test_gain_code_falls_as_kvco_rises():
+    codes = [gain_code(kvco) for kvco in (160e6, 200e6, 250e6, 300e6, 450e6)]
+    assert codes == sorted(codes, reverse=True)
+    assert len(set(codes)) == len(codes)
+
+
+def test_gain_code_rounds_halves_up_like_the_logic():
+    # 16 x 300 / 384 is exactly 12.5
+    assert gain_code(384e6) == 13
+    assert gain_code(383e6) == 13
+    assert gain_code(385e6) == 12
+
+
+@pytest.mark.parametrize("kvco", [0.0, -300e6, math.nan, math.inf])
+def test_gain_code_refuses_a_garbled_kvco(kvco):
+    with pytest.raises(ValueError):
+        gain_code(kvco)
+
+
+# -----------------------------------------------------------------------------
+# Port order of the pump and the whole IP
+# -----------------------------------------------------------------------------
+
+def subckt_ports(text, name):
+    joined = re.sub(r"\n\+", " ", text)
+    line = re.search(rf"^\.subckt {name} (.*)$", joined, re.M)
+    assert line, f"no .subckt {name}"
+    return line.group(1).split()
+
+
+def test_whole_ip_ports_match_the_decks():
+    ports = subckt_ports((ROOT / "spice/caudal_pll.spice").read_text(), "caudal_pll")
+    assert ports == [*pll.PORTS[:-2], "VDD", "VSS"]
+    pump = re.search(r"^xpump\s+(.*?)\s+charge_pump\s*$", (ROOT / "spice/caudal_pll.spice").read_text(), re.M)
+    assert pump.group(1).split() == ["up", "dn", *pll.PUMP_CODES, "ib_cp", "vctrl", "VDD", "VSS"]
+
+
+def test_pump_sheet_pins_follow_the_deck_order():
+    sheet = (ROOT / "xschem/charge_pump.sch").read_text()
+    pins = re.findall(r"^C \{i?o?pin\.sym\} \S+ \S+ \S+ \S+ \{name=\S+ lab=(\S+)\}", sheet, re.M)
+    assert pins == ["up", "dn", *pll.PUMP_CODES, "ibias", "vctrl", "VDD", "VSS"]
 
 
 def test_timeline_follows_the_plan():

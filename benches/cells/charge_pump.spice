@@ -1,5 +1,5 @@
 * =============================================================================
-* charge_pump.spice   Pump currents, matching, offset, leakage and presets
+* charge_pump.spice   Pump currents, gain DAC, matching, offset, leakage and presets
 * =============================================================================
 .include ../../build/header_tt.spice
 .include ../../build/xschem/charge_pump.spice
@@ -20,10 +20,14 @@ Ven en 0 {vdd}
 Vn2 n2 0 {vdd}
 Vn3 n3 0 0
 Vn4 n4 0 {vdd}
-Vg3 g3 0 {vdd}
+Vg0 g0 0 0
+Vg1 g1 0 0
+Vg2 g2 0 0
+Vg3 g3 0 0
+Vg4 g4 0 {vdd}
 Vp0 p0 0 0
 Vp1 p1 0 0
-Xcp1 up dn vss vss n2 n3 n4 vss vss vss g3 en p0 p1 ib1 vm vdd vss charge_pump
+Xcp1 up dn vss vss n2 n3 n4 g0 g1 g2 g3 g4 en p0 p1 ib1 vm vdd vss charge_pump
 Vm vm 0 0.9
 
 * -----------------------------------------------------------------------------
@@ -37,7 +41,7 @@ Vsen sen 0 pwl(0 0 9.4u 0 9.401u {vdd})
 Vpulse pls 0 pulse({vdd} 0 9.5u 50p 50p 300p 32n)
 XMdrvn plsb pls vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdrvp plsb pls vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcp2 plsb plsb vss vss n2 vss n4 vss vss vss g3 sen sp0 sp1 ib2 vc vdd vss charge_pump
+Xcp2 plsb plsb vss vss n2 vss n4 vss vss vss vss g4 sen sp0 sp1 ib2 vc vdd vss charge_pump
 Xlf vc vss loop_filter
 
 .csparam supply={vdd}
@@ -50,7 +54,7 @@ set fails = 0
 set icp = 0
 
 * -----------------------------------------------------------------------------
-* Currents at N = 20, G = 8
+* Currents at N = 20, G = 16
 * -----------------------------------------------------------------------------
 foreach vc 0.5 0.9 1.3
   alter Vm dc = $vc
@@ -107,6 +111,85 @@ if $n16 > 40 & $n16 < $icp & $n24 > $icp & $n24 < 250
 else
   echo "up_ua_n16 = failed"
   echo "up_ua_n24 = failed"
+  let x = $fails + 1
+  set fails = $&x
+end
+
+* -----------------------------------------------------------------------------
+* Current against G at vctrl = 0.9 V, codes 0 to 31 in rising order
+* -----------------------------------------------------------------------------
+* the error is |16 I(G) / (G I(16)) - 1|, worst over codes 1 to 31 and 8 to 31
+alter Vup dc = $&supply
+set previous = -1
+set rising = 1
+set error = -1
+set error_code = 0
+set usable = -1
+set g8 = 0
+set g16 = 0
+set g31 = 0
+foreach b4 0 1
+  alter Vg4 dc = $b4*$&supply
+  foreach b3 0 1
+    alter Vg3 dc = $b3*$&supply
+    foreach b2 0 1
+      alter Vg2 dc = $b2*$&supply
+      foreach b1 0 1
+        alter Vg1 dc = $b1*$&supply
+        foreach b0 0 1
+          alter Vg0 dc = $b0*$&supply
+          op
+          let x = i(Vm)*1e6
+          let code = 16*$b4 + 8*$b3 + 4*$b2 + 2*$b1 + $b0
+          * a swapped or dead bit breaks the rise somewhere in the sweep
+          if x <= $previous
+            set rising = 0
+          end
+          set previous = $&x
+          if code = 8
+            set g8 = $&x
+          end
+          if code = 16
+            set g16 = $&x
+          end
+          if code = 31
+            set g31 = $&x
+          end
+          if code > 0 & $icp > 0
+            let deviation = 100*abs(16*x/(code*$icp) - 1)
+            if deviation > $error
+              set error = $&deviation
+              set error_code = $&code
+            end
+            if code >= 8 & deviation > $usable
+              set usable = $&deviation
+            end
+          end
+        end
+      end
+    end
+  end
+end
+alter Vg0 dc = 0
+alter Vg1 dc = 0
+alter Vg2 dc = 0
+alter Vg3 dc = 0
+alter Vg4 dc = $&supply
+alter Vup dc = 0
+if $rising = 1 & $error >= 0 & $g8 > 20 & $g31 < 400
+  echo "up_ua_g8 = $g8"
+  echo "up_ua_g16 = $g16"
+  echo "up_ua_g31 = $g31"
+  echo "gain_error_pct = $error"
+  echo "gain_error_code = $error_code"
+  echo "gain_error_8_31_pct = $usable"
+else
+  echo "up_ua_g8 = failed"
+  echo "up_ua_g16 = failed"
+  echo "up_ua_g31 = failed"
+  echo "gain_error_pct = failed"
+  echo "gain_error_code = failed"
+  echo "gain_error_8_31_pct = failed"
   let x = $fails + 1
   set fails = $&x
 end
