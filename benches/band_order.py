@@ -9,15 +9,13 @@ from caudal import measure, pll, spice
 from caudal.bands import ORDER_PAIRS, order_errors
 
 CODES = sorted({code for pair in ORDER_PAIRS for code in pair})
-STOP = 28e-9
 
 
 def main():
     corner = spice.Corner()
     middle = corner.vdd / 2
-    points = [(middle, code, pll.ONE_RING) for code in CODES]
-    results = pll.ring_points(corner, points, corner.folder / "order", "order", stop_time=STOP)
-    seen = {code: frequency for code, (frequency, _) in zip(CODES, results)}
+    found = pll.sweep(corner, middle, pll.ONE_RING, [("band", code) for code in CODES], corner.folder / "order", "order")
+    seen = dict(zip(CODES, found))
     for code in CODES:
         print(f"band{code}_mhz = {seen[code] / 1e6:.6g}")
     wrong = order_errors(seen)

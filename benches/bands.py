@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# bands.py   Ring bench: band coverage, overlap and join shift
+# bands.py   Ring bench: band coverage, overlap, join shift and trim
 # =============================================================================
 
 import sys
@@ -8,9 +8,11 @@ import sys
 from caudal import measure, pll, spice
 from caudal.bands import coverage
 
-PATTERNS = {"one ring": (8, 0, 0), "two rings": (6, 6, 0), "three rings": (4, 4, 4)}
+PATTERNS = {"1ring": pll.ONE_RING, "2ring": pll.TWO_RINGS, "3ring": pll.THREE_RINGS}
 BANDS = range(8)
-START = pll.STOP_RELEASE + 4e-9
+TRIM_CODES = (0, 8, 16, 24, 31)
+JOIN_STOP = 30e-9
+START = pll.STOP_RELEASE + pll.RING_SETTLE
 
 
 def figure(name, value):
@@ -19,36 +21,69 @@ def figure(name, value):
 
 def main():
     corner = spice.Corner()
+    folder = corner.folder
     low, high = 0.5, corner.vdd - 0.5
-    one, three = PATTERNS["one ring"], PATTERNS["three rings"]
-    points = [(v, band, one) for band in BANDS for v in (low, high)] + [(low, 7, three), (high, 0, three)]
-    # Readings here are not yet held to the halves check: the first-cut ring creeps
-    # by about 0.06 % over its first 30 ns, which 30 ns points cannot resolve.
-    results = pll.ring_points(corner, points, corner.folder / "bands", "bands", stop_time=22e-9, settled=False,
-                              start=START)
-    table = {(pattern, band, vctrl): frequency for (vctrl, band, pattern), (frequency, _) in zip(points, results)}
-    fmin, fmax, overlap = coverage(table, [one], BANDS, low, high)
-    # three rings: the ends of the range only
-    fmin, fmax = max(fmin, table[(three, 7, low)]), min(fmax, table[(three, 0, high)])
+
+    # every band at both control ends, one stepped run per pattern and end
+    table = {}
+    for label, pattern in PATTERNS.items():
+        for end, vctrl in (("low", low), ("high", high)):
+            found = pll.sweep(corner, vctrl, pattern, [("band", band) for band in BANDS],
+                              folder / f"bands_{label}_{end}", "bands")
+            for band, frequency in zip(BANDS, found):
+                table[(pattern, band, vctrl)] = frequency
+                print(f"# {label} band {band} at {vctrl:g} V: {frequency / 1e6:.2f} MHz", flush=True)
+    fmin, fmax, overlap = coverage(table, list(PATTERNS.values()), BANDS, low, high)
     figure("fmin_mhz", fmin / 1e6)
     figure("fmax_mhz", fmax / 1e6)
     figure("overlap_pct", overlap)
 
-    # join shift and spacing at mid control, band nearest 625 MHz
+    # join shift and spacing at mid control, in the band nearest 625 MHz
+    one = pll.ONE_RING
     middle = (low + high) / 2
     near = min(BANDS, key=lambda band: abs(table[(one, band, low)] + table[(one, band, high)] - 1250e6))
     joined = [(middle, near, pattern) for pattern in PATTERNS.values()]
-    found = pll.ring_points(corner, joined, corner.folder / "join", "join", stop_time=30e-9, phases=True,
-                            settled=False, start=START)
+    found = pll.ring_points(corner, joined, folder / "join", "join", stop_time=JOIN_STOP, phases=True, start=START)
     single, double, triple = (f for f, _, _ in found)
-    stop = 30e-9
-    for (_, _, (edges, start)), label in zip(found, ("1ring", "2ring", "3ring")):
-        figure(f"spacing_{label}_ps", measure.spacing_error(edges, start, stop) * 1e12)
+    for (_, _, (edges, start)), label in zip(found, PATTERNS):
+        figure(f"spacing_{label}_ps", measure.spacing_error(edges, start, JOIN_STOP) * 1e12)
     figure("join_band", near)
     figure("join_shift_2ring_pct", 100 * (double - single) / single)
     figure("join_shift_3ring_pct", 100 * (triple - single) / single)
     figure("join_shift_pct", 100 * max(abs(double - single), abs(triple - single)) / single)
+
+    # ring 1's trim with two and three rings, codes stepped in one run each
+    trimmed = []
+    steepest = 0.0
+    for label in ("2ring", "3ring"):
+        found = pll.sweep(corner, middle, PATTERNS[label], [("trim", code) for code in TRIM_CODES],
+                          folder / f"trim_{label}", "trim", band=near)
+        for code, frequency in zip(TRIM_CODES, found):
+            print(f"# {label} trim {code}: {frequency / 1e6:.3f} MHz", flush=True)
+        for (c0, f0), (c1, f1) in zip(zip(TRIM_CODES, found), zip(TRIM_CODES[1:], found[1:])):
+            if f1 >= f0:
+                raise measure.MeasureError(f"{label}: trim code {c1} is not slower than {c0}")
+            steepest = max(steepest, (f0 - f1) / (c1 - c0) / f0)
+        # code nearest the one-ring frequency by interpolation, then measured at that code
+        best = min(range(32), key=lambda code: abs(interpolate(TRIM_CODES, found, code) - single))
+        (at_best,) = pll.sweep(corner, middle, PATTERNS[label], [("trim", best)], folder / f"trimmed_{label}", "trim",
+                               band=near)
+        trimmed.append(100 * (at_best - single) / single)
+        figure(f"trim_code_{label}", best)
+        figure(f"join_shift_trimmed_{label}_pct", trimmed[-1])
+        figure(f"trim_range_{label}_pct", 100 * (found[0] - found[-1]) / found[2])
+    figure("join_shift_trimmed_pct", max(abs(value) for value in trimmed))
+    # mean step of one code over the steepest span between measured codes, not every code
+    figure("trim_lsb_pct", 100 * steepest)
     figure("cpu_minutes", spice.cpu_minutes())
+
+
+def interpolate(codes, found, code):
+    """Frequency at a trim code, linear between the measured codes."""
+    for (c0, f0), (c1, f1) in zip(zip(codes, found), zip(codes[1:], found[1:])):
+        if c0 <= code <= c1:
+            return f0 + (f1 - f0) * (code - c0) / (c1 - c0)
+    raise measure.MeasureError(f"trim code {code} lies outside {codes[0]} to {codes[-1]}")
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import loop_params  # noqa: E402
 
 FREF = 1 / pll.REF_PERIOD
-PATTERNS = {1: pll.ONE_RING, 2: (6, 6, 0), 3: pll.THREE_RINGS}
+PATTERNS = {1: pll.ONE_RING, 2: pll.TWO_RINGS, 3: pll.THREE_RINGS}
 NAMES = {1: "one ring", 2: "two rings", 3: "three rings"}
 # Joined rings tend to run faster than one ring, so their pairs reach further
 # below the one-ring lock voltage.

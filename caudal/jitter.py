@@ -45,7 +45,7 @@ NOISE_SWEEP       = "dec 10 1k 1g"
 
 # ring0 and ring8 carry the stop hold devices, so ring1 stands for the fourteen plain nodes
 RING_NODE = "xpll.xvco.x1.ring1"
-RINGS     = {1: pll.ONE_RING, 2: (6, 6, 0), 3: pll.THREE_RINGS}
+RINGS     = {1: pll.ONE_RING, 2: pll.TWO_RINGS, 3: pll.THREE_RINGS}
 COMMON    = [f"xpll.vc{k}" for k in range(16)]
 
 
@@ -211,7 +211,7 @@ def running_nodes(segments):
 def kick_deck(corner, vcontrol, band, segments, kicks, charge, stop_time, saved, wave):
     """The ring deck at one point, with charge kicks on one ring node."""
     vdd = corner.vdd
-    levels = pll.static_codes(20, band, 8, segments) | {"div_rst": 1, "pfd_rst": 1, "cp_en": 0}
+    levels = pll.static_codes(20, band, pll.NOMINAL_CODE, segments) | {"div_rst": 1, "pfd_rst": 1, "cp_en": 0}
     lines = ["* Caudal ring kicks", corner.includes(*pll.LEVELS), "", pll.instance(),
              f"vsupply vdd_ip 0 dc {vdd}",
              f"vstop stop 0 pwl(0 {vdd} {pll.STOP_RELEASE:g} {vdd} {pll.STOP_RELEASE + 50e-12:g} 0)",
@@ -220,7 +220,7 @@ def kick_deck(corner, vcontrol, band, segments, kicks, charge, stop_time, saved,
     if len(kicks):
         lines.append(kick_source(RING_NODE, kicks, charge))
     names = " ".join(f"v({node})" for node in saved)
-    lines += [pll.ring_held(vdd), ".option method=trap klu", ".control", "set wr_vecnames=0", f"save {names}",
+    lines += [pll.ring_held(vdd, segments), ".option method=trap klu", ".control", "set wr_vecnames=0", f"save {names}",
               f"tran {1 / TARGET / STEPS_PER_CYCLE:.4g} {stop_time:.6g}", f"wrdata {wave} {names}", "quit", ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -330,7 +330,7 @@ def frozen_deck(corner, vcontrol, band, segments, points):
     points is a list of {node: volts}. KLU is left out because it breaks .noise.
     """
     vdd = corner.vdd
-    levels = pll.static_codes(20, band, 8, segments) | {"div_rst": 1, "pfd_rst": 1, "cp_en": 0, "stop": 0}
+    levels = pll.static_codes(20, band, pll.NOMINAL_CODE, segments) | {"div_rst": 1, "pfd_rst": 1, "cp_en": 0, "stop": 0}
     forced = list(points[0])
     lines = ["* Caudal ring node frozen at bias points", corner.includes(*pll.LEVELS), "", pll.instance(),
              f"vsupply vdd_ip 0 dc {vdd}", "vref ref_in 0 dc 0", f"vcontrol vctrl 0 dc {vcontrol:.6g} ac 1"]
@@ -338,7 +338,7 @@ def frozen_deck(corner, vcontrol, band, segments, points):
     lines += [f"vf{k} {node} 0 dc {points[0][node]:.6g}" for k, node in enumerate(forced)]
     sensed = forced.index(RING_NODE)
     lines.append(f"hsense sense 0 vf{sensed} 1")
-    held = pll.ring_held(vdd).split()[1:]
+    held = pll.ring_held(vdd, segments).split()[1:]
     idle = [value.replace("v(", "").split(")=") for value in held]
     idle = [f"v({node})={value}" for node, value in idle if node not in forced]
     if idle:
@@ -355,13 +355,13 @@ def frozen_deck(corner, vcontrol, band, segments, points):
 def pump_deck(corner, vcontrol, gain, ratio=20):
     """Bias and pump with both halves on, the control node held, for the current and its noise."""
     vdd = corner.vdd
-    levels = pll.static_codes(ratio, 0, gain, (8, 0, 0)) | {"cp_en": 1, "preset0": 0, "preset1": 0}
+    levels = pll.static_codes(ratio, 0, gain, pll.ONE_RING) | {"cp_en": 1, "preset0": 0, "preset1": 0}
     tie = {name: ("vdd_ip" if levels[name] else "0") for name in levels}
     codes = " ".join(tie[name] for name in pll.PUMP_CODES)
     lines = ["* Caudal pump noise", corner.includes(), "",
              f"xpump   up dn {codes} ib_cp vctrl vdd_ip 0 charge_pump",
              "xbias   ib_vtoi ib_cp vdd_ip 0 bias",
-             "xvtoi   vctrl ib_vtoi nbias pbias vdd_ip 0 vtoi",
+             *pll.loaded_vtoi("xvtoi", "vctrl", "ib_vtoi"),
              f"vsupply vdd_ip 0 dc {vdd}", f"vup up 0 dc {vdd} ac 1", f"vdn dn 0 dc {vdd}",
              f"vforce vctrl 0 dc {vcontrol:.6g}", "hsense sense 0 vforce 1",
              ".option method=trap", ".control", "set wr_vecnames",

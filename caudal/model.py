@@ -65,7 +65,7 @@ class Stimulus:
 # -----------------------------------------------------------------------------
 
 def code_nodes(ratio, gain, enable="vdd_ip"):
-    levels = pll.static_codes(ratio, 0, gain, (8, 0, 0)) | {"preset0": 0, "preset1": 0}
+    levels = pll.static_codes(ratio, 0, gain, pll.ONE_RING) | {"preset0": 0, "preset1": 0}
     names = [*pll.RATIO_PINS, *pll.GAIN_PINS]
     return " ".join(["vdd_ip" if levels[name] else "0" for name in names] + [enable, "0", "0"])
 
@@ -77,12 +77,12 @@ def block_deck(corner, ratio, gain, voltages, bias_voltage):
              f"vsupply vdd_ip 0 dc {vdd}", "",
              "* pump held at a control voltage by the meter source",
              "xbias1  ib_vtoi1 ib_cp1 vdd_ip 0 bias",
-             "xvtoi1  vmeter ib_vtoi1 nbias1 pbias1 vdd_ip 0 vtoi",
+             *pll.loaded_vtoi("xvtoi1", "vmeter", "ib_vtoi1"),
              f"xpump1  up dn {code_nodes(ratio, gain, 'cp_en')} ib_cp1 vmeter vdd_ip 0 charge_pump",
              "vmeter  vmeter 0 dc 0.9", "vup up 0 dc 0", "vdn dn 0 dc 0", f"vcpen cp_en 0 dc {vdd}", "",
              "* filter with the idle pump and vtoi on vctrl",
              "xbias2  ib_vtoi2 ib_cp2 vdd_ip 0 bias",
-             "xvtoi2  vctrl ib_vtoi2 nbias2 pbias2 vdd_ip 0 vtoi",
+             *pll.loaded_vtoi("xvtoi2", "vctrl", "ib_vtoi2"),
              f"xpump2  0 0 {code_nodes(ratio, gain)} ib_cp2 vctrl vdd_ip 0 charge_pump",
              "xfilter vctrl 0 loop_filter",
              f"rbias   vctrl vhold {BIAS_RESISTOR:g}", f"vhold   vhold 0 dc {bias_voltage:.6g}",

@@ -15,8 +15,10 @@ GAIN_PINS = [f"gain{k}" for k in range(5)]
 NOMINAL_CODE = 16
 # pump inputs between dn and ibias, in port order
 PUMP_CODES = [*RATIO_PINS, *GAIN_PINS, "cp_en", "preset0", "preset1"]
+TRIM_PINS = [f"t{k}" for k in range(5)]
+TRIM_MIDDLE = 16
 CONTROLS = (["en1_1", "en2_1", "en1_2", "en2_2", "en1_3", "en2_3"]
-            + [f"s{ring}_{k}" for ring in (1, 2, 3) for k in range(8)]
+            + [f"s{ring}_{k}" for ring in (1, 2, 3) for k in range(3)] + TRIM_PINS
             + ["band0", "band1", "band2", "stop", *PUMP_CODES, "p0", "p1", "p2", "sw0", "sw1", "div_rst", "pfd_rst"])
 PORTS = ["ref_in", *PHASES, *CONTROLS, "ref", "fb", "vctrl", "vdd_ip", "0"]
 
@@ -26,6 +28,12 @@ PORTS = ["ref_in", *PHASES, *CONTROLS, "ref", "fb", "vctrl", "vdd_ip", "0"]
 STOP_RELEASE = 2e-9
 # the ring's own start-up, ten cycles or so
 RING_SETTLE = 8e-9
+
+# Segment codes of the three rings: weights 4, 2 and 6 keep the enabled drive at 12 units
+SEGMENT_WEIGHTS = (4, 2, 6)
+ONE_RING = (7, 0, 0)
+TWO_RINGS = (3, 4, 0)
+THREE_RINGS = (1, 1, 1)
 
 
 # -----------------------------------------------------------------------------
@@ -45,30 +53,39 @@ def bits(value, names):
     return {name: (value >> k) & 1 for k, name in enumerate(names)}
 
 
-def static_codes(ratio, band, gain, segments):
-    """Levels of every control for a steady state; segments is (ring1, ring2, ring3) enabled counts."""
+def static_codes(ratio, band, gain, segments, trim=TRIM_MIDDLE):
+    """Levels of every control for a steady state; segments holds each ring's 3-bit segment code."""
     program, swallow = divider_code(ratio)
     if not 0 <= gain < 2 ** len(GAIN_PINS):
         raise ValueError(f"gain code {gain} does not fit {len(GAIN_PINS)} bits")
+    if not 0 <= trim < 2 ** len(TRIM_PINS):
+        raise ValueError(f"trim code {trim} does not fit {len(TRIM_PINS)} bits")
     levels = dict.fromkeys(CONTROLS, 0)
-    levels |= bits(ratio, RATIO_PINS) | bits(gain, GAIN_PINS)
+    levels |= bits(ratio, RATIO_PINS) | bits(gain, GAIN_PINS) | bits(trim, TRIM_PINS)
     levels |= bits(band, ["band0", "band1", "band2"]) | bits(program, ["p0", "p1", "p2"]) | bits(swallow, ["sw0", "sw1"])
-    for ring, count in enumerate(segments, 1):
-        if not 0 <= count <= 8:
-            raise ValueError(f"ring {ring}: {count} segments")
-        levels[f"en1_{ring}"] = levels[f"en2_{ring}"] = int(count > 0)
-        for k in range(count):
-            levels[f"s{ring}_{k}"] = 1
+    for ring, code in enumerate(segments, 1):
+        if not 0 <= code < 8:
+            raise ValueError(f"ring {ring}: segment code {code}")
+        levels[f"en1_{ring}"] = levels[f"en2_{ring}"] = int(code > 0)
+        levels |= bits(code, [f"s{ring}_{k}" for k in range(3)])
     return levels
 
 
-def ring_held(vdd):
-    """The held state of every ring as initial conditions: nodes 0 to 7 low, 8 to 15 high.
+def drive(segments):
+    """Enabled output drive on each common node, in units (segment weights 4, 2 and 6)."""
+    return sum(weight * (code >> k & 1) for code in segments for k, weight in enumerate(SEGMENT_WEIGHTS))
 
-    Off rings are free latches in a loop with the common nodes, and without these the
-    operating point fails at ff_cold and falls back to a slow transient start.
+
+def ring_held(vdd, segments=None):
+    """Initial conditions of the held rings.
+
+    A running ring held by stop sits in its static state, even nodes low and odd nodes high;
+    an off ring is held high by its own hold devices. Without these the operating point
+    fails at ff_cold.
     """
-    values = [f"v(xpll.xvco.x{ring}.ring{k})={0 if k < 8 else vdd:g}" for ring in (1, 2, 3) for k in range(16)]
+    segments = segments or (1, 1, 1)
+    values = [f"v(xpll.xvco.x{ring}.ring{k})={0 if code and k % 2 == 0 else vdd:g}"
+              for ring, code in enumerate(segments, 1) for k in range(16)]
     return ".ic " + " ".join(values)
 
 
@@ -88,13 +105,13 @@ def ring_deck(corner, points, stop_time=30e-9, phases=False):
              f"vsupply vdd_ip 0 dc {vdd}",
              f"vstop stop 0 pwl(0 {vdd} {STOP_RELEASE:g} {vdd} {STOP_RELEASE + 50e-12:g} 0)",
              "vref ref_in 0 dc 0", "vcontrol vctrl 0 dc 0.9"]
-    fixed = static_codes(20, 0, 8, (8, 0, 0))
+    fixed = static_codes(20, 0, NOMINAL_CODE, ONE_RING)
     for name in CONTROLS:
         if name != "stop":
             lines.append(f"v_{name} {name} 0 dc {fixed[name] * vdd:g}")
     lines += [ring_held(vdd), ".option method=trap klu", ".control", "set wr_vecnames=0"]
     for index, (vctrl, band, segments) in enumerate(points):
-        levels = static_codes(20, band, 8, segments) | {"div_rst": 1, "pfd_rst": 1, "cp_en": 0}
+        levels = static_codes(20, band, NOMINAL_CODE, segments) | {"div_rst": 1, "pfd_rst": 1, "cp_en": 0}
         lines.append(f"alter vcontrol dc={vctrl:g}")
         for name in CONTROLS:
             if name != "stop":
@@ -126,6 +143,56 @@ def ring_points(corner, points, folder, name="ring", stop_time=30e-9, minutes=60
         result = (found, measure.average_power(time, current, 1.0, start, stop_time))
         results.append(result + ((edges, start),) if phases else result)
     return results
+
+
+# Stepped sweeps: one transient per sweep, a code held for DWELL and read after SETTLE
+DWELL = 10e-9
+SETTLE = 3e-9
+
+
+def sweep_deck(corner, vctrl, segments, steps, trim=TRIM_MIDDLE, band=0, dwell=DWELL, settle=SETTLE):
+    """One ring run whose band code (steps of ("band", code)) or trim code (("trim", code)) changes every dwell.
+
+    The first code is held from the start, so its window opens after the ring's own start-up.
+    """
+    vdd = corner.vdd
+    first = STOP_RELEASE + RING_SETTLE - settle
+    stop_time = first + len(steps) * dwell
+    levels = static_codes(20, band, NOMINAL_CODE, segments, trim) | {"div_rst": 1, "pfd_rst": 1, "cp_en": 0}
+    kind = {what for what, _ in steps}
+    if len(kind) != 1 or not kind <= {"band", "trim"}:
+        raise ValueError(f"a sweep steps one kind of code, band or trim: {sorted(kind)}")
+    kind = kind.pop()
+    pins = ["band0", "band1", "band2"] if kind == "band" else TRIM_PINS
+    lines = ["* Caudal ring sweep", corner.includes(*LEVELS), "", instance(),
+             f"vsupply vdd_ip 0 dc {vdd}",
+             f"vstop stop 0 pwl(0 {vdd} {STOP_RELEASE:g} {vdd} {STOP_RELEASE + 50e-12:g} 0)",
+             "vref ref_in 0 dc 0", f"vcontrol vctrl 0 dc {vctrl:.6g}"]
+    for name in CONTROLS:
+        if name == "stop" or name in pins:
+            continue
+        lines.append(f"v_{name} {name} 0 dc {levels[name] * vdd:g}")
+    for bit, name in enumerate(pins):
+        start = steps[0][1] >> bit & 1
+        edges, level = [], start
+        for index, (_, code) in enumerate(steps[1:], 1):
+            if (code >> bit & 1) != level:
+                edges.append(first + index * dwell)
+                level = code >> bit & 1
+        lines.append(f"v_{name} {name} 0 {pwl(vdd, start * vdd, edges)}")
+    lines += [ring_held(vdd, segments), ".option method=trap klu", ".control", "set wr_vecnames=0",
+              f"tran {MAX_STEP:g} {stop_time:.6g}", "wrdata sweep.txt v(ph0) i(vsupply)", "quit", ".endc", ".end"]
+    windows = [(first + index * dwell + settle, first + (index + 1) * dwell) for index in range(len(steps))]
+    return "\n".join(lines) + "\n", windows
+
+
+def sweep(corner, vctrl, segments, steps, folder, name, trim=TRIM_MIDDLE, band=0, minutes=30):
+    """Settled frequency (Hz) in each step's window of one stepped run."""
+    deck, windows = sweep_deck(corner, vctrl, segments, steps, trim, band)
+    spice.run(deck, folder, name, minutes, outputs=["sweep.txt"])
+    waves = measure.read_wrdata(folder / "sweep.txt", ["ph0", "supply"])
+    edges = measure.crossings(*waves["ph0"], corner.vdd / 2)
+    return [measure.settled_frequency(edges, start, stop) for start, stop in windows]
 
 
 def secant(frequency_at, start, gain, target, tolerance=5e-5, runs=4):
@@ -187,16 +254,13 @@ class Timeline:
         return self.edge(start) - 1e-9, self.edge(stop) + REF_PERIOD - 1e-9
 
 
-ONE_RING = (8, 0, 0)
-THREE_RINGS = (4, 4, 4)
-
-
 def drive_step(one=ONE_RING, three=THREE_RINGS):
     """Segment lines that change at the drive step, each with its new level."""
     changes = {}
     for ring, (before, after) in enumerate(zip(one, three), 1):
-        for k in range(min(before, after), max(before, after)):
-            changes[f"s{ring}_{k}"] = int(after > before)
+        for k in range(3):
+            if (before ^ after) >> k & 1:
+                changes[f"s{ring}_{k}"] = after >> k & 1
     return changes
 
 
@@ -209,7 +273,7 @@ def pwl(vdd, start_level, edges, slew=100e-12):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def loop_deck(corner, vlock, band, gain, ratio, timeline, filter_nodes, segments=(8, 0, 0), join=False,
+def loop_deck(corner, vlock, band, gain, ratio, timeline, filter_nodes, segments=ONE_RING, join=False,
               ref_delay=0.0, wave="loop.txt", pfd_hold=False):
     """The whole transistor loop, codes preset and the control voltage set on the filter's capacitors."""
     vdd = corner.vdd
@@ -233,7 +297,7 @@ def loop_deck(corner, vlock, band, gain, ratio, timeline, filter_nodes, segments
              "rref ref_src ref_in 50", "", "* controls through kit buffers"]
     lines += buffered_controls(vdd, stepped)
     lines.append(".ic " + " ".join(f"v({node})={vlock:.6g}" for node in filter_nodes))
-    lines.append(ring_held(vdd))
+    lines.append(ring_held(vdd, segments))
     saved = "v(ref) v(fb) v(ph0) v(vctrl) v(xpll.xfilter.vz) i(vsupply)"
     lines += [".option method=trap klu", ".control", "set wr_vecnames=0", f"save {saved}",
               f"tran {MAX_STEP:g} {timeline.stop_time:.6g}", f"wrdata {wave} {saved}", "quit", ".endc", ".end"]
@@ -265,7 +329,7 @@ def read_loop(path, vdd):
 def settle_deck(corner, vlock, kvco, band, gain, ratio, first_ref, start_error, stop_time, ref_delay=0.0,
                 wave="settle.txt"):
     vdd = corner.vdd
-    levels = static_codes(ratio, band, gain, (8, 0, 0)) | {"cp_en": 1, "preset0": 0, "preset1": 0}
+    levels = static_codes(ratio, band, gain, ONE_RING) | {"cp_en": 1, "preset0": 0, "preset1": 0}
     tie = {name: ("vdd_ip" if levels[name] else "0") for name in levels}
     codes = " ".join(tie[name] for name in PUMP_CODES)
     target = ratio / REF_PERIOD
@@ -278,7 +342,7 @@ def settle_deck(corner, vlock, kvco, band, gain, ratio, first_ref, start_error, 
              f"xpump   up dn {codes} ib_cp vctrl vdd_ip 0 charge_pump",
              "xfilter vctrl 0 loop_filter",
              "xbias   ib_vtoi ib_cp vdd_ip 0 bias",
-             "xvtoi   vctrl ib_vtoi nbias pbias vdd_ip 0 vtoi",
+             *loaded_vtoi("xvtoi", "vctrl", "ib_vtoi"),
              "", "* behavioural oscillator and divider, fitted to the ring bench at this corner",
              "nvco vctrl phase vco_out vco_fit",
              f".model vco_fit caudal_vco f0={target:.9g} v0={vlock:.9g} kvco={kvco:.9g} vdd={vdd:g}",
@@ -293,6 +357,15 @@ def settle_deck(corner, vlock, kvco, band, gain, ratio, first_ref, start_error, 
     lines += [".option method=trap klu", ".control", "set wr_vecnames=0", f"save {saved}",
               f"tran {MAX_STEP:g} {stop_time:.6g}", f"wrdata {wave} {saved}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def loaded_vtoi(name, vctrl, ibias):
+    """vtoi with a replica of each ring's bias diode on its outputs, for decks without the rings."""
+    outputs = [f"{name}_ring{k}" for k in range(3)]
+    lines = [f"{name} {vctrl} {ibias} {' '.join(outputs)} vdd_ip 0 vtoi"]
+    lines += [f"{name}_diode{k} {node} {node} 0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 "
+              "pd=4.58 ps=4.58" for k, node in enumerate(outputs)]
+    return lines
 
 
 def reference_delay(corner, folder, vlock, kvco, band, gain, ratio):

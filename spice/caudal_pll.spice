@@ -4,9 +4,7 @@
 
 .subckt caudal_pll ref_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
 + en1_1 en2_1 en1_2 en2_2 en1_3 en2_3
-+ s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s1_7
-+ s2_0 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6 s2_7
-+ s3_0 s3_1 s3_2 s3_3 s3_4 s3_5 s3_6 s3_7
++ s1_0 s1_1 s1_2 s2_0 s2_1 s2_2 s3_0 s3_1 s3_2 t0 t1 t2 t3 t4
 + band0 band1 band2 stop
 + n0 n1 n2 n3 n4 gain0 gain1 gain2 gain3 gain4 cp_en preset0 preset1
 + p0 p1 p2 sw0 sw1 div_rst pfd_rst
@@ -26,9 +24,7 @@ xbias   ib_vtoi ib_cp VDD VSS                                bias
 * ----------------------------------------------------------------------------
 xvco vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7 vc8 vc9 vc10 vc11 vc12 vc13 vc14 vc15 vctrl ib_vtoi
 + en1_1 en2_1 en1_2 en2_2 en1_3 en2_3
-+ s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s1_7
-+ s2_0 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6 s2_7
-+ s3_0 s3_1 s3_2 s3_3 s3_4 s3_5 s3_6 s3_7
++ s1_0 s1_1 s1_2 s2_0 s2_1 s2_2 s3_0 s3_1 s3_2 t0 t1 t2 t3 t4
 + band0 band1 band2 stop VDD VSS vco
 
 * ----------------------------------------------------------------------------

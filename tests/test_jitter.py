@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from caudal import jitter
+from caudal import jitter, pll
 from caudal.measure import MeasureError
 
 PERIOD = 1 / 625e6
@@ -344,23 +344,23 @@ class StubCorner:
 
 
 def test_frozen_deck_leaves_out_klu_and_senses_the_ring_node():
-    nodes = jitter.running_nodes((8, 0, 0)) + jitter.COMMON
+    nodes = jitter.running_nodes(pll.ONE_RING) + jitter.COMMON
     points = [{node: 0.1 * k for node in nodes} for k in range(3)]
-    deck = jitter.frozen_deck(StubCorner(), 0.75, 1, (8, 0, 0), points)
+    deck = jitter.frozen_deck(StubCorner(), 0.75, 1, pll.ONE_RING, points)
     assert "klu" not in deck.lower()
     assert deck.count("\nnoise v(sense) vcontrol ") == 3
     sensed = nodes.index(jitter.RING_NODE)
     assert f"\nvf{sensed} {jitter.RING_NODE} 0 dc" in deck
     assert f"\nhsense sense 0 vf{sensed} 1\n" in deck
     assert "vcontrol vctrl 0 dc 0.75 ac 1" in deck
-    # rings 2 and 3 are held by nodesets, ring 1 by its sources
-    assert "v(xpll.xvco.x2.ring0)=0" in deck and "v(xpll.xvco.x1.ring0)=" not in deck.split(".nodeset")[1]
+    # rings 2 and 3 are held high by nodesets, ring 1 by its sources
+    assert "v(xpll.xvco.x2.ring0)=1.8" in deck and "v(xpll.xvco.x1.ring0)=" not in deck.split(".nodeset")[1]
 
 
 def test_kick_deck_kicks_only_when_asked():
-    deck = jitter.kick_deck(StubCorner(), 0.75, 1, (4, 4, 4), [], 0.0, 30e-9, [jitter.RING_NODE], "probe.txt")
+    deck = jitter.kick_deck(StubCorner(), 0.75, 1, pll.THREE_RINGS, [], 0.0, 30e-9, [jitter.RING_NODE], "probe.txt")
     assert "ikick" not in deck
-    deck = jitter.kick_deck(StubCorner(), 0.75, 1, (4, 4, 4), [12e-9], 1e-15, 30e-9, [jitter.RING_NODE], "k.txt")
+    deck = jitter.kick_deck(StubCorner(), 0.75, 1, pll.THREE_RINGS, [12e-9], 1e-15, 30e-9, [jitter.RING_NODE], "k.txt")
     assert f"ikick 0 {jitter.RING_NODE} pwl(" in deck
     assert "v_en2_3 en2_3 0 dc 1.8" in deck
 

@@ -28,25 +28,36 @@ def test_divider_code_covers_every_ratio():
 
 
 def test_static_codes_bits():
-    levels = pll.static_codes(20, 5, 22, (8, 0, 0))
+    levels = pll.static_codes(20, 5, 22, (6, 1, 0), trim=11)
     assert [levels[f"n{k}"] for k in range(5)] == [0, 0, 1, 0, 1]
     assert [levels[f"gain{k}"] for k in range(5)] == [0, 1, 1, 0, 1]
     assert [levels[f"band{k}"] for k in range(3)] == [1, 0, 1]
     assert [levels[f"p{k}"] for k in range(3)] == [1, 0, 1]
-    assert levels["en1_1"] == 1 and levels["en1_2"] == 0
-    assert sum(levels[f"s1_{k}"] for k in range(8)) == 8
-    assert sum(levels[f"s2_{k}"] for k in range(8)) == 0
-    with pytest.raises(ValueError):
-        pll.static_codes(20, 0, 8, (9, 0, 0))
+    assert [levels[f"t{k}"] for k in range(5)] == [1, 1, 0, 1, 0]
+    assert levels["en1_1"] == levels["en2_1"] == levels["en1_2"] == 1 and levels["en1_3"] == 0
+    assert [levels[f"s1_{k}"] for k in range(3)] == [0, 1, 1]
+    assert [levels[f"s2_{k}"] for k in range(3)] == [1, 0, 0]
+    assert pll.static_codes(20, 0, 16, pll.ONE_RING)["t4"] == 1
+    for segments in ((8, 0, 0), (-1, 0, 0)):
+        with pytest.raises(ValueError):
+            pll.static_codes(20, 0, 8, segments)
+    for trim in (32, -1):
+        with pytest.raises(ValueError):
+            pll.static_codes(20, 0, 8, pll.ONE_RING, trim=trim)
+
+
+def test_every_ring_count_has_the_same_drive():
+    assert pll.drive(pll.ONE_RING) == pll.drive(pll.TWO_RINGS) == pll.drive(pll.THREE_RINGS) == 12
+    assert pll.drive((1, 0, 0)) == 4 and pll.drive((4, 0, 0)) == 6 and pll.drive((2, 2, 0)) == 4
 
 
 def test_static_codes_take_every_five_bit_gain():
-    assert [pll.static_codes(20, 0, 16, (8, 0, 0))[f"gain{k}"] for k in range(5)] == [0, 0, 0, 0, 1]
-    assert [pll.static_codes(20, 0, 9, (8, 0, 0))[f"gain{k}"] for k in range(5)] == [1, 0, 0, 1, 0]
-    assert all(pll.static_codes(20, 0, 31, (8, 0, 0))[f"gain{k}"] for k in range(5))
+    assert [pll.static_codes(20, 0, 16, pll.ONE_RING)[f"gain{k}"] for k in range(5)] == [0, 0, 0, 0, 1]
+    assert [pll.static_codes(20, 0, 9, pll.ONE_RING)[f"gain{k}"] for k in range(5)] == [1, 0, 0, 1, 0]
+    assert all(pll.static_codes(20, 0, 31, pll.ONE_RING)[f"gain{k}"] for k in range(5))
     for code in (32, -1):
         with pytest.raises(ValueError):
-            pll.static_codes(20, 0, code, (8, 0, 0))
+            pll.static_codes(20, 0, code, pll.ONE_RING)
 
 
 # -----------------------------------------------------------------------------
@@ -143,9 +154,10 @@ def test_drive_step_goes_from_one_ring_to_three():
     changes = pll.drive_step()
     rises = sorted(name for name, level in changes.items() if level)
     falls = sorted(name for name, level in changes.items() if not level)
-    assert rises == sorted([f"s2_{k}" for k in range(4)] + [f"s3_{k}" for k in range(4)])
-    assert falls == [f"s1_{k}" for k in range(4, 8)]
-    assert pll.drive_step((4, 4, 4), (8, 0, 0)) == {name: 1 - level for name, level in changes.items()}
+    assert rises == ["s2_0", "s3_0"]
+    assert falls == ["s1_1", "s1_2"]
+    assert pll.drive_step((1, 1, 1), (7, 0, 0)) == {name: 1 - level for name, level in changes.items()}
+    assert pll.drive_step(pll.ONE_RING, pll.TWO_RINGS) == {"s1_2": 0, "s2_2": 1}
 
 
 # -----------------------------------------------------------------------------
