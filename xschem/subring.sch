@@ -6,29 +6,39 @@ S {}
 E {}
 T {subring.sch   Eight-stage pseudo-differential sub-ring} 0 -360 0 0 0.7 0.7 {}
 T {Control} 340 -200 0 0 0.5 0.5 {}
+T {Stop hold} 2480 -200 0 0 0.5 0.5 {}
 T {Bias} 340 540 0 0 0.5 0.5 {}
-T {Auxiliary rails} 840 540 0 0 0.5 0.5 {}
-T {Stop hold} 1220 540 0 0 0.5 0.5 {}
-T {Ring stages} 2500 540 0 0 0.5 0.5 {}
-T {Drive eight headers and
-sixteen varactors} 1580 200 0 0 0.2 0.2 {}
-T {The starving gates are switched, not the sources. A shared
-source node would join ring nodes of different phase through
-the starving devices of an off ring.} 340 1190 0 0 0.2 0.2 {}
-T {pbias sits below a PMOS threshold,
-so it needs a full transmission gate.} 700 1060 0 0 0.2 0.2 {}
+T {Auxiliary rails} 1160 540 0 0 0.5 0.5 {}
+T {Trim DAC} 1480 540 0 0 0.5 0.5 {}
+T {Ring stages} 2800 540 0 0 0.5 0.5 {}
+T {Each drives sixteen switches
+and sixteen varactors} 1100 200 0 0 0.2 0.2 {}
+T {Stop acts only on an enabled ring. On an off ring
+it would fight the devices that hold its nodes high.} 2480 360 0 0 0.2 0.2 {}
+T {Same L as the stage footers, which
+carry eight times the diode current.} 340 800 0 0 0.2 0.2 {}
+T {1.8 pF. A joining ring connects about
+0.3 pF of footer gates to it.} 340 880 0 0 0.2 0.2 {}
+T {EN2 switches the footer gates between the diode
+of this ring and VSS. A joining ring therefore takes
+no charge from the bias of a running ring.} 340 960 0 0 0.2 0.2 {}
 T {Shared by all sixteen nodes
 for a small drop. The rail ripple
 repeats every T/16 and is the
-same for every phase.} 840 980 0 0 0.2 0.2 {}
-T {Overrides a starved stage.
-Only ring0 and ring8 are held.} 1220 980 0 0 0.2 0.2 {}
+same for every phase.} 1160 1000 0 0 0.2 0.2 {}
+T {The ladder is driven from trim_n. A higher code
+gives a lower vtrim, more varactor capacitance and
+a slower ring, as the calibration search expects.} 1480 1000 0 0 0.2 0.2 {}
+T {0.8 pF against the charge
+kicks of the varactors} 2560 790 0 0 0.2 0.2 {}
 T {Ring nodes keep the names ring0 to ring15 because
 benches set initial conditions on them. The auxiliary
 input of ring(m) is vc(m+5), since vc lags its ring
-node by about three stages.} 2500 1060 0 0 0.2 0.2 {}
-N 340 -60 1520 -60 {lab=VDD}
-N 340 320 1520 320 {lab=VSS}
+node by about three stages. Only stage 0 takes hold0.
+The hold gates of the other stages are tied to VSS
+to keep the same load on every node.} 2800 1100 0 0 0.2 0.2 {}
+N 340 -60 2840 -60 {lab=VDD}
+N 340 320 2840 320 {lab=VSS}
 N 420 -60 420 50 {lab=VDD}
 N 420 110 420 130 {lab=en1_n}
 N 420 190 420 320 {lab=VSS}
@@ -41,98 +51,122 @@ N 660 190 660 320 {lab=VSS}
 N 620 80 620 160 {lab=en2}
 N 580 120 620 120 {lab=en2}
 N 660 120 700 120 {lab=en2_n}
-N 900 -60 900 50 {lab=VDD}
-N 900 110 900 130 {lab=stop_n}
-N 900 190 900 320 {lab=VSS}
-N 860 80 860 160 {lab=stop}
-N 820 120 860 120 {lab=stop}
-N 900 120 940 120 {lab=stop_n}
-N 1520 -60 1520 50 {lab=VDD}
-N 1520 110 1520 130 {bus=true lab=seg7_n,seg6_n,seg5_n,seg4_n,seg3_n,seg2_n,seg1_n,seg0_n}
-N 1520 190 1520 320 {lab=VSS}
-N 1480 80 1480 160 {bus=true lab=seg7,seg6,seg5,seg4,seg3,seg2,seg1,seg0}
-N 1440 120 1480 120 {bus=true lab=seg7,seg6,seg5,seg4,seg3,seg2,seg1,seg0}
-N 1520 120 1560 120 {bus=true lab=seg7_n,seg6_n,seg5_n,seg4_n,seg3_n,seg2_n,seg1_n,seg0_n}
-N 380 760 480 760 {lab=nbias}
-N 480 730 480 760 {lab=nbias}
-N 480 640 480 670 {lab=nbias_ring}
-N 480 640 680 640 {lab=nbias_ring}
-N 680 640 760 640 {lab=nbias_ring}
-N 680 640 680 670 {lab=nbias_ring}
-N 680 730 680 780 {lab=VSS}
-N 480 990 480 1050 {lab=pbias}
-N 380 1020 480 1020 {lab=pbias}
-N 480 900 480 930 {lab=pbias_ring}
-N 480 900 620 900 {lab=pbias_ring}
-N 480 1110 480 1140 {lab=pbias_ring}
-N 480 1140 620 1140 {lab=pbias_ring}
-N 620 900 620 1140 {lab=pbias_ring}
-N 620 1020 680 1020 {lab=pbias_ring}
-N 680 1020 760 1020 {lab=pbias_ring}
-N 680 910 680 1020 {lab=pbias_ring}
-N 680 820 680 850 {lab=VDD}
-N 920 640 920 670 {lab=VDD}
-N 920 730 920 760 {lab=aux_head}
-N 920 840 920 870 {lab=aux_foot}
-N 920 930 920 960 {lab=VSS}
-N 1320 640 1320 670 {lab=VDD}
-N 1320 730 1320 760 {lab=ring8}
-N 1320 840 1320 870 {lab=ring0}
-N 1320 930 1320 960 {lab=VSS}
-N 2350 680 2550 680 {bus=true lab=ring14,ring13,ring12,ring11,ring10,ring9,ring8,ring7}
-N 2350 700 2550 700 {bus=true lab=ring6,ring5,ring4,ring3,ring2,ring1,ring0,ring15}
-N 2350 730 2550 730 {bus=true lab=vc12,vc11,vc10,vc9,vc8,vc7,vc6,vc5}
-N 2350 750 2550 750 {bus=true lab=vc4,vc3,vc2,vc1,vc0,vc15,vc14,vc13}
-N 2350 780 2550 780 {lab=nbias_ring}
-N 2350 800 2550 800 {lab=pbias_ring}
-N 2350 830 2550 830 {lab=aux_head}
-N 2350 850 2550 850 {lab=aux_foot}
-N 2350 880 2550 880 {bus=true lab=seg7,seg6,seg5,seg4,seg3,seg2,seg1,seg0}
-N 2350 900 2550 900 {bus=true lab=seg7_n,seg6_n,seg5_n,seg4_n,seg3_n,seg2_n,seg1_n,seg0_n}
-N 2350 920 2550 920 {bus=true lab=band2,band1,band0}
-N 2850 740 2950 740 {bus=true lab=ring7,ring6,ring5,ring4,ring3,ring2,ring1,ring0}
-N 2850 760 2950 760 {bus=true lab=ring15,ring14,ring13,ring12,ring11,ring10,ring9,ring8}
-N 2850 840 2950 840 {bus=true lab=vc7,vc6,vc5,vc4,vc3,vc2,vc1,vc0}
-N 2850 860 2950 860 {bus=true lab=vc15,vc14,vc13,vc12,vc11,vc10,vc9,vc8}
-N 2700 600 2700 640 {lab=VDD}
-N 2700 960 2700 1000 {lab=VSS}
-C {opin.sym} 3500 600 0 0 {name=p1 lab=vc0}
-C {opin.sym} 3500 630 0 0 {name=p2 lab=vc1}
-C {opin.sym} 3500 660 0 0 {name=p3 lab=vc2}
-C {opin.sym} 3500 690 0 0 {name=p4 lab=vc3}
-C {opin.sym} 3500 720 0 0 {name=p5 lab=vc4}
-C {opin.sym} 3500 750 0 0 {name=p6 lab=vc5}
-C {opin.sym} 3500 780 0 0 {name=p7 lab=vc6}
-C {opin.sym} 3500 810 0 0 {name=p8 lab=vc7}
-C {opin.sym} 3500 840 0 0 {name=p9 lab=vc8}
-C {opin.sym} 3500 870 0 0 {name=p10 lab=vc9}
-C {opin.sym} 3500 900 0 0 {name=p11 lab=vc10}
-C {opin.sym} 3500 930 0 0 {name=p12 lab=vc11}
-C {opin.sym} 3500 960 0 0 {name=p13 lab=vc12}
-C {opin.sym} 3500 990 0 0 {name=p14 lab=vc13}
-C {opin.sym} 3500 1020 0 0 {name=p15 lab=vc14}
-C {opin.sym} 3500 1050 0 0 {name=p16 lab=vc15}
-C {ipin.sym} 380 760 0 0 {name=p17 lab=nbias}
-C {ipin.sym} 380 1020 0 0 {name=p18 lab=pbias}
-C {ipin.sym} 100 0 0 0 {name=p19 lab=en1}
-C {ipin.sym} 100 30 0 0 {name=p20 lab=en2}
-C {ipin.sym} 100 60 0 0 {name=p21 lab=seg0}
-C {ipin.sym} 100 90 0 0 {name=p22 lab=seg1}
-C {ipin.sym} 100 120 0 0 {name=p23 lab=seg2}
-C {ipin.sym} 100 150 0 0 {name=p24 lab=seg3}
-C {ipin.sym} 100 180 0 0 {name=p25 lab=seg4}
-C {ipin.sym} 100 210 0 0 {name=p26 lab=seg5}
-C {ipin.sym} 100 240 0 0 {name=p27 lab=seg6}
-C {ipin.sym} 100 270 0 0 {name=p28 lab=seg7}
-C {ipin.sym} 100 300 0 0 {name=p29 lab=band0}
-C {ipin.sym} 100 330 0 0 {name=p30 lab=band1}
-C {ipin.sym} 100 360 0 0 {name=p31 lab=band2}
-C {ipin.sym} 100 390 0 0 {name=p32 lab=stop}
-C {iopin.sym} 60 440 0 0 {name=p33 lab=VDD}
-C {iopin.sym} 60 470 0 0 {name=p34 lab=VSS}
+N 1060 -60 1060 50 {lab=VDD}
+N 1060 110 1060 130 {bus=true lab=seg2_n,seg1_n,seg0_n}
+N 1060 190 1060 320 {lab=VSS}
+N 1020 80 1020 160 {bus=true lab=seg2,seg1,seg0}
+N 980 120 1020 120 {bus=true lab=seg2,seg1,seg0}
+N 1060 120 1100 120 {bus=true lab=seg2_n,seg1_n,seg0_n}
+N 1860 -60 1860 50 {lab=VDD}
+N 1860 110 1860 130 {bus=true lab=trim4_n,trim3_n,trim2_n,trim1_n,trim0_n}
+N 1860 190 1860 320 {lab=VSS}
+N 1820 80 1820 160 {bus=true lab=trim4,trim3,trim2,trim1,trim0}
+N 1780 120 1820 120 {bus=true lab=trim4,trim3,trim2,trim1,trim0}
+N 1860 120 1900 120 {bus=true lab=trim4_n,trim3_n,trim2_n,trim1_n,trim0_n}
+N 2560 -60 2560 50 {lab=VDD}
+N 2700 -60 2700 50 {lab=VDD}
+N 2520 80 2520 160 {lab=stop}
+N 2480 120 2520 120 {lab=stop}
+N 2560 110 2560 130 {lab=stop_nand}
+N 2700 110 2700 120 {lab=stop_nand}
+N 2560 120 2700 120 {lab=stop_nand}
+N 2700 120 2800 120 {lab=stop_nand}
+N 2560 190 2560 210 {lab=stop_mid}
+N 2560 200 2600 200 {lab=stop_mid}
+N 2560 270 2560 320 {lab=VSS}
+N 2840 -60 2840 50 {lab=VDD}
+N 2840 110 2840 130 {lab=hold0}
+N 2840 190 2840 320 {lab=VSS}
+N 2800 80 2800 160 {lab=stop_nand}
+N 2840 120 2880 120 {lab=hold0}
+N 380 640 840 640 {lab=ibias}
+N 480 640 480 670 {lab=ibias}
+N 440 660 480 660 {lab=ibias}
+N 440 660 440 700 {lab=ibias}
+N 480 730 480 760 {lab=VSS}
+N 620 640 620 670 {lab=ibias}
+N 620 730 620 760 {lab=VSS}
+N 840 640 840 670 {lab=ibias}
+N 840 730 840 780 {lab=nbias}
+N 840 780 1020 780 {lab=nbias}
+N 980 780 980 810 {lab=nbias}
+N 980 870 980 900 {lab=VSS}
+N 1260 640 1260 670 {lab=VDD}
+N 1260 730 1260 760 {lab=aux_head}
+N 1260 840 1260 870 {lab=aux_foot}
+N 1260 930 1260 960 {lab=VSS}
+N 1560 700 1700 700 {lab=ladder0}
+N 1760 700 1900 700 {lab=ladder1}
+N 1960 700 2100 700 {lab=ladder2}
+N 2160 700 2300 700 {lab=ladder3}
+N 2360 700 2560 700 {lab=vtrim}
+N 1600 700 1600 850 {lab=ladder0}
+N 1600 910 1600 940 {lab=trim0_n}
+N 1800 700 1800 850 {lab=ladder1}
+N 1800 910 1800 940 {lab=trim1_n}
+N 2000 700 2000 850 {lab=ladder2}
+N 2000 910 2000 940 {lab=trim2_n}
+N 2200 700 2200 850 {lab=ladder3}
+N 2200 910 2200 940 {lab=trim3_n}
+N 2400 700 2400 850 {lab=vtrim}
+N 2400 910 2400 940 {lab=trim4_n}
+N 2480 700 2480 730 {lab=vtrim}
+N 2480 790 2480 820 {lab=VSS}
+N 3250 650 3450 650 {bus=true lab=ring14,ring13,ring12,ring11,ring10,ring9,ring8,ring7}
+N 3250 670 3450 670 {bus=true lab=ring6,ring5,ring4,ring3,ring2,ring1,ring0,ring15}
+N 3250 700 3450 700 {bus=true lab=vc12,vc11,vc10,vc9,vc8,vc7,vc6,vc5}
+N 3250 720 3450 720 {bus=true lab=vc4,vc3,vc2,vc1,vc0,vc15,vc14,vc13}
+N 3250 750 3450 750 {lab=nbias}
+N 3250 780 3450 780 {lab=aux_head}
+N 3250 800 3450 800 {lab=aux_foot}
+N 3250 830 3450 830 {lab=en1}
+N 3250 850 3450 850 {bus=true lab=VSS,VSS,VSS,VSS,VSS,VSS,VSS,hold0}
+N 3250 880 3450 880 {bus=true lab=seg2,seg1,seg0}
+N 3250 900 3450 900 {bus=true lab=seg2_n,seg1_n,seg0_n}
+N 3250 920 3450 920 {bus=true lab=band2,band1,band0}
+N 3250 950 3450 950 {lab=vtrim}
+N 3750 740 3850 740 {bus=true lab=ring7,ring6,ring5,ring4,ring3,ring2,ring1,ring0}
+N 3750 760 3850 760 {bus=true lab=ring15,ring14,ring13,ring12,ring11,ring10,ring9,ring8}
+N 3750 840 3850 840 {bus=true lab=vc7,vc6,vc5,vc4,vc3,vc2,vc1,vc0}
+N 3750 860 3850 860 {bus=true lab=vc15,vc14,vc13,vc12,vc11,vc10,vc9,vc8}
+N 3600 570 3600 610 {lab=VDD}
+N 3600 990 3600 1030 {lab=VSS}
+C {opin.sym} 4650 600 0 0 {name=p1 lab=vc0}
+C {opin.sym} 4650 630 0 0 {name=p2 lab=vc1}
+C {opin.sym} 4650 660 0 0 {name=p3 lab=vc2}
+C {opin.sym} 4650 690 0 0 {name=p4 lab=vc3}
+C {opin.sym} 4650 720 0 0 {name=p5 lab=vc4}
+C {opin.sym} 4650 750 0 0 {name=p6 lab=vc5}
+C {opin.sym} 4650 780 0 0 {name=p7 lab=vc6}
+C {opin.sym} 4650 810 0 0 {name=p8 lab=vc7}
+C {opin.sym} 4650 840 0 0 {name=p9 lab=vc8}
+C {opin.sym} 4650 870 0 0 {name=p10 lab=vc9}
+C {opin.sym} 4650 900 0 0 {name=p11 lab=vc10}
+C {opin.sym} 4650 930 0 0 {name=p12 lab=vc11}
+C {opin.sym} 4650 960 0 0 {name=p13 lab=vc12}
+C {opin.sym} 4650 990 0 0 {name=p14 lab=vc13}
+C {opin.sym} 4650 1020 0 0 {name=p15 lab=vc14}
+C {opin.sym} 4650 1050 0 0 {name=p16 lab=vc15}
+C {ipin.sym} 380 640 0 0 {name=p17 lab=ibias}
+C {ipin.sym} 100 0 0 0 {name=p18 lab=en1}
+C {ipin.sym} 100 30 0 0 {name=p19 lab=en2}
+C {ipin.sym} 100 60 0 0 {name=p20 lab=seg0}
+C {ipin.sym} 100 90 0 0 {name=p21 lab=seg1}
+C {ipin.sym} 100 120 0 0 {name=p22 lab=seg2}
+C {ipin.sym} 100 150 0 0 {name=p23 lab=trim0}
+C {ipin.sym} 100 180 0 0 {name=p24 lab=trim1}
+C {ipin.sym} 100 210 0 0 {name=p25 lab=trim2}
+C {ipin.sym} 100 240 0 0 {name=p26 lab=trim3}
+C {ipin.sym} 100 270 0 0 {name=p27 lab=trim4}
+C {ipin.sym} 100 300 0 0 {name=p28 lab=band0}
+C {ipin.sym} 100 330 0 0 {name=p29 lab=band1}
+C {ipin.sym} 100 360 0 0 {name=p30 lab=band2}
+C {ipin.sym} 100 390 0 0 {name=p31 lab=stop}
+C {iopin.sym} 60 440 0 0 {name=p32 lab=VDD}
+C {iopin.sym} 60 470 0 0 {name=p33 lab=VSS}
 C {lab_pin.sym} 340 -60 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 340 320 0 0 {name=l2 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 160 0 0 {name=M1
+C {sky130_fd_pr/nfet_01v8.sym} 400 160 0 0 {name=MI1N
 W=0.42
 L=0.15
 nf=1 
@@ -146,7 +180,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 400 80 0 0 {name=M2
+C {sky130_fd_pr/pfet_01v8.sym} 400 80 0 0 {name=MI1P
 W=1
 L=0.15
 nf=1
@@ -164,7 +198,7 @@ C {lab_pin.sym} 340 120 0 0 {name=l3 sig_type=std_logic lab=en1}
 C {lab_pin.sym} 460 120 0 1 {name=l4 sig_type=std_logic lab=en1_n}
 C {lab_pin.sym} 420 80 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 160 0 1 {name=l6 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 640 160 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8.sym} 640 160 0 0 {name=MI2N
 W=0.42
 L=0.15
 nf=1 
@@ -178,7 +212,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 640 80 0 0 {name=M4
+C {sky130_fd_pr/pfet_01v8.sym} 640 80 0 0 {name=MI2P
 W=1
 L=0.15
 nf=1
@@ -196,39 +230,7 @@ C {lab_pin.sym} 580 120 0 0 {name=l7 sig_type=std_logic lab=en2}
 C {lab_pin.sym} 700 120 0 1 {name=l8 sig_type=std_logic lab=en2_n}
 C {lab_pin.sym} 660 80 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 660 160 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 880 160 0 0 {name=M5
-W=0.42
-L=0.15
-nf=1 
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 880 80 0 0 {name=M6
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 820 120 0 0 {name=l11 sig_type=std_logic lab=stop}
-C {lab_pin.sym} 940 120 0 1 {name=l12 sig_type=std_logic lab=stop_n}
-C {lab_pin.sym} 900 80 0 1 {name=l13 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 900 160 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 160 0 0 {name=M7[7:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1040 160 0 0 {name=MISN[2:0]
 W=1
 L=0.15
 nf=1 
@@ -242,7 +244,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 1500 80 0 0 {name=M8[7:0]
+C {sky130_fd_pr/pfet_01v8.sym} 1040 80 0 0 {name=MISP[2:0]
 W=2.5
 L=0.15
 nf=1
@@ -256,25 +258,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1440 120 0 0 {name=l15 sig_type=std_logic lab=seg7,seg6,seg5,seg4,seg3,seg2,seg1,seg0}
-C {lab_pin.sym} 1560 120 0 1 {name=l16 sig_type=std_logic lab=seg7_n,seg6_n,seg5_n,seg4_n,seg3_n,seg2_n,seg1_n,seg0_n}
-C {lab_pin.sym} 1520 80 0 1 {name=l17 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1520 160 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 460 700 0 0 {name=M9
-W=1
-L=0.15
-nf=1 
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 660 700 0 0 {name=M10
+C {lab_pin.sym} 980 120 0 0 {name=l11 sig_type=std_logic lab=seg2,seg1,seg0}
+C {lab_pin.sym} 1100 120 0 1 {name=l12 sig_type=std_logic lab=seg2_n,seg1_n,seg0_n}
+C {lab_pin.sym} 1060 80 0 1 {name=l13 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1060 160 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 160 0 0 {name=MITN[4:0]
 W=0.42
 L=0.15
 nf=1 
@@ -288,27 +276,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 440 700 0 0 {name=l19 sig_type=std_logic lab=en2}
-C {lab_pin.sym} 480 700 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 640 700 0 0 {name=l21 sig_type=std_logic lab=en2_n}
-C {lab_pin.sym} 680 700 0 1 {name=l22 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 680 780 0 1 {name=l23 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 760 640 0 1 {name=l24 sig_type=std_logic lab=nbias_ring}
-C {sky130_fd_pr/nfet_01v8.sym} 460 960 0 0 {name=M11
-W=1
-L=0.15
-nf=1 
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 460 1080 0 0 {name=M12
+C {sky130_fd_pr/pfet_01v8.sym} 1840 80 0 0 {name=MITP[4:0]
 W=1
 L=0.15
 nf=1
@@ -322,8 +290,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 660 880 0 0 {name=M13
-W=0.42
+C {lab_pin.sym} 1780 120 0 0 {name=l15 sig_type=std_logic lab=trim4,trim3,trim2,trim1,trim0}
+C {lab_pin.sym} 1900 120 0 1 {name=l16 sig_type=std_logic lab=trim4_n,trim3_n,trim2_n,trim1_n,trim0_n}
+C {lab_pin.sym} 1860 80 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1860 160 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2540 80 0 0 {name=MSPS
+W=1
 L=0.15
 nf=1
 mult=1
@@ -336,16 +308,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 440 960 0 0 {name=l25 sig_type=std_logic lab=en2}
-C {lab_pin.sym} 480 960 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440 1080 0 0 {name=l27 sig_type=std_logic lab=en2_n}
-C {lab_pin.sym} 480 1080 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 640 880 0 0 {name=l29 sig_type=std_logic lab=en2}
-C {lab_pin.sym} 680 880 0 1 {name=l30 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 680 820 0 1 {name=l31 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 760 1020 0 1 {name=l32 sig_type=std_logic lab=pbias_ring}
-C {sky130_fd_pr/pfet_01v8.sym} 900 700 0 0 {name=M16
-W=8
+C {sky130_fd_pr/pfet_01v8.sym} 2680 80 0 0 {name=MSPE
+W=1
 L=0.15
 nf=1
 mult=1
@@ -358,43 +322,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=M17
-W=4
-L=0.15
-nf=1 
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 920 640 0 1 {name=l33 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 880 700 0 0 {name=l34 sig_type=std_logic lab=en1_n}
-C {lab_pin.sym} 920 700 0 1 {name=l35 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 920 760 0 1 {name=l36 sig_type=std_logic lab=aux_head}
-C {lab_pin.sym} 920 840 0 1 {name=l37 sig_type=std_logic lab=aux_foot}
-C {lab_pin.sym} 880 900 0 0 {name=l38 sig_type=std_logic lab=en1}
-C {lab_pin.sym} 920 900 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 960 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 700 0 0 {name=M15
-W=2
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 900 0 0 {name=M14
+C {sky130_fd_pr/nfet_01v8.sym} 2540 160 0 0 {name=MSNS
 W=0.84
 L=0.15
 nf=1 
@@ -408,29 +336,238 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 640 0 1 {name=l41 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280 700 0 0 {name=l42 sig_type=std_logic lab=stop_n}
-C {lab_pin.sym} 1320 700 0 1 {name=l43 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1320 760 0 1 {name=l44 sig_type=std_logic lab=ring8}
-C {lab_pin.sym} 1320 840 0 1 {name=l45 sig_type=std_logic lab=ring0}
-C {lab_pin.sym} 1280 900 0 0 {name=l46 sig_type=std_logic lab=stop}
-C {lab_pin.sym} 1320 900 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 960 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {xschem/subring_stage.sym} 2700 800 0 0 {name=x[7:0]}
-C {lab_pin.sym} 2350 680 0 0 {name=l49 sig_type=std_logic lab=ring14,ring13,ring12,ring11,ring10,ring9,ring8,ring7}
-C {lab_pin.sym} 2350 700 0 0 {name=l50 sig_type=std_logic lab=ring6,ring5,ring4,ring3,ring2,ring1,ring0,ring15}
-C {lab_pin.sym} 2350 730 0 0 {name=l51 sig_type=std_logic lab=vc12,vc11,vc10,vc9,vc8,vc7,vc6,vc5}
-C {lab_pin.sym} 2350 750 0 0 {name=l52 sig_type=std_logic lab=vc4,vc3,vc2,vc1,vc0,vc15,vc14,vc13}
-C {lab_pin.sym} 2350 780 0 0 {name=l53 sig_type=std_logic lab=nbias_ring}
-C {lab_pin.sym} 2350 800 0 0 {name=l54 sig_type=std_logic lab=pbias_ring}
-C {lab_pin.sym} 2350 830 0 0 {name=l55 sig_type=std_logic lab=aux_head}
-C {lab_pin.sym} 2350 850 0 0 {name=l56 sig_type=std_logic lab=aux_foot}
-C {lab_pin.sym} 2350 880 0 0 {name=l57 sig_type=std_logic lab=seg7,seg6,seg5,seg4,seg3,seg2,seg1,seg0}
-C {lab_pin.sym} 2350 900 0 0 {name=l58 sig_type=std_logic lab=seg7_n,seg6_n,seg5_n,seg4_n,seg3_n,seg2_n,seg1_n,seg0_n}
-C {lab_pin.sym} 2350 920 0 0 {name=l59 sig_type=std_logic lab=band2,band1,band0}
-C {lab_pin.sym} 2950 740 0 1 {name=l60 sig_type=std_logic lab=ring7,ring6,ring5,ring4,ring3,ring2,ring1,ring0}
-C {lab_pin.sym} 2950 760 0 1 {name=l61 sig_type=std_logic lab=ring15,ring14,ring13,ring12,ring11,ring10,ring9,ring8}
-C {lab_pin.sym} 2950 840 0 1 {name=l62 sig_type=std_logic lab=vc7,vc6,vc5,vc4,vc3,vc2,vc1,vc0}
-C {lab_pin.sym} 2950 860 0 1 {name=l63 sig_type=std_logic lab=vc15,vc14,vc13,vc12,vc11,vc10,vc9,vc8}
-C {lab_pin.sym} 2700 600 0 0 {name=l64 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2700 1000 0 0 {name=l65 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 240 0 0 {name=MSNE
+W=0.84
+L=0.15
+nf=1 
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2480 120 0 0 {name=l19 sig_type=std_logic lab=stop}
+C {lab_pin.sym} 2660 80 0 0 {name=l20 sig_type=std_logic lab=en1}
+C {lab_pin.sym} 2520 240 0 0 {name=l21 sig_type=std_logic lab=en1}
+C {lab_pin.sym} 2560 80 0 1 {name=l22 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2700 80 0 1 {name=l23 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2560 160 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2560 240 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2780 120 0 0 {name=l26 sig_type=std_logic lab=stop_nand}
+C {lab_pin.sym} 2600 200 0 1 {name=l27 sig_type=std_logic lab=stop_mid}
+C {sky130_fd_pr/nfet_01v8.sym} 2820 160 0 0 {name=MHN
+W=0.42
+L=0.15
+nf=1 
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 2820 80 0 0 {name=MHP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2880 120 0 1 {name=l28 sig_type=std_logic lab=hold0}
+C {lab_pin.sym} 2840 80 0 1 {name=l29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2840 160 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 700 0 0 {name=MDIODE
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 480 700 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 760 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 700 0 0 {name=CDEC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 620 760 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 820 700 2 1 {name=MEN2
+W=4
+L=0.15
+nf=1 
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 800 700 0 0 {name=l34 sig_type=std_logic lab=en2}
+C {lab_pin.sym} 840 700 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 960 840 0 0 {name=MOFF
+W=1
+L=0.15
+nf=1 
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 940 840 0 0 {name=l36 sig_type=std_logic lab=en2_n}
+C {lab_pin.sym} 980 840 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 900 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 780 0 1 {name=l39 sig_type=std_logic lab=nbias}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 700 0 0 {name=MAH
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 900 0 0 {name=MAF
+W=2
+L=0.15
+nf=1 
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 640 0 1 {name=l40 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 700 0 0 {name=l41 sig_type=std_logic lab=en1_n}
+C {lab_pin.sym} 1260 700 0 1 {name=l42 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1260 760 0 1 {name=l43 sig_type=std_logic lab=aux_head}
+C {lab_pin.sym} 1260 840 0 1 {name=l44 sig_type=std_logic lab=aux_foot}
+C {lab_pin.sym} 1220 900 0 0 {name=l45 sig_type=std_logic lab=en1}
+C {lab_pin.sym} 1260 900 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1260 960 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1530 700 1 0 {name=RT
+L=40
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1500 700 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1530 680 3 0 {name=l49 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1660 700 0 0 {name=l50 sig_type=std_logic lab=ladder0}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 880 0 0 {name=RL0
+L=40
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1580 880 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1600 940 0 0 {name=l52 sig_type=std_logic lab=trim0_n}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1730 700 1 0 {name=RS0
+L=20
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1730 680 3 0 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1860 700 0 0 {name=l54 sig_type=std_logic lab=ladder1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 880 0 0 {name=RL1
+L=40
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1780 880 0 0 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1800 940 0 0 {name=l56 sig_type=std_logic lab=trim1_n}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1930 700 1 0 {name=RS1
+L=20
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1930 680 3 0 {name=l57 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2060 700 0 0 {name=l58 sig_type=std_logic lab=ladder2}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 880 0 0 {name=RL2
+L=40
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1980 880 0 0 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2000 940 0 0 {name=l60 sig_type=std_logic lab=trim2_n}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2130 700 1 0 {name=RS2
+L=20
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2130 680 3 0 {name=l61 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2260 700 0 0 {name=l62 sig_type=std_logic lab=ladder3}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2200 880 0 0 {name=RL3
+L=40
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2180 880 0 0 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2200 940 0 0 {name=l64 sig_type=std_logic lab=trim3_n}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2330 700 1 0 {name=RS3
+L=20
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2330 680 3 0 {name=l65 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 880 0 0 {name=RL4
+L=40
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2380 880 0 0 {name=l66 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2400 940 0 0 {name=l67 sig_type=std_logic lab=trim4_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2480 760 0 0 {name=CT model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2480 820 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2560 700 0 1 {name=l69 sig_type=std_logic lab=vtrim}
+C {xschem/subring_stage.sym} 3600 800 0 0 {name=x[7:0]}
+C {lab_pin.sym} 3250 650 0 0 {name=l70 sig_type=std_logic lab=ring14,ring13,ring12,ring11,ring10,ring9,ring8,ring7}
+C {lab_pin.sym} 3250 670 0 0 {name=l71 sig_type=std_logic lab=ring6,ring5,ring4,ring3,ring2,ring1,ring0,ring15}
+C {lab_pin.sym} 3250 700 0 0 {name=l72 sig_type=std_logic lab=vc12,vc11,vc10,vc9,vc8,vc7,vc6,vc5}
+C {lab_pin.sym} 3250 720 0 0 {name=l73 sig_type=std_logic lab=vc4,vc3,vc2,vc1,vc0,vc15,vc14,vc13}
+C {lab_pin.sym} 3250 750 0 0 {name=l74 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 3250 780 0 0 {name=l75 sig_type=std_logic lab=aux_head}
+C {lab_pin.sym} 3250 800 0 0 {name=l76 sig_type=std_logic lab=aux_foot}
+C {lab_pin.sym} 3250 830 0 0 {name=l77 sig_type=std_logic lab=en1}
+C {lab_pin.sym} 3250 850 0 0 {name=l78 sig_type=std_logic lab=VSS,VSS,VSS,VSS,VSS,VSS,VSS,hold0}
+C {lab_pin.sym} 3250 880 0 0 {name=l79 sig_type=std_logic lab=seg2,seg1,seg0}
+C {lab_pin.sym} 3250 900 0 0 {name=l80 sig_type=std_logic lab=seg2_n,seg1_n,seg0_n}
+C {lab_pin.sym} 3250 920 0 0 {name=l81 sig_type=std_logic lab=band2,band1,band0}
+C {lab_pin.sym} 3250 950 0 0 {name=l82 sig_type=std_logic lab=vtrim}
+C {lab_pin.sym} 3850 740 0 1 {name=l83 sig_type=std_logic lab=ring7,ring6,ring5,ring4,ring3,ring2,ring1,ring0}
+C {lab_pin.sym} 3850 760 0 1 {name=l84 sig_type=std_logic lab=ring15,ring14,ring13,ring12,ring11,ring10,ring9,ring8}
+C {lab_pin.sym} 3850 840 0 1 {name=l85 sig_type=std_logic lab=vc7,vc6,vc5,vc4,vc3,vc2,vc1,vc0}
+C {lab_pin.sym} 3850 860 0 1 {name=l86 sig_type=std_logic lab=vc15,vc14,vc13,vc12,vc11,vc10,vc9,vc8}
+C {lab_pin.sym} 3600 570 0 0 {name=l87 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3600 1030 0 0 {name=l88 sig_type=std_logic lab=VSS}
