@@ -6,7 +6,7 @@
 import sys
 
 from caudal import measure, pll, spice
-from caudal.bands import coverage
+from caudal.bands import coverage, interpolate
 
 PATTERNS = {"1ring": pll.ONE_RING, "2ring": pll.TWO_RINGS, "3ring": pll.THREE_RINGS}
 BANDS = range(8)
@@ -76,14 +76,6 @@ def main():
     # mean step of one code over the steepest span between measured codes, not every code
     figure("trim_lsb_pct", 100 * steepest)
     figure("cpu_minutes", spice.cpu_minutes())
-
-
-def interpolate(codes, found, code):
-    """Frequency at a trim code, linear between the measured codes."""
-    for (c0, f0), (c1, f1) in zip(zip(codes, found), zip(codes[1:], found[1:])):
-        if c0 <= code <= c1:
-            return f0 + (f1 - f0) * (code - c0) / (c1 - c0)
-    raise measure.MeasureError(f"trim code {code} lies outside {codes[0]} to {codes[-1]}")
 
 
 if __name__ == "__main__":

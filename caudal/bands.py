@@ -56,3 +56,11 @@ def order_errors(seen):
     if missing:
         raise MeasureError(f"no reading for band codes {missing}")
     return [(faster, slower) for faster, slower in ORDER_PAIRS if not seen[faster] > seen[slower]]
+
+
+def interpolate(codes, found, code):
+    """Frequency at a trim code, linear between the measured codes."""
+    for (c0, f0), (c1, f1) in zip(zip(codes, found), zip(codes[1:], found[1:])):
+        if c0 <= code <= c1:
+            return f0 + (f1 - f0) * (code - c0) / (c1 - c0)
+    raise MeasureError(f"trim code {code} lies outside {codes[0]} to {codes[-1]}")

@@ -79,12 +79,12 @@ def drive(segments):
 def ring_held(vdd, segments=None):
     """Initial conditions of the held rings.
 
-    A running ring held by stop sits in its static state, even nodes low and odd nodes high;
+    Stop cuts a running ring's footers and pulls its node 0 low, so every other node sits high;
     an off ring is held high by its own hold devices. Without these the operating point
     fails at ff_cold.
     """
     segments = segments or (1, 1, 1)
-    values = [f"v(xpll.xvco.x{ring}.ring{k})={0 if code and k % 2 == 0 else vdd:g}"
+    values = [f"v(xpll.xvco.x{ring}.ring{k})={0 if code and k == 0 else vdd:g}"
               for ring, code in enumerate(segments, 1) for k in range(16)]
     return ".ic " + " ".join(values)
 
@@ -146,7 +146,7 @@ def ring_points(corner, points, folder, name="ring", stop_time=30e-9, minutes=60
 
 
 # Stepped sweeps: one transient per sweep, a code held for DWELL and read after SETTLE
-DWELL = 10e-9
+DWELL = 15e-9
 SETTLE = 3e-9
 
 

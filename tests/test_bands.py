@@ -4,7 +4,7 @@
 
 import pytest
 
-from caudal.bands import coverage, order_errors, pick_band
+from caudal.bands import coverage, interpolate, order_errors, pick_band
 from caudal.measure import MeasureError
 
 LOW, HIGH = 0.5, 1.3
@@ -103,3 +103,14 @@ def test_equal_readings_are_not_in_order():
 def test_missing_code_fails():
     with pytest.raises(MeasureError):
         order_errors({0: 7e8, 1: 6e8, 2: 5e8, 4: 4e8})
+
+
+def test_interpolate_between_measured_trim_codes():
+    codes, found = (0, 8, 16, 24, 31), (640e6, 636e6, 634e6, 633e6, 632.3e6)
+    assert interpolate(codes, found, 8) == pytest.approx(636e6)
+    assert interpolate(codes, found, 4) == pytest.approx(638e6)
+    assert interpolate(codes, found, 20) == pytest.approx(633.5e6)
+    assert interpolate(codes, found, 31) == pytest.approx(632.3e6)
+    for code in (-1, 32):
+        with pytest.raises(MeasureError):
+            interpolate(codes, found, code)

@@ -250,3 +250,53 @@ def test_lock_point_refuses_bad_points():
         lock_point([0.7], [620e6])
     with pytest.raises(MeasureError):
         lock_point([0.7, 0.8], [620e6, float("nan")])
+
+
+# -----------------------------------------------------------------------------
+# Stepped sweeps
+# -----------------------------------------------------------------------------
+
+class SweepCorner:
+    vdd = 1.8
+
+    def includes(self, *levels):
+        return "* includes"
+
+
+def source_line(deck, name):
+    return next(line for line in deck.splitlines() if line.startswith(f"v_{name} "))
+
+
+def test_sweep_steps_each_band_bit_at_its_own_edges():
+    deck, windows = pll.sweep_deck(SweepCorner(), 0.9, pll.ONE_RING, [("band", code) for code in (0, 1, 2, 4)])
+    first = pll.STOP_RELEASE + pll.RING_SETTLE - pll.SETTLE
+    assert windows[0] == pytest.approx((pll.STOP_RELEASE + pll.RING_SETTLE, first + pll.DWELL))
+    assert windows[3][1] == pytest.approx(first + 4 * pll.DWELL)
+    assert all(stop - start == pytest.approx(pll.DWELL - pll.SETTLE) for start, stop in windows)
+    # bit 0 rises at the second step and falls at the third; bit 2 rises at the fourth only
+    band0 = [float(value) for value in source_line(deck, "band0").split("(")[1].rstrip(")").split()]
+    times, levels = band0[0::2], band0[1::2]
+    assert levels[0] == 0 and max(levels) == pytest.approx(1.8)
+    assert times[1] == pytest.approx(first + pll.DWELL) and times[3] == pytest.approx(first + 2 * pll.DWELL)
+    band2 = source_line(deck, "band2")
+    assert f"{first + 3 * pll.DWELL:.6g} 0" in band2 and f"{first + pll.DWELL:.6g}" not in band2
+    # the trim holds its middle code and the tran covers every window
+    assert source_line(deck, "t4").endswith("dc 1.8") and source_line(deck, "t0").endswith("dc 0")
+    assert f"tran {pll.MAX_STEP:g} {first + 4 * pll.DWELL:.6g}" in deck
+
+
+def test_sweep_steps_the_trim_and_refuses_mixed_kinds():
+    deck, _ = pll.sweep_deck(SweepCorner(), 0.9, pll.THREE_RINGS, [("trim", 31), ("trim", 16)], band=3)
+    assert "pwl(0 1.8" in source_line(deck, "t0") and "pwl(0 1.8" in source_line(deck, "t4")
+    assert source_line(deck, "band0").endswith("dc 1.8") and source_line(deck, "band2").endswith("dc 0")
+    with pytest.raises(ValueError):
+        pll.sweep_deck(SweepCorner(), 0.9, pll.ONE_RING, [("band", 0), ("trim", 3)])
+    with pytest.raises(ValueError):
+        pll.sweep_deck(SweepCorner(), 0.9, pll.ONE_RING, [("gain", 3)])
+
+
+def test_held_rings_start_in_their_static_state():
+    held = pll.ring_held(1.8, pll.ONE_RING)
+    assert "v(xpll.xvco.x1.ring0)=0 " in held and "v(xpll.xvco.x1.ring1)=1.8" in held
+    assert "v(xpll.xvco.x1.ring2)=1.8" in held and "v(xpll.xvco.x2.ring0)=1.8" in held
+    assert "v(xpll.xvco.x3.ring0)=0 " in pll.ring_held(1.8, pll.THREE_RINGS)

@@ -21,7 +21,9 @@ T {1.8 pF. A joining ring connects about
 0.3 pF of footer gates to it.} 340 880 0 0 0.2 0.2 {}
 T {EN2 switches the footer gates between the diode
 of this ring and VSS. A joining ring therefore takes
-no charge from the bias of a running ring.} 340 960 0 0 0.2 0.2 {}
+no charge from the bias of a running ring. Stop also
+cuts the footers, since the ring0 hold alone cannot
+beat the unstarved pull-ups.} 340 960 0 0 0.2 0.2 {}
 T {Shared by all sixteen nodes
 for a small drop. The rail ripple
 repeats every T/16 and is the
@@ -29,8 +31,9 @@ same for every phase.} 1160 1000 0 0 0.2 0.2 {}
 T {The ladder is driven from trim_n. A higher code
 gives a lower vtrim, more varactor capacitance and
 a slower ring, as the calibration search expects.} 1480 1000 0 0 0.2 0.2 {}
-T {0.8 pF against the charge
-kicks of the varactors} 2560 790 0 0 0.2 0.2 {}
+T {0.2 pF against the varactors' charge
+kicks. With about 11 k of ladder it settles
+in a few ns after a trim step.} 2560 790 0 0 0.2 0.2 {}
 T {Ring nodes keep the names ring0 to ring15 because
 benches set initial conditions on them. The auxiliary
 input of ring(m) is vc(m+5), since vc lags its ring
@@ -87,10 +90,13 @@ N 480 730 480 760 {lab=VSS}
 N 620 640 620 670 {lab=ibias}
 N 620 730 620 760 {lab=VSS}
 N 840 640 840 670 {lab=ibias}
-N 840 730 840 780 {lab=nbias}
-N 840 780 1020 780 {lab=nbias}
-N 980 780 980 810 {lab=nbias}
-N 980 870 980 900 {lab=VSS}
+N 840 730 840 770 {lab=run_mid}
+N 840 830 840 860 {lab=nbias}
+N 840 860 1160 860 {lab=nbias}
+N 980 860 980 890 {lab=nbias}
+N 980 950 980 980 {lab=VSS}
+N 1120 860 1120 890 {lab=nbias}
+N 1120 950 1120 980 {lab=VSS}
 N 1260 640 1260 670 {lab=VDD}
 N 1260 730 1260 760 {lab=aux_head}
 N 1260 840 1260 870 {lab=aux_foot}
@@ -424,7 +430,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 800 700 0 0 {name=l34 sig_type=std_logic lab=en2}
 C {lab_pin.sym} 840 700 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 960 840 0 0 {name=MOFF
+C {sky130_fd_pr/nfet_01v8.sym} 960 920 0 0 {name=MOFF
 W=1
 L=0.15
 nf=1 
@@ -438,10 +444,43 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 940 840 0 0 {name=l36 sig_type=std_logic lab=en2_n}
-C {lab_pin.sym} 980 840 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 900 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 780 0 1 {name=l39 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 940 920 0 0 {name=l36 sig_type=std_logic lab=en2_n}
+C {lab_pin.sym} 980 920 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 980 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1160 860 0 1 {name=l39 sig_type=std_logic lab=nbias}
+C {sky130_fd_pr/nfet_01v8.sym} 820 800 2 1 {name=MRUN
+W=4
+L=0.15
+nf=1 
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 800 800 0 0 {name=l94 sig_type=std_logic lab=stop_nand}
+C {lab_pin.sym} 840 800 0 1 {name=l95 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 920 0 0 {name=MSTOP
+W=1
+L=0.15
+nf=1 
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1080 920 0 0 {name=l96 sig_type=std_logic lab=hold0}
+C {lab_pin.sym} 1120 920 0 1 {name=l97 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 980 0 1 {name=l98 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 700 0 0 {name=MAH
 W=4
 L=0.15
@@ -479,7 +518,7 @@ C {lab_pin.sym} 1220 900 0 0 {name=l45 sig_type=std_logic lab=en1}
 C {lab_pin.sym} 1260 900 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1260 960 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1530 700 1 0 {name=RT
-L=40
+L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -487,68 +526,68 @@ C {lab_pin.sym} 1500 700 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1530 680 3 0 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1660 700 0 0 {name=l50 sig_type=std_logic lab=ladder0}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1600 880 0 0 {name=RL0
-L=40
+L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1580 880 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1600 940 0 0 {name=l52 sig_type=std_logic lab=trim0_n}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1730 700 1 0 {name=RS0
-L=20
+L=10
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1730 680 3 0 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1860 700 0 0 {name=l54 sig_type=std_logic lab=ladder1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1800 880 0 0 {name=RL1
-L=40
+L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1780 880 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1800 940 0 0 {name=l56 sig_type=std_logic lab=trim1_n}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1930 700 1 0 {name=RS1
-L=20
+L=10
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1930 680 3 0 {name=l57 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 2060 700 0 0 {name=l58 sig_type=std_logic lab=ladder2}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2000 880 0 0 {name=RL2
-L=40
+L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1980 880 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2000 940 0 0 {name=l60 sig_type=std_logic lab=trim2_n}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2130 700 1 0 {name=RS2
-L=20
+L=10
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2130 680 3 0 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 2260 700 0 0 {name=l62 sig_type=std_logic lab=ladder3}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2200 880 0 0 {name=RL3
-L=40
+L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2180 880 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2200 940 0 0 {name=l64 sig_type=std_logic lab=trim3_n}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2330 700 1 0 {name=RS3
-L=20
+L=10
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2330 680 3 0 {name=l65 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2400 880 0 0 {name=RL4
-L=40
+L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2380 880 0 0 {name=l66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2400 940 0 0 {name=l67 sig_type=std_logic lab=trim4_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2480 760 0 0 {name=CT model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2480 760 0 0 {name=CT model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2480 820 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2560 700 0 1 {name=l69 sig_type=std_logic lab=vtrim}
 C {xschem/subring_stage.sym} 3600 800 0 0 {name=x[7:0]}
