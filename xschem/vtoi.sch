@@ -7,26 +7,20 @@ E {}
 T {vtoi.sch   Control voltage to ring starving bias} 40 400 0 0 0.6 0.6 {}
 T {Bias current load} 60 -320 0 0 0.4 0.4 {}
 T {Degenerated input and floor} 340 -320 0 0 0.4 0.4 {}
-T {Starving bias outputs} 620 -320 0 0 0.4 0.4 {}
-T {Decoupling} 880 -320 0 0 0.4 0.4 {}
+T {Ring currents} 620 -320 0 0 0.4 0.4 {}
 T {long diode keeps the bias
 cell's mirror in saturation} 60 180 0 0 0.2 0.2 {}
 T {low threshold and small
 overdrive for headroom at 1.3 V} 280 80 0 0 0.2 0.2 {}
-T {slope, starving current 0.6 to
-1.4 of centre over the control range} 250 200 0 0 0.2 0.2 {}
+T {slope, ring current about 90 to
+430 uA from 0.5 to 1.3 V at tt} 250 200 0 0 0.2 0.2 {}
 T {floor current keeps
 the ring at 0.5 V} 575 -45 0 0 0.2 0.2 {}
 T {wide diode leaves drain
 headroom for the input} 300 -70 0 0 0.2 0.2 {}
-T {copies the input current once} 660 -180 0 0 0.2 0.2 {}
-T {diode mirrored by the
-ring's starving NMOS} 540 200 0 0 0.2 0.2 {}
-T {copies the current once more} 840 170 0 0 0.2 0.2 {}
-T {sets ring PMOS current
-equal to NMOS} 840 -30 0 0 0.2 0.2 {}
-T {14 pF} 930 -120 0 0 0.2 0.2 {}
-T {14 pF} 750 255 0 0 0.2 0.2 {}
+T {one output a ring, ratio 7, same
+length as the input diode; each ring
+carries its own diode and decoupling} 670 -190 0 0 0.2 0.2 {}
 N 60 40 180 40 {lab=ibias}
 N 180 40 220 40 {lab=ibias}
 N 180 40 180 120 {lab=ibias}
@@ -44,46 +38,23 @@ N 440 0 440 30 {lab=input}
 N 440 0 560 0 {lab=input}
 N 560 0 560 30 {lab=input}
 N 440 90 440 120 {lab=source}
-N 640 -90 640 0 {lab=nbias}
-N 640 0 640 60 {lab=nbias}
-N 640 60 640 90 {lab=nbias}
-N 640 60 730 60 {lab=nbias}
-N 730 60 730 120 {lab=nbias}
-N 680 120 730 120 {lab=nbias}
-N 730 120 780 120 {lab=nbias}
-N 730 120 730 180 {lab=nbias}
-N 780 -120 780 -60 {lab=pbias}
-N 780 -60 820 -60 {lab=pbias}
-N 820 -90 820 -60 {lab=pbias}
-N 820 -60 820 90 {lab=pbias}
-N 820 -60 900 -60 {lab=pbias}
-N 900 -60 1040 -60 {lab=pbias}
+N 640 -90 640 0 {lab=ibias_n2,ibias_n1,ibias_n0 bus=true}
+N 640 0 820 0 {lab=ibias_n2,ibias_n1,ibias_n0 bus=true}
 N 60 -220 440 -220 {lab=VDD}
 N 440 -220 640 -220 {lab=VDD}
-N 640 -220 820 -220 {lab=VDD}
-N 820 -220 900 -220 {lab=VDD}
 N 440 -150 440 -220 {lab=VDD}
 N 640 -150 640 -220 {lab=VDD}
-N 820 -150 820 -220 {lab=VDD}
-N 900 -120 900 -220 {lab=VDD}
 N 60 300 220 300 {lab=VSS}
 N 220 300 440 300 {lab=VSS}
 N 440 300 560 300 {lab=VSS}
-N 560 300 640 300 {lab=VSS}
-N 640 300 730 300 {lab=VSS}
-N 730 300 820 300 {lab=VSS}
 N 220 150 220 300 {lab=VSS}
 N 440 180 440 300 {lab=VSS}
 N 560 90 560 300 {lab=VSS}
-N 640 150 640 300 {lab=VSS}
-N 730 240 730 300 {lab=VSS}
-N 820 150 820 300 {lab=VSS}
 C {ipin.sym} 60 -20 0 0 {name=p1 lab=vctrl}
 C {ipin.sym} 60 40 0 0 {name=p2 lab=ibias}
-C {opin.sym} 1040 60 0 0 {name=p3 lab=nbias}
-C {opin.sym} 1040 -60 0 0 {name=p4 lab=pbias}
-C {iopin.sym} 60 -220 0 1 {name=p5 lab=VDD}
-C {iopin.sym} 60 300 0 1 {name=p6 lab=VSS}
+C {opin.sym} 820 0 0 0 {name=p3 lab=ibias_n2,ibias_n1,ibias_n0}
+C {iopin.sym} 60 -220 0 1 {name=p4 lab=VDD}
+C {iopin.sym} 60 300 0 1 {name=p5 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 120 0 0 {name=M1
 W=2
 L=1
@@ -127,17 +98,17 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_0p69.sym} 440 150 0 0 {name=R1
-L=30
+L=18
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p69.sym} 560 60 0 0 {name=R2
-L=80
+L=160
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 620 -120 0 0 {name=M4
-W=8
+C {sky130_fd_pr/pfet_01v8.sym} 620 -120 0 0 {name=M4[2:0]
+W=56
 L=0.3
 nf=1
 mult=1
@@ -150,57 +121,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 660 120 0 1 {name=M5
-W=1.5
-L=0.3
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 800 120 0 0 {name=M6
-W=1.5
-L=0.3
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -120 0 0 {name=M7
-W=4.5
-L=0.3
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 730 210 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -90 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
-C {lab_pin.sym} 640 0 0 1 {name=l10 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 220 120 0 1 {name=l1 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 -120 0 0 {name=l2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 440 60 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 150 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 60 0 0 {name=l5 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 -120 0 1 {name=l6 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 640 120 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 120 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 -120 0 1 {name=l9 sig_type=std_logic lab=VDD}
