@@ -26,31 +26,42 @@ XRF      vctrl vset VSS sky130_fd_pr__res_high_po_0p69 L=16 mult=1
 * -----------------------------------------------------------------------------
 * Ring enable and stop through kit inverters
 * -----------------------------------------------------------------------------
-* The operating point is solved with the rings held off; en2 rises at 0.3 ns, stop falls at 2 ns
-Ven2      en2_in 0 PWL(0 {vdd} 0.3n {vdd} 0.35n 0)
+* The operating point is solved with the bias on while stop and the initial
+* conditions hold the ring (nodes 0 to 7 low, 8 to 15 high); stop falls at 2 ns
+Ven2      en2_in 0 0
 XMen2N  en2 en2_in VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMen2P  en2 en2_in VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Vstart    start_in 0 PWL(0 0 2n 0 2.05n {vdd})
 XMstartN stop start_in VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMstartP stop start_in VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+.ic v(x1.ring0)=0 v(x1.ring1)=0 v(x1.ring2)=0 v(x1.ring3)=0 v(x1.ring4)=0 v(x1.ring5)=0 v(x1.ring6)=0 v(x1.ring7)=0
++ v(x1.ring8)={vdd} v(x1.ring9)={vdd} v(x1.ring10)={vdd} v(x1.ring11)={vdd}
++ v(x1.ring12)={vdd} v(x1.ring13)={vdd} v(x1.ring14)={vdd} v(x1.ring15)={vdd}
 
 * -----------------------------------------------------------------------------
-* Ring under test
+* Ring under test, all segments on, trim at mid-code
 * -----------------------------------------------------------------------------
 Ven1     en1 0 {vdd}
 Vseg0    seg0 0 {vdd}
 Vseg1    seg1 0 {vdd}
 Vseg2    seg2 0 {vdd}
-Vseg3    seg3 0 {vdd}
-Vseg4    seg4 0 {vdd}
-Vseg5    seg5 0 {vdd}
-Vseg6    seg6 0 {vdd}
-Vseg7    seg7 0 {vdd}
+Vtrim0   trim0 0 0
+Vtrim1   trim1 0 0
+Vtrim2   trim2 0 0
+Vtrim3   trim3 0 0
+Vtrim4   trim4 0 {vdd}
 Vband0   band0 0 0
 Vband1   band1 0 0
 Vband2   band2 0 0
-XV       vctrl ibias nbias pbias VDD VSS vtoi
-X1       vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7 vc8 vc9 vc10 vc11 vc12 vc13 vc14 vc15 nbias pbias en1 en2 seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 band0 band1 band2 stop VDD VSS subring
+XV       vctrl ibias ibias_n2 ibias_n1 ibias_n0 VDD VSS vtoi
+X1       vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7 vc8 vc9 vc10 vc11 vc12 vc13 vc14 vc15 ibias_n0 en1 en2
++ seg0 seg1 seg2 trim0 trim1 trim2 trim3 trim4 band0 band1 band2 stop VDD VSS subring
+
+* -----------------------------------------------------------------------------
+* Bias diodes of the other two rings
+* -----------------------------------------------------------------------------
+XD1      ibias_n1 ibias_n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD2      ibias_n2 ibias_n2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * -----------------------------------------------------------------------------
 * Next stages on every common node
@@ -167,13 +178,13 @@ alter vband0 dc = 0
 alter vband1 dc = 0
 alter vband2 dc = 0
 alter vset dc = 0.5
-tran 20p 25n 0 32p
+tran 20p 20n 0 32p
 let ta = -1
 let tb = -1
-meas tran ta when v(vc0)=v(vc8) rise=1 td=5n
-meas tran tb when v(vc0)=v(vc8) rise=7 td=5n
+meas tran ta when v(vc0)=v(vc8) rise=1 td=6n
+meas tran tb when v(vc0)=v(vc8) rise=5 td=6n
 if ta > 0 and tb > ta
-  let f = 6/(tb - ta)/1e6
+  let f = 4/(tb - ta)/1e6
 else
   let f = 0
   let failures = failures + 1
@@ -181,13 +192,13 @@ end
 let freq_band0_vctrl0p5_mhz = f
 echo "freq_band0_vctrl0p5_mhz = $&freq_band0_vctrl0p5_mhz"
 alter vset dc = 0.9
-tran 20p 25n 0 32p
+tran 20p 20n 0 32p
 let ta = -1
 let tb = -1
-meas tran ta when v(vc0)=v(vc8) rise=1 td=5n
-meas tran tb when v(vc0)=v(vc8) rise=7 td=5n
+meas tran ta when v(vc0)=v(vc8) rise=1 td=6n
+meas tran tb when v(vc0)=v(vc8) rise=5 td=6n
 if ta > 0 and tb > ta
-  let f = 6/(tb - ta)/1e6
+  let f = 4/(tb - ta)/1e6
 else
   let f = 0
   let failures = failures + 1
@@ -195,13 +206,13 @@ end
 let freq_band0_vctrl0p9_mhz = f
 echo "freq_band0_vctrl0p9_mhz = $&freq_band0_vctrl0p9_mhz"
 alter vset dc = 1.3
-tran 20p 25n 0 32p
+tran 20p 20n 0 32p
 let ta = -1
 let tb = -1
-meas tran ta when v(vc0)=v(vc8) rise=1 td=5n
-meas tran tb when v(vc0)=v(vc8) rise=7 td=5n
+meas tran ta when v(vc0)=v(vc8) rise=1 td=6n
+meas tran tb when v(vc0)=v(vc8) rise=5 td=6n
 if ta > 0 and tb > ta
-  let f = 6/(tb - ta)/1e6
+  let f = 4/(tb - ta)/1e6
 else
   let f = 0
   let failures = failures + 1
@@ -214,13 +225,13 @@ alter vband0 dc = 1.8
 alter vband1 dc = 1.8
 alter vband2 dc = 0
 alter vset dc = 0.5
-tran 20p 25n 0 32p
+tran 20p 20n 0 32p
 let ta = -1
 let tb = -1
-meas tran ta when v(vc0)=v(vc8) rise=1 td=5n
-meas tran tb when v(vc0)=v(vc8) rise=7 td=5n
+meas tran ta when v(vc0)=v(vc8) rise=1 td=6n
+meas tran tb when v(vc0)=v(vc8) rise=5 td=6n
 if ta > 0 and tb > ta
-  let f = 6/(tb - ta)/1e6
+  let f = 4/(tb - ta)/1e6
 else
   let f = 0
   let failures = failures + 1
@@ -229,19 +240,19 @@ let freq_band3_vctrl0p5_mhz = f
 echo "freq_band3_vctrl0p5_mhz = $&freq_band3_vctrl0p5_mhz"
 set band3_0p5 = "$&f"
 alter vset dc = 0.9
-tran 20p 25n 0 32p
+tran 20p 20n 0 32p
 let ta = -1
 let tb = -1
-meas tran ta when v(vc0)=v(vc8) rise=1 td=5n
-meas tran tb when v(vc0)=v(vc8) rise=7 td=5n
+meas tran ta when v(vc0)=v(vc8) rise=1 td=6n
+meas tran tb when v(vc0)=v(vc8) rise=5 td=6n
 if ta > 0 and tb > ta
-  let f = 6/(tb - ta)/1e6
+  let f = 4/(tb - ta)/1e6
 else
   let f = 0
   let failures = failures + 1
 end
 let t1 = -1
-meas tran t1 when v(vc1)=v(vc9) rise=1 td=5n
+meas tran t1 when v(vc1)=v(vc9) rise=1 td=6n
 let phase_step = (t1 - ta) * f * 16e6
 if phase_step < 0.7 or phase_step > 1.3
   let failures = failures + 1
@@ -254,13 +265,13 @@ let freq_band3_vctrl0p9_mhz = f
 echo "freq_band3_vctrl0p9_mhz = $&freq_band3_vctrl0p9_mhz"
 set band3_0p9 = "$&f"
 alter vset dc = 1.3
-tran 20p 25n 0 32p
+tran 20p 20n 0 32p
 let ta = -1
 let tb = -1
-meas tran ta when v(vc0)=v(vc8) rise=1 td=5n
-meas tran tb when v(vc0)=v(vc8) rise=7 td=5n
+meas tran ta when v(vc0)=v(vc8) rise=1 td=6n
+meas tran tb when v(vc0)=v(vc8) rise=5 td=6n
 if ta > 0 and tb > ta
-  let f = 6/(tb - ta)/1e6
+  let f = 4/(tb - ta)/1e6
 else
   let f = 0
   let failures = failures + 1
@@ -274,13 +285,13 @@ alter vband0 dc = 1.8
 alter vband1 dc = 1.8
 alter vband2 dc = 1.8
 alter vset dc = 0.5
-tran 20p 25n 0 32p
+tran 20p 20n 0 32p
 let ta = -1
 let tb = -1
-meas tran ta when v(vc0)=v(vc8) rise=1 td=5n
-meas tran tb when v(vc0)=v(vc8) rise=7 td=5n
+meas tran ta when v(vc0)=v(vc8) rise=1 td=6n
+meas tran tb when v(vc0)=v(vc8) rise=5 td=6n
 if ta > 0 and tb > ta
-  let f = 6/(tb - ta)/1e6
+  let f = 4/(tb - ta)/1e6
 else
   let f = 0
   let failures = failures + 1
@@ -288,13 +299,13 @@ end
 let freq_band7_vctrl0p5_mhz = f
 echo "freq_band7_vctrl0p5_mhz = $&freq_band7_vctrl0p5_mhz"
 alter vset dc = 0.9
-tran 20p 25n 0 32p
+tran 20p 20n 0 32p
 let ta = -1
 let tb = -1
-meas tran ta when v(vc0)=v(vc8) rise=1 td=5n
-meas tran tb when v(vc0)=v(vc8) rise=7 td=5n
+meas tran ta when v(vc0)=v(vc8) rise=1 td=6n
+meas tran tb when v(vc0)=v(vc8) rise=5 td=6n
 if ta > 0 and tb > ta
-  let f = 6/(tb - ta)/1e6
+  let f = 4/(tb - ta)/1e6
 else
   let f = 0
   let failures = failures + 1
@@ -302,13 +313,13 @@ end
 let freq_band7_vctrl0p9_mhz = f
 echo "freq_band7_vctrl0p9_mhz = $&freq_band7_vctrl0p9_mhz"
 alter vset dc = 1.3
-tran 20p 25n 0 32p
+tran 20p 20n 0 32p
 let ta = -1
 let tb = -1
-meas tran ta when v(vc0)=v(vc8) rise=1 td=5n
-meas tran tb when v(vc0)=v(vc8) rise=7 td=5n
+meas tran ta when v(vc0)=v(vc8) rise=1 td=6n
+meas tran tb when v(vc0)=v(vc8) rise=5 td=6n
 if ta > 0 and tb > ta
-  let f = 6/(tb - ta)/1e6
+  let f = 4/(tb - ta)/1e6
 else
   let f = 0
   let failures = failures + 1

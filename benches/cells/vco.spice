@@ -27,22 +27,35 @@ XRF      vctrl vset VSS sky130_fd_pr__res_high_po_0p69 L=16 mult=1
 * -----------------------------------------------------------------------------
 * Ring enable and stop through kit inverters
 * -----------------------------------------------------------------------------
-* The operating point is solved with the rings held off; en2 rises at 0.3 ns, stop falls at 2 ns
-Ven2_1    en2_1_in 0 PWL(0 {vdd} 0.3n {vdd} 0.35n 0)
+* The operating point is solved with the bias on while stop and the initial
+* conditions hold the rings (nodes 0 to 7 low, 8 to 15 high); stop falls at 2 ns
+Ven2_1    en2_1_in 0 0
 XMen2_1N en2_1 en2_1_in VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMen2_1P en2_1 en2_1_in VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-Ven2_2    en2_2_in 0 PWL(0 {vdd} 0.3n {vdd} 0.35n 0)
+Ven2_2    en2_2_in 0 0
 XMen2_2N en2_2 en2_2_in VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMen2_2P en2_2 en2_2_in VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-Ven2_3    en2_3_in 0 PWL(0 {vdd} 0.3n {vdd} 0.35n 0)
+Ven2_3    en2_3_in 0 0
 XMen2_3N en2_3 en2_3_in VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMen2_3P en2_3 en2_3_in VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Vstart    start_in 0 PWL(0 0 2n 0 2.05n {vdd})
 XMstartN stop start_in VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMstartP stop start_in VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+.ic v(x1.x1.ring0)=0 v(x1.x1.ring1)=0 v(x1.x1.ring2)=0 v(x1.x1.ring3)=0
++ v(x1.x1.ring4)=0 v(x1.x1.ring5)=0 v(x1.x1.ring6)=0 v(x1.x1.ring7)=0
++ v(x1.x1.ring8)={vdd} v(x1.x1.ring9)={vdd} v(x1.x1.ring10)={vdd} v(x1.x1.ring11)={vdd}
++ v(x1.x1.ring12)={vdd} v(x1.x1.ring13)={vdd} v(x1.x1.ring14)={vdd} v(x1.x1.ring15)={vdd}
++ v(x1.x2.ring0)=0 v(x1.x2.ring1)=0 v(x1.x2.ring2)=0 v(x1.x2.ring3)=0
++ v(x1.x2.ring4)=0 v(x1.x2.ring5)=0 v(x1.x2.ring6)=0 v(x1.x2.ring7)=0
++ v(x1.x2.ring8)={vdd} v(x1.x2.ring9)={vdd} v(x1.x2.ring10)={vdd} v(x1.x2.ring11)={vdd}
++ v(x1.x2.ring12)={vdd} v(x1.x2.ring13)={vdd} v(x1.x2.ring14)={vdd} v(x1.x2.ring15)={vdd}
++ v(x1.x3.ring0)=0 v(x1.x3.ring1)=0 v(x1.x3.ring2)=0 v(x1.x3.ring3)=0
++ v(x1.x3.ring4)=0 v(x1.x3.ring5)=0 v(x1.x3.ring6)=0 v(x1.x3.ring7)=0
++ v(x1.x3.ring8)={vdd} v(x1.x3.ring9)={vdd} v(x1.x3.ring10)={vdd} v(x1.x3.ring11)={vdd}
++ v(x1.x3.ring12)={vdd} v(x1.x3.ring13)={vdd} v(x1.x3.ring14)={vdd} v(x1.x3.ring15)={vdd}
 
 * -----------------------------------------------------------------------------
-* Oscillator under test
+* Oscillator under test, trim at mid-code
 * -----------------------------------------------------------------------------
 Ven1_1   en1_1 0 {vdd}
 Ven1_2   en1_2 0 {vdd}
@@ -50,35 +63,23 @@ Ven1_3   en1_3 0 {vdd}
 Vs1_0    s1_0 0 {vdd}
 Vs1_1    s1_1 0 {vdd}
 Vs1_2    s1_2 0 {vdd}
-Vs1_3    s1_3 0 {vdd}
-Vs1_4    s1_4 0 {vdd}
-Vs1_5    s1_5 0 {vdd}
-Vs1_6    s1_6 0 {vdd}
-Vs1_7    s1_7 0 {vdd}
 Vs2_0    s2_0 0 {vdd}
 Vs2_1    s2_1 0 {vdd}
 Vs2_2    s2_2 0 {vdd}
-Vs2_3    s2_3 0 {vdd}
-Vs2_4    s2_4 0 {vdd}
-Vs2_5    s2_5 0 {vdd}
-Vs2_6    s2_6 0 {vdd}
-Vs2_7    s2_7 0 {vdd}
 Vs3_0    s3_0 0 {vdd}
 Vs3_1    s3_1 0 {vdd}
 Vs3_2    s3_2 0 {vdd}
-Vs3_3    s3_3 0 {vdd}
-Vs3_4    s3_4 0 {vdd}
-Vs3_5    s3_5 0 {vdd}
-Vs3_6    s3_6 0 {vdd}
-Vs3_7    s3_7 0 {vdd}
+Vtrim0   trim0 0 0
+Vtrim1   trim1 0 0
+Vtrim2   trim2 0 0
+Vtrim3   trim3 0 0
+Vtrim4   trim4 0 {vdd}
 Vband0   band0 0 {vdd}
 Vband1   band1 0 {vdd}
 Vband2   band2 0 0
 X1       vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7 vc8 vc9 vc10 vc11 vc12 vc13 vc14 vc15 vctrl ibias en1_1 en2_1 en1_2 en2_2 en1_3 en2_3
-+ s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s1_7
-+ s2_0 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6 s2_7
-+ s3_0 s3_1 s3_2 s3_3 s3_4 s3_5 s3_6 s3_7
-+ band0 band1 band2 stop VDD VSS vco
++ s1_0 s1_1 s1_2 s2_0 s2_1 s2_2 s3_0 s3_1 s3_2
++ trim0 trim1 trim2 trim3 trim4 band0 band1 band2 stop VDD VSS vco
 
 * -----------------------------------------------------------------------------
 * Next stages on every common node
@@ -169,159 +170,119 @@ CW15    vc15 VSS 10f   $ estimated wire load
 .control
 set num_threads=1
 let failures = 0
+let rail = @vsupply[dc]
 
-* one_ring: segments per ring (8, 0, 0)
-alter ven1_1 dc = 1.8
-alter @ven2_1[pwl] = [ 0 1.8 0.3n 1.8 0.35n 0 ]
-alter vs1_0 dc = 1.8
-alter vs1_1 dc = 1.8
-alter vs1_2 dc = 1.8
-alter vs1_3 dc = 1.8
-alter vs1_4 dc = 1.8
-alter vs1_5 dc = 1.8
-alter vs1_6 dc = 1.8
-alter vs1_7 dc = 1.8
+* one_ring: segments (4 2 6, 0, 0)
+alter ven1_1 dc = $&rail
+alter ven2_1 dc = 0
+alter vs1_0 dc = $&rail
+alter vs1_1 dc = $&rail
+alter vs1_2 dc = $&rail
 alter ven1_2 dc = 0
-alter @ven2_2[pwl] = [ 0 1.8 0.3n 1.8 0.35n 1.8 ]
+alter ven2_2 dc = $&rail
 alter vs2_0 dc = 0
 alter vs2_1 dc = 0
 alter vs2_2 dc = 0
-alter vs2_3 dc = 0
-alter vs2_4 dc = 0
-alter vs2_5 dc = 0
-alter vs2_6 dc = 0
-alter vs2_7 dc = 0
 alter ven1_3 dc = 0
-alter @ven2_3[pwl] = [ 0 1.8 0.3n 1.8 0.35n 1.8 ]
+alter ven2_3 dc = $&rail
 alter vs3_0 dc = 0
 alter vs3_1 dc = 0
 alter vs3_2 dc = 0
-alter vs3_3 dc = 0
-alter vs3_4 dc = 0
-alter vs3_5 dc = 0
-alter vs3_6 dc = 0
-alter vs3_7 dc = 0
 rusage cputime
-tran 20p 30n 0 32p
+tran 20p 20n 0 32p
 rusage cputime
 let ta = -1
 let tb = -1
-meas tran ta when v(vc0)=v(vc8) rise=1 td=8n
-meas tran tb when v(vc0)=v(vc8) rise=13 td=8n
+meas tran ta when v(vc0)=v(vc8) rise=1 td=6n
+meas tran tb when v(vc0)=v(vc8) rise=5 td=6n
 if ta > 0 and tb > ta
-  let f = 12/(tb - ta)/1e6
+  let f = 4/(tb - ta)/1e6
 else
   let f = 0
   let failures = failures + 1
 end
 let freq_one_ring_mhz = f
 echo "freq_one_ring_mhz = $&freq_one_ring_mhz"
+set one_ring = "$&f"
 meas tran isup avg i(Vsupply) from=ta to=tb
 let supply_one_ring_ma = -isup * 1e3
 echo "supply_one_ring_ma = $&supply_one_ring_ma"
 
-* two_rings: segments per ring (6, 6, 0)
-alter ven1_1 dc = 1.8
-alter @ven2_1[pwl] = [ 0 1.8 0.3n 1.8 0.35n 0 ]
-alter vs1_0 dc = 1.8
-alter vs1_1 dc = 1.8
-alter vs1_2 dc = 1.8
-alter vs1_3 dc = 1.8
-alter vs1_4 dc = 1.8
-alter vs1_5 dc = 1.8
-alter vs1_6 dc = 0
-alter vs1_7 dc = 0
-alter ven1_2 dc = 1.8
-alter @ven2_2[pwl] = [ 0 1.8 0.3n 1.8 0.35n 0 ]
-alter vs2_0 dc = 1.8
-alter vs2_1 dc = 1.8
-alter vs2_2 dc = 1.8
-alter vs2_3 dc = 1.8
-alter vs2_4 dc = 1.8
-alter vs2_5 dc = 1.8
-alter vs2_6 dc = 0
-alter vs2_7 dc = 0
+* two_rings: segments (4 2, 6, 0)
+alter ven1_1 dc = $&rail
+alter ven2_1 dc = 0
+alter vs1_0 dc = $&rail
+alter vs1_1 dc = $&rail
+alter vs1_2 dc = 0
+alter ven1_2 dc = $&rail
+alter ven2_2 dc = 0
+alter vs2_0 dc = 0
+alter vs2_1 dc = 0
+alter vs2_2 dc = $&rail
 alter ven1_3 dc = 0
-alter @ven2_3[pwl] = [ 0 1.8 0.3n 1.8 0.35n 1.8 ]
+alter ven2_3 dc = $&rail
 alter vs3_0 dc = 0
 alter vs3_1 dc = 0
 alter vs3_2 dc = 0
-alter vs3_3 dc = 0
-alter vs3_4 dc = 0
-alter vs3_5 dc = 0
-alter vs3_6 dc = 0
-alter vs3_7 dc = 0
 rusage cputime
-tran 20p 30n 0 32p
+tran 20p 20n 0 32p
 rusage cputime
 let ta = -1
 let tb = -1
-meas tran ta when v(vc0)=v(vc8) rise=1 td=8n
-meas tran tb when v(vc0)=v(vc8) rise=13 td=8n
+meas tran ta when v(vc0)=v(vc8) rise=1 td=6n
+meas tran tb when v(vc0)=v(vc8) rise=5 td=6n
 if ta > 0 and tb > ta
-  let f = 12/(tb - ta)/1e6
+  let f = 4/(tb - ta)/1e6
 else
   let f = 0
   let failures = failures + 1
 end
 let freq_two_rings_mhz = f
 echo "freq_two_rings_mhz = $&freq_two_rings_mhz"
+set two_rings = "$&f"
 meas tran isup avg i(Vsupply) from=ta to=tb
 let supply_two_rings_ma = -isup * 1e3
 echo "supply_two_rings_ma = $&supply_two_rings_ma"
 
-* three_rings: segments per ring (4, 4, 4)
-alter ven1_1 dc = 1.8
-alter @ven2_1[pwl] = [ 0 1.8 0.3n 1.8 0.35n 0 ]
-alter vs1_0 dc = 1.8
-alter vs1_1 dc = 1.8
-alter vs1_2 dc = 1.8
-alter vs1_3 dc = 1.8
-alter vs1_4 dc = 0
-alter vs1_5 dc = 0
-alter vs1_6 dc = 0
-alter vs1_7 dc = 0
-alter ven1_2 dc = 1.8
-alter @ven2_2[pwl] = [ 0 1.8 0.3n 1.8 0.35n 0 ]
-alter vs2_0 dc = 1.8
-alter vs2_1 dc = 1.8
-alter vs2_2 dc = 1.8
-alter vs2_3 dc = 1.8
-alter vs2_4 dc = 0
-alter vs2_5 dc = 0
-alter vs2_6 dc = 0
-alter vs2_7 dc = 0
-alter ven1_3 dc = 1.8
-alter @ven2_3[pwl] = [ 0 1.8 0.3n 1.8 0.35n 0 ]
-alter vs3_0 dc = 1.8
-alter vs3_1 dc = 1.8
-alter vs3_2 dc = 1.8
-alter vs3_3 dc = 1.8
-alter vs3_4 dc = 0
-alter vs3_5 dc = 0
-alter vs3_6 dc = 0
-alter vs3_7 dc = 0
+* three_rings: segments (4, 4, 4)
+alter ven1_1 dc = $&rail
+alter ven2_1 dc = 0
+alter vs1_0 dc = $&rail
+alter vs1_1 dc = 0
+alter vs1_2 dc = 0
+alter ven1_2 dc = $&rail
+alter ven2_2 dc = 0
+alter vs2_0 dc = $&rail
+alter vs2_1 dc = 0
+alter vs2_2 dc = 0
+alter ven1_3 dc = $&rail
+alter ven2_3 dc = 0
+alter vs3_0 dc = $&rail
+alter vs3_1 dc = 0
+alter vs3_2 dc = 0
 rusage cputime
-tran 20p 100n 0 32p
+tran 20p 20n 0 32p
 rusage cputime
 let ta = -1
 let tb = -1
-meas tran ta when v(vc0)=v(vc8) rise=1 td=8n
-meas tran tb when v(vc0)=v(vc8) rise=13 td=8n
+meas tran ta when v(vc0)=v(vc8) rise=1 td=6n
+meas tran tb when v(vc0)=v(vc8) rise=5 td=6n
 if ta > 0 and tb > ta
-  let f = 12/(tb - ta)/1e6
+  let f = 4/(tb - ta)/1e6
 else
   let f = 0
   let failures = failures + 1
 end
 let freq_three_rings_mhz = f
 echo "freq_three_rings_mhz = $&freq_three_rings_mhz"
+set three_rings = "$&f"
 meas tran isup avg i(Vsupply) from=ta to=tb
 let supply_three_rings_ma = -isup * 1e3
 echo "supply_three_rings_ma = $&supply_three_rings_ma"
 
-let join_two = 100 * (freq_two_rings_mhz / freq_one_ring_mhz - 1)
-let join_three = 100 * (freq_three_rings_mhz / freq_one_ring_mhz - 1)
+* each tran makes a new plot, so the frequencies are carried in variables
+let join_two = 100 * ($two_rings / $one_ring - 1)
+let join_three = 100 * ($three_rings / $one_ring - 1)
 echo "join_shift_two_rings_pct = $&join_two"
 echo "join_shift_three_rings_pct = $&join_three"
 echo "measurement_failures = $&failures"
