@@ -26,8 +26,8 @@ XRF      vctrl vset VSS sky130_fd_pr__res_high_po_0p69 L=16 mult=1
 * -----------------------------------------------------------------------------
 * Ring enable and stop through kit inverters
 * -----------------------------------------------------------------------------
-* The operating point is solved with the bias on while stop and the initial
-* conditions hold the ring (nodes 0 to 7 low, 8 to 15 high); stop falls at 2 ns
+* The operating point is solved with the bias on and the ring nodes set to the
+* held state (nodes 0 to 7 low, 8 to 15 high); stop falls at 2 ns
 Ven2      en2_in 0 0
 XMen2N  en2 en2_in VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMen2P  en2 en2_in VDD_load VDD_load sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
