@@ -15,12 +15,13 @@ overdrive for headroom at 1.3 V} 280 80 0 0 0.2 0.2 {}
 T {slope, ring current about 90 to
 430 uA from 0.5 to 1.3 V at tt} 250 200 0 0 0.2 0.2 {}
 T {floor current keeps
-the ring at 0.5 V} 575 -45 0 0 0.2 0.2 {}
+the ring at 0.5 V} 590 45 0 0 0.2 0.2 {}
 T {wide diode leaves drain
 headroom for the input} 300 -70 0 0 0.2 0.2 {}
-T {one output a ring, ratio 7, same
-length as the input diode; each ring
-carries its own diode and decoupling} 670 -190 0 0 0.2 0.2 {}
+T {one output a ring, ratio 7 and the
+same length as the input diode.
+Each ring carries its own diode
+and decoupling.} 670 -200 0 0 0.2 0.2 {}
 N 60 40 180 40 {lab=ibias}
 N 180 40 220 40 {lab=ibias}
 N 180 40 180 120 {lab=ibias}
