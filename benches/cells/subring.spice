@@ -173,6 +173,8 @@ if abs(known_mhz - 500) > 0.5
 end
 echo "check_known_mhz = $&known_mhz"
 
+* Each reading spans three periods from 4 ns, so a 20 ns run holds it down to 250 MHz
+
 * band 0
 alter vband0 dc = 0
 alter vband1 dc = 0
@@ -181,10 +183,10 @@ alter vset dc = 0.5
 tran 20p 20n 0 32p
 let ta = -1
 let tb = -1
-meas tran ta when v(vc0)=v(vc8) rise=1 td=6n
-meas tran tb when v(vc0)=v(vc8) rise=5 td=6n
+meas tran ta when v(vc0)=v(vc8) rise=1 td=4n
+meas tran tb when v(vc0)=v(vc8) rise=4 td=4n
 if ta > 0 and tb > ta
-  let f = 4/(tb - ta)/1e6
+  let f = 3/(tb - ta)/1e6
 else
   let f = 0
   let failures = failures + 1
@@ -195,10 +197,10 @@ alter vset dc = 0.9
 tran 20p 20n 0 32p
 let ta = -1
 let tb = -1
-meas tran ta when v(vc0)=v(vc8) rise=1 td=6n
-meas tran tb when v(vc0)=v(vc8) rise=5 td=6n
+meas tran ta when v(vc0)=v(vc8) rise=1 td=4n
+meas tran tb when v(vc0)=v(vc8) rise=4 td=4n
 if ta > 0 and tb > ta
-  let f = 4/(tb - ta)/1e6
+  let f = 3/(tb - ta)/1e6
 else
   let f = 0
   let failures = failures + 1
@@ -209,10 +211,10 @@ alter vset dc = 1.3
 tran 20p 20n 0 32p
 let ta = -1
 let tb = -1
-meas tran ta when v(vc0)=v(vc8) rise=1 td=6n
-meas tran tb when v(vc0)=v(vc8) rise=5 td=6n
+meas tran ta when v(vc0)=v(vc8) rise=1 td=4n
+meas tran tb when v(vc0)=v(vc8) rise=4 td=4n
 if ta > 0 and tb > ta
-  let f = 4/(tb - ta)/1e6
+  let f = 3/(tb - ta)/1e6
 else
   let f = 0
   let failures = failures + 1
@@ -228,10 +230,10 @@ alter vset dc = 0.5
 tran 20p 20n 0 32p
 let ta = -1
 let tb = -1
-meas tran ta when v(vc0)=v(vc8) rise=1 td=6n
-meas tran tb when v(vc0)=v(vc8) rise=5 td=6n
+meas tran ta when v(vc0)=v(vc8) rise=1 td=4n
+meas tran tb when v(vc0)=v(vc8) rise=4 td=4n
 if ta > 0 and tb > ta
-  let f = 4/(tb - ta)/1e6
+  let f = 3/(tb - ta)/1e6
 else
   let f = 0
   let failures = failures + 1
@@ -243,16 +245,16 @@ alter vset dc = 0.9
 tran 20p 20n 0 32p
 let ta = -1
 let tb = -1
-meas tran ta when v(vc0)=v(vc8) rise=1 td=6n
-meas tran tb when v(vc0)=v(vc8) rise=5 td=6n
+meas tran ta when v(vc0)=v(vc8) rise=1 td=4n
+meas tran tb when v(vc0)=v(vc8) rise=4 td=4n
 if ta > 0 and tb > ta
-  let f = 4/(tb - ta)/1e6
+  let f = 3/(tb - ta)/1e6
 else
   let f = 0
   let failures = failures + 1
 end
 let t1 = -1
-meas tran t1 when v(vc1)=v(vc9) rise=1 td=6n
+meas tran t1 when v(vc1)=v(vc9) rise=1 td=4n
 let phase_step = (t1 - ta) * f * 16e6
 if phase_step < 0.7 or phase_step > 1.3
   let failures = failures + 1
@@ -268,10 +270,10 @@ alter vset dc = 1.3
 tran 20p 20n 0 32p
 let ta = -1
 let tb = -1
-meas tran ta when v(vc0)=v(vc8) rise=1 td=6n
-meas tran tb when v(vc0)=v(vc8) rise=5 td=6n
+meas tran ta when v(vc0)=v(vc8) rise=1 td=4n
+meas tran tb when v(vc0)=v(vc8) rise=4 td=4n
 if ta > 0 and tb > ta
-  let f = 4/(tb - ta)/1e6
+  let f = 3/(tb - ta)/1e6
 else
   let f = 0
   let failures = failures + 1
@@ -288,10 +290,10 @@ alter vset dc = 0.5
 tran 20p 20n 0 32p
 let ta = -1
 let tb = -1
-meas tran ta when v(vc0)=v(vc8) rise=1 td=6n
-meas tran tb when v(vc0)=v(vc8) rise=5 td=6n
+meas tran ta when v(vc0)=v(vc8) rise=1 td=4n
+meas tran tb when v(vc0)=v(vc8) rise=4 td=4n
 if ta > 0 and tb > ta
-  let f = 4/(tb - ta)/1e6
+  let f = 3/(tb - ta)/1e6
 else
   let f = 0
   let failures = failures + 1
@@ -302,10 +304,10 @@ alter vset dc = 0.9
 tran 20p 20n 0 32p
 let ta = -1
 let tb = -1
-meas tran ta when v(vc0)=v(vc8) rise=1 td=6n
-meas tran tb when v(vc0)=v(vc8) rise=5 td=6n
+meas tran ta when v(vc0)=v(vc8) rise=1 td=4n
+meas tran tb when v(vc0)=v(vc8) rise=4 td=4n
 if ta > 0 and tb > ta
-  let f = 4/(tb - ta)/1e6
+  let f = 3/(tb - ta)/1e6
 else
   let f = 0
   let failures = failures + 1
@@ -316,10 +318,10 @@ alter vset dc = 1.3
 tran 20p 20n 0 32p
 let ta = -1
 let tb = -1
-meas tran ta when v(vc0)=v(vc8) rise=1 td=6n
-meas tran tb when v(vc0)=v(vc8) rise=5 td=6n
+meas tran ta when v(vc0)=v(vc8) rise=1 td=4n
+meas tran tb when v(vc0)=v(vc8) rise=4 td=4n
 if ta > 0 and tb > ta
-  let f = 4/(tb - ta)/1e6
+  let f = 3/(tb - ta)/1e6
 else
   let f = 0
   let failures = failures + 1
