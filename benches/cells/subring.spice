@@ -160,6 +160,7 @@ Rknownb  knownb 0 1meg
 .control
 set num_threads=1
 let failures = 0
+let rail = @vsupply[dc]
 
 * period measurement on the known pair
 tran 20p 12n 0 32p
@@ -172,6 +173,14 @@ if abs(known_mhz - 500) > 0.5
   let failures = failures + 1
 end
 echo "check_known_mhz = $&known_mhz"
+
+* held state at time zero, read back from two ring nodes
+let held = 0
+let held = v(x1.ring0)[0] lt 0.1 * rail and v(x1.ring8)[0] gt 0.9 * rail
+if held = 0
+  let failures = failures + 1
+end
+echo "check_held = $&held"
 
 * Each reading spans three periods from 4 ns, so a 20 ns run holds it down to 250 MHz
 
@@ -223,8 +232,8 @@ let freq_band0_vctrl1p3_mhz = f
 echo "freq_band0_vctrl1p3_mhz = $&freq_band0_vctrl1p3_mhz"
 
 * band 3
-alter vband0 dc = 1.8
-alter vband1 dc = 1.8
+alter vband0 dc = $&rail
+alter vband1 dc = $&rail
 alter vband2 dc = 0
 alter vset dc = 0.5
 tran 20p 20n 0 32p
@@ -283,9 +292,9 @@ echo "freq_band3_vctrl1p3_mhz = $&freq_band3_vctrl1p3_mhz"
 set band3_1p3 = "$&f"
 
 * band 7
-alter vband0 dc = 1.8
-alter vband1 dc = 1.8
-alter vband2 dc = 1.8
+alter vband0 dc = $&rail
+alter vband1 dc = $&rail
+alter vband2 dc = $&rail
 alter vset dc = 0.5
 tran 20p 20n 0 32p
 let ta = -1

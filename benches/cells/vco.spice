@@ -207,6 +207,12 @@ set one_ring = "$&f"
 meas tran isup avg i(Vsupply) from=ta to=tb
 let supply_one_ring_ma = -isup * 1e3
 echo "supply_one_ring_ma = $&supply_one_ring_ma"
+let held = 0
+let held = v(x1.x1.ring0)[0] lt 0.1 * rail and v(x1.x1.ring8)[0] gt 0.9 * rail and v(x1.x2.ring8)[0] gt 0.9 * rail and v(x1.x3.ring8)[0] gt 0.9 * rail
+if held = 0
+  let failures = failures + 1
+end
+echo "check_held = $&held"
 
 * two_rings: segments (4 2, 6, 0)
 alter ven1_1 dc = $&rail
