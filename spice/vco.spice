@@ -4,24 +4,25 @@
 
 .subckt vco vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7 vc8 vc9 vc10 vc11 vc12 vc13 vc14 vc15
 + vctrl ibias en1_1 en2_1 en1_2 en2_2 en1_3 en2_3
-+ s1_0 s1_1 s1_2 s2_0 s2_1 s2_2 s3_0 s3_1 s3_2
-+ trim0 trim1 trim2 trim3 trim4 band0 band1 band2 stop VDD VSS
++ s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s1_7
++ s2_0 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6 s2_7
++ s3_0 s3_1 s3_2 s3_3 s3_4 s3_5 s3_6 s3_7
++ band0 band1 band2 stop VDD VSS
 
 * -----------------------------------------------------------------------------
-* Ring currents
+* Starving bias
 * -----------------------------------------------------------------------------
-XV vctrl ibias ibias_3 ibias_2 ibias_1 VDD VSS vtoi
+XV vctrl ibias nbias pbias VDD VSS vtoi
 
 * -----------------------------------------------------------------------------
 * Sub-rings
 * -----------------------------------------------------------------------------
-* Only ring 1 trims; rings 2 and 3 hold their trim code at zero
-X1 vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7 vc8 vc9 vc10 vc11 vc12 vc13 vc14 vc15 ibias_1 en1_1 en2_1
-+ s1_0 s1_1 s1_2 trim0 trim1 trim2 trim3 trim4 band0 band1 band2 stop VDD VSS subring
-X2 vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7 vc8 vc9 vc10 vc11 vc12 vc13 vc14 vc15 ibias_2 en1_2 en2_2
-+ s2_0 s2_1 s2_2 VSS VSS VSS VSS VSS band0 band1 band2 stop VDD VSS subring
-X3 vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7 vc8 vc9 vc10 vc11 vc12 vc13 vc14 vc15 ibias_3 en1_3 en2_3
-+ s3_0 s3_1 s3_2 VSS VSS VSS VSS VSS band0 band1 band2 stop VDD VSS subring
+X1 vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7 vc8 vc9 vc10 vc11 vc12 vc13 vc14 vc15 nbias pbias en1_1 en2_1
++ s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s1_7 band0 band1 band2 stop VDD VSS subring
+X2 vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7 vc8 vc9 vc10 vc11 vc12 vc13 vc14 vc15 nbias pbias en1_2 en2_2
++ s2_0 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6 s2_7 band0 band1 band2 stop VDD VSS subring
+X3 vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7 vc8 vc9 vc10 vc11 vc12 vc13 vc14 vc15 nbias pbias en1_3 en2_3
++ s3_0 s3_1 s3_2 s3_3 s3_4 s3_5 s3_6 s3_7 band0 band1 band2 stop VDD VSS subring
 
 * -----------------------------------------------------------------------------
 * Common-node routing across the three rings
