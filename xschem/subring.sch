@@ -23,7 +23,9 @@ T {EN2 switches the footer gates between the diode
 of this ring and VSS. A joining ring therefore takes
 no charge from the bias of a running ring. Stop also
 cuts the footers, since the ring0 hold alone cannot
-beat the unstarved pull-ups.} 340 960 0 0 0.2 0.2 {}
+beat the unstarved pull-ups. The switch is a full
+transmission gate: the diode sits near 1 V, where an
+NMOS alone settles the footers over tens of ns.} 340 960 0 0 0.2 0.2 {}
 T {Shared by all sixteen nodes
 for a small drop. The rail ripple
 repeats every T/16 and is the
@@ -90,13 +92,26 @@ N 480 730 480 760 {lab=VSS}
 N 620 640 620 670 {lab=ibias}
 N 620 730 620 760 {lab=VSS}
 N 840 640 840 670 {lab=ibias}
-N 840 730 840 770 {lab=run_mid}
-N 840 830 840 860 {lab=nbias}
+N 840 730 840 860 {lab=nbias}
 N 840 860 1160 860 {lab=nbias}
 N 980 860 980 890 {lab=nbias}
 N 980 950 980 980 {lab=VSS}
-N 1120 860 1120 890 {lab=nbias}
-N 1120 950 1120 980 {lab=VSS}
+N 840 640 920 640 {lab=ibias}
+N 920 640 920 730 {lab=ibias}
+N 920 790 920 860 {lab=nbias}
+N 1280 -60 1280 50 {lab=VDD}
+N 1280 110 1280 130 {lab=run_p}
+N 1280 190 1280 220 {lab=run}
+N 1280 280 1280 320 {lab=VSS}
+N 1280 220 1440 220 {lab=run}
+N 1400 280 1400 320 {lab=VSS}
+N 1440 220 1440 120 {lab=run}
+N 1440 120 1480 120 {lab=run}
+N 1480 80 1480 160 {lab=run}
+N 1520 -60 1520 50 {lab=VDD}
+N 1520 110 1520 130 {lab=run_n}
+N 1520 190 1520 320 {lab=VSS}
+N 1520 120 1560 120 {lab=run_n}
 N 1260 640 1260 670 {lab=VDD}
 N 1260 730 1260 760 {lab=aux_head}
 N 1260 840 1260 870 {lab=aux_foot}
@@ -428,7 +443,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 800 700 0 0 {name=l34 sig_type=std_logic lab=en2}
+C {lab_pin.sym} 800 700 0 0 {name=l34 sig_type=std_logic lab=run}
 C {lab_pin.sym} 840 700 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 960 920 0 0 {name=MOFF
 W=1
@@ -444,43 +459,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 940 920 0 0 {name=l36 sig_type=std_logic lab=en2_n}
+C {lab_pin.sym} 940 920 0 0 {name=l36 sig_type=std_logic lab=run_n}
 C {lab_pin.sym} 980 920 0 1 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 980 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 860 0 1 {name=l39 sig_type=std_logic lab=nbias}
-C {sky130_fd_pr/nfet_01v8.sym} 820 800 2 1 {name=MRUN
-W=4
-L=0.15
-nf=1 
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 800 800 0 0 {name=l94 sig_type=std_logic lab=stop_nand}
-C {lab_pin.sym} 840 800 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 920 0 0 {name=MSTOP
-W=1
-L=0.15
-nf=1 
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1080 920 0 0 {name=l96 sig_type=std_logic lab=hold0}
-C {lab_pin.sym} 1120 920 0 1 {name=l97 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1120 980 0 1 {name=l98 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 700 0 0 {name=MAH
 W=4
 L=0.15
@@ -610,3 +592,115 @@ C {lab_pin.sym} 3850 840 0 1 {name=l85 sig_type=std_logic lab=vc7,vc6,vc5,vc4,vc
 C {lab_pin.sym} 3850 860 0 1 {name=l86 sig_type=std_logic lab=vc15,vc14,vc13,vc12,vc11,vc10,vc9,vc8}
 C {lab_pin.sym} 3600 570 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3600 1030 0 0 {name=l88 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 900 760 0 0 {name=MEN2P
+W=8
+L=0.15
+nf=1 
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 880 760 0 0 {name=l94 sig_type=std_logic lab=run_n}
+C {lab_pin.sym} 920 760 0 1 {name=l95 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 80 0 0 {name=MRUNP1
+W=2
+L=0.15
+nf=1 
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1240 80 0 0 {name=l96 sig_type=std_logic lab=en2_n}
+C {lab_pin.sym} 1280 80 0 1 {name=l97 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 160 0 0 {name=MRUNP2
+W=2
+L=0.15
+nf=1 
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1240 160 0 0 {name=l98 sig_type=std_logic lab=stop}
+C {lab_pin.sym} 1280 160 0 1 {name=l99 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 250 0 0 {name=MRUNN1
+W=0.42
+L=0.15
+nf=1 
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1240 250 0 0 {name=l100 sig_type=std_logic lab=en2_n}
+C {lab_pin.sym} 1280 250 0 1 {name=l101 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 250 0 0 {name=MRUNN2
+W=0.42
+L=0.15
+nf=1 
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1360 250 0 0 {name=l102 sig_type=std_logic lab=stop}
+C {lab_pin.sym} 1400 250 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 80 0 0 {name=MRUNIP
+W=1
+L=0.15
+nf=1 
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 80 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 160 0 0 {name=MRUNIN
+W=0.42
+L=0.15
+nf=1 
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 160 0 1 {name=l105 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1560 120 0 1 {name=l106 sig_type=std_logic lab=run_n}
+C {lab_wire.sym} 1360 220 0 0 {name=l107 sig_type=std_logic lab=run}
