@@ -11,7 +11,7 @@ from caudal.bands import coverage, interpolate
 PATTERNS = {"1ring": pll.ONE_RING, "2ring": pll.TWO_RINGS, "3ring": pll.THREE_RINGS}
 BANDS = range(8)
 TRIM_CODES = (0, 8, 16, 24, 31)
-JOIN_STOP = 30e-9
+JOIN_STOP = 40e-9
 START = pll.STOP_RELEASE + pll.RING_SETTLE
 
 

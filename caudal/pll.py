@@ -26,8 +26,8 @@ PORTS = ["ref_in", *PHASES, *CONTROLS, "ref", "fb", "vctrl", "vdd_ip", "0"]
 # stop and the stage-node initial conditions hold the rings; stop is released at
 # 2 ns, so the starving bias is settled when the rings start.
 STOP_RELEASE = 2e-9
-# the ring's own start-up, ten cycles or so
-RING_SETTLE = 8e-9
+# the ring's start-up, and the dip of its own bias when stop releases the footers
+RING_SETTLE = 18e-9
 
 # Segment codes of the three rings: weights 4, 2 and 6 keep the enabled drive at 12 units
 SEGMENT_WEIGHTS = (4, 2, 6)
@@ -98,7 +98,7 @@ def instance(nodes=None):
 # Ring bench: free-running frequency at fixed control voltage
 # -----------------------------------------------------------------------------
 
-def ring_deck(corner, points, stop_time=30e-9, phases=False):
+def ring_deck(corner, points, stop_time=40e-9, phases=False):
     """One ngspice run that measures every point; a point is (vctrl, band, segments)."""
     vdd = corner.vdd
     lines = ["* Caudal ring bench", corner.includes(*LEVELS), "", instance(),
@@ -122,7 +122,7 @@ def ring_deck(corner, points, stop_time=30e-9, phases=False):
     return "\n".join(lines) + "\n"
 
 
-def ring_points(corner, points, folder, name="ring", stop_time=30e-9, minutes=60, phases=False, settled=True,
+def ring_points(corner, points, folder, name="ring", stop_time=40e-9, minutes=60, phases=False, settled=True,
                 start=STOP_RELEASE + RING_SETTLE):
     """Frequency (Hz) and supply current (A) of each point, over the window from start to stop_time.
 

@@ -12,7 +12,7 @@ from caudal.bands import pick_band
 TARGET = 625e6
 RATIO = 20
 NOMINAL_GAIN = 300e6
-RING_STOP = 28e-9
+RING_STOP = 36e-9
 
 
 def gain_code(kvco):

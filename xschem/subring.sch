@@ -17,8 +17,9 @@ T {Stop acts only on an enabled ring. On an off ring
 it would fight the devices that hold its nodes high.} 2480 360 0 0 0.2 0.2 {}
 T {Same L as the stage footers, which
 carry eight times the diode current.} 340 800 0 0 0.2 0.2 {}
-T {1.8 pF. A joining ring connects about
-0.3 pF of footer gates to it.} 340 880 0 0 0.2 0.2 {}
+T {0.45 pF. The footer gates add about 0.5 pF when
+the ring starts, and a larger capacitor would
+stretch the diode's recovery past 5 ns.} 340 880 0 0 0.2 0.2 {}
 T {EN2 switches the footer gates between the diode
 of this ring and VSS. A joining ring therefore takes
 no charge from the bias of a running ring. Stop also
@@ -34,7 +35,7 @@ T {The ladder is driven from trim_n. A higher code
 gives a lower vtrim, more varactor capacitance and
 a slower ring, as the calibration search expects.} 1480 1000 0 0 0.2 0.2 {}
 T {0.2 pF against the varactors' charge
-kicks. With about 11 k of ladder it settles
+kicks. With about 6 k of ladder it settles
 in a few ns after a trim step.} 2560 790 0 0 0.2 0.2 {}
 T {Ring nodes keep the names ring0 to ring15 because
 benches set initial conditions on them. The auxiliary
@@ -427,7 +428,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 480 700 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 760 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 700 0 0 {name=CDEC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 700 0 0 {name=CDEC model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 620 760 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 820 700 2 1 {name=MEN2
 W=4
@@ -500,7 +501,7 @@ C {lab_pin.sym} 1220 900 0 0 {name=l45 sig_type=std_logic lab=en1}
 C {lab_pin.sym} 1260 900 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1260 960 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1530 700 1 0 {name=RT
-L=20
+L=10
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -508,62 +509,62 @@ C {lab_pin.sym} 1500 700 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1530 680 3 0 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1660 700 0 0 {name=l50 sig_type=std_logic lab=ladder0}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1600 880 0 0 {name=RL0
-L=20
+L=10
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1580 880 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1600 940 0 0 {name=l52 sig_type=std_logic lab=trim0_n}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1730 700 1 0 {name=RS0
-L=10
+L=5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1730 680 3 0 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1860 700 0 0 {name=l54 sig_type=std_logic lab=ladder1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1800 880 0 0 {name=RL1
-L=20
+L=10
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1780 880 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1800 940 0 0 {name=l56 sig_type=std_logic lab=trim1_n}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1930 700 1 0 {name=RS1
-L=10
+L=5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1930 680 3 0 {name=l57 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 2060 700 0 0 {name=l58 sig_type=std_logic lab=ladder2}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2000 880 0 0 {name=RL2
-L=20
+L=10
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1980 880 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2000 940 0 0 {name=l60 sig_type=std_logic lab=trim2_n}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2130 700 1 0 {name=RS2
-L=10
+L=5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2130 680 3 0 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 2260 700 0 0 {name=l62 sig_type=std_logic lab=ladder3}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2200 880 0 0 {name=RL3
-L=20
+L=10
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2180 880 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2200 940 0 0 {name=l64 sig_type=std_logic lab=trim3_n}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2330 700 1 0 {name=RS3
-L=10
+L=5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2330 680 3 0 {name=l65 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2400 880 0 0 {name=RL4
-L=20
+L=10
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
