@@ -326,3 +326,65 @@ because flicker of the starving devices dominates up to about 10 MHz. With the
 first-cut sub-ring the estimate still lands at 9.0 ps (one ring) and 5.0 ps
 (three rings) over 10 kHz to 15 MHz at tt, but longer starving devices, which
 the plan already prefers for flicker, belong to the repair of the sub-ring.
+
+21. A starved stack too slow for the slow corner
+================================================
+
+The first-cut ring topped out at 594 MHz at ss_hot, and the plan asks for
+900 MHz there on the schematic. In exploratory runs of a three-ring deck with
+ideal bias currents (not kept), a stage starved on both sides with 2/5 um main
+devices reached 642 MHz at ss_hot, starving the NMOS side only gave 825 MHz,
+and 7/2.8 um main devices with low-Vt NMOS and a smaller pre-driver gave
+920 MHz. The repaired stage therefore starves only its NMOS pull-downs through
+a low-Vt footer of 16 um on every node, and leaves the 7 um PMOS pull-ups
+unstarved. Its control then acts on the falling edges, and the cross pair,
+which shares the footer, makes each stage switch both nodes together.
+
+22. Cross pair too weak to break the static state
+=================================================
+
+Node k of the ring is driven from node k+7, so the sixteen inverters alone
+form an even loop with a static state, and only the cross pairs break it. With
+the cross pair at 0.4 of the main pair the repaired ring settled into that
+state (even nodes low, odd high) and never oscillated (same exploratory deck,
+ss_hot). At 0.6 it started at every corner tried, and at 0.5 it latched again.
+The cross pair is 4.2/1.68 um against 7/2.8 um.
+
+23. Trim on the common nodes moves nothing
+==========================================
+
+The plan put the trim varactors on the common nodes. In the repaired ring the
+common nodes are buffered outputs, and the ring sees them only through the
+weak auxiliary inverters. One, two and three rings then ran at the same
+638.6 MHz, and a trim varactor on every common node moved the frequency by
+less than 0.03 % over its whole range (exploratory deck, tt, band 3). The trim
+varactor now sits on ring 1's own nodes, with its source and drain on the trim
+DAC. Since ring 1 then pulls the two other rings only through the common
+nodes, the trim moves the three-ring frequency by about a third of what it
+moves ring 1 alone (1.15 % against 0.38 % for the same DAC step, same deck).
+
+24. Stop lost to the unstarved pull-ups
+=======================================
+
+With the pull-ups unstarved, the hold device on ring0 (0.42 um) could no
+longer win against the 7 um PMOS, and the ring kept running near 1 GHz with
+stop high (sub-ring cell bench, tt, drawn sheets). Stop now also cuts the
+footers, through the same switch as EN2, so a stopped ring has no pull-down
+path except the hold device on ring0. Its nodes then sit high except ring0,
+which is a static state with no current.
+
+25. Footer gates that settled for tens of nanoseconds
+=====================================================
+
+After stop was released the ring sped up by 0.7 % between the halves of a
+10 to 28 ns window at tt and by 5 % at ss_hot, and every band search stopped on
+the window check (loop and ring benches, drawn sheets). The footer gates were
+charged from the ring's diode through NMOS switches, which pass a node near
+1 V with almost no overdrive, and a 1.8 pF decoupling capacitor on the diode
+recovered from the charge taken by the footer gates in about 5 ns. The switch
+is now a transmission gate, the decoupling is 0.45 pF, and the trim ladder
+has about 6 kohm instead of 23 kohm, so the trim node recovers from the
+varactors' charge in a few ns too. The ring then settles within 0.06 % by
+20 ns at tt and within 0.1 % by 23 ns at ss_hot in band 0 at 0.5 V, the
+slowest case found (open ring runs of the whole deck, drawn sheets), and the
+benches read their first window from 20 ns.

@@ -179,9 +179,9 @@ each.
 The first landing was reviewed as built (netlists, benches, tests and CI
 logs), and its revised plan was read once more (F15 to F20). The following
 table gives what covers each finding now. The logic, the fitted model with its
-step comparison and jitter estimate, and the drawn sheets exist. Findings
-marked not built belong to the repair of the sub-ring, the pump's fifth gain
-bit and vtoi, which have not been done yet; each stands in the pending list.
+step comparison and jitter estimate, the drawn sheets, the repaired sub-ring,
+vtoi with one current a ring and the pump's fifth gain bit exist. Findings
+marked not built stand in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -194,21 +194,29 @@ bit and vtoi, which have not been done yet; each stands in the pending list.
    * - F1
      - serious
      - A joining ring's starving gates pull charge from the shared bias lines.
-     - Not built yet (per-ring bias diodes). join_step_ps of the loop bench
-       shows the cost on transistors.
+     - Each sub-ring has its own bias diode and decoupling, fed by its own
+       vtoi output, and EN2 switches its footer gates between that diode and
+       VSS through a transmission gate. join_step_ps of the loop bench at
+       every corner. enable_kick_ps is not built yet.
    * - F2
      - serious
      - The fastest band tops at 559 MHz at ss_hot.
-     - Not built yet. bands bench at every corner.
+     - Only the NMOS side is starved, through low-Vt footers, and the main
+       devices are 7/2.8 um (design notes, entry 21). bands bench, fmax_mhz
+       and fmin_mhz at every corner.
    * - F3
      - serious
      - Drive and switched varactors do not track, so a join moves the
        free-running frequency 3 to 5 %.
-     - Not built yet. bands bench, join_shift_pct.
+     - Segments weighted 4, 2 and 6 with their varactors keep 12 units of
+       drive on every common node in every mode, with one drive step. bands
+       bench, join_shift_pct untrimmed and trimmed at every corner.
    * - F4
      - serious
      - Off rings leave the common nodes unequally loaded.
-     - Not built yet. bands bench, spacing_1ring_ps.
+     - Every node carries the same hold devices, and the segment switches sit
+       next to the common node, so an off ring shows the same load on every
+       node whatever its internal state. bands bench, spacing_1ring_ps.
    * - F5
      - moderate
      - The subring has no wire-load estimates.
@@ -216,14 +224,17 @@ bit and vtoi, which have not been done yet; each stands in the pending list.
    * - F6
      - moderate
      - A 4-bit gain code saturates.
-     - Not built yet in the pump, which keeps four bits; the logic drives
-       five. The loop and model benches print the code they preset, and the
-       model bench prints the bandwidth and phase margin that the saturated
-       code gives at ff_cold. The band-end bandwidths are not printed yet.
+     - Five-bit gain DAC in the pump, code 16 nominal (pump cell bench at
+       three corners: code 16 within 0.1 % of the former code 8). The loop
+       and model benches set the code by the logic's two-point rule. The
+       band-end bandwidths are not printed yet.
    * - F7
      - moderate
      - vtoi mirrors devices of unequal length.
-     - Not built yet.
+     - vtoi has three outputs of the same length as its diode (L 0.3 um),
+       one a ring, and each ring's diode has the length of its footers
+       (L 0.15 um). vtoi cell bench at three corners (mirror ratio 6.3 to 6.4
+       against the drawn 7, outputs equal within 1e-9 %).
    * - F8
      - serious
      - Ring points are read inside the bias recovery.
@@ -231,14 +242,16 @@ bit and vtoi, which have not been done yet; each stands in the pending list.
        holds the rings. Every frequency reading of the loop bench is refused
        unless the halves of its window agree within 0.05 % (unit test of the
        window check). The ring bench's readings are not held to that check
-       yet, because the first-cut ring creeps after stop is released (design
-       notes, entry 13); this stands in the pending list.
+       too; the ring bench reads its bands from stepped runs whose windows
+       open 3 ns after each step.
    * - F9
      - serious
      - CI costs about 320 CPU-minutes and the 3.35 us run four CPU-hours.
      - The loop run follows the 1.06 us timeline with one drive step. The
-       device count and the ring bench's single-transient stepping are not
-       built yet.
+       ring bench steps the band codes inside one transient for each pattern
+       and control end, and the trim codes inside one transient for two and
+       three rings. The device count is 578 a sub-ring against the plan's
+       450.
    * - F10
      - serious
      - Three-ring power from the wrong run, corrections judged on PFD pulses,
@@ -280,12 +293,15 @@ bit and vtoi, which have not been done yet; each stands in the pending list.
      - The logic counts prescaler cycles over 2,048 REF cycles through Gray
        code, interleaving ring-1 readings. The logic bench has trim cases
        with a residual of +0.2 % and -0.2 %, each ending within one bit, and a
-       trim that cannot converge. The trim bank itself is not built in the
-       sub-ring yet.
+       trim that cannot converge. The trim DAC and its varactors are built
+       in every sub-ring and used in ring 1 (design notes, entry 23).
    * - F16
      - serious
      - A trim that can only add capacitance cannot correct a negative step.
-     - Not built yet.
+     - A 5-bit R-2R trim DAC sets the source and drain of one varactor on each
+       of ring 1's nodes, and one ring runs at mid-code, so the trim pulls both
+       ways. bands bench, join_shift_trimmed_pct, trim_lsb_pct and
+       trim_range for two and three rings.
    * - F17
      - serious
      - Scaling by device count understates the cost of a faster deck.
@@ -312,6 +328,7 @@ bit and vtoi, which have not been done yet; each stands in the pending list.
    * - F20
      - moderate
      - Rings of about 1.1 mW leave the one-ring stretch row out of reach.
-     - The rings are not resized yet. loop bench, power_ratio_pct at tt;
+     - The repaired rings carry most of the power (loop bench,
+       power_ratio_pct at tt);
        model bench, rj_1ring_ps and rj_3ring_ps (an estimate from the ISF and
        .noise).

@@ -134,6 +134,10 @@ N 2400 700 2400 850 {lab=vtrim}
 N 2400 910 2400 940 {lab=trim4_n}
 N 2480 700 2480 730 {lab=vtrim}
 N 2480 790 2480 820 {lab=VSS}
+N 3160 110 3160 130 {bus=true lab=band2_n,band1_n,band0_n}
+N 3120 80 3120 160 {bus=true lab=band2,band1,band0}
+N 3080 120 3120 120 {bus=true lab=band2,band1,band0}
+N 3160 120 3200 120 {bus=true lab=band2_n,band1_n,band0_n}
 N 3250 650 3450 650 {bus=true lab=ring14,ring13,ring12,ring11,ring10,ring9,ring8,ring7}
 N 3250 670 3450 670 {bus=true lab=ring6,ring5,ring4,ring3,ring2,ring1,ring0,ring15}
 N 3250 700 3450 700 {bus=true lab=vc12,vc11,vc10,vc9,vc8,vc7,vc6,vc5}
@@ -145,7 +149,7 @@ N 3250 830 3450 830 {lab=en1}
 N 3250 850 3450 850 {bus=true lab=VSS,VSS,VSS,VSS,VSS,VSS,VSS,hold0}
 N 3250 880 3450 880 {bus=true lab=seg2,seg1,seg0}
 N 3250 900 3450 900 {bus=true lab=seg2_n,seg1_n,seg0_n}
-N 3250 920 3450 920 {bus=true lab=band2,band1,band0}
+N 3250 920 3450 920 {bus=true lab=band2_n,band1_n,band0_n}
 N 3250 950 3450 950 {lab=vtrim}
 N 3750 740 3850 740 {bus=true lab=ring7,ring6,ring5,ring4,ring3,ring2,ring1,ring0}
 N 3750 760 3850 760 {bus=true lab=ring15,ring14,ring13,ring12,ring11,ring10,ring9,ring8}
@@ -585,7 +589,7 @@ C {lab_pin.sym} 3250 830 0 0 {name=l77 sig_type=std_logic lab=en1}
 C {lab_pin.sym} 3250 850 0 0 {name=l78 sig_type=std_logic lab=VSS,VSS,VSS,VSS,VSS,VSS,VSS,hold0}
 C {lab_pin.sym} 3250 880 0 0 {name=l79 sig_type=std_logic lab=seg2,seg1,seg0}
 C {lab_pin.sym} 3250 900 0 0 {name=l80 sig_type=std_logic lab=seg2_n,seg1_n,seg0_n}
-C {lab_pin.sym} 3250 920 0 0 {name=l81 sig_type=std_logic lab=band2,band1,band0}
+C {lab_pin.sym} 3250 920 0 0 {name=l81 sig_type=std_logic lab=band2_n,band1_n,band0_n}
 C {lab_pin.sym} 3250 950 0 0 {name=l82 sig_type=std_logic lab=vtrim}
 C {lab_pin.sym} 3850 740 0 1 {name=l83 sig_type=std_logic lab=ring7,ring6,ring5,ring4,ring3,ring2,ring1,ring0}
 C {lab_pin.sym} 3850 760 0 1 {name=l84 sig_type=std_logic lab=ring15,ring14,ring13,ring12,ring11,ring10,ring9,ring8}
@@ -705,3 +709,39 @@ spiceprefix=X
 C {lab_pin.sym} 1520 160 0 1 {name=l105 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 120 0 1 {name=l106 sig_type=std_logic lab=run_n}
 C {lab_wire.sym} 1360 220 0 0 {name=l107 sig_type=std_logic lab=run}
+C {sky130_fd_pr/nfet_01v8.sym} 3140 160 0 0 {name=MIBN[2:0]
+W=1
+L=0.15
+nf=1 
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 3140 80 0 0 {name=MIBP[2:0]
+W=2.5
+L=0.15
+nf=1 
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3080 120 0 0 {name=l108 sig_type=std_logic lab=band2,band1,band0}
+C {lab_pin.sym} 3200 120 0 1 {name=l109 sig_type=std_logic lab=band2_n,band1_n,band0_n}
+C {lab_pin.sym} 3160 80 0 1 {name=l110 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3160 160 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3160 50 0 1 {name=l112 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3160 190 0 1 {name=l113 sig_type=std_logic lab=VSS}
+T {Band switches are PMOS, so the
+stages take the inverted code} 3060 230 0 0 0.2 0.2 {}

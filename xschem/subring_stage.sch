@@ -26,8 +26,10 @@ T {Gate tied low, kept for
 equal load} 1500 850 0 0 0.2 0.2 {}
 T {Source and drain sit
 on the trim DAC} 1760 240 0 0 0.2 0.2 {}
-T {Binary area, about
-10, 20 and 40 fF} 2160 260 0 0 0.2 0.2 {}
+T {Binary area, about 10, 20 and 40 fF.
+PMOS switches to VDD: an off plate then
+starts where the running node keeps it,
+so it does not creep after a start.} 2160 260 0 0 0.2 0.2 {}
 T {Weights 4, 2 and 6 for seg[0], seg[1] and seg[2].
 The switches sit next to the common node, so an off segment
 loads every node alike whatever the state of its ring.
@@ -84,26 +86,26 @@ N 1420 640 1420 750 {lab=VDD}
 N 1420 810 1420 830 {lab=ring_b}
 N 1420 890 1420 1060 {lab=VSS}
 N 1420 820 1460 820 {lab=ring_b}
-N 1740 360 2620 360 {lab=VSS}
+N 1740 360 2620 360 {lab=VDD}
 N 2140 10 2140 50 {lab=ring_a}
 N 2140 110 2140 150 {lab=band0_a}
-N 2140 210 2140 360 {lab=VSS}
+N 2140 210 2140 360 {lab=VDD}
 N 2380 10 2380 50 {lab=ring_a}
 N 2380 110 2380 150 {lab=band1_a}
-N 2380 210 2380 360 {lab=VSS}
+N 2380 210 2380 360 {lab=VDD}
 N 2620 10 2620 50 {lab=ring_a}
 N 2620 110 2620 150 {lab=band2_a}
-N 2620 210 2620 360 {lab=VSS}
-N 1740 1060 2620 1060 {lab=VSS}
+N 2620 210 2620 360 {lab=VDD}
+N 1740 1060 2620 1060 {lab=VDD}
 N 2140 710 2140 750 {lab=ring_b}
 N 2140 810 2140 850 {lab=band0_b}
-N 2140 910 2140 1060 {lab=VSS}
+N 2140 910 2140 1060 {lab=VDD}
 N 2380 710 2380 750 {lab=ring_b}
 N 2380 810 2380 850 {lab=band1_b}
-N 2380 910 2380 1060 {lab=VSS}
+N 2380 910 2380 1060 {lab=VDD}
 N 2620 710 2620 750 {lab=ring_b}
 N 2620 810 2620 850 {lab=band2_b}
-N 2620 910 2620 1060 {lab=VSS}
+N 2620 910 2620 1060 {lab=VDD}
 N 2860 -60 2940 -60 {lab=VDD}
 N 2860 360 2940 360 {lab=VSS}
 N 2940 -60 2940 50 {lab=VDD}
@@ -171,7 +173,7 @@ C {ipin.sym} -100 200 0 0 {name=p8 lab=en1}
 C {ipin.sym} -100 240 0 0 {name=p9 lab=hold}
 C {ipin.sym} -100 280 0 0 {name=p10 lab=seg[2:0]}
 C {ipin.sym} -100 320 0 0 {name=p11 lab=seg_n[2:0]}
-C {ipin.sym} -100 360 0 0 {name=p12 lab=band[2:0]}
+C {ipin.sym} -100 360 0 0 {name=p12 lab=band_n[2:0]}
 C {ipin.sym} -100 400 0 0 {name=p13 lab=vtrim}
 C {opin.sym} 4300 300 0 0 {name=p14 lab=ring_a}
 C {opin.sym} 4300 340 0 0 {name=p15 lab=ring_b}
@@ -475,7 +477,7 @@ C {lab_pin.sym} 1380 860 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 820 0 1 {name=l42 sig_type=std_logic lab=ring_b}
 C {lab_pin.sym} 1420 780 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 860 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1740 360 0 0 {name=l45 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1740 360 0 0 {name=l45 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 160 0 0 {name=M19
 W=1.26
 L=0.5
@@ -495,8 +497,8 @@ C {lab_pin.sym} 1820 130 0 1 {name=l47 sig_type=std_logic lab=vtrim}
 C {lab_pin.sym} 1820 160 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 190 0 1 {name=l49 sig_type=std_logic lab=vtrim}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2140 80 0 0 {name=C1 model=cap_mim_m3_1 W=2.25 L=2.25 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 180 0 0 {name=M20
-W=0.7
+C {sky130_fd_pr/pfet_01v8.sym} 2120 180 0 0 {name=M20
+W=1
 L=0.15
 nf=1 
 mult=1
@@ -506,15 +508,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2140 10 0 1 {name=l50 sig_type=std_logic lab=ring_a}
-C {lab_pin.sym} 2100 180 0 0 {name=l51 sig_type=std_logic lab=band[0]}
-C {lab_pin.sym} 2140 180 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2100 180 0 0 {name=l51 sig_type=std_logic lab=band_n[0]}
+C {lab_pin.sym} 2140 180 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 80 0 0 {name=C2 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 180 0 0 {name=M21
-W=1.4
+C {sky130_fd_pr/pfet_01v8.sym} 2360 180 0 0 {name=M21
+W=2
 L=0.15
 nf=1 
 mult=1
@@ -524,15 +526,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2380 10 0 1 {name=l53 sig_type=std_logic lab=ring_a}
-C {lab_pin.sym} 2340 180 0 0 {name=l54 sig_type=std_logic lab=band[1]}
-C {lab_pin.sym} 2380 180 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2340 180 0 0 {name=l54 sig_type=std_logic lab=band_n[1]}
+C {lab_pin.sym} 2380 180 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 80 0 0 {name=C3 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 180 0 0 {name=M22
-W=2.8
+C {sky130_fd_pr/pfet_01v8.sym} 2600 180 0 0 {name=M22
+W=4
 L=0.15
 nf=1 
 mult=1
@@ -542,13 +544,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2620 10 0 1 {name=l56 sig_type=std_logic lab=ring_a}
-C {lab_pin.sym} 2580 180 0 0 {name=l57 sig_type=std_logic lab=band[2]}
-C {lab_pin.sym} 2620 180 0 1 {name=l58 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1740 1060 0 0 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2580 180 0 0 {name=l57 sig_type=std_logic lab=band_n[2]}
+C {lab_pin.sym} 2620 180 0 1 {name=l58 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1740 1060 0 0 {name=l59 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 860 0 0 {name=M23
 W=1.26
 L=0.5
@@ -568,8 +570,8 @@ C {lab_pin.sym} 1820 830 0 1 {name=l61 sig_type=std_logic lab=vtrim}
 C {lab_pin.sym} 1820 860 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 890 0 1 {name=l63 sig_type=std_logic lab=vtrim}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2140 780 0 0 {name=C4 model=cap_mim_m3_1 W=2.25 L=2.25 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 880 0 0 {name=M24
-W=0.7
+C {sky130_fd_pr/pfet_01v8.sym} 2120 880 0 0 {name=M24
+W=1
 L=0.15
 nf=1 
 mult=1
@@ -579,15 +581,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2140 710 0 1 {name=l64 sig_type=std_logic lab=ring_b}
-C {lab_pin.sym} 2100 880 0 0 {name=l65 sig_type=std_logic lab=band[0]}
-C {lab_pin.sym} 2140 880 0 1 {name=l66 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2100 880 0 0 {name=l65 sig_type=std_logic lab=band_n[0]}
+C {lab_pin.sym} 2140 880 0 1 {name=l66 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 780 0 0 {name=C5 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 880 0 0 {name=M25
-W=1.4
+C {sky130_fd_pr/pfet_01v8.sym} 2360 880 0 0 {name=M25
+W=2
 L=0.15
 nf=1 
 mult=1
@@ -597,15 +599,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2380 710 0 1 {name=l67 sig_type=std_logic lab=ring_b}
-C {lab_pin.sym} 2340 880 0 0 {name=l68 sig_type=std_logic lab=band[1]}
-C {lab_pin.sym} 2380 880 0 1 {name=l69 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2340 880 0 0 {name=l68 sig_type=std_logic lab=band_n[1]}
+C {lab_pin.sym} 2380 880 0 1 {name=l69 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 780 0 0 {name=C6 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 880 0 0 {name=M26
-W=2.8
+C {sky130_fd_pr/pfet_01v8.sym} 2600 880 0 0 {name=M26
+W=4
 L=0.15
 nf=1 
 mult=1
@@ -615,12 +617,12 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2620 710 0 1 {name=l70 sig_type=std_logic lab=ring_b}
-C {lab_pin.sym} 2580 880 0 0 {name=l71 sig_type=std_logic lab=band[2]}
-C {lab_pin.sym} 2620 880 0 1 {name=l72 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2580 880 0 0 {name=l71 sig_type=std_logic lab=band_n[2]}
+C {lab_pin.sym} 2620 880 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2860 -60 0 0 {name=l73 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2860 360 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2920 80 0 0 {name=M27

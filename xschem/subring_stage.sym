@@ -41,7 +41,7 @@ B 5 -152.5 27.5 -147.5 32.5 {name=en1 dir=in}
 B 5 -152.5 47.5 -147.5 52.5 {name=hold dir=in}
 B 5 -152.5 77.5 -147.5 82.5 {name=seg[2:0] dir=in}
 B 5 -152.5 97.5 -147.5 102.5 {name=seg_n[2:0] dir=in}
-B 5 -152.5 117.5 -147.5 122.5 {name=band[2:0] dir=in}
+B 5 -152.5 117.5 -147.5 122.5 {name=band_n[2:0] dir=in}
 B 5 -152.5 147.5 -147.5 152.5 {name=vtrim dir=in}
 B 5 147.5 -62.5 152.5 -57.5 {name=ring_a dir=out}
 B 5 147.5 -42.5 152.5 -37.5 {name=ring_b dir=out}
@@ -62,7 +62,7 @@ T {en1} -125 24 0 0 0.2 0.2 {}
 T {hold} -125 44 0 0 0.2 0.2 {}
 T {seg[2:0]} -125 74 0 0 0.2 0.2 {}
 T {seg_n[2:0]} -125 94 0 0 0.2 0.2 {}
-T {band[2:0]} -125 114 0 0 0.2 0.2 {}
+T {band_n[2:0]} -125 114 0 0 0.2 0.2 {}
 T {vtrim} -125 144 0 0 0.2 0.2 {}
 T {ring_a} 125 -66 0 1 0.2 0.2 {}
 T {ring_b} 125 -46 0 1 0.2 0.2 {}
