@@ -24,22 +24,31 @@ def main():
     folder = corner.folder
     low, high = 0.5, corner.vdd - 0.5
 
-    # every band at both control ends, one stepped run per pattern and end
+    # every band at both control ends with one ring, one stepped run per end
+    one = pll.ONE_RING
     table = {}
-    for label, pattern in PATTERNS.items():
-        for end, vctrl in (("low", low), ("high", high)):
-            found = pll.sweep(corner, vctrl, pattern, [("band", band) for band in BANDS],
-                              folder / f"bands_{label}_{end}", "bands")
-            for band, frequency in zip(BANDS, found):
-                table[(pattern, band, vctrl)] = frequency
-                print(f"# {label} band {band} at {vctrl:g} V: {frequency / 1e6:.2f} MHz", flush=True)
-    fmin, fmax, overlap = coverage(table, list(PATTERNS.values()), BANDS, low, high)
+    for end, vctrl in (("low", low), ("high", high)):
+        found = pll.sweep(corner, vctrl, one, [("band", band) for band in BANDS], folder / f"bands_{end}", "bands")
+        for band, frequency in zip(BANDS, found):
+            table[(one, band, vctrl)] = frequency
+            print(f"# 1ring band {band} at {vctrl:g} V: {frequency / 1e6:.2f} MHz", flush=True)
+    fmin, fmax, overlap = coverage(table, [one], BANDS, low, high)
+
+    # two and three rings at the ends of the range; the rings are identical and see
+    # each other only through the buffered common nodes, so their bands follow ring 1's
+    ends = [(vctrl, band, PATTERNS[label]) for label in ("2ring", "3ring") for vctrl, band in ((low, 7), (high, 0))]
+    found = pll.ring_points(corner, ends, folder / "ends", "ends", start=START)
+    for (vctrl, band, pattern), (frequency, _) in zip(ends, found):
+        print(f"# {pattern} band {band} at {vctrl:g} V: {frequency / 1e6:.2f} MHz", flush=True)
+        if band == 7:
+            fmin = max(fmin, frequency)
+        else:
+            fmax = min(fmax, frequency)
     figure("fmin_mhz", fmin / 1e6)
     figure("fmax_mhz", fmax / 1e6)
     figure("overlap_pct", overlap)
 
     # join shift and spacing at mid control, in the band nearest 625 MHz
-    one = pll.ONE_RING
     middle = (low + high) / 2
     near = min(BANDS, key=lambda band: abs(table[(one, band, low)] + table[(one, band, high)] - 1250e6))
     joined = [(middle, near, pattern) for pattern in PATTERNS.values()]

@@ -12,17 +12,19 @@ Caudal 16-phase clock PLL, SKY130
 Caudal is a type-II, third-order charge-pump PLL that multiplies a 31.25 MHz
 reference by N = 16 to 24 and delivers sixteen phases, 22.5 degrees apart, from
 500 to 750 MHz. Three identical eight-stage sub-rings drive sixteen shared
-common phase nodes through output buffers in eight segments each, so one, two
-or three rings can run. Each common node drives a phase buffer and the clock
-inputs of one sampler in each of the four lanes. The loop filter is
-second-order and passive (res_high_po and cap_mim_m3_1), and the pump current
-follows N and a 4-bit gain code, so the loop gain can be held constant when the
-oscillator gain moves with the corner.
+common phase nodes through output buffers in three weighted segments each, so
+one, two or three rings can run with the same drive on every common node. Each
+sub-ring starves only its NMOS pull-downs, from its own bias diode fed by its
+own vtoi output, and ring 1 carries a 5-bit trim of its own nodes. Each common
+node drives a phase buffer and the clock inputs of one sampler in each of the
+four lanes. The loop filter is second-order and passive (res_high_po and
+cap_mim_m3_1), and the pump current follows N and a 5-bit gain code, so the
+loop gain can be held constant when the oscillator gain moves with the corner.
 
-This edition covers the first cut. Every analog block is on transistors, and
-the whole transistor loop is run at every corner from the settled lock state
-through the join of rings 2 and 3 (section 7). The logic, the fitted model, the
-layout and most rows of the specification are still open (section 6).
+This edition covers the repaired sub-ring on its schematic. Every analog block
+is on transistors, and the whole transistor loop is run at every corner from
+the settled lock state through the join of rings 2 and 3 (section 7). The
+layout and several rows of the specification are still open (section 6).
 
 2. Ports
 ========
@@ -49,21 +51,25 @@ Controls are active high.
    * - en2_1 .. en2_3
      - in
      - starving current of ring 1 to 3 on
-   * - s1_0 .. s3_7
+   * - s1_0 .. s3_2
      - in
-     - output-buffer segment j of ring K (sK_j) on, with its varactors high
+     - output-buffer segment j of ring K (sK_j) on, with its varactors high;
+       weights 4, 2 and 6 for j = 0, 1, 2
+   * - t0 .. t4
+     - in
+     - trim code of ring 1; 16 is mid-code, a higher code is slower
    * - band0 .. band2
      - in
      - band code of all rings; 7 is the slowest band
    * - stop
      - in
-     - holds every ring in a fixed state
+     - cuts the footers of every enabled ring and holds its node 0 low
    * - n0 .. n4
      - in
      - N in binary, scales the pump current
-   * - gain0 .. gain3
+   * - gain0 .. gain4
      - in
-     - pump gain code G, 8 nominal
+     - pump gain code G, 16 nominal
    * - cp_en
      - in
      - pump on; low tri-states it
@@ -88,14 +94,36 @@ Controls are active high.
 
 A ring joins in a fixed order: en1, then en2 one reference cycle later, then
 the segment pattern steps from the old ring count to the new one two
-reference cycles after that, every segment line at once. One ring uses all
-eight segments of ring 1; two rings use segments 0 to 5 of each; three rings
-use segments 0 to 3 of each. Segments 0 to 3 carry one unit of drive and the
-common-node varactors, segments 4 and 5 half a unit and segments 6 and 7 one
-and a half.
+reference cycles after that, every segment line at once, together with ring
+1's trim code for the new ring count. The segment weights are given in the
+following table; every pattern enables 12 units on each common node.
 
-At start-up the rings are held by stop with en2 already high, so the starving
-bias settles before they run. The divider, released while the rings are still
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Rings
+     - Ring 1 (s1_2..s1_0)
+     - Ring 2 (s2_2..s2_0)
+     - Ring 3 (s3_2..s3_0)
+   * - one
+     - 111 (12 units)
+     - off
+     - off
+   * - two
+     - 011 (6 units)
+     - 100 (6 units)
+     - off
+   * - three
+     - 001 (4 units)
+     - 001 (4 units)
+     - 001 (4 units)
+
+An off ring has en1, en2 and its segments low; its nodes are held high by its
+own hold devices and draw no current. At start-up the rings are held by stop
+with en2 already high. Stop cuts the footers, so the ring's own bias diode and
+its decoupling stay at their operating point, and the ring settles within
+about 20 ns of release. The divider, released while the rings are still
 held, gives its first FB edge exactly N oscillator cycles after they start. The
 PFD is released 12 ns before the first compared edge.
 
@@ -117,9 +145,8 @@ window differs by two or more or the running count leaves that range. Standby
 stops the rings, holds the pump off and the PFD and divider in reset, keeps the
 codes and vctrl, and clears locked; wake releases the rings and divider on a
 rising REF edge and the PFD and pump on the following falling edge. The logic
-drives five gain bits, of which the present pump uses four (review F6), and
-segment and trim lines for the repaired sub-ring, which is not built yet. The
-loop runs of section 7 still take their enables from a stimulus.
+drives the five gain bits, the segment lines and ring 1's trim code. The loop
+runs of section 7 still take their enables from a stimulus.
 
 The registers are given in the following table. An out-of-range write, or a
 write to address 5 or above, is refused and sets write_error.
