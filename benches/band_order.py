@@ -14,8 +14,9 @@ CODES = sorted({code for pair in ORDER_PAIRS for code in pair})
 def main():
     corner = spice.Corner()
     middle = corner.vdd / 2
-    found = pll.sweep(corner, middle, pll.ONE_RING, [("band", code) for code in CODES], corner.folder / "order", "order")
-    seen = dict(zip(CODES, found))
+    points = [(middle, code, pll.ONE_RING) for code in CODES]
+    results = pll.ring_points(corner, points, corner.folder / "order", "order")
+    seen = {code: frequency for code, (frequency, _) in zip(CODES, results)}
     for code in CODES:
         print(f"band{code}_mhz = {seen[code] / 1e6:.6g}")
     wrong = order_errors(seen)

@@ -24,26 +24,20 @@ def main():
     folder = corner.folder
     low, high = 0.5, corner.vdd - 0.5
 
-    # every band at both control ends with one ring, one stepped run per end
-    one = pll.ONE_RING
+    # every band at both control ends with one ring, then three rings at the ends of the
+    # range. Each point starts from its own operating point: a band bit switched off in a
+    # running ring leaves its plate where the switch let go, and it creeps for tens of ns.
+    # The rings are identical and see each other only through the buffered common nodes,
+    # so the bands of two and three rings follow ring 1's.
+    one, three = pll.ONE_RING, pll.THREE_RINGS
+    points = [(vctrl, band, one) for band in BANDS for vctrl in (low, high)] + [(low, 7, three), (high, 0, three)]
+    found = pll.ring_points(corner, points, folder / "bands", "bands", start=START)
     table = {}
-    for end, vctrl in (("low", low), ("high", high)):
-        found = pll.sweep(corner, vctrl, one, [("band", band) for band in BANDS], folder / f"bands_{end}", "bands")
-        for band, frequency in zip(BANDS, found):
-            table[(one, band, vctrl)] = frequency
-            print(f"# 1ring band {band} at {vctrl:g} V: {frequency / 1e6:.2f} MHz", flush=True)
+    for (vctrl, band, pattern), (frequency, _) in zip(points, found):
+        table[(pattern, band, vctrl)] = frequency
+        print(f"# rings {pattern} band {band} at {vctrl:g} V: {frequency / 1e6:.2f} MHz", flush=True)
     fmin, fmax, overlap = coverage(table, [one], BANDS, low, high)
-
-    # two and three rings at the ends of the range; the rings are identical and see
-    # each other only through the buffered common nodes, so their bands follow ring 1's
-    ends = [(vctrl, band, PATTERNS[label]) for label in ("2ring", "3ring") for vctrl, band in ((low, 7), (high, 0))]
-    found = pll.ring_points(corner, ends, folder / "ends", "ends", start=START)
-    for (vctrl, band, pattern), (frequency, _) in zip(ends, found):
-        print(f"# {pattern} band {band} at {vctrl:g} V: {frequency / 1e6:.2f} MHz", flush=True)
-        if band == 7:
-            fmin = max(fmin, frequency)
-        else:
-            fmax = min(fmax, frequency)
+    fmin, fmax = max(fmin, table[(three, 7, low)]), min(fmax, table[(three, 0, high)])
     figure("fmin_mhz", fmin / 1e6)
     figure("fmax_mhz", fmax / 1e6)
     figure("overlap_pct", overlap)
