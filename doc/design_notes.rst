@@ -388,3 +388,22 @@ varactors' charge in a few ns too. The ring then settles within 0.06 % by
 20 ns at tt and within 0.1 % by 23 ns at ss_hot in band 0 at 0.5 V, the
 slowest case found (open ring runs of the whole deck, drawn sheets), and the
 benches read their first window from 20 ns.
+
+26. Band plates that creep after a start or a band step
+=======================================================
+
+An off band capacitor leaves its bottom plate floating on the switch. With
+NMOS switches to VSS the plates sat at 0 V in the operating point while the
+held ring nodes sat high, so every plate swung below ground once the ring ran,
+the switch clamped it and the frequency crept by about 0.03 % every 10 ns for
+tens of ns (open ring runs, tt, band 0). With PMOS switches to VDD the plates
+start at VDD beside nodes that are held high, which is where the running ring
+keeps them, and the same runs settled within 0.01 % by 20 ns at tt, ss_hot and
+ff_cold. A band bit switched off inside a running ring still leaves its plate
+wherever the node was at that instant, so stepped band sweeps crept by 0.08 %
+over the following 12 ns (ring bench, tt). The ring and band-order benches
+therefore read each band from its own operating point, and only the trim
+codes are stepped inside one run. At ss_hot, band 1 at mid control still
+drifted down by 0.25 % between 20 and 36 ns while its bias and trim nodes had
+settled (loop bench band search and a probe of the same deck); this is not
+understood yet.

@@ -300,3 +300,15 @@ def test_held_rings_start_in_their_static_state():
     assert "v(xpll.xvco.x1.ring0)=0 " in held and "v(xpll.xvco.x1.ring1)=1.8" in held
     assert "v(xpll.xvco.x1.ring2)=1.8" in held and "v(xpll.xvco.x2.ring0)=1.8" in held
     assert "v(xpll.xvco.x3.ring0)=0 " in pll.ring_held(1.8, pll.THREE_RINGS)
+
+
+def test_loaded_vtoi_gives_each_output_a_ring_diode():
+    lines = pll.loaded_vtoi("xvtoi", "vctrl", "ib_vtoi")
+    assert lines[0] == "xvtoi vctrl ib_vtoi xvtoi_ring0 xvtoi_ring1 xvtoi_ring2 vdd_ip 0 vtoi"
+    diodes = lines[1:]
+    assert len(diodes) == 3
+    for k, line in enumerate(diodes):
+        node = f"xvtoi_ring{k}"
+        assert line.startswith(f"xvtoi_diode{k} {node} {node} 0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15")
+    pins = re.findall(r"\{name=p\d+ lab=([^}]+)\}", (ROOT / "xschem/vtoi.sch").read_text())
+    assert pins == ["vctrl", "ibias", "ibias_n2,ibias_n1,ibias_n0", "VDD", "VSS"]
