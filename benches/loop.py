@@ -181,7 +181,7 @@ def main():
 
     band, seen = find_band(corner, folder)
     for code, found in sorted(seen.items()):
-        figure(f"band{code}_mid_mhz", found / 1e6)
+        figure(f"band{code}_search_mhz", found / 1e6)
     guess, ring_gain, _ = two_point_gain(corner, folder, band)
     code = gain_code(ring_gain)
     figure("band_code", band)

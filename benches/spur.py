@@ -46,7 +46,7 @@ def main():
     # band and gain at lock on ring points
     band, seen = startup.find_band(corner, folder)
     for code, found in sorted(seen.items()):
-        figure(f"band{code}_mid_mhz", found / 1e6)
+        figure(f"band{code}_search_mhz", found / 1e6)
     vlock, kvco, (other, found) = rings.gain_at_lock(corner, folder, band, seen[band])
     code = startup.gain_code(kvco)
     figure("band_code", band)

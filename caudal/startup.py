@@ -25,17 +25,18 @@ def gain_code(kvco):
 
 
 def find_band(corner, folder, target=TARGET):
-    """Binary search over the eight band codes at VDD/2, as the start-up logic does; code 7 is the slowest.
+    """Binary search over the eight band codes at the high preset, VDD/2 + 0.15 V; code 7 is the slowest.
 
-    The slowest band that reaches the target at VDD/2 is kept, so the loop locks at or below
-    mid-range, where the gain is highest; with none, the fastest band.
+    The slowest band that reaches the target there is kept, so the loop locks between that voltage
+    and one band step below it, inside the control range even where a band's gain is low; with
+    none, the fastest band.
     """
-    middle = corner.vdd / 2
+    probe = corner.vdd / 2 + 0.15
     low, high = 0, 7
     seen = {}
     while low <= high:
         band = (low + high) // 2
-        (found, _), = pll.ring_points(corner, [(middle, band, pll.ONE_RING)], folder / f"band{band}", "band",
+        (found, _), = pll.ring_points(corner, [(probe, band, pll.ONE_RING)], folder / f"band{band}", "band",
                                       stop_time=RING_STOP)
         seen[band] = found
         if found > target:

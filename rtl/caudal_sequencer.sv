@@ -206,7 +206,7 @@ module caudal_sequencer #(
       trim_three        <= 5'd16;
       ring_target       <= 2'd1;
       cp_en             <= 1'b0;
-      preset            <= PRESET_MIDDLE;
+      preset            <= PRESET_HIGH;
       pfd_rst           <= 1'b1;
       div_rst           <= 1'b1;
       stop              <= 1'b1;
@@ -233,7 +233,7 @@ module caudal_sequencer #(
         measure_abort   <= 1'b1;
         cp_en           <= 1'b0;
         pfd_rst         <= 1'b1;
-        preset          <= PRESET_MIDDLE;
+        preset          <= PRESET_HIGH;
         loop_run        <= 1'b0;
         cal_done        <= 1'b0;
         cal_fail        <= 1'b0;
@@ -276,10 +276,14 @@ module caudal_sequencer #(
         // Band search
         // ---------------------------------------------------------------------
 
+        // The search runs at the high preset (7/12 of VDD). The slowest band that
+        // reaches the target there locks between that voltage and one band step
+        // below it, which keeps the lock inside the control range when a band's
+        // gain is low.
         BAND_START: begin
           cp_en   <= 1'b0;
           pfd_rst <= 1'b1;
-          preset  <= PRESET_MIDDLE;
+          preset  <= PRESET_HIGH;
           if (band_override) begin
             band          <= band_value;
             preset        <= PRESET_LOW;

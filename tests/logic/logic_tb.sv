@@ -164,14 +164,14 @@ module logic_tb;
     return real'(n_code) * 1.0e9 / T_REF;
   endfunction
 
-  // band whose frequency at VDD/2 is nearest the target
+  // band whose frequency at the high preset (VDD/2 + 0.15 V) is nearest the target
   function automatic int nearest_band();
     real best, error;
     int  code;
     best = 1.0e30;
     code = 0;
     for (int b = 0; b < 8; b++) begin
-      error = model.band_scale * model.F_TOP / model.BAND_RATIO ** b - vco_target();
+      error = model.band_scale * (model.F_TOP + model.K_TOP * 0.15) / model.BAND_RATIO ** b - vco_target();
       if (error < 0) error = -error;
       if (error < best) begin
         best = error;
