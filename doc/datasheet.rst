@@ -127,15 +127,16 @@ about 20 ns of release. The divider, released while the rings are still
 held, gives its first FB edge exactly N oscillator cycles after they start. The
 PFD is released 12 ns before the first compared edge.
 
-Band search probes the band codes at VDD/2 in binary order and keeps the
-slowest band that reaches the target there, so the loop locks at or below
-mid-range, where the gain of vtoi is highest.
+Band search probes the band codes in binary order with the control preset
+high (7/12 of VDD) and keeps the band nearest the target there; the benches
+keep the slowest band that reaches it. The loop then locks at or below that
+preset and within one band step of it, inside the control range.
 
 Control logic
 -------------
 
 The control logic (``rtl/``, SystemVerilog, clocked by REF) sequences start-up
-and calibration: bias settling, band search with the control preset to VDD/2
+and calibration: bias settling, band search with the control preset high
 and the pump off, the two-point Kvco reading at VDD/2 - 0.15 V and
 VDD/2 + 0.15 V that sets the gain code, lock of ring 1, the trim calibration by
 counting prescaler cycles over 2,048 REF cycles, and then the further rings.

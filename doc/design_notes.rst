@@ -407,3 +407,16 @@ codes are stepped inside one run. At ss_hot, band 1 at mid control still
 drifted down by 0.25 % between 20 and 36 ns while its bias and trim nodes had
 settled (loop bench band search and a probe of the same deck); this is not
 understood yet.
+
+27. Lock below the control range
+================================
+
+The repaired ring's gain flattens as its current rises: band 3 ran 666.8 and
+712.4 MHz at 0.75 and 1.05 V (152 MHz/V) and 695.4 MHz at 0.9 V, while band 4
+ran 613.2 MHz at 0.9 V (loop bench, tt, drawn sheets). The band search at VDD/2
+kept band 3, the slowest band reaching 625 MHz there, and its lock voltage
+extrapolated to 0.476 V, below the control range, so the loop and model benches
+stopped. The search now runs at the high preset (7/12 of VDD, about
+VDD/2 + 0.15 V), and the lock lies at most one band step below that voltage.
+The logic keeps the band nearest the target at the preset, and the benches keep
+the slowest band reaching it; both searches now use the same voltage.
