@@ -10,24 +10,23 @@ can run and power can be traded for jitter while the loop stays locked
 (*A multi-phase PLL with one to three parallel sub-VCOs for a reconfigurable
 eighth-rate 25 Gb/s CDR*, sections II.A and II.B).
 
-Every analog block exists on transistors as a drawn xschem sheet, and the whole
-transistor loop holds lock at 625 MHz at typical. The control logic, a fitted
-behavioural model with a jitter estimate and the spur bench exist, and the
-model agrees with the transistors on the phase-step response at typical. The
-sub-ring is still the first cut: it is too slow at ss_hot, a join moves the
-output phase by nanoseconds, and many rows of the specification are still open
-(section 3).
+Every analog block exists on transistors as a drawn xschem sheet. The sub-ring
+is the repaired design: only its NMOS side is starved,
+from its own bias diode, its output segments are weighted so every ring count
+drives the common nodes alike, and ring 1 carries a 5-bit trim. The control
+logic, a fitted behavioural model with a jitter estimate and the spur bench
+exist. Several rows of the specification are still open (section 3).
 
 ## 1. Block diagram
 
 ```
-REF 31.25 MHz -> ref_buffer -> pfd -> charge_pump -> loop_filter -> vctrl -> vtoi -> nbias, pbias
-                                ^     (N, gain code,                                       |
-                                |      presets, cp_en)                        subring x3 -> vc0..vc15
-               program_counter, swallow_counter <- prescaler 4/5 <- tap_buffer <- vc0         |
-               (dummy tap_buffer on vc1..vc15)                 phase_buffer x16 -> PH0..PH15 -> sampler_load x16
+REF 31.25 MHz -> ref_buffer -> pfd -> charge_pump -> loop_filter -> vctrl -> vtoi -> one current a ring
+                                ^     (N, 5-bit gain code,                                  |
+                                |      presets, cp_en)                   subring x3 (own bias diode, segments,
+               program_counter, swallow_counter <- prescaler 4/5 <-         ring 1 trim) -> vc0..vc15
+               tap_buffer <- vc0 (dummy tap_buffer on vc1..vc15)     phase_buffer x16 -> PH0..PH15 -> sampler_load x16
                                            bias (beta multiplier) -> vtoi, charge_pump
-   control logic (REF, FB, prescaler count) -> band, gain, N, presets, cp_en, resets, stop, en1, en2, segments
+   control logic (REF, FB, prescaler count) -> band, gain, trim, N, presets, cp_en, resets, stop, en1, en2, segments
 ```
 
 Leaf cells are xschem schematics in `xschem/`; the levels above them are
