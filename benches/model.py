@@ -50,27 +50,33 @@ def main():
 
     # band and gain code, as the start-up logic sets them
     band, seen = find_band(corner, folder)
+    for searched, frequency in sorted(seen.items()):
+        figure(f"band{searched}_search_mhz", frequency / 1e6)
     _, two_point, found = two_point_gain(corner, folder, band)
     code = gain_code(two_point)
     figure("band_code", band)
     figure("two_point_kvco_mhz_per_v", two_point / 1e6)
     figure("gain_code", code)
 
-    # one ring from the band search and the two-point pair, joined rings from pairs near lock
+    # one ring from the two-point pair and one more ring point, at the chord's lock when that lies
+    # outside the pair (held inside the control range) and at VDD/2 otherwise
     middle = corner.vdd / 2
-    voltages = [middle - 0.15, middle, middle + 0.15]
-    frequencies = [found[0], seen[band], found[1]]
-    estimate, _, _ = lock_point(voltages, frequencies, reach=middle)
-    joined = [estimate + step for step in JOINED_PAIR]
-    points = [(v, band, PATTERNS[rings]) for rings in (2, 3) for v in joined]
-    outside = estimate < voltages[0] - LOCK_REACH
-    if outside:
-        points.append((estimate, band, PATTERNS[1]))
-    results = [f for f, _ in pll.ring_points(corner, points, folder / "lock", "lock", stop_time=RING_STOP)]
-    if outside:
-        voltages, frequencies = [estimate, *voltages[:2]], [results[4], *frequencies[:2]]
+    pair = [middle - 0.15, middle + 0.15]
+    chord, _, _ = lock_point(pair, found, reach=corner.vdd)
+    inside = pair[0] - LOCK_REACH <= chord <= pair[1] + LOCK_REACH
+    extra = middle if inside else float(np.clip(chord, 0.5, corner.vdd - 0.5))
+    (extra_found, _), = pll.ring_points(corner, [(extra, band, PATTERNS[1])], folder / "lock1", "lock",
+                                        stop_time=RING_STOP)
+    order = np.argsort([extra, *pair])
+    voltages = list(np.asarray([extra, *pair])[order])
+    frequencies = list(np.asarray([extra_found, *found])[order])
     locks = {1: lock_point(voltages, frequencies, reach=LOCK_REACH)}
     curvature = locks[1][2]
+
+    # joined rings from pairs near the one-ring lock
+    joined = [locks[1][0] + step for step in JOINED_PAIR]
+    points = [(v, band, PATTERNS[rings]) for rings in (2, 3) for v in joined]
+    results = [f for f, _ in pll.ring_points(corner, points, folder / "lock", "lock", stop_time=RING_STOP)]
     locks[2] = joined_lock(corner, folder, band, 2, joined, results[0:2], curvature)
     locks[3] = joined_lock(corner, folder, band, 3, joined, results[2:4], curvature)
     for rings, (vlock, _, _) in locks.items():

@@ -24,6 +24,11 @@ def gain_code(kvco):
     return int(np.clip(code, 1, 2 ** len(pll.GAIN_PINS) - 1))
 
 
+def search_voltage(vdd):
+    """Control voltage of the band search, the high preset (about 7/12 of VDD)."""
+    return vdd / 2 + 0.15
+
+
 def find_band(corner, folder, target=TARGET):
     """Binary search over the eight band codes at the high preset, VDD/2 + 0.15 V; code 7 is the slowest.
 
@@ -31,7 +36,7 @@ def find_band(corner, folder, target=TARGET):
     and one band step below it, inside the control range even where a band's gain is low; with
     none, the fastest band.
     """
-    probe = corner.vdd / 2 + 0.15
+    probe = search_voltage(corner.vdd)
     low, high = 0, 7
     seen = {}
     while low <= high:
@@ -54,9 +59,9 @@ def two_point_gain(corner, folder, band, target=TARGET):
     gain = (found[1] - found[0]) / (voltages[1] - voltages[0])
     if gain <= 0:
         raise measure.MeasureError(f"band {band}: frequency does not rise with control voltage")
-    guess = voltages[0] + (target - found[0]) / gain
-    if not 0.5 <= guess <= corner.vdd - 0.5:
-        raise measure.MeasureError(f"band {band} needs {guess:.3f} V for {target / 1e6:g} MHz, outside the control range")
+    # The gain falls as the current rises, so a chord from these points overshoots a lock below
+    # them; the guess is held inside the control range, and the runs that follow find the lock.
+    guess = float(np.clip(voltages[0] + (target - found[0]) / gain, 0.5, corner.vdd - 0.5))
     return guess, gain, found
 
 
