@@ -11,7 +11,7 @@ import numpy as np
 
 from caudal import jitter, measure, pll, spice
 from caudal.model import measure_blocks
-from caudal.startup import RATIO, RING_STOP, find_band, gain_code, lock_point, two_point_gain
+from caudal.startup import RATIO, RING_STOP, find_band, gain_code, lock_point, one_ring_lock, two_point_gain
 
 # This script shares its name with the model folder, so loop_params is found by path.
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
@@ -58,19 +58,8 @@ def main():
     figure("two_point_kvco_mhz_per_v", two_point / 1e6)
     figure("gain_code", code)
 
-    # one ring from the two-point pair and one more ring point, at the chord's lock when that lies
-    # outside the pair (held inside the control range) and at VDD/2 otherwise
-    middle = corner.vdd / 2
-    pair = [middle - 0.15, middle + 0.15]
-    chord, _, _ = lock_point(pair, found, reach=corner.vdd)
-    inside = pair[0] - LOCK_REACH <= chord <= pair[1] + LOCK_REACH
-    extra = middle if inside else float(np.clip(chord, 0.5, corner.vdd - 0.5))
-    (extra_found, _), = pll.ring_points(corner, [(extra, band, PATTERNS[1])], folder / "lock1", "lock",
-                                        stop_time=RING_STOP)
-    order = np.argsort([extra, *pair])
-    voltages = list(np.asarray([extra, *pair])[order])
-    frequencies = list(np.asarray([extra_found, *found])[order])
-    locks = {1: lock_point(voltages, frequencies, reach=LOCK_REACH)}
+    # one ring from the two-point pair and one more ring point
+    locks = {1: one_ring_lock(corner, folder, band, found, reach=LOCK_REACH)}
     curvature = locks[1][2]
 
     # joined rings from pairs near the one-ring lock

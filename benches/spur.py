@@ -5,7 +5,7 @@
 
 import sys
 
-from caudal import measure, pll, rings, spice, spur, startup
+from caudal import measure, pll, spice, spur, startup
 
 FIRST_REF = 40e-9
 # The run is lengthened once when its last two groups of REF cycles disagree.
@@ -47,11 +47,10 @@ def main():
     band, seen = startup.find_band(corner, folder)
     for code, found in sorted(seen.items()):
         figure(f"band{code}_search_mhz", found / 1e6)
-    vlock, kvco, (other, found) = rings.gain_at_lock(corner, folder, band, seen[band])
-    code = startup.gain_code(kvco)
+    _, two_point, found = startup.two_point_gain(corner, folder, band)
+    vlock, kvco, _ = startup.one_ring_lock(corner, folder, band, found)
+    code = startup.gain_code(two_point)
     figure("band_code", band)
-    figure("gain_point_v", other)
-    figure("gain_point_mhz", found / 1e6)
     figure("vlock_v", vlock)
     figure("kvco_mhz_per_v", kvco / 1e6)
     figure("gain_code", code)

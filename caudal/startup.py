@@ -89,3 +89,23 @@ def lock_point(voltages, frequencies, target=TARGET, curvature=None, reach=0.05)
                                    f"{voltages.min():.3f} to {voltages.max():.3f} V")
     index = np.argmin(np.abs(roots - np.mean(voltages)) + np.where(usable, 0, np.inf))
     return float(roots[index]), float(slopes[index]), float(c)
+
+
+def one_ring_lock(corner, folder, band, found, reach=0.03):
+    """One-ring lock from the two-point pair (found, at VDD/2 -+ 0.15 V) and one ring point of its own.
+
+    The extra point sits at the chord's lock when that lies outside the pair, held inside the control
+    range, and at VDD/2 otherwise. The result is (vlock, Kvco, curvature) from the parabola through the
+    three points.
+    """
+    middle = corner.vdd / 2
+    pair = [middle - 0.15, middle + 0.15]
+    chord, _, _ = lock_point(pair, found, reach=corner.vdd)
+    inside = pair[0] - reach <= chord <= pair[1] + reach
+    extra = middle if inside else float(np.clip(chord, 0.5, corner.vdd - 0.5))
+    (extra_found, _), = pll.ring_points(corner, [(extra, band, pll.ONE_RING)], folder / "lock1", "lock",
+                                        stop_time=RING_STOP)
+    order = np.argsort([extra, *pair])
+    voltages = np.asarray([extra, *pair])[order]
+    frequencies = np.asarray([extra_found, *found])[order]
+    return lock_point(voltages, frequencies, reach=reach)

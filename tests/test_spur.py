@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from caudal import rings, spur
+from caudal import spur
 from caudal.measure import MeasureError
 
 F_REF = 31.25e6
@@ -143,29 +143,3 @@ def test_missing_or_garbled_run_file_fails(tmp_path):
     flat.write_text("0 0 0 0 0 0.9\n1e-9 0 1e-9 0 1e-9 0.9\n")
     with pytest.raises(MeasureError):
         spur.read_run(flat, 1.8)
-
-
-# -----------------------------------------------------------------------------
-# Gain at lock
-# -----------------------------------------------------------------------------
-
-def test_lock_span_places_lock_mid_span():
-    assert rings.lock_span(1.8, 655e6) == pytest.approx(0.9 - 0.2)
-    assert rings.lock_span(1.8, 610e6) == pytest.approx(0.9 + 0.1)
-    assert rings.lock_span(1.8, 626e6) == pytest.approx(0.9 - 0.1)
-    assert rings.lock_span(1.8, 900e6) == pytest.approx(0.9 - 0.3)
-
-
-def test_lock_gain_known_answer():
-    vlock, gain = rings.lock_gain(0.9, 655e6, 0.7, 595e6, 1.8)
-    assert gain == pytest.approx(300e6)
-    assert vlock == pytest.approx(0.8)
-    vlock, gain = rings.lock_gain(0.7, 595e6, 0.9, 655e6, 1.8)
-    assert gain == pytest.approx(300e6)
-    assert vlock == pytest.approx(0.8)
-    with pytest.raises(MeasureError):
-        rings.lock_gain(0.9, 655e6, 0.7, 660e6, 1.8)
-    with pytest.raises(MeasureError):
-        rings.lock_gain(0.9, 900e6, 0.7, 890e6, 1.8)
-    with pytest.raises(MeasureError):
-        rings.lock_gain(0.9, 655e6, 0.9, 655e6, 1.8)
