@@ -401,13 +401,14 @@ instances (a kit device with mult counts once).
      - In the IP
      - Note
    * - subring
-     - 687
-     - 2,061
-     - three instances; 48 MIM band capacitors each
+     - 584
+     - 1,752
+     - three instances; 48 MIM band capacitors on PMOS switches, 16 trim
+       varactors and a 5-bit R-2R trim ladder each
    * - charge_pump
-     - 108
-     - 108
-     - steered sources, replica and dummy-node amplifiers, N and G DACs
+     - 129
+     - 129
+     - steered sources, replica and dummy-node amplifiers, N and 5-bit G DACs
    * - divider (prescaler, program and swallow counters)
      - 115
      - 115
@@ -420,14 +421,14 @@ instances (a kit device with mult counts once).
      - 4, 2, 4
      - 160
      - sixteen of each
-   * - bias, vtoi, ref_buffer
-     - 9, 7, 4
-     - 20
-     -
+   * - bias, vtoi, ref_buffer, loop_filter
+     - 10, 8, 4, 3
+     - 25
+     - vtoi has one output a ring
    * - Total
      -
-     - 2,492
-     - budget 2,400, and 650 a sub-ring; both are exceeded (design review, R1)
+     - 2,209
+     - budget 2,000, and 450 a sub-ring; both are exceeded (review F9)
 
 6. Verification status
 ======================

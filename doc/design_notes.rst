@@ -420,3 +420,19 @@ stopped. The search now runs at the high preset (7/12 of VDD, about
 VDD/2 + 0.15 V), and the lock lies at most one band step below that voltage.
 The logic keeps the band nearest the target at the preset, and the benches keep
 the slowest band reaching it; both searches now use the same voltage.
+
+28. Gain at lock far from the two-point gain
+============================================
+
+The repaired ring's gain depends strongly on where it locks. At ss_hot the
+band search keeps band 1, the lock lies at 0.56 V, and the gain there is 417
+MHz/V, while the two-point reading at 0.71 and 1.01 V gives 133 MHz/V; the
+gain code then saturates at 31 and the loop gain is 2.7 times nominal
+(bandwidth 4.03 MHz, phase margin 46.5 deg with one ring; model bench, CI run).
+At tt the lock near 1.0 V sits where the gain has flattened to about
+95 MHz/V, so the same saturated code gives too little loop gain (bandwidth
+1.11 MHz in a run of the model bench by hand). The secant of the loop bench at
+ss_hot ran out of its four open runs 0.54 % from 625 MHz on the steep part of
+band 1 (loop bench, CI run). The ring needs a gain that varies less over its
+control range and a gain code that can reach the measured gain at both ends;
+both belong to the next step of the sub-ring.

@@ -250,7 +250,7 @@ marked not built stand in the pending list.
      - The loop run follows the 1.06 us timeline with one drive step. The
        ring bench steps the band codes inside one transient for each pattern
        and control end, and the trim codes inside one transient for two and
-       three rings. The device count is 578 a sub-ring against the plan's
+       three rings. The device count is 584 a sub-ring against the plan's
        450.
    * - F10
      - serious
