@@ -14,9 +14,10 @@ CODES = sorted({code for pair in ORDER_PAIRS for code in pair})
 def main():
     corner = spice.Corner()
     middle = corner.vdd / 2
-    points = [(middle, code, pll.ONE_RING) for code in CODES]
-    results = pll.ring_points(corner, points, corner.folder / "order", "order")
-    seen = {code: frequency for code, (frequency, _) in zip(CODES, results)}
+    # One stepped run: band 1 read from its own operating point drifts by 0.06 % over 20 to
+    # 40 ns at tt (design notes, entry 26), while stepped from band 0 it settles within its window.
+    found = pll.sweep(corner, middle, pll.ONE_RING, [("band", code) for code in CODES], corner.folder / "order", "order")
+    seen = dict(zip(CODES, found))
     for code in CODES:
         print(f"band{code}_mhz = {seen[code] / 1e6:.6g}")
     wrong = order_errors(seen)
