@@ -403,10 +403,13 @@ ff_cold. A band bit switched off inside a running ring still leaves its plate
 wherever the node was at that instant, so stepped band sweeps crept by 0.08 %
 over the following 12 ns (ring bench, tt). The ring and band-order benches
 therefore read each band from its own operating point, and only the trim
-codes are stepped inside one run. At ss_hot, band 1 at mid control still
-drifted down by 0.25 % between 20 and 36 ns while its bias and trim nodes had
-settled (loop bench band search and a probe of the same deck); this is not
-understood yet.
+codes are stepped inside one run. Band 1 (bit 0 on, bits 1 and 2 off) still
+drifts when it starts from its own operating point: down by 0.25 % between 20
+and 36 ns at ss_hot at mid control, while its bias and trim nodes had settled
+(loop bench band search and a probe of the same deck), and up by 0.06 % between
+the halves of 20 to 40 ns at tt (band-order bench, CI run). This is not
+understood yet. Stepped from band 0, band 1 settled within its window at tt,
+so the band-order bench reads bands 0 to 4 from one stepped run.
 
 27. Lock below the control range
 ================================
