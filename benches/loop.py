@@ -158,7 +158,13 @@ def lock_figures(timeline, edges, time, vctrl, vz):
     references = edges["ref"][(edges["ref"] >= window[0]) & (edges["ref"] < window[1])]
     instants = np.append(references, references[-1] + pll.REF_PERIOD) - 2e-9
     charges = measure.charge_steps(time, vctrl, vz, instants, FILTER_RATIO)
-    figure("wrong_corrections", measure.wrong_corrections(errors, charges, SIGN_THRESHOLD))
+    # A loop that holds every error near zero leaves too few cycles to judge. The figure is then
+    # left out, so its row stays unmet, and the other figures of the run are still given.
+    try:
+        figure("wrong_corrections", measure.wrong_corrections(errors, charges, SIGN_THRESHOLD))
+    except measure.MeasureError as error:
+        print(f"# wrong_corrections not judged: {error}", flush=True)
+        print(f"loop.py: wrong_corrections not judged: {error}", file=sys.stderr)
 
 
 def join_figures(corner, timeline, edges, time, current):
