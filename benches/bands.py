@@ -11,6 +11,9 @@ from caudal.bands import coverage, interpolate
 PATTERNS = {"1ring": pll.ONE_RING, "2ring": pll.TWO_RINGS, "3ring": pll.THREE_RINGS}
 BANDS = range(8)
 TRIM_CODES = (0, 8, 16, 24, 31)
+# The trim node and ring 1's varactors settle for some 10 ns after a step (0.18 % between the
+# halves of a window opened 3 ns after the step, ring bench, tt), so trim steps dwell longer.
+TRIM_DWELL, TRIM_SETTLE = 24e-9, 12e-9
 JOIN_STOP = 40e-9
 START = pll.STOP_RELEASE + pll.RING_SETTLE
 
@@ -60,7 +63,7 @@ def main():
     steepest = 0.0
     for label in ("2ring", "3ring"):
         found = pll.sweep(corner, middle, PATTERNS[label], [("trim", code) for code in TRIM_CODES],
-                          folder / f"trim_{label}", "trim", band=near)
+                          folder / f"trim_{label}", "trim", band=near, dwell=TRIM_DWELL, settle=TRIM_SETTLE)
         for code, frequency in zip(TRIM_CODES, found):
             print(f"# {label} trim {code}: {frequency / 1e6:.3f} MHz", flush=True)
         for (c0, f0), (c1, f1) in zip(zip(TRIM_CODES, found), zip(TRIM_CODES[1:], found[1:])):
@@ -70,7 +73,7 @@ def main():
         # code nearest the one-ring frequency by interpolation, then measured at that code
         best = min(range(32), key=lambda code: abs(interpolate(TRIM_CODES, found, code) - single))
         (at_best,) = pll.sweep(corner, middle, PATTERNS[label], [("trim", best)], folder / f"trimmed_{label}", "trim",
-                               band=near)
+                               band=near, dwell=TRIM_DWELL, settle=TRIM_SETTLE)
         trimmed.append(100 * (at_best - single) / single)
         figure(f"trim_code_{label}", best)
         figure(f"join_shift_trimmed_{label}_pct", trimmed[-1])

@@ -434,31 +434,29 @@ instances (a kit device with mult counts once).
 ======================
 
 Every block was simulated at tt in its own cell bench with its real load, and
-the pump, divider and phase buffers also at ss_hot and ff_cold. The loop, ring,
-model and spur benches run at all three corners in CI, and the band-order and
-logic benches once. At ss_hot the fastest band tops at 594 MHz, so every bench
-that needs a lock point stops in band search there and its rows stay open. At
-ff_cold the loop bench stops before its transistor run, which it projects at
-124 CPU-minutes against its 95-minute bound (section 7). Two planted faults
-run in CI: the outer band bits of the sub-ring stage swapped (caught by the
-band-order row) and a sequencer that takes the drive step before EN2 (caught
-by the logic bench). The cell benches were run once at four crossings of the
-specification's ranges (design notes, entry 17): the sub-ring does not start
-in bands 3 and 7 at ss and -40 C, nor in band 7 at 0.5 V at ss and 125 C with
-passives low, and vtoi misses its own check at ss and -40 C.
+vtoi, the pump, divider and phase buffers also at ss_hot and ff_cold. The
+loop, ring, model and spur benches run at all three corners in CI, and the
+band-order and logic benches once. Two planted faults run in CI: the outer band
+bits of the sub-ring stage swapped (band-order row) and a sequencer that takes
+the drive step before EN2 (logic bench).
 
-The following were not run or not built: the relock sweep of the model, the
-spacing bench, the standby bench, the logic's OpenROAD flow, the sub-ring
-layout, the pump's planted fault, and the repair of the sub-ring. The pending
+The repaired ring is read at every corner, but several benches stop on their
+own checks. At ss_hot the ring bench stops on the window check of its join
+points in band 1, and the loop bench's secant ends 0.54 % from 625 MHz after
+four open runs on the steep low end of band 1. At ff_cold the ring bench stops
+on the window check at the top of band 1, and the loop bench stops before its
+transistor run, which it projects at 127 CPU-minutes against its 95-minute
+bound. In the CI run of this edition the band-order bench also stopped on the
+window check of band 1 read from its own operating point at tt; the bench now
+steps bands 0 to 4 inside one run, as it did in the hand run that passed
+(design notes, entry 26), and that version has not been through CI yet.
+
+The following were not run or not built: the enable-kick figure of the ring
+bench, the relock sweep of the model, the spacing bench, the standby bench, the
+logic's OpenROAD flow, the sub-ring layout, the pump's planted fault, and the
+repaired sub-ring at the crossings of the specification's ranges. The pending
 list (``signoff/pending``) names each with its reason, and no figure above
 replaces it.
-
-The first-cut ring keeps three faults that the loop runs show. Its free-running
-frequency creeps after stop is released because the off band capacitors float
-(design notes, entry 13). A join moves the output phase by nanoseconds, because
-rings 2 and 3 draw charge from the shared bias lines when en2 rises and the
-free-running frequency steps by up to 3 % at ss_hot and ff_cold. With rings 2
-and 3 off, the phase spacing is 29 to 34 ps.
 
 7. Loop runs and CPU time
 =========================
