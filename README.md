@@ -35,34 +35,42 @@ and the control logic is SystemVerilog in `rtl/`.
 
 ## 2. Results
 
-The following table gives the figures at each corner from the CI run of this
-code, on the schematic netlists (no layout exists yet), with the
+The following table gives the figures at each corner from the CI run of commit 4500a6d,
+on the schematic netlists (no layout exists yet), with the
 specification's limits. A dash means that the run did not reach the figure at
 that corner, and `signoff/pending` gives the reason for every row still open.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Status | Run |
 |---|---|---|---|---|---|---|
-| Lock error, largest abs(FB - REF), REF edges 10 to 19 | @LOCK_TT@ | - | @LOCK_FF@ | 50 ps | @LOCK_STATUS@ | loop bench, transistor run started in lock at edge 10 |
-| Output phase movement when rings 2 and 3 join | @JOIN_TT@ | - | @JOIN_FF@ | 80 ps | @JOIN_STATUS@ | loop bench, transistor run |
-| Supply power, 625 MHz, three rings | @POWER_TT@ | - | - | 40 mW | @POWER_STATUS@ | loop bench, transistor run, edges 29 to 33 |
-| One-ring power as a share of three-ring power | @RATIO_TT@ | - | - | 55 % (stretch) | @RATIO_STATUS@ | loop bench, transistor run |
-| Model against transistors, phase-step response | 10.8 % | - | @STEP_FF@ | 20 % | met at tt | loop bench, settling run against the fitted model |
-| Settling from 0.15 ns, largest error over edges 10 to 19 | 35.8 ps | - | @SETTLE_FF@ | 50 ps (own row) | met at tt | loop bench, settling run (behavioural oscillator and divider) |
-| Loop bandwidth, one, two, three rings | @BW_TT@ | 3.63, 4.02, 4.03 MHz | @BW_FF@ | 1.4 to 2.6 MHz | not met | model bench, REF-sampled model on fitted blocks |
-| Phase margin, one, two, three rings | @PM_TT@ | 49.1, 46.5, 46.5 deg | @PM_FF@ | at least 55 deg | not met at ss_hot | model bench |
-| Random jitter 10 kHz to 15 MHz, three rings, estimate | @RJ3_TT@ | @RJ3_SS@ | @RJ3_FF@ | 12 ps at ss_hot | @RJ3_STATUS@ | model bench, ISF and .noise estimate |
-| Random jitter, one ring, estimate | @RJ1_TT@ | 3.84 ps | @RJ1_FF@ | 20 ps at ss_hot (stretch) | met at ss_hot | model bench, ISF and .noise estimate |
+| Lock error, largest abs(FB - REF), REF edges 10 to 19 | 13.5 ps | - | - | 50 ps | reached at tt, not signed: the bench stopped on its correction check before reporting (section 3) | loop bench, transistor run started in lock at edge 10 |
+| Output phase movement when rings 2 and 3 join | 23.2 ps | - | - | 80 ps | reached at tt, not signed (as above) | loop bench, transistor run |
+| Supply power, 625 MHz, three rings | 24.4 mW | - | - | 40 mW | reached at tt, not signed (as above) | loop bench, transistor run, edges 29 to 33 |
+| One-ring power as a share of three-ring power | 68.4 % | - | - | 55 % (stretch) | not met | loop bench, transistor run |
+| Model against transistors, phase-step response | 10.8 % | - | - | 20 % | reached at tt, not signed (as above) | loop bench, settling run against the fitted model |
+| Settling from 0.15 ns, largest error over edges 10 to 19 | 35.8 ps | - | - | 50 ps (own row) | reached at tt, not signed (as above) | loop bench, settling run (behavioural oscillator and divider) |
+| Loop bandwidth, one, two, three rings | 1.14, 1.11, 1.11 MHz | 3.63, 4.02, 4.03 MHz | 1.86, 1.70, 1.70 MHz | 1.4 to 2.6 MHz | not met | model bench, REF-sampled model on fitted blocks |
+| Phase margin, one, two, three rings | 60.4, 60.2, 60.2 deg | 49.1, 46.5, 46.5 deg | 60.2, 59.9, 59.9 deg | at least 55 deg | not met at ss_hot | model bench |
+| Random jitter 10 kHz to 15 MHz, three rings, estimate | 3.39 ps | 3.54 ps | 3.23 ps | 12 ps at ss_hot | met | model bench, ISF and .noise estimate |
+| Random jitter, one ring, estimate | 3.89 ps | 3.84 ps | 3.46 ps | 20 ps at ss_hot (stretch) | met at ss_hot | model bench, ISF and .noise estimate |
 | Reference spur | -81.3 dBc | -63.3 dBc | -76.1 dBc | -35 dBc | met | spur bench, transistor PFD, pump and filter in lock |
-| Slowest-band bottom | 334.6 MHz | 274.4 MHz | - | at most 500 MHz | met at tt and ss_hot | ring bench |
-| Fastest-band top | 1079.4 MHz | 837.3 MHz | - | at least 750 MHz | met at tt and ss_hot | ring bench |
-| Smallest adjacent-band overlap | 21.8 % | 2.9 % | - | at least 5 % | not met at ss_hot | ring bench |
-| Band codes 0 to 4 out of weight order | @ORDER@ | | | 0 (own row, tt) | @ORDER_STATUS@ | band-order bench |
-| Phase spacing error, rings 2 and 3 off, no mismatch | @SPACING_TT@ | - | - | 10 ps (own row) | @SPACING_STATUS@ | ring bench |
-| Free-running change, one ring to two and to three, untrimmed | @JOINSHIFT_TT@ | - | - | | | ring bench |
+| Slowest-band bottom | 334.6 MHz | 274.4 MHz | - | at most 500 MHz | reached at tt and ss_hot, not signed: the ring bench stopped on window checks | ring bench |
+| Fastest-band top | 1079.4 MHz | 837.3 MHz | - | at least 750 MHz | reached at tt and ss_hot, not signed (as above) | ring bench |
+| Smallest adjacent-band overlap | 21.8 % | 2.9 % | - | at least 5 % | not met at ss_hot, not signed (as above) | ring bench |
+| Band codes 0 to 4 out of weight order | - | | | 0 (own row, tt) | not reached in CI (window check of band 1); 0 in a hand run of the stepped bench | band-order bench |
+| Phase spacing error, rings 2 and 3 off, no mismatch | 0.58 ps | - | - | 10 ps (own row) | not signed: the ring bench stopped at its trim sweep | ring bench |
+| Free-running change, one ring to two and to three, untrimmed | -0.006, -0.022 % | - | - | | | ring bench |
 | Logic bench: failed checks, cases; unknown outputs after reset | 0, 17; 0 | | | 0, at least 6; 0 | met | logic bench (Icarus) |
-| Lock point: band, control voltage, gain at lock, pump code | band 4, 1.0006 V, 90.8 MHz/V, code 31 | band 1, 0.568 V, 368 MHz/V, code 31 | @LOCKPOINT_FF@ | | | loop and model benches, ring points and open runs of the whole deck |
+| Lock point: band, control voltage, gain at lock, pump code | band 4, 1.0006 V, 90.8 MHz/V, code 31 | band 1, 0.568 V, 368 MHz/V, code 31 | band 7, 0.9395 V, 123 MHz/V, code 31 | | | loop and model benches, ring points and open runs of the whole deck |
 
-ss_hot stops in the ring bench on the window check of its join points in
+In the CI run the loop bench at tt locked, joined and finished its transistor
+run, then stopped on its correction check, which needs at least four REF
+cycles with an error over 3 ps and found three (the errors fell from -13.5 ps
+to under 0.7 ps by the fourth cycle). Its lock error, join step and power above
+were computed afterwards from that run's waveform with the bench's own
+functions; they are not signed, and the bench now leaves the correction figure
+out instead of stopping. The ring bench at tt and the band-order bench stopped
+on window checks (design notes, entry 26). ss_hot stops in the ring bench on
+the window check of its join points in
 band 1 at 0.86 V, and in the loop bench on its secant, which the steep low
 end of band 1 leaves 0.54 % from 625 MHz after four open runs (design notes,
 entries 26 and 28). At ff_cold the ring bench stops on its window check at the
@@ -91,10 +99,12 @@ not yet from the logic through d_cosim.
 
 The machine needs ngspice 45, xschem, OpenVAF, Icarus Verilog, GNU make,
 Python 3, the sky130A kit under `PDK_ROOT`, and `signoff`, the project's
-sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed off;
-today the verdict is `SIGNOFF OPEN`, because rows stand on the pending list.
+sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed off.
+The CI run of this edition ended `SIGNOFF FAIL`: three rows that are not on the
+pending list got no value, because their benches stopped on their own checks
+(section 2). The fixes are in this code and have not been through CI yet.
 
-The typical transistor loop run, with its figures (about @LOOPMIN@ CPU-minutes):
+The typical transistor loop run, with its figures (about 70 CPU-minutes):
 
     make loop
 
@@ -103,7 +113,7 @@ on every configuration in `signoff/`, then the pending list):
 
     bash .ci/run
 
-The last CI run took @CIMIN@ minutes on 8 cores.
+Its specification rows took 5,254 s (about 88 minutes) on 8 cores in the last CI run, before the planted faults ran.
 
 `make test` is the same without the package install. `make bands`, `make spur`
 and `make loop CORNER=ff_cold` run one bench at one corner, `make logic` the
