@@ -434,7 +434,7 @@ gain code then saturates at 31 and the loop gain is 2.7 times nominal
 (bandwidth 4.03 MHz, phase margin 46.5 deg with one ring; model bench, CI run).
 At tt the lock near 1.0 V sits where the gain has flattened to about
 95 MHz/V, so the same saturated code gives too little loop gain (bandwidth
-1.11 MHz in a run of the model bench by hand). The secant of the loop bench at
+1.14 MHz with one ring; model bench, CI run). The secant of the loop bench at
 ss_hot ran out of its four open runs 0.54 % from 625 MHz on the steep part of
 band 1 (loop bench, CI run). The ring needs a gain that varies less over its
 control range and a gain code that can reach the measured gain at both ends;
