@@ -16,10 +16,18 @@ def main():
     middle = corner.vdd / 2
     # One stepped run: band 1 read from its own operating point drifts by 0.06 % over 20 to
     # 40 ns at tt (design notes, entry 26), while stepped from band 0 it settles within its window.
-    found = pll.sweep(corner, middle, pll.ONE_RING, [("band", code) for code in CODES], corner.folder / "order", "order")
-    seen = dict(zip(CODES, found))
-    for code in CODES:
-        print(f"band{code}_mhz = {seen[code] / 1e6:.6g}")
+    edges, windows = pll.sweep_edges(corner, middle, pll.ONE_RING, [("band", code) for code in CODES],
+                                     corner.folder / "order", "order")
+    seen = {}
+    for code, (start, stop) in zip(CODES, windows):
+        first, second = measure.halves(edges, start, stop)
+        seen[code] = (first, second)
+        try:
+            print(f"band{code}_mhz = {measure.settled_frequency(edges, start, stop) / 1e6:.6g}")
+        except measure.MeasureError as error:
+            # The order needs no settled figure: a pair is judged only where the halves of its two
+            # codes do not overlap (bands.order_errors).
+            print(f"# band {code}: {error}")
     wrong = order_errors(seen)
     for faster, slower in wrong:
         print(f"# band {faster} is not faster than band {slower}")

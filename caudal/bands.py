@@ -50,12 +50,27 @@ ORDER_PAIRS = ((0, 1), (1, 2), (2, 4), (3, 4))
 def order_errors(seen):
     """Pairs of band codes (faster, slower) whose measured frequencies are not in that order.
 
-    seen maps the band codes 0 to 4 to frequencies in Hz.
+    seen maps the band codes 0 to 4 to a frequency in Hz, or to the readings (first, second) of the two
+    halves of a window whose clock still moves. A pair is judged only when the spans of its two codes
+    do not overlap: the faster code's lowest reading must lie above the slower code's highest, and a
+    pair whose spans overlap is refused, since drift alone could set its order.
     """
     missing = sorted({code for pair in ORDER_PAIRS for code in pair} - set(seen))
     if missing:
         raise MeasureError(f"no reading for band codes {missing}")
-    return [(faster, slower) for faster, slower in ORDER_PAIRS if not seen[faster] > seen[slower]]
+    span = {code: (min(value), max(value)) if isinstance(value, tuple) else (value, value)
+            for code, value in seen.items()}
+    wrong = []
+    for faster, slower in ORDER_PAIRS:
+        if span[faster][0] > span[slower][1]:
+            continue
+        if span[faster][1] <= span[slower][0]:
+            wrong.append((faster, slower))
+            continue
+        raise MeasureError(f"band codes {faster} and {slower} overlap in their readings "
+                           f"({span[faster][0] / 1e6:.4f} to {span[faster][1] / 1e6:.4f} MHz against "
+                           f"{span[slower][0] / 1e6:.4f} to {span[slower][1] / 1e6:.4f} MHz): order undecided")
+    return wrong
 
 
 def interpolate(codes, found, code):

@@ -70,10 +70,15 @@ def frequency(edges, start=None, stop=None):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def halves(edges, start, stop):
+    """Mean frequencies (first, second) of the two halves of the window."""
+    middle = (start + stop) / 2
+    return frequency(edges, start, middle), frequency(edges, middle, stop)
+
+
 def settled_frequency(edges, start, stop, tolerance=5e-4):
     """Mean frequency over the window, refused unless its two halves agree within tolerance (a fraction)."""
-    middle = (start + stop) / 2
-    first, second = frequency(edges, start, middle), frequency(edges, middle, stop)
+    first, second = halves(edges, start, stop)
     whole = frequency(edges, start, stop)
     if abs(second - first) > tolerance * whole:
         raise MeasureError(f"frequency still moving: {first / 1e6:.4f} MHz then {second / 1e6:.4f} MHz "

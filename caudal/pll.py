@@ -186,13 +186,19 @@ def sweep_deck(corner, vctrl, segments, steps, trim=TRIM_MIDDLE, band=0, dwell=D
     return "\n".join(lines) + "\n", windows
 
 
-def sweep(corner, vctrl, segments, steps, folder, name, trim=TRIM_MIDDLE, band=0, minutes=30, dwell=DWELL,
-          settle=SETTLE):
-    """Settled frequency (Hz) in each step's window of one stepped run."""
+def sweep_edges(corner, vctrl, segments, steps, folder, name, trim=TRIM_MIDDLE, band=0, minutes=30, dwell=DWELL,
+                settle=SETTLE):
+    """Rising edges of ph0 in one stepped run, and each step's reading window (start, stop)."""
     deck, windows = sweep_deck(corner, vctrl, segments, steps, trim, band, dwell, settle)
     spice.run(deck, folder, name, minutes, outputs=["sweep.txt"])
     waves = measure.read_wrdata(folder / "sweep.txt", ["ph0", "supply"])
-    edges = measure.crossings(*waves["ph0"], corner.vdd / 2)
+    return measure.crossings(*waves["ph0"], corner.vdd / 2), windows
+
+
+def sweep(corner, vctrl, segments, steps, folder, name, trim=TRIM_MIDDLE, band=0, minutes=30, dwell=DWELL,
+          settle=SETTLE):
+    """Settled frequency (Hz) in each step's window of one stepped run."""
+    edges, windows = sweep_edges(corner, vctrl, segments, steps, folder, name, trim, band, minutes, dwell, settle)
     return [measure.settled_frequency(edges, start, stop) for start, stop in windows]
 
 

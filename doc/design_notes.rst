@@ -439,3 +439,17 @@ ss_hot ran out of its four open runs 0.54 % from 625 MHz on the steep part of
 band 1 (loop bench, CI run). The ring needs a gain that varies less over its
 control range and a gain code that can reach the measured gain at both ends;
 both belong to the next step of the sub-ring.
+
+29. Band order under a planted fault
+====================================
+
+With the band capacitor bits 0 and 2 swapped (the band_bit_order fault), code
+4 steps from the largest capacitor to the smallest, and its window's halves
+read 902.99 and 906.78 MHz (band-order bench, tt, schematic): the plate creep
+of entry 26 exceeds the 0.05 % window check, so the bench stopped and the row
+got no value; a fault that only stops its bench does not show as a failed row
+(CI run of the repaired ring). The bench now judges the order from the two
+halves of each window: a pair of codes is decided only where their readings do
+not overlap, and refused otherwise, while a band figure is printed only where
+its window settles. The fault now gives three order errors and the unfaulted
+ring none (band-order bench, tt, schematic).

@@ -100,6 +100,26 @@ def test_equal_readings_are_not_in_order():
     assert (2, 4) in order_errors(flat)
 
 
+def test_moving_readings_are_judged_when_their_spans_part():
+    # Halves of a drifting window, 0.4 % apart, in either order; steps between bands are about 5 %.
+    moving = {code: (f, f * 1.004) for code, f in BINARY.items()}
+    assert order_errors(moving) == []
+    falling = {code: (f * 1.004, f) for code, f in BINARY.items()}
+    assert order_errors(falling) == []
+    swapped = {code: moving[(code & 2) | ((code & 1) << 2) | ((code & 4) >> 2)] for code in range(8)}
+    assert order_errors(swapped) == [(1, 2), (2, 4), (3, 4)]
+
+
+def test_overlapping_spans_are_refused_in_either_order():
+    close = dict(BINARY)
+    close[2] = (BINARY[4] * 0.99, BINARY[4] * 1.01)
+    with pytest.raises(MeasureError, match="undecided"):
+        order_errors(close)
+    close[2] = (BINARY[4] * 1.01, BINARY[4] * 0.99)
+    with pytest.raises(MeasureError, match="undecided"):
+        order_errors(close)
+
+
 def test_missing_code_fails():
     with pytest.raises(MeasureError):
         order_errors({0: 7e8, 1: 6e8, 2: 5e8, 4: 4e8})
