@@ -2,6 +2,8 @@
 # bands.py   Band coverage figures from ring-bench frequencies
 # =============================================================================
 
+import math
+
 from caudal.measure import MeasureError
 
 SLOWEST = 7
@@ -71,6 +73,17 @@ def order_errors(seen):
                            f"({span[faster][0] / 1e6:.4f} to {span[faster][1] / 1e6:.4f} MHz against "
                            f"{span[slower][0] / 1e6:.4f} to {span[slower][1] / 1e6:.4f} MHz): order undecided")
     return wrong
+
+
+# Frequency ratio of adjacent band codes: 1.137 to 1.148 over codes 0 to 4 (band-order bench, tt)
+BAND_RATIO = 1.14
+
+
+def step_band(found, band, target, ratio=BAND_RATIO):
+    """Band code nearest target, from a frequency found at band and the ratio of adjacent codes."""
+    if found <= 0 or ratio <= 1:
+        raise MeasureError(f"no band step from {found:g} Hz with a band ratio of {ratio:g}")
+    return int(min(7, max(0, band + round(math.log(found / target) / math.log(ratio)))))
 
 
 def interpolate(codes, found, code):

@@ -4,7 +4,7 @@
 
 import pytest
 
-from caudal.bands import coverage, interpolate, order_errors, pick_band
+from caudal.bands import coverage, interpolate, order_errors, pick_band, step_band
 from caudal.measure import MeasureError
 
 LOW, HIGH = 0.5, 1.3
@@ -134,3 +134,26 @@ def test_interpolate_between_measured_trim_codes():
     for code in (-1, 32):
         with pytest.raises(MeasureError):
             interpolate(codes, found, code)
+
+
+# -----------------------------------------------------------------------------
+# Band step from one probe
+# -----------------------------------------------------------------------------
+
+def test_step_band_moves_toward_the_target():
+    assert step_band(695e6, 3, 625e6, 1.14) == 4
+    assert step_band(625e6, 3, 625e6, 1.14) == 3
+    assert step_band(625e6 / 1.14 ** 2, 3, 625e6, 1.14) == 1
+    assert step_band(625e6 * 1.14 ** 2, 3, 625e6, 1.14) == 5
+
+
+def test_step_band_stays_in_range():
+    assert step_band(5e9, 3, 625e6, 1.14) == 7
+    assert step_band(1e8, 3, 625e6, 1.14) == 0
+
+
+def test_step_band_refuses_a_missing_reading():
+    with pytest.raises(MeasureError):
+        step_band(0.0, 3, 625e6, 1.14)
+    with pytest.raises(MeasureError):
+        step_band(700e6, 3, 625e6, 1.0)
