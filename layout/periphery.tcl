@@ -2,7 +2,8 @@
 # periphery.tcl   Ring-level devices of the sub-ring in Magic
 # =============================================================================
 #
-# Cell subring_periphery, origin at the lower left corner.
+# subring_periphery ?directory? draws the flat cell subring_periphery and
+# saves its .mag there.  The origin is at the lower left corner.
 # Pins are metal2, 0.30 um tall, centred on these heights (um):
 #
 #   right edge            left edge
