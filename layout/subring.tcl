@@ -1,0 +1,557 @@
+# =============================================================================
+# subring.tcl   Sub-ring layout: eight stages and their periphery
+# =============================================================================
+
+set root [pwd]
+set out  $root/build/layout
+file mkdir $out
+file delete {*}[glob -nocomplain $out/*.mag]
+drc off
+snap internal
+
+# -----------------------------------------------------------------------------
+# Drawing primitives
+# -----------------------------------------------------------------------------
+
+# Every coordinate is in um and lands on the 5 nm grid.
+proc rect {layer x0 y0 x1 y1} {
+    if {$y0 > $y1} {set t $y0; set y0 $y1; set y1 $t}
+    box values {*}[lmap v [list $x0 $y0 $x1 $y1] {expr {round($v * 200)}}]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.17}] [expr {$y - 0.14}] [expr {$x + 0.17}] [expr {$y + 0.14}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.14}] [expr {$x + 0.2}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc label_at {name layer x y} {
+    set x [expr {round($x * 200)}]
+    set y [expr {round($y * 200)}]
+    box values $x $y $x $y
+    label $name c $layer
+    port make
+}
+
+# -----------------------------------------------------------------------------
+# Transistors and taps
+# -----------------------------------------------------------------------------
+
+# A row places devices left to right and notes where each terminal leaves
+# it: the source and drain stripes on one side, the gate bar on the other.
+# Nothing is painted until the channels beside the row are sized.
+proc place {row x spec} {
+    global devices stubs
+    lassign $spec name type w l nf d g s
+    if {$type in {ntap ptap}} {
+        lappend devices [list $row $x $type $w]
+        set net [expr {$type eq "ntap" ? "VDD" : "VSS"}]
+        lappend stubs($row,sd) [list $net [expr {$x + 0.205}]]
+        return [expr {$x + 0.41 + 0.5}]
+    }
+    lappend devices [list $row $x $type $w $l $nf $d $g $s]
+    set pitch [expr {$l + 0.28}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set net [expr {$j % 2 ? $d : $s}]
+        lappend stubs($row,sd) [list $net [expr {$x + 0.145 + $j * $pitch}]]
+    }
+    set first [expr {$x + 0.285 + $l / 2.0}]
+    set last  [expr {$first + ($nf - 1) * $pitch}]
+    lappend stubs($row,g) [list $g [expr {($first + $last) / 2.0}]]
+    return [expr {$x + 0.29 + $nf * $pitch + 0.5}]
+}
+
+# Draw one placed device. The gate edge sits at yg, and dir is +1 when the
+# diffusion lies above it (PMOS row) or -1 when below (NMOS row); u is the
+# distance from the gate edge into the diffusion.
+proc ru {layer x0 a x1 b} {
+    global yg dir
+    rect $layer $x0 [expr {$yg + $dir * $a}] $x1 [expr {$yg + $dir * $b}]
+}
+
+proc draw_device {dev} {
+    lassign $dev row x type w l nf
+    if {$type in {ntap ptap}} {
+        set diff [expr {$type eq "ntap" ? "nsubdiff" : "psubdiff"}]
+        set cont [expr {$type eq "ntap" ? "nsc" : "psc"}]
+        ru $diff $x 0 [expr {$x + 0.41}] $w
+        ru $cont [expr {$x + 0.12}] 0.12 [expr {$x + 0.29}] [expr {$w - 0.12}]
+        ru mcon [expr {$x + 0.12}] 0.12 [expr {$x + 0.29}] [expr {$w - 0.12}]
+        ru li [expr {$x + 0.12}] 0.04 [expr {$x + 0.29}] [expr {$w - 0.04}]
+        ru m1 [expr {$x + 0.09}] 0.06 [expr {$x + 0.32}] $w
+        return
+    }
+    set fw [expr {double($w) / $nf}]
+    set pitch [expr {$l + 0.28}]
+    set nmos [string match n* $type]
+    set diff [expr {$nmos ? "ndiff" : "pdiff"}]
+    set cont [expr {$nmos ? "ndc" : "pdc"}]
+
+    # diffusion and gates
+    ru $diff $x 0 [expr {$x + 0.29 + $nf * $pitch}] $fw
+    for {set i 0} {$i < $nf} {incr i} {
+        set px [expr {$x + 0.285 + $i * $pitch}]
+        ru poly $px -0.5 [expr {$px + $l}] [expr {$fw + 0.13}]
+        if {$type eq "nlvt"} {ru nfetlvt $px 0 [expr {$px + $l}] $fw}
+    }
+
+    # source and drain stripes
+    for {set j 0} {$j <= $nf} {incr j} {
+        set cx [expr {$x + 0.06 + $j * $pitch}]
+        ru $cont $cx 0.06 [expr {$cx + 0.17}] [expr {$fw - 0.06}]
+        ru mcon $cx 0.06 [expr {$cx + 0.17}] [expr {$fw - 0.06}]
+        ru li $cx -0.02 [expr {$cx + 0.17}] [expr {$fw + 0.02}]
+        ru m1 [expr {$cx - 0.03}] 0 [expr {$cx + 0.2}] $fw
+    }
+
+    # gate bar with its contact
+    set first [expr {$x + 0.285 + $l / 2.0}]
+    set last  [expr {$first + ($nf - 1) * $pitch}]
+    set c0 [expr {$first - 0.085}]
+    set c1 [expr {$last + 0.085}]
+    ru poly [expr {min($c0 - 0.05, $first - $l / 2.0)}] -0.5 [expr {max($c1 + 0.05, $last + $l / 2.0)}] -0.17
+    ru pc $c0 -0.42 $c1 -0.25
+    ru mcon $c0 -0.42 $c1 -0.25
+    ru li [expr {$c0 - 0.08}] -0.43 [expr {$c1 + 0.08}] -0.24
+    ru m1 [expr {$c0 - 0.03}] -0.48 [expr {$c1 + 0.03}] -0.19
+}
+
+# -----------------------------------------------------------------------------
+# Channels
+# -----------------------------------------------------------------------------
+
+# Pack the nets of one channel onto tracks, nearest track first, each net
+# on one m2 track that spans its terminals and its lane.
+proc pack {spans gap} {
+    set ends {}
+    set result {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net x0 x1
+        set track 0
+        while {$track < [llength $ends] && [lindex $ends $track] + $gap > $x0} {incr track}
+        if {$track == [llength $ends]} {lappend ends $x1} else {lset ends $track $x1}
+        lappend result $net $track
+    }
+    return $result
+}
+
+set track_pitch 0.46
+set lane_pitch  0.7
+
+# Track centre in a channel whose first track edge is at base, growing by dir
+proc track_y {channel track} {
+    global chan track_pitch
+    lassign $chan($channel) base dir
+    return [expr {$base + $dir * (0.23 + $track * $track_pitch)}]
+}
+
+# Free lane nearest to x, one m3 lane per net that joins channels or leaves
+# the stage
+proc take_lane {net x} {
+    global lanes lane_pitch width
+    set slots [expr {int(($width - 1.0) / $lane_pitch)}]
+    set best -1
+    for {set i 0} {$i < $slots} {incr i} {
+        set lx [expr {0.6 + $i * $lane_pitch}]
+        if {$lx in [dict values $lanes]} continue
+        if {$best < 0 || abs($lx - $x) < abs($best - $x)} {set best $lx}
+    }
+    dict set lanes $net $best
+    return $best
+}
+
+# -----------------------------------------------------------------------------
+# Stage cell
+# -----------------------------------------------------------------------------
+
+# Both halves are mirrored about the middle of the row, ring_a on the left.
+# Gap entries keep 0.6 um between lvt and standard gates.
+set prow {
+    {tap  ntap 1.0}
+    {M8   p    0.42 0.15 1 ring_a    en1        VDD}
+    {M6   p    0.42 0.5  1 ring_a    aux_a      aux_head}
+    {M1   p    7    0.15 4 ring_a    in_a       VDD}
+    {M4   p    4.2  0.15 3 ring_a    ring_b     VDD}
+    {tap  ntap 1.0}
+    {M27  p    0.84 0.15 1 pre_a     ring_a     VDD}
+    {M20  p    1    0.15 1 VDD       band_n[0]  net3}
+    {M21  p    2    0.15 1 VDD       band_n[1]  net4}
+    {M22  p    4    0.15 2 VDD       band_n[2]  net5}
+    {M31  p    1.68 0.15 1 net9      pre_a      VDD}
+    {M32  p    4    0.15 2 vc_a      seg_n[0]   net9}
+    {M36  p    0.84 0.15 1 net11     pre_a      VDD}
+    {M37  p    2    0.15 1 vc_a      seg_n[1]   net11}
+    {M41  p    2.52 0.15 2 net13     pre_a      VDD}
+    {M42  p    6    0.15 3 vc_a      seg_n[2]   net13}
+    {tap  ntap 1.0}
+    {M57  p    6    0.15 3 vc_b      seg_n[2]   net19}
+    {M56  p    2.52 0.15 2 net19     pre_b      VDD}
+    {M52  p    2    0.15 1 vc_b      seg_n[1]   net17}
+    {M51  p    0.84 0.15 1 net17     pre_b      VDD}
+    {M47  p    4    0.15 2 vc_b      seg_n[0]   net15}
+    {M46  p    1.68 0.15 1 net15     pre_b      VDD}
+    {tap  ntap 1.0}
+    {M26  p    4    0.15 2 VDD       band_n[2]  net8}
+    {M25  p    2    0.15 1 VDD       band_n[1]  net7}
+    {M24  p    1    0.15 1 VDD       band_n[0]  net6}
+    {M29  p    0.84 0.15 1 pre_b     ring_b     VDD}
+    {M13  p    4.2  0.15 3 ring_b    ring_a     VDD}
+    {M10  p    7    0.15 4 ring_b    in_b       VDD}
+    {M15  p    0.42 0.5  1 ring_b    aux_b      aux_head}
+    {M17  p    0.42 0.15 1 ring_b    en1        VDD}
+    {tap  ntap 1.0}
+}
+set nrow {
+    {tap  ptap 1.0}
+    {M9   n    0.42 0.15 1 ring_a    hold       VSS}
+    {M7   n    0.42 0.5  1 ring_a    aux_a      aux_foot}
+    {M28  n    0.42 0.15 1 pre_a     ring_a     VSS}
+    {M19  n    1.26 0.5  1 vtrim     ring_a     vtrim}
+    {gap  0.6}
+    {M2   nlvt 2.8  0.15 2 ring_a    in_a       net1}
+    {M5   nlvt 1.68 0.15 1 ring_a    ring_b     net1}
+    {M3   nlvt 16   0.15 8 net1      nbias      VSS}
+    {gap  0.6}
+    {tap  ptap 1.0}
+    {M34  n    1.68 0.15 1 net10     pre_a      VSS}
+    {M33  n    2    0.15 1 vc_a      seg[0]     net10}
+    {M35  n    2    0.5  1 seg_n[0]  vc_a       seg_n[0]}
+    {M39  n    0.84 0.15 1 net12     pre_a      VSS}
+    {M38  n    1    0.15 1 vc_a      seg[1]     net12}
+    {M40  n    1    0.5  1 seg_n[1]  vc_a       seg_n[1]}
+    {M44  n    2.52 0.15 2 net14     pre_a      VSS}
+    {M43  n    3    0.15 2 vc_a      seg[2]     net14}
+    {M45  n    3    0.5  2 seg_n[2]  vc_a       seg_n[2]}
+    {tap  ptap 1.0}
+    {M60  n    3    0.5  2 seg_n[2]  vc_b       seg_n[2]}
+    {M58  n    3    0.15 2 vc_b      seg[2]     net20}
+    {M59  n    2.52 0.15 2 net20     pre_b      VSS}
+    {M55  n    1    0.5  1 seg_n[1]  vc_b       seg_n[1]}
+    {M53  n    1    0.15 1 vc_b      seg[1]     net18}
+    {M54  n    0.84 0.15 1 net18     pre_b      VSS}
+    {M50  n    2    0.5  1 seg_n[0]  vc_b       seg_n[0]}
+    {M48  n    2    0.15 1 vc_b      seg[0]     net16}
+    {M49  n    1.68 0.15 1 net16     pre_b      VSS}
+    {tap  ptap 1.0}
+    {gap  0.6}
+    {M12  nlvt 16   0.15 8 net2      nbias      VSS}
+    {M14  nlvt 1.68 0.15 1 ring_b    ring_a     net2}
+    {M11  nlvt 2.8  0.15 2 ring_b    in_b       net2}
+    {gap  0.6}
+    {M23  n    1.26 0.5  1 vtrim     ring_b     vtrim}
+    {M30  n    0.42 0.15 1 pre_b     ring_b     VSS}
+    {M16  n    0.42 0.5  1 ring_b    aux_b      aux_foot}
+    {M18  n    0.42 0.15 1 ring_b    VSS        VSS}
+    {tap  ptap 1.0}
+}
+
+# Band capacitors: width, the ring node on the top plate, the switch node
+set caps_a {{2.25 net3} {3.2 net4} {4.5 net5}}
+set caps_b {{4.5 net8} {3.2 net7} {2.25 net6}}
+
+set bus {
+    C0  {VSS aux_foot vtrim seg_n[0] seg_n[1] seg_n[2]}
+    C1n {nbias seg[0] seg[1] seg[2]}
+    C1p {en1 band_n[0] band_n[1] band_n[2]}
+    C2  {VDD aux_head}
+}
+set external {ring_a ring_b in_a in_b vc_a vc_b aux_a aux_b hold}
+set stage_ports {in_a in_b aux_a aux_b nbias aux_head aux_foot en1 hold seg[2] seg[1] seg[0]
+                 seg_n[2] seg_n[1] seg_n[0] band_n[2] band_n[1] band_n[0] vtrim ring_a ring_b
+                 vc_a vc_b VDD VSS}
+set channel_of {n,sd C0 n,g C1n p,g C1p p,sd C2}
+
+proc stage_cell {} {
+    global devices stubs lanes width chan track_pitch prow nrow caps_a caps_b bus
+    global external channel_of yg dir stage_ports
+    set devices {}
+    array unset stubs
+    set lanes {}
+
+    # plan both rows
+    foreach row {p n} {
+        set x 0.6
+        foreach spec [set ${row}row] {
+            if {[lindex $spec 0] eq "gap"} {
+                set x [expr {$x + [lindex $spec 1]}]
+            } else {
+                set x [place $row $x $spec]
+            }
+        }
+        set row_end($row) $x
+    }
+    set width [expr {ceil(max($row_end(p), $row_end(n)) + 0.6)}]
+
+    # channels each net appears in, and the stub abscissae
+    set where {}
+    foreach key [array names stubs] {
+        set channel [dict get $channel_of $key]
+        foreach stub $stubs($key) {
+            lassign $stub net x
+            dict lappend xs $channel,$net $x
+            if {$channel ni [dict get [dict merge [dict create $net {}] $where] $net]} {
+                dict lappend where $net $channel
+            }
+        }
+    }
+
+    # band capacitor groups at the two ends, above the rows
+    set cap_x {}
+    set x 0.8
+    foreach cap $caps_a {
+        dict set cap_x [lindex $cap 1] $x
+        set x [expr {$x + [lindex $cap 0] + 1.8}]
+    }
+    set group_a [list 0.8 [expr {$x - 1.8}]]
+    set x [expr {$width - 0.8}]
+    foreach cap [lreverse $caps_b] {
+        set x [expr {$x - [lindex $cap 0]}]
+        dict set cap_x [lindex $cap 1] $x
+        set x [expr {$x - 1.8}]
+    }
+    set group_b [list [expr {$x + 1.8}] [expr {$width - 0.8}]]
+
+    # lanes: ring nodes under their capacitors, plate arms, then the rest
+    take_lane ring_a [expr {([lindex $group_a 0] + [lindex $group_a 1]) / 2.0}]
+    take_lane ring_b [expr {([lindex $group_b 0] + [lindex $group_b 1]) / 2.0}]
+    foreach cap [concat $caps_a $caps_b] {
+        lassign $cap w net
+        set lx [take_lane $net [expr {[dict get $cap_x $net] + $w / 2.0}]]
+        if {$lx < [dict get $cap_x $net] + 0.3 || $lx > [dict get $cap_x $net] + $w - 0.3} {
+            error "no lane under capacitor $net"
+        }
+        dict lappend where $net C2
+    }
+    foreach net [lsort [dict keys $where]] {
+        if {[dict exists $lanes $net]} continue
+        if {[llength [dict get $where $net]] > 1 || $net in $external} {
+            set sum 0.0
+            set n 0
+            foreach channel [dict get $where $net] {
+                foreach x [dict get $xs $channel,$net] {set sum [expr {$sum + $x}]; incr n}
+            }
+            take_lane $net [expr {$sum / $n}]
+        }
+    }
+
+    # tracks
+    foreach channel {C0 C1n C1p C2} {
+        set spans {}
+        foreach key [dict keys $xs $channel,*] {
+            set net [lindex [split $key ,] 1]
+            set pts [dict get $xs $key]
+            if {[dict exists $lanes $net]} {lappend pts [dict get $lanes $net]}
+            if {$net in [dict get $bus $channel]} {
+                lappend spans [list $net 0 $width]
+            } else {
+                lappend spans [list $net [expr {[::tcl::mathfunc::min {*}$pts] - 0.25}] \
+                                   [expr {[::tcl::mathfunc::max {*}$pts] + 0.25}]]
+            }
+        }
+        foreach cap [concat $caps_a $caps_b] {
+            set net [lindex $cap 1]
+            if {$channel eq "C2" && ![dict exists $xs C2,$net]} {
+                set lx [dict get $lanes $net]
+                lappend spans [list $net [expr {$lx - 0.25}] [expr {$lx + 0.25}]]
+            }
+        }
+        set span($channel) $spans
+        set track($channel) [pack $spans 0.3]
+        set count($channel) [expr {[::tcl::mathfunc::max {*}[dict values $track($channel)]] + 1}]
+    }
+
+    # vertical stack, from the bottom edge where the outer lanes leave
+    set h(C0) [expr {$count(C0) * $track_pitch}]
+    set chan(C0) [list [expr {0.3 + $h(C0)}] -1]
+    set yg_n [expr {0.3 + $h(C0) + 0.35 + 2.0}]
+    set chan(C1n) [list [expr {$yg_n + 0.8}] 1]
+    set c1p_top [expr {$yg_n + 0.8 + ($count(C1n) + $count(C1p)) * $track_pitch + 0.2}]
+    set chan(C1p) [list $c1p_top -1]
+    set yg_p [expr {$c1p_top + 0.8}]
+    set chan(C2) [list [expr {$yg_p + 2.0 + 0.35}] 1]
+    set c2_top [expr {$yg_p + 2.35 + $count(C2) * $track_pitch}]
+    set y_stack [expr {$c2_top + 0.3}]
+    set cap_y [expr {$y_stack + 1.65}]
+
+    # devices
+    foreach dev $devices {
+        if {[lindex $dev 0] eq "p"} {set yg $yg_p; set dir 1} else {set yg $yg_n; set dir -1}
+        draw_device $dev
+    }
+    rect nwell 0 [expr {$yg_p - 0.3}] $width [expr {$yg_p + 2.3}]
+
+    # stubs from the rows to their tracks
+    foreach dev $devices {lassign $dev row x type w l nf; set fwof($row,$x) [expr {double($w) / ($nf eq "" ? 1 : $nf)}]}
+    foreach key [array names stubs] {
+        lassign [split $key ,] row side
+        set channel [dict get $channel_of $key]
+        set yg [expr {$row eq "p" ? $yg_p : $yg_n}]
+        set dir [expr {$row eq "p" ? 1 : -1}]
+        foreach stub $stubs($key) {
+            lassign $stub net x
+            set ty [track_y $channel [dict get $track($channel) $net]]
+            if {$side eq "g"} {
+                set from [expr {$yg - $dir * 0.3}]
+            } else {
+                set from [expr {$yg + $dir * [stub_depth $row $x]}]
+            }
+            rect m1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $ty
+            via1 $x $ty
+        }
+    }
+
+    # tracks and lanes
+    foreach channel {C0 C1n C1p C2} {
+        foreach item $span($channel) {
+            lassign $item net x0 x1
+            set ty [track_y $channel [dict get $track($channel) $net]]
+            rect m2 $x0 [expr {$ty - 0.14}] $x1 [expr {$ty + 0.14}]
+            set ys($net,$channel) $ty
+        }
+    }
+    dict for {net lx} $lanes {
+        set tys {}
+        foreach channel {C0 C1n C1p C2} {
+            if {[info exists ys($net,$channel)]} {
+                lappend tys $ys($net,$channel)
+                via2 $lx $ys($net,$channel)
+            }
+        }
+        set y0 [::tcl::mathfunc::min {*}$tys]
+        set y1 [::tcl::mathfunc::max {*}$tys]
+        if {$net in $external} {set y0 0}
+        if {$net in {ring_a ring_b}} {set y1 $y_stack}
+        if {[string match net* $net]} {set y1 [expr {$cap_y - 0.1}]}
+        rect m3 [expr {$lx - 0.17}] $y0 [expr {$lx + 0.17}] $y1
+        if {$net in $external} {label_at $net m3 $lx 0.2}
+    }
+
+    # band capacitors, ring node on the top plate
+    foreach group [list $caps_a $caps_b] ring {ring_a ring_b} extent [list $group_a $group_b] {
+        foreach cap $group {
+            lassign $cap w net
+            set cx [dict get $cap_x $net]
+            rect m3 [expr {$cx - 0.2}] [expr {$cap_y - 0.2}] [expr {$cx + $w + 0.2}] [expr {$cap_y + $w + 0.2}]
+            rect mimcap $cx $cap_y [expr {$cx + $w}] [expr {$cap_y + $w}]
+            rect mimcc [expr {$cx + 0.2}] [expr {$cap_y + 0.2}] [expr {$cx + $w - 0.2}] [expr {$cap_y + $w - 0.2}]
+            rect m4 $cx $cap_y [expr {$cx + $w}] [expr {$cap_y + $w}]
+        }
+        set lx [dict get $lanes $ring]
+        lassign $extent gx0 gx1
+        rect m4 [expr {min($gx0, $lx - 0.2)}] [expr {$y_stack - 0.2}] [expr {max($gx1, $lx + 0.2)}] [expr {$cap_y + 1.0}]
+        rect m3 [expr {$lx - 0.19}] [expr {$y_stack - 0.19}] [expr {$lx + 0.19}] [expr {$y_stack + 0.19}]
+        rect via3 [expr {$lx - 0.16}] [expr {$y_stack - 0.16}] [expr {$lx + 0.16}] [expr {$y_stack + 0.16}]
+    }
+
+    # port labels on the rails and buses
+    foreach {channel nets} $bus {
+        foreach net $nets {label_at $net m2 0.4 $ys($net,$channel)}
+    }
+    return [list $width [expr {$cap_y + 4.7}]]
+}
+
+# Depth of the stripe of the device placed at x (its finger width)
+proc stub_depth {row x} {
+    global devices
+    set best 0
+    foreach dev $devices {
+        lassign $dev r dx type w l nf
+        if {$r ne $row || $dx > $x} continue
+        if {$dx >= $best} {set best $dx; set depth [expr {$type in {ntap ptap} ? $w : double($w) / $nf}]}
+    }
+    return $depth
+}
+
+# -----------------------------------------------------------------------------
+# Row of eight stages
+# -----------------------------------------------------------------------------
+
+# Folded order keeps every ring wire within two stage pitches
+set order {0 7 1 6 2 5 3 4}
+
+proc stage_row {width} {
+    global order lanes track_pitch
+    set bus_lines {}
+
+    # stages, all in the same orientation
+    foreach k $order {
+        set pos [lsearch $order $k]
+        set x($k) [expr {$pos * $width}]
+        box values [expr {round($x($k) * 200)}] 0 [expr {round($x($k) * 200)}] 0
+        getcell subring_stage child 0 0
+        identify x$k
+    }
+    set row_end [expr {8 * $width}]
+    proc lane_x {k net} {upvar x x; global lanes; expr {$x($k) + [dict get $lanes $net]}}
+
+    # ring wires, packed on tracks under the row
+    set spans {}
+    foreach k $order {
+        set next [expr {($k + 1) % 8}]
+        foreach {from to index} [list ring_a in_b $k ring_b in_a [expr {$k + 8}]] {
+            set x0 [lane_x $k $from]
+            set x1 [lane_x $next $to]
+            set ends($index) [list $x0 $x1]
+            lappend spans [list $index [expr {min($x0, $x1) - 0.25}] [expr {max($x0, $x1) + 0.25}]]
+        }
+    }
+    set tracks [pack $spans 0.3]
+    set depth [expr {[::tcl::mathfunc::max {*}[dict values $tracks]] + 1}]
+    foreach item $spans {
+        lassign $item index x0 x1
+        set y [expr {-0.53 - [dict get $tracks $index] * $track_pitch}]
+        rect m2 $x0 [expr {$y - 0.14}] $x1 [expr {$y + 0.14}]
+        foreach lx $ends($index) {
+            rect m3 [expr {$lx - 0.17}] $y [expr {$lx + 0.17}] 0
+            via2 $lx $y
+        }
+    }
+
+    # hold line, tie line and the sixteen common nodes
+    set y [expr {-0.53 - $depth * $track_pitch - 0.3}]
+    set lines {hold0 VSS}
+    for {set i 0} {$i < 16} {incr i} {lappend lines vc$i}
+    foreach line $lines {
+        set line_y($line) $y
+        set y [expr {$y - $track_pitch}]
+    }
+    set left -0.2
+    foreach k $order {
+        set taps [list vc_a vc$k vc_b vc[expr {$k + 8}] \
+                       aux_a vc[expr {($k + 5) % 16}] aux_b vc[expr {($k + 13) % 16}] \
+                       hold [expr {$k == 0 ? "hold0" : "VSS"}]]
+        foreach {net line} $taps {
+            set lx [lane_x $k $net]
+            rect m3 [expr {$lx - 0.17}] $line_y($line) [expr {$lx + 0.17}] 0
+            via2 $lx $line_y($line)
+            lappend reach($line) $lx
+        }
+    }
+    foreach line [array names line_y] {
+        set y $line_y($line)
+        rect m2 $left [expr {$y - 0.14}] [expr {[::tcl::mathfunc::max {*}$reach($line)] + 0.25}] [expr {$y + 0.14}]
+    }
+    return [array get line_y]
+}
+
+# -----------------------------------------------------------------------------
+# Build
+# -----------------------------------------------------------------------------
+
+load subring_stage
+lassign [stage_cell] width height
+cd $out
+save subring_stage
+
+load subring
+set lines [stage_row $width]
+save subring
+gds write subring.gds
+quit -noprompt
