@@ -452,7 +452,10 @@ proc stage_cell {} {
 
     # port labels on the rails and buses
     foreach {channel nets} $bus {
-        foreach net $nets {label_at $net m2 0.4 $ys($net,$channel)}
+        foreach net $nets {
+            label_at $net m2 0.4 $ys($net,$channel)
+            dict set ::bus_y $net $ys($net,$channel)
+        }
     }
     return [list $width [expr {$cap_y + 4.7}]]
 }
@@ -495,7 +498,8 @@ proc stage_row {width} {
     set spans {}
     foreach k $order {
         set next [expr {($k + 1) % 8}]
-        foreach {from to index} [list ring_a in_b $k ring_b in_a [expr {$k + 8}]] {
+        set pairs [expr {$k == 7 ? {ring_a in_a ring_b in_b} : {ring_a in_b ring_b in_a}}]
+        foreach {from to} $pairs index [list $k [expr {$k + 8}]] {
             set x0 [lane_x $k $from]
             set x1 [lane_x $next $to]
             set ends($index) [list $x0 $x1]
@@ -542,8 +546,129 @@ proc stage_row {width} {
 }
 
 # -----------------------------------------------------------------------------
+# Periphery and its joins
+# -----------------------------------------------------------------------------
+
+# Output pins of subring_periphery (right edge, metal2) and its rails
+set periphery_pins {
+    nbias 1.1 aux_head 1.9 aux_foot 2.7 en1 3.5 hold0 4.3 seg0 5.1 seg1 5.9 seg2 6.7
+    seg0_n 7.5 seg1_n 8.3 seg2_n 9.1 band0_n 9.9 band1_n 10.7 band2_n 11.5 vtrim 12.3
+    VSS 0.35 VDD 20.05
+}
+set periphery_inputs {
+    ibias 1.9 en1 3.5 en2 4.3 seg0 5.1 seg1 5.9 seg2 6.7 trim0 7.5 trim1 8.3 trim2 9.1
+    trim3 13.1 trim4 13.9 band0 9.9 band1 10.7 band2 11.5 stop 2.7
+}
+set stage_name {
+    seg0 seg[0] seg1 seg[1] seg2 seg[2] seg0_n seg_n[0] seg1_n seg_n[1] seg2_n seg_n[2]
+    band0_n band_n[0] band1_n band_n[1] band2_n band_n[2]
+}
+
+# Lane order for the joins at periphery height py: a net whose pin lies
+# level with another net's target must take the lane left of it, so that
+# its pin wire ends before that target wire starts. Empty when the order
+# has a cycle.
+proc join_order {py targets} {
+    global periphery_pins
+    set nets [dict keys $targets]
+    foreach net $nets {set before($net) 0; set after($net) {}}
+    foreach i $nets {
+        foreach j $nets {
+            if {$i eq $j} continue
+            set yp [expr {$py + [dict get $periphery_pins $j]}]
+            foreach yt [dict get $targets $i] {
+                if {abs($yt - $yp) < 0.5} {lappend after($j) $i; incr before($i); break}
+            }
+        }
+    }
+    set ready [lmap net $nets {expr {$before($net) == 0 ? $net : [continue]}}]
+    set order {}
+    while {[llength $ready]} {
+        set ready [lassign $ready net]
+        lappend order $net
+        foreach next $after($net) {
+            if {[incr before($next) -1] == 0} {lappend ready $next}
+        }
+    }
+    return [expr {[llength $order] == [llength $nets] ? $order : {}}]
+}
+
+proc join_periphery {lines} {
+    global periphery_pins periphery_inputs stage_name bus_y lane_pitch
+    array set line_y $lines
+
+    # periphery cell, its width read back from its bounding box
+    subring_periphery
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    set periphery_width [expr {($x1 - $x0) / 200.0}]
+
+    # targets of each output in the row
+    set targets {}
+    dict for {net y} $periphery_pins {
+        set name [expr {[dict exists $stage_name $net] ? [dict get $stage_name $net] : $net}]
+        switch $net {
+            hold0   {dict set targets $net [list $line_y(hold0)]}
+            VSS     {dict set targets $net [list [dict get $bus_y VSS] $line_y(VSS)]}
+            default {dict set targets $net [list [dict get $bus_y $name]]}
+        }
+    }
+    set count [dict size $targets]
+    set join [expr {0.6 + ($count - 1) * $lane_pitch + 0.8}]
+
+    # periphery height nearest the row's bottom with an order free of cycles
+    for {set step 0} {$step < 400} {incr step} {
+        set py [expr {($step % 2 ? 1 : -1) * ($step / 2) * 0.05}]
+        set order [join_order $py $targets]
+        if {[llength $order]} break
+    }
+    if {![llength $order]} {error "no join order for the periphery"}
+
+    load subring
+    set px [expr {-$join - $periphery_width}]
+    box values [expr {round($px * 200)}] [expr {round($py * 200)}] [expr {round($px * 200)}] [expr {round($py * 200)}]
+    getcell subring_periphery child 0 0
+    identify periphery
+
+    # one lane per output: pin wire, lane, target wires
+    set edge [expr {-$join}]
+    foreach net $order index [lmap n $order {incr k}] {
+        set lx [expr {$edge + 0.6 + ($index - 1) * $lane_pitch}]
+        set yp [expr {$py + [dict get $periphery_pins $net]}]
+        if {$net in {VDD VSS}} {
+            set half 0.35
+            rect m1 [expr {$edge - 0.1}] [expr {$yp - $half}] [expr {$lx + 0.2}] [expr {$yp + $half}]
+            via1 $lx $yp
+        } else {
+            rect m2 [expr {$edge - 0.2}] [expr {$yp - 0.14}] $lx [expr {$yp + 0.14}]
+        }
+        via2 $lx $yp
+        set ys [concat $yp [dict get $targets $net]]
+        set y0 [::tcl::mathfunc::min {*}$ys]
+        set y1 [expr {max([::tcl::mathfunc::max {*}$ys], $y0 + 0.8)}]
+        rect m3 [expr {$lx - 0.17}] $y0 [expr {$lx + 0.17}] $y1
+        foreach yt [dict get $targets $net] {
+            via2 $lx $yt
+            rect m2 $lx [expr {$yt - 0.14}] 0.5 [expr {$yt + 0.14}]
+        }
+    }
+
+    # ports, in the schematic's order
+    for {set i 0} {$i < 16} {incr i} {label_at vc$i m2 -0.1 $line_y(vc$i)}
+    foreach net {ibias en1 en2 seg0 seg1 seg2 trim0 trim1 trim2 trim3 trim4 band0 band1 band2 stop} {
+        set y [expr {$py + [dict get $periphery_inputs $net]}]
+        rect m2 $px [expr {$y - 0.15}] [expr {$px + 0.3}] [expr {$y + 0.15}]
+        label_at $net m2 [expr {$px + 0.15}] $y
+    }
+    label_at VDD m2 -0.1 [dict get $bus_y VDD]
+    label_at VSS m2 -0.1 [dict get $bus_y VSS]
+}
+
+# -----------------------------------------------------------------------------
 # Build
 # -----------------------------------------------------------------------------
+
+source $root/layout/periphery.tcl
 
 load subring_stage
 lassign [stage_cell] width height
@@ -552,6 +677,7 @@ save subring_stage
 
 load subring
 set lines [stage_row $width]
+join_periphery $lines
 save subring
 gds write subring.gds
 quit -noprompt
