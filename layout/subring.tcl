@@ -65,7 +65,7 @@ proc place {row x spec} {
     set first [expr {$x + 0.285 + $l / 2.0}]
     set last  [expr {$first + ($nf - 1) * $pitch}]
     lappend stubs($row,g) [list $g [expr {($first + $last) / 2.0}]]
-    return [expr {$x + 0.29 + $nf * $pitch + 0.5}]
+    return [expr {$x + 0.29 + $nf * $pitch + 0.3}]
 }
 
 # Draw one placed device. The gate edge sits at yg, and dir is +1 when the
@@ -145,6 +145,11 @@ proc pack {spans gap} {
 set track_pitch 0.46
 set lane_pitch  0.7
 
+# Common-node lines run the whole row, so they are spread to keep their
+# coupling to each other small.
+set vc_pitch    1.4
+set ring_pitch  0.9
+
 # Track centre in a channel whose first track edge is at base, growing by dir
 proc track_y {channel track} {
     global chan track_pitch
@@ -171,90 +176,87 @@ proc take_lane {net x} {
 # Stage cell
 # -----------------------------------------------------------------------------
 
-# Both halves are mirrored about the middle of the row, ring_a on the left.
-# Gap entries keep 0.6 um between lvt and standard gates.
+# Both halves are mirrored about the middle of the row, ring_a on the left,
+# with the ring devices in the middle and the drivers of the common nodes
+# at the ends. Gap entries keep lvt gates 0.6 um clear of standard ones.
 set prow {
     {tap  ntap 1.0}
-    {M8   p    0.42 0.15 1 ring_a    en1        VDD}
-    {M6   p    0.42 0.5  1 ring_a    aux_a      aux_head}
-    {M1   p    7    0.15 4 ring_a    in_a       VDD}
-    {M4   p    4.2  0.15 3 ring_a    ring_b     VDD}
-    {tap  ntap 1.0}
-    {M27  p    0.84 0.15 1 pre_a     ring_a     VDD}
-    {M20  p    1    0.15 1 VDD       band_n[0]  net3}
-    {M21  p    2    0.15 1 VDD       band_n[1]  net4}
-    {M22  p    4    0.15 2 VDD       band_n[2]  net5}
-    {M31  p    1.68 0.15 1 net9      pre_a      VDD}
-    {M32  p    4    0.15 2 vc_a      seg_n[0]   net9}
-    {M36  p    0.84 0.15 1 net11     pre_a      VDD}
+    {M42  p    6    0.15 2 vc_a      seg_n[2]   net13}
+    {M41  p    2.52 0.15 1 net13     pre_a      VDD}
     {M37  p    2    0.15 1 vc_a      seg_n[1]   net11}
-    {M41  p    2.52 0.15 2 net13     pre_a      VDD}
-    {M42  p    6    0.15 3 vc_a      seg_n[2]   net13}
+    {M36  p    0.84 0.15 1 net11     pre_a      VDD}
+    {M32  p    4    0.15 1 vc_a      seg_n[0]   net9}
+    {M31  p    1.68 0.15 1 net9      pre_a      VDD}
+    {M22  p    4    0.15 1 VDD       band_n[2]  net5}
+    {M21  p    2    0.15 1 VDD       band_n[1]  net4}
+    {M20  p    1    0.15 1 VDD       band_n[0]  net3}
+    {M27  p    0.84 0.15 1 pre_a     ring_a     VDD}
+    {M6   p    0.42 0.5  1 ring_a    aux_a      aux_head}
+    {M8   p    0.42 0.15 1 ring_a    en1        VDD}
+    {M1   p    7    0.15 2 ring_a    in_a       VDD}
+    {M4   p    4.2  0.15 2 ring_a    ring_b     VDD}
     {tap  ntap 1.0}
-    {M57  p    6    0.15 3 vc_b      seg_n[2]   net19}
-    {M56  p    2.52 0.15 2 net19     pre_b      VDD}
-    {M52  p    2    0.15 1 vc_b      seg_n[1]   net17}
-    {M51  p    0.84 0.15 1 net17     pre_b      VDD}
-    {M47  p    4    0.15 2 vc_b      seg_n[0]   net15}
-    {M46  p    1.68 0.15 1 net15     pre_b      VDD}
-    {tap  ntap 1.0}
-    {M26  p    4    0.15 2 VDD       band_n[2]  net8}
-    {M25  p    2    0.15 1 VDD       band_n[1]  net7}
-    {M24  p    1    0.15 1 VDD       band_n[0]  net6}
-    {M29  p    0.84 0.15 1 pre_b     ring_b     VDD}
-    {M13  p    4.2  0.15 3 ring_b    ring_a     VDD}
-    {M10  p    7    0.15 4 ring_b    in_b       VDD}
-    {M15  p    0.42 0.5  1 ring_b    aux_b      aux_head}
+    {M13  p    4.2  0.15 2 ring_b    ring_a     VDD}
+    {M10  p    7    0.15 2 ring_b    in_b       VDD}
     {M17  p    0.42 0.15 1 ring_b    en1        VDD}
+    {M15  p    0.42 0.5  1 ring_b    aux_b      aux_head}
+    {M29  p    0.84 0.15 1 pre_b     ring_b     VDD}
+    {M24  p    1    0.15 1 VDD       band_n[0]  net6}
+    {M25  p    2    0.15 1 VDD       band_n[1]  net7}
+    {M26  p    4    0.15 1 VDD       band_n[2]  net8}
+    {M46  p    1.68 0.15 1 net15     pre_b      VDD}
+    {M47  p    4    0.15 1 vc_b      seg_n[0]   net15}
+    {M51  p    0.84 0.15 1 net17     pre_b      VDD}
+    {M52  p    2    0.15 1 vc_b      seg_n[1]   net17}
+    {M56  p    2.52 0.15 1 net19     pre_b      VDD}
+    {M57  p    6    0.15 2 vc_b      seg_n[2]   net19}
     {tap  ntap 1.0}
 }
 set nrow {
     {tap  ptap 1.0}
-    {M9   n    0.42 0.15 1 ring_a    hold       VSS}
-    {M7   n    0.42 0.5  1 ring_a    aux_a      aux_foot}
+    {M45  n    3    0.5  1 seg_n[2]  vc_a       seg_n[2]}
+    {M43  n    3    0.15 1 vc_a      seg[2]     net14}
+    {M44  n    2.52 0.15 1 net14     pre_a      VSS}
+    {M40  n    1    0.5  1 seg_n[1]  vc_a       seg_n[1]}
+    {M38  n    1    0.15 1 vc_a      seg[1]     net12}
+    {M39  n    0.84 0.15 1 net12     pre_a      VSS}
+    {M35  n    2    0.5  1 seg_n[0]  vc_a       seg_n[0]}
+    {M33  n    2    0.15 1 vc_a      seg[0]     net10}
+    {M34  n    1.68 0.15 1 net10     pre_a      VSS}
     {M28  n    0.42 0.15 1 pre_a     ring_a     VSS}
     {M19  n    1.26 0.5  1 vtrim     ring_a     vtrim}
+    {M7   n    0.42 0.5  1 ring_a    aux_a      aux_foot}
+    {M9   n    0.42 0.15 1 ring_a    hold       VSS}
     {gap  0.6}
-    {M2   nlvt 2.8  0.15 2 ring_a    in_a       net1}
+    {M3   nlvt 16   0.15 4 net1      nbias      VSS}
+    {M2   nlvt 2.8  0.15 1 ring_a    in_a       net1}
     {M5   nlvt 1.68 0.15 1 ring_a    ring_b     net1}
-    {M3   nlvt 16   0.15 8 net1      nbias      VSS}
     {gap  0.6}
     {tap  ptap 1.0}
-    {M34  n    1.68 0.15 1 net10     pre_a      VSS}
-    {M33  n    2    0.15 1 vc_a      seg[0]     net10}
-    {M35  n    2    0.5  1 seg_n[0]  vc_a       seg_n[0]}
-    {M39  n    0.84 0.15 1 net12     pre_a      VSS}
-    {M38  n    1    0.15 1 vc_a      seg[1]     net12}
-    {M40  n    1    0.5  1 seg_n[1]  vc_a       seg_n[1]}
-    {M44  n    2.52 0.15 2 net14     pre_a      VSS}
-    {M43  n    3    0.15 2 vc_a      seg[2]     net14}
-    {M45  n    3    0.5  2 seg_n[2]  vc_a       seg_n[2]}
-    {tap  ptap 1.0}
-    {M60  n    3    0.5  2 seg_n[2]  vc_b       seg_n[2]}
-    {M58  n    3    0.15 2 vc_b      seg[2]     net20}
-    {M59  n    2.52 0.15 2 net20     pre_b      VSS}
-    {M55  n    1    0.5  1 seg_n[1]  vc_b       seg_n[1]}
-    {M53  n    1    0.15 1 vc_b      seg[1]     net18}
-    {M54  n    0.84 0.15 1 net18     pre_b      VSS}
-    {M50  n    2    0.5  1 seg_n[0]  vc_b       seg_n[0]}
-    {M48  n    2    0.15 1 vc_b      seg[0]     net16}
-    {M49  n    1.68 0.15 1 net16     pre_b      VSS}
-    {tap  ptap 1.0}
     {gap  0.6}
-    {M12  nlvt 16   0.15 8 net2      nbias      VSS}
     {M14  nlvt 1.68 0.15 1 ring_b    ring_a     net2}
-    {M11  nlvt 2.8  0.15 2 ring_b    in_b       net2}
+    {M11  nlvt 2.8  0.15 1 ring_b    in_b       net2}
+    {M12  nlvt 16   0.15 4 net2      nbias      VSS}
     {gap  0.6}
+    {M18  n    0.42 0.15 1 ring_b    VSS        VSS}
+    {M16  n    0.42 0.5  1 ring_b    aux_b      aux_foot}
     {M23  n    1.26 0.5  1 vtrim     ring_b     vtrim}
     {M30  n    0.42 0.15 1 pre_b     ring_b     VSS}
-    {M16  n    0.42 0.5  1 ring_b    aux_b      aux_foot}
-    {M18  n    0.42 0.15 1 ring_b    VSS        VSS}
+    {M49  n    1.68 0.15 1 net16     pre_b      VSS}
+    {M48  n    2    0.15 1 vc_b      seg[0]     net16}
+    {M50  n    2    0.5  1 seg_n[0]  vc_b       seg_n[0]}
+    {M54  n    0.84 0.15 1 net18     pre_b      VSS}
+    {M53  n    1    0.15 1 vc_b      seg[1]     net18}
+    {M55  n    1    0.5  1 seg_n[1]  vc_b       seg_n[1]}
+    {M59  n    2.52 0.15 1 net20     pre_b      VSS}
+    {M58  n    3    0.15 1 vc_b      seg[2]     net20}
+    {M60  n    3    0.5  1 seg_n[2]  vc_b       seg_n[2]}
     {tap  ptap 1.0}
 }
 
 # Band capacitors: width, the ring node on the top plate, the switch node
-set caps_a {{2.25 net3} {3.2 net4} {4.5 net5}}
-set caps_b {{4.5 net8} {3.2 net7} {2.25 net6}}
+set caps_a {{4.5 net5} {3.2 net4} {2.25 net3}}
+set caps_b {{2.25 net6} {3.2 net7} {4.5 net8}}
 
 set bus {
     C0  {VSS aux_foot vtrim seg_n[0] seg_n[1] seg_n[2]}
@@ -304,19 +306,19 @@ proc stage_cell {} {
 
     # band capacitor groups at the two ends, above the rows
     set cap_x {}
-    set x 0.8
-    foreach cap $caps_a {
+    set x [expr {$width / 2.0 + 0.9}]
+    foreach cap $caps_b {
         dict set cap_x [lindex $cap 1] $x
         set x [expr {$x + [lindex $cap 0] + 1.8}]
     }
-    set group_a [list 0.8 [expr {$x - 1.8}]]
-    set x [expr {$width - 0.8}]
-    foreach cap [lreverse $caps_b] {
+    set group_b [list [expr {$width / 2.0 + 0.9}] [expr {$x - 1.8}]]
+    set x [expr {$width / 2.0 - 0.9}]
+    foreach cap [lreverse $caps_a] {
         set x [expr {$x - [lindex $cap 0]}]
         dict set cap_x [lindex $cap 1] $x
         set x [expr {$x - 1.8}]
     }
-    set group_b [list [expr {$x + 1.8}] [expr {$width - 0.8}]]
+    set group_a [list [expr {$x + 1.8}] [expr {$width / 2.0 - 0.9}]]
 
     # lanes: ring nodes under their capacitors, plate arms, then the rest
     take_lane ring_a [expr {([lindex $group_a 0] + [lindex $group_a 1]) / 2.0}]
@@ -370,13 +372,18 @@ proc stage_cell {} {
     # vertical stack, from the bottom edge where the outer lanes leave
     set h(C0) [expr {$count(C0) * $track_pitch}]
     set chan(C0) [list [expr {0.3 + $h(C0)}] -1]
-    set yg_n [expr {0.3 + $h(C0) + 0.35 + 2.0}]
+    foreach dev $devices {
+        lassign $dev row x type w l nf
+        set fw [expr {$type in {ntap ptap} ? $w : double($w) / $nf}]
+        if {![info exists tall($row)] || $fw > $tall($row)} {set tall($row) $fw}
+    }
+    set yg_n [expr {0.3 + $h(C0) + 0.35 + $tall(n)}]
     set chan(C1n) [list [expr {$yg_n + 0.8}] 1]
     set c1p_top [expr {$yg_n + 0.8 + ($count(C1n) + $count(C1p)) * $track_pitch + 0.2}]
     set chan(C1p) [list $c1p_top -1]
     set yg_p [expr {$c1p_top + 0.8}]
-    set chan(C2) [list [expr {$yg_p + 2.0 + 0.35}] 1]
-    set c2_top [expr {$yg_p + 2.35 + $count(C2) * $track_pitch}]
+    set chan(C2) [list [expr {$yg_p + $tall(p) + 0.35}] 1]
+    set c2_top [expr {$yg_p + $tall(p) + 0.35 + $count(C2) * $track_pitch}]
     set y_stack [expr {$c2_top + 0.3}]
     set cap_y [expr {$y_stack + 1.65}]
 
@@ -385,7 +392,7 @@ proc stage_cell {} {
         if {[lindex $dev 0] eq "p"} {set yg $yg_p; set dir 1} else {set yg $yg_n; set dir -1}
         draw_device $dev
     }
-    rect nwell 0 [expr {$yg_p - 0.3}] $width [expr {$yg_p + 2.3}]
+    rect nwell 0 [expr {$yg_p - 0.3}] $width [expr {$yg_p + $tall(p) + 0.3}]
 
     # stubs from the rows to their tracks
     foreach dev $devices {lassign $dev row x type w l nf; set fwof($row,$x) [expr {double($w) / ($nf eq "" ? 1 : $nf)}]}
@@ -480,7 +487,7 @@ proc stub_depth {row x} {
 set order {0 7 1 6 2 5 3 4}
 
 proc stage_row {width} {
-    global order lanes track_pitch
+    global order lanes track_pitch vc_pitch ring_pitch
     set bus_lines {}
 
     # stages, all in the same orientation
@@ -506,11 +513,21 @@ proc stage_row {width} {
             lappend spans [list $index [expr {min($x0, $x1) - 0.25}] [expr {max($x0, $x1) + 0.25}]]
         }
     }
+
+    # Wires one stage pitch long are stretched to the length of the others,
+    # so every ring node carries the same wire.
+    set longest [::tcl::mathfunc::max {*}[lmap item $spans {expr {[lindex $item 2] - [lindex $item 1]}}]]
+    set spans [lmap item $spans {
+        lassign $item index x0 x1
+        set x1 [expr {$x0 + $longest}]
+        if {$x1 > $row_end} {set x0 [expr {$row_end - $longest}]; set x1 $row_end}
+        list $index $x0 $x1
+    }]
     set tracks [pack $spans 0.3]
     set depth [expr {[::tcl::mathfunc::max {*}[dict values $tracks]] + 1}]
     foreach item $spans {
         lassign $item index x0 x1
-        set y [expr {-0.53 - [dict get $tracks $index] * $track_pitch}]
+        set y [expr {-0.53 - [dict get $tracks $index] * $ring_pitch}]
         rect m2 $x0 [expr {$y - 0.14}] $x1 [expr {$y + 0.14}]
         foreach lx $ends($index) {
             rect m3 [expr {$lx - 0.17}] $y [expr {$lx + 0.17}] 0
@@ -518,29 +535,28 @@ proc stage_row {width} {
         }
     }
 
-    # hold line, tie line and the sixteen common nodes
-    set y [expr {-0.53 - $depth * $track_pitch - 0.3}]
-    set lines {hold0 VSS}
+    # Sixteen common-node lines between the hold line and a VSS shield, all
+    # the length of the row and evenly spaced, so every line sees the same
+    # neighbours. The other stages tie their hold gates to the VSS rail.
+    set y [expr {-0.53 - $depth * $ring_pitch - 0.5}]
+    set lines hold0
     for {set i 0} {$i < 16} {incr i} {lappend lines vc$i}
+    lappend lines VSS
     foreach line $lines {
         set line_y($line) $y
-        set y [expr {$y - $track_pitch}]
+        set y [expr {$y - $vc_pitch}]
+        rect m2 -0.2 [expr {$line_y($line) - 0.14}] $row_end [expr {$line_y($line) + 0.14}]
     }
-    set left -0.2
     foreach k $order {
         set taps [list vc_a vc$k vc_b vc[expr {$k + 8}] \
-                       aux_a vc[expr {($k + 5) % 16}] aux_b vc[expr {($k + 13) % 16}] \
-                       hold [expr {$k == 0 ? "hold0" : "VSS"}]]
+                       aux_a vc[expr {($k + 5) % 16}] aux_b vc[expr {($k + 13) % 16}]]
+        if {$k == 0} {lappend taps hold hold0}
         foreach {net line} $taps {
             set lx [lane_x $k $net]
             rect m3 [expr {$lx - 0.17}] $line_y($line) [expr {$lx + 0.17}] 0
             via2 $lx $line_y($line)
-            lappend reach($line) $lx
         }
-    }
-    foreach line [array names line_y] {
-        set y $line_y($line)
-        rect m2 $left [expr {$y - 0.14}] [expr {[::tcl::mathfunc::max {*}$reach($line)] + 0.25}] [expr {$y + 0.14}]
+        if {$k != 0} {via2 [lane_x $k hold] [dict get $::bus_y VSS]}
     }
     return [array get line_y]
 }
