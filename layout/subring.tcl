@@ -265,14 +265,11 @@ set bus {
     C2  {VDD aux_head}
 }
 set external {ring_a ring_b in_a in_b vc_a vc_b aux_a aux_b hold}
-set stage_ports {in_a in_b aux_a aux_b nbias aux_head aux_foot en1 hold seg[2] seg[1] seg[0]
-                 seg_n[2] seg_n[1] seg_n[0] band_n[2] band_n[1] band_n[0] vtrim ring_a ring_b
-                 vc_a vc_b VDD VSS}
 set channel_of {n,sd C0 n,g C1n p,g C1p p,sd C2}
 
 proc stage_cell {} {
     global devices stubs lanes width chan track_pitch prow nrow caps_a caps_b bus
-    global external channel_of yg dir stage_ports
+    global external channel_of yg dir
     set devices {}
     array unset stubs
     set lanes {}
@@ -298,13 +295,13 @@ proc stage_cell {} {
         foreach stub $stubs($key) {
             lassign $stub net x
             dict lappend xs $channel,$net $x
-            if {$channel ni [dict get [dict merge [dict create $net {}] $where] $net]} {
+            if {![dict exists $where $net] || $channel ni [dict get $where $net]} {
                 dict lappend where $net $channel
             }
         }
     }
 
-    # band capacitor groups at the two ends, above the rows
+    # band capacitor groups either side of the middle, above the rows
     set cap_x {}
     set x [expr {$width / 2.0 + 0.9}]
     foreach cap $caps_b {
@@ -395,7 +392,6 @@ proc stage_cell {} {
     rect nwell 0 [expr {$yg_p - 0.3}] $width [expr {$yg_p + $tall(p) + 0.3}]
 
     # stubs from the rows to their tracks
-    foreach dev $devices {lassign $dev row x type w l nf; set fwof($row,$x) [expr {double($w) / ($nf eq "" ? 1 : $nf)}]}
     foreach key [array names stubs] {
         lassign [split $key ,] row side
         set channel [dict get $channel_of $key]
@@ -464,7 +460,7 @@ proc stage_cell {} {
             dict set ::bus_y $net $ys($net,$channel)
         }
     }
-    return [list $width [expr {$cap_y + 4.7}]]
+    return $width
 }
 
 # Depth of the stripe of the device placed at x (its finger width)
@@ -488,7 +484,6 @@ set order {0 7 1 6 2 5 3 4}
 
 proc stage_row {width} {
     global order lanes track_pitch vc_pitch ring_pitch
-    set bus_lines {}
 
     # stages, all in the same orientation
     foreach k $order {
@@ -648,8 +643,8 @@ proc join_periphery {lines} {
 
     # one lane per output: pin wire, lane, target wires
     set edge [expr {-$join}]
-    foreach net $order index [lmap n $order {incr k}] {
-        set lx [expr {$edge + 0.6 + ($index - 1) * $lane_pitch}]
+    set lx [expr {$edge + 0.6}]
+    foreach net $order {
         set yp [expr {$py + [dict get $periphery_pins $net]}]
         if {$net in {VDD VSS}} {
             set half 0.35
@@ -667,6 +662,7 @@ proc join_periphery {lines} {
             via2 $lx $yt
             rect m2 $lx [expr {$yt - 0.14}] 0.5 [expr {$yt + 0.14}]
         }
+        set lx [expr {$lx + $lane_pitch}]
     }
 
     # ports, in the schematic's order
@@ -687,7 +683,7 @@ proc join_periphery {lines} {
 source $root/layout/periphery.tcl
 
 load subring_stage
-lassign [stage_cell] width height
+set width [stage_cell]
 cd $out
 save subring_stage
 

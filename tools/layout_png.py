@@ -16,7 +16,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 CELL = "subring"
-WIDTH = 1600
+WIDTH = 1200
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 
