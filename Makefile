@@ -6,6 +6,7 @@ PDK_ROOT   ?= /opt/pdk
 PDK        ?= sky130A
 PYTHON     ?= python3
 XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 KIT_LIB    := $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice
 CORNER     ?= tt
 
@@ -14,7 +15,7 @@ LEAVES := subring vtoi phase_buffer sampler_load tap_buffer prescaler \
 PRESENT  := $(filter $(LEAVES),$(basename $(notdir $(wildcard xschem/*.sch))))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(PRESENT)))
 
-.PHONY: all netlists test unit loop bands spur logic logic-synth crossings signoff cell-bench model-run clean
+.PHONY: all netlists layout test unit loop bands spur logic logic-synth crossings signoff cell-bench model-run clean
 .DELETE_ON_ERROR:
 
 all: netlists build/model/vco.osdi
@@ -53,6 +54,18 @@ clean:
 	rm -rf build
 
 # -----------------------------------------------------------------------------
+# Sub-ring layout; Magic runs from the project root
+# -----------------------------------------------------------------------------
+
+layout: build/layout/subring.gds
+
+build/layout/subring.gds: layout/subring.tcl layout/periphery.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/subring.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { cat build/layout/magic.log; exit 1; }
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
@@ -61,20 +74,20 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	    echo; echo "== signoff/pending =="; cat signoff/pending; exit $$status
 
 test: netlists unit signoff
 
 # The typical transistor loop run with its figures
-loop: netlists
+loop: netlists layout
 	signoff sim signoff/caudal.toml loop --corner $(CORNER)
 
-bands: netlists
+bands: netlists layout
 	signoff sim signoff/caudal.toml bands --corner $(CORNER)
 
-spur: netlists
+spur: netlists layout
 	signoff sim signoff/caudal.toml spur --corner $(CORNER)
 
 # Cell benches at ss -40 C, ff 1.71 V 125 C and passives against transistors
