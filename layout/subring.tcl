@@ -176,17 +176,14 @@ proc take_lane {net x} {
 # Stage cell
 # -----------------------------------------------------------------------------
 
-# Both halves are mirrored about the middle of the row, ring_a on the left,
-# with the ring devices in the middle and the drivers of the common nodes
-# at the ends. Gap entries keep lvt gates 0.6 um clear of standard ones.
-set prow {
+# Each stage is drawn as two cells. The ring cell holds every device on a
+# ring node (inverters, cross pair, pre-drivers, aux and hold devices, trim
+# varactors, band switches and capacitors), so the ring wires stay short.
+# The drive cell holds the output segments of the common nodes and sits
+# below the common-node lines. Gap entries keep lvt gates 0.6 um clear of
+# standard ones.
+set ring_p {
     {tap  ntap 1.0}
-    {M42  p    6    0.15 2 vc_a      seg_n[2]   net13}
-    {M41  p    2.52 0.15 1 net13     pre_a      VDD}
-    {M37  p    2    0.15 1 vc_a      seg_n[1]   net11}
-    {M36  p    0.84 0.15 1 net11     pre_a      VDD}
-    {M32  p    4    0.15 1 vc_a      seg_n[0]   net9}
-    {M31  p    1.68 0.15 1 net9      pre_a      VDD}
     {M22  p    4    0.15 1 VDD       band_n[2]  net5}
     {M21  p    2    0.15 1 VDD       band_n[1]  net4}
     {M20  p    1    0.15 1 VDD       band_n[0]  net3}
@@ -204,25 +201,10 @@ set prow {
     {M24  p    1    0.15 1 VDD       band_n[0]  net6}
     {M25  p    2    0.15 1 VDD       band_n[1]  net7}
     {M26  p    4    0.15 1 VDD       band_n[2]  net8}
-    {M46  p    1.68 0.15 1 net15     pre_b      VDD}
-    {M47  p    4    0.15 1 vc_b      seg_n[0]   net15}
-    {M51  p    0.84 0.15 1 net17     pre_b      VDD}
-    {M52  p    2    0.15 1 vc_b      seg_n[1]   net17}
-    {M56  p    2.52 0.15 1 net19     pre_b      VDD}
-    {M57  p    6    0.15 2 vc_b      seg_n[2]   net19}
     {tap  ntap 1.0}
 }
-set nrow {
+set ring_n {
     {tap  ptap 1.0}
-    {M45  n    3    0.5  1 seg_n[2]  vc_a       seg_n[2]}
-    {M43  n    3    0.15 1 vc_a      seg[2]     net14}
-    {M44  n    2.52 0.15 1 net14     pre_a      VSS}
-    {M40  n    1    0.5  1 seg_n[1]  vc_a       seg_n[1]}
-    {M38  n    1    0.15 1 vc_a      seg[1]     net12}
-    {M39  n    0.84 0.15 1 net12     pre_a      VSS}
-    {M35  n    2    0.5  1 seg_n[0]  vc_a       seg_n[0]}
-    {M33  n    2    0.15 1 vc_a      seg[0]     net10}
-    {M34  n    1.68 0.15 1 net10     pre_a      VSS}
     {M28  n    0.42 0.15 1 pre_a     ring_a     VSS}
     {M19  n    1.26 0.5  1 vtrim     ring_a     vtrim}
     {M7   n    0.42 0.5  1 ring_a    aux_a      aux_foot}
@@ -242,6 +224,37 @@ set nrow {
     {M16  n    0.42 0.5  1 ring_b    aux_b      aux_foot}
     {M23  n    1.26 0.5  1 vtrim     ring_b     vtrim}
     {M30  n    0.42 0.15 1 pre_b     ring_b     VSS}
+    {tap  ptap 1.0}
+}
+set drive_p {
+    {tap  ntap 1.0}
+    {M42  p    6    0.15 2 vc_a      seg_n[2]   net13}
+    {M41  p    2.52 0.15 1 net13     pre_a      VDD}
+    {M37  p    2    0.15 1 vc_a      seg_n[1]   net11}
+    {M36  p    0.84 0.15 1 net11     pre_a      VDD}
+    {M32  p    4    0.15 1 vc_a      seg_n[0]   net9}
+    {M31  p    1.68 0.15 1 net9      pre_a      VDD}
+    {tap  ntap 1.0}
+    {M46  p    1.68 0.15 1 net15     pre_b      VDD}
+    {M47  p    4    0.15 1 vc_b      seg_n[0]   net15}
+    {M51  p    0.84 0.15 1 net17     pre_b      VDD}
+    {M52  p    2    0.15 1 vc_b      seg_n[1]   net17}
+    {M56  p    2.52 0.15 1 net19     pre_b      VDD}
+    {M57  p    6    0.15 2 vc_b      seg_n[2]   net19}
+    {tap  ntap 1.0}
+}
+set drive_n {
+    {tap  ptap 1.0}
+    {M45  n    3    0.5  1 seg_n[2]  vc_a       seg_n[2]}
+    {M43  n    3    0.15 1 vc_a      seg[2]     net14}
+    {M44  n    2.52 0.15 1 net14     pre_a      VSS}
+    {M40  n    1    0.5  1 seg_n[1]  vc_a       seg_n[1]}
+    {M38  n    1    0.15 1 vc_a      seg[1]     net12}
+    {M39  n    0.84 0.15 1 net12     pre_a      VSS}
+    {M35  n    2    0.5  1 seg_n[0]  vc_a       seg_n[0]}
+    {M33  n    2    0.15 1 vc_a      seg[0]     net10}
+    {M34  n    1.68 0.15 1 net10     pre_a      VSS}
+    {tap  ptap 1.0}
     {M49  n    1.68 0.15 1 net16     pre_b      VSS}
     {M48  n    2    0.15 1 vc_b      seg[0]     net16}
     {M50  n    2    0.5  1 seg_n[0]  vc_b       seg_n[0]}
@@ -257,27 +270,53 @@ set nrow {
 # Band capacitors: width, the ring node on the top plate, the switch node
 set caps_a {{4.5 net5} {3.2 net4} {2.25 net3}}
 set caps_b {{2.25 net6} {3.2 net7} {4.5 net8}}
+set cap_gap 1.6
 
-set bus {
-    C0  {VSS aux_foot vtrim seg_n[0] seg_n[1] seg_n[2]}
-    C1n {nbias seg[0] seg[1] seg[2]}
-    C1p {en1 band_n[0] band_n[1] band_n[2]}
-    C2  {VDD aux_head}
+# Rails and buses run the width of their cell on one channel. Nets listed
+# as bottom or top leave the cell on a metal3 lane through that edge.
+set ring_cell {
+    name    subring_ring
+    p       ring_p
+    n       ring_n
+    caps    {caps_a caps_b}
+    bus     {C0 {VSS aux_foot vtrim} C1n {nbias} C1p {en1 band_n[0] band_n[1] band_n[2]} C2 {VDD aux_head}}
+    bottom  {ring_a ring_b in_a in_b aux_a aux_b hold pre_a pre_b}
+    top     {}
 }
-set external {ring_a ring_b in_a in_b vc_a vc_b aux_a aux_b hold}
+set drive_cell {
+    name    subring_drive
+    p       drive_p
+    n       drive_n
+    caps    {}
+    bus     {C0 {VSS seg_n[0] seg_n[1] seg_n[2]} C1n {seg[0] seg[1] seg[2]} C1p {} C2 {VDD}}
+    bottom  {}
+    top     {pre_a pre_b vc_a vc_b}
+}
 set channel_of {n,sd C0 n,g C1n p,g C1p p,sd C2}
 
-proc stage_cell {} {
-    global devices stubs lanes width chan track_pitch prow nrow caps_a caps_b bus
-    global external channel_of yg dir
+# Draw one cell of a stage at least min_width wide. Lanes given in preset
+# are taken first, so that a net meets its partner cell on the same lane.
+proc stage_cell {cell min_width preset} {
+    global devices stubs lanes width chan track_pitch channel_of yg dir
     set devices {}
     array unset stubs
-    set lanes {}
+    set lanes $preset
+    set bus    [dict get $cell bus]
+    set bottom [dict get $cell bottom]
+    set top    [dict get $cell top]
+    set external [concat $bottom $top]
+    set caps_a {}
+    set caps_b {}
+    if {[llength [dict get $cell caps]]} {
+        lassign [dict get $cell caps] group_a group_b
+        set caps_a [set ::$group_a]
+        set caps_b [set ::$group_b]
+    }
 
     # plan both rows
     foreach row {p n} {
         set x 0.6
-        foreach spec [set ${row}row] {
+        foreach spec [set ::[dict get $cell $row]] {
             if {[lindex $spec 0] eq "gap"} {
                 set x [expr {$x + [lindex $spec 1]}]
             } else {
@@ -286,7 +325,7 @@ proc stage_cell {} {
         }
         set row_end($row) $x
     }
-    set width [expr {ceil(max($row_end(p), $row_end(n)) + 0.6)}]
+    set width [expr {max(ceil(max($row_end(p), $row_end(n)) + 0.6), $min_width)}]
 
     # channels each net appears in, and the stub abscissae
     set where {}
@@ -303,23 +342,21 @@ proc stage_cell {} {
 
     # band capacitor groups either side of the middle, above the rows
     set cap_x {}
-    set x [expr {$width / 2.0 + 0.9}]
-    foreach cap $caps_b {
+    if {[llength $caps_a]} {
+    set x 0.8
+    foreach cap $caps_a {
         dict set cap_x [lindex $cap 1] $x
-        set x [expr {$x + [lindex $cap 0] + 1.8}]
+        set x [expr {$x + [lindex $cap 0] + $::cap_gap}]
     }
-    set group_b [list [expr {$width / 2.0 + 0.9}] [expr {$x - 1.8}]]
-    set x [expr {$width / 2.0 - 0.9}]
-    foreach cap [lreverse $caps_a] {
+    if {$x - $::cap_gap > $width / 2.0 - $::cap_gap / 2.0} {error "band capacitors wider than half the cell"}
+    set x [expr {$width - 0.8}]
+    foreach cap [lreverse $caps_b] {
         set x [expr {$x - [lindex $cap 0]}]
         dict set cap_x [lindex $cap 1] $x
-        set x [expr {$x - 1.8}]
+        set x [expr {$x - $::cap_gap}]
     }
-    set group_a [list [expr {$x + 1.8}] [expr {$width / 2.0 - 0.9}]]
 
-    # lanes: ring nodes under their capacitors, plate arms, then the rest
-    take_lane ring_a [expr {([lindex $group_a 0] + [lindex $group_a 1]) / 2.0}]
-    take_lane ring_b [expr {([lindex $group_b 0] + [lindex $group_b 1]) / 2.0}]
+    # lanes: plate arms first, then the rest
     foreach cap [concat $caps_a $caps_b] {
         lassign $cap w net
         set lx [take_lane $net [expr {[dict get $cap_x $net] + $w / 2.0}]]
@@ -327,6 +364,7 @@ proc stage_cell {} {
             error "no lane under capacitor $net"
         }
         dict lappend where $net C2
+    }
     }
     foreach net [lsort [dict keys $where]] {
         if {[dict exists $lanes $net]} continue
@@ -382,7 +420,7 @@ proc stage_cell {} {
     set chan(C2) [list [expr {$yg_p + $tall(p) + 0.35}] 1]
     set c2_top [expr {$yg_p + $tall(p) + 0.35 + $count(C2) * $track_pitch}]
     set y_stack [expr {$c2_top + 0.3}]
-    set cap_y [expr {$y_stack + 1.65}]
+    set cap_y [expr {$y_stack + 1.6}]
 
     # devices
     foreach dev $devices {
@@ -427,39 +465,55 @@ proc stage_cell {} {
                 via2 $lx $ys($net,$channel)
             }
         }
+        if {![llength $tys]} continue
         set y0 [::tcl::mathfunc::min {*}$tys]
         set y1 [::tcl::mathfunc::max {*}$tys]
-        if {$net in $external} {set y0 0}
-        if {$net in {ring_a ring_b}} {set y1 $y_stack}
-        if {[string match net* $net]} {set y1 [expr {$cap_y - 0.1}]}
+        if {$net in $bottom} {set y0 0}
+        if {$net in $top} {set y1 $y_stack}
+        if {[dict exists $cap_x $net]} {set y1 [expr {$cap_y - 0.1}]}
+        if {[llength $caps_a] && $net in {ring_a ring_b}} {set y1 $y_stack}
         rect m3 [expr {$lx - 0.17}] $y0 [expr {$lx + 0.17}] $y1
-        if {$net in $external} {label_at $net m3 $lx 0.2}
+        if {$net in $bottom} {label_at $net m3 $lx 0.2}
+        if {$net in $top} {label_at $net m3 $lx [expr {$y_stack - 0.2}]}
     }
 
-    # band capacitors, ring node on the top plate
-    foreach group [list $caps_a $caps_b] ring {ring_a ring_b} extent [list $group_a $group_b] {
-        foreach cap $group {
-            lassign $cap w net
-            set cx [dict get $cap_x $net]
-            rect m3 [expr {$cx - 0.2}] [expr {$cap_y - 0.2}] [expr {$cx + $w + 0.2}] [expr {$cap_y + $w + 0.2}]
-            rect mimcap $cx $cap_y [expr {$cx + $w}] [expr {$cap_y + $w}]
-            rect mimcc [expr {$cx + 0.2}] [expr {$cap_y + 0.2}] [expr {$cx + $w - 0.2}] [expr {$cap_y + $w - 0.2}]
-            rect m4 $cx $cap_y [expr {$cx + $w}] [expr {$cap_y + $w}]
+    # Band capacitors, ring node on the top plate. A narrow metal4 strip
+    # under the plates joins them, with one finger up to each plate clear of
+    # its bottom-plate lane, to keep the ring off the switch nodes.
+    set height $y_stack
+    if {[llength $caps_a]} {
+        set height [expr {$cap_y + 4.7}]
+        foreach group [list $caps_a $caps_b] ring {ring_a ring_b} {
+            set lx [dict get $lanes $ring]
+            set fingers $lx
+            foreach cap $group {
+                lassign $cap w net
+                set cx [dict get $cap_x $net]
+                rect m3 [expr {$cx - 0.2}] [expr {$cap_y - 0.2}] [expr {$cx + $w + 0.2}] [expr {$cap_y + $w + 0.2}]
+                rect mimcap $cx $cap_y [expr {$cx + $w}] [expr {$cap_y + $w}]
+                rect mimcc [expr {$cx + 0.2}] [expr {$cap_y + 0.2}] [expr {$cx + $w - 0.2}] [expr {$cap_y + $w - 0.2}]
+                rect m4 $cx $cap_y [expr {$cx + $w}] [expr {$cap_y + $w}]
+                set arm [dict get $lanes $net]
+                set fx [expr {$arm - $cx > $w / 2.0 ? $cx + 0.4 : $cx + $w - 0.4}]
+                rect m4 [expr {$fx - 0.2}] $y_stack [expr {$fx + 0.2}] [expr {$cap_y + 0.5}]
+                lappend fingers $fx
+            }
+            rect m4 [expr {[::tcl::mathfunc::min {*}$fingers] - 0.2}] [expr {$y_stack - 0.2}] \
+                    [expr {[::tcl::mathfunc::max {*}$fingers] + 0.2}] [expr {$y_stack + 0.2}]
+            rect m3 [expr {$lx - 0.19}] [expr {$y_stack - 0.19}] [expr {$lx + 0.19}] [expr {$y_stack + 0.19}]
+            rect via3 [expr {$lx - 0.16}] [expr {$y_stack - 0.16}] [expr {$lx + 0.16}] [expr {$y_stack + 0.16}]
         }
-        set lx [dict get $lanes $ring]
-        lassign $extent gx0 gx1
-        rect m4 [expr {min($gx0, $lx - 0.2)}] [expr {$y_stack - 0.2}] [expr {max($gx1, $lx + 0.2)}] [expr {$cap_y + 1.0}]
-        rect m3 [expr {$lx - 0.19}] [expr {$y_stack - 0.19}] [expr {$lx + 0.19}] [expr {$y_stack + 0.19}]
-        rect via3 [expr {$lx - 0.16}] [expr {$y_stack - 0.16}] [expr {$lx + 0.16}] [expr {$y_stack + 0.16}]
     }
 
     # port labels on the rails and buses
     foreach {channel nets} $bus {
         foreach net $nets {
             label_at $net m2 0.4 $ys($net,$channel)
-            dict set ::bus_y $net $ys($net,$channel)
+            dict set ::bus_y [dict get $cell name] $net $ys($net,$channel)
         }
     }
+    dict set ::cell_size [dict get $cell name] [list $width $height]
+    dict set ::cell_lanes [dict get $cell name] $lanes
     return $width
 }
 
@@ -483,18 +537,18 @@ proc stub_depth {row x} {
 set order {0 7 1 6 2 5 3 4}
 
 proc stage_row {width} {
-    global order lanes track_pitch vc_pitch ring_pitch
+    global order track_pitch vc_pitch ring_pitch cell_size cell_lanes bus_y row_bus
 
-    # stages, all in the same orientation
+    # ring cells, all in the same orientation
     foreach k $order {
         set pos [lsearch $order $k]
         set x($k) [expr {$pos * $width}]
         box values [expr {round($x($k) * 200)}] 0 [expr {round($x($k) * 200)}] 0
-        getcell subring_stage child 0 0
-        identify x$k
+        getcell subring_ring child 0 0
+        identify r$k
     }
     set row_end [expr {8 * $width}]
-    proc lane_x {k net} {upvar x x; global lanes; expr {$x($k) + [dict get $lanes $net]}}
+    proc lane_x {k net} {upvar x x; global cell_lanes; expr {$x($k) + [dict get $cell_lanes subring_ring $net]}}
 
     # ring wires, packed on tracks under the row
     set spans {}
@@ -542,17 +596,41 @@ proc stage_row {width} {
         set y [expr {$y - $vc_pitch}]
         rect m2 -0.2 [expr {$line_y($line) - 0.14}] $row_end [expr {$line_y($line) + 0.14}]
     }
+
+    # drive cells below the lines
+    set drive_top [expr {$line_y(VSS) - 0.8}]
+    set drive_y [expr {$drive_top - [lindex [dict get $cell_size subring_drive] 1]}]
     foreach k $order {
-        set taps [list vc_a vc$k vc_b vc[expr {$k + 8}] \
-                       aux_a vc[expr {($k + 5) % 16}] aux_b vc[expr {($k + 13) % 16}]]
+        box values [expr {round($x($k) * 200)}] [expr {round($drive_y * 200)}] [expr {round($x($k) * 200)}] [expr {round($drive_y * 200)}]
+        getcell subring_drive child 0 0
+        identify d$k
+    }
+
+    # taps on the lines and the pre-driver outputs down to the drive cells
+    foreach k $order {
+        set taps [list aux_a vc[expr {($k + 5) % 16}] aux_b vc[expr {($k + 13) % 16}]]
         if {$k == 0} {lappend taps hold hold0}
         foreach {net line} $taps {
             set lx [lane_x $k $net]
             rect m3 [expr {$lx - 0.17}] $line_y($line) [expr {$lx + 0.17}] 0
             via2 $lx $line_y($line)
         }
-        if {$k != 0} {via2 [lane_x $k hold] [dict get $::bus_y VSS]}
+        if {$k != 0} {via2 [lane_x $k hold] [dict get $bus_y subring_ring VSS]}
+        foreach {net line} [list vc_a vc$k vc_b vc[expr {$k + 8}]] {
+            set lx [expr {$x($k) + [dict get $cell_lanes subring_drive $net]}]
+            rect m3 [expr {$lx - 0.17}] $drive_top [expr {$lx + 0.17}] $line_y($line)
+            via2 $lx $line_y($line)
+        }
+        foreach net {pre_a pre_b} {
+            set lx [lane_x $k $net]
+            rect m3 [expr {$lx - 0.17}] $drive_top [expr {$lx + 0.17}] 0
+        }
     }
+
+    # rails and buses of both cells, for the periphery joins
+    set row_bus {}
+    dict for {net y} [dict get $bus_y subring_ring] {dict lappend row_bus $net $y}
+    dict for {net y} [dict get $bus_y subring_drive] {dict lappend row_bus $net [expr {$drive_y + $y}]}
     return [array get line_y]
 }
 
@@ -605,7 +683,7 @@ proc join_order {py targets} {
 }
 
 proc join_periphery {lines} {
-    global periphery_pins periphery_inputs stage_name bus_y lane_pitch
+    global periphery_pins periphery_inputs stage_name row_bus lane_pitch
     array set line_y $lines
 
     # periphery cell, its width read back from its bounding box
@@ -620,8 +698,8 @@ proc join_periphery {lines} {
         set name [expr {[dict exists $stage_name $net] ? [dict get $stage_name $net] : $net}]
         switch $net {
             hold0   {dict set targets $net [list $line_y(hold0)]}
-            VSS     {dict set targets $net [list [dict get $bus_y VSS] $line_y(VSS)]}
-            default {dict set targets $net [list [dict get $bus_y $name]]}
+            VSS     {dict set targets $net [concat [dict get $row_bus VSS] $line_y(VSS)]}
+            default {dict set targets $net [dict get $row_bus $name]}
         }
     }
     set count [dict size $targets]
@@ -672,8 +750,8 @@ proc join_periphery {lines} {
         rect m2 $px [expr {$y - 0.15}] [expr {$px + 0.3}] [expr {$y + 0.15}]
         label_at $net m2 [expr {$px + 0.15}] $y
     }
-    label_at VDD m2 -0.1 [dict get $bus_y VDD]
-    label_at VSS m2 -0.1 [dict get $bus_y VSS]
+    label_at VDD m2 -0.1 [lindex [dict get $row_bus VDD] 0]
+    label_at VSS m2 -0.1 [lindex [dict get $row_bus VSS] 0]
 }
 
 # -----------------------------------------------------------------------------
@@ -682,10 +760,19 @@ proc join_periphery {lines} {
 
 source $root/layout/periphery.tcl
 
-load subring_stage
-set width [stage_cell]
 cd $out
-save subring_stage
+load subring_ring
+set width [stage_cell $ring_cell 30 {}]
+save subring_ring
+
+# The drive cell takes the pre-driver outputs on the ring cell's lanes and
+# keeps clear of the lanes that come down to the common-node lines.
+set ring_lanes [dict get $cell_lanes subring_ring]
+set preset [dict filter $ring_lanes key pre_a pre_b]
+foreach net {aux_a aux_b hold} {dict set preset keep_$net [dict get $ring_lanes $net]}
+load subring_drive
+if {[stage_cell $drive_cell $width $preset] > $width} {error "drive cell wider than ring cell"}
+save subring_drive
 
 load subring
 set lines [stage_row $width]
