@@ -148,7 +148,7 @@ set lane_pitch  0.7
 # Common-node lines run the whole row, so they are spread to keep their
 # coupling to each other small.
 set vc_pitch    1.4
-set ring_pitch  0.9
+set ring_pitch  2.0
 
 # Track centre in a channel whose first track edge is at base, growing by dir
 proc track_y {channel track} {
