@@ -127,16 +127,35 @@ proc draw_device {dev} {
 # Channels
 # -----------------------------------------------------------------------------
 
-# Pack the nets of one channel onto tracks, nearest track first, each net
-# on one m2 track that spans its terminals and its lane.
+# Pack the nets of one channel onto tracks, each net on one m2 track that
+# spans its terminals and its lane. Ring nets and band switch nodes are
+# packed first, so they take the tracks nearest the devices and keep their
+# stubs short.
 proc pack {spans gap} {
-    set ends {}
-    set result {}
+    set first {}
+    set rest {}
     foreach span [lsort -real -index 1 $spans] {
+        if {[string match ring* [lindex $span 0]] || [lindex $span 0] in {in_a in_b net3 net4 net5 net6 net7 net8}} {
+            lappend first $span
+        } else {
+            lappend rest $span
+        }
+    }
+    set used {}
+    set result {}
+    foreach span [concat $first $rest] {
         lassign $span net x0 x1
         set track 0
-        while {$track < [llength $ends] && [lindex $ends $track] + $gap > $x0} {incr track}
-        if {$track == [llength $ends]} {lappend ends $x1} else {lset ends $track $x1}
+        while {1} {
+            set free 1
+            foreach taken [expr {[dict exists $used $track] ? [dict get $used $track] : {}}] {
+                lassign $taken t0 t1
+                if {$x0 < $t1 + $gap && $t0 < $x1 + $gap} {set free 0; break}
+            }
+            if {$free} break
+            incr track
+        }
+        dict lappend used $track [list $x0 $x1]
         lappend result $net $track
     }
     return $result
