@@ -48,7 +48,7 @@ proc label_at {name layer x y} {
 # it: the source and drain stripes on one side, the gate bar on the other.
 # Nothing is painted until the channels beside the row are sized.
 proc place {row x spec} {
-    global devices stubs
+    global devices stubs combs
     lassign $spec name type w l nf d g s
     if {$type in {ntap ptap}} {
         lappend devices [list $row $x $type $w]
@@ -60,7 +60,11 @@ proc place {row x spec} {
     set pitch [expr {$l + 0.28}]
     for {set j 0} {$j <= $nf} {incr j} {
         set net [expr {$j % 2 ? $d : $s}]
-        lappend stubs($row,sd) [list $net [expr {$x + 0.145 + $j * $pitch}]]
+        if {$net in {ring_a ring_b}} {
+            lappend combs($row) [list $net [expr {$x + 0.145 + $j * $pitch}]]
+        } else {
+            lappend stubs($row,sd) [list $net [expr {$x + 0.145 + $j * $pitch}]]
+        }
     }
     set first [expr {$x + 0.285 + $l / 2.0}]
     set last  [expr {$first + ($nf - 1) * $pitch}]
@@ -135,7 +139,7 @@ proc pack {spans gap} {
     set first {}
     set rest {}
     foreach span [lsort -real -index 1 $spans] {
-        if {[string match ring* [lindex $span 0]] || [lindex $span 0] in {in_a in_b net3 net4 net5 net6 net7 net8}} {
+        if {[lindex $span 0] in $::quiet} {
             lappend first $span
         } else {
             lappend rest $span
@@ -156,12 +160,19 @@ proc pack {spans gap} {
             incr track
         }
         dict lappend used $track [list $x0 $x1]
+        if {$net in $::quiet} {
+            dict lappend used [expr {$track + 1}] [list $x0 $x1]
+            if {$track > 0} {dict lappend used [expr {$track - 1}] [list $x0 $x1]}
+        }
         lappend result $net $track
     }
     return $result
 }
 
 set track_pitch 0.46
+
+# Ring nodes, band switch nodes and common nodes
+set quiet {ring_a ring_b in_a in_b net3 net4 net5 net6 net7 net8 vc_a vc_b}
 set lane_pitch  0.7
 
 # Common-node lines run the whole row, so they are spread to keep their
@@ -179,15 +190,30 @@ proc track_y {channel track} {
 # Free lane nearest to x, one m3 lane per net that joins channels or leaves
 # the stage
 proc take_lane {net x} {
-    global lanes lane_pitch width
+    global lanes lane_pitch width quiet
     set slots [expr {int(($width - 1.0) / $lane_pitch)}]
+    set taken [lmap v [dict values $lanes] {expr {round(($v - 0.6) / $lane_pitch)}}]
     set best -1
-    for {set i 0} {$i < $slots} {incr i} {
-        set lx [expr {0.6 + $i * $lane_pitch}]
-        if {$lx in [dict values $lanes]} continue
-        if {$best < 0 || abs($lx - $x) < abs($best - $x)} {set best $lx}
+    foreach pass {0 1} {
+        for {set i 0} {$i < $slots} {incr i} {
+            if {$i in $taken} continue
+            if {$pass == 0 && $net in $quiet && ([expr {$i - 1}] in $taken || [expr {$i + 1}] in $taken)} continue
+            set lx [expr {0.6 + $i * $lane_pitch}]
+            if {$best < 0 || abs($lx - $x) < abs($best - $x)} {set best $lx}
+        }
+        if {$best >= 0} break
     }
     dict set lanes $net $best
+
+    # Quiet nets keep the lanes either side empty.
+    if {$net in $quiet} {
+        foreach side {-1 1} {
+            set i [expr {round(($best - 0.6) / $lane_pitch) + $side}]
+            if {$i >= 0 && $i < $slots && $i ni $taken} {
+                dict set lanes guard_${net}_$side [expr {0.6 + $i * $lane_pitch}]
+            }
+        }
+    }
     return $best
 }
 
@@ -316,9 +342,10 @@ set channel_of {n,sd C0 n,g C1n p,g C1p p,sd C2}
 # Draw one cell of a stage at least min_width wide. Lanes given in preset
 # are taken first, so that a net meets its partner cell on the same lane.
 proc stage_cell {cell min_width preset} {
-    global devices stubs lanes width chan track_pitch channel_of yg dir
+    global devices stubs combs lanes width chan track_pitch channel_of yg dir
     set devices {}
     array unset stubs
+    array unset combs
     set lanes $preset
     set bus    [dict get $cell bus]
     set bottom [dict get $cell bottom]
@@ -385,7 +412,20 @@ proc stage_cell {cell min_width preset} {
         dict lappend where $net C2
     }
     }
-    foreach net [lsort [dict keys $where]] {
+    foreach row [array names combs] {
+        foreach item $combs($row) {dict lappend drains [lindex $item 0] [lindex $item 1]}
+    }
+    if {[info exists drains]} {
+        dict for {net xs_drain} $drains {
+            if {![dict exists $lanes $net]} {
+                take_lane $net [expr {[::tcl::mathfunc::max {*}$xs_drain] / 2.0 + [::tcl::mathfunc::min {*}$xs_drain] / 2.0}]
+            }
+        }
+    }
+    set nets [lsort [dict keys $where]]
+    set nets [concat [lmap net $nets {expr {$net in $::quiet ? $net : [continue]}}] \
+                     [lmap net $nets {expr {$net in $::quiet ? [continue] : $net}}]]
+    foreach net $nets {
         if {[dict exists $lanes $net]} continue
         if {[llength [dict get $where $net]] > 1 || $net in $external} {
             set sum 0.0
@@ -476,9 +516,34 @@ proc stage_cell {cell min_width preset} {
             set ys($net,$channel) $ty
         }
     }
+
+    # Ring drains are joined inside the row by a metal2 comb near the gate
+    # edge, so they need no stubs out to the channels.
+    foreach row [array names combs] {
+        set yg [expr {$row eq "p" ? $yg_p : $yg_n}]
+        set dir [expr {$row eq "p" ? 1 : -1}]
+        set cy [expr {$yg + $dir * 0.21}]
+        set by_net {}
+        foreach item $combs($row) {dict lappend by_net [lindex $item 0] [lindex $item 1]}
+        dict for {net xs_comb} $by_net {
+            foreach x $xs_comb {via1 $x $cy}
+            set lx [dict get $lanes $net]
+            set x0 [expr {min([::tcl::mathfunc::min {*}$xs_comb], $lx) - 0.2}]
+            set x1 [expr {max([::tcl::mathfunc::max {*}$xs_comb], $lx) + 0.2}]
+            rect m2 $x0 [expr {$cy - 0.14}] $x1 [expr {$cy + 0.14}]
+            set ys($net,comb_$row) $cy
+            lappend comb_span($row) [list $x0 $x1]
+        }
+        if {[llength $comb_span($row)] == 2} {
+            lassign $comb_span($row) first second
+            if {[lindex $first 1] + 0.3 > [lindex $second 0] && [lindex $second 1] + 0.3 > [lindex $first 0]} {
+                error "ring combs overlap in row $row"
+            }
+        }
+    }
     dict for {net lx} $lanes {
         set tys {}
-        foreach channel {C0 C1n C1p C2} {
+        foreach channel {C0 C1n C1p C2 comb_p comb_n} {
             if {[info exists ys($net,$channel)]} {
                 lappend tys $ys($net,$channel)
                 via2 $lx $ys($net,$channel)
