@@ -60,7 +60,7 @@ proc place {row x spec} {
     set pitch [expr {$l + 0.28}]
     for {set j 0} {$j <= $nf} {incr j} {
         set net [expr {$j % 2 ? $d : $s}]
-        if {$net in {ring_a ring_b}} {
+        if {$net in {ring_a ring_b vc_a vc_b}} {
             lappend combs($row) [list $net [expr {$x + 0.145 + $j * $pitch}]]
         } else {
             lappend stubs($row,sd) [list $net [expr {$x + 0.145 + $j * $pitch}]]
@@ -517,8 +517,8 @@ proc stage_cell {cell min_width preset} {
         }
     }
 
-    # Ring drains are joined inside the row by a metal2 comb near the gate
-    # edge, so they need no stubs out to the channels.
+    # Ring and common-node drains are joined inside the row by a metal2
+    # comb near the gate edge, so they need no stubs out to the channels.
     foreach row [array names combs] {
         set yg [expr {$row eq "p" ? $yg_p : $yg_n}]
         set dir [expr {$row eq "p" ? 1 : -1}]
@@ -537,7 +537,7 @@ proc stage_cell {cell min_width preset} {
         if {[llength $comb_span($row)] == 2} {
             lassign $comb_span($row) first second
             if {[lindex $first 1] + 0.3 > [lindex $second 0] && [lindex $second 1] + 0.3 > [lindex $first 0]} {
-                error "ring combs overlap in row $row"
+                error "combs overlap in row $row"
             }
         }
     }
