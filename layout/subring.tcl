@@ -313,9 +313,13 @@ set drive_n {
 }
 
 # Band capacitors: width, the ring node on the top plate, the switch node
-set caps_a {{4.5 net5} {3.2 net4} {2.25 net3}}
-set caps_b {{2.25 net6} {3.2 net7} {4.5 net8}}
-set cap_gap 1.6
+# Band capacitors of each half: width, the switch node on the bottom plate,
+# offset from the outer edge of the cell, and row. The second row sits over
+# the small capacitor, and its plate arm passes inside the first row at
+# least 1.34 um from the other plates.
+set caps_a {{4.5 net5 0.8 0} {2.25 net3 6.9 0} {3.2 net4 8.3 1}}
+set caps_b {{4.5 net8 0.8 0} {2.25 net6 6.9 0} {3.2 net7 8.3 1}}
+set cap_rise 3.85
 
 # Rails and buses run the width of their cell on one channel. Nets listed
 # as bottom or top leave the cell on a metal3 lane through that edge.
@@ -389,25 +393,29 @@ proc stage_cell {cell min_width preset} {
     # band capacitor groups either side of the middle, above the rows
     set cap_x {}
     if {[llength $caps_a]} {
-    set x 0.8
     foreach cap $caps_a {
-        dict set cap_x [lindex $cap 1] $x
-        set x [expr {$x + [lindex $cap 0] + $::cap_gap}]
+        lassign $cap w net x row
+        dict set cap_x $net $x
+        dict set cap_arm $net [expr {$row ? $x + $w - 0.35 : $x + $w / 2.0}]
     }
-    if {$x - $::cap_gap > $width / 2.0 - $::cap_gap / 2.0} {error "band capacitors wider than half the cell"}
-    set x [expr {$width - 0.8}]
-    foreach cap [lreverse $caps_b] {
-        set x [expr {$x - [lindex $cap 0]}]
-        dict set cap_x [lindex $cap 1] $x
-        set x [expr {$x - $::cap_gap}]
+    foreach cap $caps_b {
+        lassign $cap w net x row
+        dict set cap_x $net [expr {$width - $x - $w}]
+        dict set cap_arm $net [expr {$row ? $width - $x - $w + 0.35 : $width - $x - $w / 2.0}]
     }
 
     # lanes: plate arms first, then the rest
     foreach cap [concat $caps_a $caps_b] {
         lassign $cap w net
-        set lx [take_lane $net [expr {[dict get $cap_x $net] + $w / 2.0}]]
-        if {$lx < [dict get $cap_x $net] + 0.3 || $lx > [dict get $cap_x $net] + $w - 0.3} {
-            error "no lane under capacitor $net"
+        set cx [dict get $cap_x $net]
+        set lx [take_lane $net [dict get $cap_arm $net]]
+        if {$lx < $cx + 0.3 || $lx > $cx + $w - 0.3} {error "no lane under capacitor $net"}
+        foreach other [concat $caps_a $caps_b] {
+            lassign $other ow onet ox orow
+            set ocx [dict get $cap_x $onet]
+            if {$orow == 0 && $onet ne $net && $lx + 0.17 > $ocx - 1.34 && $lx - 0.17 < $ocx + $ow + 1.34} {
+                error "lane of $net too close to capacitor $onet"
+            }
         }
         dict lappend where $net C2
     }
@@ -554,7 +562,12 @@ proc stage_cell {cell min_width preset} {
         set y1 [::tcl::mathfunc::max {*}$tys]
         if {$net in $bottom} {set y0 0}
         if {$net in $top} {set y1 $y_stack}
-        if {[dict exists $cap_x $net]} {set y1 [expr {$cap_y - 0.1}]}
+        if {[dict exists $cap_x $net]} {
+            set y1 [expr {$cap_y - 0.1}]
+            foreach cap [concat $caps_a $caps_b] {
+                if {[lindex $cap 1] eq $net} {set y1 [expr {$y1 + [lindex $cap 3] * $::cap_rise}]}
+            }
+        }
         if {[llength $caps_a] && $net in {ring_a ring_b}} {set y1 $y_stack}
         rect m3 [expr {$lx - 0.17}] $y0 [expr {$lx + 0.17}] $y1
         if {$net in $bottom} {label_at $net m3 $lx 0.2}
@@ -566,17 +579,31 @@ proc stage_cell {cell min_width preset} {
     # its bottom-plate lane, to keep the ring off the switch nodes.
     set height $y_stack
     if {[llength $caps_a]} {
-        set height [expr {$cap_y + 4.7}]
+        set height $cap_y
         foreach group [list $caps_a $caps_b] ring {ring_a ring_b} {
             set lx [dict get $lanes $ring]
             set fingers $lx
             foreach cap $group {
-                lassign $cap w net
+                lassign $cap w net x row
                 set cx [dict get $cap_x $net]
-                rect m3 [expr {$cx - 0.2}] [expr {$cap_y - 0.2}] [expr {$cx + $w + 0.2}] [expr {$cap_y + $w + 0.2}]
-                rect mimcap $cx $cap_y [expr {$cx + $w}] [expr {$cap_y + $w}]
-                rect mimcc [expr {$cx + 0.2}] [expr {$cap_y + 0.2}] [expr {$cx + $w - 0.2}] [expr {$cap_y + $w - 0.2}]
-                rect m4 $cx $cap_y [expr {$cx + $w}] [expr {$cap_y + $w}]
+                set cy [expr {$cap_y + $row * $::cap_rise}]
+                set height [expr {max($height, $cy + $w + 0.2)}]
+                rect m3 [expr {$cx - 0.2}] [expr {$cy - 0.2}] [expr {$cx + $w + 0.2}] [expr {$cy + $w + 0.2}]
+                rect mimcap $cx $cy [expr {$cx + $w}] [expr {$cy + $w}]
+                rect mimcc [expr {$cx + 0.2}] [expr {$cy + 0.2}] [expr {$cx + $w - 0.2}] [expr {$cy + $w - 0.2}]
+                rect m4 $cx $cy [expr {$cx + $w}] [expr {$cy + $w}]
+                if {$row} {
+                    # bridge down to the plate it sits over
+                    foreach other $group {
+                        lassign $other ow onet ox orow
+                        set ocx [dict get $cap_x $onet]
+                        if {$orow == 0 && $ocx < $cx + $w && $ocx + $ow > $cx} {
+                            set bx [expr {(max($cx, $ocx) + min($cx + $w, $ocx + $ow)) / 2.0}]
+                            rect m4 [expr {$bx - 0.3}] [expr {$cap_y + $ow - 0.5}] [expr {$bx + 0.3}] [expr {$cy + 0.5}]
+                        }
+                    }
+                    continue
+                }
                 set arm [dict get $lanes $net]
                 set fx [expr {$arm - $cx > $w / 2.0 ? $cx + 0.4 : $cx + $w - 0.4}]
                 rect m4 [expr {$fx - 0.2}] $y_stack [expr {$fx + 0.2}] [expr {$cap_y + 0.5}]
@@ -846,7 +873,7 @@ source $root/layout/periphery.tcl
 
 cd $out
 load subring_ring
-set width [stage_cell $ring_cell 30 {}]
+set width [stage_cell $ring_cell 25 {}]
 save subring_ring
 
 # The drive cell takes the pre-driver outputs on the ring cell's lanes and
