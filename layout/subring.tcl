@@ -60,7 +60,7 @@ proc place {row x spec} {
     set pitch [expr {$l + 0.28}]
     for {set j 0} {$j <= $nf} {incr j} {
         set net [expr {$j % 2 ? $d : $s}]
-        if {$net in {ring_a ring_b vc_a vc_b}} {
+        if {$net in $::comb_nets} {
             lappend combs($row) [list $net [expr {$x + 0.145 + $j * $pitch}]]
         } else {
             lappend stubs($row,sd) [list $net [expr {$x + 0.145 + $j * $pitch}]]
@@ -81,7 +81,7 @@ proc ru {layer x0 a x1 b} {
 }
 
 proc draw_device {dev} {
-    lassign $dev row x type w l nf
+    lassign $dev row x type w l nf d g s
     if {$type in {ntap ptap}} {
         set diff [expr {$type eq "ntap" ? "nsubdiff" : "psubdiff"}]
         set cont [expr {$type eq "ntap" ? "nsc" : "psc"}]
@@ -106,13 +106,19 @@ proc draw_device {dev} {
         if {$type eq "nlvt"} {ru nfetlvt $px 0 [expr {$px + $l}] $fw}
     }
 
-    # source and drain stripes
+    # Source and drain stripes. A stripe on a comb net is local
+    # interconnect only, with one contact under its via, because a metal1
+    # stripe beside the source stripes doubles its coupling to them.
     for {set j 0} {$j <= $nf} {incr j} {
         set cx [expr {$x + 0.06 + $j * $pitch}]
         ru $cont $cx 0.06 [expr {$cx + 0.17}] [expr {$fw - 0.06}]
-        ru mcon $cx 0.06 [expr {$cx + 0.17}] [expr {$fw - 0.06}]
         ru li $cx -0.02 [expr {$cx + 0.17}] [expr {$fw + 0.02}]
-        ru m1 [expr {$cx - 0.03}] 0 [expr {$cx + 0.2}] $fw
+        if {[expr {$j % 2 ? $d : $s}] in $::comb_nets} {
+            ru mcon $cx 0.125 [expr {$cx + 0.17}] 0.295
+        } else {
+            ru mcon $cx 0.06 [expr {$cx + 0.17}] [expr {$fw - 0.06}]
+            ru m1 [expr {$cx - 0.03}] 0 [expr {$cx + 0.2}] $fw
+        }
     }
 
     # gate bar with its contact
@@ -170,6 +176,9 @@ proc pack {spans gap} {
 }
 
 set track_pitch 0.46
+
+# Nets whose drains are joined by a comb inside the row
+set comb_nets {ring_a ring_b vc_a vc_b}
 
 # Ring nodes, band switch nodes and common nodes
 set quiet {ring_a ring_b in_a in_b net3 net4 net5 net6 net7 net8 vc_a vc_b}
