@@ -241,17 +241,17 @@ set ring_p {
     {M22  p    4    0.15 1 VDD       band_n[2]  net5}
     {M21  p    2    0.15 1 VDD       band_n[1]  net4}
     {M20  p    1    0.15 1 VDD       band_n[0]  net3}
-    {M27  p    0.84 0.15 1 pre_a     ring_a     VDD}
-    {M6   p    0.42 0.5  1 ring_a    aux_a      aux_head}
     {M8   p    0.42 0.15 1 ring_a    en1        VDD}
+    {M6   p    0.42 0.5  1 ring_a    aux_a      aux_head}
     {M1   p    7    0.15 2 ring_a    in_a       VDD}
     {M4   p    4.2  0.15 2 ring_a    ring_b     VDD}
+    {M27  p    0.84 0.15 1 pre_a     ring_a     VDD}
     {tap  ntap 1.0}
+    {M29  p    0.84 0.15 1 pre_b     ring_b     VDD}
     {M13  p    4.2  0.15 2 ring_b    ring_a     VDD}
     {M10  p    7    0.15 2 ring_b    in_b       VDD}
-    {M17  p    0.42 0.15 1 ring_b    en1        VDD}
     {M15  p    0.42 0.5  1 ring_b    aux_b      aux_head}
-    {M29  p    0.84 0.15 1 pre_b     ring_b     VDD}
+    {M17  p    0.42 0.15 1 ring_b    en1        VDD}
     {M24  p    1    0.15 1 VDD       band_n[0]  net6}
     {M25  p    2    0.15 1 VDD       band_n[1]  net7}
     {M26  p    4    0.15 1 VDD       band_n[2]  net8}
@@ -259,25 +259,25 @@ set ring_p {
 }
 set ring_n {
     {tap  ptap 1.0}
-    {M28  n    0.42 0.15 1 pre_a     ring_a     VSS}
-    {M19  n    1.26 0.5  1 vtrim     ring_a     vtrim}
-    {M7   n    0.42 0.5  1 ring_a    aux_a      aux_foot}
     {M9   n    0.42 0.15 1 ring_a    hold       VSS}
+    {M7   n    0.42 0.5  1 ring_a    aux_a      aux_foot}
     {gap  0.6}
     {M3   nlvt 16   0.15 4 net1      nbias      VSS}
     {M2   nlvt 2.8  0.15 1 ring_a    in_a       net1}
     {M5   nlvt 1.68 0.15 1 ring_a    ring_b     net1}
     {gap  0.6}
+    {M28  n    0.42 0.15 1 pre_a     ring_a     VSS}
+    {M19  n    1.26 0.5  1 vtrim     ring_a     vtrim}
     {tap  ptap 1.0}
+    {M23  n    1.26 0.5  1 vtrim     ring_b     vtrim}
+    {M30  n    0.42 0.15 1 pre_b     ring_b     VSS}
     {gap  0.6}
     {M14  nlvt 1.68 0.15 1 ring_b    ring_a     net2}
     {M11  nlvt 2.8  0.15 1 ring_b    in_b       net2}
     {M12  nlvt 16   0.15 4 net2      nbias      VSS}
     {gap  0.6}
-    {M18  n    0.42 0.15 1 ring_b    VSS        VSS}
     {M16  n    0.42 0.5  1 ring_b    aux_b      aux_foot}
-    {M23  n    1.26 0.5  1 vtrim     ring_b     vtrim}
-    {M30  n    0.42 0.15 1 pre_b     ring_b     VSS}
+    {M18  n    0.42 0.15 1 ring_b    VSS        VSS}
     {tap  ptap 1.0}
 }
 set drive_p {
