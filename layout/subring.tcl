@@ -145,7 +145,7 @@ proc pack {spans gap} {
     set first {}
     set rest {}
     foreach span [lsort -real -index 1 $spans] {
-        if {[lindex $span 0] in $::quiet} {
+        if {[lindex $span 0] in $::quiet || [string match {net[3-8]} [lindex $span 0]]} {
             lappend first $span
         } else {
             lappend rest $span
@@ -181,7 +181,7 @@ set track_pitch 0.46
 set comb_nets {ring_a ring_b vc_a vc_b}
 
 # Ring nodes, band switch nodes and common nodes
-set quiet {ring_a ring_b in_a in_b net3 net4 net5 net6 net7 net8 vc_a vc_b}
+set quiet {ring_a ring_b in_a in_b vc_a vc_b}
 set lane_pitch  0.7
 
 # Common-node lines run the whole row, so they are spread to keep their
@@ -401,7 +401,6 @@ proc stage_cell {cell min_width preset} {
 
     # band capacitor groups either side of the middle, above the rows
     set cap_x {}
-    if {[llength $caps_a]} {
     foreach cap $caps_a {
         lassign $cap w net x row
         dict set cap_x $net $x
@@ -413,44 +412,37 @@ proc stage_cell {cell min_width preset} {
         dict set cap_arm $net [expr {$row ? $width - $x - $w + 0.35 : $width - $x - $w / 2.0}]
     }
 
-    # lanes: plate arms first, then the rest
-    foreach cap [concat $caps_a $caps_b] {
-        lassign $cap w net
-        set cx [dict get $cap_x $net]
-        set lx [take_lane $net [dict get $cap_arm $net]]
-        if {$lx < $cx + 0.3 || $lx > $cx + $w - 0.3} {error "no lane under capacitor $net"}
-        foreach other [concat $caps_a $caps_b] {
-            lassign $other ow onet ox orow
-            set ocx [dict get $cap_x $onet]
-            if {$orow == 0 && $onet ne $net && $lx + 0.17 > $ocx - 1.34 && $lx - 0.17 < $ocx + $ow + 1.34} {
-                error "lane of $net too close to capacitor $onet"
-            }
-        }
-        dict lappend where $net C2
-    }
-    }
+    # Lanes: plate arms under their capacitors first, then quiet nets at
+    # the middle of their terminals, then the rest.
     foreach row [array names combs] {
-        foreach item $combs($row) {dict lappend drains [lindex $item 0] [lindex $item 1]}
-    }
-    if {[info exists drains]} {
-        dict for {net xs_drain} $drains {
-            if {![dict exists $lanes $net]} {
-                take_lane $net [expr {[::tcl::mathfunc::max {*}$xs_drain] / 2.0 + [::tcl::mathfunc::min {*}$xs_drain] / 2.0}]
-            }
-        }
+        foreach item $combs($row) {dict lappend xs comb,[lindex $item 0] [lindex $item 1]}
     }
     set nets [lsort [dict keys $where]]
     set nets [concat [lmap net $nets {expr {$net in $::quiet ? $net : [continue]}}] \
                      [lmap net $nets {expr {$net in $::quiet ? [continue] : $net}}]]
-    foreach net $nets {
+    set cap_nets [lmap cap [concat $caps_a $caps_b] {lindex $cap 1}]
+    foreach net [concat $cap_nets [lmap net $nets {expr {$net in $::quiet ? $net : [continue]}}] \
+                        [lmap net $nets {expr {$net in $::quiet ? [continue] : $net}}]] {
         if {[dict exists $lanes $net]} continue
-        if {[llength [dict get $where $net]] > 1 || $net in $external} {
-            set sum 0.0
-            set n 0
-            foreach channel [dict get $where $net] {
-                foreach x [dict get $xs $channel,$net] {set sum [expr {$sum + $x}]; incr n}
+        if {$net in $cap_nets} {
+            set w [lindex [lsearch -inline -index 1 [concat $caps_a $caps_b] $net] 0]
+            set cx [dict get $cap_x $net]
+            set lx [take_lane $net [dict get $cap_arm $net]]
+            if {$lx < $cx + 0.3 || $lx > $cx + $w - 0.3} {error "no lane under capacitor $net"}
+            foreach other [concat $caps_a $caps_b] {
+                lassign $other ow onet ox orow
+                set ocx [dict get $cap_x $onet]
+                if {$orow == 0 && $onet ne $net && $lx + 0.17 > $ocx - 1.34 && $lx - 0.17 < $ocx + $ow + 1.34} {
+                    error "lane of $net too close to capacitor $onet"
+                }
             }
-            take_lane $net [expr {$sum / $n}]
+            dict lappend where $net C2
+        } elseif {[llength [dict get $where $net]] > 1 || $net in $external} {
+            set points {}
+            dict for {key x} $xs {
+                if {[lindex [split $key ,] 1] eq $net} {lappend points {*}$x}
+            }
+            take_lane $net [expr {[::tcl::mathfunc::max {*}$points] / 2.0 + [::tcl::mathfunc::min {*}$points] / 2.0}]
         }
     }
 
