@@ -589,7 +589,7 @@ proc stage_cell {cell min_width preset} {
                 set cx [dict get $cap_x $net]
                 set cy [expr {$cap_y + $row * $::cap_rise}]
                 set height [expr {max($height, $cy + $w + 0.2)}]
-                rect m3 [expr {$cx - 0.2}] [expr {$cy - 0.2}] [expr {$cx + $w + 0.2}] [expr {$cy + $w + 0.2}]
+                rect m3 [expr {$cx - 0.14}] [expr {$cy - 0.14}] [expr {$cx + $w + 0.14}] [expr {$cy + $w + 0.14}]
                 rect mimcap $cx $cy [expr {$cx + $w}] [expr {$cy + $w}]
                 rect mimcc [expr {$cx + 0.2}] [expr {$cy + 0.2}] [expr {$cx + $w - 0.2}] [expr {$cy + $w - 0.2}]
                 rect m4 $cx $cy [expr {$cx + $w}] [expr {$cy + $w}]
