@@ -239,21 +239,21 @@ proc take_lane {net x} {
 set ring_p {
     {tap  ntap 1.0}
     {M22  p    4    0.15 1 VDD       band_n[2]  net5}
-    {M21  p    2    0.15 1 VDD       band_n[1]  net4}
     {M20  p    1    0.15 1 VDD       band_n[0]  net3}
     {M8   p    0.42 0.15 1 ring_a    en1        VDD}
     {M6   p    0.42 0.5  1 ring_a    aux_a      aux_head}
     {M1   p    7    0.15 2 ring_a    in_a       VDD}
     {M4   p    4.2  0.15 2 ring_a    ring_b     VDD}
     {M27  p    0.84 0.15 1 pre_a     ring_a     VDD}
+    {M21  p    2    0.15 1 VDD       band_n[1]  net4}
     {tap  ntap 1.0}
+    {M25  p    2    0.15 1 VDD       band_n[1]  net7}
     {M29  p    0.84 0.15 1 pre_b     ring_b     VDD}
     {M13  p    4.2  0.15 2 ring_b    ring_a     VDD}
     {M10  p    7    0.15 2 ring_b    in_b       VDD}
     {M15  p    0.42 0.5  1 ring_b    aux_b      aux_head}
     {M17  p    0.42 0.15 1 ring_b    en1        VDD}
     {M24  p    1    0.15 1 VDD       band_n[0]  net6}
-    {M25  p    2    0.15 1 VDD       band_n[1]  net7}
     {M26  p    4    0.15 1 VDD       band_n[2]  net8}
     {tap  ntap 1.0}
 }
@@ -849,7 +849,12 @@ proc join_periphery {lines} {
         set y1 [expr {max([::tcl::mathfunc::max {*}$ys], $y0 + 0.8)}]
         rect m3 [expr {$lx - 0.17}] $y0 [expr {$lx + 0.17}] $y1
         foreach yt [dict get $targets $net] {
-            via2 $lx $yt
+            if {abs($yt - $yp) < 0.6} {
+                # target level with its own pin: one metal2 patch joins both
+                rect m2 [expr {$lx - 0.2}] [expr {min($yt, $yp) - 0.14}] [expr {$lx + 0.2}] [expr {max($yt, $yp) + 0.14}]
+            } else {
+                via2 $lx $yt
+            }
             rect m2 $lx [expr {$yt - 0.14}] 0.5 [expr {$yt + 0.14}]
         }
         set lx [expr {$lx + $lane_pitch}]
