@@ -48,7 +48,7 @@ proc label_at {name layer x y} {
 # it: the source and drain stripes on one side, the gate bar on the other.
 # Nothing is painted until the channels beside the row are sized.
 proc place {row x spec} {
-    global devices stubs combs
+    global devices stubs combs directs
     lassign $spec name type w l nf d g s
     if {$type in {ntap ptap}} {
         lappend devices [list $row $x $type $w]
@@ -62,6 +62,8 @@ proc place {row x spec} {
         set net [expr {$j % 2 ? $d : $s}]
         if {$net in $::comb_nets} {
             lappend combs($row) [list $net [expr {$x + 0.145 + $j * $pitch}]]
+        } elseif {$net in $::direct_nets} {
+            lappend directs($row) [list $net [expr {$x + 0.145 + $j * $pitch}] [expr {double($w) / $nf}]]
         } else {
             lappend stubs($row,sd) [list $net [expr {$x + 0.145 + $j * $pitch}]]
         }
@@ -115,6 +117,8 @@ proc draw_device {dev} {
         ru li $cx -0.02 [expr {$cx + 0.17}] [expr {$fw + 0.02}]
         if {[expr {$j % 2 ? $d : $s}] in $::comb_nets} {
             ru mcon $cx 0.125 [expr {$cx + 0.17}] 0.295
+        } elseif {[expr {$j % 2 ? $d : $s}] in $::direct_nets} {
+            ru mcon $cx [expr {$fw - 0.295}] [expr {$cx + 0.17}] [expr {$fw - 0.125}]
         } else {
             ru mcon $cx 0.06 [expr {$cx + 0.17}] [expr {$fw - 0.06}]
             ru m1 [expr {$cx - 0.03}] 0 [expr {$cx + 0.2}] $fw
@@ -179,6 +183,10 @@ set track_pitch 0.46
 
 # Nets whose drains are joined by a comb inside the row
 set comb_nets {ring_a ring_b vc_a vc_b}
+
+# Band switch nodes: the drain stripe meets its plate arm through a via
+# stack at the far end of the stripe, with no channel track
+set direct_nets {net3 net4 net5 net6 net7 net8}
 
 # Ring nodes, band switch nodes and common nodes
 set quiet {ring_a ring_b in_a in_b vc_a vc_b}
@@ -355,10 +363,11 @@ set channel_of {n,sd C0 n,g C1n p,g C1p p,sd C2}
 # Draw one cell of a stage at least min_width wide. Lanes given in preset
 # are taken first, so that a net meets its partner cell on the same lane.
 proc stage_cell {cell min_width preset} {
-    global devices stubs combs lanes width chan track_pitch channel_of yg dir
+    global devices stubs combs directs lanes width chan track_pitch channel_of yg dir
     set devices {}
     array unset stubs
     array unset combs
+    array unset directs
     set lanes $preset
     set bus    [dict get $cell bus]
     set bottom [dict get $cell bottom]
@@ -436,7 +445,6 @@ proc stage_cell {cell min_width preset} {
                     error "lane of $net too close to capacitor $onet"
                 }
             }
-            dict lappend where $net C2
         } elseif {[llength [dict get $where $net]] > 1 || $net in $external} {
             set points {}
             dict for {key x} $xs {
@@ -458,13 +466,6 @@ proc stage_cell {cell min_width preset} {
             } else {
                 lappend spans [list $net [expr {[::tcl::mathfunc::min {*}$pts] - 0.25}] \
                                    [expr {[::tcl::mathfunc::max {*}$pts] + 0.25}]]
-            }
-        }
-        foreach cap [concat $caps_a $caps_b] {
-            set net [lindex $cap 1]
-            if {$channel eq "C2" && ![dict exists $xs C2,$net]} {
-                set lx [dict get $lanes $net]
-                lappend spans [list $net [expr {$lx - 0.25}] [expr {$lx + 0.25}]]
             }
         }
         set span($channel) $spans
@@ -550,9 +551,21 @@ proc stage_cell {cell min_width preset} {
             }
         }
     }
+    foreach row [array names directs] {
+        set yg [expr {$row eq "p" ? $yg_p : $yg_n}]
+        set dir [expr {$row eq "p" ? 1 : -1}]
+        foreach item $directs($row) {
+            lassign $item net x fw
+            set dy [expr {$yg + $dir * ($fw - 0.21)}]
+            set lx [dict get $lanes $net]
+            via1 $x $dy
+            rect m2 [expr {min($x, $lx) - 0.2}] [expr {$dy - 0.14}] [expr {max($x, $lx) + 0.2}] [expr {$dy + 0.14}]
+            set ys($net,direct) $dy
+        }
+    }
     dict for {net lx} $lanes {
         set tys {}
-        foreach channel {C0 C1n C1p C2 comb_p comb_n} {
+        foreach channel {C0 C1n C1p C2 comb_p comb_n direct} {
             if {[info exists ys($net,$channel)]} {
                 lappend tys $ys($net,$channel)
                 via2 $lx $ys($net,$channel)
