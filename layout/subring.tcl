@@ -142,14 +142,14 @@ proc draw_device {dev} {
 # -----------------------------------------------------------------------------
 
 # Pack the nets of one channel onto tracks, each net on one m2 track that
-# spans its terminals and its lane. Ring nets and band switch nodes are
-# packed first, so they take the tracks nearest the devices and keep their
-# stubs short.
+# spans its terminals and its lane. Quiet nets are packed first, so they
+# take the tracks nearest the devices, and the tracks either side of them
+# stay empty along their length.
 proc pack {spans gap} {
     set first {}
     set rest {}
     foreach span [lsort -real -index 1 $spans] {
-        if {[lindex $span 0] in $::quiet || [string match {net[3-8]} [lindex $span 0]]} {
+        if {[lindex $span 0] in $::quiet} {
             lappend first $span
         } else {
             lappend rest $span
@@ -188,7 +188,7 @@ set comb_nets {ring_a ring_b vc_a vc_b}
 # stack at the far end of the stripe, with no channel track
 set direct_nets {net3 net4 net5 net6 net7 net8}
 
-# Ring nodes, band switch nodes and common nodes
+# Ring and common nodes, kept clear of their neighbours in every channel
 set quiet {ring_a ring_b in_a in_b vc_a vc_b}
 set lane_pitch  0.7
 
