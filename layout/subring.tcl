@@ -48,7 +48,7 @@ proc label_at {name layer x y} {
 # it: the source and drain stripes on one side, the gate bar on the other.
 # Nothing is painted until the channels beside the row are sized.
 proc place {row x spec} {
-    global devices stubs
+    global devices stubs combs directs
     lassign $spec name type w l nf d g s
     if {$type in {ntap ptap}} {
         lappend devices [list $row $x $type $w]
@@ -60,7 +60,13 @@ proc place {row x spec} {
     set pitch [expr {$l + 0.28}]
     for {set j 0} {$j <= $nf} {incr j} {
         set net [expr {$j % 2 ? $d : $s}]
-        lappend stubs($row,sd) [list $net [expr {$x + 0.145 + $j * $pitch}]]
+        if {$net in $::comb_nets} {
+            lappend combs($row) [list $net [expr {$x + 0.145 + $j * $pitch}]]
+        } elseif {$net in $::direct_nets} {
+            lappend directs($row) [list $net [expr {$x + 0.145 + $j * $pitch}] [expr {double($w) / $nf}]]
+        } else {
+            lappend stubs($row,sd) [list $net [expr {$x + 0.145 + $j * $pitch}]]
+        }
     }
     set first [expr {$x + 0.285 + $l / 2.0}]
     set last  [expr {$first + ($nf - 1) * $pitch}]
@@ -77,7 +83,7 @@ proc ru {layer x0 a x1 b} {
 }
 
 proc draw_device {dev} {
-    lassign $dev row x type w l nf
+    lassign $dev row x type w l nf d g s
     if {$type in {ntap ptap}} {
         set diff [expr {$type eq "ntap" ? "nsubdiff" : "psubdiff"}]
         set cont [expr {$type eq "ntap" ? "nsc" : "psc"}]
@@ -102,13 +108,21 @@ proc draw_device {dev} {
         if {$type eq "nlvt"} {ru nfetlvt $px 0 [expr {$px + $l}] $fw}
     }
 
-    # source and drain stripes
+    # Source and drain stripes. A stripe on a comb net is local
+    # interconnect only, with one contact under its via, because a metal1
+    # stripe beside the source stripes doubles its coupling to them.
     for {set j 0} {$j <= $nf} {incr j} {
         set cx [expr {$x + 0.06 + $j * $pitch}]
         ru $cont $cx 0.06 [expr {$cx + 0.17}] [expr {$fw - 0.06}]
-        ru mcon $cx 0.06 [expr {$cx + 0.17}] [expr {$fw - 0.06}]
         ru li $cx -0.02 [expr {$cx + 0.17}] [expr {$fw + 0.02}]
-        ru m1 [expr {$cx - 0.03}] 0 [expr {$cx + 0.2}] $fw
+        if {[expr {$j % 2 ? $d : $s}] in $::comb_nets} {
+            ru mcon $cx 0.125 [expr {$cx + 0.17}] 0.295
+        } elseif {[expr {$j % 2 ? $d : $s}] in $::direct_nets} {
+            ru mcon $cx [expr {$fw - 0.295}] [expr {$cx + 0.17}] [expr {$fw - 0.125}]
+        } else {
+            ru mcon $cx 0.06 [expr {$cx + 0.17}] [expr {$fw - 0.06}]
+            ru m1 [expr {$cx - 0.03}] 0 [expr {$cx + 0.2}] $fw
+        }
     }
 
     # gate bar with its contact
@@ -127,28 +141,61 @@ proc draw_device {dev} {
 # Channels
 # -----------------------------------------------------------------------------
 
-# Pack the nets of one channel onto tracks, nearest track first, each net
-# on one m2 track that spans its terminals and its lane.
+# Pack the nets of one channel onto tracks, each net on one m2 track that
+# spans its terminals and its lane. Quiet nets are packed first, so they
+# take the tracks nearest the devices, and the tracks either side of them
+# stay empty along their length.
 proc pack {spans gap} {
-    set ends {}
-    set result {}
+    set first {}
+    set rest {}
     foreach span [lsort -real -index 1 $spans] {
+        if {[lindex $span 0] in $::quiet} {
+            lappend first $span
+        } else {
+            lappend rest $span
+        }
+    }
+    set used {}
+    set result {}
+    foreach span [concat $first $rest] {
         lassign $span net x0 x1
         set track 0
-        while {$track < [llength $ends] && [lindex $ends $track] + $gap > $x0} {incr track}
-        if {$track == [llength $ends]} {lappend ends $x1} else {lset ends $track $x1}
+        while {1} {
+            set free 1
+            foreach taken [expr {[dict exists $used $track] ? [dict get $used $track] : {}}] {
+                lassign $taken t0 t1
+                if {$x0 < $t1 + $gap && $t0 < $x1 + $gap} {set free 0; break}
+            }
+            if {$free} break
+            incr track
+        }
+        dict lappend used $track [list $x0 $x1]
+        if {$net in $::quiet} {
+            dict lappend used [expr {$track + 1}] [list $x0 $x1]
+            if {$track > 0} {dict lappend used [expr {$track - 1}] [list $x0 $x1]}
+        }
         lappend result $net $track
     }
     return $result
 }
 
 set track_pitch 0.46
+
+# Nets whose drains are joined by a comb inside the row
+set comb_nets {ring_a ring_b vc_a vc_b}
+
+# Band switch nodes: the drain stripe meets its plate arm through a via
+# stack at the far end of the stripe, with no channel track
+set direct_nets {net3 net4 net5 net6 net7 net8}
+
+# Ring and common nodes, kept clear of their neighbours in every channel
+set quiet {ring_a ring_b in_a in_b vc_a vc_b}
 set lane_pitch  0.7
 
 # Common-node lines run the whole row, so they are spread to keep their
 # coupling to each other small.
 set vc_pitch    1.4
-set ring_pitch  0.9
+set ring_pitch  2.0
 
 # Track centre in a channel whose first track edge is at base, growing by dir
 proc track_y {channel track} {
@@ -160,15 +207,30 @@ proc track_y {channel track} {
 # Free lane nearest to x, one m3 lane per net that joins channels or leaves
 # the stage
 proc take_lane {net x} {
-    global lanes lane_pitch width
+    global lanes lane_pitch width quiet
     set slots [expr {int(($width - 1.0) / $lane_pitch)}]
+    set taken [lmap v [dict values $lanes] {expr {round(($v - 0.6) / $lane_pitch)}}]
     set best -1
-    for {set i 0} {$i < $slots} {incr i} {
-        set lx [expr {0.6 + $i * $lane_pitch}]
-        if {$lx in [dict values $lanes]} continue
-        if {$best < 0 || abs($lx - $x) < abs($best - $x)} {set best $lx}
+    foreach pass {0 1} {
+        for {set i 0} {$i < $slots} {incr i} {
+            if {$i in $taken} continue
+            if {$pass == 0 && $net in $quiet && ([expr {$i - 1}] in $taken || [expr {$i + 1}] in $taken)} continue
+            set lx [expr {0.6 + $i * $lane_pitch}]
+            if {$best < 0 || abs($lx - $x) < abs($best - $x)} {set best $lx}
+        }
+        if {$best >= 0} break
     }
     dict set lanes $net $best
+
+    # Quiet nets keep the lanes either side empty.
+    if {$net in $quiet} {
+        foreach side {-1 1} {
+            set i [expr {round(($best - 0.6) / $lane_pitch) + $side}]
+            if {$i >= 0 && $i < $slots && $i ni $taken} {
+                dict set lanes guard_${net}_$side [expr {0.6 + $i * $lane_pitch}]
+            }
+        }
+    }
     return $best
 }
 
@@ -176,10 +238,57 @@ proc take_lane {net x} {
 # Stage cell
 # -----------------------------------------------------------------------------
 
-# Both halves are mirrored about the middle of the row, ring_a on the left,
-# with the ring devices in the middle and the drivers of the common nodes
-# at the ends. Gap entries keep lvt gates 0.6 um clear of standard ones.
-set prow {
+# Each stage is drawn as two cells. The ring cell holds every device on a
+# ring node (inverters, cross pair, pre-drivers, aux and hold devices, trim
+# varactors, band switches and capacitors), so the ring wires stay short.
+# The drive cell holds the output segments of the common nodes and sits
+# below the common-node lines. Gap entries keep lvt gates 0.6 um clear of
+# standard ones.
+set ring_p {
+    {tap  ntap 1.0}
+    {M22  p    4    0.15 1 VDD       band_n[2]  net5}
+    {M20  p    1    0.15 1 VDD       band_n[0]  net3}
+    {M8   p    0.42 0.15 1 ring_a    en1        VDD}
+    {M6   p    0.42 0.5  1 ring_a    aux_a      aux_head}
+    {M1   p    7    0.15 2 ring_a    in_a       VDD}
+    {M4   p    4.2  0.15 2 ring_a    ring_b     VDD}
+    {M27  p    0.84 0.15 1 pre_a     ring_a     VDD}
+    {M21  p    2    0.15 1 VDD       band_n[1]  net4}
+    {tap  ntap 1.0}
+    {M25  p    2    0.15 1 VDD       band_n[1]  net7}
+    {M29  p    0.84 0.15 1 pre_b     ring_b     VDD}
+    {M13  p    4.2  0.15 2 ring_b    ring_a     VDD}
+    {M10  p    7    0.15 2 ring_b    in_b       VDD}
+    {M15  p    0.42 0.5  1 ring_b    aux_b      aux_head}
+    {M17  p    0.42 0.15 1 ring_b    en1        VDD}
+    {M24  p    1    0.15 1 VDD       band_n[0]  net6}
+    {M26  p    4    0.15 1 VDD       band_n[2]  net8}
+    {tap  ntap 1.0}
+}
+set ring_n {
+    {tap  ptap 1.0}
+    {M9   n    0.42 0.15 1 ring_a    hold       VSS}
+    {M7   n    0.42 0.5  1 ring_a    aux_a      aux_foot}
+    {gap  0.6}
+    {M3   nlvt 16   0.15 4 net1      nbias      VSS}
+    {M2   nlvt 2.8  0.15 1 ring_a    in_a       net1}
+    {M5   nlvt 1.68 0.15 1 ring_a    ring_b     net1}
+    {gap  0.6}
+    {M28  n    0.42 0.15 1 pre_a     ring_a     VSS}
+    {M19  n    1.26 0.5  1 vtrim     ring_a     vtrim}
+    {tap  ptap 1.0}
+    {M23  n    1.26 0.5  1 vtrim     ring_b     vtrim}
+    {M30  n    0.42 0.15 1 pre_b     ring_b     VSS}
+    {gap  0.6}
+    {M14  nlvt 1.68 0.15 1 ring_b    ring_a     net2}
+    {M11  nlvt 2.8  0.15 1 ring_b    in_b       net2}
+    {M12  nlvt 16   0.15 4 net2      nbias      VSS}
+    {gap  0.6}
+    {M16  n    0.42 0.5  1 ring_b    aux_b      aux_foot}
+    {M18  n    0.42 0.15 1 ring_b    VSS        VSS}
+    {tap  ptap 1.0}
+}
+set drive_p {
     {tap  ntap 1.0}
     {M42  p    6    0.15 2 vc_a      seg_n[2]   net13}
     {M41  p    2.52 0.15 1 net13     pre_a      VDD}
@@ -187,23 +296,7 @@ set prow {
     {M36  p    0.84 0.15 1 net11     pre_a      VDD}
     {M32  p    4    0.15 1 vc_a      seg_n[0]   net9}
     {M31  p    1.68 0.15 1 net9      pre_a      VDD}
-    {M22  p    4    0.15 1 VDD       band_n[2]  net5}
-    {M21  p    2    0.15 1 VDD       band_n[1]  net4}
-    {M20  p    1    0.15 1 VDD       band_n[0]  net3}
-    {M27  p    0.84 0.15 1 pre_a     ring_a     VDD}
-    {M6   p    0.42 0.5  1 ring_a    aux_a      aux_head}
-    {M8   p    0.42 0.15 1 ring_a    en1        VDD}
-    {M1   p    7    0.15 2 ring_a    in_a       VDD}
-    {M4   p    4.2  0.15 2 ring_a    ring_b     VDD}
     {tap  ntap 1.0}
-    {M13  p    4.2  0.15 2 ring_b    ring_a     VDD}
-    {M10  p    7    0.15 2 ring_b    in_b       VDD}
-    {M17  p    0.42 0.15 1 ring_b    en1        VDD}
-    {M15  p    0.42 0.5  1 ring_b    aux_b      aux_head}
-    {M29  p    0.84 0.15 1 pre_b     ring_b     VDD}
-    {M24  p    1    0.15 1 VDD       band_n[0]  net6}
-    {M25  p    2    0.15 1 VDD       band_n[1]  net7}
-    {M26  p    4    0.15 1 VDD       band_n[2]  net8}
     {M46  p    1.68 0.15 1 net15     pre_b      VDD}
     {M47  p    4    0.15 1 vc_b      seg_n[0]   net15}
     {M51  p    0.84 0.15 1 net17     pre_b      VDD}
@@ -212,7 +305,7 @@ set prow {
     {M57  p    6    0.15 2 vc_b      seg_n[2]   net19}
     {tap  ntap 1.0}
 }
-set nrow {
+set drive_n {
     {tap  ptap 1.0}
     {M45  n    3    0.5  1 seg_n[2]  vc_a       seg_n[2]}
     {M43  n    3    0.15 1 vc_a      seg[2]     net14}
@@ -223,25 +316,7 @@ set nrow {
     {M35  n    2    0.5  1 seg_n[0]  vc_a       seg_n[0]}
     {M33  n    2    0.15 1 vc_a      seg[0]     net10}
     {M34  n    1.68 0.15 1 net10     pre_a      VSS}
-    {M28  n    0.42 0.15 1 pre_a     ring_a     VSS}
-    {M19  n    1.26 0.5  1 vtrim     ring_a     vtrim}
-    {M7   n    0.42 0.5  1 ring_a    aux_a      aux_foot}
-    {M9   n    0.42 0.15 1 ring_a    hold       VSS}
-    {gap  0.6}
-    {M3   nlvt 16   0.15 4 net1      nbias      VSS}
-    {M2   nlvt 2.8  0.15 1 ring_a    in_a       net1}
-    {M5   nlvt 1.68 0.15 1 ring_a    ring_b     net1}
-    {gap  0.6}
     {tap  ptap 1.0}
-    {gap  0.6}
-    {M14  nlvt 1.68 0.15 1 ring_b    ring_a     net2}
-    {M11  nlvt 2.8  0.15 1 ring_b    in_b       net2}
-    {M12  nlvt 16   0.15 4 net2      nbias      VSS}
-    {gap  0.6}
-    {M18  n    0.42 0.15 1 ring_b    VSS        VSS}
-    {M16  n    0.42 0.5  1 ring_b    aux_b      aux_foot}
-    {M23  n    1.26 0.5  1 vtrim     ring_b     vtrim}
-    {M30  n    0.42 0.15 1 pre_b     ring_b     VSS}
     {M49  n    1.68 0.15 1 net16     pre_b      VSS}
     {M48  n    2    0.15 1 vc_b      seg[0]     net16}
     {M50  n    2    0.5  1 seg_n[0]  vc_b       seg_n[0]}
@@ -255,29 +330,61 @@ set nrow {
 }
 
 # Band capacitors: width, the ring node on the top plate, the switch node
-set caps_a {{4.5 net5} {3.2 net4} {2.25 net3}}
-set caps_b {{2.25 net6} {3.2 net7} {4.5 net8}}
+# Band capacitors of each half: width, the switch node on the bottom plate,
+# offset from the outer edge of the cell, and row. The second row sits over
+# the small capacitor, and its plate arm passes inside the first row at
+# least 1.34 um from the other plates.
+set caps_a {{4.5 net5 0.8 0} {2.25 net3 6.9 0} {3.2 net4 8.3 1}}
+set caps_b {{4.5 net8 0.8 0} {2.25 net6 6.9 0} {3.2 net7 8.3 1}}
+set cap_rise 3.85
 
-set bus {
-    C0  {VSS aux_foot vtrim seg_n[0] seg_n[1] seg_n[2]}
-    C1n {nbias seg[0] seg[1] seg[2]}
-    C1p {en1 band_n[0] band_n[1] band_n[2]}
-    C2  {VDD aux_head}
+# Rails and buses run the width of their cell on one channel. Nets listed
+# as bottom or top leave the cell on a metal3 lane through that edge.
+set ring_cell {
+    name    subring_ring
+    p       ring_p
+    n       ring_n
+    caps    {caps_a caps_b}
+    bus     {C0 {VSS aux_foot vtrim} C1n {nbias} C1p {en1 band_n[0] band_n[1] band_n[2]} C2 {VDD aux_head}}
+    bottom  {ring_a ring_b in_a in_b aux_a aux_b hold pre_a pre_b}
+    top     {}
 }
-set external {ring_a ring_b in_a in_b vc_a vc_b aux_a aux_b hold}
+set drive_cell {
+    name    subring_drive
+    p       drive_p
+    n       drive_n
+    caps    {}
+    bus     {C0 {VSS seg_n[0] seg_n[1] seg_n[2]} C1n {seg[0] seg[1] seg[2]} C1p {} C2 {VDD}}
+    bottom  {}
+    top     {pre_a pre_b vc_a vc_b}
+}
 set channel_of {n,sd C0 n,g C1n p,g C1p p,sd C2}
 
-proc stage_cell {} {
-    global devices stubs lanes width chan track_pitch prow nrow caps_a caps_b bus
-    global external channel_of yg dir
+# Draw one cell of a stage at least min_width wide. Lanes given in preset
+# are taken first, so that a net meets its partner cell on the same lane.
+proc stage_cell {cell min_width preset} {
+    global devices stubs combs directs lanes width chan track_pitch channel_of yg dir
     set devices {}
     array unset stubs
-    set lanes {}
+    array unset combs
+    array unset directs
+    set lanes $preset
+    set bus    [dict get $cell bus]
+    set bottom [dict get $cell bottom]
+    set top    [dict get $cell top]
+    set external [concat $bottom $top]
+    set caps_a {}
+    set caps_b {}
+    if {[llength [dict get $cell caps]]} {
+        lassign [dict get $cell caps] group_a group_b
+        set caps_a [set ::$group_a]
+        set caps_b [set ::$group_b]
+    }
 
     # plan both rows
     foreach row {p n} {
         set x 0.6
-        foreach spec [set ${row}row] {
+        foreach spec [set ::[dict get $cell $row]] {
             if {[lindex $spec 0] eq "gap"} {
                 set x [expr {$x + [lindex $spec 1]}]
             } else {
@@ -286,7 +393,7 @@ proc stage_cell {} {
         }
         set row_end($row) $x
     }
-    set width [expr {ceil(max($row_end(p), $row_end(n)) + 0.6)}]
+    set width [expr {max(ceil(max($row_end(p), $row_end(n)) + 0.6), $min_width)}]
 
     # channels each net appears in, and the stub abscissae
     set where {}
@@ -303,40 +410,47 @@ proc stage_cell {} {
 
     # band capacitor groups either side of the middle, above the rows
     set cap_x {}
-    set x [expr {$width / 2.0 + 0.9}]
+    foreach cap $caps_a {
+        lassign $cap w net x row
+        dict set cap_x $net $x
+        dict set cap_arm $net [expr {$row ? $x + $w - 0.35 : $x + $w / 2.0}]
+    }
     foreach cap $caps_b {
-        dict set cap_x [lindex $cap 1] $x
-        set x [expr {$x + [lindex $cap 0] + 1.8}]
+        lassign $cap w net x row
+        dict set cap_x $net [expr {$width - $x - $w}]
+        dict set cap_arm $net [expr {$row ? $width - $x - $w + 0.35 : $width - $x - $w / 2.0}]
     }
-    set group_b [list [expr {$width / 2.0 + 0.9}] [expr {$x - 1.8}]]
-    set x [expr {$width / 2.0 - 0.9}]
-    foreach cap [lreverse $caps_a] {
-        set x [expr {$x - [lindex $cap 0]}]
-        dict set cap_x [lindex $cap 1] $x
-        set x [expr {$x - 1.8}]
-    }
-    set group_a [list [expr {$x + 1.8}] [expr {$width / 2.0 - 0.9}]]
 
-    # lanes: ring nodes under their capacitors, plate arms, then the rest
-    take_lane ring_a [expr {([lindex $group_a 0] + [lindex $group_a 1]) / 2.0}]
-    take_lane ring_b [expr {([lindex $group_b 0] + [lindex $group_b 1]) / 2.0}]
-    foreach cap [concat $caps_a $caps_b] {
-        lassign $cap w net
-        set lx [take_lane $net [expr {[dict get $cap_x $net] + $w / 2.0}]]
-        if {$lx < [dict get $cap_x $net] + 0.3 || $lx > [dict get $cap_x $net] + $w - 0.3} {
-            error "no lane under capacitor $net"
-        }
-        dict lappend where $net C2
+    # Lanes: plate arms under their capacitors first, then quiet nets at
+    # the middle of their terminals, then the rest.
+    foreach row [array names combs] {
+        foreach item $combs($row) {dict lappend xs comb,[lindex $item 0] [lindex $item 1]}
     }
-    foreach net [lsort [dict keys $where]] {
+    set nets [lsort [dict keys $where]]
+    set nets [concat [lmap net $nets {expr {$net in $::quiet ? $net : [continue]}}] \
+                     [lmap net $nets {expr {$net in $::quiet ? [continue] : $net}}]]
+    set cap_nets [lmap cap [concat $caps_a $caps_b] {lindex $cap 1}]
+    foreach net [concat $cap_nets [lmap net $nets {expr {$net in $::quiet ? $net : [continue]}}] \
+                        [lmap net $nets {expr {$net in $::quiet ? [continue] : $net}}]] {
         if {[dict exists $lanes $net]} continue
-        if {[llength [dict get $where $net]] > 1 || $net in $external} {
-            set sum 0.0
-            set n 0
-            foreach channel [dict get $where $net] {
-                foreach x [dict get $xs $channel,$net] {set sum [expr {$sum + $x}]; incr n}
+        if {$net in $cap_nets} {
+            set w [lindex [lsearch -inline -index 1 [concat $caps_a $caps_b] $net] 0]
+            set cx [dict get $cap_x $net]
+            set lx [take_lane $net [dict get $cap_arm $net]]
+            if {$lx < $cx + 0.3 || $lx > $cx + $w - 0.3} {error "no lane under capacitor $net"}
+            foreach other [concat $caps_a $caps_b] {
+                lassign $other ow onet ox orow
+                set ocx [dict get $cap_x $onet]
+                if {$orow == 0 && $onet ne $net && $lx + 0.17 > $ocx - 1.34 && $lx - 0.17 < $ocx + $ow + 1.34} {
+                    error "lane of $net too close to capacitor $onet"
+                }
             }
-            take_lane $net [expr {$sum / $n}]
+        } elseif {[llength [dict get $where $net]] > 1 || $net in $external} {
+            set points {}
+            dict for {key x} $xs {
+                if {[lindex [split $key ,] 1] eq $net} {lappend points {*}$x}
+            }
+            take_lane $net [expr {[::tcl::mathfunc::max {*}$points] / 2.0 + [::tcl::mathfunc::min {*}$points] / 2.0}]
         }
     }
 
@@ -352,13 +466,6 @@ proc stage_cell {} {
             } else {
                 lappend spans [list $net [expr {[::tcl::mathfunc::min {*}$pts] - 0.25}] \
                                    [expr {[::tcl::mathfunc::max {*}$pts] + 0.25}]]
-            }
-        }
-        foreach cap [concat $caps_a $caps_b] {
-            set net [lindex $cap 1]
-            if {$channel eq "C2" && ![dict exists $xs C2,$net]} {
-                set lx [dict get $lanes $net]
-                lappend spans [list $net [expr {$lx - 0.25}] [expr {$lx + 0.25}]]
             }
         }
         set span($channel) $spans
@@ -382,7 +489,7 @@ proc stage_cell {} {
     set chan(C2) [list [expr {$yg_p + $tall(p) + 0.35}] 1]
     set c2_top [expr {$yg_p + $tall(p) + 0.35 + $count(C2) * $track_pitch}]
     set y_stack [expr {$c2_top + 0.3}]
-    set cap_y [expr {$y_stack + 1.65}]
+    set cap_y [expr {$y_stack + 1.6}]
 
     # devices
     foreach dev $devices {
@@ -419,47 +526,119 @@ proc stage_cell {} {
             set ys($net,$channel) $ty
         }
     }
+
+    # Ring and common-node drains are joined inside the row by a metal2
+    # comb near the gate edge, so they need no stubs out to the channels.
+    foreach row [array names combs] {
+        set yg [expr {$row eq "p" ? $yg_p : $yg_n}]
+        set dir [expr {$row eq "p" ? 1 : -1}]
+        set cy [expr {$yg + $dir * 0.21}]
+        set by_net {}
+        foreach item $combs($row) {dict lappend by_net [lindex $item 0] [lindex $item 1]}
+        dict for {net xs_comb} $by_net {
+            foreach x $xs_comb {via1 $x $cy}
+            set lx [dict get $lanes $net]
+            set x0 [expr {min([::tcl::mathfunc::min {*}$xs_comb], $lx) - 0.2}]
+            set x1 [expr {max([::tcl::mathfunc::max {*}$xs_comb], $lx) + 0.2}]
+            rect m2 $x0 [expr {$cy - 0.14}] $x1 [expr {$cy + 0.14}]
+            set ys($net,comb_$row) $cy
+            lappend comb_span($row) [list $x0 $x1]
+        }
+        if {[llength $comb_span($row)] == 2} {
+            lassign $comb_span($row) first second
+            if {[lindex $first 1] + 0.3 > [lindex $second 0] && [lindex $second 1] + 0.3 > [lindex $first 0]} {
+                error "combs overlap in row $row"
+            }
+        }
+    }
+    foreach row [array names directs] {
+        set yg [expr {$row eq "p" ? $yg_p : $yg_n}]
+        set dir [expr {$row eq "p" ? 1 : -1}]
+        foreach item $directs($row) {
+            lassign $item net x fw
+            set dy [expr {$yg + $dir * ($fw - 0.21)}]
+            set lx [dict get $lanes $net]
+            via1 $x $dy
+            rect m2 [expr {min($x, $lx) - 0.2}] [expr {$dy - 0.14}] [expr {max($x, $lx) + 0.2}] [expr {$dy + 0.14}]
+            set ys($net,direct) $dy
+        }
+    }
     dict for {net lx} $lanes {
         set tys {}
-        foreach channel {C0 C1n C1p C2} {
+        foreach channel {C0 C1n C1p C2 comb_p comb_n direct} {
             if {[info exists ys($net,$channel)]} {
                 lappend tys $ys($net,$channel)
                 via2 $lx $ys($net,$channel)
             }
         }
+        if {![llength $tys]} continue
         set y0 [::tcl::mathfunc::min {*}$tys]
         set y1 [::tcl::mathfunc::max {*}$tys]
-        if {$net in $external} {set y0 0}
-        if {$net in {ring_a ring_b}} {set y1 $y_stack}
-        if {[string match net* $net]} {set y1 [expr {$cap_y - 0.1}]}
+        if {$net in $bottom} {set y0 0}
+        if {$net in $top} {set y1 $y_stack}
+        if {[dict exists $cap_x $net]} {
+            set y1 [expr {$cap_y - 0.1}]
+            foreach cap [concat $caps_a $caps_b] {
+                if {[lindex $cap 1] eq $net} {set y1 [expr {$y1 + [lindex $cap 3] * $::cap_rise}]}
+            }
+        }
+        if {[llength $caps_a] && $net in {ring_a ring_b}} {set y1 $y_stack}
         rect m3 [expr {$lx - 0.17}] $y0 [expr {$lx + 0.17}] $y1
-        if {$net in $external} {label_at $net m3 $lx 0.2}
+        if {$net in $bottom} {label_at $net m3 $lx 0.2}
+        if {$net in $top} {label_at $net m3 $lx [expr {$y_stack - 0.2}]}
     }
 
-    # band capacitors, ring node on the top plate
-    foreach group [list $caps_a $caps_b] ring {ring_a ring_b} extent [list $group_a $group_b] {
-        foreach cap $group {
-            lassign $cap w net
-            set cx [dict get $cap_x $net]
-            rect m3 [expr {$cx - 0.2}] [expr {$cap_y - 0.2}] [expr {$cx + $w + 0.2}] [expr {$cap_y + $w + 0.2}]
-            rect mimcap $cx $cap_y [expr {$cx + $w}] [expr {$cap_y + $w}]
-            rect mimcc [expr {$cx + 0.2}] [expr {$cap_y + 0.2}] [expr {$cx + $w - 0.2}] [expr {$cap_y + $w - 0.2}]
-            rect m4 $cx $cap_y [expr {$cx + $w}] [expr {$cap_y + $w}]
+    # Band capacitors, ring node on the top plate. A narrow metal4 strip
+    # under the plates joins them, with one finger up to each plate clear of
+    # its bottom-plate lane, to keep the ring off the switch nodes.
+    set height $y_stack
+    if {[llength $caps_a]} {
+        set height $cap_y
+        foreach group [list $caps_a $caps_b] ring {ring_a ring_b} {
+            set lx [dict get $lanes $ring]
+            set fingers $lx
+            foreach cap $group {
+                lassign $cap w net x row
+                set cx [dict get $cap_x $net]
+                set cy [expr {$cap_y + $row * $::cap_rise}]
+                set height [expr {max($height, $cy + $w + 0.2)}]
+                rect m3 [expr {$cx - 0.14}] [expr {$cy - 0.14}] [expr {$cx + $w + 0.14}] [expr {$cy + $w + 0.14}]
+                rect mimcap $cx $cy [expr {$cx + $w}] [expr {$cy + $w}]
+                rect mimcc [expr {$cx + 0.2}] [expr {$cy + 0.2}] [expr {$cx + $w - 0.2}] [expr {$cy + $w - 0.2}]
+                rect m4 $cx $cy [expr {$cx + $w}] [expr {$cy + $w}]
+                if {$row} {
+                    # bridge down to the plate it sits over
+                    foreach other $group {
+                        lassign $other ow onet ox orow
+                        set ocx [dict get $cap_x $onet]
+                        if {$orow == 0 && $ocx < $cx + $w && $ocx + $ow > $cx} {
+                            set bx [expr {(max($cx, $ocx) + min($cx + $w, $ocx + $ow)) / 2.0}]
+                            rect m4 [expr {$bx - 0.3}] [expr {$cap_y + $ow - 0.5}] [expr {$bx + 0.3}] [expr {$cy + 0.5}]
+                        }
+                    }
+                    continue
+                }
+                set arm [dict get $lanes $net]
+                set fx [expr {$arm - $cx > $w / 2.0 ? $cx + 0.4 : $cx + $w - 0.4}]
+                rect m4 [expr {$fx - 0.2}] $y_stack [expr {$fx + 0.2}] [expr {$cap_y + 0.5}]
+                lappend fingers $fx
+            }
+            rect m4 [expr {[::tcl::mathfunc::min {*}$fingers] - 0.2}] [expr {$y_stack - 0.2}] \
+                    [expr {[::tcl::mathfunc::max {*}$fingers] + 0.2}] [expr {$y_stack + 0.2}]
+            rect m3 [expr {$lx - 0.19}] [expr {$y_stack - 0.19}] [expr {$lx + 0.19}] [expr {$y_stack + 0.19}]
+            rect via3 [expr {$lx - 0.16}] [expr {$y_stack - 0.16}] [expr {$lx + 0.16}] [expr {$y_stack + 0.16}]
         }
-        set lx [dict get $lanes $ring]
-        lassign $extent gx0 gx1
-        rect m4 [expr {min($gx0, $lx - 0.2)}] [expr {$y_stack - 0.2}] [expr {max($gx1, $lx + 0.2)}] [expr {$cap_y + 1.0}]
-        rect m3 [expr {$lx - 0.19}] [expr {$y_stack - 0.19}] [expr {$lx + 0.19}] [expr {$y_stack + 0.19}]
-        rect via3 [expr {$lx - 0.16}] [expr {$y_stack - 0.16}] [expr {$lx + 0.16}] [expr {$y_stack + 0.16}]
     }
 
     # port labels on the rails and buses
     foreach {channel nets} $bus {
         foreach net $nets {
             label_at $net m2 0.4 $ys($net,$channel)
-            dict set ::bus_y $net $ys($net,$channel)
+            dict set ::bus_y [dict get $cell name] $net $ys($net,$channel)
         }
     }
+    dict set ::cell_size [dict get $cell name] [list $width $height]
+    dict set ::cell_lanes [dict get $cell name] $lanes
     return $width
 }
 
@@ -483,18 +662,18 @@ proc stub_depth {row x} {
 set order {0 7 1 6 2 5 3 4}
 
 proc stage_row {width} {
-    global order lanes track_pitch vc_pitch ring_pitch
+    global order track_pitch vc_pitch ring_pitch cell_size cell_lanes bus_y row_bus
 
-    # stages, all in the same orientation
+    # ring cells, all in the same orientation
     foreach k $order {
         set pos [lsearch $order $k]
         set x($k) [expr {$pos * $width}]
         box values [expr {round($x($k) * 200)}] 0 [expr {round($x($k) * 200)}] 0
-        getcell subring_stage child 0 0
-        identify x$k
+        getcell subring_ring child 0 0
+        identify r$k
     }
     set row_end [expr {8 * $width}]
-    proc lane_x {k net} {upvar x x; global lanes; expr {$x($k) + [dict get $lanes $net]}}
+    proc lane_x {k net} {upvar x x; global cell_lanes; expr {$x($k) + [dict get $cell_lanes subring_ring $net]}}
 
     # ring wires, packed on tracks under the row
     set spans {}
@@ -542,17 +721,41 @@ proc stage_row {width} {
         set y [expr {$y - $vc_pitch}]
         rect m2 -0.2 [expr {$line_y($line) - 0.14}] $row_end [expr {$line_y($line) + 0.14}]
     }
+
+    # drive cells below the lines
+    set drive_top [expr {$line_y(VSS) - 0.8}]
+    set drive_y [expr {$drive_top - [lindex [dict get $cell_size subring_drive] 1]}]
     foreach k $order {
-        set taps [list vc_a vc$k vc_b vc[expr {$k + 8}] \
-                       aux_a vc[expr {($k + 5) % 16}] aux_b vc[expr {($k + 13) % 16}]]
+        box values [expr {round($x($k) * 200)}] [expr {round($drive_y * 200)}] [expr {round($x($k) * 200)}] [expr {round($drive_y * 200)}]
+        getcell subring_drive child 0 0
+        identify d$k
+    }
+
+    # taps on the lines and the pre-driver outputs down to the drive cells
+    foreach k $order {
+        set taps [list aux_a vc[expr {($k + 5) % 16}] aux_b vc[expr {($k + 13) % 16}]]
         if {$k == 0} {lappend taps hold hold0}
         foreach {net line} $taps {
             set lx [lane_x $k $net]
             rect m3 [expr {$lx - 0.17}] $line_y($line) [expr {$lx + 0.17}] 0
             via2 $lx $line_y($line)
         }
-        if {$k != 0} {via2 [lane_x $k hold] [dict get $::bus_y VSS]}
+        if {$k != 0} {via2 [lane_x $k hold] [dict get $bus_y subring_ring VSS]}
+        foreach {net line} [list vc_a vc$k vc_b vc[expr {$k + 8}]] {
+            set lx [expr {$x($k) + [dict get $cell_lanes subring_drive $net]}]
+            rect m3 [expr {$lx - 0.17}] $drive_top [expr {$lx + 0.17}] $line_y($line)
+            via2 $lx $line_y($line)
+        }
+        foreach net {pre_a pre_b} {
+            set lx [lane_x $k $net]
+            rect m3 [expr {$lx - 0.17}] $drive_top [expr {$lx + 0.17}] 0
+        }
     }
+
+    # rails and buses of both cells, for the periphery joins
+    set row_bus {}
+    dict for {net y} [dict get $bus_y subring_ring] {dict lappend row_bus $net $y}
+    dict for {net y} [dict get $bus_y subring_drive] {dict lappend row_bus $net [expr {$drive_y + $y}]}
     return [array get line_y]
 }
 
@@ -605,7 +808,7 @@ proc join_order {py targets} {
 }
 
 proc join_periphery {lines} {
-    global periphery_pins periphery_inputs stage_name bus_y lane_pitch
+    global periphery_pins periphery_inputs stage_name row_bus lane_pitch
     array set line_y $lines
 
     # periphery cell, its width read back from its bounding box
@@ -620,8 +823,8 @@ proc join_periphery {lines} {
         set name [expr {[dict exists $stage_name $net] ? [dict get $stage_name $net] : $net}]
         switch $net {
             hold0   {dict set targets $net [list $line_y(hold0)]}
-            VSS     {dict set targets $net [list [dict get $bus_y VSS] $line_y(VSS)]}
-            default {dict set targets $net [list [dict get $bus_y $name]]}
+            VSS     {dict set targets $net [concat [dict get $row_bus VSS] $line_y(VSS)]}
+            default {dict set targets $net [dict get $row_bus $name]}
         }
     }
     set count [dict size $targets]
@@ -659,7 +862,12 @@ proc join_periphery {lines} {
         set y1 [expr {max([::tcl::mathfunc::max {*}$ys], $y0 + 0.8)}]
         rect m3 [expr {$lx - 0.17}] $y0 [expr {$lx + 0.17}] $y1
         foreach yt [dict get $targets $net] {
-            via2 $lx $yt
+            if {abs($yt - $yp) < 0.6} {
+                # target level with its own pin: one metal2 patch joins both
+                rect m2 [expr {$lx - 0.2}] [expr {min($yt, $yp) - 0.14}] [expr {$lx + 0.2}] [expr {max($yt, $yp) + 0.14}]
+            } else {
+                via2 $lx $yt
+            }
             rect m2 $lx [expr {$yt - 0.14}] 0.5 [expr {$yt + 0.14}]
         }
         set lx [expr {$lx + $lane_pitch}]
@@ -672,8 +880,8 @@ proc join_periphery {lines} {
         rect m2 $px [expr {$y - 0.15}] [expr {$px + 0.3}] [expr {$y + 0.15}]
         label_at $net m2 [expr {$px + 0.15}] $y
     }
-    label_at VDD m2 -0.1 [dict get $bus_y VDD]
-    label_at VSS m2 -0.1 [dict get $bus_y VSS]
+    label_at VDD m2 -0.1 [lindex [dict get $row_bus VDD] 0]
+    label_at VSS m2 -0.1 [lindex [dict get $row_bus VSS] 0]
 }
 
 # -----------------------------------------------------------------------------
@@ -682,10 +890,19 @@ proc join_periphery {lines} {
 
 source $root/layout/periphery.tcl
 
-load subring_stage
-set width [stage_cell]
 cd $out
-save subring_stage
+load subring_ring
+set width [stage_cell $ring_cell 25 {}]
+save subring_ring
+
+# The drive cell takes the pre-driver outputs on the ring cell's lanes and
+# keeps clear of the lanes that come down to the common-node lines.
+set ring_lanes [dict get $cell_lanes subring_ring]
+set preset [dict filter $ring_lanes key pre_a pre_b]
+foreach net {aux_a aux_b hold} {dict set preset keep_$net [dict get $ring_lanes $net]}
+load subring_drive
+if {[stage_cell $drive_cell $width $preset] > $width} {error "drive cell wider than ring cell"}
+save subring_drive
 
 load subring
 set lines [stage_row $width]
