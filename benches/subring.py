@@ -8,8 +8,8 @@ import sys
 from caudal import measure, pll, spice
 
 BAND = 3
-STOP = 40e-9
-START = pll.STOP_RELEASE + pll.RING_SETTLE
+STOP = 50e-9
+START = 30e-9
 # 6.5 um of res_high_po_0p35 from the supply sets about 200 uA into the ring's own
 # bias diode at tt, near the vtoi output at mid control.
 FEED_LENGTH = 6.5
