@@ -605,7 +605,7 @@ proc stage_cell {cell min_width preset} {
                 rect m3 [expr {$cx - 0.14}] [expr {$cy - 0.14}] [expr {$cx + $w + 0.14}] [expr {$cy + $w + 0.14}]
                 rect mimcap $cx $cy [expr {$cx + $w}] [expr {$cy + $w}]
                 rect mimcc [expr {$cx + 0.2}] [expr {$cy + 0.2}] [expr {$cx + $w - 0.2}] [expr {$cy + $w - 0.2}]
-                rect m4 $cx $cy [expr {$cx + $w}] [expr {$cy + $w}]
+                rect m4 [expr {$cx + 0.135}] [expr {$cy + 0.135}] [expr {$cx + $w - 0.135}] [expr {$cy + $w - 0.135}]
                 if {$row} {
                     # bridge down to the plate it sits over
                     foreach other $group {
