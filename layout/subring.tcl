@@ -32,6 +32,12 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 proc label_at {name layer x y} {
     set x [expr {round($x * 200)}]
     set y [expr {round($y * 200)}]
@@ -697,22 +703,30 @@ proc stage_row {width} {
         if {$x1 > $row_end} {set x0 [expr {$row_end - $longest}]; set x1 $row_end}
         list $index $x0 $x1
     }]
-    set tracks [pack $spans 0.3]
+    # Alternate tracks are metal4, half a pitch below the metal2 ones, so
+    # the channel is half as deep and the drops half as long while wires
+    # on one layer keep the full pitch.
+    set tracks [pack $spans 0.4]
     set depth [expr {[::tcl::mathfunc::max {*}[dict values $tracks]] + 1}]
     foreach item $spans {
         lassign $item index x0 x1
-        set y [expr {-0.53 - [dict get $tracks $index] * $ring_pitch}]
-        rect m2 $x0 [expr {$y - 0.14}] $x1 [expr {$y + 0.14}]
+        set track [dict get $tracks $index]
+        set y [expr {-0.53 - $track * $ring_pitch / 2.0}]
+        if {$track % 2} {
+            rect m4 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+        } else {
+            rect m2 $x0 [expr {$y - 0.14}] $x1 [expr {$y + 0.14}]
+        }
         foreach lx $ends($index) {
             rect m3 [expr {$lx - 0.17}] $y [expr {$lx + 0.17}] 0
-            via2 $lx $y
+            if {$track % 2} {via3 $lx $y} else {via2 $lx $y}
         }
     }
 
     # Sixteen common-node lines between the hold line and a VSS shield, all
     # the length of the row and evenly spaced, so every line sees the same
     # neighbours. The other stages tie their hold gates to the VSS rail.
-    set y [expr {-0.53 - $depth * $ring_pitch - 0.5}]
+    set y [expr {-0.53 - ($depth - 1) * $ring_pitch / 2.0 - 1.0}]
     set lines hold0
     for {set i 0} {$i < 16} {incr i} {lappend lines vc$i}
     lappend lines VSS
