@@ -667,6 +667,15 @@ proc stub_depth {row x} {
 # Folded order keeps every ring wire within two stage pitches
 set order {0 7 1 6 2 5 3 4}
 
+# Track of each ring wire, by ring node. Coupling to a node far apart in
+# phase slows the ring, so the table puts beside each wire the wires whose
+# phases are nearest its own, with the worst node's share kept near the
+# mean. It holds for the lanes of today's ring cell; a clash stops the build.
+set ring_tracks {
+    0 1    1 3    2 1    3 2    4 0    5 4    6 6    7 5
+    8 4    9 7   10 6   11 7   12 5   13 0   14 2   15 0
+}
+
 proc stage_row {width} {
     global order track_pitch vc_pitch ring_pitch cell_size cell_lanes bus_y row_bus
 
@@ -706,7 +715,16 @@ proc stage_row {width} {
     # Alternate tracks are metal4, half a pitch below the metal2 ones, so
     # the channel is half as deep and the drops half as long while wires
     # on one layer keep the full pitch.
-    set tracks [pack $spans 0.4]
+    set tracks $::ring_tracks
+    foreach a $spans {
+        foreach b $spans {
+            lassign $a ia a0 a1
+            lassign $b ib b0 b1
+            if {$ia < $ib && [dict get $tracks $ia] == [dict get $tracks $ib] && $a0 < $b1 + 0.4 && $b0 < $a1 + 0.4} {
+                error "ring wires $ia and $ib share a track"
+            }
+        }
+    }
     set depth [expr {[::tcl::mathfunc::max {*}[dict values $tracks]] + 1}]
     foreach item $spans {
         lassign $item index x0 x1
