@@ -668,12 +668,13 @@ proc stub_depth {row x} {
 set order {0 7 1 6 2 5 3 4}
 
 # Track of each ring wire, by ring node. Coupling to a node far apart in
-# phase slows the ring, so the table puts beside each wire the wires whose
-# phases are nearest its own, with the worst node's share kept near the
-# mean. It holds for the lanes of today's ring cell; a clash stops the build.
+# phase slows the ring, so the wires beside each one should carry phases
+# near its own. The table is the output of tools/ring_tracks.py for the
+# spans this script prints, and holds only for today's ring cell lanes; a
+# clash stops the build.
 set ring_tracks {
-    0 1    1 3    2 1    3 2    4 0    5 4    6 6    7 5
-    8 4    9 7   10 6   11 7   12 5   13 0   14 2   15 0
+     0 0     1 3     2 6     3 4     4 7     5 5     6 6     7 4
+     8 5     9 7    10 1    11 0    12 2    13 0    14 2    15 1
 }
 
 proc stage_row {width} {
@@ -715,6 +716,7 @@ proc stage_row {width} {
     # Alternate tracks are metal4, half a pitch below the metal2 ones, so
     # the channel is half as deep and the drops half as long while wires
     # on one layer keep the full pitch.
+    puts "ring wire spans: $spans"
     set tracks $::ring_tracks
     foreach a $spans {
         foreach b $spans {
