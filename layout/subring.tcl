@@ -185,7 +185,7 @@ proc pack {spans gap} {
     return $result
 }
 
-set track_pitch 0.46
+set track_pitch 0.42
 
 # Nets whose drains are joined by a comb inside the row
 set comb_nets {ring_a ring_b vc_a vc_b}
