@@ -195,7 +195,7 @@ write to address 5 or above, is refused and sets write_error.
 4. Characteristics
 ==================
 
-The following table gives the figures at each corner from the CI run of commit 4500a6d,
+The following table gives the figures at each corner from the CI run of commit d291c92,
 on the schematic netlists. A dash means that the run did not reach the
 figure at that corner; section 6 and the pending list give the reasons.
 
@@ -294,7 +294,7 @@ figure at that corner; section 6 and the pending list give the reasons.
      - at least 5 %
      - ring bench
    * - Band codes 0 to 4 out of weight order
-     - -
+     - 0
      -
      -
      - 0 (own row, tt)
@@ -324,24 +324,19 @@ figure at that corner; section 6 and the pending list give the reasons.
      -
      - loop and model benches, ring points and open runs of the whole deck
 
-In the CI run the loop bench at tt locked, joined and finished its transistor
-run, then stopped on its correction check, which needs at least four REF
-cycles with an error over 3 ps and found three (the errors fell from -13.5 ps
-to under 0.7 ps by the fourth cycle). Its lock error, join step and power above
-were computed afterwards from that run's waveform with the bench's own
-functions; they are not signed, and the bench now leaves the correction figure
-out instead of stopping. The ring bench at tt and the band-order bench stopped
-on window checks (design notes, entry 26). ss_hot stops in the ring bench on
-the window check of its join points in
-band 1 at 0.86 V, and in the loop bench on its secant, which the steep low
-end of band 1 leaves 0.54 % from 625 MHz after four open runs (design notes,
-entries 26 and 28). At ff_cold the ring bench stops on its window check at the
-top of band 1. Jitter is an estimate from the impulse sensitivity function
-and .noise, with the REF buffer and divider taken at their 3 ps allowance.
-The gain code saturates at 31 at every corner, because the two-point Kvco of
-the repaired bands is near 135 MHz/V against the nominal 300 MHz/V (design
-notes, entry 28). The transistor count is 2,209, of which 584 in each
-sub-ring.
+At tt the loop bench locked, joined and finished its transistor run. Its
+correction check needs four REF cycles with an error over 3 ps and found
+three, so wrong_corrections is left out. The ring bench at tt stopped in its
+three-ring trim sweep, whose window moved 0.27 %. ss_hot stops in the ring
+bench on the window check of its join points in band 1, and in the loop bench
+on its secant, which the steep low end of band 1 leaves 0.54 % from 625 MHz
+after four open runs (design notes, entries 26 and 28). At ff_cold the ring
+bench had not finished its first run within its 60-minute bound. Jitter is an
+estimate from the impulse sensitivity function and .noise, with the REF
+buffer and divider taken at their 3 ps allowance. The gain code saturates at
+31 at every corner, because the two-point Kvco of the repaired bands is near
+135 MHz/V against the nominal 300 MHz/V (design notes, entry 28). The
+transistor count is 2,209, of which 584 in each sub-ring.
 
 5. Blocks
 =========
@@ -395,25 +390,31 @@ vtoi, the pump, divider and phase buffers also at ss_hot and ff_cold. The
 loop, ring, model and spur benches run at all three corners in CI, and the
 band-order and logic benches once. Two planted faults run in CI: the outer band
 bits of the sub-ring stage swapped (band-order row) and a sequencer that takes
-the drive step before EN2 (logic bench).
+the drive step before EN2 (logic bench). The CI run of commit d291c92 ended
+SIGNOFF OPEN, with every failed item on the pending list and both faults
+caught.
 
-The repaired ring is read at every corner, but several benches stop on their
-own checks. At ss_hot the ring bench stops on the window check of its join
-points in band 1, and the loop bench's secant ends 0.54 % from 625 MHz after
-four open runs on the steep low end of band 1. At ff_cold the ring bench stops
-on the window check at the top of band 1, and the loop bench stops before its
-transistor run, which it projects at 127 CPU-minutes against its 95-minute
-bound. In the CI run of this edition the band-order bench also stopped on the
-window check of band 1 read from its own operating point at tt; the bench now
-steps bands 0 to 4 inside one run, as it did in the hand run that passed
-(design notes, entry 26), and that version has not been through CI yet.
+Several benches still stop on their own checks. At tt the ring bench stops in
+its three-ring trim sweep, whose window moved 0.27 %. At ss_hot the ring bench
+stops on the window check of its join points in band 1, and the loop bench's
+secant ends 0.54 % from 625 MHz after four open runs on the steep low end of
+band 1. At ff_cold the ring bench had not finished its first run within its
+60-minute bound, and the loop bench stops before its transistor run, which it
+projects at 119 CPU-minutes against its 95-minute bound.
+
+The sub-ring is drawn in Magic and has its own configuration of kind analog,
+which passes DRC and LVS and catches a planted open trim varactor in LVS
+(section 8). The loop's configuration still simulates the schematic sub-ring,
+because the extracted ring runs at 0.59 to 0.67 of the schematic. The spacing
+bench runs three rings near 625 MHz over 20 mismatch samples on the schematic
+sub-ring; two samples run by hand gave 20.4 and 21.9 ps (design notes, entry
+31).
 
 The following were not run or not built: the enable-kick figure of the ring
-bench, the relock sweep of the model, the spacing bench, the standby bench, the
-logic's OpenROAD flow, the sub-ring layout, the pump's planted fault, and the
-repaired sub-ring at the crossings of the specification's ranges. The pending
-list (``signoff/pending``) names each with its reason, and no figure above
-replaces it.
+bench, the relock sweep of the model, the standby bench, the logic's OpenROAD
+flow, the pump's planted fault, and the repaired sub-ring at the crossings of
+the specification's ranges. The pending list (``signoff/pending``) names each
+with its reason, and no figure above replaces it.
 
 7. Loop runs and CPU time
 =========================
@@ -436,12 +437,12 @@ would take more than 30 minutes:
   Until the sequencer exists, these controls come from a stimulus through kit
   buffers.
 
-The open runs of the whole deck with the repaired ring cost 3.35 CPU-seconds
-per simulated ns at tt and 5.29 at ff_cold, and the transistor run 2.55 at tt
+The open runs of the whole deck with the repaired ring cost 2.83 CPU-seconds
+per simulated ns at tt and 4.85 at ff_cold, and the transistor run 2.36 at tt
 (loop bench, CI run); the plan's 1.06 us run from edge 1 would take about 60
 and 94 CPU-minutes, hence the split. After the open runs the bench projects
 the transistor run's cost from theirs and stops when it could not end inside
-its 95-minute bound (127 CPU-minutes projected at ff_cold). The settling run
+its 95-minute bound (119 CPU-minutes projected at ff_cold). The settling run
 continues to REF edge 100, and the fitted model then runs on its stimulus for
 step_error_pct.
 
@@ -459,31 +460,101 @@ printed its time.
      - ff_cold
      - Note
    * - loop
-     - 69.8
-     - 24.5
-     - 53.8
-     - tt stopped on its correction check after the transistor run, ss_hot
-       on its secant, ff_cold at the projection
+     - 63.3
+     - 22.3
+     - 51.6
+     - tt leaves the correction figure out, ss_hot stops on its secant,
+       ff_cold at the projection
    * - ring (bands)
      - -
      - -
      - -
-     - stopped on window checks at every corner
+     - stopped on window checks at tt and ss_hot, on its 60-minute bound at
+       ff_cold
    * - model
-     - 45.6
-     - 40.1
-     - 54.5
+     - 41.5
+     - 36.8
+     - 54.6
      - most of it is the jitter estimate
    * - spur
-     - 13.8
-     - 9.2
-     - 23.2
+     - 13.2
+     - 9.0
+     - 20.1
      - tt lengthened to 48 REF cycles
    * - band order
-     - -
+     - 4.5
      -
      -
-     - tt only; stopped on a window check
+     - tt only
 
-The specification rows of the CI run took 5,254 s (about 88 minutes) on 8
-cores, before the two planted faults ran.
+The CI run took 6,178 s on 8 cores, 5,882 s of it for the specification rows
+and 287 s for the two planted faults, while other work shared the machine; the
+CI run of the commit before it, alone on the machine, took 4,956 s. The spacing
+bench, new since, adds about 3.5 CPU-minutes a mismatch sample.
+
+8. Layout
+=========
+
+The sub-ring is drawn by a Magic script (``layout/subring.tcl``, ``make
+layout``) as eight stages in the folded order 0, 7, 1, 6, 2, 5, 3, 4, all in
+the same orientation. Each stage is a ring cell, holding every device on its
+two ring nodes with the band switches and capacitors, above a drive cell
+holding the output segments, both 25 um wide. The sixteen ring wires run on
+alternate metal2 and metal4 tracks beneath the ring cells, all two stage
+pitches long, and the sixteen common-node lines run the whole row between the
+ring wires and the drive cells. The ring-level devices (enable, segment, band
+and trim inverters, stop gate, bias diode and switch, R-2R trim ladder) form a
+cell 95.2 by 20.4 um at the left end.
+
+.. image:: img/subring_layout.png
+   :width: 100%
+
+The following table gives the figures of the drawn sub-ring, from
+``signoff run signoff/subring.toml`` and its sub-ring bench (one sub-ring
+alone in band 3, all segments on, trim at mid-code, about 200 uA of bias from
+a kit resistor).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - Band 3, extracted
+     - 397.8 MHz
+     - 305.9 MHz
+     - 498.1 MHz
+     - at least 400 MHz
+   * - Band 3, schematic
+     - 621.7 MHz
+     - 455.0 MHz
+     - 837.5 MHz
+     -
+   * - Extracted against schematic
+     - 0.64
+     - 0.67
+     - 0.59
+     -
+   * - Wiring on each ring node, extracted
+     - 26.3 to 28.0 fF
+     -
+     -
+     -
+   * - Wiring on each common node, extracted
+     - 36.1 to 37.2 fF
+     -
+     -
+     -
+   * - Area
+     - 24,369 um2
+     -
+     -
+     -
+
+DRC (the kit's KLayout deck and Magic's full rules) and LVS pass, and the
+planted fault, one trim varactor of the stage left unconnected, makes LVS
+fail. The wiring on the ring nodes is about three times what the ring can
+afford (design notes, entry 30).

@@ -453,3 +453,57 @@ halves of each window: a pair of codes is decided only where their readings do
 not overlap, and refused otherwise, while a band figure is printed only where
 its window settles. The fault now gives three order errors and the unfaulted
 ring none (band-order bench, tt, schematic).
+
+30. Wiring of the drawn sub-ring
+================================
+
+The first drawing placed each stage as one cell 46 um wide, with ring wires
+two stage pitches long in a channel under the row. Extraction gave 51 to 56 fF
+of wiring on every ring node and 64 to 67 fF on every common node, against 15 fF
+estimated for a common node, and the whole IP ran band 0 at 442 MHz at mid
+control at tt against 1039.7 MHz on the schematic (band-order bench, tt,
+extracted). Each stage is now a ring cell above a drive cell, both 25 um
+wide, with the drains of each row joined by a comb in the row, band switches
+met by a via stack under their plates, ring wires on alternate metal2 and
+metal4 tracks, and wires of near phase placed side by side from a track table
+(tools/ring_tracks.py). Every ring node now carries 26.3 to 28.0 fF and every
+common node 36.1 to 37.2 fF. One sub-ring alone in band 3 runs at 397.8,
+305.9 and 498.1 MHz at tt, ss_hot and ff_cold against 621.7, 455.0 and 837.5
+MHz on the schematic (sub-ring bench, extracted and schematic), a ratio of
+0.59 to 0.67.
+
+The spacing of wires barely matters, since every um of wire edge adds about
+0.04 fF to the substrate whatever the metal. About 17 fF of a ring node lies
+inside its own ring cell, 4 fF on the next stage's input lane and 7 fF on the
+wire between stages, and the 24 um NMOS rows fix the stage pitch. The ring
+core must be rebuilt by hand, P devices over N devices on shared gate columns
+and the eight cores clustered, to reach about 10 fF. Wiring on a band switch
+node loads the ring in band 0 almost one for one through the capacitor, so
+those nodes are kept short.
+
+With the second drawing (rings at 0.59 of the schematic in band 0) the whole
+IP reached 626.1 MHz in band 0 at 1.05 V at tt, and the loop bench's secant
+ended 0.017 % from 625 MHz after four open runs near 1.035 V, whose readings
+scatter by about 0.02 % (loop bench, tt, extracted, run by hand). The loop's
+configuration therefore still simulates the schematic sub-ring.
+
+31. Phase spacing under mismatch
+================================
+
+The kit draws only a threshold offset for each device, and multiplies the
+draw of a narrow, short nfet_01v8 by its bin factors (4.15 at 0.42/0.15,
+sigma 55 mV). With three rings near 614 MHz at tt, a 20 mV offset on one gate
+of one stage showed that the ring devices matter little (footer 0.08 ps rms
+of one spacing, main devices 0.3 to 0.45 ps) and that the 0.42/0.15
+pre-driver NMOS gives 7.6 ps rms, because its threshold sets when the common
+node starts to rise (scratch runs of the whole-IP deck; the rms figures are
+estimates from those sensitivities). Two mismatch samples gave 20.4 and 21.9
+ps of spacing error against 0.25 ps without mismatch (spacing bench, tt,
+schematic). A pre-driver NMOS of nfet_01v8_lvt 1.26/0.15 cut four samples
+from 20.4 to 27.9 ps to 8.8 to 16.1 ps and band 0 from 1039.7 to 1010.7 MHz
+(spacing and band-order benches, tt, schematic, on a trial copy). The rest
+comes mostly from the phase buffer's input NMOS (nfet_01v8 2/0.15, 0.30 ps
+per mV on a common-node edge of 292 ps from 20 to 80 %); a 4/0.3 input NMOS
+would cut that share to about a third (estimate from single-offset runs).
+Neither change is in the design yet: the pre-driver needs the layout
+redrawn, and both need the loop rerun at every corner.

@@ -220,7 +220,11 @@ marked not built stand in the pending list.
    * - F5
      - moderate
      - The subring has no wire-load estimates.
-     - Not built yet.
+     - The sub-ring is drawn and extracted (sub-ring bench at three corners:
+       26.3 to 28.0 fF of wiring on each ring node, band 3 at 0.59 to 0.67 of
+       the schematic; design notes, entry 30). The loop's benches still run
+       the schematic sub-ring, which carries no wire-load estimates on its
+       inner nodes.
    * - F6
      - moderate
      - A 4-bit gain code saturates.
