@@ -407,8 +407,8 @@ which passes DRC and LVS and catches a planted open trim varactor in LVS
 (section 8). The loop's configuration still simulates the schematic sub-ring,
 because the extracted ring runs at 0.59 to 0.67 of the schematic. The spacing
 bench runs three rings near 625 MHz over 20 mismatch samples on the schematic
-sub-ring; two samples run by hand gave 20.4 and 21.9 ps (design notes, entry
-31).
+sub-ring, and gave 13.7 to 33.7 ps against the 10 ps limit (spacing bench, tt,
+CI run of commit 116ad28; design notes, entry 31).
 
 The following were not run or not built: the enable-kick figure of the ring
 bench, the relock sweep of the model, the standby bench, the logic's OpenROAD
@@ -490,7 +490,8 @@ printed its time.
 The CI run took 6,178 s on 8 cores, 5,882 s of it for the specification rows
 and 287 s for the two planted faults, while other work shared the machine; the
 CI run of the commit before it, alone on the machine, took 4,956 s. The spacing
-bench, new since, adds about 3.5 CPU-minutes a mismatch sample.
+bench, new since, cost 4.0 CPU-minutes a mismatch sample in the CI run of
+commit 116ad28, which took 6,120 s in all.
 
 8. Layout
 =========

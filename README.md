@@ -73,7 +73,7 @@ table gives the figures of the drawn sub-ring from runs outside CI.
 | The same on the schematic | 621.7 MHz | 455.0 MHz | 837.5 MHz | sub-ring bench, schematic |
 | Extracted against schematic | 0.64 | 0.67 | 0.59 | |
 | Area | 24,369 um2 | | | `signoff run signoff/subring.toml` |
-| Phase spacing, three rings near 625 MHz, two mismatch samples | 20.4, 21.9 ps | | | spacing bench, schematic, limit 10 ps over 20 samples |
+| Phase spacing, three rings near 625 MHz (band 4, 610.7 to 619.6 MHz), 20 mismatch samples | 13.7 to 33.7 ps | | | spacing bench, schematic, CI run of commit 116ad28, limit 10 ps |
 
 At tt the loop bench locked, joined and finished its transistor run. Its
 correction check needs four REF cycles with an error over 3 ps and found
@@ -127,7 +127,7 @@ on every configuration in `signoff/`, then the pending list):
 
     bash .ci/run
 
-The last CI run took 6,178 s on 8 cores, of which 5,882 s for the specification rows; other work shared the machine during that run, and the CI run of the commit before it, alone on the machine, took 4,956 s.
+The CI run of commit 116ad28 took 6,120 s on 8 cores, of which 5,860 s for the specification rows of the loop; other work shared the machine during that run. The project's CI run of an earlier commit, alone on the machine, took 4,956 s.
 
 `make test` is the same without the package install. `make bands`, `make spur`
 and `make loop CORNER=ff_cold` run one bench at one corner, `make logic` the
