@@ -73,7 +73,7 @@ table gives the figures of the drawn sub-ring from runs outside CI.
 | The same on the schematic | 621.7 MHz | 455.0 MHz | 837.5 MHz | sub-ring bench, schematic |
 | Extracted against schematic | 0.64 | 0.67 | 0.59 | |
 | Area | 24,369 um2 | | | `signoff run signoff/subring.toml` |
-| Phase spacing, three rings near 625 MHz (band 4, 610.7 to 619.6 MHz), 20 mismatch samples | 13.7 to 33.7 ps | | | spacing bench, schematic, CI run of commit 116ad28, limit 10 ps |
+| Phase spacing, three rings near 625 MHz (band 4, 610.7 to 621.0 MHz), 20 mismatch samples | 13.7 to 33.7 ps | | | spacing bench, schematic, CI run of commit 116ad28, limit 10 ps |
 
 At tt the loop bench locked, joined and finished its transistor run. Its
 correction check needs four REF cycles with an error over 3 ps and found
