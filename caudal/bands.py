@@ -83,7 +83,7 @@ def step_band(found, band, target, ratio=BAND_RATIO):
     """Band code nearest target, from a frequency found at band and the ratio of adjacent codes."""
     if found <= 0 or ratio <= 1:
         raise MeasureError(f"no band step from {found:g} Hz with a band ratio of {ratio:g}")
-    return int(min(7, max(0, band + round(math.log(found / target) / math.log(ratio)))))
+    return int(min(SLOWEST, max(FASTEST, band + round(math.log(found / target) / math.log(ratio)))))
 
 
 def interpolate(codes, found, code):
