@@ -9,7 +9,7 @@ import numpy as np
 
 from caudal import measure, pll, spice
 from caudal.model import Loop, Stimulus, measure_blocks, run_model
-from caudal.startup import RATIO, TARGET, find_band, gain_code, two_point_gain
+from caudal.startup import RATIO, TARGET, find_band, gain_code, one_ring_lock, two_point_gain
 
 START_ERROR = 0.15e-9
 FILTER_NODES = ["vctrl", "xpll.xfilter.vz"]
@@ -30,11 +30,14 @@ SETTLE_LAST = 100
 POWER_WINDOW = (29, 33)
 JOIN_WINDOW = (20, 33)
 
-# The first-cut ring creeps faster for hundreds of ns after stop is released
-# (floating band plates), so open runs read the frequency near the log-centre
-# of the lock window (edges 10 to 19, 34 to 350 ns) rather than just after start.
-OPEN_STOP = 120e-9
-OPEN_WINDOW = (80e-9, 120e-9)
+# With the band plates bled and the bias settled at the operating point, an
+# open run needs no wait for creep: 50 ns, read over its last 20 ns.
+OPEN_STOP = 50e-9
+OPEN_WINDOW = (30e-9, 50e-9)
+OPEN_RUNS = 6
+# The parabola's lock may lie this far outside its three ring points; the open
+# runs bracket it from there.
+START_REACH = 0.15
 
 # The bench must end within its 95-minute bound. Settling and the model take
 # about 5 CPU-minutes, and the transistor run costs what the open runs cost per ns.
@@ -69,6 +72,7 @@ class OpenRuns:
         before = spice.cpu_minutes()
         spice.run(deck, self.folder, name, minutes=30, outputs=[wave.name])
         self.seconds_per_ns.append((spice.cpu_minutes() - before) * 60 / (OPEN_STOP * 1e9))
+        figure(f"{name}_cpu_s_per_ns", self.seconds_per_ns[-1])
         edges, _, _, _ = pll.read_loop(wave, self.corner.vdd)
         found = measure.settled_frequency(edges["ph0"], *OPEN_WINDOW)
         figure(f"open{self.count}_vctrl_v", vctrl)
@@ -188,19 +192,26 @@ def main():
     band, seen = find_band(corner, folder)
     for code, found in sorted(seen.items()):
         figure(f"band{code}_search_mhz", found / 1e6)
-    guess, ring_gain, _ = two_point_gain(corner, folder, band)
+    _, ring_gain, pair = two_point_gain(corner, folder, band)
     code = gain_code(ring_gain)
     figure("band_code", band)
     figure("ring_kvco_mhz_per_v", ring_gain / 1e6)
 
+    # start from the parabola through the two-point pair and one more ring point
+    limits = (0.5, corner.vdd - 0.5)
+    start, start_gain, _ = one_ring_lock(corner, folder, band, pair, reach=START_REACH)
+    start = float(np.clip(start, *limits))
+    figure("start_vctrl_v", start)
+    figure("start_kvco_mhz_per_v", start_gain / 1e6)
+
     # lock voltage on the whole deck, within 0.005 % of the target
     runs = OpenRuns(corner, folder, band, code)
-    vlock, found, (feedback_first, ref_delay), points = pll.secant(runs, guess, ring_gain, TARGET)
-    # Kvco at lock from the widest pair of open runs, or the two-point gain when they lie
-    # within 1 mV. It describes the oscillator in the settling run and the model, while
-    # the pump keeps the two-point code, as the logic sets it.
-    (v0, f0), (v1, f1) = min(points), max(points)
-    kvco = (f1 - f0) / (v1 - v0) if v1 - v0 > 1e-3 else ring_gain
+    vlock, found, (feedback_first, ref_delay), points = pll.lock_search(runs, start, start_gain, TARGET, limits,
+                                                                        runs=OPEN_RUNS)
+    # Kvco at lock describes the oscillator in the settling run and the model, while the
+    # pump keeps the two-point code, as the logic sets it.
+    kvco = pll.nearest_gain(points, vlock)
+    figure("open_runs", len(points))
     figure("vlock_v", vlock)
     figure("open_frequency_mhz", found / 1e6)
     figure("kvco_mhz_per_v", kvco / 1e6)

@@ -202,29 +202,106 @@ def sweep(corner, vctrl, segments, steps, folder, name, trim=TRIM_MIDDLE, band=0
     return [measure.settled_frequency(edges, start, stop) for start, stop in windows]
 
 
-def secant(frequency_at, start, gain, target, tolerance=5e-5, runs=4):
-    """Control voltage whose frequency lies within tolerance (a fraction) of target, by the secant method.
+# -----------------------------------------------------------------------------
+# Lock voltage from open runs
+# -----------------------------------------------------------------------------
 
-    frequency_at(v) returns (frequency, anything); gain (Hz/V) sets the second voltage. The result
-    is (v, frequency, anything, points) of the accepted run. Raises MeasureError when runs are spent first.
+def lock_search(frequency_at, start, gain, target, limits, tolerance=5e-5, runs=6, span=2e-3):
+    """Control voltage whose frequency lies within tolerance (a fraction) of target.
+
+    frequency_at(v) returns (frequency, anything). Until the target is bracketed, each step is a secant
+    through the last two runs (the first by gain, Hz/V), held inside limits (low, high). Once a run lies
+    on each side, Illinois steps keep the bracket, and a step that leaves it, or a third step in a row
+    that replaces the same end, bisects it. A landing run with no other run at least span (V) away is
+    followed by one at span beside it, so the gain near lock comes from two runs. The result is
+    (v, frequency, anything, points) of the landing run, points holding every (v, frequency).
     """
-    points = []
+    low_limit, high_limit = limits
+    if not low_limit <= start <= high_limit:
+        raise ValueError(f"start {start:.4f} V lies outside {low_limit:.3f} to {high_limit:.3f} V")
+    if not gain > 0:
+        raise ValueError(f"a start gain of {gain} Hz/V cannot step toward the target")
+    points, replaced = [], []
+    below = above = landed = None
     voltage = start
-    while len(points) < runs:
+    while True:
+        if len(points) == runs:
+            if landed:
+                raise measure.MeasureError(f"{runs} open runs give no second run {1e3 * span:g} mV or more "
+                                           f"from the lock at {landed[0]:.4f} V")
+            nearest = min(points, key=lambda point: abs(point[1] - target))
+            raise measure.MeasureError(f"{runs} open runs end {100 * (nearest[1] - target) / target:+.4f} % "
+                                       f"from {target / 1e6:g} MHz, outside {100 * tolerance:g} %")
         found, extra = frequency_at(voltage)
+        for v, f in points:
+            if (voltage - v) * (found - f) <= 0:
+                raise measure.MeasureError(f"frequency does not rise with control voltage: {f / 1e6:.4f} MHz "
+                                           f"at {v:.4f} V, {found / 1e6:.4f} MHz at {voltage:.4f} V")
         points.append((voltage, found))
-        if abs(found - target) <= tolerance * target:
-            return voltage, found, extra, points
-        if len(points) == 1:
-            voltage += (target - found) / gain
+        error = found - target
+
+        # landing, and a partner run for the gain
+        if landed:
+            return (*landed, points)
+        if abs(error) <= tolerance * target:
+            landed = (voltage, found, extra)
+            if any(apart(v, voltage, span) for v, _ in points):
+                return (*landed, points)
+            voltage = voltage + span if voltage + span <= high_limit else voltage - span
             continue
-        (v0, f0), (v1, f1) = points[-2:]
-        if (f1 - f0) * (v1 - v0) <= 0:
-            raise measure.MeasureError("frequency does not rise with control voltage between secant runs")
-        voltage = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
-    last = points[-1][1]
-    raise measure.MeasureError(f"{runs} secant runs end {100 * (last - target) / target:+.4f} % from "
-                               f"{target / 1e6:g} MHz, outside {100 * tolerance:g} %")
+
+        # Illinois: an end kept twice in a row has its error halved
+        end = "below" if error < 0 else "above"
+        if below and above and replaced and replaced[-1] == end:
+            if end == "below":
+                above = (above[0], above[1] / 2)
+            else:
+                below = (below[0], below[1] / 2)
+        if end == "below":
+            below = (voltage, error)
+        else:
+            above = (voltage, error)
+
+        # secant toward the target until it is bracketed
+        if not (below and above):
+            if len(points) > 1:
+                (v0, f0), (v1, f1) = points[-2:]
+                gain = (f1 - f0) / (v1 - v0)
+            step = float(np.clip(voltage - error / gain, low_limit, high_limit))
+            if any(step == v for v, _ in points):
+                side = "above" if error < 0 else "below"
+                raise measure.MeasureError(f"{target / 1e6:g} MHz lies {side} the control range: "
+                                           f"{found / 1e6:.4f} MHz at {voltage:.4f} V")
+            voltage = step
+            continue
+
+        # bracketed step
+        replaced.append(end)
+        (vb, eb), (va, ea) = below, above
+        step = (vb * ea - va * eb) / (ea - eb)
+        if not min(vb, va) < step < max(vb, va) or replaced[-3:] == [end] * 3:
+            step = (vb + va) / 2
+        voltage = step
+
+
+def apart(first, second, span):
+    """Voltages at least span apart, with a slack of 1 nV for rounding."""
+    return np.abs(first - second) >= span - 1e-9
+
+
+def nearest_gain(points, vlock, span=2e-3):
+    """Gain (Hz/V) between the run at vlock and the nearest run at least span (V) from it."""
+    voltages = np.asarray([v for v, _ in points], float)
+    frequencies = np.asarray([f for _, f in points], float)
+    if voltages.size < 2 or not np.all(np.isfinite(voltages)) or not np.all(np.isfinite(frequencies)):
+        raise measure.MeasureError("the gain near lock needs two finite open runs")
+    here = int(np.argmin(np.abs(voltages - vlock)))
+    distance = np.abs(voltages - voltages[here])
+    others = np.flatnonzero(apart(voltages, voltages[here], span))
+    if others.size == 0:
+        raise measure.MeasureError(f"no open run lies {1e3 * span:g} mV or more from the lock at {vlock:.4f} V")
+    other = others[np.argmin(distance[others])]
+    return float((frequencies[other] - frequencies[here]) / (voltages[other] - voltages[here]))
 
 
 # -----------------------------------------------------------------------------

@@ -423,10 +423,14 @@ The loop bench measures the lock point on the corner's whole deck and then
 runs the loop in two parts, as the specification allows when the whole run
 would take more than 30 minutes:
 
-- band search and two-point gain on ring points of the whole deck, then a
-  secant on open-loop runs of the whole deck (PFD held in reset) until the
-  free-running frequency lies within 0.005 % of 625 MHz, read over 80 to 120 ns
-  after the rings start, with the halves of that window agreeing within 0.05 %;
+- band search and two-point gain on ring points of the whole deck, and a
+  start from the parabola through the two-point pair and one more ring point;
+- at most six open-loop runs of the whole deck (PFD held in reset), 50 ns
+  each, until the free-running frequency lies within 0.005 % of 625 MHz. Each
+  run is read over 30 to 50 ns, with the halves of that window agreeing within
+  0.05 %. Secant steps lead until one run lies on each side of the target,
+  then Illinois steps keep that bracket, with bisection when a step leaves it
+  or stalls. Kvco at lock comes from the two runs nearest the lock;
 - a settling run of REF edges 1 to 19 from a 0.15 ns error, with a Verilog-A
   oscillator and divider fitted at the lock point around the transistor PFD,
   pump, filter, bias and reference buffer;

@@ -169,36 +169,127 @@ def curved(voltage):
     return 300e6 + 400e6 * voltage - 1e8 * (voltage - 0.2) ** 2, None
 
 
-def test_secant_lands_within_the_tolerance():
-    runs = []
+def steep(voltage):
+    """Exponential tuning that flattens as the current rises: 417 MHz/V at the 0.56 V lock, 133 MHz/V over 0.71 to 1.01 V."""
+    return 625e6 + 417e6 / 4.0 * (1 - math.exp(-4.0 * (voltage - 0.56))), None
 
-    def frequency_at(voltage):
-        runs.append(voltage)
-        return curved(voltage)
 
-    voltage, found, _, points = pll.secant(frequency_at, 0.7, 350e6, 625e6)
+LIMITS = (0.5, 1.3)
+
+
+class Counted:
+    def __init__(self, curve):
+        self.curve, self.voltages = curve, []
+
+    def __call__(self, voltage):
+        self.voltages.append(voltage)
+        return self.curve(voltage)[0], len(self.voltages)
+
+
+def parabola_start(curve, voltages):
+    vlock, gain, _ = lock_point(voltages, [curve(v)[0] for v in voltages], reach=0.15)
+    return min(max(vlock, LIMITS[0]), LIMITS[1]), gain
+
+
+def test_lock_search_lands_on_a_steep_curve_from_its_parabola():
+    # pair at 0.71 and 1.01 V, and the chord's lock clipped to 0.5 V
+    start, gain = parabola_start(steep, [0.5, 0.71, 1.01])
+    assert abs(start - 0.56) > 5e-3
+    runs = Counted(steep)
+    voltage, found, extra, points = pll.lock_search(runs, start, gain, 625e6, LIMITS)
     assert abs(found - 625e6) <= 5e-5 * 625e6
+    assert voltage == pytest.approx(0.56, abs=2e-4)
+    assert len(points) == len(runs.voltages) <= 6
+    assert extra == runs.voltages.index(voltage) + 1
+    assert points == [(v, steep(v)[0]) for v in runs.voltages]
+
+
+def test_lock_search_lands_from_a_poor_start():
+    # the two-point gain, a third of the gain at lock, and a start 60 mV high
+    for start in (0.62, 0.53):
+        runs = Counted(steep)
+        _, found, _, points = pll.lock_search(runs, start, 133e6, 625e6, LIMITS)
+        assert abs(found - 625e6) <= 5e-5 * 625e6
+        assert len(points) <= 6
+    runs = Counted(curved)
+    voltage, _, _, points = pll.lock_search(runs, 0.7, 350e6, 625e6, LIMITS)
     assert voltage == pytest.approx(0.9550, abs=2e-4)
-    assert len(points) == len(runs) <= 4
+    assert len(points) <= 6
 
 
-def test_secant_stops_on_its_count():
+def test_lock_search_keeps_its_bracket():
+    runs = Counted(steep)
+    pll.lock_search(runs, 0.53, 133e6, 625e6, LIMITS, tolerance=1e-9, runs=12)
+    below, above = LIMITS
+    for voltage in runs.voltages:
+        if below < 0.56 < above:
+            assert below < voltage < above or voltage in LIMITS
+        if steep(voltage)[0] < 625e6:
+            below = max(below, voltage)
+        else:
+            above = min(above, voltage)
+
+
+def test_lock_search_accepts_only_inside_the_tolerance():
+    # a landing first run is kept, and one run 2 mV above gives the gain
+    runs = Counted(lambda v: (625e6 * (1 + 4e-5) + 300e6 * (v - 0.8), None))
+    voltage, _, extra, points = pll.lock_search(runs, 0.8, 300e6, 625e6, LIMITS)
+    assert voltage == 0.8 and extra == 1
+    assert runs.voltages == pytest.approx([0.8, 0.802])
+    runs = Counted(lambda v: (625e6 * (1 + 6e-5) + 300e6 * (v - 0.8), None))
+    voltage, found, _, _ = pll.lock_search(runs, 0.8, 300e6, 625e6, LIMITS)
+    assert voltage < 0.8 and abs(found - 625e6) <= 5e-5 * 625e6
+
+
+def test_lock_search_refuses_a_flat_or_falling_curve():
+    with pytest.raises(MeasureError, match="does not rise"):
+        pll.lock_search(lambda v: (900e6 - 300e6 * v, None), 0.8, 300e6, 625e6, LIMITS)
+    with pytest.raises(MeasureError, match="does not rise"):
+        pll.lock_search(lambda v: (600e6, None), 0.8, 300e6, 625e6, LIMITS)
+    with pytest.raises(ValueError):
+        pll.lock_search(curved, 0.8, 0.0, 625e6, LIMITS)
+
+
+def test_lock_search_refuses_a_target_outside_the_control_range():
+    for target, side in ((900e6, "above"), (300e6, "below")):
+        runs = Counted(curved)
+        with pytest.raises(MeasureError, match=f"lies {side} the control range"):
+            pll.lock_search(runs, 0.9, 350e6, target, LIMITS)
+        assert len(runs.voltages) <= 6
+    with pytest.raises(ValueError):
+        pll.lock_search(curved, 1.4, 350e6, 625e6, LIMITS)
+
+
+def test_lock_search_stops_when_runs_are_spent():
+    with pytest.raises(MeasureError, match="2 open runs end"):
+        pll.lock_search(Counted(steep), 0.62, 133e6, 625e6, LIMITS, runs=2)
+    with pytest.raises(MeasureError, match="6 open runs end"):
+        pll.lock_search(Counted(steep), 0.62, 133e6, 625e6, LIMITS, tolerance=1e-12)
+    # a landing sixth run leaves no run for the gain
+    with pytest.raises(MeasureError, match="no second run"):
+        pll.lock_search(Counted(lambda v: (625e6 + 300e6 * (v - 0.8), None)), 0.8, 300e6, 625e6, LIMITS, runs=1)
+
+
+def test_nearest_gain_takes_the_two_runs_nearest_the_lock():
+    points = [(0.50, 580e6), (0.58, 630e6), (0.561, 625.0e6), (0.55, 618e6)]
+    # the run 11 mV below is nearer than the one 19 mV above
+    assert pll.nearest_gain(points, 0.561) == pytest.approx(7e6 / 0.011)
+    assert pll.nearest_gain(points[::-1], 0.561) == pytest.approx(7e6 / 0.011)
+    points = [(0.50, 580e6), (0.57, 629e6), (0.561, 625.0e6), (0.55, 618e6)]
+    assert pll.nearest_gain(points, 0.561) == pytest.approx(4e6 / 0.009)
+    assert pll.nearest_gain(points[::-1], 0.561) == pytest.approx(4e6 / 0.009)
+    # a run within 2 mV of the lock is passed over
+    points = [(0.5605, 624.8e6), (0.561, 625.0e6), (0.58, 630e6)]
+    assert pll.nearest_gain(points, 0.561) == pytest.approx(5e6 / 0.019)
+
+
+def test_nearest_gain_refuses_bad_runs():
     with pytest.raises(MeasureError):
-        pll.secant(curved, 0.2, 350e6, 625e6, runs=2)
+        pll.nearest_gain([(0.56, 625e6)], 0.56)
     with pytest.raises(MeasureError):
-        pll.secant(curved, 0.7, 350e6, 625e6, tolerance=1e-12, runs=3)
-
-
-def test_secant_accepts_only_inside_the_tolerance():
-    found = pll.secant(lambda v: (625e6 * (1 + 4e-5), "first"), 0.8, 350e6, 625e6)
-    assert found[2] == "first" and len(found[3]) == 1
+        pll.nearest_gain([(0.56, 625e6), (0.561, 625.4e6)], 0.56)
     with pytest.raises(MeasureError):
-        pll.secant(lambda v: (625e6 * (1 + 6e-5), None), 0.8, 350e6, 625e6)
-
-
-def test_secant_refuses_a_falling_curve():
-    with pytest.raises(MeasureError):
-        pll.secant(lambda v: (900e6 - 300e6 * v, None), 0.5, 300e6, 625e6)
+        pll.nearest_gain([(0.56, 625e6), (0.58, float("nan"))], 0.56)
 
 
 def test_pwl_levels_toggle():
