@@ -211,8 +211,8 @@ def lock_search(frequency_at, start, gain, target, limits, tolerance=5e-5, runs=
 
     frequency_at(v) returns (frequency, anything). Until the target is bracketed, each step is a secant
     through the last two runs (the first by gain, Hz/V), held inside limits (low, high). Once a run lies
-    on each side, Illinois steps keep the bracket, and a step that leaves it, or a third step in a row
-    that replaces the same end, bisects it. A landing run with no other run at least span (V) away is
+    on each side, Illinois steps keep the bracket. A step that would leave it bisects it instead, and
+    so does the step after three runs in a row that replace the same end. A landing run with no other run at least span (V) away is
     followed by one at span beside it, so the gain near lock comes from two runs. The result is
     (v, frequency, anything, points) of the landing run, points holding every (v, frequency).
     """

@@ -170,7 +170,10 @@ def curved(voltage):
 
 
 def steep(voltage):
-    """Exponential tuning that flattens as the current rises: 417 MHz/V at the 0.56 V lock, 133 MHz/V over 0.71 to 1.01 V."""
+    """Exponential tuning that flattens as the current rises.
+
+    417 MHz/V at the 0.56 V lock, and a chord of 133 MHz/V over 0.71 to 1.01 V, as band 1 at ss_hot.
+    """
     return 625e6 + 417e6 / 4.0 * (1 - math.exp(-4.0 * (voltage - 0.56))), None
 
 
@@ -228,6 +231,17 @@ def test_lock_search_keeps_its_bracket():
             below = max(below, voltage)
         else:
             above = min(above, voltage)
+
+
+def test_lock_search_bisects_a_stalled_bracket():
+    # a kink at the lock: 20 MHz/V below it, 2 GHz/V above
+    runs = Counted(lambda v: (625e6 + (2e9 if v > 0.56 else 20e6) * (v - 0.56), None))
+    with pytest.raises(MeasureError, match="5 open runs end"):
+        pll.lock_search(runs, 0.7, 60e6, 625e6, LIMITS, runs=5)
+    high, low, *steps = runs.voltages
+    assert low == LIMITS[0]
+    assert all(low < v < 0.56 for v in steps[:2])
+    assert steps[2] == pytest.approx((steps[1] + high) / 2)
 
 
 def test_lock_search_accepts_only_inside_the_tolerance():
