@@ -41,14 +41,25 @@ build/xschem:
 build/header_tt.spice: | build/xschem
 	printf '.lib $(KIT_LIB) tt\n.option wnflag=1\n.temp 27\n.param vdd=1.8\n' > $@
 
+# Headers of the slow and fast sign-off corners, in the kit's continuous form
+build/header_ss_hot.spice: benches/crossings.py | build/xschem
+	PYTHONPATH=. $(PYTHON) -c 'from benches.crossings import header; print(header("ss", 1.71, 125, "high"), end="")' > $@
+
+build/header_ff_cold.spice: benches/crossings.py | build/xschem
+	PYTHONPATH=. $(PYTHON) -c 'from benches.crossings import header; print(header("ff", 1.89, -40, "low"), end="")' > $@
+
 # -----------------------------------------------------------------------------
-# Cell benches while designing: make cell-bench CELL=subring
+# Cell benches while designing: make cell-bench CELL=subring CORNER=ss_hot
 # -----------------------------------------------------------------------------
 
-cell-bench: netlists
-	mkdir -p build/cells/$(CELL)
-	cd build/cells/$(CELL) && ngspice -b $(abspath benches/cells/$(CELL).spice) > run.log 2>&1; \
-	    status=$$?; grep -E '^[a-z_0-9]+ *= ' run.log; exit $$status
+RUN_DIR := build/cells/$(CELL)_$(CORNER)
+
+cell-bench: netlists build/header_$(CORNER).spice
+	mkdir -p $(RUN_DIR)
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $(RUN_DIR)/.spiceinit
+	sed -e 's#build/header_tt.spice#build/header_$(CORNER).spice#' -e 's#\.\./\.\./#$(CURDIR)/#' benches/cells/$(CELL).spice > $(RUN_DIR)/bench.spice
+	cd $(RUN_DIR) && ngspice -b bench.spice > run.log 2>&1; \
+	    status=$$?; grep -E '^[a-z_0-9]+ = ' run.log; exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,3 @@
+* =============================================================================
+* empty.spice   Leaf cells that the divider stand-in does not use
+* =============================================================================
