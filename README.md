@@ -132,7 +132,8 @@ The CI run of commit 116ad28 took 6,120 s on 8 cores, of which 5,860 s for the s
 `make test` is the same without the package install. `make bands`, `make spur`
 and `make loop CORNER=ff_cold` run one bench at one corner, `make logic` the
 logic bench, `make crossings` the cell benches at the corner crossings, and
-`make cell-bench CELL=name` one cell's bench.
+`make cell-bench CELL=name CORNER=ss_hot` one cell's bench at tt, ss_hot or
+ff_cold.
 
 ## 5. Repository
 
