@@ -99,7 +99,7 @@ def instance(nodes=None):
 # -----------------------------------------------------------------------------
 
 def ring_deck(corner, points, stop_time=40e-9, phases=False):
-    """One ngspice run that measures every point; a point is (vctrl, band, segments)."""
+    """One ngspice run that measures every point; a point is (vctrl, band, segments) or (vctrl, band, segments, trim)."""
     vdd = corner.vdd
     lines = ["* Caudal ring bench", corner.includes(*LEVELS), "", instance(),
              f"vsupply vdd_ip 0 dc {vdd}",
@@ -110,8 +110,9 @@ def ring_deck(corner, points, stop_time=40e-9, phases=False):
         if name != "stop":
             lines.append(f"v_{name} {name} 0 dc {fixed[name] * vdd:g}")
     lines += [ring_held(vdd), ".option method=trap klu", ".control", "set wr_vecnames=0"]
-    for index, (vctrl, band, segments) in enumerate(points):
-        levels = static_codes(20, band, NOMINAL_CODE, segments) | {"div_rst": 1, "pfd_rst": 1, "cp_en": 0}
+    for index, point in enumerate(points):
+        vctrl, band, segments, trim = point if len(point) == 4 else (*point, TRIM_MIDDLE)
+        levels = static_codes(20, band, NOMINAL_CODE, segments, trim) | {"div_rst": 1, "pfd_rst": 1, "cp_en": 0}
         lines.append(f"alter vcontrol dc={vctrl:g}")
         for name in CONTROLS:
             if name != "stop":

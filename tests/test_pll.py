@@ -312,3 +312,32 @@ def test_loaded_vtoi_gives_each_output_a_ring_diode():
         assert line.startswith(f"xvtoi_diode{k} {node} {node} 0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15")
     pins = re.findall(r"\{name=p\d+ lab=([^}]+)\}", (ROOT / "xschem/vtoi.sch").read_text())
     assert pins == ["vctrl", "ibias", "ibias_n2,ibias_n1,ibias_n0", "VDD", "VSS"]
+
+
+# -----------------------------------------------------------------------------
+# Ring bench points with a trim code
+# -----------------------------------------------------------------------------
+
+class Typical:
+    vdd = 1.8
+
+    def includes(self, *levels):
+        return "* models and levels"
+
+
+def trim_levels(deck, point):
+    """Trim pin levels (0 or 1) set for one point of a ring deck, from its alter lines."""
+    blocks = deck.split("destroy all")
+    found = dict(re.findall(r"alter v_(t\d) dc=(\S+)", blocks[point]))
+    return sum((float(found[f"t{k}"]) > 0.9) << k for k in range(5))
+
+
+def test_ring_point_takes_its_trim_code():
+    deck = pll.ring_deck(Typical(), [(0.9, 4, pll.TWO_RINGS, 5), (0.9, 4, pll.THREE_RINGS, 26),
+                                     (0.9, 4, pll.ONE_RING)])
+    assert [trim_levels(deck, point) for point in range(3)] == [5, 26, pll.TRIM_MIDDLE]
+
+
+def test_ring_point_refuses_a_trim_code_out_of_range():
+    with pytest.raises(ValueError):
+        pll.ring_deck(Typical(), [(0.9, 4, pll.TWO_RINGS, 32)])
