@@ -32,7 +32,6 @@ def main():
     for faster, slower in wrong:
         print(f"# band {faster} is not faster than band {slower}")
     print(f"order_errors = {len(wrong)}")
-    print(f"cpu_minutes = {spice.cpu_minutes():.3g}")
 
 
 if __name__ == "__main__":
@@ -41,3 +40,5 @@ if __name__ == "__main__":
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"band_order.py: {error}", file=sys.stderr)
         raise SystemExit(1)
+    finally:
+        print(f"cpu_minutes = {spice.cpu_minutes():.3g}", flush=True)

@@ -86,9 +86,13 @@ def step_band(found, band, target, ratio=BAND_RATIO):
     return int(min(SLOWEST, max(FASTEST, band + round(math.log(found / target) / math.log(ratio)))))
 
 
-def interpolate(codes, found, code):
-    """Frequency at a trim code, linear between the measured codes."""
-    for (c0, f0), (c1, f1) in zip(zip(codes, found), zip(codes[1:], found[1:])):
-        if c0 <= code <= c1:
-            return f0 + (f1 - f0) * (code - c0) / (c1 - c0)
-    raise MeasureError(f"trim code {code} lies outside {codes[0]} to {codes[-1]}")
+def nearest_band(table, pattern, bands, low, high, target):
+    """Band whose span over low to high holds target nearest its middle, by the mean of its two end readings."""
+    try:
+        spans = {band: (table[(pattern, band, low)], table[(pattern, band, high)]) for band in bands}
+    except KeyError as missing:
+        raise MeasureError(f"no point {missing} for the band nearest {target / 1e6:g} MHz") from None
+    holding = [band for band, (bottom, top) in spans.items() if bottom <= target <= top]
+    if not holding:
+        raise MeasureError(f"no band spans {target / 1e6:g} MHz ({pattern})")
+    return min(holding, key=lambda band: (abs(sum(spans[band]) / 2 - target), band))

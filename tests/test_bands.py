@@ -4,8 +4,9 @@
 
 import pytest
 
-from caudal.bands import coverage, interpolate, order_errors, pick_band, step_band
+from caudal.bands import coverage, nearest_band, order_errors, pick_band, step_band
 from caudal.measure import MeasureError
+from caudal.startup import lock_point
 
 LOW, HIGH = 0.5, 1.3
 
@@ -125,17 +126,6 @@ def test_missing_code_fails():
         order_errors({0: 7e8, 1: 6e8, 2: 5e8, 4: 4e8})
 
 
-def test_interpolate_between_measured_trim_codes():
-    codes, found = (0, 8, 16, 24, 31), (640e6, 636e6, 634e6, 633e6, 632.3e6)
-    assert interpolate(codes, found, 8) == pytest.approx(636e6)
-    assert interpolate(codes, found, 4) == pytest.approx(638e6)
-    assert interpolate(codes, found, 20) == pytest.approx(633.5e6)
-    assert interpolate(codes, found, 31) == pytest.approx(632.3e6)
-    for code in (-1, 32):
-        with pytest.raises(MeasureError):
-            interpolate(codes, found, code)
-
-
 # -----------------------------------------------------------------------------
 # Band step from one probe
 # -----------------------------------------------------------------------------
@@ -157,3 +147,54 @@ def test_step_band_refuses_a_missing_reading():
         step_band(0.0, 3, 625e6, 1.14)
     with pytest.raises(MeasureError):
         step_band(700e6, 3, 625e6, 1.0)
+
+
+# -----------------------------------------------------------------------------
+# Band nearest 625 MHz
+# -----------------------------------------------------------------------------
+
+def test_nearest_band_holds_the_target_near_its_middle():
+    table = ladder(800e6, 1.1, 1.2)
+    # middles: band 2 at 727 MHz, band 3 at 661, band 4 at 601
+    assert nearest_band(table, "one", range(8), LOW, HIGH, 625e6) == 4
+    assert nearest_band(table, "one", range(8), LOW, HIGH, 700e6) == 2
+    assert nearest_band(table, "one", reversed(range(8)), LOW, HIGH, 625e6) == 4
+
+
+def test_nearest_band_passes_over_a_band_that_misses_the_target():
+    table = ladder(800e6, 1.1, 1.2)
+    # band 4 would be nearer by its middle, but stops short of the target
+    table[("one", 4, HIGH)] = 610e6
+    assert nearest_band(table, "one", range(8), LOW, HIGH, 625e6) == 3
+
+
+def test_nearest_band_refuses_an_uncovered_target_or_missing_point():
+    table = ladder(800e6, 1.1, 1.2)
+    with pytest.raises(MeasureError):
+        nearest_band(table, "one", range(8), LOW, HIGH, 2e9)
+    del table[("one", 5, LOW)]
+    with pytest.raises(MeasureError):
+        nearest_band(table, "one", range(8), LOW, HIGH, 625e6)
+
+
+# -----------------------------------------------------------------------------
+# Gain at 625 MHz from a band's three one-ring points
+# -----------------------------------------------------------------------------
+
+def band_curve(v):
+    return 500e6 + 300e6 * (v - 0.5) - 100e6 * (v - 0.5) ** 2
+
+
+def test_gain_at_625_from_the_band_ends_and_middle():
+    voltages = [LOW, 0.9, HIGH]
+    # 625 MHz lies at 1.0 V, where the slope is 300 - 2 x 100 x 0.5 MHz/V
+    kvco = lock_point(voltages, [band_curve(v) for v in voltages], target=625e6, reach=0.0)[1]
+    assert kvco == pytest.approx(200e6, rel=1e-9)
+
+
+def test_gain_at_625_refuses_a_band_that_misses_it():
+    voltages = [LOW, 0.9, HIGH]
+    with pytest.raises(MeasureError):
+        lock_point(voltages, [band_curve(v) for v in voltages], target=700e6, reach=0.0)
+    with pytest.raises(MeasureError):
+        lock_point(voltages, [band_curve(v) for v in reversed(voltages)], target=625e6, reach=0.0)
