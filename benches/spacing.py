@@ -1,37 +1,64 @@
 #!/usr/bin/env python3
 # =============================================================================
-# spacing.py   Phase spacing of three joined rings near 625 MHz
+# spacing.py   Phase spacing and join shift of three rings near 625 MHz
 # =============================================================================
 
 import sys
 
-from caudal import measure, pll, spice
-from caudal.bands import BAND_RATIO, step_band
+from caudal import measure, pll, spice, trim
 
-TARGET = 625e6
-PROBE_BAND = 3
-PROBE_STOP = 26e-9
-STOP = 40e-9
+# -----------------------------------------------------------------------------
+# Stated operating point near 625 MHz, for each corner
+# -----------------------------------------------------------------------------
+
+# Band and control voltage of the one-ring lock (loop bench, CI run of 116ad28, schematic
+# ring). The trim bench reads at the same point. Restate both tables when the ring changes.
+OPERATING_POINT = {
+    "tt":      (4, 1.00),
+    "ss_hot":  (1, 0.57),
+    "ff_cold": (7, 0.94),
+}
+
+# Calibrated trim codes, two rings and three rings (trim bench at the point above)
+TRIM_CODES = {
+    "tt":      (16, 16),
+}
+
+# a 12 ns window, 7 cycles near 625 MHz, keeps twenty samples of five points affordable
+STOP = 32e-9
 START = pll.STOP_RELEASE + pll.RING_SETTLE
+
+
+def stated(corner):
+    """Band, control voltage and the two calibrated trim codes stated for the corner."""
+    if corner not in OPERATING_POINT or corner not in TRIM_CODES:
+        raise measure.MeasureError(f"no operating point or trim codes stated for corner {corner}")
+    return (*OPERATING_POINT[corner], *TRIM_CODES[corner])
 
 
 def main():
     corner = spice.Corner()
-    middle = corner.vdd / 2
-    three = pll.THREE_RINGS
+    band, vctrl, code2, code3 = stated(corner.name)
 
-    # probe one band, then step by the measured band ratio to the band nearest the target
-    (probe, _), = pll.ring_points(corner, [(middle, PROBE_BAND, three)], corner.folder / "probe", "probe",
-                                  stop_time=PROBE_STOP, settled=False, start=START)
-    band = step_band(probe, PROBE_BAND, TARGET, BAND_RATIO)
-    print(f"# band {PROBE_BAND} at {middle:g} V: {probe / 1e6:.2f} MHz, band {band} chosen", flush=True)
-
-    (found, _, (edges, start)), = pll.ring_points(corner, [(middle, band, three)], corner.folder / "spacing",
-                                                   "spacing", stop_time=STOP, phases=True, start=START)
+    # one, two and three rings at mid-code, then two and three rings at their calibrated codes;
+    # a calibrated code of mid-code reuses the mid-code reading
+    counts = {"2ring": (pll.TWO_RINGS, code2), "3ring": (pll.THREE_RINGS, code3)}
+    points = {"1ring": (vctrl, band, pll.ONE_RING)}
+    points |= {label: (vctrl, band, segments) for label, (segments, _) in counts.items()}
+    points |= {f"{label}_trimmed": (vctrl, band, segments, code) for label, (segments, code) in counts.items()
+               if code != pll.TRIM_MIDDLE}
+    found = dict(zip(points, pll.ring_points(corner, list(points.values()), corner.folder / "spacing", "spacing",
+                                             stop_time=STOP, phases=True, start=START)))
+    reading = {label: frequency for label, (frequency, _, _) in found.items()}
+    single, double, triple = reading["1ring"], reading["2ring"], reading["3ring"]
+    trimmed = [reading.get(f"{label}_trimmed", reading[label]) for label in counts]
+    _, _, (edges, start) = found["3ring"]
     print(f"spacing_band = {band}")
-    print(f"spacing_mhz = {found / 1e6:.6g}")
+    print(f"spacing_vctrl = {vctrl:g}")
+    print(f"spacing_mhz = {triple / 1e6:.6g}")
     print(f"spacing_error_ps = {measure.spacing_error(edges, start, STOP) * 1e12:.4g}")
-    print(f"cpu_minutes = {spice.cpu_minutes():.3g}")
+    print(f"join_shift_untrimmed_pct = {trim.worst_shift(single, [double, triple]):.4g}")
+    print(f"join_shift_trimmed_pct = {trim.worst_shift(single, trimmed):.4g}")
 
 
 if __name__ == "__main__":
@@ -40,3 +67,5 @@ if __name__ == "__main__":
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"spacing.py: {error}", file=sys.stderr)
         raise SystemExit(1)
+    finally:
+        print(f"cpu_minutes = {spice.cpu_minutes():.3g}", flush=True)
