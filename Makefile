@@ -15,7 +15,8 @@ LEAVES := subring vtoi phase_buffer sampler_load tap_buffer prescaler \
 PRESENT  := $(filter $(LEAVES),$(basename $(notdir $(wildcard xschem/*.sch))))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(PRESENT)))
 
-.PHONY: all netlists layout test unit loop bands spur logic logic-synth crossings signoff cell-bench model-run clean
+.PHONY: all netlists layout test unit loop bands spur logic logic-synth crossings signoff cell-bench model-run \
+        tuning plots clean
 .DELETE_ON_ERROR:
 
 all: netlists build/model/vco.osdi
@@ -89,6 +90,23 @@ bands: netlists layout
 
 spur: netlists layout
 	signoff sim signoff/caudal.toml spur --corner $(CORNER)
+
+# -----------------------------------------------------------------------------
+# Datasheet plots at typical; LOOP_RUN and MODEL_RUN are bench run folders
+# -----------------------------------------------------------------------------
+
+LOOP_RUN  ?= build/signoff/caudal/spec/loop/tt
+MODEL_RUN ?= build/signoff/caudal/spec/model/tt
+
+build/tuning/tuning_tt.json: $(NETLISTS) caudal/pll.py tools/tuning.py spice/vco.spice spice/divider.spice spice/caudal_pll.spice
+	mkdir -p build/tuning
+	PYTHONPATH=. $(PYTHON) tools/tuning.py $@
+
+tuning: build/tuning/tuning_tt.json
+	PYTHONPATH=. $(PYTHON) tools/plots.py --tuning $< build/plots
+
+plots: build/tuning/tuning_tt.json
+	PYTHONPATH=. $(PYTHON) tools/plots.py --tuning $< --loop $(LOOP_RUN) --model $(MODEL_RUN) build/plots
 
 # Cell benches at ss -40 C, ff 1.71 V 125 C and passives against transistors
 crossings: netlists

@@ -2,16 +2,16 @@
 # =============================================================================
 # plots.py   Datasheet plots from ring and loop bench runs
 # =============================================================================
-"""Usage: plots.py BANDS_RUN LOOP_RUN MODEL_RUN OUTPUT_FOLDER
+"""Usage: plots.py [--tuning JSON] [--loop LOOP_RUN] [--model MODEL_RUN] OUTPUT_FOLDER
 
-BANDS_RUN is a ring-bench run folder (holding bands/point*.txt), LOOP_RUN a
-loop-bench run folder (holding settle.txt and loop.txt) and MODEL_RUN a
+JSON holds the tuning points that tools/tuning.py wrote (make tuning), LOOP_RUN
+is a loop-bench run folder (holding settle.txt and loop.txt) and MODEL_RUN a
 model-bench run folder (holding jitter1/curve.json and jitter3/curve.json),
-all at tt.
+all at tt. Each plot is drawn when its input is given.
 """
 
+import argparse
 import json
-import sys
 from pathlib import Path
 
 import matplotlib
@@ -23,25 +23,27 @@ import numpy as np  # noqa: E402
 from caudal import measure, pll  # noqa: E402
 
 VDD = 1.8
-LOW, HIGH = 0.5, VDD - 0.5
 
 
-def tuning(run, output):
+def tuning(path, output):
+    record = json.loads(Path(path).read_text())
+    try:
+        curves = {int(band): np.asarray(points, float) for band, points in record["curves"].items()}
+        title = f"Tuning, one ring, {record['corner']}, {record['netlist']} ({record['bench']})"
+    except (KeyError, TypeError, ValueError) as error:
+        raise SystemExit(f"{path}: not a tuning record ({error})")
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
-    for band in range(8):
-        frequencies = []
-        for offset in (0, 1):
-            waves = measure.read_wrdata(run / "bands" / f"point{2 * band + offset}.txt", ["ph0", "supply"])
-            edges = measure.crossings(*waves["ph0"], VDD / 2)
-            frequencies.append(measure.frequency(edges, start=pll.STOP_RELEASE + pll.RING_SETTLE) / 1e6)
-        axes.plot([LOW, HIGH], frequencies, marker="o", label=f"band {band}")
+    for band, points in sorted(curves.items()):
+        if points.ndim != 2 or points.shape[0] < 5 or points.shape[1] != 2:
+            raise SystemExit(f"{path}: band {band} needs five or more (vctrl, frequency) points")
+        axes.plot(points[:, 0], points[:, 1] / 1e6, marker="o", markersize=3, label=f"band {band}")
     axes.axhspan(500, 750, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Tuning, one ring, tt, schematic (ring bench)", fontsize=9)
+    axes.set_title(title, fontsize=8)
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
-    figure.savefig(output / "tuning_tt.png")
+    figure.savefig(output / f"tuning_{record['corner']}.png")
 
 
 def settling(run, output):
@@ -97,11 +99,19 @@ def phase_noise(run, output):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 5:
-        raise SystemExit(__doc__)
-    folder = Path(sys.argv[4])
-    folder.mkdir(parents=True, exist_ok=True)
-    tuning(Path(sys.argv[1]), folder)
-    settling(Path(sys.argv[2]), folder)
-    lock_and_join(Path(sys.argv[2]), folder)
-    phase_noise(Path(sys.argv[3]), folder)
+    parser = argparse.ArgumentParser(usage=__doc__)
+    parser.add_argument("--tuning", type=Path)
+    parser.add_argument("--loop", type=Path)
+    parser.add_argument("--model", type=Path)
+    parser.add_argument("output", type=Path)
+    args = parser.parse_args()
+    if not (args.tuning or args.loop or args.model):
+        parser.error("give at least one of --tuning, --loop and --model")
+    args.output.mkdir(parents=True, exist_ok=True)
+    if args.tuning:
+        tuning(args.tuning, args.output)
+    if args.loop:
+        settling(args.loop, args.output)
+        lock_and_join(args.loop, args.output)
+    if args.model:
+        phase_noise(args.model, args.output)
