@@ -16,7 +16,7 @@ PRESENT  := $(filter $(LEAVES),$(basename $(notdir $(wildcard xschem/*.sch))))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(PRESENT)))
 
 .PHONY: all netlists layout test unit loop bands spur logic logic-synth crossings signoff cell-bench model-run \
-        tuning plots clean
+        trim tuning plots clean
 .DELETE_ON_ERROR:
 
 all: netlists build/model/vco.osdi
@@ -90,6 +90,9 @@ bands: netlists layout
 
 spur: netlists layout
 	signoff sim signoff/caudal.toml spur --corner $(CORNER)
+
+trim: netlists layout
+	signoff sim signoff/caudal.toml trim --corner $(CORNER)
 
 # -----------------------------------------------------------------------------
 # Datasheet plots at typical; LOOP_RUN and MODEL_RUN are bench run folders

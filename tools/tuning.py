@@ -12,6 +12,7 @@ make netlists wrote, and writes the frequencies for tools/plots.py.
 import json
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from caudal import measure, pll, spice
@@ -23,6 +24,8 @@ VOLTAGES = (0.5, 0.7, 0.9, 1.1, 1.3)
 BANDS = range(8)
 VDD = 1.8
 STOP = 40e-9
+# two ngspice runs side by side, half the bands each
+HALVES = (range(0, 4), range(4, 8))
 KIT_LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 # the start-up file that signoff gives every ngspice; without it the deck parses for minutes
 STARTUP = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
@@ -46,12 +49,16 @@ def corner(folder):
 
 def main(output):
     output = Path(output)
-    folder = output.parent / "runs"
+    folder = output.resolve().parent / "runs"
     typical, netlists = corner(folder)
     (folder / ".spiceinit").write_text("\n".join(STARTUP) + "\n")
-    os.environ["SPICE_USERINIT_DIR"] = str(folder)
-    points = [(vctrl, band, pll.ONE_RING) for band in BANDS for vctrl in VOLTAGES]
-    found = pll.ring_points(typical, points, folder, "tuning", stop_time=STOP, minutes=120)
+    os.environ["SPICE_USERINIT_DIR"] = str(folder.resolve())
+    halves = [[(vctrl, band, pll.ONE_RING) for band in half for vctrl in VOLTAGES] for half in HALVES]
+    with ThreadPoolExecutor(len(halves)) as pool:
+        runs = [pool.submit(pll.ring_points, typical, points, folder / f"half{index}", "tuning", stop_time=STOP,
+                            minutes=120) for index, points in enumerate(halves)]
+    points = [point for half in halves for point in half]
+    found = [reading for run in runs for reading in run.result()]
     curves = {str(band): [] for band in BANDS}
     for (vctrl, band, _), (frequency, _) in zip(points, found):
         curves[str(band)].append([vctrl, frequency])
