@@ -9,10 +9,7 @@ from caudal.measure import MeasureError
 BITS = 5
 MIDDLE = 16
 TOP = 2 ** BITS - 1
-# The step into code 2^k turns bit k on and every bit below it off, so the carries 0-1, 1-2,
-# 3-4, 7-8 and 15-16 hold every distinct one-code step of a binary bank; 31 closes the range.
-CARRIES = (0, 1, 3, 7, 15)
-SWEEP = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31)
+CODES = tuple(range(TOP + 1))
 
 
 def readings(codes, found):
@@ -30,41 +27,34 @@ def readings(codes, found):
     return dict(zip(codes, map(float, found)))
 
 
-def needed(seen, codes):
-    missing = sorted(set(codes) - set(seen))
+def complete(seen):
+    missing = sorted(set(CODES) - set(seen))
     if missing:
         raise MeasureError(f"no reading for trim codes {missing}")
 
 
-def bit_steps(seen):
-    """Frequency drop (Hz) of each bit turned on alone from code 0."""
-    needed(seen, [0] + [1 << bit for bit in range(BITS)])
-    return [seen[0] - seen[1 << bit] for bit in range(BITS)]
-
-
-def predicted(seen, code):
-    """Frequency at any code, each bit's drop taken as independent of the others."""
-    steps = bit_steps(seen)
-    return seen[0] - sum(step for bit, step in enumerate(steps) if code >> bit & 1)
+def positive(reference):
+    if not (isinstance(reference, (int, float)) and reference > 0):
+        raise MeasureError(f"reference frequency {reference!r} is not positive")
 
 
 def best_code(seen, target):
-    """Code whose predicted frequency lies nearest target; the lower code on a tie."""
-    return min(range(TOP + 1), key=lambda code: (abs(predicted(seen, code) - target), code))
+    """Measured code whose frequency lies nearest target; the lower code on a tie."""
+    complete(seen)
+    return min(CODES, key=lambda code: (abs(seen[code] - target), code))
 
 
 def largest_step(seen, reference):
-    """Largest change of one code, in percent of reference, over every carry of the bank."""
-    needed(seen, [code for carry in CARRIES for code in (carry, carry + 1)])
-    if not reference > 0:
-        raise MeasureError(f"reference frequency {reference!r} is not positive")
-    return max(100 * abs(seen[carry + 1] - seen[carry]) / reference for carry in CARRIES)
+    """Largest change from one code to the next, in percent of reference, either way."""
+    complete(seen)
+    positive(reference)
+    return max(100 * abs(seen[code + 1] - seen[code]) / reference for code in CODES[:-1])
 
 
 def reversals(seen):
-    """Carries at which the next code is not slower."""
-    needed(seen, [code for carry in CARRIES for code in (carry, carry + 1)])
-    return [carry for carry in CARRIES if seen[carry + 1] >= seen[carry]]
+    """Codes whose next code is not slower."""
+    complete(seen)
+    return [code for code in CODES[:-1] if seen[code + 1] >= seen[code]]
 
 
 def reach(seen, reference):
@@ -72,19 +62,9 @@ def reach(seen, reference):
 
     A bank wired the wrong way round gives negative pulls.
     """
-    needed(seen, [0, MIDDLE, TOP])
-    if not reference > 0:
-        raise MeasureError(f"reference frequency {reference!r} is not positive")
+    complete(seen)
+    positive(reference)
     return 100 * (seen[0] - seen[MIDDLE]) / reference, 100 * (seen[MIDDLE] - seen[TOP]) / reference
-
-
-def worst_shift(single, others):
-    """Largest free-running change from one ring to any other count, in percent, with its sign."""
-    others = list(others)
-    if not others or not single > 0 or not all(math.isfinite(value) and value > 0 for value in others):
-        raise MeasureError(f"no join shift from {single!r} Hz to {others!r}")
-    shifts = [100 * (value - single) / single for value in others]
-    return max(shifts, key=abs)
 
 
 def worst_bank(banks, reference):
@@ -95,3 +75,12 @@ def worst_bank(banks, reference):
     steps = [largest_step(seen, reference) for seen in banks]
     pulls = [pull for seen in banks for pull in reach(seen, reference)]
     return max(steps), min(pulls)
+
+
+def worst_shift(single, others):
+    """Largest free-running change from one ring to any other count, in percent, with its sign."""
+    others = list(others)
+    if not others or not single > 0 or not all(math.isfinite(value) and value > 0 for value in others):
+        raise MeasureError(f"no join shift from {single!r} Hz to {others!r}")
+    shifts = [100 * (value - single) / single for value in others]
+    return max(shifts, key=abs)

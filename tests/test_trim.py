@@ -10,12 +10,16 @@ from caudal import trim
 from caudal.measure import MeasureError
 
 FREE = 625e6
-# bit drops in Hz: a binary bank whose top bit is 2 % light, so the 15-16 carry is the smallest step
-WEIGHTS = (100e3, 200e3, 400e3, 800e3, 0.98 * 1600e3)
 
 
-def bank(codes=trim.SWEEP, start=626e6, weights=WEIGHTS):
-    return {code: start - sum(weight for bit, weight in enumerate(weights) if code >> bit & 1) for code in codes}
+def bank(start=626e6, steps=None):
+    """Readings of all 32 codes falling by the given one-code steps (Hz); 100 kHz each unless given."""
+    steps = steps or {}
+    seen, frequency = {}, start
+    for code in range(32):
+        seen[code] = frequency
+        frequency -= steps.get(code, 100e3)
+    return seen
 
 
 # -----------------------------------------------------------------------------
@@ -42,64 +46,48 @@ def test_readings_refuse_garbled_input(codes, found):
 
 
 # -----------------------------------------------------------------------------
-# Bit steps and best code
+# Best code, least step, reversals and range
 # -----------------------------------------------------------------------------
 
-def test_bit_steps_known_answer():
-    assert trim.bit_steps(bank()) == pytest.approx(WEIGHTS)
-
-
-def test_predicted_adds_the_bits_of_a_code():
+def test_best_code_is_the_nearest_reading():
     seen = bank()
-    assert trim.predicted(seen, 5) == pytest.approx(626e6 - 500e3)
-    assert trim.predicted(seen, 31) == pytest.approx(seen[31])
-
-
-def test_best_code_lands_on_the_target():
-    seen = bank()
-    # code 12 drops 1.2 MHz, 13 drops 1.3 MHz and 14 drops 1.4 MHz; a tie goes to the lower code
     assert trim.best_code(seen, 626e6 - 1.2e6) == 12
+    assert trim.best_code(seen, 626e6 - 1.24e6) == 12
+    assert trim.best_code(seen, 626e6 - 1.26e6) == 13
+    # a tie goes to the lower code
     assert trim.best_code(seen, 626e6 - 1.25e6) == 12
-    assert trim.best_code(seen, 626e6 - 1.38e6) == 14
     assert trim.best_code(seen, 630e6) == 0
     assert trim.best_code(seen, 600e6) == 31
 
 
-def test_best_code_needs_every_bit_alone():
+def test_best_code_needs_every_code():
     seen = bank()
     del seen[8]
     with pytest.raises(MeasureError):
         trim.best_code(seen, FREE)
 
 
-# -----------------------------------------------------------------------------
-# Least bit, reversals and range
-# -----------------------------------------------------------------------------
-
 def test_largest_step_known_answer():
-    # a heavy bit 2 makes the 3-4 carry 400 kHz and the 7-8 carry 200 kHz the other way
-    heavy = bank(weights=(100e3, 200e3, 700e3, 800e3, 1600e3))
-    assert trim.largest_step(heavy, FREE) == pytest.approx(100 * 400e3 / FREE)
-    assert trim.reversals(heavy) == [7, 15]
     assert trim.largest_step(bank(), FREE) == pytest.approx(100 * 100e3 / FREE)
+    assert trim.largest_step(bank(steps={20: 250e3}), FREE) == pytest.approx(100 * 250e3 / FREE)
 
 
-def test_largest_step_takes_the_worst_carry_at_either_end():
-    top = bank(weights=(100e3, 200e3, 400e3, 800e3, 2000e3))
-    bottom = bank(weights=(300e3, 400e3, 800e3, 1600e3, 3200e3))
-    assert trim.largest_step(top, FREE) == pytest.approx(100 * 500e3 / FREE)
-    assert trim.largest_step(bottom, FREE) == pytest.approx(100 * 300e3 / FREE)
+def test_largest_step_takes_the_worst_at_either_end():
+    low = bank(steps={0: 300e3, 30: 200e3})
+    high = bank(steps={0: 200e3, 30: 300e3})
+    assert trim.largest_step(low, FREE) == pytest.approx(100 * 300e3 / FREE)
+    assert trim.largest_step(high, FREE) == pytest.approx(100 * 300e3 / FREE)
 
 
-def test_largest_step_counts_a_reversed_carry_by_its_size():
-    light = bank(weights=(100e3, 200e3, 400e3, 800e3, 1000e3))
-    assert trim.largest_step(light, FREE) == pytest.approx(100 * 500e3 / FREE)
-    assert trim.reversals(light) == [15]
+def test_largest_step_counts_a_reversed_step_by_its_size():
+    reversed_carry = bank(steps={15: -400e3})
+    assert trim.largest_step(reversed_carry, FREE) == pytest.approx(100 * 400e3 / FREE)
+    assert trim.reversals(reversed_carry) == [15]
+    assert trim.reversals(bank(steps={7: 0.0, 23: -1e3})) == [7, 23]
     assert trim.reversals(bank()) == []
-    assert trim.reversals(bank(weights=(100e3, 200e3, 400e3, 800e3, 1700e3))) == []
 
 
-def test_largest_step_needs_every_carry():
+def test_largest_step_needs_every_code_and_a_reference():
     seen = bank()
     del seen[3]
     with pytest.raises(MeasureError):
@@ -109,10 +97,10 @@ def test_largest_step_needs_every_carry():
 
 
 def test_reach_known_answer_and_sign():
-    seen = bank()
+    seen = bank(steps={code: 50e3 for code in range(16)})
     faster, slower = trim.reach(seen, FREE)
-    assert faster == pytest.approx(100 * 0.98 * 1600e3 / FREE)
-    assert slower == pytest.approx(100 * 1500e3 / FREE)
+    assert faster == pytest.approx(100 * 16 * 50e3 / FREE)
+    assert slower == pytest.approx(100 * 15 * 100e3 / FREE)
     # a bank wired the wrong way round pulls the wrong way on both sides
     backwards = {code: 2 * 626e6 - value for code, value in seen.items()}
     assert all(pull < 0 for pull in trim.reach(backwards, FREE))
@@ -126,9 +114,9 @@ def test_reach_needs_both_ends_and_the_middle():
 
 
 def test_worst_bank_over_ring_counts_in_either_order():
-    fine = bank(weights=(100e3, 200e3, 400e3, 800e3, 1600e3))
-    coarse = bank(start=627e6, weights=(150e3, 300e3, 600e3, 1200e3, 2000e3))
-    expected = (100 * 250e3 / FREE, 100 * 1500e3 / FREE)
+    fine = bank(steps={code: 60e3 for code in range(16)})
+    coarse = bank(start=627e6, steps={code: 150e3 for code in range(16, 31)})
+    expected = (100 * 150e3 / FREE, 100 * 16 * 60e3 / FREE)
     assert trim.worst_bank([fine, coarse], FREE) == pytest.approx(expected)
     assert trim.worst_bank([coarse, fine], FREE) == pytest.approx(expected)
     with pytest.raises(MeasureError):

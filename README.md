@@ -129,10 +129,13 @@ on every configuration in `signoff/`, then the pending list):
 
 The CI run of commit 116ad28 took 6,120 s on 8 cores, of which 5,860 s for the specification rows of the loop; other work shared the machine during that run. The project's CI run of an earlier commit, alone on the machine, took 4,956 s.
 
-`make test` is the same without the package install. `make bands`, `make spur`
-and `make loop CORNER=ff_cold` run one bench at one corner, `make logic` the
-logic bench, `make crossings` the cell benches at the corner crossings, and
-`make cell-bench CELL=name` one cell's bench.
+`make test` is the same without the package install. `make bands`, `make trim`,
+`make spur` and `make loop CORNER=ff_cold` run one bench at one corner, `make
+logic` the logic bench, `make crossings` the cell benches at the corner
+crossings, and `make cell-bench CELL=name` one cell's bench. `make tuning` reads
+one ring in every band at five control voltages at tt through the ring bench's
+deck and plots the tuning curves in `build/plots`; `make plots` adds the loop
+and model plots from the run folders `LOOP_RUN` and `MODEL_RUN`.
 
 ## 5. Repository
 
@@ -142,7 +145,7 @@ The following table gives the main folders.
 |---|---|
 | `xschem/` | leaf cells as drawn xschem sheets; the sub-ring places its stage sheet (`subring_stage.sch`) as an eight-wide bus instance |
 | `spice/` | hand-written levels: vco, divider, whole IP |
-| `benches/` | loop, ring, band-order, spacing, sub-ring, model, spur and logic benches, the crossing sweep, cell benches (`cells/`) |
+| `benches/` | loop, ring, trim, band-order, spacing, sub-ring, model, spur and logic benches, the crossing sweep, cell benches (`cells/`) |
 | `caudal/` | measurements and deck builders used by the benches |
 | `model/` | behavioural oscillator (Verilog-A), loop deck and filter design, SystemVerilog loop model for the logic bench |
 | `signoff/` | sign-off configuration, the specification's limits, pending list |
@@ -150,4 +153,4 @@ The following table gives the main folders.
 | `rtl/` | control logic (SystemVerilog) |
 | `tests/` | unit tests of every measurement, the logic testbenches, planted faults |
 | `layout/` | Magic script of the sub-ring and its ring-level cell |
-| `tools/` | datasheet plots, layout picture, ring-wire track table, hand-run jitter estimate |
+| `tools/` | datasheet plots and their tuning points, layout picture, ring-wire track table, hand-run jitter estimate |
