@@ -19,13 +19,16 @@ OPERATING_POINT = {
     "ff_cold": (7, 0.94),
 }
 
-# Calibrated trim codes, two rings and three rings (trim bench at the point above)
+# Calibrated trim codes, two rings and three rings: the codes nearest the one-ring frequency in
+# the trim bench's sweeps at the point above (tt, schematic ring), where that bench stopped on
+# the unsettled three-ring codes 26 to 31, far from these
 TRIM_CODES = {
-    "tt":      (16, 16),
+    "tt":      (15, 15),
 }
 
-# a 12 ns window, 7 cycles near 625 MHz, keeps twenty samples of five points affordable
-STOP = 32e-9
+# A 20 to 32 ns window refused a trimmed point of one mismatch sample (0.052 % between its
+# halves, tt), so the window runs to 40 ns.
+STOP = 40e-9
 START = pll.STOP_RELEASE + pll.RING_SETTLE
 
 
