@@ -16,7 +16,7 @@ PRESENT  := $(filter $(LEAVES),$(basename $(notdir $(wildcard xschem/*.sch))))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(PRESENT)))
 
 .PHONY: all netlists layout test unit loop bands spur logic logic-synth crossings signoff cell-bench model-run \
-        trim tuning plots clean
+        trim join-mismatch tuning plots clean
 .DELETE_ON_ERROR:
 
 all: netlists build/model/vco.osdi
@@ -105,12 +105,16 @@ spur: netlists layout
 trim: netlists layout
 	signoff sim signoff/caudal.toml trim --corner $(CORNER)
 
+# Join shift over the twenty mismatch samples of the spacing row, at typical
+join-mismatch: netlists layout
+	signoff sim signoff/caudal.toml join_mismatch --corner tt --samples 20
+
 # -----------------------------------------------------------------------------
 # Datasheet plots at typical; LOOP_RUN and MODEL_RUN are bench run folders
 # -----------------------------------------------------------------------------
 
 LOOP_RUN  ?= build/signoff/caudal/spec/loop/tt
-MODEL_RUN ?= build/signoff/caudal/spec/model/tt
+MODEL_RUN ?= build/signoff/caudal/spec/model/ss_hot
 
 build/tuning/tuning_tt.json: $(NETLISTS) caudal/pll.py tools/tuning.py spice/vco.spice spice/divider.spice spice/caudal_pll.spice
 	mkdir -p build/tuning

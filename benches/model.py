@@ -25,6 +25,8 @@ NAMES = {1: "one ring", 2: "two rings", 3: "three rings"}
 JOINED_PAIR = (-0.08, 0.02)
 # A lock further than this outside its ring points gets a ring point of its own.
 LOCK_REACH = 0.03
+# the corners of the jitter rows
+JITTER_CORNERS = ("ss_hot",)
 
 
 def figure(name, value):
@@ -93,7 +95,12 @@ def main():
         figure("bandwidth_mhz", margins.fc / 1e6)
         figure("phase_margin_deg", margins.phase_margin_deg)
 
-    # random jitter, an estimate from the ISF and .noise
+    # Random jitter, an estimate from the ISF and .noise, only at the corner its rows read:
+    # the estimate is most of this bench's time.
+    if corner.name not in JITTER_CORNERS:
+        print(f"# jitter not estimated at {corner.name}; its rows are read at {', '.join(JITTER_CORNERS)}")
+        figure("cpu_minutes", spice.cpu_minutes())
+        return
     for rings in (1, 3):
         vlock, kvco, _ = locks[rings]
         pump = pumps[rings - 1]

@@ -507,3 +507,81 @@ per mV on a common-node edge of 292 ps from 20 to 80 %); a 4/0.3 input NMOS
 would cut that share to about a third (estimate from single-offset runs).
 Neither change is in the design yet: the pre-driver needs the layout
 redrawn, and both need the loop rerun at every corner.
+
+32. Divider count limit set by the bench's driver
+=================================================
+
+The divider was said to lose count at 1.0 GHz at ss_hot. Its cell bench drove
+the tap buffer from a kit inverter of 0.42/1 um into 50 fF, which swung only
+0.52 to 1.46 V at 0.9 GHz and 0.61 to 1.43 V at 1.05 GHz, and FB stopped near
+1.0 GHz. A ring node swings from rail to rail (one sub-ring at ss_hot, band 0,
+1.3 V: -0.02 to 1.68 V at 830 MHz), so the bench now drives a 1.5/3 um
+inverter into 20 fF and the tap buffer, and sweeps the clock upwards every FB
+period. Every N from 16 to 24 then counts exactly up to at least 1427 MHz at
+ss_hot, 1946 MHz at tt and 2531 MHz at ff_cold (divider cell bench,
+schematic), past 1.2 times any band top the ring can reach. A frequency step
+inside the sweep moved the count read at an FB edge by about a quarter of a
+cycle, because the divider's latency stays the same in time, so the sweep
+starts near the reset clock and a count is judged to half a cycle.
+
+33. Lock search on a curved tuning curve
+========================================
+
+The secant of the loop bench started from the two-point gain and ran out of
+runs on the curved tuning of the repaired ring (entry 28). The search now
+starts from a parabola through three ring points, keeps a bracket once the
+target has been seen on both sides, and takes Illinois steps with bisection
+as fallback. On an exponential tuning curve of 417 MHz/V at a 0.56 V lock it
+lands within 0.005 % in three runs (unit test). The three open runs at tt
+scatter by about 10 kHz around a line, a third of the acceptance band, so the
+gain at lock is taken from the landing run and the nearest run at least 2 mV
+away, with one more run when no earlier run is that far. A first version took
+that run exactly 2 mV away, measured the distance as 1.9999999 mV and ran the
+same voltage twice.
+
+34. Lean ring on trial
+======================
+
+A lean sub-ring was built and drawn on a branch of its own and not taken into
+the loop. Its two halves share one low-Vt footer of 24/0.5 um at 2:1 against a
+12/0.5 um diode, its main devices are 4.5/3.5 um, its cross pair 2.0/0.42 um,
+its pre-driver and phase-buffer inputs follow the spacing finding (entry 31),
+and every band switch node has a res_xhigh_po bleed to VDD of about 2.5 ns
+against its plate. The following faults kept it out.
+
+- A cross pair of 0.3 of the inverter latched the ring into its even static
+  state at low current at tt and ff_cold. The PMOS of the pair decides the
+  escape, and 2.0 um was needed, so a ring node carries about 35 fF of devices
+  against 30 fF.
+- The fastest band reached 759 MHz at ss_hot against 800 MHz, and the gain at
+  625 MHz ran 72, 173 and 200 MHz/V at ss_hot, tt and ff_cold, a spread of
+  2.8 against 1.5 (one sub-ring with vtoi, scratch deck, schematic). Frequency
+  follows the footer current only as about I^0.1 to I^0.6, because the
+  pull-ups are not starved, so a floor-to-slope ratio near 1.5 V would leave
+  the ss_hot bands spanning under 5 %.
+- Bleeds of 20 ns slowed band 0 at ss_hot from 815 to 723 MHz through the
+  resistor's own substrate capacitance on the plate.
+- The whole-IP deck cost 4.5 to 4.9 CPU-seconds per simulated ns at tt against
+  2.3 for the repaired ring (40 ns open-loop decks, schematic, same machine),
+  so the loop bench projected 130 CPU-minutes for its transistor run and
+  stopped. Of that, about 30 % comes from the 144 bleeds, whose kit model
+  evaluates a voltage-dependent body at every iteration (3.1 CPU-s/ns with a
+  linear body in a scratch copy of the model), and about 20 % from rejected
+  time points that the low-Vt vtoi mirrors add.
+- At ss_hot a band-search point read 687.26 and 687.62 MHz in the halves of
+  20 to 36 ns, just over the 0.05 % check, and the model bench stopped. Over
+  80 ns the same point wanders between 687.2 and 687.8 MHz in 6 ns windows
+  with no trend, so it is a scatter of the reading rather than a creep.
+- Five trim bits cannot give both the 0.04 % bit and the plus and minus 0.3 %
+  range with three rings, which see about a third of ring 1's shift.
+
+The drawing of the lean ring (one literal Magic script of 396 lines, DRC and
+LVS clean, 10,765 um2) did not reach the compact core. A half stage holds 29
+transistors, three plates and three bleeds, which drawn device by device need
+a 36 um stage pitch, and every ring node then carries 30 to 34 fF of wiring.
+One extracted sub-ring ran band 3 at 288.7, 221.3 and 382.9 MHz at tt, ss_hot
+and ff_cold, 0.48 to 0.49 of its schematic (sub-ring bench). The wire
+estimates of 8 fF on the stage sheet had to go before LVS would match, since
+the sheet may hold only kit devices. The three output segments of every node,
+with their varactors, take most of a stage's devices, so the next core needs
+fewer devices at each node before a 14 um pitch can be drawn.

@@ -336,3 +336,119 @@ marked not built stand in the pending list.
        power_ratio_pct at tt);
        model bench, rj_1ring_ps and rj_3ring_ps (an estimate from the ISF and
        .noise).
+
+4. Findings of the review of the repaired loop and the drawn sub-ring
+=====================================================================
+
+The repaired loop and the first drawing of the sub-ring were reviewed as
+built, and the revised plan was read once more (F21 to F37). The following
+table gives what covers each finding now. A lean ring core and its literal
+drawing were built and tried against F21 to F26 but are not in the design
+(design notes, entry 34), so most of these findings stay open, each in the
+pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 42 44
+
+   * - Id
+     - Severity
+     - Failing case
+     - Covered by
+   * - F21
+     - serious
+     - Footers in triode, so the ring is not starved and its gain at lock
+       runs from 91 to 417 MHz/V.
+     - Not in the design. The lean ring's footers are current sources of
+       L = 0.5 um at 2:1, and its vtoi bench checks the input device out of
+       triode up to 1.3 V, but its gain at 625 MHz still spreads 2.8 times
+       over the corners. model bench, bandwidth_mhz and phase_margin_deg.
+   * - F22
+     - serious
+     - About 46 fF of device load on each ring node.
+     - Not in the design. The lean ring carries about 35 fF (one sub-ring at
+       ss_hot with 0, 8 and 16 fF of added wire). bands bench, fmax_mhz.
+   * - F23
+     - serious
+     - Phase spacing of 13.7 to 33.7 ps over the mismatch samples.
+     - Not in the design. The lean ring has the 1.26/0.3 pre-driver NMOS and
+       a 4/0.3 phase-buffer input. spacing bench, spacing_error_ps over 20
+       samples, now at a stated band and control voltage.
+   * - F24
+     - moderate
+     - Off band plates float and creep.
+     - Not in the design. The lean ring bleeds every plate to VDD in about
+       2.5 ns, which costs about 30 % of the whole deck's simulation time.
+       The ring bench reads every band from its own operating point.
+   * - F25
+     - serious
+     - The layout script is a placer and router.
+     - Not in the design. The lean ring was drawn by one literal script of
+       396 lines (DRC and LVS clean); the drawn sub-ring of the design keeps
+       its earlier script.
+   * - F26
+     - serious
+     - 26 to 28 fF of wiring on each ring node and about 123 fF on each common
+       node with three rings.
+     - Open. The sub-ring bench prints ring_node_ff and common_node_ff from
+       the extracted netlist (27.99 and 37.23 fF for the drawn sub-ring at
+       every corner). The literal drawing of the lean ring reached 30 to 34 fF
+       at a 36 um stage pitch.
+   * - F27
+     - serious
+     - The secant ends 0.54 % off at ss_hot.
+     - The loop bench starts from a parabola through three ring points and
+       keeps a bracket with Illinois steps and bisection, up to six open
+       runs of 50 ns (unit tests on an exponential tuning curve and on
+       falling, flat and out-of-range curves). Loop bench at tt: lock in
+       three open runs. lock_all at ss_hot.
+   * - F28
+     - serious
+     - The model is compared with a behavioural settling run.
+     - Not built yet. The loop bench still compares the model with the
+       settling run.
+   * - F29
+     - serious
+     - The model bench runs no behavioural loop.
+     - Not built yet.
+   * - F30
+     - serious
+     - The logic and the benches use different band rules; no acquisition
+       timeout.
+     - Not built yet. Both search at the high preset, and the benches keep
+       the slowest band reaching the target there.
+   * - F31
+     - serious
+     - Standby discards codes outside RUN, and four logic mutants pass.
+     - Not built yet.
+   * - F32
+     - moderate
+     - CI of about 100 minutes.
+     - The trim sweep is its own bench (trim), the ring and band-order
+       benches print cpu_minutes when they stop, and the spacing samples run
+       at a stated band and control voltage. The jitter estimate still runs
+       at every corner, and the two-point gain repeats a band-search
+       reading.
+   * - F33
+     - serious
+     - 38 fF of device load leaves 3 % of margin at ss_hot.
+     - Not in the design. The lean ring reached 759 MHz at ss_hot against
+       800 MHz on the schematic with 8 fF of wire on each ring node.
+   * - F34
+     - serious
+     - The join run drifts toward the static offset.
+     - Not built yet.
+   * - F35
+     - serious
+     - 120 ns open runs cost 113 minutes at ff_cold.
+     - Open runs are 50 ns, at most six. loop.cpu_minutes at every corner.
+   * - F36
+     - serious
+     - A 5-bit trim cannot give both the least bit and the range.
+     - The trim bench prints trim_lsb_pct, trim_range_pct and the trimmed
+       join shift at every corner. For the lean ring five bits cannot give
+       both with three rings; a sixth bit is not built.
+   * - F37
+     - serious
+     - Four windows after wake take 8.19 us.
+     - Not built yet.

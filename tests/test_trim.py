@@ -152,10 +152,18 @@ def test_every_corner_states_a_band_and_voltage_inside_the_control_range():
         assert band in range(8) and 0.5 <= vctrl <= 1.3
 
 
-def test_spacing_refuses_a_corner_without_stated_codes():
+def test_spacing_refuses_a_corner_without_a_stated_point():
     from benches.spacing import stated
 
-    band, vctrl, code2, code3 = stated("tt")
-    assert all(code in range(32) for code in (code2, code3))
+    band, vctrl = stated("tt")
+    assert band in range(8) and 0.5 <= vctrl <= 1.3
     with pytest.raises(MeasureError):
         stated("nocorner")
+
+
+def test_join_mismatch_refuses_a_corner_without_stated_codes():
+    from benches.join_mismatch import trim_codes
+
+    assert all(code in range(32) for code in trim_codes("tt"))
+    with pytest.raises(MeasureError):
+        trim_codes("ss_hot")

@@ -93,9 +93,9 @@ def phase_noise(run, output):
         side.set_title(f"{rings} ring{'s' if rings > 1 else ''}", fontsize=9)
     axes[0].set_ylabel("L(f) (dBc/Hz)")
     axes[1].legend(fontsize=6)
-    figure.suptitle("Phase noise by source at 625 MHz, tt, estimate from ISF and .noise (model bench)", fontsize=9)
+    figure.suptitle("Phase noise by source at 625 MHz, ss_hot, estimate from ISF and .noise (model bench)", fontsize=9)
     figure.tight_layout()
-    figure.savefig(output / "phase_noise_tt.png")
+    figure.savefig(output / "phase_noise_ss_hot.png")
 
 
 if __name__ == "__main__":
