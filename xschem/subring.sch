@@ -15,8 +15,8 @@ T {Each drives sixteen switches
 and sixteen varactors} 1100 200 0 0 0.2 0.2 {}
 T {Stop acts only on an enabled ring. On an off ring
 it would fight the devices that hold its nodes high.} 2480 360 0 0 0.2 0.2 {}
-T {Same L as the stage footers, which
-carry eight times the diode current.} 340 800 0 0 0.2 0.2 {}
+T {Same L as the stage footers, which are
+twice its width and run as current sources.} 340 800 0 0 0.2 0.2 {}
 T {0.45 pF. The footer gates add about 0.5 pF when
 the ring starts, and a larger capacitor would
 stretch the diode's recovery past 5 ns.} 340 880 0 0 0.2 0.2 {}
@@ -417,9 +417,9 @@ C {lab_pin.sym} 2880 120 0 1 {name=l28 sig_type=std_logic lab=hold0}
 C {lab_pin.sym} 2840 80 0 1 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2840 160 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 700 0 0 {name=MDIODE
-W=2
-L=0.15
-nf=1
+W=12
+L=0.5
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
