@@ -26,21 +26,21 @@ X3 vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7 vc8 vc9 vc10 vc11 vc12 vc13 vc14 vc15 ib3 en1
 * -----------------------------------------------------------------------------
 * Common-node routing across the three rings
 * -----------------------------------------------------------------------------
-C0  vc0  VSS 15f   $ estimated wire load
-C1  vc1  VSS 15f   $ estimated wire load
-C2  vc2  VSS 15f   $ estimated wire load
-C3  vc3  VSS 15f   $ estimated wire load
-C4  vc4  VSS 15f   $ estimated wire load
-C5  vc5  VSS 15f   $ estimated wire load
-C6  vc6  VSS 15f   $ estimated wire load
-C7  vc7  VSS 15f   $ estimated wire load
-C8  vc8  VSS 15f   $ estimated wire load
-C9  vc9  VSS 15f   $ estimated wire load
-C10 vc10 VSS 15f   $ estimated wire load
-C11 vc11 VSS 15f   $ estimated wire load
-C12 vc12 VSS 15f   $ estimated wire load
-C13 vc13 VSS 15f   $ estimated wire load
-C14 vc14 VSS 15f   $ estimated wire load
-C15 vc15 VSS 15f   $ estimated wire load
+C0  vc0  VSS 20f   $ estimated wire load
+C1  vc1  VSS 20f   $ estimated wire load
+C2  vc2  VSS 20f   $ estimated wire load
+C3  vc3  VSS 20f   $ estimated wire load
+C4  vc4  VSS 20f   $ estimated wire load
+C5  vc5  VSS 20f   $ estimated wire load
+C6  vc6  VSS 20f   $ estimated wire load
+C7  vc7  VSS 20f   $ estimated wire load
+C8  vc8  VSS 20f   $ estimated wire load
+C9  vc9  VSS 20f   $ estimated wire load
+C10 vc10 VSS 20f   $ estimated wire load
+C11 vc11 VSS 20f   $ estimated wire load
+C12 vc12 VSS 20f   $ estimated wire load
+C13 vc13 VSS 20f   $ estimated wire load
+C14 vc14 VSS 20f   $ estimated wire load
+C15 vc15 VSS 20f   $ estimated wire load
 
 .ends vco

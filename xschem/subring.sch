@@ -33,7 +33,10 @@ repeats every T/16 and is the
 same for every phase.} 1160 1000 0 0 0.2 0.2 {}
 T {The ladder is driven from trim_n. A higher code
 gives a lower vtrim, more varactor capacitance and
-a slower ring, as the calibration search expects.} 1480 1000 0 0 0.2 0.2 {}
+a slower ring, as the calibration search expects.
+RH, equal to the ladder's output resistance, halves
+the span to 0 to 0.9 V, where the varactor acts:
+above 0.9 V a code moved the ring under 0.03 %.} 1480 1000 0 0 0.2 0.2 {}
 T {0.2 pF against the varactors' charge
 kicks. With about 6 k of ladder it settles
 in a few ns after a trim step.} 2560 790 0 0 0.2 0.2 {}
@@ -577,6 +580,14 @@ C {lab_pin.sym} 2400 940 0 0 {name=l67 sig_type=std_logic lab=trim4_n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2480 760 0 0 {name=CT model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2480 820 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2560 700 0 1 {name=l69 sig_type=std_logic lab=vtrim}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2640 790 0 0 {name=RH
+L=5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2640 760 0 1 {name=l114 sig_type=std_logic lab=vtrim}
+C {lab_pin.sym} 2640 820 0 1 {name=l115 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2620 790 0 0 {name=l116 sig_type=std_logic lab=VSS}
 C {xschem/subring_stage.sym} 3600 800 0 0 {name=x[7:0]}
 C {lab_pin.sym} 3250 650 0 0 {name=l70 sig_type=std_logic lab=ring14,ring13,ring12,ring11,ring10,ring9,ring8,ring7}
 C {lab_pin.sym} 3250 670 0 0 {name=l71 sig_type=std_logic lab=ring6,ring5,ring4,ring3,ring2,ring1,ring0,ring15}

@@ -31,7 +31,9 @@ T {Gate tied low, kept for
 equal load} 1500 850 0 0 0.2 0.2 {}
 T {Source and drain sit
 on the trim DAC} 1760 240 0 0 0.2 0.2 {}
-T {Binary area, about 14, 27 and 54 fF.
+T {About 15, 29 and 50 fF. The top bit is a little
+under twice the middle one, which evens the step
+from code 3 to code 4.
 PMOS switches to VDD, sized to their plates
 (about 80 ps each when on). Each switch node
 bleeds to VDD through res_xhigh_po, about 2.5 ns
@@ -492,7 +494,7 @@ C {lab_pin.sym} 1780 160 0 0 {name=l46 sig_type=std_logic lab=ring_a}
 C {lab_pin.sym} 1820 130 0 1 {name=l47 sig_type=std_logic lab=vtrim}
 C {lab_pin.sym} 1820 160 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 190 0 1 {name=l49 sig_type=std_logic lab=vtrim}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2140 80 0 0 {name=C1 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2140 80 0 0 {name=C1 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2120 180 0 0 {name=M20
 W=0.42
 L=0.15
@@ -510,7 +512,7 @@ spiceprefix=X
 C {lab_pin.sym} 2140 10 0 1 {name=l50 sig_type=std_logic lab=ring_a}
 C {lab_pin.sym} 2100 180 0 0 {name=l51 sig_type=std_logic lab=band_n[0]}
 C {lab_pin.sym} 2140 180 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 80 0 0 {name=C2 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 80 0 0 {name=C2 model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2360 180 0 0 {name=M21
 W=0.84
 L=0.15
@@ -528,7 +530,7 @@ spiceprefix=X
 C {lab_pin.sym} 2380 10 0 1 {name=l53 sig_type=std_logic lab=ring_a}
 C {lab_pin.sym} 2340 180 0 0 {name=l54 sig_type=std_logic lab=band_n[1]}
 C {lab_pin.sym} 2380 180 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 80 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 80 0 0 {name=C3 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 180 0 0 {name=M22
 W=1.68
 L=0.15
@@ -565,7 +567,7 @@ C {lab_pin.sym} 1780 860 0 0 {name=l60 sig_type=std_logic lab=ring_b}
 C {lab_pin.sym} 1820 830 0 1 {name=l61 sig_type=std_logic lab=vtrim}
 C {lab_pin.sym} 1820 860 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 890 0 1 {name=l63 sig_type=std_logic lab=vtrim}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2140 780 0 0 {name=C4 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2140 780 0 0 {name=C4 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2120 880 0 0 {name=M24
 W=0.42
 L=0.15
@@ -583,7 +585,7 @@ spiceprefix=X
 C {lab_pin.sym} 2140 710 0 1 {name=l64 sig_type=std_logic lab=ring_b}
 C {lab_pin.sym} 2100 880 0 0 {name=l65 sig_type=std_logic lab=band_n[0]}
 C {lab_pin.sym} 2140 880 0 1 {name=l66 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 780 0 0 {name=C5 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 780 0 0 {name=C5 model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2360 880 0 0 {name=M25
 W=0.84
 L=0.15
@@ -601,7 +603,7 @@ spiceprefix=X
 C {lab_pin.sym} 2380 710 0 1 {name=l67 sig_type=std_logic lab=ring_b}
 C {lab_pin.sym} 2340 880 0 0 {name=l68 sig_type=std_logic lab=band_n[1]}
 C {lab_pin.sym} 2380 880 0 1 {name=l69 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 780 0 0 {name=C6 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 780 0 0 {name=C6 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 880 0 0 {name=M26
 W=1.68
 L=0.15
@@ -1185,7 +1187,7 @@ C {lab_pin.sym} 4060 850 0 1 {name=l159 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4060 880 0 1 {name=l160 sig_type=std_logic lab=seg_n[2]}
 C {lab_pin.sym} 2140 150 0 0 {name=l161 sig_type=std_logic lab=band0_a}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2220 180 0 0 {name=R1
-L=25
+L=23
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -1194,7 +1196,7 @@ C {lab_pin.sym} 2220 210 0 1 {name=l163 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2200 180 0 0 {name=l164 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2380 150 0 0 {name=l165 sig_type=std_logic lab=band1_a}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2460 180 0 0 {name=R2
-L=14
+L=13
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -1203,7 +1205,7 @@ C {lab_pin.sym} 2460 210 0 1 {name=l167 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2440 180 0 0 {name=l168 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2620 150 0 0 {name=l169 sig_type=std_logic lab=band2_a}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2700 180 0 0 {name=R3
-L=7
+L=7.5
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -1212,7 +1214,7 @@ C {lab_pin.sym} 2700 210 0 1 {name=l171 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2680 180 0 0 {name=l172 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2140 850 0 0 {name=l173 sig_type=std_logic lab=band0_b}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2220 880 0 0 {name=R4
-L=25
+L=23
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -1221,7 +1223,7 @@ C {lab_pin.sym} 2220 910 0 1 {name=l175 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2200 880 0 0 {name=l176 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2380 850 0 0 {name=l177 sig_type=std_logic lab=band1_b}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2460 880 0 0 {name=R5
-L=14
+L=13
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -1230,7 +1232,7 @@ C {lab_pin.sym} 2460 910 0 1 {name=l179 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2440 880 0 0 {name=l180 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2620 850 0 0 {name=l181 sig_type=std_logic lab=band2_b}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2700 880 0 0 {name=R6
-L=7
+L=7.5
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}

@@ -70,10 +70,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 460 -120 0 1 {name=M3
-W=8
-L=0.3
-nf=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -120 0 1 {name=M3
+W=20
+L=0.5
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -81,13 +81,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 60 0 0 {name=M2
-W=16
+W=40
 L=0.5
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -99,19 +99,19 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_0p69.sym} 440 150 0 0 {name=R1
-L=18
+L=12
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p69.sym} 560 60 0 0 {name=R2
-L=160
+L=120
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 620 -120 0 0 {name=M4[2:0]
-W=56
-L=0.3
-nf=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -120 0 0 {name=M4[2:0]
+W=140
+L=0.5
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -119,7 +119,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 220 120 0 1 {name=l1 sig_type=std_logic lab=VSS}

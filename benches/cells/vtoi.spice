@@ -29,13 +29,14 @@ XV       vctrl ibias ibias_n2 ibias_n1 ibias_n0 VDD VSS vtoi
 Vring0   ibias_n0 diode0 0
 Vring1   ibias_n1 diode1 0
 Vring2   ibias_n2 diode2 0
-XD0      diode0 diode0 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD1      diode1 diode1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD2      diode2 diode2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD0      diode0 diode0 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XD1      diode1 diode1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XD2      diode2 diode2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 .control
 set num_threads=1
 let failures = 0
+save all @m.xv.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 dc vset 0.5 1.3 0.4
 
 * ring currents and their spread
@@ -64,6 +65,14 @@ let n13 = ring_ua[2]
 let s09 = supply_ua[1]
 let r09 = ratio[1]
 let gain = 100 * (n13 - n05) / 0.8 / n09
+
+* floor at 0.5 V over the slope from 0.5 to 1.3 V, in volts
+let floor_v = n05 / ((n13 - n05) / 0.8)
+
+* input device drain-source voltage against its saturation voltage at 1.3 V
+let input_vds = v(xv.net1)[2] - v(xv.net2)[2]
+let input_vdsat = @m.xv.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat][2]
+let input_margin_v = input_vds - input_vdsat
 echo "starve_n_vctrl0p5_ua = $&n05"
 echo "starve_n_vctrl0p9_ua = $&n09"
 echo "starve_n_vctrl1p3_ua = $&n13"
@@ -71,9 +80,14 @@ echo "ring_match_pct = $&match"
 echo "mirror_ratio_vctrl0p9 = $&r09"
 echo "supply_vctrl0p9_ua = $&s09"
 echo "current_gain_pct_per_v = $&gain"
+echo "floor_to_slope_v = $&floor_v"
+echo "input_saturation_margin_vctrl1p3_v = $&input_margin_v"
 
-* rising current, outputs within 1 %, mirror within 15 % of 7
+* rising current, input saturated at 1.3 V, outputs within 1 %, mirror within 15 % of 7
 if n13 <= n09 or n09 <= n05 or n05 <= 0
+  let failures = failures + 1
+end
+if input_vdsat <= 0 or input_margin_v <= 0
   let failures = failures + 1
 end
 if match > 1
