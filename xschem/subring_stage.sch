@@ -8,6 +8,9 @@ T {subring_stage.sch   One pseudo-differential stage of the sub-ring} 0 -340 0 0
 T {Ring stage} 120 -200 0 0 0.5 0.5 {}
 T {Band capacitors and trim} 1740 -200 0 0 0.5 0.5 {}
 T {Pre-driver} 2840 -200 0 0 0.5 0.5 {}
+T {NMOS at L = 0.3 for phase
+matching, about 6 fF on the
+ring node with its PMOS} 2840 240 0 0 0.2 0.2 {}
 T {Output segments and varactors} 3140 -200 0 0 0.5 0.5 {}
 T {Unstarved, for speed at ss and 125 C} 300 40 0 0 0.2 0.2 {}
 T {Low Vt for speed} 300 140 0 0 0.2 0.2 {}
