@@ -12,12 +12,14 @@ T {long diode keeps the bias
 cell's mirror in saturation} 60 180 0 0 0.2 0.2 {}
 T {low threshold and small
 overdrive for headroom at 1.3 V} 280 80 0 0 0.2 0.2 {}
-T {slope, ring current about 90 to
-430 uA from 0.5 to 1.3 V at tt} 250 200 0 0 0.2 0.2 {}
-T {floor current keeps
-the ring at 0.5 V} 590 45 0 0 0.2 0.2 {}
-T {wide diode leaves drain
-headroom for the input} 300 -70 0 0 0.2 0.2 {}
+T {slope, ring current about 245 to
+835 uA from 0.5 to 1.3 V at tt} 250 200 0 0 0.2 0.2 {}
+T {small floor, about 0.33 V of the slope.
+The ring follows its current only as about
+I^0.4, so a 1.5 V floor leaves a band at
+ss_hot spanning under 5 %.} 590 45 0 0 0.2 0.2 {}
+T {low-Vt diode leaves the input
+out of triode up to 1.3 V} 300 -70 0 0 0.2 0.2 {}
 T {one output a ring, ratio 7 and the
 same length as the input diode.
 Each ring carries its own diode
