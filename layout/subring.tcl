@@ -2,945 +2,550 @@
 # subring.tcl   Sub-ring layout: eight stages and their periphery
 # =============================================================================
 
-set root [pwd]
-set out  $root/build/layout
+set out [file join [pwd] build layout]
 file mkdir $out
 file delete {*}[glob -nocomplain $out/*.mag]
+cd $out
 drc off
 snap internal
 
 # -----------------------------------------------------------------------------
-# Drawing primitives
+# Drawing primitives, in um on the 5 nm grid
 # -----------------------------------------------------------------------------
 
-# Every coordinate is in um and lands on the 5 nm grid.
 proc rect {layer x0 y0 x1 y1} {
-    if {$y0 > $y1} {set t $y0; set y0 $y1; set y1 $t}
-    box values {*}[lmap v [list $x0 $y0 $x1 $y1] {expr {round($v * 200)}}]
+    box values {*}[lmap v [list [expr {min($x0,$x1)}] [expr {min($y0,$y1)}] [expr {max($x0,$x1)}] [expr {max($y0,$y1)}]] {expr {round($v * 200)}}]
     paint $layer
 }
 
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.17}] [expr {$y - 0.14}] [expr {$x + 0.17}] [expr {$y + 0.14}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+# Manhattan wire of the given width through the points
+proc wire {layer width args} {
+    set h [expr {$width / 2.0}]
+    foreach {x0 y0} [lrange $args 0 end-2] {x1 y1} [lrange $args 2 end] {
+        if {$x1 eq ""} break
+        rect $layer [expr {min($x0,$x1) - $h}] [expr {min($y0,$y1) - $h}] [expr {max($x0,$x1) + $h}] [expr {max($y0,$y1) + $h}]
+    }
 }
 
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.14}] [expr {$x + 0.2}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+# Via stack from level a to level b at (x, y); 0 is li, 1 metal1 ... 5 metal5
+proc via {x y a b} {
+    set pads {
+        0 {mcon 0.085 0.085 li 0.085 0.085 m1 0.115 0.145}
+        1 {via1 0.13 0.13 m1 0.13 0.16 m2 0.17 0.14}
+        2 {via2 0.14 0.14 m2 0.2 0.14 m3 0.17 0.17}
+        3 {via3 0.16 0.16 m3 0.19 0.19 m4 0.2 0.2}
+        4 {via4 0.59 0.59 m4 0.65 0.65 m5 0.8 0.8}
+    }
+    for {set k $a} {$k < $b} {incr k} {
+        foreach {layer dx dy} [dict get $pads $k] {
+            rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+        }
+    }
 }
 
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+# One transistor: diffusion from (x, y) up by w/nf, fingers to the right,
+# every source and drain stripe with li and metal1. The gate bar lies below
+# (bar b) or above (bar t), with its contact at gx when gx is given.
+proc mos {type x y w l {nf 1} {bar b} {gx {}}} {
+    set fw [expr {double($w) / $nf}]
+    set pitch [expr {$l + 0.28}]
+    set diff [expr {$type eq "p" ? "pdiff" : "ndiff"}]
+    set cont [expr {$type eq "p" ? "pdc" : "ndc"}]
+    set top [expr {$y + $fw}]
+    rect $diff $x $y [expr {$x + 0.29 + $nf * $pitch}] $top
+    for {set j 0} {$j <= $nf} {incr j} {
+        set cx [expr {$x + 0.06 + $j * $pitch}]
+        rect $cont $cx [expr {$y + 0.06}] [expr {$cx + 0.17}] [expr {$top - 0.06}]
+        rect li $cx [expr {$y - 0.02}] [expr {$cx + 0.17}] [expr {$top + 0.02}]
+        rect mcon $cx [expr {$y + 0.06}] [expr {$cx + 0.17}] [expr {$top - 0.06}]
+        rect m1 [expr {$cx - 0.03}] $y [expr {$cx + 0.2}] $top
+    }
+    if {$bar eq "b"} {set s -1; set edge $y} else {set s 1; set edge $top}
+    set g0 [expr {$x + 0.285}]
+    set g1 [expr {$g0 + ($nf - 1) * $pitch + $l}]
+    for {set i 0} {$i < $nf} {incr i} {
+        set px [expr {$g0 + $i * $pitch}]
+        rect poly $px [expr {$y - 0.13}] [expr {$px + $l}] [expr {$top + 0.13}]
+        rect poly $px $edge [expr {$px + $l}] [expr {$edge + $s * 0.5}]
+        if {$type eq "nlvt"} {rect nfetlvt $px $y [expr {$px + $l}] $top}
+    }
+    if {$gx eq ""} {
+        if {$nf > 1} {rect poly $g0 [expr {$edge + $s * 0.17}] $g1 [expr {$edge + $s * 0.5}]}
+        return
+    }
+    rect poly [expr {min($gx - 0.135, $g0)}] [expr {$edge + $s * 0.17}] [expr {max($gx + 0.135, $g1)}] [expr {$edge + $s * 0.5}]
+    rect pc [expr {$gx - 0.085}] [expr {$edge + $s * 0.25}] [expr {$gx + 0.085}] [expr {$edge + $s * 0.42}]
+    rect li [expr {$gx - 0.165}] [expr {$edge + $s * 0.24}] [expr {$gx + 0.165}] [expr {$edge + $s * 0.43}]
+    rect mcon [expr {$gx - 0.085}] [expr {$edge + $s * 0.25}] [expr {$gx + 0.085}] [expr {$edge + $s * 0.42}]
+    rect m1 [expr {$gx - 0.16}] [expr {$edge + $s * 0.19}] [expr {$gx + 0.16}] [expr {$edge + $s * 0.48}]
 }
 
-proc label_at {name layer x y} {
-    set x [expr {round($x * 200)}]
-    set y [expr {round($y * 200)}]
-    box values $x $y $x $y
+# Well tap from (x, y), w by h, with li and metal1
+proc tap {type x y w h} {
+    set diff [expr {$type eq "n" ? "nsubdiff" : "psubdiff"}]
+    set cont [expr {$type eq "n" ? "nsc" : "psc"}]
+    rect $diff $x $y [expr {$x + $w}] [expr {$y + $h}]
+    rect $cont [expr {$x + 0.12}] [expr {$y + 0.12}] [expr {$x + $w - 0.12}] [expr {$y + $h - 0.12}]
+    rect li [expr {$x + 0.12}] $y [expr {$x + $w - 0.12}] [expr {$y + $h}]
+    rect mcon [expr {$x + 0.12}] [expr {$y + 0.12}] [expr {$x + $w - 0.12}] [expr {$y + $h - 0.12}]
+    rect m1 [expr {$x + 0.09}] [expr {$y + 0.06}] [expr {$x + $w - 0.09}] [expr {$y + $h - 0.06}]
+}
+
+# MIM capacitor w by w from (x, y): metal3 bottom plate, metal4 top plate
+proc mim {x y w} {
+    rect m3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + $w + 0.14}] [expr {$y + $w + 0.14}]
+    rect mimcap $x $y [expr {$x + $w}] [expr {$y + $w}]
+    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w - 0.2}] [expr {$y + $w - 0.2}]
+    rect m4 [expr {$x + 0.135}] [expr {$y + 0.135}] [expr {$x + $w - 0.135}] [expr {$y + $w - 0.135}]
+}
+
+proc pin {name layer x y} {
+    box values [expr {round($x * 200)}] [expr {round($y * 200)}] [expr {round($x * 200)}] [expr {round($y * 200)}]
     label $name c $layer
     port make
 }
 
 # -----------------------------------------------------------------------------
-# Transistors and taps
+# Periphery: enable, stop and bias logic, band, segment and trim drivers,
+# trim ladder and the two large capacitors
 # -----------------------------------------------------------------------------
 
-# A row places devices left to right and notes where each terminal leaves
-# it: the source and drain stripes on one side, the gate bar on the other.
-# Nothing is painted until the channels beside the row are sized.
-proc place {row x spec} {
-    global devices stubs combs directs
-    lassign $spec name type w l nf d g s
-    if {$type in {ntap ptap}} {
-        lappend devices [list $row $x $type $w]
-        set net [expr {$type eq "ntap" ? "VDD" : "VSS"}]
-        lappend stubs($row,sd) [list $net [expr {$x + 0.205}]]
-        return [expr {$x + 0.41 + 0.5}]
+# Two rows of columns, each an N device under a P device: row A (VSS rail at
+# 0, VDD rail at 9.6) and row B mirrored above it (VSS rail at 19.2). Gate
+# lines run at x - 0.3, drain lines on the stripes; nets cross on metal2
+# tracks.
+proc periphery {} {
+    load subring_periphery
+    rect m1 0 0 20.6 0.48
+    rect m1 0 9.12 20.6 10.08
+    rect m1 0 18.72 20.6 19.2
+    tap p 0.3 0.03 20 0.42
+    tap n 0.3 9.39 20 0.42
+    tap p 0.3 18.75 20 0.42
+    rect nwell 0 6.3 20.6 13.4
+
+    # row A: en1 and en2 inverters
+    mos n 0.8 0.9 0.42 0.15 1 t 0.5;  mos p 0.8 7.7 1 0.15 1 b 0.5
+    wire m1 0.26 0.5 1.655 0.5 7.365;  wire m1 0.23 1.375 1.32 1.375 7.7
+    mos n 2.22 0.9 0.42 0.15 1 t 1.92;  mos p 2.22 7.7 1 0.15 1 b 1.92
+    wire m1 0.26 1.92 1.655 1.92 7.365;  wire m1 0.23 2.795 1.32 2.795 7.7
+
+    # run = en2 and not stop
+    mos n 3.64 0.9 0.42 0.15 1 t 3.34;  mos p 3.64 6.7 2 0.15 1 b 3.34
+    wire m1 0.26 3.34 1.655 3.34 6.365;  wire m1 0.23 4.215 1.32 4.215 3.06;  wire m1 0.23 4.215 6.7 4.215 6.42
+    mos n 5.06 0.9 0.42 0.15 1 t 4.76;  mos p 5.06 6.7 2 0.15 1 b 4.76
+    wire m1 0.26 4.76 1.655 4.76 6.365;  wire m1 0.23 5.635 1.32 5.635 6.7;  wire m1 0.23 5.205 6.7 5.205 6.42
+    mos n 6.48 0.9 0.42 0.15 1 t 6.18;  mos p 6.48 7.7 1 0.15 1 b 6.18
+    wire m1 0.26 6.18 1.655 6.18 7.365;  wire m1 0.23 7.055 1.32 7.055 7.7
+
+    # stop_nand = not (stop and en1), and its hold inverter
+    mos n 7.9 0.9 0.84 0.15 1 t 7.6;  mos p 7.9 7.7 1 0.15 1 b 7.6
+    wire m1 0.26 7.6 2.075 7.6 7.365;  wire m1 0.23 8.475 1.74 8.475 7.7;  wire m1 0.23 8.045 1.74 8.045 5.94
+    mos n 9.32 0.9 0.84 0.15 1 t 9.02;  mos p 9.32 7.7 1 0.15 1 b 9.02
+    wire m1 0.26 9.02 2.075 9.02 7.365;  wire m1 0.23 9.465 1.74 9.465 5.94;  wire m1 0.23 9.895 7.7 9.895 3.54
+    mos n 10.74 0.9 0.42 0.15 1 t 10.44;  mos p 10.74 7.7 1 0.15 1 b 10.44
+    wire m1 0.26 10.44 1.655 10.44 7.365;  wire m1 0.23 11.315 1.32 11.315 7.7
+
+    # aux rails
+    mos n 12.16 0.9 2 0.15 1 t 11.86;  mos p 12.16 6.7 4 0.15 2 b 11.86
+    wire m1 0.26 11.86 3.235 11.86 4.02;  wire m1 0.26 11.86 4.98 11.86 6.365
+    wire m1 0.23 12.735 2.9 12.735 3.54;  wire m1 0.23 12.735 6.7 12.735 6.42
+
+    # EN2 pass gate from ibias to nbias, nbias off, bias diode
+    mos n 14.01 0.9 4 0.15 2 t 13.71;  mos p 14.01 6.7 8 0.15 4 b 13.71
+    wire m1 0.26 13.71 3.06 13.71 3.235;  wire m1 0.26 13.71 5.46 13.71 6.365
+    foreach x {14.155 14.585 15.015} {wire m1 0.23 $x 2.9 $x 6.7}
+    foreach x {15.445 15.875} {wire m1 0.23 $x 6.7 $x [expr {$x < 15.5 ? 3.06 : 4.5}]}
+    mos n 16.72 0.9 1 0.15 1 t 16.42;  wire m1 0.26 16.42 2.235 16.42 5.46;  wire m1 0.23 17.295 1.9 17.295 3.06
+    mos nlvt 18.5 0.9 2 0.15 1 t 18.2;  wire m1 0.26 18.2 3.235 18.2 4.5;  wire m1 0.23 19.075 2.9 19.075 4.5
+
+    # row A sources to the rails
+    foreach x {0.945 2.365 3.785 5.205 6.625 9.895 10.885 12.305 16.865 18.645} {wire m1 0.23 $x 0.24 $x 0.9}
+    foreach x {0.945 2.365 3.785 6.625 8.045 9.465 10.885 12.305 13.165} {wire m1 0.23 $x 8.7 $x 9.36}
+
+    # row A tracks, with the vias where each net meets its lines
+    wire m2 0.28 0 3.06 1.92 3.06;   wire m2 0.28 4.215 3.06 13.71 3.06;   wire m2 0.28 14.585 3.06 20.6 3.06
+    wire m2 0.28 0 3.54 7.6 3.54;   wire m2 0.28 8.475 3.54 10.44 3.54;   wire m2 0.28 12.735 3.54 20.6 3.54
+    wire m2 0.28 0 4.02 20.6 4.02
+    wire m2 0.28 0 4.5 19.075 4.5
+    wire m2 0.28 1.375 4.98 11.86 4.98
+    wire m2 0.28 2.795 5.46 3.34 5.46;   wire m2 0.28 7.055 5.46 16.42 5.46
+    wire m2 0.28 8.045 5.94 9.465 5.94;   wire m2 0.28 11.315 5.94 20.6 5.94
+    wire m2 0.28 4.215 6.42 5.205 6.42;   wire m2 0.28 12.735 6.42 20.6 6.42
+    foreach {x y} {
+        1.92 3.06  4.215 3.06  5.635 3.06  6.18 3.06  13.71 3.06  14.585 3.06  15.445 3.06  17.295 3.06
+        4.76 3.54  7.6 3.54  8.475 3.54  9.895 3.54  10.44 3.54  12.735 3.54
+        0.5 4.02  9.02 4.02  11.86 4.02
+        14.155 4.5  15.015 4.5  15.875 4.5  18.2 4.5  19.075 4.5
+        1.375 4.98  11.86 4.98
+        2.795 5.46  3.34 5.46  7.055 5.46  13.71 5.46  16.42 5.46
+        8.045 5.94  9.465 5.94  11.315 5.94
+        4.215 6.42  5.205 6.42  12.735 6.42
+    } {via $x $y 1 2}
+
+    # row B: trim, band and segment inverters, P row on the shared VDD rail
+    foreach {x wn wp gin} {
+        1.1 0.42 1 10.62   2.52 1 2.5 11.1   3.94 0.42 1 11.58   5.36 1 2.5 12.06   6.78 0.42 1 12.54
+        8.2 1 2.5 13.02   9.62 0.42 1 13.62   11.04 1 2.5 14.58   12.46 0.42 1 14.1   13.88 1 2.5 15.06
+        15.3 1 2.5 15.54
+    } {
+        set gl [expr {$x - 0.3}]
+        set s0 [expr {$x + 0.145}]
+        set d [expr {$x + 0.575}]
+        mos p $x 10.5 $wp 0.15 1 t $gl
+        mos n $x [expr {18.3 - $wn}] $wn 0.15 1 b $gl
+        wire m1 0.26 $gl [expr {min($gin, 10.835 + $wp)}] $gl [expr {17.965 - $wn}]
+        wire m1 0.23 $d [expr {10.5 + $wp}] $d [expr {18.3 - $wn}]
+        wire m1 0.23 $s0 9.6 $s0 10.5
+        wire m1 0.23 $s0 18.3 $s0 18.96
+        via $gl $gin 1 2
+        wire m2 0.28 0 $gin $gl $gin
     }
-    lappend devices [list $row $x $type $w $l $nf $d $g $s]
-    set pitch [expr {$l + 0.28}]
-    for {set j 0} {$j <= $nf} {incr j} {
-        set net [expr {$j % 2 ? $d : $s}]
-        if {$net in $::comb_nets} {
-            lappend combs($row) [list $net [expr {$x + 0.145 + $j * $pitch}]]
-        } elseif {$net in $::direct_nets} {
-            lappend directs($row) [list $net [expr {$x + 0.145 + $j * $pitch}] [expr {double($w) / $nf}]]
-        } else {
-            lappend stubs($row,sd) [list $net [expr {$x + 0.145 + $j * $pitch}]]
-        }
+
+    # row B outputs: band and segment drains to the right edge, trim drains
+    # up to their ladder legs
+    foreach {x y} {3.095 10.62  5.935 11.1  8.775 11.58  11.615 12.06  14.455 12.54  15.875 13.02} {
+        via $x $y 1 2
+        wire m2 0.28 $x $y 20.6 $y
     }
-    set first [expr {$x + 0.285 + $l / 2.0}]
-    set last  [expr {$first + ($nf - 1) * $pitch}]
-    lappend stubs($row,g) [list $g [expr {($first + $last) / 2.0}]]
-    return [expr {$x + 0.29 + $nf * $pitch + 0.3}]
-}
-
-# Draw one placed device. The gate edge sits at yg, and dir is +1 when the
-# diffusion lies above it (PMOS row) or -1 when below (NMOS row); u is the
-# distance from the gate edge into the diffusion.
-proc ru {layer x0 a x1 b} {
-    global yg dir
-    rect $layer $x0 [expr {$yg + $dir * $a}] $x1 [expr {$yg + $dir * $b}]
-}
-
-proc draw_device {dev} {
-    lassign $dev row x type w l nf d g s
-    if {$type in {ntap ptap}} {
-        set diff [expr {$type eq "ntap" ? "nsubdiff" : "psubdiff"}]
-        set cont [expr {$type eq "ntap" ? "nsc" : "psc"}]
-        ru $diff $x 0 [expr {$x + 0.41}] $w
-        ru $cont [expr {$x + 0.12}] 0.12 [expr {$x + 0.29}] [expr {$w - 0.12}]
-        ru mcon [expr {$x + 0.12}] 0.12 [expr {$x + 0.29}] [expr {$w - 0.12}]
-        ru li [expr {$x + 0.12}] 0.04 [expr {$x + 0.29}] [expr {$w - 0.04}]
-        ru m1 [expr {$x + 0.09}] 0.06 [expr {$x + 0.32}] $w
-        return
-    }
-    set fw [expr {double($w) / $nf}]
-    set pitch [expr {$l + 0.28}]
-    set nmos [string match n* $type]
-    set diff [expr {$nmos ? "ndiff" : "pdiff"}]
-    set cont [expr {$nmos ? "ndc" : "pdc"}]
-
-    # diffusion and gates
-    ru $diff $x 0 [expr {$x + 0.29 + $nf * $pitch}] $fw
-    for {set i 0} {$i < $nf} {incr i} {
-        set px [expr {$x + 0.285 + $i * $pitch}]
-        ru poly $px -0.5 [expr {$px + $l}] [expr {$fw + 0.13}]
-        if {$type eq "nlvt"} {ru nfetlvt $px 0 [expr {$px + $l}] $fw}
+    foreach y {14.58 15.06 15.54} {wire m2 0.28 0 $y 20.6 $y}
+    foreach {x top} {1.675 20.82  4.515 32.82  7.355 20.82  10.195 32.82  13.035 20.82} {
+        via $x 18.09 1 2
+        wire m2 0.28 $x 18.09 $x $top
+        via $x $top 1 2
     }
 
-    # Source and drain stripes. A stripe on a comb net is local
-    # interconnect only, with one contact under its via, because a metal1
-    # stripe beside the source stripes doubles its coupling to them.
-    for {set j 0} {$j <= $nf} {incr j} {
-        set cx [expr {$x + 0.06 + $j * $pitch}]
-        ru $cont $cx 0.06 [expr {$cx + 0.17}] [expr {$fw - 0.06}]
-        ru li $cx -0.02 [expr {$cx + 0.17}] [expr {$fw + 0.02}]
-        if {[expr {$j % 2 ? $d : $s}] in $::comb_nets} {
-            ru mcon $cx 0.125 [expr {$cx + 0.17}] 0.295
-        } elseif {[expr {$j % 2 ? $d : $s}] in $::direct_nets} {
-            ru mcon $cx [expr {$fw - 0.295}] [expr {$cx + 0.17}] [expr {$fw - 0.125}]
-        } else {
-            ru mcon $cx 0.06 [expr {$cx + 0.17}] [expr {$fw - 0.06}]
-            ru m1 [expr {$cx - 0.03}] 0 [expr {$cx + 0.2}] $fw
-        }
+    # R-2R ladder, legs on the trim drains, tops at 33.9
+    foreach {x length} {0.255 10  1.675 10  3.095 5  4.515 10  5.935 5  7.355 10  8.775 5  10.195 10  11.615 5  13.035 10} {
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l $length guard 0]
+        load subring_periphery
+        box values [expr {round($x * 200)}] [expr {round((33.9 - $length / 2.0 - 2.08) * 200)}] [expr {round($x * 200)}] [expr {round((33.9 - $length / 2.0 - 2.08) * 200)}]
+        getcell $cell child 0 0
     }
-
-    # gate bar with its contact
-    set first [expr {$x + 0.285 + $l / 2.0}]
-    set last  [expr {$first + ($nf - 1) * $pitch}]
-    set c0 [expr {$first - 0.085}]
-    set c1 [expr {$last + 0.085}]
-    ru poly [expr {min($c0 - 0.05, $first - $l / 2.0)}] -0.5 [expr {max($c1 + 0.05, $last + $l / 2.0)}] -0.17
-    ru pc $c0 -0.42 $c1 -0.25
-    ru mcon $c0 -0.42 $c1 -0.25
-    ru li [expr {$c0 - 0.08}] -0.43 [expr {$c1 + 0.08}] -0.24
-    ru m1 [expr {$c0 - 0.03}] -0.48 [expr {$c1 + 0.03}] -0.19
-}
-
-# -----------------------------------------------------------------------------
-# Channels
-# -----------------------------------------------------------------------------
-
-# Pack the nets of one channel onto tracks, each net on one m2 track that
-# spans its terminals and its lane. Quiet nets are packed first, so they
-# take the tracks nearest the devices, and the tracks either side of them
-# stay empty along their length.
-proc pack {spans gap} {
-    set first {}
-    set rest {}
-    foreach span [lsort -real -index 1 $spans] {
-        if {[lindex $span 0] in $::quiet} {
-            lappend first $span
-        } else {
-            lappend rest $span
-        }
+    foreach {x0 x1} {0.255 3.095  5.935 8.775  11.615 13.035} {rect m1 [expr {$x0 - 0.125}] 33.3 [expr {$x1 + 0.125}] 33.87}
+    foreach {x0 x1} {3.095 5.935  8.775 11.615} {
+        rect m1 [expr {$x0 - 0.125}] 19.77 [expr {$x1 + 0.125}] 20.34
+        wire m1 0.25 $x0 20.0 $x0 25.82
+        wire m1 0.25 $x1 20.0 $x1 25.82
     }
-    set used {}
-    set result {}
-    foreach span [concat $first $rest] {
-        lassign $span net x0 x1
-        set track 0
-        while {1} {
-            set free 1
-            foreach taken [expr {[dict exists $used $track] ? [dict get $used $track] : {}}] {
-                lassign $taken t0 t1
-                if {$x0 < $t1 + $gap && $t0 < $x1 + $gap} {set free 0; break}
-            }
-            if {$free} break
-            incr track
-        }
-        dict lappend used $track [list $x0 $x1]
-        if {$net in $::quiet} {
-            dict lappend used [expr {$track + 1}] [list $x0 $x1]
-            if {$track > 0} {dict lappend used [expr {$track - 1}] [list $x0 $x1]}
-        }
-        lappend result $net $track
-    }
-    return $result
-}
+    wire m1 0.25 0.255 19.0 0.255 20.82
 
-set track_pitch 0.42
-
-# Nets whose drains are joined by a comb inside the row
-set comb_nets {ring_a ring_b vc_a vc_b}
-
-# Band switch nodes: the drain stripe meets its plate arm through a via
-# stack at the far end of the stripe, with no channel track
-set direct_nets {net3 net4 net5 net6 net7 net8}
-
-# Ring and common nodes, kept clear of their neighbours in every channel
-set quiet {ring_a ring_b in_a in_b vc_a vc_b}
-set lane_pitch  0.7
-
-# Common-node lines run the whole row, so they are spread to keep their
-# coupling to each other small.
-set vc_pitch    1.4
-set ring_pitch  2.0
-
-# Track centre in a channel whose first track edge is at base, growing by dir
-proc track_y {channel track} {
-    global chan track_pitch
-    lassign $chan($channel) base dir
-    return [expr {$base + $dir * (0.23 + $track * $track_pitch)}]
-}
-
-# Free lane nearest to x, one m3 lane per net that joins channels or leaves
-# the stage
-proc take_lane {net x} {
-    global lanes lane_pitch width quiet
-    set slots [expr {int(($width - 1.0) / $lane_pitch)}]
-    set taken [lmap v [dict values $lanes] {expr {round(($v - 0.6) / $lane_pitch)}}]
-    set best -1
-    foreach pass {0 1} {
-        for {set i 0} {$i < $slots} {incr i} {
-            if {$i in $taken} continue
-            if {$pass == 0 && $net in $quiet && ([expr {$i - 1}] in $taken || [expr {$i + 1}] in $taken)} continue
-            set lx [expr {0.6 + $i * $lane_pitch}]
-            if {$best < 0 || abs($lx - $x) < abs($best - $x)} {set best $lx}
-        }
-        if {$best >= 0} break
-    }
-    dict set lanes $net $best
-
-    # Quiet nets keep the lanes either side empty.
-    if {$net in $quiet} {
-        foreach side {-1 1} {
-            set i [expr {round(($best - 0.6) / $lane_pitch) + $side}]
-            if {$i >= 0 && $i < $slots && $i ni $taken} {
-                dict set lanes guard_${net}_$side [expr {0.6 + $i * $lane_pitch}]
-            }
-        }
-    }
-    return $best
+    # Capacitors, bottom plates on VSS: bias decoupling over the rows, trim
+    # filter over the ladder
+    mim 0.5 1.2 15
+    mim 1.5 22.5 10
+    rect m3 0.6 0.1 1.4 1.2
+    via 1.0 0.24 1 3
+    rect m3 14.4 16.2 15.4 19.1
+    via 14.9 18.96 1 3
+    rect m3 1.4 16.2 2.4 22.5
+    rect m4 15.3 4.3 17.4 4.7
+    via 17.2 4.5 2 4
+    rect m3 16.9 4.2 17.5 4.8
+    rect m4 11.2 30.8 13.4 31.2
+    via 13.2 31.0 2 4
+    rect m3 12.9 30.7 13.5 31.3
+    via 12.3 33.585 1 2
+    wire m2 0.28 13.2 31.0 13.2 33.585
+    wire m2 0.28 12.3 33.585 20.6 33.585
 }
 
 # -----------------------------------------------------------------------------
-# Stage cell
+# Stage
 # -----------------------------------------------------------------------------
 
-# Each stage is drawn as two cells. The ring cell holds every device on a
-# ring node (inverters, cross pair, pre-drivers, aux and hold devices, trim
-# varactors, band switches and capacitors), so the ring wires stay short.
-# The drive cell holds the output segments of the common nodes and sits
-# below the common-node lines. Gap entries keep lvt gates 0.6 um clear of
-# standard ones.
-set ring_p {
-    {tap  ntap 1.0}
-    {M22  p    4    0.15 1 VDD       band_n[2]  net5}
-    {M20  p    1    0.15 1 VDD       band_n[0]  net3}
-    {M8   p    0.42 0.15 1 ring_a    en1        VDD}
-    {M6   p    0.42 0.5  1 ring_a    aux_a      aux_head}
-    {M1   p    7    0.15 2 ring_a    in_a       VDD}
-    {M4   p    4.2  0.15 2 ring_a    ring_b     VDD}
-    {M27  p    0.84 0.15 1 pre_a     ring_a     VDD}
-    {M21  p    2    0.15 1 VDD       band_n[1]  net4}
-    {tap  ntap 1.0}
-    {M25  p    2    0.15 1 VDD       band_n[1]  net7}
-    {M29  p    0.84 0.15 1 pre_b     ring_b     VDD}
-    {M13  p    4.2  0.15 2 ring_b    ring_a     VDD}
-    {M10  p    7    0.15 2 ring_b    in_b       VDD}
-    {M15  p    0.42 0.5  1 ring_b    aux_b      aux_head}
-    {M17  p    0.42 0.15 1 ring_b    en1        VDD}
-    {M24  p    1    0.15 1 VDD       band_n[0]  net6}
-    {M26  p    4    0.15 1 VDD       band_n[2]  net8}
-    {tap  ntap 1.0}
-}
-set ring_n {
-    {tap  ptap 1.0}
-    {M9   n    0.42 0.15 1 ring_a    hold       VSS}
-    {M7   n    0.42 0.5  1 ring_a    aux_a      aux_foot}
-    {gap  0.6}
-    {M3   nlvt 16   0.15 4 net1      nbias      VSS}
-    {M2   nlvt 2.8  0.15 1 ring_a    in_a       net1}
-    {M5   nlvt 1.68 0.15 1 ring_a    ring_b     net1}
-    {gap  0.6}
-    {M28  n    0.42 0.15 1 pre_a     ring_a     VSS}
-    {M19  n    1.26 0.5  1 vtrim     ring_a     vtrim}
-    {tap  ptap 1.0}
-    {M23  n    1.26 0.5  1 vtrim     ring_b     vtrim}
-    {M30  n    0.42 0.15 1 pre_b     ring_b     VSS}
-    {gap  0.6}
-    {M14  nlvt 1.68 0.15 1 ring_b    ring_a     net2}
-    {M11  nlvt 2.8  0.15 1 ring_b    in_b       net2}
-    {M12  nlvt 16   0.15 4 net2      nbias      VSS}
-    {gap  0.6}
-    {M16  n    0.42 0.5  1 ring_b    aux_b      aux_foot}
-    {M18  n    0.42 0.15 1 ring_b    VSS        VSS}
-    {tap  ptap 1.0}
-}
-set drive_p {
-    {tap  ntap 1.0}
-    {M42  p    6    0.15 2 vc_a      seg_n[2]   net13}
-    {M41  p    2.52 0.15 1 net13     pre_a      VDD}
-    {M37  p    2    0.15 1 vc_a      seg_n[1]   net11}
-    {M36  p    0.84 0.15 1 net11     pre_a      VDD}
-    {M32  p    4    0.15 1 vc_a      seg_n[0]   net9}
-    {M31  p    1.68 0.15 1 net9      pre_a      VDD}
-    {tap  ntap 1.0}
-    {M46  p    1.68 0.15 1 net15     pre_b      VDD}
-    {M47  p    4    0.15 1 vc_b      seg_n[0]   net15}
-    {M51  p    0.84 0.15 1 net17     pre_b      VDD}
-    {M52  p    2    0.15 1 vc_b      seg_n[1]   net17}
-    {M56  p    2.52 0.15 1 net19     pre_b      VDD}
-    {M57  p    6    0.15 2 vc_b      seg_n[2]   net19}
-    {tap  ntap 1.0}
-}
-set drive_n {
-    {tap  ptap 1.0}
-    {M45  n    3    0.5  1 seg_n[2]  vc_a       seg_n[2]}
-    {M43  n    3    0.15 1 vc_a      seg[2]     net14}
-    {M44  n    2.52 0.15 1 net14     pre_a      VSS}
-    {M40  n    1    0.5  1 seg_n[1]  vc_a       seg_n[1]}
-    {M38  n    1    0.15 1 vc_a      seg[1]     net12}
-    {M39  n    0.84 0.15 1 net12     pre_a      VSS}
-    {M35  n    2    0.5  1 seg_n[0]  vc_a       seg_n[0]}
-    {M33  n    2    0.15 1 vc_a      seg[0]     net10}
-    {M34  n    1.68 0.15 1 net10     pre_a      VSS}
-    {tap  ptap 1.0}
-    {M49  n    1.68 0.15 1 net16     pre_b      VSS}
-    {M48  n    2    0.15 1 vc_b      seg[0]     net16}
-    {M50  n    2    0.5  1 seg_n[0]  vc_b       seg_n[0]}
-    {M54  n    0.84 0.15 1 net18     pre_b      VSS}
-    {M53  n    1    0.15 1 vc_b      seg[1]     net18}
-    {M55  n    1    0.5  1 seg_n[1]  vc_b       seg_n[1]}
-    {M59  n    2.52 0.15 1 net20     pre_b      VSS}
-    {M58  n    3    0.15 1 vc_b      seg[2]     net20}
-    {M60  n    3    0.5  1 seg_n[2]  vc_b       seg_n[2]}
-    {tap  ptap 1.0}
-}
+# Half a of one stage at literal coordinates
+proc half {} {
+    load subring_half
 
-# Band capacitors: width, the ring node on the top plate, the switch node
-# Band capacitors of each half: width, the switch node on the bottom plate,
-# offset from the outer edge of the cell, and row. The second row sits over
-# the small capacitor, and its plate arm passes inside the first row at
-# least 1.34 um from the other plates.
-set caps_a {{4.5 net5 0.8 0} {2.25 net3 6.9 0} {3.2 net4 8.3 1}}
-set caps_b {{4.5 net8 0.8 0} {2.25 net6 6.9 0} {3.2 net7 8.3 1}}
-set cap_rise 3.85
+    # rails, taps and well
+    rect m1 0 0 17.2 0.48
+    rect m1 0 11.32 17.2 12.28
+    rect m1 0 20.92 17.2 21.4
+    tap p 0.3 0 16.6 0.42
+    tap n 0.3 11.59 16.6 0.42
+    tap p 0.3 20.95 16.6 0.42
+    rect nwell 0 8.5 17.2 15.6
 
-# Rails and buses run the width of their cell on one channel. Nets listed
-# as bottom or top leave the cell on a metal3 lane through that edge.
-set ring_cell {
-    name    subring_ring
-    p       ring_p
-    n       ring_n
-    caps    {caps_a caps_b}
-    bus     {C0 {VSS aux_foot vtrim} C1n {nbias} C1p {en1 band_n[0] band_n[1] band_n[2]} C2 {VDD aux_head}}
-    bottom  {ring_a ring_b in_a in_b aux_a aux_b hold pre_a pre_b}
-    top     {}
-}
-set drive_cell {
-    name    subring_drive
-    p       drive_p
-    n       drive_n
-    caps    {}
-    bus     {C0 {VSS seg_n[0] seg_n[1] seg_n[2]} C1n {seg[0] seg[1] seg[2]} C1p {} C2 {VDD}}
-    bottom  {}
-    top     {pre_a pre_b vc_a vc_b}
-}
-set channel_of {n,sd C0 n,g C1n p,g C1p p,sd C2}
+    # core, column A: aux inverter
+    mos n 0.8 0.9 0.42 0.5 1 t 0.5;  mos p 0.8 10.48 0.42 0.5 1 b 0.5
+    wire m1 0.26 0.5 1.655 0.5 10.145;  wire m1 0.23 1.725 1.32 1.725 10.48
+    wire m1 0.23 0.945 1.32 0.945 1.74;  wire m1 0.23 0.945 10.48 0.945 6.54
 
-# Draw one cell of a stage at least min_width wide. Lanes given in preset
-# are taken first, so that a net meets its partner cell on the same lane.
-proc stage_cell {cell min_width preset} {
-    global devices stubs combs directs lanes width chan track_pitch channel_of yg dir
-    set devices {}
-    array unset stubs
-    array unset combs
-    array unset directs
-    set lanes $preset
-    set bus    [dict get $cell bus]
-    set bottom [dict get $cell bottom]
-    set top    [dict get $cell top]
-    set external [concat $bottom $top]
-    set caps_a {}
-    set caps_b {}
-    if {[llength [dict get $cell caps]]} {
-        lassign [dict get $cell caps] group_a group_b
-        set caps_a [set ::$group_a]
-        set caps_b [set ::$group_b]
+    # column B: hold pull-down, band 2 switch
+    mos n 2.57 0.9 0.42 0.15 1 t 2.27;  mos p 2.57 8.9 4 0.15 2 b 2.27
+    wire m1 0.26 2.27 1.26 2.27 1.655;  wire m1 0.26 2.27 8.565 2.27 7.5
+    wire m1 0.23 3.145 1.32 3.145 5.26
+
+    # column C: main inverter
+    mos nlvt 4.42 0.9 2.8 0.15 2 t 4.12;  mos p 4.42 9.15 7 0.15 4 b 4.12
+    wire m1 0.26 4.12 2.635 4.12 8.815
+    wire m1 0.23 4.995 2.3 4.995 9.15;  wire m1 0.23 5.855 9.15 5.855 4.46
+    foreach x {4.565 5.425} {wire m1 0.23 $x 2.3 $x 2.7}
+
+    # column D: cross pair half
+    mos nlvt 7.13 0.9 1.68 0.15 1 t 6.83;  mos p 7.13 8.8 4.2 0.15 2 b 6.83
+    wire m1 0.26 6.83 2.915 6.83 8.465
+    wire m1 0.23 7.705 2.58 7.705 8.8;  wire m1 0.23 7.275 2.58 7.275 2.7
+
+    # column E: pre-driver pull-down, band 1 switch
+    mos n 8.98 0.9 0.42 0.15 1 t 8.68;  mos p 8.98 8.9 2 0.15 1 b 8.68
+    wire m1 0.26 8.68 1.655 8.68 5.26;  wire m1 0.26 8.68 8.565 8.68 7.98
+    wire m1 0.23 9.555 1.32 9.555 6.06
+
+    # column F: trim varactor, pre-driver pull-up
+    mos n 10.4 0.9 1.26 0.5 1 t 10.1;  mos p 10.4 10.06 0.84 0.15 1 b 10.1
+    wire m1 0.26 10.1 2.495 10.1 9.725;  wire m1 0.23 10.975 10.06 10.975 6.06
+    foreach x {10.545 11.325} {wire m1 0.23 $x 2.16 $x 2.22; via $x 2.22 1 2}
+
+    # column G: footer under the band 0 switch and the EN1 pull-up
+    mos nlvt 12.17 0.9 16 0.15 8 t 11.87;  mos p 12.17 9.9 1 0.15 1 b 11.87
+    wire m1 0.26 11.87 3.235 11.87 0.78;  wire m1 0.26 11.87 9.565 11.87 8.46
+    mos p 13.59 10.48 0.42 0.15 1 b 13.29
+    wire m1 0.26 13.29 10.145 13.29 7.02;  wire m1 0.23 13.735 10.48 13.735 4.46
+
+    # core sources to the rails
+    foreach x {2.715 9.125 12.315 13.175 14.035 14.895 15.755} {wire m1 0.23 $x 0.24 $x 0.9}
+    foreach x {3.145 4.565 5.425 6.285 7.275 8.135 9.555 10.545 12.315 14.165} {wire m1 0.23 $x 10.9 $x 11.56}
+
+    # core tracks
+    foreach {y x0 x1} {0.78 0 17.2  1.26 2.27 16.9  1.74 0 17.2  2.22 0 17.2  2.7 4.565 15.325
+                       5.58 0.5 16.5  6.06 9.555 15.8  6.54 0 17.2  7.02 0 17.2  7.5 0 17.2  7.98 0 17.2  8.46 0 17.2} {
+        wire m2 0.28 $x0 $y $x1 $y
+    }
+    foreach {x y} {11.87 0.78  2.27 1.26  0.945 1.74  4.565 2.7  5.425 2.7  7.275 2.7  12.745 2.7  13.605 2.7
+                   14.465 2.7  15.325 2.7  0.5 5.58  9.555 6.06  10.975 6.06  0.945 6.54  13.29 7.02
+                   2.27 7.5  8.68 7.98  11.87 8.46} {
+        via $x $y 1 2
     }
 
-    # plan both rows
-    foreach row {p n} {
-        set x 0.6
-        foreach spec [set ::[dict get $cell $row]] {
-            if {[lindex $spec 0] eq "gap"} {
-                set x [expr {$x + [lindex $spec 1]}]
-            } else {
-                set x [place $row $x $spec]
-            }
-        }
-        set row_end($row) $x
+    # Band capacitors over the core, 1.48 um apart; each bottom plate takes
+    # its switch through a via stack past the plate's top edge, and the
+    # joined top plates come down at x 15.2, 1.34 um clear of every plate.
+    mim 0.74 5.8 4.5
+    mim 6.72 7.1 3.2
+    mim 11.4 8.05 2.25
+    foreach {x y} {2.715 10.6  3.575 10.6  9.125 10.6  12.745 10.6} {
+        rect m3 [expr {$x - 0.2}] 10.2 [expr {$x + 0.2}] 10.8
+        via $x $y 1 3
     }
-    set width [expr {max(ceil(max($row_end(p), $row_end(n)) + 0.6), $min_width)}]
+    rect m4 1.1 9.6 15.4 10.0
+    rect m4 15.0 5.5 15.4 10.0
 
-    # channels each net appears in, and the stub abscissae
-    set where {}
-    foreach key [array names stubs] {
-        set channel [dict get $channel_of $key]
-        foreach stub $stubs($key) {
-            lassign $stub net x
-            dict lappend xs $channel,$net $x
-            if {![dict exists $where $net] || $channel ni [dict get $where $net]} {
-                dict lappend where $net $channel
-            }
-        }
-    }
+    # pre-driver output and aux input rise to the drive on metal3
+    via 15.8 6.06 2 3
+    wire m3 0.3 15.8 6.06 15.8 18.58
+    via 15.8 18.58 2 3
+    via 16.5 5.58 2 3
+    wire m3 0.3 16.5 5.58 16.5 20.4
 
-    # band capacitor groups either side of the middle, above the rows
-    set cap_x {}
-    foreach cap $caps_a {
-        lassign $cap w net x row
-        dict set cap_x $net $x
-        dict set cap_arm $net [expr {$row ? $x + $w - 0.35 : $x + $w / 2.0}]
-    }
-    foreach cap $caps_b {
-        lassign $cap w net x row
-        dict set cap_x $net [expr {$width - $x - $w}]
-        dict set cap_arm $net [expr {$row ? $width - $x - $w + 0.35 : $width - $x - $w / 2.0}]
-    }
+    # drive, segment 0: pre-driven stack, segment switch, varactor
+    mos p 0.8 12.7 1.68 0.15 1 t 0.5;  mos n 0.8 18.82 1.68 0.15 1 b 0.5
+    wire m1 0.26 0.5 14.715 0.5 18.58
+    mos p 2.22 12.7 4 0.15 2 t 1.92;  mos n 2.22 18.5 2 0.15 1 b 1.92
+    wire m1 0.26 1.92 15.035 1.92 15.22;  wire m1 0.26 1.92 18.165 1.92 18.1
+    wire m1 0.23 2.795 14.7 2.795 18.5
+    mos n 3.94 18.5 2 0.5 1 b 3.64
+    wire m1 0.26 3.64 18.165 3.64 16.66
+    foreach x {4.085 4.865} {wire m1 0.23 $x 18.5 $x 15.22}
 
-    # Lanes: plate arms under their capacitors first, then quiet nets at
-    # the middle of their terminals, then the rest.
-    foreach row [array names combs] {
-        foreach item $combs($row) {dict lappend xs comb,[lindex $item 0] [lindex $item 1]}
-    }
-    set nets [lsort [dict keys $where]]
-    set nets [concat [lmap net $nets {expr {$net in $::quiet ? $net : [continue]}}] \
-                     [lmap net $nets {expr {$net in $::quiet ? [continue] : $net}}]]
-    set cap_nets [lmap cap [concat $caps_a $caps_b] {lindex $cap 1}]
-    foreach net [concat $cap_nets [lmap net $nets {expr {$net in $::quiet ? $net : [continue]}}] \
-                        [lmap net $nets {expr {$net in $::quiet ? [continue] : $net}}]] {
-        if {[dict exists $lanes $net]} continue
-        if {$net in $cap_nets} {
-            set w [lindex [lsearch -inline -index 1 [concat $caps_a $caps_b] $net] 0]
-            set cx [dict get $cap_x $net]
-            set lx [take_lane $net [dict get $cap_arm $net]]
-            if {$lx < $cx + 0.3 || $lx > $cx + $w - 0.3} {error "no lane under capacitor $net"}
-            foreach other [concat $caps_a $caps_b] {
-                lassign $other ow onet ox orow
-                set ocx [dict get $cap_x $onet]
-                if {$orow == 0 && $onet ne $net && $lx + 0.17 > $ocx - 1.34 && $lx - 0.17 < $ocx + $ow + 1.34} {
-                    error "lane of $net too close to capacitor $onet"
-                }
-            }
-        } elseif {[llength [dict get $where $net]] > 1 || $net in $external} {
-            set points {}
-            dict for {key x} $xs {
-                if {[lindex [split $key ,] 1] eq $net} {lappend points {*}$x}
-            }
-            take_lane $net [expr {[::tcl::mathfunc::max {*}$points] / 2.0 + [::tcl::mathfunc::min {*}$points] / 2.0}]
-        }
+    # segment 1
+    mos p 5.71 12.7 0.84 0.15 1 t 5.41;  mos n 5.71 19.66 0.84 0.15 1 b 5.41
+    wire m1 0.26 5.41 13.875 5.41 19.325
+    mos p 7.13 12.7 2 0.15 1 t 6.83;  mos n 7.13 19.5 1 0.15 1 b 6.83
+    wire m1 0.26 6.83 15.035 6.83 16.18;  wire m1 0.26 6.83 19.165 6.83 17.62
+    wire m1 0.23 7.705 14.7 7.705 19.5
+    mos n 8.55 19.5 1 0.5 1 b 8.25
+    wire m1 0.26 8.25 19.165 8.25 16.66
+    foreach x {8.695 9.475} {wire m1 0.23 $x 19.5 $x 16.18}
+
+    # segment 2
+    mos p 10.32 12.7 2.52 0.15 1 t 10.02;  mos n 10.32 17.98 2.52 0.15 1 b 10.02
+    wire m1 0.26 10.02 15.555 10.02 18.58
+    mos p 11.74 12.7 6 0.15 3 t 11.44;  mos n 11.74 19.0 3 0.15 2 b 11.44
+    wire m1 0.26 11.44 15.035 11.44 15.7;  wire m1 0.26 11.44 18.665 11.44 17.14
+    wire m1 0.23 12.315 14.7 12.315 19.0;  wire m1 0.23 13.175 14.7 13.175 16.66
+    mos n 13.95 19.0 3 0.5 2 b 13.65
+    wire m1 0.26 13.65 18.665 13.65 16.66
+    foreach x {14.095 14.875 15.655} {wire m1 0.23 $x 19.0 $x 15.7}
+
+    # drive sources to the rails
+    foreach x {0.945 5.855 10.465} {
+        wire m1 0.23 $x 11.8 $x 12.7
+        wire m1 0.23 $x 20.5 $x 21.16
     }
 
-    # tracks
-    foreach channel {C0 C1n C1p C2} {
-        set spans {}
-        foreach key [dict keys $xs $channel,*] {
-            set net [lindex [split $key ,] 1]
-            set pts [dict get $xs $key]
-            if {[dict exists $lanes $net]} {lappend pts [dict get $lanes $net]}
-            if {$net in [dict get $bus $channel]} {
-                lappend spans [list $net 0 $width]
-            } else {
-                lappend spans [list $net [expr {[::tcl::mathfunc::min {*}$pts] - 0.25}] \
-                                   [expr {[::tcl::mathfunc::max {*}$pts] + 0.25}]]
-            }
-        }
-        set span($channel) $spans
-        set track($channel) [pack $spans 0.3]
-        set count($channel) [expr {[::tcl::mathfunc::max {*}[dict values $track($channel)]] + 1}]
+    # drive tracks
+    foreach {y x0 x1} {12.82 6.285 7.275  13.3 1.375 3.225  13.78 10.895 12.745  15.22 0 17.2  15.7 0 17.2
+                       16.18 0 17.2  16.66 2.795 13.65  17.14 0 17.2  17.62 0 17.2  18.1 0 17.2  18.58 0.5 15.8
+                       19.06 10.895 12.745  19.54 1.375 2.365  20.02 6.285 7.275} {
+        wire m2 0.28 $x0 $y $x1 $y
     }
-
-    # vertical stack, from the bottom edge where the outer lanes leave
-    set h(C0) [expr {$count(C0) * $track_pitch}]
-    set chan(C0) [list [expr {0.3 + $h(C0)}] -1]
-    foreach dev $devices {
-        lassign $dev row x type w l nf
-        set fw [expr {$type in {ntap ptap} ? $w : double($w) / $nf}]
-        if {![info exists tall($row)] || $fw > $tall($row)} {set tall($row) $fw}
+    foreach {x y} {6.285 12.82  7.275 12.82  1.375 13.3  2.365 13.3  3.225 13.3  10.895 13.78  11.885 13.78
+                   12.745 13.78  1.92 15.22  4.085 15.22  4.865 15.22  11.44 15.7  14.095 15.7  14.875 15.7
+                   15.655 15.7  6.83 16.18  8.695 16.18  9.475 16.18  2.795 16.66  3.64 16.66  7.705 16.66
+                   8.25 16.66  12.315 16.66  13.175 16.66  13.65 16.66  11.44 17.14  6.83 17.62  1.92 18.1
+                   0.5 18.58  5.41 18.58  10.02 18.58  10.895 19.06  11.885 19.06  12.745 19.06  1.375 19.54
+                   2.365 19.54  6.285 20.02  7.275 20.02} {
+        via $x $y 1 2
     }
-    set yg_n [expr {0.3 + $h(C0) + 0.35 + $tall(n)}]
-    set chan(C1n) [list [expr {$yg_n + 0.8}] 1]
-    set c1p_top [expr {$yg_n + 0.8 + ($count(C1n) + $count(C1p)) * $track_pitch + 0.2}]
-    set chan(C1p) [list $c1p_top -1]
-    set yg_p [expr {$c1p_top + 0.8}]
-    set chan(C2) [list [expr {$yg_p + $tall(p) + 0.35}] 1]
-    set c2_top [expr {$yg_p + $tall(p) + 0.35 + $count(C2) * $track_pitch}]
-    set y_stack [expr {$c2_top + 0.3}]
-    set cap_y [expr {$y_stack + 1.6}]
-
-    # devices
-    foreach dev $devices {
-        if {[lindex $dev 0] eq "p"} {set yg $yg_p; set dir 1} else {set yg $yg_n; set dir -1}
-        draw_device $dev
-    }
-    rect nwell 0 [expr {$yg_p - 0.3}] $width [expr {$yg_p + $tall(p) + 0.3}]
-
-    # stubs from the rows to their tracks
-    foreach key [array names stubs] {
-        lassign [split $key ,] row side
-        set channel [dict get $channel_of $key]
-        set yg [expr {$row eq "p" ? $yg_p : $yg_n}]
-        set dir [expr {$row eq "p" ? 1 : -1}]
-        foreach stub $stubs($key) {
-            lassign $stub net x
-            set ty [track_y $channel [dict get $track($channel) $net]]
-            if {$side eq "g"} {
-                set from [expr {$yg - $dir * 0.3}]
-            } else {
-                set from [expr {$yg + $dir * [stub_depth $row $x]}]
-            }
-            rect m1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $ty
-            via1 $x $ty
-        }
-    }
-
-    # tracks and lanes
-    foreach channel {C0 C1n C1p C2} {
-        foreach item $span($channel) {
-            lassign $item net x0 x1
-            set ty [track_y $channel [dict get $track($channel) $net]]
-            rect m2 $x0 [expr {$ty - 0.14}] $x1 [expr {$ty + 0.14}]
-            set ys($net,$channel) $ty
-        }
-    }
-
-    # Ring and common-node drains are joined inside the row by a metal2
-    # comb near the gate edge, so they need no stubs out to the channels.
-    foreach row [array names combs] {
-        set yg [expr {$row eq "p" ? $yg_p : $yg_n}]
-        set dir [expr {$row eq "p" ? 1 : -1}]
-        set cy [expr {$yg + $dir * 0.21}]
-        set by_net {}
-        foreach item $combs($row) {dict lappend by_net [lindex $item 0] [lindex $item 1]}
-        dict for {net xs_comb} $by_net {
-            foreach x $xs_comb {via1 $x $cy}
-            set lx [dict get $lanes $net]
-            set x0 [expr {min([::tcl::mathfunc::min {*}$xs_comb], $lx) - 0.2}]
-            set x1 [expr {max([::tcl::mathfunc::max {*}$xs_comb], $lx) + 0.2}]
-            rect m2 $x0 [expr {$cy - 0.14}] $x1 [expr {$cy + 0.14}]
-            set ys($net,comb_$row) $cy
-            lappend comb_span($row) [list $x0 $x1]
-        }
-        if {[llength $comb_span($row)] == 2} {
-            lassign $comb_span($row) first second
-            if {[lindex $first 1] + 0.3 > [lindex $second 0] && [lindex $second 1] + 0.3 > [lindex $first 0]} {
-                error "combs overlap in row $row"
-            }
-        }
-    }
-    foreach row [array names directs] {
-        set yg [expr {$row eq "p" ? $yg_p : $yg_n}]
-        set dir [expr {$row eq "p" ? 1 : -1}]
-        foreach item $directs($row) {
-            lassign $item net x fw
-            set dy [expr {$yg + $dir * ($fw - 0.21)}]
-            set lx [dict get $lanes $net]
-            via1 $x $dy
-            rect m2 [expr {min($x, $lx) - 0.2}] [expr {$dy - 0.14}] [expr {max($x, $lx) + 0.2}] [expr {$dy + 0.14}]
-            set ys($net,direct) $dy
-        }
-    }
-    dict for {net lx} $lanes {
-        set tys {}
-        foreach channel {C0 C1n C1p C2 comb_p comb_n direct} {
-            if {[info exists ys($net,$channel)]} {
-                lappend tys $ys($net,$channel)
-                via2 $lx $ys($net,$channel)
-            }
-        }
-        if {![llength $tys]} continue
-        set y0 [::tcl::mathfunc::min {*}$tys]
-        set y1 [::tcl::mathfunc::max {*}$tys]
-        if {$net in $bottom} {set y0 0}
-        if {$net in $top} {set y1 $y_stack}
-        if {[dict exists $cap_x $net]} {
-            set y1 [expr {$cap_y - 0.1}]
-            foreach cap [concat $caps_a $caps_b] {
-                if {[lindex $cap 1] eq $net} {set y1 [expr {$y1 + [lindex $cap 3] * $::cap_rise}]}
-            }
-        }
-        if {[llength $caps_a] && $net in {ring_a ring_b}} {set y1 $y_stack}
-        rect m3 [expr {$lx - 0.17}] $y0 [expr {$lx + 0.17}] $y1
-        if {$net in $bottom} {label_at $net m3 $lx 0.2}
-        if {$net in $top} {label_at $net m3 $lx [expr {$y_stack - 0.2}]}
-    }
-
-    # Band capacitors, ring node on the top plate. A narrow metal4 strip
-    # under the plates joins them, with one finger up to each plate clear of
-    # its bottom-plate lane, to keep the ring off the switch nodes.
-    set height $y_stack
-    if {[llength $caps_a]} {
-        set height $cap_y
-        foreach group [list $caps_a $caps_b] ring {ring_a ring_b} {
-            set lx [dict get $lanes $ring]
-            set fingers $lx
-            foreach cap $group {
-                lassign $cap w net x row
-                set cx [dict get $cap_x $net]
-                set cy [expr {$cap_y + $row * $::cap_rise}]
-                set height [expr {max($height, $cy + $w + 0.2)}]
-                rect m3 [expr {$cx - 0.14}] [expr {$cy - 0.14}] [expr {$cx + $w + 0.14}] [expr {$cy + $w + 0.14}]
-                rect mimcap $cx $cy [expr {$cx + $w}] [expr {$cy + $w}]
-                rect mimcc [expr {$cx + 0.2}] [expr {$cy + 0.2}] [expr {$cx + $w - 0.2}] [expr {$cy + $w - 0.2}]
-                rect m4 [expr {$cx + 0.135}] [expr {$cy + 0.135}] [expr {$cx + $w - 0.135}] [expr {$cy + $w - 0.135}]
-                if {$row} {
-                    # bridge down to the plate it sits over
-                    foreach other $group {
-                        lassign $other ow onet ox orow
-                        set ocx [dict get $cap_x $onet]
-                        if {$orow == 0 && $ocx < $cx + $w && $ocx + $ow > $cx} {
-                            set bx [expr {(max($cx, $ocx) + min($cx + $w, $ocx + $ow)) / 2.0}]
-                            rect m4 [expr {$bx - 0.3}] [expr {$cap_y + $ow - 0.5}] [expr {$bx + 0.3}] [expr {$cy + 0.5}]
-                        }
-                    }
-                    continue
-                }
-                set arm [dict get $lanes $net]
-                set fx [expr {$arm - $cx > $w / 2.0 ? $cx + 0.4 : $cx + $w - 0.4}]
-                rect m4 [expr {$fx - 0.2}] $y_stack [expr {$fx + 0.2}] [expr {$cap_y + 0.5}]
-                lappend fingers $fx
-            }
-            rect m4 [expr {[::tcl::mathfunc::min {*}$fingers] - 0.2}] [expr {$y_stack - 0.2}] \
-                    [expr {[::tcl::mathfunc::max {*}$fingers] + 0.2}] [expr {$y_stack + 0.2}]
-            rect m3 [expr {$lx - 0.19}] [expr {$y_stack - 0.19}] [expr {$lx + 0.19}] [expr {$y_stack + 0.19}]
-            rect via3 [expr {$lx - 0.16}] [expr {$y_stack - 0.16}] [expr {$lx + 0.16}] [expr {$y_stack + 0.16}]
-        }
-    }
-
-    # port labels on the rails and buses
-    foreach {channel nets} $bus {
-        foreach net $nets {
-            label_at $net m2 0.4 $ys($net,$channel)
-            dict set ::bus_y [dict get $cell name] $net $ys($net,$channel)
-        }
-    }
-    dict set ::cell_size [dict get $cell name] [list $width $height]
-    dict set ::cell_lanes [dict get $cell name] $lanes
-    return $width
 }
 
-# Depth of the stripe of the device placed at x (its finger width)
-proc stub_depth {row x} {
-    global devices
-    set best 0
-    foreach dev $devices {
-        lassign $dev r dx type w l nf
-        if {$r ne $row || $dx > $x} continue
-        if {$dx >= $best} {set best $dx; set depth [expr {$type in {ntap ptap} ? $w : double($w) / $nf}]}
-    }
-    return $depth
+# Stage: half a, and half b mirrored beside it. X1 (4.62) joins the ring
+# node of a to the cross-pair gate of b, X2 (5.1) the ring node of b to
+# the cross-pair gate of a, each with its joined top plates.
+proc stage {} {
+    load subring_stage
+    box values 0 0 0 0
+    getcell subring_half child 0 0
+    box values [expr {round(34.4 * 200)}] 0 [expr {round(34.4 * 200)}] 0
+    getcell subring_half h child 0 0
+    wire m2 0.28 1.725 4.62 27.57 4.62
+    wire m2 0.28 6.83 5.1 32.675 5.1
+    foreach x {1.725 3.145 4.995 5.855 7.705 8.68 10.1 13.735 27.57} {via $x 4.62 1 2}
+    foreach x {32.675 31.255 29.405 28.545 26.695 25.72 24.3 20.665 6.83} {via $x 5.1 1 2}
+
+    # The hold gate of half b is a dummy on VSS.
+    via 18.0 1.26 1 2
+    wire m1 0.26 18.0 1.26 18.0 0.24
+    rect m4 15.0 4.42 15.4 5.5
+    rect m3 14.95 4.37 15.45 4.87
+    via 15.2 4.62 2 4
+    rect m4 19.0 4.9 19.4 5.5
+    rect m3 18.95 4.85 19.45 5.35
+    via 19.2 5.1 2 4
+}
+
+proc place {cell x y {orient {}}} {
+    box values [expr {round($x * 200)}] [expr {round($y * 200)}] [expr {round($x * 200)}] [expr {round($y * 200)}]
+    getcell $cell {*}$orient child 0 0
 }
 
 # -----------------------------------------------------------------------------
-# Row of eight stages
+# Sub-ring: periphery, join strip, two rows of four stages
 # -----------------------------------------------------------------------------
 
-# Folded order keeps every ring wire within two stage pitches
-set order {0 7 1 6 2 5 3 4}
-
-# Track of each ring wire, by ring node. Coupling to a node far apart in
-# phase slows the ring, so the wires beside each one should carry phases
-# near its own. The table is the output of tools/ring_tracks.py for the
-# spans this script prints, and holds only for today's ring cell lanes; a
-# clash stops the build.
-set ring_tracks {
-     0 0     1 3     2 6     3 4     4 7     5 5     6 6     7 4
-     8 5     9 7    10 1    11 0    12 2    13 0    14 2    15 1
-}
-
-proc stage_row {width} {
-    global order track_pitch vc_pitch ring_pitch cell_size cell_lanes bus_y row_bus
-
-    # ring cells, all in the same orientation
-    foreach k $order {
-        set pos [lsearch $order $k]
-        set x($k) [expr {$pos * $width}]
-        box values [expr {round($x($k) * 200)}] 0 [expr {round($x($k) * 200)}] 0
-        getcell subring_ring child 0 0
-        identify r$k
-    }
-    set row_end [expr {8 * $width}]
-    proc lane_x {k net} {upvar x x; global cell_lanes; expr {$x($k) + [dict get $cell_lanes subring_ring $net]}}
-
-    # ring wires, packed on tracks under the row
-    set spans {}
-    foreach k $order {
-        set next [expr {($k + 1) % 8}]
-        set pairs [expr {$k == 7 ? {ring_a in_a ring_b in_b} : {ring_a in_b ring_b in_a}}]
-        foreach {from to} $pairs index [list $k [expr {$k + 8}]] {
-            set x0 [lane_x $k $from]
-            set x1 [lane_x $next $to]
-            set ends($index) [list $x0 $x1]
-            lappend spans [list $index [expr {min($x0, $x1) - 0.25}] [expr {max($x0, $x1) + 0.25}]]
-        }
-    }
-
-    # Wires one stage pitch long are stretched to the length of the others,
-    # so every ring node carries the same wire.
-    set longest [::tcl::mathfunc::max {*}[lmap item $spans {expr {[lindex $item 2] - [lindex $item 1]}}]]
-    set spans [lmap item $spans {
-        lassign $item index x0 x1
-        set x1 [expr {$x0 + $longest}]
-        if {$x1 > $row_end} {set x0 [expr {$row_end - $longest}]; set x1 $row_end}
-        list $index $x0 $x1
-    }]
-    # Alternate tracks are metal4, half a pitch below the metal2 ones, so
-    # the channel is half as deep and the drops half as long while wires
-    # on one layer keep the full pitch.
-    puts "ring wire spans: $spans"
-    set tracks $::ring_tracks
-    foreach a $spans {
-        foreach b $spans {
-            lassign $a ia a0 a1
-            lassign $b ib b0 b1
-            if {$ia < $ib && [dict get $tracks $ia] == [dict get $tracks $ib] && $a0 < $b1 + 0.4 && $b0 < $a1 + 0.4} {
-                error "ring wires $ia and $ib share a track"
-            }
-        }
-    }
-    set depth [expr {[::tcl::mathfunc::max {*}[dict values $tracks]] + 1}]
-    foreach item $spans {
-        lassign $item index x0 x1
-        set track [dict get $tracks $index]
-        set y [expr {-0.53 - $track * $ring_pitch / 2.0}]
-        if {$track % 2} {
-            rect m4 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
-        } else {
-            rect m2 $x0 [expr {$y - 0.14}] $x1 [expr {$y + 0.14}]
-        }
-        foreach lx $ends($index) {
-            rect m3 [expr {$lx - 0.17}] $y [expr {$lx + 0.17}] 0
-            if {$track % 2} {via3 $lx $y} else {via2 $lx $y}
-        }
-    }
-
-    # Sixteen common-node lines between the hold line and a VSS shield, all
-    # the length of the row and evenly spaced, so every line sees the same
-    # neighbours. The other stages tie their hold gates to the VSS rail.
-    set y [expr {-0.53 - ($depth - 1) * $ring_pitch / 2.0 - 1.0}]
-    set lines hold0
-    for {set i 0} {$i < 16} {incr i} {lappend lines vc$i}
-    lappend lines VSS
-    foreach line $lines {
-        set line_y($line) $y
-        set y [expr {$y - $vc_pitch}]
-        rect m2 -0.2 [expr {$line_y($line) - 0.14}] $row_end [expr {$line_y($line) + 0.14}]
-    }
-
-    # drive cells below the lines
-    set drive_top [expr {$line_y(VSS) - 0.8}]
-    set drive_y [expr {$drive_top - [lindex [dict get $cell_size subring_drive] 1]}]
-    foreach k $order {
-        box values [expr {round($x($k) * 200)}] [expr {round($drive_y * 200)}] [expr {round($x($k) * 200)}] [expr {round($drive_y * 200)}]
-        getcell subring_drive child 0 0
-        identify d$k
-    }
-
-    # taps on the lines and the pre-driver outputs down to the drive cells
-    foreach k $order {
-        set taps [list aux_a vc[expr {($k + 5) % 16}] aux_b vc[expr {($k + 13) % 16}]]
-        if {$k == 0} {lappend taps hold hold0}
-        foreach {net line} $taps {
-            set lx [lane_x $k $net]
-            rect m3 [expr {$lx - 0.17}] $line_y($line) [expr {$lx + 0.17}] 0
-            via2 $lx $line_y($line)
-        }
-        if {$k != 0} {via2 [lane_x $k hold] [dict get $bus_y subring_ring VSS]}
-        foreach {net line} [list vc_a vc$k vc_b vc[expr {$k + 8}]] {
-            set lx [expr {$x($k) + [dict get $cell_lanes subring_drive $net]}]
-            rect m3 [expr {$lx - 0.17}] $drive_top [expr {$lx + 0.17}] $line_y($line)
-            via2 $lx $line_y($line)
-        }
-        foreach net {pre_a pre_b} {
-            set lx [lane_x $k $net]
-            rect m3 [expr {$lx - 0.17}] $drive_top [expr {$lx + 0.17}] 0
-        }
-    }
-
-    # rails and buses of both cells, for the periphery joins
-    set row_bus {}
-    dict for {net y} [dict get $bus_y subring_ring] {dict lappend row_bus $net $y}
-    dict for {net y} [dict get $bus_y subring_drive] {dict lappend row_bus $net [expr {$drive_y + $y}]}
-    return [array get line_y]
-}
-
-# -----------------------------------------------------------------------------
-# Periphery and its joins
-# -----------------------------------------------------------------------------
-
-# Output pins of subring_periphery (right edge, metal2) and its rails
-set periphery_pins {
-    nbias 1.1 aux_head 1.9 aux_foot 2.7 en1 3.5 hold0 4.3 seg0 5.1 seg1 5.9 seg2 6.7
-    seg0_n 7.5 seg1_n 8.3 seg2_n 9.1 band0_n 9.9 band1_n 10.7 band2_n 11.5 vtrim 12.3
-    VSS 0.35 VDD 20.05
-}
-set periphery_inputs {
-    ibias 1.9 en1 3.5 en2 4.3 seg0 5.1 seg1 5.9 seg2 6.7 trim0 7.5 trim1 8.3 trim2 9.1
-    trim3 13.1 trim4 13.9 band0 9.9 band1 10.7 band2 11.5 stop 2.7
-}
-set stage_name {
-    seg0 seg[0] seg1 seg[1] seg2 seg[2] seg0_n seg_n[0] seg1_n seg_n[1] seg2_n seg_n[2]
-    band0_n band_n[0] band1_n band_n[1] band2_n band_n[2]
-}
-
-# Lane order for the joins at periphery height py: a net whose pin lies
-# level with another net's target must take the lane left of it, so that
-# its pin wire ends before that target wire starts. Empty when the order
-# has a cycle.
-proc join_order {py targets} {
-    global periphery_pins
-    set nets [dict keys $targets]
-    foreach net $nets {set before($net) 0; set after($net) {}}
-    foreach i $nets {
-        foreach j $nets {
-            if {$i eq $j} continue
-            set yp [expr {$py + [dict get $periphery_pins $j]}]
-            foreach yt [dict get $targets $i] {
-                if {abs($yt - $yp) < 0.5} {lappend after($j) $i; incr before($i); break}
-            }
-        }
-    }
-    set ready [lmap net $nets {expr {$before($net) == 0 ? $net : [continue]}}]
-    set order {}
-    while {[llength $ready]} {
-        set ready [lassign $ready net]
-        lappend order $net
-        foreach next $after($net) {
-            if {[incr before($next) -1] == 0} {lappend ready $next}
-        }
-    }
-    return [expr {[llength $order] == [llength $nets] ? $order : {}}]
-}
-
-proc join_periphery {lines} {
-    global periphery_pins periphery_inputs stage_name row_bus lane_pitch
-    array set line_y $lines
-
-    # periphery cell, its width read back from its bounding box
-    subring_periphery
-    select top cell
-    lassign [box values] x0 y0 x1 y1
-    set periphery_width [expr {($x1 - $x0) / 200.0}]
-
-    # targets of each output in the row
-    set targets {}
-    dict for {net y} $periphery_pins {
-        set name [expr {[dict exists $stage_name $net] ? [dict get $stage_name $net] : $net}]
-        switch $net {
-            hold0   {dict set targets $net [list $line_y(hold0)]}
-            VSS     {dict set targets $net [concat [dict get $row_bus VSS] $line_y(VSS)]}
-            default {dict set targets $net [dict get $row_bus $name]}
-        }
-    }
-    set count [dict size $targets]
-    set join [expr {0.6 + ($count - 1) * $lane_pitch + 0.8}]
-
-    # periphery height nearest the row's bottom with an order free of cycles
-    for {set step 0} {$step < 400} {incr step} {
-        set py [expr {($step % 2 ? 1 : -1) * ($step / 2) * 0.05}]
-        set order [join_order $py $targets]
-        if {[llength $order]} break
-    }
-    if {![llength $order]} {error "no join order for the periphery"}
-
+# Stage k sits in column c at x 33 + 34.4 c; the top row runs 0 to 3 left
+# to right, the bottom row (flipped about y 0) 4 to 7 right to left, and
+# every other column is mirrored so that each link is one pitch long.
+proc subring {} {
     load subring
-    set px [expr {-$join - $periphery_width}]
-    box values [expr {round($px * 200)}] [expr {round($py * 200)}] [expr {round($px * 200)}] [expr {round($py * 200)}]
-    getcell subring_periphery child 0 0
-    identify periphery
+    place subring_periphery 0 -21.4
+    place subring_stage 33.0 0
+    place subring_stage 101.8 0 h
+    place subring_stage 101.8 0
+    place subring_stage 170.6 0 h
+    place subring_stage 136.2 0 v
+    place subring_stage 136.2 0 180
+    place subring_stage 67.4 0 v
+    place subring_stage 67.4 0 180
 
-    # one lane per output: pin wire, lane, target wires
-    set edge [expr {-$join}]
-    set lx [expr {$edge + 0.6}]
-    foreach net $order {
-        set yp [expr {$py + [dict get $periphery_pins $net]}]
-        if {$net in {VDD VSS}} {
-            set half 0.35
-            rect m1 [expr {$edge - 0.1}] [expr {$yp - $half}] [expr {$lx + 0.2}] [expr {$yp + $half}]
-            via1 $lx $yp
-        } else {
-            rect m2 [expr {$edge - 0.2}] [expr {$yp - 0.14}] $lx [expr {$yp + 0.14}]
-        }
-        via2 $lx $yp
-        set ys [concat $yp [dict get $targets $net]]
-        set y0 [::tcl::mathfunc::min {*}$ys]
-        set y1 [expr {max([::tcl::mathfunc::max {*}$ys], $y0 + 0.8)}]
-        rect m3 [expr {$lx - 0.17}] $y0 [expr {$lx + 0.17}] $y1
-        foreach yt [dict get $targets $net] {
-            if {abs($yt - $yp) < 0.6} {
-                # target level with its own pin: one metal2 patch joins both
-                rect m2 [expr {$lx - 0.2}] [expr {min($yt, $yp) - 0.14}] [expr {$lx + 0.2}] [expr {max($yt, $yp) + 0.14}]
-            } else {
-                via2 $lx $yt
-            }
-            rect m2 $lx [expr {$yt - 0.14}] 0.5 [expr {$yt + 0.14}]
-        }
-        set lx [expr {$lx + $lane_pitch}]
+    # Links: track, then each end as x relative to 33 with 1 for a line
+    # (via1) or 2 for a vertical (via2). Top row, then bottom row, then the
+    # verticals of the turn (3 to 4) and the wrap (7 to 0).
+    set x0 33.0
+    foreach {y a ka b kb} {
+        3.18 4.12 1 18.2 2      3.18 29.405 1 64.68 1    3.18 73.795 1 107.32 1
+        3.18 108.195 1 119.4 2  3.18 121.4 2 132.605 1
+        3.66 4.995 1 38.52 1    3.66 39.395 1 72.92 1    3.66 98.205 1 133.48 1
+        4.14 16.2 2 30.28 1     4.14 63.805 1 99.08 1
+        -3.18 4.12 1 39.395 1   -3.18 64.68 1 98.205 1   -3.18 107.32 1 119.4 2   -3.18 121.4 2 133.48 1
+        -3.66 4.995 1 16.2 2    -3.66 18.2 2 29.405 1    -3.66 30.28 1 63.805 1   -3.66 72.92 1 108.195 1
+        -4.14 38.52 1 73.795 1  -4.14 99.08 1 132.605 1
+    } {
+        wire m2 0.28 [expr {$x0 + $a}] $y [expr {$x0 + $b}] $y
+        via [expr {$x0 + $a}] $y $ka [expr {$ka + 1}]
+        via [expr {$x0 + $b}] $y $kb [expr {$kb + 1}]
+    }
+    foreach {x y0 y1} {16.2 -3.66 4.14  18.2 -3.66 3.18  119.4 -3.18 3.18  121.4 -3.18 3.18} {
+        wire m3 0.3 [expr {$x0 + $x}] $y0 [expr {$x0 + $x}] $y1
     }
 
-    # ports, in the schematic's order
-    for {set i 0} {$i < 16} {incr i} {label_at vc$i m2 -0.1 $line_y(vc$i)}
-    foreach net {ibias en1 en2 seg0 seg1 seg2 trim0 trim1 trim2 trim3 trim4 band0 band1 band2 stop} {
-        set y [expr {$py + [dict get $periphery_inputs $net]}]
-        rect m2 $px [expr {$y - 0.15}] [expr {$px + 0.3}] [expr {$y + 0.15}]
-        label_at $net m2 [expr {$px + 0.15}] $y
+    # Common-node straps on metal5, each taking its drive output through a
+    # stack at the drive's common-node track (y 16.66) up to its slot
+    foreach {name x y} {
+        vc0 5.0 12.6    vc8 29.4 13.72   vc10 98.2 14.84  vc11 108.2 14.84  vc3 132.6 14.84
+        vc9 39.4 19.32  vc1 63.8 19.32   vc2 73.8 19.32
+        vc12 128.6 -12.6  vc4 112.2 -13.72  vc13 77.8 -17.08  vc6 43.4 -17.08  vc14 59.8 -17.08
+        vc7 25.4 -17.08   vc15 9.0 -17.08   vc5 94.2 -18.2
+    } {
+        set x [expr {$x0 + $x}]
+        set track [expr {$y > 0 ? 16.66 : -16.66}]
+        wire m5 1.6 $x -20.6 $x 20.6
+        via $x $track 2 3
+        wire m3 0.38 $x $track $x $y
+        via $x $y 3 5
+        pin $name m5 $x 21.0
     }
-    label_at VDD m2 -0.1 [lindex [dict get $row_bus VDD] 0]
-    label_at VSS m2 -0.1 [lindex [dict get $row_bus VSS] 0]
+
+    # Aux spurs on metal4, from a strap (via4) to a stage's aux riser (via3),
+    # each on its own slot
+    foreach {y s h} {
+        12.6 5.0 119.7   13.72 29.4 121.1  14.84 94.2 16.5   15.96 77.8 17.9
+        17.08 25.4 85.3  18.2 9.0 86.7     19.32 43.4 52.3   20.44 59.8 50.9
+        -12.6 128.6 17.9  -13.72 112.2 16.5  -14.84 39.4 119.7  -15.96 63.8 121.1
+        -17.08 98.2 86.7  -18.2 73.8 85.3    -19.32 108.2 50.9  -20.44 132.6 52.3
+    } {
+        wire m4 0.3 [expr {$x0 + $s}] $y [expr {$x0 + $h}] $y
+        via [expr {$x0 + $s}] $y 4 5
+        via [expr {$x0 + $h}] $y 3 4
+    }
+
+    # Join strip: each periphery output rises on its own metal3 line to the
+    # buses of both rows. A line left of another never has its output level
+    # with that other net's bus.
+    foreach {x out buses} {
+        20.95 -18.34 {0.78 -0.78}       21.65 -17.86 {1.74 -1.74}       22.35 -15.46 {1.26}
+        23.05 -6.82 {18.1 -18.1}        23.75 -17.38 {7.02 -7.02}       24.45 -5.86 {17.14 -17.14}
+        25.15 -6.34 {17.62 -17.62}      25.85 -14.98 {6.54 -6.54}       26.55 -9.34 {15.22 -15.22}
+        27.25 -8.38 {15.7 -15.7}        27.95 -8.86 {16.18 -16.18}      28.65 -10.3 {7.98 -7.98}
+        29.35 -10.78 {8.46 -8.46}       30.05 -9.82 {7.5 -7.5}          30.75 12.185 {2.22 -2.22}
+    } {
+        set ys [concat $out $buses]
+        wire m2 0.28 20.6 $out $x $out
+        wire m3 0.3 $x [::tcl::mathfunc::min {*}$ys] $x [::tcl::mathfunc::max {*}$ys]
+        foreach y $ys {via $x $y 2 3}
+        foreach y $buses {wire m2 0.28 $x $y [expr {$y == 1.26 ? $x0 + 2.27 : $x0}] $y}
+    }
+
+    # rails: bottom row from the periphery, top row down the join strip
+    foreach {y0 y1} {-21.4 -20.92  -12.28 -11.32} {rect m1 20.6 $y0 $x0 $y1}
+    foreach {y0 y1} {-0.48 0.48  11.32 12.28  20.92 21.4} {rect m1 31.2 $y0 $x0 $y1}
+    wire m3 0.3 31.45 -11.8 31.45 11.8
+    wire m3 0.3 32.15 -21.16 32.15 21.16
+    foreach {x y} {31.45 -11.8  31.45 11.8  32.15 -21.16  32.15 0  32.15 21.16} {via $x $y 1 3}
+
+    # Hold gates of half a: stage 0 on hold0, the others on VSS
+    foreach {x y} {52.4 1.26  85.2 1.26  121.2 1.26  119.6 -1.26  86.8 -1.26  50.8 -1.26  18.0 -1.26} {
+        via [expr {$x0 + $x}] $y 1 2
+        wire m1 0.26 [expr {$x0 + $x}] $y [expr {$x0 + $x}] [expr {$y > 0 ? 0.24 : -0.24}]
+    }
+
+    # ports
+    foreach {name y} {
+        en2 -18.34  stop -17.86  en1 -17.38  ibias -16.9  trim0 -10.78  band0 -10.3  trim1 -9.82
+        band1 -9.34  trim2 -8.86  band2 -8.38  trim3 -7.78  trim4 -7.3  seg0 -6.82  seg1 -6.34  seg2 -5.86
+    } {
+        rect m2 0 [expr {$y - 0.14}] 0.3 [expr {$y + 0.14}]
+        pin $name m2 0.15 $y
+    }
+    rect m1 0 -12.28 0.3 -11.32
+    pin VDD m1 0.15 -11.8
+    rect m1 0 -21.4 0.3 -20.92
+    pin VSS m1 0.15 -21.16
 }
 
 # -----------------------------------------------------------------------------
 # Build
 # -----------------------------------------------------------------------------
 
-source $root/layout/periphery.tcl
-
-cd $out
-load subring_ring
-set width [stage_cell $ring_cell 25 {}]
-save subring_ring
-
-# The drive cell takes the pre-driver outputs on the ring cell's lanes and
-# keeps clear of the lanes that come down to the common-node lines.
-set ring_lanes [dict get $cell_lanes subring_ring]
-set preset [dict filter $ring_lanes key pre_a pre_b]
-foreach net {aux_a aux_b hold} {dict set preset keep_$net [dict get $ring_lanes $net]}
-load subring_drive
-if {[stage_cell $drive_cell $width $preset] > $width} {error "drive cell wider than ring cell"}
-save subring_drive
-
-load subring
-set lines [stage_row $width]
-join_periphery $lines
+periphery
+save subring_periphery
+half
+save subring_half
+stage
+save subring_stage
+subring
 save subring
 gds write subring.gds
 quit -noprompt
