@@ -82,13 +82,14 @@ def deck(corner):
 
 def main():
     corner = spice.Corner()
-    ring = max(wiring(corner.netlist, RING_NODES).values())
-    common = max(wiring(corner.netlist, COMMON_NODES).values())
     spice.run(deck(corner), corner.folder / "ring", "ring", 20, outputs=["ring.txt"])
     waves = measure.read_wrdata(corner.folder / "ring" / "ring.txt", ["vc0", "supply"])
     edges = measure.crossings(*waves["vc0"], corner.vdd / 2)
     print(f"band3_mhz = {measure.settled_frequency(edges, START, STOP) / 1e6:.6g}")
 
+    # A schematic netlist has no wiring and stops the bench here.
+    ring = max(wiring(corner.netlist, RING_NODES).values())
+    common = max(wiring(corner.netlist, COMMON_NODES).values())
     print(f"ring_node_ff = {ring:.4g}")
     print(f"common_node_ff = {common:.4g}")
 
