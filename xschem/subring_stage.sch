@@ -40,7 +40,6 @@ The bleed is kept short because the resistor's
 own substrate capacitance sits on the plate: at
 20 ns the three bleeds cost about 11 % of band 0
 at ss_hot, at 2.5 ns about 2 %.} 2160 260 0 0 0.2 0.2 {}
-T {Wire estimate, until the layout key is set} 1600 380 0 0 0.2 0.2 {}
 T {Weights 4, 2 and 6 for seg[0], seg[1] and seg[2].
 The switches sit next to the common node, so an off segment
 loads every node alike whatever the state of its ring.
@@ -1237,17 +1236,3 @@ mult=1}
 C {lab_pin.sym} 2700 850 0 1 {name=l182 sig_type=std_logic lab=band2_b}
 C {lab_pin.sym} 2700 910 0 1 {name=l183 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2680 880 0 0 {name=l184 sig_type=std_logic lab=VSS}
-C {capa.sym} 1660 300 0 0 {name=CW1
-m=1
-value=8f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1660 270 0 1 {name=l185 sig_type=std_logic lab=ring_a}
-C {lab_pin.sym} 1660 330 0 1 {name=l186 sig_type=std_logic lab=VSS}
-C {capa.sym} 1660 1000 0 0 {name=CW2
-m=1
-value=8f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1660 970 0 1 {name=l187 sig_type=std_logic lab=ring_b}
-C {lab_pin.sym} 1660 1030 0 1 {name=l188 sig_type=std_logic lab=VSS}
