@@ -157,17 +157,16 @@ proc periphery {} {
     foreach x {14.155 14.585 15.015} {wire m1 0.23 $x 2.9 $x 6.7}
     foreach x {15.445 15.875} {wire m1 0.23 $x 6.7 $x [expr {$x < 15.5 ? 3.06 : 4.5}]}
     mos n 16.72 0.9 1 0.15 1 t 16.42;  wire m1 0.26 16.42 2.235 16.42 5.46;  wire m1 0.23 17.295 1.9 17.295 3.06
-    mos nlvt 18.5 0.9 2 0.15 1 t 18.2;  wire m1 0.26 18.2 3.235 18.2 4.5;  wire m1 0.23 19.075 2.9 19.075 4.5
 
     # row A sources to the rails
-    foreach x {0.945 2.365 3.785 5.205 6.625 9.895 10.885 12.305 16.865 18.645} {wire m1 0.23 $x 0.24 $x 0.9}
+    foreach x {0.945 2.365 3.785 5.205 6.625 9.895 10.885 12.305 16.865} {wire m1 0.23 $x 0.24 $x 0.9}
     foreach x {0.945 2.365 3.785 6.625 8.045 9.465 10.885 12.305 13.165} {wire m1 0.23 $x 8.7 $x 9.36}
 
     # row A tracks, with the vias where each net meets its lines
     wire m2 0.28 0 3.06 1.92 3.06;   wire m2 0.28 4.215 3.06 13.71 3.06;   wire m2 0.28 14.585 3.06 20.6 3.06
     wire m2 0.28 0 3.54 7.6 3.54;   wire m2 0.28 8.475 3.54 10.44 3.54;   wire m2 0.28 12.735 3.54 20.6 3.54
     wire m2 0.28 0 4.02 20.6 4.02
-    wire m2 0.28 0 4.5 19.075 4.5
+    wire m2 0.28 0 4.5 17.4 4.5
     wire m2 0.28 1.375 4.98 11.86 4.98
     wire m2 0.28 2.795 5.46 3.34 5.46;   wire m2 0.28 7.055 5.46 16.42 5.46
     wire m2 0.28 8.045 5.94 9.465 5.94;   wire m2 0.28 11.315 5.94 20.6 5.94
@@ -176,7 +175,7 @@ proc periphery {} {
         1.92 3.06  4.215 3.06  5.635 3.06  6.18 3.06  13.71 3.06  14.585 3.06  15.445 3.06  17.295 3.06
         4.76 3.54  7.6 3.54  8.475 3.54  9.895 3.54  10.44 3.54  12.735 3.54
         0.5 4.02  9.02 4.02  11.86 4.02
-        14.155 4.5  15.015 4.5  15.875 4.5  18.2 4.5  19.075 4.5
+        14.155 4.5  15.015 4.5  15.875 4.5
         1.375 4.98  11.86 4.98
         2.795 5.46  3.34 5.46  7.055 5.46  13.71 5.46  16.42 5.46
         8.045 5.94  9.465 5.94  11.315 5.94
@@ -230,6 +229,17 @@ proc periphery {} {
     }
     wire m1 0.25 0.255 19.0 0.255 20.82
 
+    # ring bias diode at the end of row B, joined to the decoupling plate
+    mos nlvt 16.7 14.3 12 0.5 3 b 16.4
+    wire m1 0.26 16.4 13.965 16.4 13.62
+    foreach x {16.845 18.405} {wire m1 0.23 $x 18.3 $x 18.96}
+    foreach x {17.625 19.185} {wire m1 0.23 $x 14.3 $x 13.62}
+    wire m2 0.28 16.4 13.62 19.185 13.62
+    foreach x {16.4 17.625 19.185} {via $x 13.62 1 2}
+    rect m4 15.3 13.42 18.0 13.82
+    rect m3 17.55 13.37 18.05 13.87
+    via 17.8 13.62 2 4
+
     # Capacitors, bottom plates on VSS: bias decoupling over the rows, trim
     # filter over the ladder
     mim 0.5 1.2 15
@@ -254,91 +264,86 @@ proc periphery {} {
 # Stage
 # -----------------------------------------------------------------------------
 
-# Half a of one stage at literal coordinates
+# Half a of one stage; half b is its mirror image. Rows from the centre
+# line up: N row at 0.9, core tracks 0.78 to 8.46, P row up to 10.9, VDD
+# rail, drive P row from 12.7, drive tracks, drive N row down from 18.3,
+# VSS rail, then the bleed resistor rows of the stage and an outer VDD strap.
 proc half {} {
     load subring_half
-
-    # rails, taps and well
-    rect m1 0 0 17.2 0.48
-    rect m1 0 11.32 17.2 12.28
-    rect m1 0 20.92 17.2 21.4
-    tap p 0.3 0 16.6 0.42
-    tap n 0.3 11.59 16.6 0.42
-    tap p 0.3 20.95 16.6 0.42
-    rect nwell 0 8.5 17.2 15.6
+    foreach {y0 y1} {0 0.48  11.32 12.28  20.92 21.4  27.6 28.08} {rect m1 0 $y0 18 $y1}
+    tap p 0.3 0 17.4 0.42
+    tap n 0.3 11.59 17.4 0.42
+    tap p 0.3 20.95 17.4 0.42
+    rect nwell 0 8.3 18 15.6
 
     # core, column A: aux inverter
     mos n 0.8 0.9 0.42 0.5 1 t 0.5;  mos p 0.8 10.48 0.42 0.5 1 b 0.5
     wire m1 0.26 0.5 1.655 0.5 10.145;  wire m1 0.23 1.725 1.32 1.725 10.48
     wire m1 0.23 0.945 1.32 0.945 1.74;  wire m1 0.23 0.945 10.48 0.945 6.54
 
-    # column B: hold pull-down, band 2 switch
-    mos n 2.57 0.9 0.42 0.15 1 t 2.27;  mos p 2.57 8.9 4 0.15 2 b 2.27
-    wire m1 0.26 2.27 1.26 2.27 1.655;  wire m1 0.26 2.27 8.565 2.27 7.5
+    # column B: hold pull-down, band 0 switch
+    mos n 2.57 0.9 0.42 0.15 1 t 2.27;  mos p 2.57 10.48 0.42 0.15 1 b 2.27
+    wire m1 0.26 2.27 1.26 2.27 1.655;  wire m1 0.26 2.27 10.145 2.27 8.46
     wire m1 0.23 3.145 1.32 3.145 5.26
 
-    # column C: main inverter
-    mos nlvt 4.42 0.9 2.8 0.15 2 t 4.12;  mos p 4.42 9.15 7 0.15 4 b 4.12
-    wire m1 0.26 4.12 2.635 4.12 8.815
-    wire m1 0.23 4.995 2.3 4.995 9.15;  wire m1 0.23 5.855 9.15 5.855 4.46
-    foreach x {4.565 5.425} {wire m1 0.23 $x 2.3 $x 2.7}
+    # column C: inverter
+    mos nlvt 4.42 0.9 3.5 0.15 2 t 4.12;  mos p 4.42 8.65 4.5 0.15 2 b 4.12
+    wire m1 0.26 4.12 2.985 4.12 8.315;  wire m1 0.23 4.995 2.65 4.995 8.65
+    foreach x {4.565 5.425} {wire m1 0.23 $x 2.65 $x 2.7}
 
     # column D: cross pair half
-    mos nlvt 7.13 0.9 1.68 0.15 1 t 6.83;  mos p 7.13 8.8 4.2 0.15 2 b 6.83
-    wire m1 0.26 6.83 2.915 6.83 8.465
-    wire m1 0.23 7.705 2.58 7.705 8.8;  wire m1 0.23 7.275 2.58 7.275 2.7
+    mos nlvt 6.27 0.9 0.42 0.15 1 t 5.97;  mos p 6.27 8.9 2 0.15 1 b 5.97
+    wire m1 0.26 5.97 1.655 5.97 8.565;  wire m1 0.23 6.845 1.32 6.845 8.9
+    wire m1 0.23 6.415 1.32 6.415 2.7
 
     # column E: pre-driver pull-down, band 1 switch
-    mos n 8.98 0.9 0.42 0.15 1 t 8.68;  mos p 8.98 8.9 2 0.15 1 b 8.68
-    wire m1 0.26 8.68 1.655 8.68 5.26;  wire m1 0.26 8.68 8.565 8.68 7.98
-    wire m1 0.23 9.555 1.32 9.555 6.06
+    mos n 7.69 0.9 1.26 0.3 1 t 7.39;  mos p 7.69 10.06 0.84 0.15 1 b 7.39
+    wire m1 0.26 7.39 2.495 7.39 5.26;  wire m1 0.26 7.39 9.725 7.39 7.98
+    wire m1 0.23 8.415 2.16 8.415 6.06
 
     # column F: trim varactor, pre-driver pull-up
-    mos n 10.4 0.9 1.26 0.5 1 t 10.1;  mos p 10.4 10.06 0.84 0.15 1 b 10.1
-    wire m1 0.26 10.1 2.495 10.1 9.725;  wire m1 0.23 10.975 10.06 10.975 6.06
-    foreach x {10.545 11.325} {wire m1 0.23 $x 2.16 $x 2.22; via $x 2.22 1 2}
+    mos n 9.26 0.9 0.42 0.5 1 t 8.96;  mos p 9.26 9.64 2.52 0.15 2 b 8.96
+    wire m1 0.26 8.96 1.655 8.96 9.305;  wire m1 0.23 9.835 9.64 9.835 6.06
+    foreach x {9.405 10.185} {wire m1 0.23 $x 1.32 $x 2.22; via $x 2.22 1 2}
 
-    # column G: footer under the band 0 switch and the EN1 pull-up
-    mos nlvt 12.17 0.9 16 0.15 8 t 11.87;  mos p 12.17 9.9 1 0.15 1 b 11.87
-    wire m1 0.26 11.87 3.235 11.87 0.78;  wire m1 0.26 11.87 9.565 11.87 8.46
-    mos p 13.59 10.48 0.42 0.15 1 b 13.29
-    wire m1 0.26 13.29 10.145 13.29 7.02;  wire m1 0.23 13.735 10.48 13.735 4.46
+    # column G: EN1 pull-up, band 2 switch
+    mos p 11.11 10.48 0.42 0.15 1 b 10.81;  mos p 12.53 9.22 1.68 0.15 1 b 12.23
+    wire m1 0.26 10.81 10.145 10.81 7.02;  wire m1 0.23 11.255 10.48 11.255 4.46
+    wire m1 0.26 12.23 8.885 12.23 7.5
 
-    # core sources to the rails
-    foreach x {2.715 9.125 12.315 13.175 14.035 14.895 15.755} {wire m1 0.23 $x 0.24 $x 0.9}
-    foreach x {3.145 4.565 5.425 6.285 7.275 8.135 9.555 10.545 12.315 14.165} {wire m1 0.23 $x 10.9 $x 11.56}
-
-    # core tracks
-    foreach {y x0 x1} {0.78 0 17.2  1.26 2.27 16.9  1.74 0 17.2  2.22 0 17.2  2.7 4.565 15.325
-                       5.58 0.5 16.5  6.06 9.555 15.8  6.54 0 17.2  7.02 0 17.2  7.5 0 17.2  7.98 0 17.2  8.46 0 17.2} {
+    # core sources, tracks and their vias
+    foreach x {2.715 7.835} {wire m1 0.23 $x 0.24 $x 0.9}
+    foreach x {3.145 4.565 5.425 6.415 8.265 9.405 10.265 11.685 13.105} {wire m1 0.23 $x 10.9 $x 11.56}
+    foreach {y x0 x1} {0.78 0 18  1.26 2.27 17.7  1.74 0 18  2.22 0 18  2.7 4.565 18  5.58 0.5 17.6
+                       6.06 8.415 16.9  6.54 0 18  7.02 0 18  7.5 0 18  7.98 0 18  8.46 0 18} {
         wire m2 0.28 $x0 $y $x1 $y
     }
-    foreach {x y} {11.87 0.78  2.27 1.26  0.945 1.74  4.565 2.7  5.425 2.7  7.275 2.7  12.745 2.7  13.605 2.7
-                   14.465 2.7  15.325 2.7  0.5 5.58  9.555 6.06  10.975 6.06  0.945 6.54  13.29 7.02
-                   2.27 7.5  8.68 7.98  11.87 8.46} {
+    foreach {x y} {2.27 1.26  0.945 1.74  4.565 2.7  5.425 2.7  6.415 2.7  0.5 5.58  8.415 6.06  9.835 6.06
+                   0.945 6.54  10.81 7.02  12.23 7.5  7.39 7.98  2.27 8.46} {
         via $x $y 1 2
     }
 
-    # Band capacitors over the core, 1.48 um apart; each bottom plate takes
-    # its switch through a via stack past the plate's top edge, and the
-    # joined top plates come down at x 15.2, 1.34 um clear of every plate.
-    mim 0.74 5.8 4.5
-    mim 6.72 7.1 3.2
-    mim 11.4 8.05 2.25
-    foreach {x y} {2.715 10.6  3.575 10.6  9.125 10.6  12.745 10.6} {
+    # Band capacitors, top plates joined on metal4 and brought down at x
+    # 16.3, 1.34 um clear of every plate. Each bottom plate takes its switch
+    # through a stack past the plate's top edge and rises on metal3 to its
+    # bleed resistor.
+    mim 0.74 7.8 2.5
+    mim 4.72 6.8 3.5
+    mim 9.7 5.3 5
+    foreach x {2.715 7.835 12.675} {
         rect m3 [expr {$x - 0.2}] 10.2 [expr {$x + 0.2}] 10.8
-        via $x $y 1 3
+        via $x 10.6 1 3
+        wire m3 0.3 $x 10.6 $x 21.6
     }
-    rect m4 1.1 9.6 15.4 10.0
-    rect m4 15.0 5.5 15.4 10.0
+    rect m4 1.1 9.6 16.5 10.0
+    rect m4 16.1 5.5 16.5 10.0
 
     # pre-driver output and aux input rise to the drive on metal3
-    via 15.8 6.06 2 3
-    wire m3 0.3 15.8 6.06 15.8 18.58
-    via 15.8 18.58 2 3
-    via 16.5 5.58 2 3
-    wire m3 0.3 16.5 5.58 16.5 20.4
-
+    via 16.9 6.06 2 3
+    wire m3 0.3 16.9 6.06 16.9 18.58
+    via 16.9 18.58 2 3
+    via 17.6 5.58 2 3
+    wire m3 0.3 17.6 5.58 17.6 20.4
     # drive, segment 0: pre-driven stack, segment switch, varactor
     mos p 0.8 12.7 1.68 0.15 1 t 0.5;  mos n 0.8 18.82 1.68 0.15 1 b 0.5
     wire m1 0.26 0.5 14.715 0.5 18.58
@@ -376,8 +381,8 @@ proc half {} {
     }
 
     # drive tracks
-    foreach {y x0 x1} {12.82 6.285 7.275  13.3 1.375 3.225  13.78 10.895 12.745  15.22 0 17.2  15.7 0 17.2
-                       16.18 0 17.2  16.66 2.795 13.65  17.14 0 17.2  17.62 0 17.2  18.1 0 17.2  18.58 0.5 15.8
+    foreach {y x0 x1} {12.82 6.285 7.275  13.3 1.375 3.225  13.78 10.895 12.745  15.22 0 18  15.7 0 18
+                       16.18 0 18  16.66 2.795 13.65  17.14 0 18  17.62 0 18  18.1 0 18  18.58 0.5 16.9
                        19.06 10.895 12.745  19.54 1.375 2.365  20.02 6.285 7.275} {
         wire m2 0.28 $x0 $y $x1 $y
     }
@@ -391,29 +396,47 @@ proc half {} {
     }
 }
 
-# Stage: half a, and half b mirrored beside it. X1 (4.62) joins the ring
-# node of a to the cross-pair gate of b, X2 (5.1) the ring node of b to
-# the cross-pair gate of a, each with its joined top plates.
+# Stage: half a, half b mirrored beside it, the shared footer between
+# them, the cross wiring and the bleed resistors. X1 (4.62) joins the ring
+# node of a to the cross-pair gate of b, X2 (5.1) the reverse.
 proc stage {} {
     load subring_stage
-    box values 0 0 0 0
-    getcell subring_half child 0 0
-    box values [expr {round(34.4 * 200)}] 0 [expr {round(34.4 * 200)}] 0
-    getcell subring_half h child 0 0
-    wire m2 0.28 1.725 4.62 27.57 4.62
-    wire m2 0.28 6.83 5.1 32.675 5.1
-    foreach x {1.725 3.145 4.995 5.855 7.705 8.68 10.1 13.735 27.57} {via $x 4.62 1 2}
-    foreach x {32.675 31.255 29.405 28.545 26.695 25.72 24.3 20.665 6.83} {via $x 5.1 1 2}
+    place subring_half 0 0
+    place subring_half 36 0 h
+    mos nlvt 13.175 0.9 24 0.5 12 t 12.875
+    wire m1 0.26 12.875 3.235 12.875 0.78
+    via 12.875 0.78 1 2
+    for {set j 0} {$j <= 12} {incr j} {
+        set x [expr {13.32 + 0.78 * $j}]
+        if {$j % 2} {via $x 2.7 1 2} else {wire m1 0.23 $x 0.24 $x 0.9}
+    }
+    wire m2 0.28 1.725 4.62 30.03 4.62
+    wire m2 0.28 5.97 5.1 34.275 5.1
+    foreach x {1.725 3.145 4.995 6.845 7.39 8.96 11.255 30.03} {via $x 4.62 1 2}
+    foreach x {34.275 32.855 31.005 29.155 28.61 27.04 24.745 5.97} {via $x 5.1 1 2}
+    rect m4 16.1 4.42 16.5 5.5
+    rect m3 16.05 4.37 16.55 4.87
+    via 16.3 4.62 2 4
+    rect m4 19.5 4.9 19.9 5.5
+    rect m3 19.45 4.85 19.95 5.35
+    via 19.7 5.1 2 4
 
     # The hold gate of half b is a dummy on VSS.
-    via 18.0 1.26 1 2
-    wire m1 0.26 18.0 1.26 18.0 0.24
-    rect m4 15.0 4.42 15.4 5.5
-    rect m3 14.95 4.37 15.45 4.87
-    via 15.2 4.62 2 4
-    rect m4 19.0 4.9 19.4 5.5
-    rect m3 18.95 4.85 19.45 5.35
-    via 19.2 5.1 2 4
+    wire m1 0.26 33.73 0.24 33.73 1.26
+
+    # Bleed resistors across the band switches, one row each (R3 and R6
+    # share one): centre, row, length, the switch node's rise and the end on
+    # the outer VDD strap.
+    foreach {x y length node vdd} {
+        16.295 22.1 25 2.715 29.875   19.705 23.3 25 33.285 6.125   8.095 24.5 7 12.675 3.515
+        27.905 24.5 7 23.325 32.485   15.915 25.7 14 7.835 23.995   20.085 26.9 14 28.165 12.005
+    } {
+        place [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 l $length guard 0] $x $y 90
+        load subring_stage
+        wire m3 0.3 $node 21.6 $node $y
+        via $node $y 1 3
+        wire m1 0.25 $vdd $y $vdd 27.84
+    }
 }
 
 proc place {cell x y {orient {}}} {
@@ -425,72 +448,66 @@ proc place {cell x y {orient {}}} {
 # Sub-ring: periphery, join strip, two rows of four stages
 # -----------------------------------------------------------------------------
 
-# Stage k sits in column c at x 33 + 34.4 c; the top row runs 0 to 3 left
-# to right, the bottom row (flipped about y 0) 4 to 7 right to left, and
-# every other column is mirrored so that each link is one pitch long.
+# Stage k sits in column c at x 33 + 36 c; the top row runs 0 to 3 left to
+# right, the bottom row (flipped about y 0) 4 to 7 right to left, and every
+# other column is mirrored so that each link is one pitch long.
 proc subring {} {
     load subring
     place subring_periphery 0 -21.4
-    place subring_stage 33.0 0
-    place subring_stage 101.8 0 h
-    place subring_stage 101.8 0
-    place subring_stage 170.6 0 h
-    place subring_stage 136.2 0 v
-    place subring_stage 136.2 0 180
-    place subring_stage 67.4 0 v
-    place subring_stage 67.4 0 180
+    foreach {x orient} {33 {}  105 h  105 {}  177 h  141 v  141 180  69 v  69 180} {
+        place subring_stage $x 0 $orient
+    }
 
-    # Links: track, then each end as x relative to 33 with 1 for a line
-    # (via1) or 2 for a vertical (via2). Top row, then bottom row, then the
-    # verticals of the turn (3 to 4) and the wrap (7 to 0).
+    # Links: track, then each end as x from 33 with 1 for a line (via1) or
+    # 2 for a vertical (via2). Top row, bottom row, then the verticals of
+    # the turn (3 to 4) and the wrap (7 to 0).
     set x0 33.0
     foreach {y a ka b kb} {
-        3.18 4.12 1 18.2 2      3.18 29.405 1 64.68 1    3.18 73.795 1 107.32 1
-        3.18 108.195 1 119.4 2  3.18 121.4 2 132.605 1
-        3.66 4.995 1 38.52 1    3.66 39.395 1 72.92 1    3.66 98.205 1 133.48 1
-        4.14 16.2 2 30.28 1     4.14 63.805 1 99.08 1
-        -3.18 4.12 1 39.395 1   -3.18 64.68 1 98.205 1   -3.18 107.32 1 119.4 2   -3.18 121.4 2 133.48 1
-        -3.66 4.995 1 16.2 2    -3.66 18.2 2 29.405 1    -3.66 30.28 1 63.805 1   -3.66 72.92 1 108.195 1
-        -4.14 38.52 1 73.795 1  -4.14 99.08 1 132.605 1
+        3.18 4.12 1 19.0 2      3.18 31.005 1 67.88 1    3.18 76.995 1 112.12 1
+        3.18 112.995 1 125.0 2  3.18 127.0 2 139.005 1
+        3.66 4.995 1 40.12 1    3.66 40.995 1 76.12 1    3.66 103.005 1 139.88 1
+        4.14 17.1 2 31.88 1     4.14 67.005 1 103.88 1
+        -3.18 4.12 1 40.995 1   -3.18 67.88 1 103.005 1  -3.18 112.12 1 125.0 2   -3.18 127.0 2 139.88 1
+        -3.66 4.995 1 17.1 2    -3.66 19.0 2 31.005 1    -3.66 31.88 1 67.005 1   -3.66 76.12 1 112.995 1
+        -4.14 40.12 1 76.995 1  -4.14 103.88 1 139.005 1
     } {
         wire m2 0.28 [expr {$x0 + $a}] $y [expr {$x0 + $b}] $y
         via [expr {$x0 + $a}] $y $ka [expr {$ka + 1}]
         via [expr {$x0 + $b}] $y $kb [expr {$kb + 1}]
     }
-    foreach {x y0 y1} {16.2 -3.66 4.14  18.2 -3.66 3.18  119.4 -3.18 3.18  121.4 -3.18 3.18} {
+    foreach {x y0 y1} {17.1 -3.66 4.14  19.0 -3.66 3.18  125.0 -3.18 3.18  127.0 -3.18 3.18} {
         wire m3 0.3 [expr {$x0 + $x}] $y0 [expr {$x0 + $x}] $y1
     }
 
     # Common-node straps on metal5, each taking its drive output through a
-    # stack at the drive's common-node track (y 16.66) up to its slot
+    # stack from the drive's common-node track (y 16.66) to its slot
     foreach {name x y} {
-        vc0 5.0 12.6    vc8 29.4 13.72   vc10 98.2 14.84  vc11 108.2 14.84  vc3 132.6 14.84
-        vc9 39.4 19.32  vc1 63.8 19.32   vc2 73.8 19.32
-        vc12 128.6 -12.6  vc4 112.2 -13.72  vc13 77.8 -17.08  vc6 43.4 -17.08  vc14 59.8 -17.08
-        vc7 25.4 -17.08   vc15 9.0 -17.08   vc5 94.2 -18.2
+        vc0 5.0 12.6    vc8 31.0 13.72   vc10 103.0 14.84  vc11 113.0 14.84  vc3 139.0 14.84
+        vc9 41.0 19.32  vc1 67.0 19.32   vc2 77.0 19.32
+        vc12 135.0 -12.6  vc4 117.0 -13.72  vc13 81.0 -17.08  vc6 45.0 -17.08  vc14 63.0 -17.08
+        vc7 27.0 -17.08   vc15 9.0 -17.08   vc5 99.0 -18.2
     } {
         set x [expr {$x0 + $x}]
         set track [expr {$y > 0 ? 16.66 : -16.66}]
-        wire m5 1.6 $x -20.6 $x 20.6
+        wire m5 1.6 $x -27.28 $x 27.28
         via $x $track 2 3
         wire m3 0.38 $x $track $x $y
         via $x $y 3 5
-        pin $name m5 $x 21.0
+        pin $name m5 $x 27.5
     }
 
-    # Aux spurs on metal4, from a strap (via4) to a stage's aux riser (via3),
-    # each on its own slot
+    # Aux spurs on metal4, from a strap (via4) to a stage's aux riser
+    # (via3), each on its own slot
     foreach {y s h} {
-        12.6 5.0 119.7   13.72 29.4 121.1  14.84 94.2 16.5   15.96 77.8 17.9
-        17.08 25.4 85.3  18.2 9.0 86.7     19.32 43.4 52.3   20.44 59.8 50.9
-        -12.6 128.6 17.9  -13.72 112.2 16.5  -14.84 39.4 119.7  -15.96 63.8 121.1
-        -17.08 98.2 86.7  -18.2 73.8 85.3    -19.32 108.2 50.9  -20.44 132.6 52.3
+        12.6 5.0 125.6    13.72 31.0 126.4  14.84 99.0 17.6   15.96 81.0 18.4
+        17.08 27.0 89.6   18.2 9.0 90.4     19.32 45.0 54.4   20.44 63.0 53.6
+        -12.6 135.0 18.4  -13.72 117.0 17.6  -14.84 41.0 125.6  -15.96 67.0 126.4
+        -17.08 103.0 90.4  -18.2 77.0 89.6   -19.32 113.0 53.6  -20.44 139.0 54.4
     } {
         wire m4 0.3 [expr {$x0 + $s}] $y [expr {$x0 + $h}] $y
         via [expr {$x0 + $s}] $y 4 5
         via [expr {$x0 + $h}] $y 3 4
     }
-
     # Join strip: each periphery output rises on its own metal3 line to the
     # buses of both rows. A line left of another never has its output level
     # with that other net's bus.
@@ -510,14 +527,13 @@ proc subring {} {
 
     # rails: bottom row from the periphery, top row down the join strip
     foreach {y0 y1} {-21.4 -20.92  -12.28 -11.32} {rect m1 20.6 $y0 $x0 $y1}
-    foreach {y0 y1} {-0.48 0.48  11.32 12.28  20.92 21.4} {rect m1 31.2 $y0 $x0 $y1}
-    wire m3 0.3 31.45 -11.8 31.45 11.8
+    foreach {y0 y1} {-28.08 -27.6  -0.48 0.48  11.32 12.28  20.92 21.4  27.6 28.08} {rect m1 31.2 $y0 $x0 $y1}
+    wire m3 0.3 31.45 -27.84 31.45 27.84
     wire m3 0.3 32.15 -21.16 32.15 21.16
-    foreach {x y} {31.45 -11.8  31.45 11.8  32.15 -21.16  32.15 0  32.15 21.16} {via $x $y 1 3}
+    foreach {x y} {31.45 -27.84  31.45 -11.8  31.45 11.8  31.45 27.84  32.15 -21.16  32.15 0  32.15 21.16} {via $x $y 1 3}
 
     # Hold gates of half a: stage 0 on hold0, the others on VSS
-    foreach {x y} {52.4 1.26  85.2 1.26  121.2 1.26  119.6 -1.26  86.8 -1.26  50.8 -1.26  18.0 -1.26} {
-        via [expr {$x0 + $x}] $y 1 2
+    foreach {x y} {69.73 1.26  74.27 1.26  141.73 1.26  110.27 -1.26  105.73 -1.26  38.27 -1.26  33.73 -1.26} {
         wire m1 0.26 [expr {$x0 + $x}] $y [expr {$x0 + $x}] [expr {$y > 0 ? 0.24 : -0.24}]
     }
 
