@@ -18,381 +18,263 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Manhattan wire of the given width through the points
-proc wire {layer width args} {
-    set h [expr {$width / 2.0}]
-    foreach {x0 y0} [lrange $args 0 end-2] {x1 y1} [lrange $args 2 end] {
-        if {$x1 eq ""} break
-        rect $layer [expr {min($x0,$x1) - $h}] [expr {min($y0,$y1) - $h}] [expr {max($x0,$x1) + $h}] [expr {max($y0,$y1) + $h}]
-    }
+# rectangle by centre and half sizes; straight wire of width w
+proc pad {layer x y dx dy} {rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]}
+proc wire {layer w x0 y0 x1 y1} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x0,$x1) - $h}] [expr {min($y0,$y1) - $h}] [expr {max($x0,$x1) + $h}] [expr {max($y0,$y1) + $h}]
 }
 
-# Via stack from level a to level b at (x, y); 0 is li, 1 metal1 ... 5 metal5
+# via stack from metal a to metal b at (x, y)
 proc via {x y a b} {
-    set pads {
-        0 {mcon 0.085 0.085 li 0.085 0.085 m1 0.115 0.145}
-        1 {via1 0.13 0.13 m1 0.13 0.16 m2 0.17 0.14}
-        2 {via2 0.14 0.14 m2 0.2 0.14 m3 0.17 0.17}
-        3 {via3 0.16 0.16 m3 0.19 0.19 m4 0.2 0.2}
-        4 {via4 0.59 0.59 m4 0.65 0.65 m5 0.8 0.8}
-    }
-    for {set k $a} {$k < $b} {incr k} {
-        foreach {layer dx dy} [dict get $pads $k] {
-            rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-        }
-    }
+    set pads {{} {via1 0.13 0.13 m1 0.13 0.16 m2 0.17 0.14} {via2 0.14 0.14 m2 0.2 0.14 m3 0.17 0.17}
+              {via3 0.16 0.16 m3 0.19 0.19 m4 0.2 0.2} {via4 0.59 0.59 m4 0.65 0.65 m5 0.8 0.8}}
+    for {set k $a} {$k < $b} {incr k} {foreach {layer dx dy} [lindex $pads $k] {pad $layer $x $y $dx $dy}}
 }
 
 # One transistor: diffusion from (x, y) up by w/nf, fingers to the right,
-# every source and drain stripe with li and metal1. The gate bar lies below
-# (bar b) or above (bar t), with its contact at gx when gx is given.
-proc mos {type x y w l {nf 1} {bar b} {gx {}}} {
+# every source and drain stripe with li and metal1, the gate bar below
+# (bar b) or above (bar t) with its contact at gx.
+proc mos {type x y w l nf bar gx} {
     set fw [expr {double($w) / $nf}]
     set pitch [expr {$l + 0.28}]
-    set diff [expr {$type eq "p" ? "pdiff" : "ndiff"}]
-    set cont [expr {$type eq "p" ? "pdc" : "ndc"}]
     set top [expr {$y + $fw}]
-    rect $diff $x $y [expr {$x + 0.29 + $nf * $pitch}] $top
+    rect [expr {$type eq "p" ? "pdiff" : "ndiff"}] $x $y [expr {$x + 0.29 + $nf * $pitch}] $top
     for {set j 0} {$j <= $nf} {incr j} {
-        set cx [expr {$x + 0.06 + $j * $pitch}]
-        rect $cont $cx [expr {$y + 0.06}] [expr {$cx + 0.17}] [expr {$top - 0.06}]
-        rect li $cx [expr {$y - 0.02}] [expr {$cx + 0.17}] [expr {$top + 0.02}]
-        rect mcon $cx [expr {$y + 0.06}] [expr {$cx + 0.17}] [expr {$top - 0.06}]
-        rect m1 [expr {$cx - 0.03}] $y [expr {$cx + 0.2}] $top
+        set cx [expr {$x + 0.145 + $j * $pitch}]
+        foreach {layer dx dy} [list [expr {$type eq "p" ? "pdc" : "ndc"}] 0.085 -0.06 li 0.085 0.02 mcon 0.085 -0.06 m1 0.115 0] {
+            pad $layer $cx [expr {$y + $fw / 2.0}] $dx [expr {$fw / 2.0 + $dy}]
+        }
     }
     if {$bar eq "b"} {set s -1; set edge $y} else {set s 1; set edge $top}
     set g0 [expr {$x + 0.285}]
-    set g1 [expr {$g0 + ($nf - 1) * $pitch + $l}]
     for {set i 0} {$i < $nf} {incr i} {
         set px [expr {$g0 + $i * $pitch}]
         rect poly $px [expr {$y - 0.13}] [expr {$px + $l}] [expr {$top + 0.13}]
         rect poly $px $edge [expr {$px + $l}] [expr {$edge + $s * 0.5}]
         if {$type eq "nlvt"} {rect nfetlvt $px $y [expr {$px + $l}] $top}
     }
-    if {$gx eq ""} {
-        if {$nf > 1} {rect poly $g0 [expr {$edge + $s * 0.17}] $g1 [expr {$edge + $s * 0.5}]}
-        return
+    rect poly [expr {min($gx - 0.135, $g0)}] [expr {$edge + $s * 0.17}] [expr {max($gx + 0.135, $px + $l)}] [expr {$edge + $s * 0.5}]
+    foreach {layer dx dy} {pc 0.085 0.085 li 0.165 0.095 mcon 0.085 0.085 m1 0.16 0.145} {
+        pad $layer $gx [expr {$edge + $s * 0.335}] $dx $dy
     }
-    rect poly [expr {min($gx - 0.135, $g0)}] [expr {$edge + $s * 0.17}] [expr {max($gx + 0.135, $g1)}] [expr {$edge + $s * 0.5}]
-    rect pc [expr {$gx - 0.085}] [expr {$edge + $s * 0.25}] [expr {$gx + 0.085}] [expr {$edge + $s * 0.42}]
-    rect li [expr {$gx - 0.165}] [expr {$edge + $s * 0.24}] [expr {$gx + 0.165}] [expr {$edge + $s * 0.43}]
-    rect mcon [expr {$gx - 0.085}] [expr {$edge + $s * 0.25}] [expr {$gx + 0.085}] [expr {$edge + $s * 0.42}]
-    rect m1 [expr {$gx - 0.16}] [expr {$edge + $s * 0.19}] [expr {$gx + 0.16}] [expr {$edge + $s * 0.48}]
 }
 
-# Well tap from (x, y), w by h, with li and metal1
+# well tap from (x, y), w by h, with li and metal1
 proc tap {type x y w h} {
-    set diff [expr {$type eq "n" ? "nsubdiff" : "psubdiff"}]
-    set cont [expr {$type eq "n" ? "nsc" : "psc"}]
-    rect $diff $x $y [expr {$x + $w}] [expr {$y + $h}]
-    rect $cont [expr {$x + 0.12}] [expr {$y + 0.12}] [expr {$x + $w - 0.12}] [expr {$y + $h - 0.12}]
-    rect li [expr {$x + 0.12}] $y [expr {$x + $w - 0.12}] [expr {$y + $h}]
-    rect mcon [expr {$x + 0.12}] [expr {$y + 0.12}] [expr {$x + $w - 0.12}] [expr {$y + $h - 0.12}]
-    rect m1 [expr {$x + 0.09}] [expr {$y + 0.06}] [expr {$x + $w - 0.09}] [expr {$y + $h - 0.06}]
+    rect [expr {$type eq "n" ? "nsubdiff" : "psubdiff"}] $x $y [expr {$x + $w}] [expr {$y + $h}]
+    foreach {layer a b} [list [expr {$type eq "n" ? "nsc" : "psc"}] 0.12 0.12 li 0.12 0 mcon 0.12 0.12 m1 0.09 0.06] {
+        rect $layer [expr {$x + $a}] [expr {$y + $b}] [expr {$x + $w - $a}] [expr {$y + $h - $b}]
+    }
 }
 
 # MIM capacitor w by w from (x, y): metal3 bottom plate, metal4 top plate
 proc mim {x y w} {
-    rect m3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + $w + 0.14}] [expr {$y + $w + 0.14}]
-    rect mimcap $x $y [expr {$x + $w}] [expr {$y + $w}]
-    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w - 0.2}] [expr {$y + $w - 0.2}]
-    rect m4 [expr {$x + 0.135}] [expr {$y + 0.135}] [expr {$x + $w - 0.135}] [expr {$y + $w - 0.135}]
+    foreach {layer inset} {m3 -0.14 mimcap 0 mimcc 0.2 m4 0.135} {
+        rect $layer [expr {$x + $inset}] [expr {$y + $inset}] [expr {$x + $w - $inset}] [expr {$y + $w - $inset}]
+    }
 }
 
-proc pin {name layer x y} {
-    box values [expr {round($x * 200)}] [expr {round($y * 200)}] [expr {round($x * 200)}] [expr {round($y * 200)}]
-    label $name c $layer
-    port make
-}
+# port label, and a cell placed with its origin at (x, y)
+proc at {x y} {box values [expr {round($x * 200)}] [expr {round($y * 200)}] [expr {round($x * 200)}] [expr {round($y * 200)}]}
+proc pin {name layer x y} {at $x $y; label $name c $layer; port make}
+proc place {cell x y {orient {}}} {at $x $y; getcell $cell {*}$orient child 0 0}
 
 # -----------------------------------------------------------------------------
-# Periphery: enable, stop and bias logic, band, segment and trim drivers,
-# trim ladder and the two large capacitors
+# Periphery: enable, stop and bias logic, drivers, trim ladder, capacitors
 # -----------------------------------------------------------------------------
 
 # Two rows of columns, each an N device under a P device: row A (VSS rail at
 # 0, VDD rail at 9.6) and row B mirrored above it (VSS rail at 19.2). Gate
-# lines run at x - 0.3, drain lines on the stripes; nets cross on metal2
-# tracks.
+# lines run at x - 0.3 and drain lines on the stripes; nets cross on metal2.
 proc periphery {} {
     load subring_periphery
-    rect m1 0 0 20.6 0.48
-    rect m1 0 9.12 20.6 10.08
-    rect m1 0 18.72 20.6 19.2
-    tap p 0.3 0.03 20 0.42
-    tap n 0.3 9.39 20 0.42
-    tap p 0.3 18.75 20 0.42
+    foreach {y0 y1 type} {0 0.48 p  9.12 10.08 n  18.72 19.2 p} {
+        rect m1 0 $y0 20.6 $y1;  tap $type 0.3 [expr {($y0 + $y1) / 2.0 - 0.21}] 20 0.42
+    }
     rect nwell 0 6.3 20.6 13.4
 
-    # row A: en1 and en2 inverters
+    # Row A, left to right: en1 and en2 inverters; run = en2 and not stop, and
+    # its inverse; stop_nand = not (stop and en1) and the hold0 inverter; aux
+    # rail switches; EN2 pass gate from ibias to nbias, and nbias off.
     mos n 0.8 0.9 0.42 0.15 1 t 0.5;  mos p 0.8 7.7 1 0.15 1 b 0.5
     wire m1 0.26 0.5 1.655 0.5 7.365;  wire m1 0.23 1.375 1.32 1.375 7.7
     mos n 2.22 0.9 0.42 0.15 1 t 1.92;  mos p 2.22 7.7 1 0.15 1 b 1.92
     wire m1 0.26 1.92 1.655 1.92 7.365;  wire m1 0.23 2.795 1.32 2.795 7.7
-
-    # run = en2 and not stop
     mos n 3.64 0.9 0.42 0.15 1 t 3.34;  mos p 3.64 6.7 2 0.15 1 b 3.34
     wire m1 0.26 3.34 1.655 3.34 6.365;  wire m1 0.23 4.215 1.32 4.215 3.06;  wire m1 0.23 4.215 6.7 4.215 6.42
     mos n 5.06 0.9 0.42 0.15 1 t 4.76;  mos p 5.06 6.7 2 0.15 1 b 4.76
     wire m1 0.26 4.76 1.655 4.76 6.365;  wire m1 0.23 5.635 1.32 5.635 6.7;  wire m1 0.23 5.205 6.7 5.205 6.42
     mos n 6.48 0.9 0.42 0.15 1 t 6.18;  mos p 6.48 7.7 1 0.15 1 b 6.18
     wire m1 0.26 6.18 1.655 6.18 7.365;  wire m1 0.23 7.055 1.32 7.055 7.7
-
-    # stop_nand = not (stop and en1), and its hold inverter
     mos n 7.9 0.9 0.84 0.15 1 t 7.6;  mos p 7.9 7.7 1 0.15 1 b 7.6
     wire m1 0.26 7.6 2.075 7.6 7.365;  wire m1 0.23 8.475 1.74 8.475 7.7;  wire m1 0.23 8.045 1.74 8.045 5.94
     mos n 9.32 0.9 0.84 0.15 1 t 9.02;  mos p 9.32 7.7 1 0.15 1 b 9.02
     wire m1 0.26 9.02 2.075 9.02 7.365;  wire m1 0.23 9.465 1.74 9.465 5.94;  wire m1 0.23 9.895 7.7 9.895 3.54
     mos n 10.74 0.9 0.42 0.15 1 t 10.44;  mos p 10.74 7.7 1 0.15 1 b 10.44
     wire m1 0.26 10.44 1.655 10.44 7.365;  wire m1 0.23 11.315 1.32 11.315 7.7
-
-    # aux rails
     mos n 12.16 0.9 2 0.15 1 t 11.86;  mos p 12.16 6.7 4 0.15 2 b 11.86
     wire m1 0.26 11.86 3.235 11.86 4.02;  wire m1 0.26 11.86 4.98 11.86 6.365
     wire m1 0.23 12.735 2.9 12.735 3.54;  wire m1 0.23 12.735 6.7 12.735 6.42
-
-    # EN2 pass gate from ibias to nbias, nbias off, bias diode
     mos n 14.01 0.9 4 0.15 2 t 13.71;  mos p 14.01 6.7 8 0.15 4 b 13.71
     wire m1 0.26 13.71 3.06 13.71 3.235;  wire m1 0.26 13.71 5.46 13.71 6.365
     foreach x {14.155 14.585 15.015} {wire m1 0.23 $x 2.9 $x 6.7}
-    foreach x {15.445 15.875} {wire m1 0.23 $x 6.7 $x [expr {$x < 15.5 ? 3.06 : 4.5}]}
+    wire m1 0.23 15.445 6.7 15.445 3.06;  wire m1 0.23 15.875 6.7 15.875 4.5
     mos n 16.72 0.9 1 0.15 1 t 16.42;  wire m1 0.26 16.42 2.235 16.42 5.46;  wire m1 0.23 17.295 1.9 17.295 3.06
 
-    # row A sources to the rails
+    # row A sources, then each track with the lines it meets
     foreach x {0.945 2.365 3.785 5.205 6.625 9.895 10.885 12.305 16.865} {wire m1 0.23 $x 0.24 $x 0.9}
     foreach x {0.945 2.365 3.785 6.625 8.045 9.465 10.885 12.305 13.165} {wire m1 0.23 $x 8.7 $x 9.36}
+    foreach {y x0 x1 vias} {
+        3.06 0 1.92 {1.92}   3.06 4.215 13.71 {4.215 5.635 6.18 13.71}   3.06 14.585 20.6 {14.585 15.445 17.295}
+        3.54 0 7.6 {4.76 7.6}   3.54 8.475 10.44 {8.475 9.895 10.44}   3.54 12.735 20.6 {12.735}
+        4.02 0 20.6 {0.5 9.02 11.86}   4.5 0 17.4 {14.155 15.015 15.875}   4.98 1.375 11.86 {1.375 11.86}
+        5.46 2.795 3.34 {2.795 3.34}   5.46 7.055 16.42 {7.055 13.71 16.42}
+        5.94 8.045 9.465 {8.045 9.465}   5.94 11.315 20.6 {11.315}
+        6.42 4.215 5.205 {4.215 5.205}   6.42 12.735 20.6 {12.735}
+    } {
+        wire m2 0.28 $x0 $y $x1 $y
+        foreach x $vias {via $x $y 1 2}
+    }
 
-    # row A tracks, with the vias where each net meets its lines
-    wire m2 0.28 0 3.06 1.92 3.06;   wire m2 0.28 4.215 3.06 13.71 3.06;   wire m2 0.28 14.585 3.06 20.6 3.06
-    wire m2 0.28 0 3.54 7.6 3.54;   wire m2 0.28 8.475 3.54 10.44 3.54;   wire m2 0.28 12.735 3.54 20.6 3.54
-    wire m2 0.28 0 4.02 20.6 4.02
-    wire m2 0.28 0 4.5 17.4 4.5
-    wire m2 0.28 1.375 4.98 11.86 4.98
-    wire m2 0.28 2.795 5.46 3.34 5.46;   wire m2 0.28 7.055 5.46 16.42 5.46
-    wire m2 0.28 8.045 5.94 9.465 5.94;   wire m2 0.28 11.315 5.94 20.6 5.94
-    wire m2 0.28 4.215 6.42 5.205 6.42;   wire m2 0.28 12.735 6.42 20.6 6.42
-    foreach {x y} {
-        1.92 3.06  4.215 3.06  5.635 3.06  6.18 3.06  13.71 3.06  14.585 3.06  15.445 3.06  17.295 3.06
-        4.76 3.54  7.6 3.54  8.475 3.54  9.895 3.54  10.44 3.54  12.735 3.54
-        0.5 4.02  9.02 4.02  11.86 4.02
-        14.155 4.5  15.015 4.5  15.875 4.5
-        1.375 4.98  11.86 4.98
-        2.795 5.46  3.34 5.46  7.055 5.46  13.71 5.46  16.42 5.46
-        8.045 5.94  9.465 5.94  11.315 5.94
-        4.215 6.42  5.205 6.42  12.735 6.42
-    } {via $x $y 1 2}
-
-    # row B: trim, band and segment inverters, P row on the shared VDD rail
+    # row B: trim, band and segment inverters, input on the gate line
     foreach {x wn wp gin} {
         1.1 0.42 1 10.62   2.52 1 2.5 11.1   3.94 0.42 1 11.58   5.36 1 2.5 12.06   6.78 0.42 1 12.54
         8.2 1 2.5 13.02   9.62 0.42 1 13.62   11.04 1 2.5 14.58   12.46 0.42 1 14.1   13.88 1 2.5 15.06
         15.3 1 2.5 15.54
     } {
         set gl [expr {$x - 0.3}]
-        set s0 [expr {$x + 0.145}]
-        set d [expr {$x + 0.575}]
-        mos p $x 10.5 $wp 0.15 1 t $gl
-        mos n $x [expr {18.3 - $wn}] $wn 0.15 1 b $gl
+        mos p $x 10.5 $wp 0.15 1 t $gl;  mos n $x [expr {18.3 - $wn}] $wn 0.15 1 b $gl
         wire m1 0.26 $gl [expr {min($gin, 10.835 + $wp)}] $gl [expr {17.965 - $wn}]
-        wire m1 0.23 $d [expr {10.5 + $wp}] $d [expr {18.3 - $wn}]
-        wire m1 0.23 $s0 9.6 $s0 10.5
-        wire m1 0.23 $s0 18.3 $s0 18.96
-        via $gl $gin 1 2
-        wire m2 0.28 0 $gin $gl $gin
+        wire m1 0.23 [expr {$x + 0.575}] [expr {10.5 + $wp}] [expr {$x + 0.575}] [expr {18.3 - $wn}]
+        wire m1 0.23 [expr {$x + 0.145}] 9.6 [expr {$x + 0.145}] 10.5
+        wire m1 0.23 [expr {$x + 0.145}] 18.3 [expr {$x + 0.145}] 18.96;  via $gl $gin 1 2;  wire m2 0.28 0 $gin $gl $gin
     }
 
-    # row B outputs: band and segment drains to the right edge, trim drains
-    # up to their ladder legs
-    foreach {x y} {3.095 10.62  5.935 11.1  8.775 11.58  11.615 12.06  14.455 12.54  15.875 13.02} {
-        via $x $y 1 2
-        wire m2 0.28 $x $y 20.6 $y
-    }
+    # band and segment drains to the right edge, trim drains up to the ladder
+    foreach {x y} {3.095 10.62  5.935 11.1  8.775 11.58  11.615 12.06  14.455 12.54  15.875 13.02} {via $x $y 1 2}
+    foreach y {10.62 11.1 11.58 12.06 12.54 13.02} x {3.095 5.935 8.775 11.615 14.455 15.875} {wire m2 0.28 $x $y 20.6 $y}
     foreach y {14.58 15.06 15.54} {wire m2 0.28 0 $y 20.6 $y}
     foreach {x top} {1.675 20.82  4.515 32.82  7.355 20.82  10.195 32.82  13.035 20.82} {
-        via $x 18.09 1 2
-        wire m2 0.28 $x 18.09 $x $top
-        via $x $top 1 2
+        via $x 18.09 1 2;  wire m2 0.28 $x 18.09 $x $top;  via $x $top 1 2
     }
 
     # R-2R ladder, legs on the trim drains, tops at 33.9
     foreach {x length} {0.255 10  1.675 10  3.095 5  4.515 10  5.935 5  7.355 10  8.775 5  10.195 10  11.615 5  13.035 10} {
         set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l $length guard 0]
-        load subring_periphery
-        box values [expr {round($x * 200)}] [expr {round((33.9 - $length / 2.0 - 2.08) * 200)}] [expr {round($x * 200)}] [expr {round((33.9 - $length / 2.0 - 2.08) * 200)}]
-        getcell $cell child 0 0
+        load subring_periphery;  place $cell $x [expr {33.9 - $length / 2.0 - 2.08}]
     }
     foreach {x0 x1} {0.255 3.095  5.935 8.775  11.615 13.035} {rect m1 [expr {$x0 - 0.125}] 33.3 [expr {$x1 + 0.125}] 33.87}
     foreach {x0 x1} {3.095 5.935  8.775 11.615} {
         rect m1 [expr {$x0 - 0.125}] 19.77 [expr {$x1 + 0.125}] 20.34
-        wire m1 0.25 $x0 20.0 $x0 25.82
-        wire m1 0.25 $x1 20.0 $x1 25.82
+        foreach x [list $x0 $x1] {wire m1 0.25 $x 20.0 $x 25.82}
     }
     wire m1 0.25 0.255 19.0 0.255 20.82
 
     # ring bias diode at the end of row B, joined to the decoupling plate
-    mos nlvt 16.7 14.3 12 0.5 3 b 16.4
-    wire m1 0.26 16.4 13.965 16.4 13.62
-    foreach x {16.845 18.405} {wire m1 0.23 $x 18.3 $x 18.96}
-    foreach x {17.625 19.185} {wire m1 0.23 $x 14.3 $x 13.62}
-    wire m2 0.28 16.4 13.62 19.185 13.62
-    foreach x {16.4 17.625 19.185} {via $x 13.62 1 2}
-    rect m4 15.3 13.42 18.0 13.82
-    rect m3 17.55 13.37 18.05 13.87
-    via 17.8 13.62 2 4
+    mos nlvt 16.7 14.3 12 0.5 3 b 16.4;  wire m1 0.26 16.4 13.965 16.4 13.62
+    foreach x {16.845 18.405} {wire m1 0.23 $x 18.3 $x 18.96;  wire m1 0.23 [expr {$x + 0.78}] 14.3 [expr {$x + 0.78}] 13.62}
+    wire m2 0.28 16.4 13.62 19.185 13.62;  foreach x {16.4 17.625 19.185} {via $x 13.62 1 2}
 
-    # Capacitors, bottom plates on VSS: bias decoupling over the rows, trim
-    # filter over the ladder
-    mim 0.5 1.2 15
-    mim 1.5 22.5 10
-    rect m3 0.6 0.1 1.4 1.2
-    via 1.0 0.24 1 3
-    rect m3 14.4 16.2 15.4 19.1
-    via 14.9 18.96 1 3
-    rect m3 1.4 16.2 2.4 22.5
-    rect m4 15.3 4.3 17.4 4.7
-    via 17.2 4.5 2 4
-    rect m3 16.9 4.2 17.5 4.8
-    rect m4 11.2 30.8 13.4 31.2
-    via 13.2 31.0 2 4
-    rect m3 12.9 30.7 13.5 31.3
-    via 12.3 33.585 1 2
-    wire m2 0.28 13.2 31.0 13.2 33.585
-    wire m2 0.28 12.3 33.585 20.6 33.585
+    # Capacitors, bottom plates on VSS: bias decoupling over the rows, trim filter
+    # over the ladder; top plates leave on metal4 to stacks 1.34 um clear.
+    mim 0.5 1.2 15;  mim 1.5 22.5 10
+    foreach {x0 y0 x1 y1} {0.6 0.1 1.4 1.2  14.4 16.2 15.4 19.1  1.4 16.2 2.4 22.5  16.9 4.2 17.5 4.8
+                           12.9 30.7 13.5 31.3  17.55 13.37 18.05 13.87} {rect m3 $x0 $y0 $x1 $y1}
+    foreach {x0 y0 x1 y1} {15.3 4.3 17.4 4.7  11.2 30.8 13.4 31.2  15.3 13.42 18.0 13.82} {rect m4 $x0 $y0 $x1 $y1}
+    foreach {x y a b} {1.0 0.24 1 3  14.9 18.96 1 3  17.2 4.5 2 4  13.2 31.0 2 4  17.8 13.62 2 4  12.3 33.585 1 2} {via $x $y $a $b}
+    wire m2 0.28 13.2 31.0 13.2 33.585;  wire m2 0.28 12.3 33.585 20.6 33.585
 }
 
 # -----------------------------------------------------------------------------
 # Stage
 # -----------------------------------------------------------------------------
 
-# Half a of one stage; half b is its mirror image. Rows from the centre
-# line up: N row at 0.9, core tracks 0.78 to 8.46, P row up to 10.9, VDD
-# rail, drive P row from 12.7, drive tracks, drive N row down from 18.3,
-# VSS rail, then the bleed resistor rows of the stage and an outer VDD strap.
+# Half a of one stage; half b is its mirror image. From the centre line up:
+# N row at 0.9, core tracks 0.78 to 8.46, P row up to 10.9, VDD rail, drive
+# P row from 12.7, drive tracks, drive N row down from 18.3, VSS rail, the
+# bleed resistor rows of the stage and the outer VDD strap.
 proc half {} {
-    load subring_half
-    foreach {y0 y1} {0 0.48  11.32 12.28  20.92 21.4  27.6 28.08} {rect m1 0 $y0 18 $y1}
-    tap p 0.3 0 17.4 0.42
-    tap n 0.3 11.59 17.4 0.42
-    tap p 0.3 20.95 17.4 0.42
+    load subring_half;  foreach {y0 y1} {0 0.48  11.32 12.28  20.92 21.4  27.6 28.08} {rect m1 0 $y0 18 $y1}
+    foreach {type y} {p 0  n 11.59  p 20.95} {tap $type 0.3 $y 17.4 0.42}
     rect nwell 0 8.3 18 15.6
 
-    # core, column A: aux inverter
+    # Core columns, N under P: A aux inverter; B hold pull-down, band 0 switch;
+    # C inverter; D cross pair; E pre-driver pull-down, band 1 switch; F trim
+    # varactor, pre-driver pull-up; G EN1 pull-up, band 2 switch.
     mos n 0.8 0.9 0.42 0.5 1 t 0.5;  mos p 0.8 10.48 0.42 0.5 1 b 0.5
     wire m1 0.26 0.5 1.655 0.5 10.145;  wire m1 0.23 1.725 1.32 1.725 10.48
     wire m1 0.23 0.945 1.32 0.945 1.74;  wire m1 0.23 0.945 10.48 0.945 6.54
-
-    # column B: hold pull-down, band 0 switch
     mos n 2.57 0.9 0.42 0.15 1 t 2.27;  mos p 2.57 10.48 0.42 0.15 1 b 2.27
-    wire m1 0.26 2.27 1.26 2.27 1.655;  wire m1 0.26 2.27 10.145 2.27 8.46
-    wire m1 0.23 3.145 1.32 3.145 5.26
-
-    # column C: inverter
+    wire m1 0.26 2.27 1.26 2.27 1.655;  wire m1 0.26 2.27 10.145 2.27 8.46;  wire m1 0.23 3.145 1.32 3.145 5.26
     mos nlvt 4.42 0.9 3.5 0.15 2 t 4.12;  mos p 4.42 8.65 4.5 0.15 2 b 4.12
     wire m1 0.26 4.12 2.985 4.12 8.315;  wire m1 0.23 4.995 2.65 4.995 8.65
     foreach x {4.565 5.425} {wire m1 0.23 $x 2.65 $x 2.7}
-
-    # column D: cross pair half
     mos nlvt 6.27 0.9 0.42 0.15 1 t 5.97;  mos p 6.27 8.9 2 0.15 1 b 5.97
-    wire m1 0.26 5.97 1.655 5.97 8.565;  wire m1 0.23 6.845 1.32 6.845 8.9
-    wire m1 0.23 6.415 1.32 6.415 2.7
-
-    # column E: pre-driver pull-down, band 1 switch
+    wire m1 0.26 5.97 1.655 5.97 8.565;  wire m1 0.23 6.845 1.32 6.845 8.9;  wire m1 0.23 6.415 1.32 6.415 2.7
     mos n 7.69 0.9 1.26 0.3 1 t 7.39;  mos p 7.69 10.06 0.84 0.15 1 b 7.39
-    wire m1 0.26 7.39 2.495 7.39 5.26;  wire m1 0.26 7.39 9.725 7.39 7.98
-    wire m1 0.23 8.415 2.16 8.415 6.06
-
-    # column F: trim varactor, pre-driver pull-up
+    wire m1 0.26 7.39 2.495 7.39 5.26;  wire m1 0.26 7.39 9.725 7.39 7.98;  wire m1 0.23 8.415 2.16 8.415 6.06
     mos n 9.26 0.9 0.42 0.5 1 t 8.96;  mos p 9.26 9.64 2.52 0.15 2 b 8.96
     wire m1 0.26 8.96 1.655 8.96 9.305;  wire m1 0.23 9.835 9.64 9.835 6.06
     foreach x {9.405 10.185} {wire m1 0.23 $x 1.32 $x 2.22; via $x 2.22 1 2}
-
-    # column G: EN1 pull-up, band 2 switch
     mos p 11.11 10.48 0.42 0.15 1 b 10.81;  mos p 12.53 9.22 1.68 0.15 1 b 12.23
-    wire m1 0.26 10.81 10.145 10.81 7.02;  wire m1 0.23 11.255 10.48 11.255 4.46
-    wire m1 0.26 12.23 8.885 12.23 7.5
+    wire m1 0.26 10.81 10.145 10.81 7.02;  wire m1 0.23 11.255 10.48 11.255 4.46;  wire m1 0.26 12.23 8.885 12.23 7.5
 
-    # core sources, tracks and their vias
+    # core sources, then each track with the lines it meets
     foreach x {2.715 7.835} {wire m1 0.23 $x 0.24 $x 0.9}
     foreach x {3.145 4.565 5.425 6.415 8.265 9.405 10.265 11.685 13.105} {wire m1 0.23 $x 10.9 $x 11.56}
-    foreach {y x0 x1} {0.78 0 18  1.26 2.27 17.7  1.74 0 18  2.22 0 18  2.7 4.565 18  5.58 0.5 17.6
-                       6.06 8.415 16.9  6.54 0 18  7.02 0 18  7.5 0 18  7.98 0 18  8.46 0 18} {
+    foreach {y x0 x1 vias} {
+        0.78 0 18 {}   1.26 2.27 17.7 {2.27}   1.74 0 18 {0.945}   2.22 0 18 {}   2.7 4.565 18 {4.565 5.425 6.415}
+        5.58 0.5 17.6 {0.5}   6.06 8.415 16.9 {8.415 9.835}   6.54 0 18 {0.945}   7.02 0 18 {10.81}
+        7.5 0 18 {12.23}   7.98 0 18 {7.39}   8.46 0 18 {2.27}
+    } {
         wire m2 0.28 $x0 $y $x1 $y
-    }
-    foreach {x y} {2.27 1.26  0.945 1.74  4.565 2.7  5.425 2.7  6.415 2.7  0.5 5.58  8.415 6.06  9.835 6.06
-                   0.945 6.54  10.81 7.02  12.23 7.5  7.39 7.98  2.27 8.46} {
-        via $x $y 1 2
+        foreach x $vias {via $x $y 1 2}
     }
 
-    # Band capacitors, top plates joined on metal4 and brought down at x
-    # 16.3, 1.34 um clear of every plate. Each bottom plate takes its switch
-    # through a stack past the plate's top edge and rises on metal3 to its
-    # bleed resistor.
-    mim 0.74 7.8 2.5
-    mim 4.72 6.8 3.5
-    mim 9.7 5.3 5
+    # Band capacitors, top plates joined on metal4 and brought down at x 16.3,
+    # 1.34 um clear of every plate. Each bottom plate takes its switch through a
+    # stack past the plate's top edge and rises on metal3 to its bleed resistor.
+    mim 0.74 7.8 2.5;  mim 4.72 6.8 3.5;  mim 9.7 5.3 5
     foreach x {2.715 7.835 12.675} {
-        rect m3 [expr {$x - 0.2}] 10.2 [expr {$x + 0.2}] 10.8
-        via $x 10.6 1 3
-        wire m3 0.3 $x 10.6 $x 21.6
+        rect m3 [expr {$x - 0.2}] 10.2 [expr {$x + 0.2}] 10.8;  via $x 10.6 1 3;  wire m3 0.3 $x 10.6 $x 21.6
     }
-    rect m4 1.1 9.6 16.5 10.0
-    rect m4 16.1 5.5 16.5 10.0
+    rect m4 1.1 9.6 16.5 10.0;  rect m4 16.1 5.5 16.5 10.0
 
     # pre-driver output and aux input rise to the drive on metal3
-    via 16.9 6.06 2 3
-    wire m3 0.3 16.9 6.06 16.9 18.58
-    via 16.9 18.58 2 3
-    via 17.6 5.58 2 3
-    wire m3 0.3 17.6 5.58 17.6 20.4
-    # drive, segment 0: pre-driven stack, segment switch, varactor
-    mos p 0.8 12.7 1.68 0.15 1 t 0.5;  mos n 0.8 18.82 1.68 0.15 1 b 0.5
-    wire m1 0.26 0.5 14.715 0.5 18.58
+    wire m3 0.3 16.9 6.06 16.9 18.58;  wire m3 0.3 17.6 5.58 17.6 20.4
+    foreach {x y} {16.9 6.06  16.9 18.58  17.6 5.58} {via $x $y 2 3}
+
+    # Drive, segments 0, 1 and 2: pre-driven stack, segment switch, varactor
+    mos p 0.8 12.7 1.68 0.15 1 t 0.5;  mos n 0.8 18.82 1.68 0.15 1 b 0.5;  wire m1 0.26 0.5 14.715 0.5 18.58
     mos p 2.22 12.7 4 0.15 2 t 1.92;  mos n 2.22 18.5 2 0.15 1 b 1.92
-    wire m1 0.26 1.92 15.035 1.92 15.22;  wire m1 0.26 1.92 18.165 1.92 18.1
-    wire m1 0.23 2.795 14.7 2.795 18.5
-    mos n 3.94 18.5 2 0.5 1 b 3.64
-    wire m1 0.26 3.64 18.165 3.64 16.66
+    wire m1 0.26 1.92 15.035 1.92 15.22;  wire m1 0.26 1.92 18.165 1.92 18.1;  wire m1 0.23 2.795 14.7 2.795 18.5
+    mos n 3.94 18.5 2 0.5 1 b 3.64;  wire m1 0.26 3.64 18.165 3.64 16.66
     foreach x {4.085 4.865} {wire m1 0.23 $x 18.5 $x 15.22}
-
-    # segment 1
-    mos p 5.71 12.7 0.84 0.15 1 t 5.41;  mos n 5.71 19.66 0.84 0.15 1 b 5.41
-    wire m1 0.26 5.41 13.875 5.41 19.325
+    mos p 5.71 12.7 0.84 0.15 1 t 5.41;  mos n 5.71 19.66 0.84 0.15 1 b 5.41;  wire m1 0.26 5.41 13.875 5.41 19.325
     mos p 7.13 12.7 2 0.15 1 t 6.83;  mos n 7.13 19.5 1 0.15 1 b 6.83
-    wire m1 0.26 6.83 15.035 6.83 16.18;  wire m1 0.26 6.83 19.165 6.83 17.62
-    wire m1 0.23 7.705 14.7 7.705 19.5
-    mos n 8.55 19.5 1 0.5 1 b 8.25
-    wire m1 0.26 8.25 19.165 8.25 16.66
+    wire m1 0.26 6.83 15.035 6.83 16.18;  wire m1 0.26 6.83 19.165 6.83 17.62;  wire m1 0.23 7.705 14.7 7.705 19.5
+    mos n 8.55 19.5 1 0.5 1 b 8.25;  wire m1 0.26 8.25 19.165 8.25 16.66
     foreach x {8.695 9.475} {wire m1 0.23 $x 19.5 $x 16.18}
-
-    # segment 2
-    mos p 10.32 12.7 2.52 0.15 1 t 10.02;  mos n 10.32 17.98 2.52 0.15 1 b 10.02
-    wire m1 0.26 10.02 15.555 10.02 18.58
+    mos p 10.32 12.7 2.52 0.15 1 t 10.02;  mos n 10.32 17.98 2.52 0.15 1 b 10.02;  wire m1 0.26 10.02 15.555 10.02 18.58
     mos p 11.74 12.7 6 0.15 3 t 11.44;  mos n 11.74 19.0 3 0.15 2 b 11.44
     wire m1 0.26 11.44 15.035 11.44 15.7;  wire m1 0.26 11.44 18.665 11.44 17.14
     wire m1 0.23 12.315 14.7 12.315 19.0;  wire m1 0.23 13.175 14.7 13.175 16.66
-    mos n 13.95 19.0 3 0.5 2 b 13.65
-    wire m1 0.26 13.65 18.665 13.65 16.66
+    mos n 13.95 19.0 3 0.5 2 b 13.65;  wire m1 0.26 13.65 18.665 13.65 16.66
     foreach x {14.095 14.875 15.655} {wire m1 0.23 $x 19.0 $x 15.7}
 
-    # drive sources to the rails
-    foreach x {0.945 5.855 10.465} {
-        wire m1 0.23 $x 11.8 $x 12.7
-        wire m1 0.23 $x 20.5 $x 21.16
-    }
-
-    # drive tracks
-    foreach {y x0 x1} {12.82 6.285 7.275  13.3 1.375 3.225  13.78 10.895 12.745  15.22 0 18  15.7 0 18
-                       16.18 0 18  16.66 2.795 13.65  17.14 0 18  17.62 0 18  18.1 0 18  18.58 0.5 16.9
-                       19.06 10.895 12.745  19.54 1.375 2.365  20.02 6.285 7.275} {
+    # drive sources, then each track with the lines it meets
+    foreach x {0.945 5.855 10.465} {wire m1 0.23 $x 11.8 $x 12.7; wire m1 0.23 $x 20.5 $x 21.16}
+    foreach {y x0 x1 vias} {
+        12.82 6.285 7.275 {6.285 7.275}   13.3 1.375 3.225 {1.375 2.365 3.225}
+        13.78 10.895 12.745 {10.895 11.885 12.745}   15.22 0 18 {1.92 4.085 4.865}
+        15.7 0 18 {11.44 14.095 14.875 15.655}   16.18 0 18 {6.83 8.695 9.475}
+        16.66 2.795 13.65 {2.795 3.64 7.705 8.25 12.315 13.175 13.65}   17.14 0 18 {11.44}
+        17.62 0 18 {6.83}   18.1 0 18 {1.92}   18.58 0.5 16.9 {0.5 5.41 10.02}
+        19.06 10.895 12.745 {10.895 11.885 12.745}   19.54 1.375 2.365 {1.375 2.365}   20.02 6.285 7.275 {6.285 7.275}
+    } {
         wire m2 0.28 $x0 $y $x1 $y
-    }
-    foreach {x y} {6.285 12.82  7.275 12.82  1.375 13.3  2.365 13.3  3.225 13.3  10.895 13.78  11.885 13.78
-                   12.745 13.78  1.92 15.22  4.085 15.22  4.865 15.22  11.44 15.7  14.095 15.7  14.875 15.7
-                   15.655 15.7  6.83 16.18  8.695 16.18  9.475 16.18  2.795 16.66  3.64 16.66  7.705 16.66
-                   8.25 16.66  12.315 16.66  13.175 16.66  13.65 16.66  11.44 17.14  6.83 17.62  1.92 18.1
-                   0.5 18.58  5.41 18.58  10.02 18.58  10.895 19.06  11.885 19.06  12.745 19.06  1.375 19.54
-                   2.365 19.54  6.285 20.02  7.275 20.02} {
-        via $x $y 1 2
+        foreach x $vias {via $x $y 1 2}
     }
 }
 
@@ -400,67 +282,47 @@ proc half {} {
 # them, the cross wiring and the bleed resistors. X1 (4.62) joins the ring
 # node of a to the cross-pair gate of b, X2 (5.1) the reverse.
 proc stage {} {
-    load subring_stage
-    place subring_half 0 0
-    place subring_half 36 0 h
-    mos nlvt 13.175 0.9 24 0.5 12 t 12.875
-    wire m1 0.26 12.875 3.235 12.875 0.78
-    via 12.875 0.78 1 2
+    load subring_stage;  place subring_half 0 0;  place subring_half 36 0 h
+    mos nlvt 13.175 0.9 24 0.5 12 t 12.875;  wire m1 0.26 12.875 3.235 12.875 0.78;  via 12.875 0.78 1 2
     for {set j 0} {$j <= 12} {incr j} {
         set x [expr {13.32 + 0.78 * $j}]
         if {$j % 2} {via $x 2.7 1 2} else {wire m1 0.23 $x 0.24 $x 0.9}
     }
-    wire m2 0.28 1.725 4.62 30.03 4.62
-    wire m2 0.28 5.97 5.1 34.275 5.1
+    wire m2 0.28 1.725 4.62 30.03 4.62;  wire m2 0.28 5.97 5.1 34.275 5.1
     foreach x {1.725 3.145 4.995 6.845 7.39 8.96 11.255 30.03} {via $x 4.62 1 2}
     foreach x {34.275 32.855 31.005 29.155 28.61 27.04 24.745 5.97} {via $x 5.1 1 2}
-    rect m4 16.1 4.42 16.5 5.5
-    rect m3 16.05 4.37 16.55 4.87
-    via 16.3 4.62 2 4
-    rect m4 19.5 4.9 19.9 5.5
-    rect m3 19.45 4.85 19.95 5.35
-    via 19.7 5.1 2 4
+    foreach {x y} {16.3 4.62  19.7 5.1} {
+        rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] 5.5;  pad m3 $x $y 0.25 0.25;  via $x $y 2 4
+    }
 
     # The hold gate of half b is a dummy on VSS.
     wire m1 0.26 33.73 0.24 33.73 1.26
 
-    # Bleed resistors across the band switches, one row each (R3 and R6
-    # share one): centre, row, length, the switch node's rise and the end on
-    # the outer VDD strap.
+    # Bleed resistors, one row each (R3 and R6 share one): centre, row, length,
+    # the switch node's rise and the end on the outer VDD strap.
     foreach {x y length node vdd} {
         16.295 22.1 25 2.715 29.875   19.705 23.3 25 33.285 6.125   8.095 24.5 7 12.675 3.515
         27.905 24.5 7 23.325 32.485   15.915 25.7 14 7.835 23.995   20.085 26.9 14 28.165 12.005
     } {
         place [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 l $length guard 0] $x $y 90
         load subring_stage
-        wire m3 0.3 $node 21.6 $node $y
-        via $node $y 1 3
-        wire m1 0.25 $vdd $y $vdd 27.84
+        wire m3 0.3 $node 21.6 $node $y;  via $node $y 1 3;  wire m1 0.25 $vdd $y $vdd 27.84
     }
-}
-
-proc place {cell x y {orient {}}} {
-    box values [expr {round($x * 200)}] [expr {round($y * 200)}] [expr {round($x * 200)}] [expr {round($y * 200)}]
-    getcell $cell {*}$orient child 0 0
 }
 
 # -----------------------------------------------------------------------------
 # Sub-ring: periphery, join strip, two rows of four stages
 # -----------------------------------------------------------------------------
 
-# Stage k sits in column c at x 33 + 36 c; the top row runs 0 to 3 left to
-# right, the bottom row (flipped about y 0) 4 to 7 right to left, and every
-# other column is mirrored so that each link is one pitch long.
+# Stage k sits in column c at x 33 + 36 c: the top row runs 0 to 3 rightwards,
+# the bottom row (flipped about y 0) 4 to 7 leftwards, and every other column is
+# mirrored so that each link is one pitch long.
 proc subring {} {
-    load subring
-    place subring_periphery 0 -21.4
-    foreach {x orient} {33 {}  105 h  105 {}  177 h  141 v  141 180  69 v  69 180} {
-        place subring_stage $x 0 $orient
-    }
+    load subring;  place subring_periphery 0 -21.4
+    foreach {x orient} {33 {}  105 h  105 {}  177 h  141 v  141 180  69 v  69 180} {place subring_stage $x 0 $orient}
 
-    # Links: track, then each end as x from 33 with 1 for a line (via1) or
-    # 2 for a vertical (via2). Top row, bottom row, then the verticals of
-    # the turn (3 to 4) and the wrap (7 to 0).
+    # Links: track, then each end as x from 33 with 1 for a line (via1) or 2 for
+    # a vertical (via2); then the verticals of the turn (3 to 4) and wrap (7 to 0).
     set x0 33.0
     foreach {y a ka b kb} {
         3.18 4.12 1 19.0 2      3.18 31.005 1 67.88 1    3.18 76.995 1 112.12 1
@@ -472,15 +334,11 @@ proc subring {} {
         -4.14 40.12 1 76.995 1  -4.14 103.88 1 139.005 1
     } {
         wire m2 0.28 [expr {$x0 + $a}] $y [expr {$x0 + $b}] $y
-        via [expr {$x0 + $a}] $y $ka [expr {$ka + 1}]
-        via [expr {$x0 + $b}] $y $kb [expr {$kb + 1}]
+        foreach x [list $a $b] k [list $ka $kb] {via [expr {$x0 + $x}] $y $k [expr {$k + 1}]}
     }
-    foreach {x y0 y1} {17.1 -3.66 4.14  19.0 -3.66 3.18  125.0 -3.18 3.18  127.0 -3.18 3.18} {
-        wire m3 0.3 [expr {$x0 + $x}] $y0 [expr {$x0 + $x}] $y1
-    }
+    foreach {x y0 y1} {17.1 -3.66 4.14  19.0 -3.66 3.18  125.0 -3.18 3.18  127.0 -3.18 3.18} {wire m3 0.3 [expr {$x0 + $x}] $y0 [expr {$x0 + $x}] $y1}
 
-    # Common-node straps on metal5, each taking its drive output through a
-    # stack from the drive's common-node track (y 16.66) to its slot
+    # common-node straps on metal5, fed from the drive's track (y 16.66) at a slot
     foreach {name x y} {
         vc0 5.0 12.6    vc8 31.0 13.72   vc10 103.0 14.84  vc11 113.0 14.84  vc3 139.0 14.84
         vc9 41.0 19.32  vc1 67.0 19.32   vc2 77.0 19.32
@@ -489,28 +347,21 @@ proc subring {} {
     } {
         set x [expr {$x0 + $x}]
         set track [expr {$y > 0 ? 16.66 : -16.66}]
-        wire m5 1.6 $x -27.28 $x 27.28
-        via $x $track 2 3
-        wire m3 0.38 $x $track $x $y
-        via $x $y 3 5
-        pin $name m5 $x 27.5
+        wire m5 1.6 $x -27.28 $x 27.28;  via $x $track 2 3;  wire m3 0.38 $x $track $x $y;  via $x $y 3 5;  pin $name m5 $x 27.5
     }
 
-    # Aux spurs on metal4, from a strap (via4) to a stage's aux riser
-    # (via3), each on its own slot
+    # aux spurs on metal4, strap (via4) to aux riser (via3), one slot each
     foreach {y s h} {
         12.6 5.0 125.6    13.72 31.0 126.4  14.84 99.0 17.6   15.96 81.0 18.4
         17.08 27.0 89.6   18.2 9.0 90.4     19.32 45.0 54.4   20.44 63.0 53.6
         -12.6 135.0 18.4  -13.72 117.0 17.6  -14.84 41.0 125.6  -15.96 67.0 126.4
         -17.08 103.0 90.4  -18.2 77.0 89.6   -19.32 113.0 53.6  -20.44 139.0 54.4
     } {
-        wire m4 0.3 [expr {$x0 + $s}] $y [expr {$x0 + $h}] $y
-        via [expr {$x0 + $s}] $y 4 5
-        via [expr {$x0 + $h}] $y 3 4
+        wire m4 0.3 [expr {$x0 + $s}] $y [expr {$x0 + $h}] $y;  via [expr {$x0 + $s}] $y 4 5;  via [expr {$x0 + $h}] $y 3 4
     }
-    # Join strip: each periphery output rises on its own metal3 line to the
-    # buses of both rows. A line left of another never has its output level
-    # with that other net's bus.
+
+    # Join strip: each periphery output rises on its own metal3 line to the buses
+    # of both rows; no line has its output level with the bus of a line to its right.
     foreach {x out buses} {
         20.95 -18.34 {0.78 -0.78}       21.65 -17.86 {1.74 -1.74}       22.35 -15.46 {1.26}
         23.05 -6.82 {18.1 -18.1}        23.75 -17.38 {7.02 -7.02}       24.45 -5.86 {17.14 -17.14}
@@ -519,17 +370,14 @@ proc subring {} {
         29.35 -10.78 {8.46 -8.46}       30.05 -9.82 {7.5 -7.5}          30.75 12.185 {2.22 -2.22}
     } {
         set ys [concat $out $buses]
-        wire m2 0.28 20.6 $out $x $out
-        wire m3 0.3 $x [::tcl::mathfunc::min {*}$ys] $x [::tcl::mathfunc::max {*}$ys]
-        foreach y $ys {via $x $y 2 3}
-        foreach y $buses {wire m2 0.28 $x $y [expr {$y == 1.26 ? $x0 + 2.27 : $x0}] $y}
+        wire m2 0.28 20.6 $out $x $out;  wire m3 0.3 $x [::tcl::mathfunc::min {*}$ys] $x [::tcl::mathfunc::max {*}$ys]
+        foreach y $ys {via $x $y 2 3;  if {$y != $out} {wire m2 0.28 $x $y [expr {$y == 1.26 ? $x0 + 2.27 : $x0}] $y}}
     }
 
-    # rails: bottom row from the periphery, top row down the join strip
+    # rails: bottom row from the periphery, the rest down the join strip
     foreach {y0 y1} {-21.4 -20.92  -12.28 -11.32} {rect m1 20.6 $y0 $x0 $y1}
     foreach {y0 y1} {-28.08 -27.6  -0.48 0.48  11.32 12.28  20.92 21.4  27.6 28.08} {rect m1 31.2 $y0 $x0 $y1}
-    wire m3 0.3 31.45 -27.84 31.45 27.84
-    wire m3 0.3 32.15 -21.16 32.15 21.16
+    wire m3 0.3 31.45 -27.84 31.45 27.84;  wire m3 0.3 32.15 -21.16 32.15 21.16
     foreach {x y} {31.45 -27.84  31.45 -11.8  31.45 11.8  31.45 27.84  32.15 -21.16  32.15 0  32.15 21.16} {via $x $y 1 3}
 
     # Hold gates of half a: stage 0 on hold0, the others on VSS
@@ -538,30 +386,15 @@ proc subring {} {
     }
 
     # ports
-    foreach {name y} {
-        en2 -18.34  stop -17.86  en1 -17.38  ibias -16.9  trim0 -10.78  band0 -10.3  trim1 -9.82
-        band1 -9.34  trim2 -8.86  band2 -8.38  trim3 -7.78  trim4 -7.3  seg0 -6.82  seg1 -6.34  seg2 -5.86
-    } {
-        rect m2 0 [expr {$y - 0.14}] 0.3 [expr {$y + 0.14}]
-        pin $name m2 0.15 $y
-    }
-    rect m1 0 -12.28 0.3 -11.32
-    pin VDD m1 0.15 -11.8
-    rect m1 0 -21.4 0.3 -20.92
-    pin VSS m1 0.15 -21.16
+    foreach {name layer y h} {
+        en2 m2 -18.34 0.14  stop m2 -17.86 0.14  en1 m2 -17.38 0.14  ibias m2 -16.9 0.14  trim0 m2 -10.78 0.14
+        band0 m2 -10.3 0.14  trim1 m2 -9.82 0.14  band1 m2 -9.34 0.14  trim2 m2 -8.86 0.14  band2 m2 -8.38 0.14
+        trim3 m2 -7.78 0.14  trim4 m2 -7.3 0.14  seg0 m2 -6.82 0.14  seg1 m2 -6.34 0.14  seg2 m2 -5.86 0.14
+        VDD m1 -11.8 0.48  VSS m1 -21.16 0.24
+    } {pad $layer 0.15 $y 0.15 $h; pin $name $layer 0.15 $y}
 }
 
-# -----------------------------------------------------------------------------
-# Build
-# -----------------------------------------------------------------------------
-
-periphery
-save subring_periphery
-half
-save subring_half
-stage
-save subring_stage
-subring
-save subring
+# build
+foreach cell {periphery half stage subring} {$cell; save [expr {$cell eq "subring" ? "subring" : "subring_$cell"}]}
 gds write subring.gds
 quit -noprompt
