@@ -496,16 +496,20 @@ commit 116ad28, which took 6,120 s in all.
 8. Layout
 =========
 
-The sub-ring is drawn by a Magic script (``layout/subring.tcl``, ``make
-layout``) as eight stages in the folded order 0, 7, 1, 6, 2, 5, 3, 4, all in
-the same orientation. Each stage is a ring cell, holding every device on its
-two ring nodes with the band switches and capacitors, above a drive cell
-holding the output segments, both 25 um wide. The sixteen ring wires run on
-alternate metal2 and metal4 tracks beneath the ring cells, all two stage
-pitches long, and the sixteen common-node lines run the whole row between the
-ring wires and the drive cells. The ring-level devices (enable, segment, band
-and trim inverters, stop gate, bias diode and switch, R-2R trim ladder) form a
-cell 95.2 by 20.4 um at the left end.
+The sub-ring is drawn by one literal Magic script (``layout/subring.tcl``,
+``make layout``, 400 lines). Half a of a stage is drawn at fixed
+coordinates: an N row under a P row on shared gate columns for the core, the
+band capacitors over it with their switches beneath, the output segments in a
+mirrored row pair above, and the bleed resistors in five rows at the outer
+edge. The stage is that half and its mirror image with the shared footer
+between them. Eight stages sit in two rows of four at a 36 um pitch, the bottom
+row flipped, every other column mirrored so that each link, the turn and the
+wrap included, is one pitch long. The sixteen common nodes run as metal5
+straps across the whole height, and each aux input reaches its strap on a
+metal4 spur. The ring-level devices (enable, stop and bias logic, segment,
+band and trim inverters, the ring's bias diode, the R-2R trim ladder and the
+two large capacitors) form a block 20.6 um wide at the left end, joined to the
+buses of both rows through a strip of metal3 risers.
 
 .. image:: img/subring_layout.png
    :width: 100%
@@ -525,37 +529,41 @@ a kit resistor).
      - ff_cold
      - Limit
    * - Band 3, extracted
-     - 397.8 MHz
-     - 305.9 MHz
-     - 498.1 MHz
+     - 268.6 MHz
+     - 205.9 MHz
+     - 356.1 MHz
      - at least 400 MHz
    * - Band 3, schematic
-     - 621.7 MHz
-     - 455.0 MHz
-     - 837.5 MHz
+     - 602.5 MHz
+     - 467.9 MHz
+     - 803.0 MHz
      -
    * - Extracted against schematic
-     - 0.64
-     - 0.67
-     - 0.59
+     - 0.45
+     - 0.44
+     - 0.44
      -
    * - Wiring on each ring node, extracted
-     - 26.3 to 28.0 fF
+     - 35.1 to 39.3 fF
      -
      -
      -
-   * - Wiring on each common node, extracted
-     - 36.1 to 37.2 fF
+   * - Wiring on each common node, extracted, one sub-ring
+     - 35.3 to 51.2 fF
      -
      -
      -
    * - Area
-     - 24,369 um2
+     - 9,970 um2
      -
      -
      -
 
-DRC (the kit's KLayout deck and Magic's full rules) and LVS pass, and the
-planted fault, one trim varactor of the stage left unconnected, makes LVS
-fail. The wiring on the ring nodes is about three times what the ring can
-afford (design notes, entry 30).
+The extracted figures at tt and ss_hot were read by hand from the bench's own
+waveform over 20 to 50 ns, because its 30 to 50 ns window holds too few edges
+at these frequencies; the bench itself reported no value there. DRC (the
+kit's KLayout deck and Magic's full rules) and LVS pass, and the planted fault,
+the trim varactor of every half stage left unconnected, makes LVS fail. The
+wiring on each ring node is more than four times the 8 fF that the ring is
+budgeted, and three abutted sub-rings would put about 150 fF on each common
+node against 20 fF.

@@ -69,10 +69,11 @@ table gives the figures of the drawn sub-ring from runs outside CI.
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| One sub-ring alone, band 3, about 200 uA of bias, extracted | 397.8 MHz | 305.9 MHz | 498.1 MHz | sub-ring bench (`signoff/subring.toml`), row limit at least 400 MHz |
-| The same on the schematic | 621.7 MHz | 455.0 MHz | 837.5 MHz | sub-ring bench, schematic |
-| Extracted against schematic | 0.64 | 0.67 | 0.59 | |
-| Area | 24,369 um2 | | | `signoff run signoff/subring.toml` |
+| One sub-ring alone, band 3, about 200 uA of bias, extracted | 268.6 MHz | 205.9 MHz | 356.1 MHz | sub-ring bench (`signoff/subring.toml`; tt and ss_hot read by hand from its waveform over 20 to 50 ns), row limit at least 400 MHz |
+| The same on the schematic | 602.5 MHz | 467.9 MHz | 803.0 MHz | sub-ring bench, schematic (`signoff sim --schematic`) |
+| Extracted against schematic | 0.45 | 0.44 | 0.44 | |
+| Wiring on each ring node, and on each common node of one sub-ring, extracted | 35.1 to 39.3 fF, 35.3 to 51.2 fF | | | sub-ring bench |
+| Area | 9,970 um2 | | | `signoff run signoff/subring.toml` |
 | Phase spacing, three rings near 625 MHz (band 4, 610.7 to 621.0 MHz), 20 mismatch samples | 13.7 to 33.7 ps | | | spacing bench, schematic, CI run of commit 116ad28, limit 10 ps |
 
 At tt the loop bench locked, joined and finished its transistor run. Its
@@ -92,21 +93,24 @@ transistor count is 2,209, of which 584 in each sub-ring.
 
 ## 3. Layout and open items
 
-The sub-ring is drawn by `layout/subring.tcl` (`make layout`), which places
-eight stages in the folded order 0, 7, 1, 6, 2, 5, 3, 4, each a ring cell above
-a drive cell 25 um wide, with the ring-level devices of `layout/periphery.tcl`
-at the left end. `signoff/subring.toml` runs DRC, LVS, extraction, the
+The sub-ring is drawn by `layout/subring.tcl` (`make layout`), one literal
+Magic script of 400 lines: a half stage drawn at fixed coordinates, mirrored
+into a stage with the shared footer and bleed resistors, placed eight times in
+two rows of four at a 36 um pitch with every other column mirrored, so each
+link is one pitch long. The ring links, the sixteen common-node straps on
+metal5, the aux spurs, the periphery with its join strip and the ports are all
+drawn explicitly. `signoff/subring.toml` runs DRC, LVS, extraction, the
 band-3 row and a planted open trim varactor that LVS must catch.
 
 ![Sub-ring layout](doc/img/subring_layout.png)
 
 Every row that is not met, and every part of the specification that is not
 built yet, is listed with its reason in `signoff/pending`, which CI prints.
-The largest open items are the speed of the drawn ring, whose nodes carry 26
-to 28 fF of wiring each, the phase spacing under mismatch, the ring's gain,
-which varies so much over the control range that the gain code saturates and
-the bandwidth leaves its range at tt and ss_hot, and the 2.9 % band overlap at
-ss_hot (design notes, entries 26 to 31). The enable-kick figure, the relock
+The largest open items are the speed of the drawn ring, whose nodes carry 35
+to 39 fF of wiring each at a 36 um stage pitch, the phase spacing under
+mismatch, the ring's gain, which varies so much over the control range that
+the gain code saturates and the bandwidth leaves its range at tt and ss_hot,
+and the 2.9 % band overlap at ss_hot (design notes, entries 26 to 31). The enable-kick figure, the relock
 sweep, the logic's OpenROAD flow and the pump planted fault are not built yet.
 The loop run takes its enables from a stimulus through kit standard cells
 (`sky130_fd_sc_hd__buf_1`), not yet from the logic through d_cosim.
