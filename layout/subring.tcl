@@ -159,17 +159,17 @@ proc periphery {} {
         via $x 18.09 1 2;  wire m2 0.28 $x 18.09 $x $top;  via $x $top 1 2
     }
 
-    # R-2R ladder, legs on the trim drains, tops at 33.9
-    foreach {x length} {0.255 10  1.675 10  3.095 5  4.515 10  5.935 5  7.355 10  8.775 5  10.195 10  11.615 5  13.035 10} {
+    # R-2R ladder, legs on the trim drains, tops at 33.9, and its span resistor RH
+    foreach {x length} {0.255 10  1.675 10  3.095 5  4.515 10  5.935 5  7.355 10  8.775 5  10.195 10  11.615 5  13.035 10  14.455 5} {
         set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l $length guard 0]
         load subring_periphery;  place $cell $x [expr {33.9 - $length / 2.0 - 2.08}]
     }
-    foreach {x0 x1} {0.255 3.095  5.935 8.775  11.615 13.035} {rect m1 [expr {$x0 - 0.125}] 33.3 [expr {$x1 + 0.125}] 33.87}
+    foreach {x0 x1} {0.255 3.095  5.935 8.775  11.615 14.455} {rect m1 [expr {$x0 - 0.125}] 33.3 [expr {$x1 + 0.125}] 33.87}
     foreach {x0 x1} {3.095 5.935  8.775 11.615} {
         rect m1 [expr {$x0 - 0.125}] 19.77 [expr {$x1 + 0.125}] 20.34
         foreach x [list $x0 $x1] {wire m1 0.25 $x 20.0 $x 25.82}
     }
-    wire m1 0.25 0.255 19.0 0.255 20.82
+    wire m1 0.25 0.255 19.0 0.255 20.82;  wire m1 0.25 14.455 19.0 14.455 25.82
 
     # ring bias diode at the end of row B, joined to the decoupling plate
     mos nlvt 16.7 14.3 12 0.5 3 b 16.4;  wire m1 0.26 16.4 13.965 16.4 13.62
@@ -235,9 +235,9 @@ proc half {} {
     # Band capacitors, top plates joined on metal4 and brought down at x 16.3,
     # 1.34 um clear of every plate. Each bottom plate takes its switch through a
     # stack past the plate's top edge and rises on metal3 to its bleed resistor.
-    mim 0.74 7.8 2.5;  mim 4.72 6.8 3.5;  mim 9.7 5.3 5
-    foreach x {2.715 7.835 12.675} {
-        rect m3 [expr {$x - 0.2}] 10.2 [expr {$x + 0.2}] 10.8;  via $x 10.6 1 3;  wire m3 0.3 $x 10.6 $x 21.6
+    mim 0.74 7.7 2.6;  mim 4.82 6.7 3.6;  mim 9.9 5.5 4.8
+    foreach {x rise} {2.715 2.715  7.835 6.5  12.675 14.0} {
+        rect m3 [expr {min($x, $rise) - 0.2}] 10.2 [expr {max($x, $rise) + 0.2}] 10.8;  via $x 10.6 1 3;  wire m3 0.3 $rise 10.6 $rise 21.6
     }
     rect m4 1.1 9.6 16.5 10.0;  rect m4 16.1 5.5 16.5 10.0
 
@@ -301,8 +301,8 @@ proc stage {} {
     # Bleed resistors, one row each (R3 and R6 share one): centre, row, length,
     # the switch node's rise and the end on the outer VDD strap.
     foreach {x y length node vdd} {
-        16.295 22.1 25 2.715 29.875   19.705 23.3 25 33.285 6.125   8.095 24.5 7 12.675 3.515
-        27.905 24.5 7 23.325 32.485   15.915 25.7 14 7.835 23.995   20.085 26.9 14 28.165 12.005
+        15.295 22.1 23 2.715 27.875   20.705 23.3 23 33.285 8.125   9.17 24.5 7.5 14.0 4.34
+        26.83 24.5 7.5 22.0 31.66   14.08 25.7 13 6.5 21.66   21.92 26.9 13 29.5 14.34
     } {
         place [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 l $length guard 0] $x $y 90
         load subring_stage
