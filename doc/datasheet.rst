@@ -529,27 +529,27 @@ a kit resistor).
      - ff_cold
      - Limit
    * - Band 3, extracted
-     - 268.6 MHz
-     - 205.9 MHz
-     - 356.1 MHz
+     - 265.5 MHz
+     - 203.2 MHz
+     - 352.4 MHz
      - at least 400 MHz
    * - Band 3, schematic
-     - 602.5 MHz
-     - 467.9 MHz
-     - 803.0 MHz
+     - 592.6 MHz
+     - 459.7 MHz
+     - 790.0 MHz
      -
    * - Extracted against schematic
      - 0.45
      - 0.44
-     - 0.44
+     - 0.45
      -
    * - Wiring on each ring node, extracted
-     - 35.1 to 39.3 fF
+     - 34.9 to 39.1 fF
      -
      -
      -
    * - Wiring on each common node, extracted, one sub-ring
-     - 35.3 to 51.2 fF
+     - 34.8 to 50.8 fF
      -
      -
      -

@@ -69,10 +69,10 @@ table gives the figures of the drawn sub-ring from runs outside CI.
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| One sub-ring alone, band 3, about 200 uA of bias, extracted | 268.6 MHz | 205.9 MHz | 356.1 MHz | sub-ring bench (`signoff/subring.toml`; tt and ss_hot read by hand from its waveform over 20 to 50 ns), row limit at least 400 MHz |
-| The same on the schematic | 602.5 MHz | 467.9 MHz | 803.0 MHz | sub-ring bench, schematic (`signoff sim --schematic`) |
-| Extracted against schematic | 0.45 | 0.44 | 0.44 | |
-| Wiring on each ring node, and on each common node of one sub-ring, extracted | 35.1 to 39.3 fF, 35.3 to 51.2 fF | | | sub-ring bench |
+| One sub-ring alone, band 3, about 200 uA of bias, extracted | 265.5 MHz | 203.2 MHz | 352.4 MHz | sub-ring bench (`signoff/subring.toml`; tt and ss_hot read by hand from its waveform over 20 to 50 ns), row limit at least 400 MHz |
+| The same on the schematic | 592.6 MHz | 459.7 MHz | 790.0 MHz | sub-ring bench, schematic (`signoff sim --schematic`) |
+| Extracted against schematic | 0.45 | 0.44 | 0.45 | |
+| Wiring on each ring node, and on each common node of one sub-ring, extracted | 34.9 to 39.1 fF, 34.8 to 50.8 fF | | | sub-ring bench |
 | Area | 9,970 um2 | | | `signoff run signoff/subring.toml` |
 | Phase spacing, three rings near 625 MHz (band 4, 610.7 to 621.0 MHz), 20 mismatch samples | 13.7 to 33.7 ps | | | spacing bench, schematic, CI run of commit 116ad28, limit 10 ps |
 
