@@ -132,10 +132,7 @@ proc periphery {} {
         5.46 2.795 3.34 {2.795 3.34}   5.46 7.055 16.42 {7.055 13.71 16.42}
         5.94 8.045 9.465 {8.045 9.465}   5.94 11.315 20.6 {11.315}
         6.42 4.215 5.205 {4.215 5.205}   6.42 12.735 20.6 {12.735}
-    } {
-        wire m2 0.28 $x0 $y $x1 $y
-        foreach x $vias {via $x $y 1 2}
-    }
+    } {wire m2 0.28 $x0 $y $x1 $y;  foreach x $vias {via $x $y 1 2}}
 
     # row B: trim, band and segment inverters, input on the gate line
     foreach {x wn wp gin} {
@@ -190,62 +187,11 @@ proc periphery {} {
 # Stage
 # -----------------------------------------------------------------------------
 
-# Half a of one stage; half b is its mirror image. From the centre line up:
-# N row at 0.9, core tracks 0.78 to 8.46, P row up to 10.9, VDD rail, drive
-# P row from 12.7, drive tracks, drive N row down from 18.3, VSS rail, the
-# bleed resistor rows of the stage and the outer VDD strap.
-proc half {} {
-    load subring_half;  foreach {y0 y1} {0 0.48  11.32 12.28  20.92 21.4  27.6 28.08} {rect m1 0 $y0 18 $y1}
-    foreach {type y} {p 0  n 11.59  p 20.95} {tap $type 0.3 $y 17.4 0.42}
-    rect nwell 0 8.3 18 15.6
-
-    # Core columns, N under P: A aux inverter; B hold pull-down, band 0 switch;
-    # C inverter; D cross pair; E pre-driver pull-down, band 1 switch; F trim
-    # varactor, pre-driver pull-up; G EN1 pull-up, band 2 switch.
-    mos n 0.8 0.9 0.42 0.5 1 t 0.5;  mos p 0.8 10.48 0.42 0.5 1 b 0.5
-    wire m1 0.26 0.5 1.655 0.5 10.145;  wire m1 0.23 1.725 1.32 1.725 10.48
-    wire m1 0.23 0.945 1.32 0.945 1.74;  wire m1 0.23 0.945 10.48 0.945 6.54
-    mos n 2.57 0.9 0.42 0.15 1 t 2.27;  mos p 2.57 10.48 0.42 0.15 1 b 2.27
-    wire m1 0.26 2.27 1.26 2.27 1.655;  wire m1 0.26 2.27 10.145 2.27 8.46;  wire m1 0.23 3.145 1.32 3.145 5.26
-    mos nlvt 4.42 0.9 3.5 0.15 2 t 4.12;  mos p 4.42 8.65 4.5 0.15 2 b 4.12
-    wire m1 0.26 4.12 2.985 4.12 8.315;  wire m1 0.23 4.995 2.65 4.995 8.65
-    foreach x {4.565 5.425} {wire m1 0.23 $x 2.65 $x 2.7}
-    mos nlvt 6.27 0.9 0.42 0.15 1 t 5.97;  mos p 6.27 8.9 2 0.15 1 b 5.97
-    wire m1 0.26 5.97 1.655 5.97 8.565;  wire m1 0.23 6.845 1.32 6.845 8.9;  wire m1 0.23 6.415 1.32 6.415 2.7
-    mos n 7.69 0.9 1.26 0.3 1 t 7.39;  mos p 7.69 10.06 0.84 0.15 1 b 7.39
-    wire m1 0.26 7.39 2.495 7.39 5.26;  wire m1 0.26 7.39 9.725 7.39 7.98;  wire m1 0.23 8.415 2.16 8.415 6.06
-    mos n 9.26 0.9 0.42 0.5 1 t 8.96;  mos p 9.26 9.64 2.52 0.15 2 b 8.96
-    wire m1 0.26 8.96 1.655 8.96 9.305;  wire m1 0.23 9.835 9.64 9.835 6.06
-    foreach x {9.405 10.185} {wire m1 0.23 $x 1.32 $x 2.22; via $x 2.22 1 2}
-    mos p 11.11 10.48 0.42 0.15 1 b 10.81;  mos p 12.53 9.22 1.68 0.15 1 b 12.23
-    wire m1 0.26 10.81 10.145 10.81 7.02;  wire m1 0.23 11.255 10.48 11.255 4.46;  wire m1 0.26 12.23 8.885 12.23 7.5
-
-    # core sources, then each track with the lines it meets
-    foreach x {2.715 7.835} {wire m1 0.23 $x 0.24 $x 0.9}
-    foreach x {3.145 4.565 5.425 6.415 8.265 9.405 10.265 11.685 13.105} {wire m1 0.23 $x 10.9 $x 11.56}
-    foreach {y x0 x1 vias} {
-        0.78 0 18 {}   1.26 2.27 17.7 {2.27}   1.74 0 18 {0.945}   2.22 0 18 {}   2.7 4.565 18 {4.565 5.425 6.415}
-        5.58 0.5 17.6 {0.5}   6.06 8.415 16.9 {8.415 9.835}   6.54 0 18 {0.945}   7.02 0 18 {10.81}
-        7.5 0 18 {12.23}   7.98 0 18 {7.39}   8.46 0 18 {2.27}
-    } {
-        wire m2 0.28 $x0 $y $x1 $y
-        foreach x $vias {via $x $y 1 2}
-    }
-
-    # Band capacitors, top plates joined on metal4 and brought down at x 16.3,
-    # 1.34 um clear of every plate. Each bottom plate takes its switch through a
-    # stack past the plate's top edge and rises on metal3 to its bleed resistor.
-    mim 0.74 7.7 2.6;  mim 4.82 6.7 3.6;  mim 9.9 5.5 4.8
-    foreach {x rise} {2.715 2.715  7.835 6.5  12.675 14.0} {
-        rect m3 [expr {min($x, $rise) - 0.2}] 10.2 [expr {max($x, $rise) + 0.2}] 10.8;  via $x 10.6 1 3;  wire m3 0.3 $rise 10.6 $rise 21.6
-    }
-    rect m4 1.1 9.6 16.5 10.0;  rect m4 16.1 5.5 16.5 10.0
-
-    # pre-driver output and aux input rise to the drive on metal3
-    wire m3 0.3 16.9 6.06 16.9 18.58;  wire m3 0.3 17.6 5.58 17.6 20.4
-    foreach {x y} {16.9 6.06  16.9 18.58  17.6 5.58} {via $x $y 2 3}
-
-    # Drive, segments 0, 1 and 2: pre-driven stack, segment switch, varactor
+# Output segments 0, 1 and 2 of half a (pre-driven stack, segment switch,
+# varactor), drawn from their VDD rail at y 11.32 and placed 2.24 um up in the half
+proc drive {} {
+    load subring_drive;  foreach {y0 y1} {11.32 12.28  20.92 21.4} {rect m1 0 $y0 18 $y1}
+    foreach {type y} {n 11.59  p 20.95} {tap $type 0.3 $y 17.4 0.42}
     mos p 0.8 12.7 1.68 0.15 1 t 0.5;  mos n 0.8 18.82 1.68 0.15 1 b 0.5;  wire m1 0.26 0.5 14.715 0.5 18.58
     mos p 2.22 12.7 4 0.15 2 t 1.92;  mos n 2.22 18.5 2 0.15 1 b 1.92
     wire m1 0.26 1.92 15.035 1.92 15.22;  wire m1 0.26 1.92 18.165 1.92 18.1;  wire m1 0.23 2.795 14.7 2.795 18.5
@@ -263,7 +209,7 @@ proc half {} {
     mos n 13.95 19.0 3 0.5 2 b 13.65;  wire m1 0.26 13.65 18.665 13.65 16.66
     foreach x {14.095 14.875 15.655} {wire m1 0.23 $x 19.0 $x 15.7}
 
-    # drive sources, then each track with the lines it meets
+    # sources, then each track with the lines it meets
     foreach x {0.945 5.855 10.465} {wire m1 0.23 $x 11.8 $x 12.7; wire m1 0.23 $x 20.5 $x 21.16}
     foreach {y x0 x1 vias} {
         12.82 6.285 7.275 {6.285 7.275}   13.3 1.375 3.225 {1.375 2.365 3.225}
@@ -272,15 +218,63 @@ proc half {} {
         16.66 2.795 13.65 {2.795 3.64 7.705 8.25 12.315 13.175 13.65}   17.14 0 18 {11.44}
         17.62 0 18 {6.83}   18.1 0 18 {1.92}   18.58 0.5 16.9 {0.5 5.41 10.02}
         19.06 10.895 12.745 {10.895 11.885 12.745}   19.54 1.375 2.365 {1.375 2.365}   20.02 6.285 7.275 {6.285 7.275}
-    } {
-        wire m2 0.28 $x0 $y $x1 $y
-        foreach x $vias {via $x $y 1 2}
-    }
+    } {wire m2 0.28 $x0 $y $x1 $y;  foreach x $vias {via $x $y 1 2}}
 }
 
-# Stage: half a, half b mirrored beside it, the shared footer between
-# them, the cross wiring and the bleed resistors. X1 (4.62) joins the ring
-# node of a to the cross-pair gate of b, X2 (5.1) the reverse.
+# Half a of one stage, half b its mirror image. From the centre line up: N row,
+# core tracks 0.78 to 8.46 (the ring's at 0.96 pitch), P row up to 10.9, its
+# bus band, the drive, the stage's bleed resistor rows and the outer VDD strap.
+proc half {} {
+    load subring_half;  foreach {y0 y1} {0 0.48  29.84 30.32} {rect m1 0 $y0 18 $y1}
+    tap p 0.3 0 17.4 0.42;  rect nwell 0 8.3 18 17.84;  place subring_drive 0 2.24
+
+    # Core columns, N under P: A aux inverter; B hold pull-down, band 0 switch;
+    # C inverter; D cross pair; E pre-driver pull-down, band 1 switch; F trim
+    # varactor, pre-driver pull-up; G EN1 pull-up, band 2 switch.
+    mos n 0.8 0.9 0.42 0.5 1 t 0.5;  mos p 0.8 10.48 0.42 0.5 1 b 0.5
+    wire m1 0.26 0.5 1.655 0.5 10.145;  wire m1 0.23 1.725 1.32 1.725 10.48
+    wire m1 0.23 0.945 1.32 0.945 1.74;  wire m1 0.23 0.945 10.9 0.945 11.26
+    mos n 2.57 0.9 0.42 0.15 1 t 2.27;  mos p 2.57 10.48 0.42 0.15 1 b 2.27
+    wire m1 0.26 2.27 1.26 2.27 1.655;  wire m1 0.26 2.27 10.145 2.27 13.18;  wire m1 0.23 3.145 1.32 3.145 7.18
+    mos nlvt 4.42 0.9 3.5 0.15 2 t 4.12;  mos p 4.42 8.65 4.5 0.15 2 b 4.12
+    wire m1 0.26 4.12 2.985 4.12 8.315;  wire m1 0.23 4.995 2.65 4.995 8.65
+    foreach x {4.565 5.425} {wire m1 0.23 $x 2.65 $x 2.7}
+    mos nlvt 6.27 0.9 0.42 0.15 1 t 5.97;  mos p 6.27 8.9 2 0.15 1 b 5.97
+    wire m1 0.26 5.97 1.655 5.97 8.565;  wire m1 0.23 6.845 1.32 6.845 8.9;  wire m1 0.23 6.415 1.32 6.415 2.7
+    mos n 7.69 0.9 1.26 0.3 1 t 7.39;  mos p 7.69 10.06 0.84 0.15 1 b 7.39
+    wire m1 0.26 7.39 2.495 7.39 7.18;  wire m1 0.26 7.39 9.725 7.39 12.7;  wire m1 0.23 8.415 2.16 8.415 8.46
+    mos n 9.26 0.9 0.42 0.5 1 t 8.96;  mos p 9.26 9.64 2.52 0.15 2 b 8.96
+    wire m1 0.26 8.96 1.655 8.96 9.305;  wire m1 0.23 9.835 9.64 9.835 8.46
+    foreach x {9.405 10.185} {wire m1 0.23 $x 1.32 $x 2.22; via $x 2.22 1 2}
+    mos p 11.11 10.48 0.42 0.15 1 b 10.81;  mos p 12.53 9.22 1.68 0.15 1 b 12.23
+    wire m1 0.26 10.81 10.145 10.81 11.74;  wire m1 0.23 11.255 10.48 11.255 5.9;  wire m1 0.26 12.23 8.885 12.23 12.22
+
+    # core sources, then each track with the lines it meets
+    foreach x {2.715 7.835} {wire m1 0.23 $x 0.24 $x 0.9}
+    foreach x {3.145 4.565 5.425 6.415 8.265 9.405 10.265 11.685 13.105} {wire m1 0.23 $x 10.9 $x 13.8}
+    foreach {y x0 x1 vias} {
+        0.78 0 18 {}   1.26 2.27 17.7 {2.27}   1.74 0 18 {0.945}   2.22 0 18 {}   2.7 4.565 18 {4.565 5.425 6.415}
+        7.98 0.5 17.6 {0.5}   8.46 8.415 16.9 {8.415 9.835}   11.26 0 18 {0.945}   11.74 0 18 {10.81}
+        12.22 0 18 {12.23}   12.7 0 18 {7.39}   13.18 0 18 {2.27}
+    } {wire m2 0.28 $x0 $y $x1 $y;  foreach x $vias {via $x $y 1 2}}
+
+    # Band capacitors, top plates joined on metal4 and brought down at x 16.3,
+    # 1.34 um clear of every plate. Each bottom plate takes its switch through a
+    # stack past the plate's top edge and rises on metal3 to its bleed resistor.
+    mim 0.74 7.7 2.6;  mim 4.82 6.7 3.6;  mim 9.9 5.5 4.8
+    foreach {x rise} {2.715 2.715  7.835 6.5  12.675 14.0} {
+        rect m3 [expr {min($x, $rise) - 0.2}] 10.2 [expr {max($x, $rise) + 0.2}] 10.8;  via $x 10.6 1 3;  wire m3 0.3 $rise 10.6 $rise 23.84
+    }
+    rect m4 1.1 9.6 16.5 10.0;  rect m4 16.1 5.5 16.5 10.0
+
+    # pre-driver output and aux input rise to the drive on metal3
+    wire m3 0.3 16.9 8.46 16.9 20.82;  wire m3 0.3 17.6 7.98 17.6 22.64
+    foreach {x y} {16.9 8.46  16.9 20.82  17.6 7.98} {via $x $y 2 3}
+}
+
+# Stage: half a, half b mirrored, the shared footer, the cross wiring (X1 at
+# 6.06 from ring node a to the cross-pair gate of b, X2 at 7.02 the reverse)
+# and the bleed resistors.
 proc stage {} {
     load subring_stage;  place subring_half 0 0;  place subring_half 36 0 h
     mos nlvt 13.175 0.9 24 0.5 12 t 12.875;  wire m1 0.26 12.875 3.235 12.875 0.78;  via 12.875 0.78 1 2
@@ -288,10 +282,10 @@ proc stage {} {
         set x [expr {13.32 + 0.78 * $j}]
         if {$j % 2} {via $x 2.7 1 2} else {wire m1 0.23 $x 0.24 $x 0.9}
     }
-    wire m2 0.28 1.725 4.62 30.03 4.62;  wire m2 0.28 5.97 5.1 34.275 5.1
-    foreach x {1.725 3.145 4.995 6.845 7.39 8.96 11.255 30.03} {via $x 4.62 1 2}
-    foreach x {34.275 32.855 31.005 29.155 28.61 27.04 24.745 5.97} {via $x 5.1 1 2}
-    foreach {x y} {16.3 4.62  19.7 5.1} {
+    wire m2 0.28 1.725 6.06 30.03 6.06;  wire m2 0.28 5.97 7.02 34.275 7.02
+    foreach x {1.725 3.145 4.995 6.845 7.39 8.96 11.255 30.03} {via $x 6.06 1 2}
+    foreach x {34.275 32.855 31.005 29.155 28.61 27.04 24.745 5.97} {via $x 7.02 1 2}
+    foreach {x y} {16.3 6.06  19.7 7.02} {
         rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] 5.5;  pad m3 $x $y 0.25 0.25;  via $x $y 2 4
     }
 
@@ -301,12 +295,12 @@ proc stage {} {
     # Bleed resistors, one row each (R3 and R6 share one): centre, row, length,
     # the switch node's rise and the end on the outer VDD strap.
     foreach {x y length node vdd} {
-        15.295 22.1 23 2.715 27.875   20.705 23.3 23 33.285 8.125   9.17 24.5 7.5 14.0 4.34
-        26.83 24.5 7.5 22.0 31.66   14.08 25.7 13 6.5 21.66   21.92 26.9 13 29.5 14.34
+        15.295 24.34 23 2.715 27.875   20.705 25.54 23 33.285 8.125   9.17 26.74 7.5 14.0 4.34
+        26.83 26.74 7.5 22.0 31.66   14.08 27.94 13 6.5 21.66   21.92 29.14 13 29.5 14.34
     } {
         place [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 l $length guard 0] $x $y 90
         load subring_stage
-        wire m3 0.3 $node 21.6 $node $y;  via $node $y 1 3;  wire m1 0.25 $vdd $y $vdd 27.84
+        wire m3 0.3 $node 23.84 $node $y;  via $node $y 1 3;  wire m1 0.25 $vdd $y $vdd 30.08
     }
 }
 
@@ -327,35 +321,35 @@ proc subring {} {
     foreach {y a ka b kb} {
         3.18 4.12 1 19.0 2      3.18 31.005 1 67.88 1    3.18 76.995 1 112.12 1
         3.18 112.995 1 125.0 2  3.18 127.0 2 139.005 1
-        3.66 4.995 1 40.12 1    3.66 40.995 1 76.12 1    3.66 103.005 1 139.88 1
-        4.14 17.1 2 31.88 1     4.14 67.005 1 103.88 1
+        4.14 4.995 1 40.12 1    4.14 40.995 1 76.12 1    4.14 103.005 1 139.88 1
+        5.1 17.1 2 31.88 1      5.1 67.005 1 103.88 1
         -3.18 4.12 1 40.995 1   -3.18 67.88 1 103.005 1  -3.18 112.12 1 125.0 2   -3.18 127.0 2 139.88 1
-        -3.66 4.995 1 17.1 2    -3.66 19.0 2 31.005 1    -3.66 31.88 1 67.005 1   -3.66 76.12 1 112.995 1
-        -4.14 40.12 1 76.995 1  -4.14 103.88 1 139.005 1
+        -4.14 4.995 1 17.1 2    -4.14 19.0 2 31.005 1    -4.14 31.88 1 67.005 1   -4.14 76.12 1 112.995 1
+        -5.1 40.12 1 76.995 1   -5.1 103.88 1 139.005 1
     } {
         wire m2 0.28 [expr {$x0 + $a}] $y [expr {$x0 + $b}] $y
         foreach x [list $a $b] k [list $ka $kb] {via [expr {$x0 + $x}] $y $k [expr {$k + 1}]}
     }
-    foreach {x y0 y1} {17.1 -3.66 4.14  19.0 -3.66 3.18  125.0 -3.18 3.18  127.0 -3.18 3.18} {wire m3 0.3 [expr {$x0 + $x}] $y0 [expr {$x0 + $x}] $y1}
+    foreach {x y0 y1} {17.1 -4.14 5.1  19.0 -4.14 3.18  125.0 -3.18 3.18  127.0 -3.18 3.18} {wire m3 0.3 [expr {$x0 + $x}] $y0 [expr {$x0 + $x}] $y1}
 
-    # common-node straps on metal5, fed from the drive's track (y 16.66) at a slot
+    # common-node straps on metal5, fed from the drive's track (y 18.9) at a slot
     foreach {name x y} {
-        vc0 5.0 12.6    vc8 31.0 13.72   vc10 103.0 14.84  vc11 113.0 14.84  vc3 139.0 14.84
-        vc9 41.0 19.32  vc1 67.0 19.32   vc2 77.0 19.32
-        vc12 135.0 -12.6  vc4 117.0 -13.72  vc13 81.0 -17.08  vc6 45.0 -17.08  vc14 63.0 -17.08
-        vc7 27.0 -17.08   vc15 9.0 -17.08   vc5 99.0 -18.2
+        vc0 5.0 14.84   vc8 31.0 15.96   vc10 103.0 17.08  vc11 113.0 17.08  vc3 139.0 17.08
+        vc9 41.0 21.56  vc1 67.0 21.56   vc2 77.0 21.56
+        vc12 135.0 -14.84  vc4 117.0 -15.96  vc13 81.0 -19.32  vc6 45.0 -19.32  vc14 63.0 -19.32
+        vc7 27.0 -19.32   vc15 9.0 -19.32   vc5 99.0 -20.44
     } {
         set x [expr {$x0 + $x}]
-        set track [expr {$y > 0 ? 16.66 : -16.66}]
-        wire m5 1.6 $x -27.28 $x 27.28;  via $x $track 2 3;  wire m3 0.38 $x $track $x $y;  via $x $y 3 5;  pin $name m5 $x 27.5
+        set track [expr {$y > 0 ? 18.9 : -18.9}]
+        wire m5 1.6 $x -29.52 $x 29.52;  via $x $track 2 3;  wire m3 0.38 $x $track $x $y;  via $x $y 3 5;  pin $name m5 $x 29.7
     }
 
     # aux spurs on metal4, strap (via4) to aux riser (via3), one slot each
     foreach {y s h} {
-        12.6 5.0 125.6    13.72 31.0 126.4  14.84 99.0 17.6   15.96 81.0 18.4
-        17.08 27.0 89.6   18.2 9.0 90.4     19.32 45.0 54.4   20.44 63.0 53.6
-        -12.6 135.0 18.4  -13.72 117.0 17.6  -14.84 41.0 125.6  -15.96 67.0 126.4
-        -17.08 103.0 90.4  -18.2 77.0 89.6   -19.32 113.0 53.6  -20.44 139.0 54.4
+        14.84 5.0 125.6   15.96 31.0 126.4  17.08 99.0 17.6   18.2 81.0 18.4
+        19.32 27.0 89.6   20.44 9.0 90.4    21.56 45.0 54.4   22.68 63.0 53.6
+        -14.84 135.0 18.4  -15.96 117.0 17.6  -17.08 41.0 125.6  -18.2 67.0 126.4
+        -19.32 103.0 90.4  -20.44 77.0 89.6   -21.56 113.0 53.6  -22.68 139.0 54.4
     } {
         wire m4 0.3 [expr {$x0 + $s}] $y [expr {$x0 + $h}] $y;  via [expr {$x0 + $s}] $y 4 5;  via [expr {$x0 + $h}] $y 3 4
     }
@@ -364,10 +358,10 @@ proc subring {} {
     # of both rows; no line has its output level with the bus of a line to its right.
     foreach {x out buses} {
         20.95 -18.34 {0.78 -0.78}       21.65 -17.86 {1.74 -1.74}       22.35 -15.46 {1.26}
-        23.05 -6.82 {18.1 -18.1}        23.75 -17.38 {7.02 -7.02}       24.45 -5.86 {17.14 -17.14}
-        25.15 -6.34 {17.62 -17.62}      25.85 -14.98 {6.54 -6.54}       26.55 -9.34 {15.22 -15.22}
-        27.25 -8.38 {15.7 -15.7}        27.95 -8.86 {16.18 -16.18}      28.65 -10.3 {7.98 -7.98}
-        29.35 -10.78 {8.46 -8.46}       30.05 -9.82 {7.5 -7.5}          30.75 12.185 {2.22 -2.22}
+        23.05 -6.82 {20.34 -20.34}      23.75 -17.38 {11.74 -11.74}     24.45 -5.86 {19.38 -19.38}
+        25.15 -6.34 {19.86 -19.86}      25.85 -14.98 {11.26 -11.26}     26.55 -9.34 {17.46 -17.46}
+        27.25 -8.38 {17.94 -17.94}      27.95 -8.86 {18.42 -18.42}      28.65 -10.3 {12.7 -12.7}
+        29.35 -10.78 {13.18 -13.18}     30.05 12.185 {2.22 -2.22}       30.75 -9.82 {12.22 -12.22}
     } {
         set ys [concat $out $buses]
         wire m2 0.28 20.6 $out $x $out;  wire m3 0.3 $x [::tcl::mathfunc::min {*}$ys] $x [::tcl::mathfunc::max {*}$ys]
@@ -375,10 +369,11 @@ proc subring {} {
     }
 
     # rails: bottom row from the periphery, the rest down the join strip
-    foreach {y0 y1} {-21.4 -20.92  -12.28 -11.32} {rect m1 20.6 $y0 $x0 $y1}
-    foreach {y0 y1} {-28.08 -27.6  -0.48 0.48  11.32 12.28  20.92 21.4  27.6 28.08} {rect m1 31.2 $y0 $x0 $y1}
-    wire m3 0.3 31.45 -27.72 31.45 27.72;  wire m3 0.3 32.15 -21.16 32.15 21.16
-    foreach {x y} {31.45 -27.72  31.45 -11.8  31.45 11.8  31.45 27.72  32.15 -21.16  32.15 0  32.15 21.16} {via $x $y 1 3}
+    foreach {y0 y1} {-21.4 -20.92  -12.28 -11.32} {rect m1 20.6 $y0 32.73 $y1}
+    foreach {y0 y1} {-30.32 -29.84  -23.64 -23.16  -14.52 -13.56  -0.48 0.48  13.56 14.52  23.16 23.64  29.84 30.32} {rect m1 31.2 $y0 $x0 $y1}
+    wire m1 0.26 32.6 -11.8 32.6 -14.04;  wire m1 0.26 32.6 -21.16 32.6 -23.4
+    wire m3 0.3 31.45 -29.96 31.45 29.96;  wire m3 0.3 32.15 -23.4 32.15 23.4
+    foreach {x y} {31.45 -29.96  31.45 -14.04  31.45 14.04  31.45 29.96  32.15 -23.4  32.15 0  32.15 23.4} {via $x $y 1 3}
 
     # Hold gates of half a: stage 0 on hold0, the others on VSS
     foreach {x y} {69.73 1.26  74.27 1.26  141.73 1.26  110.27 -1.26  105.73 -1.26  38.27 -1.26  33.73 -1.26} {
@@ -395,6 +390,6 @@ proc subring {} {
 }
 
 # build
-foreach cell {periphery half stage subring} {$cell; save [expr {$cell eq "subring" ? "subring" : "subring_$cell"}]}
+foreach cell {periphery drive half stage subring} {$cell; save [expr {$cell eq "subring" ? "subring" : "subring_$cell"}]}
 gds write subring.gds
 quit -noprompt
