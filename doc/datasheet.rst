@@ -497,11 +497,12 @@ commit 116ad28, which took 6,120 s in all.
 =========
 
 The sub-ring is drawn by one literal Magic script (``layout/subring.tcl``,
-``make layout``, 400 lines). Half a of a stage is drawn at fixed
-coordinates: an N row under a P row on shared gate columns for the core, the
-band capacitors over it with their switches beneath, the output segments in a
-mirrored row pair above, and the bleed resistors in five rows at the outer
-edge. The stage is that half and its mirror image with the shared footer
+``make layout``, under 400 lines). Half a of a stage is drawn at fixed
+coordinates: an N row under a P row on shared gate columns for the core, with
+the ring's links and cross wires at twice the track pitch between them, the
+band capacitors over it with their switches beneath, the gate buses of the P
+row above it, the output segments in a mirrored row pair above those, and the
+bleed resistors in five rows at the outer edge. The stage is that half and its mirror image with the shared footer
 between them. Eight stages sit in two rows of four at a 36 um pitch, the bottom
 row flipped, every other column mirrored so that each link, the turn and the
 wrap included, is one pitch long. The sixteen common nodes run as metal5
@@ -529,9 +530,9 @@ a kit resistor).
      - ff_cold
      - Limit
    * - Band 3, extracted
-     - 265.5 MHz
-     - 203.2 MHz
-     - 352.4 MHz
+     - 280.6 MHz
+     - 215.1 MHz
+     - 372.0 MHz
      - at least 400 MHz
    * - Band 3, schematic
      - 592.6 MHz
@@ -539,31 +540,31 @@ a kit resistor).
      - 790.0 MHz
      -
    * - Extracted against schematic
-     - 0.45
-     - 0.44
-     - 0.45
+     - 0.47
+     - 0.47
+     - 0.47
      -
    * - Wiring on each ring node, extracted
-     - 34.9 to 39.1 fF
+     - 30.8 to 34.7 fF
      -
      -
      -
    * - Wiring on each common node, extracted, one sub-ring
-     - 34.8 to 50.8 fF
+     - 34.9 to 50.8 fF
      -
      -
      -
    * - Area
-     - 9,970 um2
+     - 10,765 um2
      -
      -
      -
 
-The extracted figures at tt and ss_hot were read by hand from the bench's own
-waveform over 20 to 50 ns, because its 30 to 50 ns window holds too few edges
-at these frequencies; the bench itself reported no value there. DRC (the
-kit's KLayout deck and Magic's full rules) and LVS pass, and the planted fault,
+The extracted figure at ss_hot was read by hand from the bench's own waveform
+over 20 to 50 ns, because its 30 to 50 ns window holds too few edges at that
+frequency; the bench itself reported no value there. DRC (the kit's KLayout
+deck and Magic's full rules) and LVS pass, and the planted fault,
 the trim varactor of every half stage left unconnected, makes LVS fail. The
-wiring on each ring node is more than four times the 8 fF that the ring is
+wiring on each ring node is about four times the 8 fF that the ring is
 budgeted, and three abutted sub-rings would put about 150 fF on each common
 node against 20 fF.
