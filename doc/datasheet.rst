@@ -530,9 +530,9 @@ a kit resistor).
      - ff_cold
      - Limit
    * - Band 3, extracted
-     - 280.6 MHz
-     - 215.1 MHz
-     - 372.0 MHz
+     - 288.7 MHz
+     - 221.3 MHz
+     - 382.9 MHz
      - at least 400 MHz
    * - Band 3, schematic
      - 592.6 MHz
@@ -540,17 +540,17 @@ a kit resistor).
      - 790.0 MHz
      -
    * - Extracted against schematic
-     - 0.47
-     - 0.47
-     - 0.47
+     - 0.49
+     - 0.48
+     - 0.48
      -
    * - Wiring on each ring node, extracted
-     - 30.8 to 34.7 fF
+     - 29.8 to 33.6 fF
      -
      -
      -
    * - Wiring on each common node, extracted, one sub-ring
-     - 34.9 to 50.8 fF
+     - 35.3 to 50.2 fF
      -
      -
      -

@@ -69,10 +69,10 @@ table gives the figures of the drawn sub-ring from runs outside CI.
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| One sub-ring alone, band 3, about 200 uA of bias, extracted | 280.6 MHz | 215.1 MHz | 372.0 MHz | sub-ring bench (`signoff/subring.toml`; ss_hot read by hand from its waveform over 20 to 50 ns), row limit at least 400 MHz |
+| One sub-ring alone, band 3, about 200 uA of bias, extracted | 288.7 MHz | 221.3 MHz | 382.9 MHz | sub-ring bench (`signoff/subring.toml`; ss_hot read by hand from its waveform over 20 to 50 ns), row limit at least 400 MHz |
 | The same on the schematic | 592.6 MHz | 459.7 MHz | 790.0 MHz | sub-ring bench, schematic (`signoff sim --schematic`) |
-| Extracted against schematic | 0.47 | 0.47 | 0.47 | |
-| Wiring on each ring node, and on each common node of one sub-ring, extracted | 30.8 to 34.7 fF, 34.9 to 50.8 fF | | | sub-ring bench |
+| Extracted against schematic | 0.49 | 0.48 | 0.48 | |
+| Wiring on each ring node, and on each common node of one sub-ring, extracted | 29.8 to 33.6 fF, 35.3 to 50.2 fF | | | sub-ring bench |
 | Area | 10,765 um2 | | | `signoff run signoff/subring.toml` |
 | Phase spacing, three rings near 625 MHz (band 4, 610.7 to 621.0 MHz), 20 mismatch samples | 13.7 to 33.7 ps | | | spacing bench, schematic, CI run of commit 116ad28, limit 10 ps |
 
@@ -106,8 +106,8 @@ band-3 row and a planted open trim varactor that LVS must catch.
 
 Every row that is not met, and every part of the specification that is not
 built yet, is listed with its reason in `signoff/pending`, which CI prints.
-The largest open items are the speed of the drawn ring, whose nodes carry 31
-to 35 fF of wiring each at a 36 um stage pitch, the phase spacing under
+The largest open items are the speed of the drawn ring, whose nodes carry 30
+to 34 fF of wiring each at a 36 um stage pitch, the phase spacing under
 mismatch, the ring's gain, which varies so much over the control range that
 the gain code saturates and the bandwidth leaves its range at tt and ss_hot,
 and the 2.9 % band overlap at ss_hot (design notes, entries 26 to 31). The enable-kick figure, the relock
