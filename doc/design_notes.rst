@@ -585,3 +585,18 @@ estimates of 8 fF on the stage sheet had to go before LVS would match, since
 the sheet may hold only kit devices. The three output segments of every node,
 with their varactors, take most of a stage's devices, so the next core needs
 fewer devices at each node before a 14 um pitch can be drawn.
+
+A study of single sub-ring decks afterwards (schematic, lean ring with its
+wire estimates, one run at a time) gave the following leads. Two output
+segments of weights 4 and 8, the 8 built as two fingers of the 4, take a node
+from 29 to 24 devices and a sub-ring to 434, with the three-ring drive within
+-0.45 to +0.33 % of one ring over the corners (a DC run of the output stage),
+but two rings then share the drive 2:1. Segment enables at the ring level
+float the segment rails and join common nodes of different phase. The gain
+spread over the corners comes mostly from where 625 MHz falls inside the
+kept band, and starving the PMOS side too does not flatten it. Leaving every
+off band switch just below threshold, with its gate driven from a PMOS diode
+of about 100 nA, bleeds a plate through about 1 Mohm with no device at the
+node, runs band 0 at ss_hot at 768.3 MHz against 752.3 MHz with the
+res_xhigh_po bleeds, and costs about as little to simulate as no bleed at all
+(the 100 nA came from an ideal bench current, so this is not yet a design).
