@@ -105,7 +105,7 @@ def main():
         vlock, kvco, _ = locks[rings]
         pump = pumps[rings - 1]
         loop = jitter.Loop(icp=pump.icp, kvco=kvco, r=fitted.r, c1=fitted.c1, c2=fitted.c2, n=RATIO)
-        result = jitter.estimate(corner, folder / f"jitter{rings}", band, vlock, rings, loop, gain=code, workers=1)
+        result = jitter.estimate(corner, folder / f"jitter{rings}", band, vlock, rings, loop, gain=code, workers=2)
         print(f"# {NAMES[rings]}: jitter estimated from the ISF and .noise, not from a noise simulation", flush=True)
         for name, value in result.shares.items():
             figure(f"rj_{rings}ring_{name}_ps", value)
