@@ -195,7 +195,7 @@ write to address 5 or above, is refused and sets write_error.
 4. Characteristics
 ==================
 
-The following table gives the figures at each corner from the CI run of commit d291c92,
+The following table gives the figures at each corner from the CI run of commit 61c3197,
 on the schematic netlists. A dash means that the run did not reach the
 figure at that corner; section 6 and the pending list give the reasons.
 
@@ -210,38 +210,38 @@ figure at that corner; section 6 and the pending list give the reasons.
      - Limit
      - Run
    * - Lock error, largest abs(FB - REF), REF edges 10 to 19
-     - 13.5 ps
-     - -
+     - 9.46 ps
+     - 9.93 ps
      - -
      - 50 ps
      - loop bench, transistor run started in lock at edge 10
    * - Output phase movement when rings 2 and 3 join
-     - 23.2 ps
-     - -
+     - 21.9 ps
+     - 54.0 ps
      - -
      - 80 ps
      - loop bench, transistor run
    * - Supply power, 625 MHz, three rings
      - 24.4 mW
+     - 18.3 mW
      - -
-     - -
-     - 40 mW
+     - 40 mW at tt
      - loop bench, transistor run, edges 29 to 33
    * - One-ring power as a share of three-ring power
      - 68.4 %
+     - 71.9 %
      - -
-     - -
-     - 55 % (stretch)
+     - 55 % at tt (stretch)
      - loop bench, transistor run
-   * - Model against transistors, phase-step response
-     - 10.8 %
-     - -
+   * - Model against the settling run, phase-step response
+     - 9.2 %
+     - 15.6 %
      - -
      - 20 %
      - loop bench, settling run against the fitted model
    * - Settling from 0.15 ns, largest error over edges 10 to 19
-     - 35.8 ps
-     - -
+     - 38.6 ps
+     - 10.3 ps
      - -
      - 50 ps (own row)
      - loop bench, settling run (behavioural oscillator and divider)
@@ -258,21 +258,21 @@ figure at that corner; section 6 and the pending list give the reasons.
      - at least 55 deg
      - model bench
    * - Random jitter 10 kHz to 15 MHz, three rings, estimate
-     - 3.39 ps
+     -
      - 3.54 ps
-     - 3.23 ps
+     -
      - 12 ps at ss_hot
      - model bench, ISF and .noise estimate
    * - Random jitter, one ring, estimate
-     - 3.89 ps
+     -
      - 3.84 ps
-     - 3.46 ps
+     -
      - 20 ps at ss_hot (stretch)
      - model bench, ISF and .noise estimate
    * - Reference spur
      - -81.3 dBc
      - -63.3 dBc
-     - -76.1 dBc
+     - SPURDBC
      - -35 dBc
      - spur bench, transistor PFD, pump and filter in lock
    * - Slowest-band bottom
@@ -293,6 +293,12 @@ figure at that corner; section 6 and the pending list give the reasons.
      - -
      - at least 5 %
      - ring bench
+   * - Gain at 625 MHz, one ring, nearest band
+     - 455.7 MHz/V
+     - -
+     - -
+     -
+     - ring bench, parabola through three points
    * - Band codes 0 to 4 out of weight order
      - 0
      -
@@ -305,6 +311,12 @@ figure at that corner; section 6 and the pending list give the reasons.
      - -
      - 10 ps (own row)
      - ring bench
+   * - Phase spacing error, three rings, 20 mismatch samples
+     - 14.2 to 33.8 ps
+     -
+     -
+     - 10 ps
+     - spacing bench, band 4 at 1.00 V
    * - Free-running change, one ring to two and to three, untrimmed
      - -0.006, -0.022 %
      - -
@@ -318,25 +330,27 @@ figure at that corner; section 6 and the pending list give the reasons.
      - 0, at least 6; 0
      - logic bench (Icarus)
    * - Lock point: band, control voltage, gain at lock, pump code
-     - band 4, 1.0006 V, 90.8 MHz/V, code 31
-     - band 1, 0.568 V, 368 MHz/V, code 31
-     - band 7, 0.9395 V, 123 MHz/V, code 31
+     - band 4, 1.0009 V, 77.2 MHz/V, code 31
+     - band 1, 0.5614 V, 388 MHz/V, code 31
+     - band 7, 0.9395 V, 138 MHz/V, code 31
      -
-     - loop and model benches, ring points and open runs of the whole deck
+     - loop bench, open runs of the whole deck
 
-At tt the loop bench locked, joined and finished its transistor run. Its
-correction check needs four REF cycles with an error over 3 ps and found
-three, so wrong_corrections is left out. The ring bench at tt stopped in its
-three-ring trim sweep, whose window moved 0.27 %. ss_hot stops in the ring
-bench on the window check of its join points in band 1, and in the loop bench
-on its secant, which the steep low end of band 1 leaves 0.54 % from 625 MHz
-after four open runs (design notes, entries 26 and 28). At ff_cold the ring
-bench had not finished its first run within its 60-minute bound. Jitter is an
-estimate from the impulse sensitivity function and .noise, with the REF
-buffer and divider taken at their 3 ps allowance. The gain code saturates at
-31 at every corner, because the two-point Kvco of the repaired bands is near
-135 MHz/V against the nominal 300 MHz/V (design notes, entry 28). The
-transistor count is 2,209, of which 584 in each sub-ring.
+The loop bench now finds the lock voltage by a bracketed search from a
+parabola through three ring points, and at tt and ss_hot it landed within
+0.005 % of 625 MHz in three 50 ns open runs. At ss_hot the loop then locked,
+joined and finished its transistor run for the first time. At ff_cold the
+bench stops before its transistor run, which it projects at 139 CPU-minutes
+against its 95-minute bound. At tt the correction check needs four REF cycles
+with an error over 3 ps and found three, so wrong_corrections is left out
+there; at ss_hot it gave 0. The ring bench finishes at tt, stops on the window
+check of its join points at ss_hot, and stops on a window check of its first
+run at ff_cold. Jitter is an estimate from the impulse sensitivity function
+and .noise, with the REF buffer and divider taken at their 3 ps allowance, and
+runs at ss_hot only, where its rows are read. The gain code saturates at 31 at
+every corner, because the two-point Kvco of the repaired bands is 133 to 150
+MHz/V against the nominal 300 MHz/V (design notes, entry 28). The transistor
+count is 2,209, of which 584 in each sub-ring.
 
 5. Blocks
 =========
@@ -387,28 +401,35 @@ instances (a kit device with mult counts once).
 
 Every block was simulated at tt in its own cell bench with its real load, and
 vtoi, the pump, divider and phase buffers also at ss_hot and ff_cold. The
-loop, ring, model and spur benches run at all three corners in CI, and the
-band-order and logic benches once. Two planted faults run in CI: the outer band
-bits of the sub-ring stage swapped (band-order row) and a sequencer that takes
-the drive step before EN2 (logic bench). The CI run of commit d291c92 ended
-SIGNOFF OPEN, with every failed item on the pending list and both faults
-caught.
+divider's cell bench sweeps its clock upwards and counts every N from 16 to 24
+exactly up to at least 1427, 1946 and 2531 MHz at ss_hot, tt and ff_cold
+(divider cell bench, schematic). The loop, ring, model and spur benches run at
+all three corners in CI, and the band-order and logic benches once. Two
+planted faults run in CI: the outer band bits of the sub-ring stage swapped
+(band-order row) and a sequencer that takes the drive step before EN2 (logic
+bench). The CI run of commit 61c3197 ended SIGNOFF FAIL on one item, the spur
+bench at ff_cold, which ran past its 30-minute bound on a shared machine;
+every other failed item was on the pending list, and both faults were caught.
 
-Several benches still stop on their own checks. At tt the ring bench stops in
-its three-ring trim sweep, whose window moved 0.27 %. At ss_hot the ring bench
-stops on the window check of its join points in band 1, and the loop bench's
-secant ends 0.54 % from 625 MHz after four open runs on the steep low end of
-band 1. At ff_cold the ring bench had not finished its first run within its
-60-minute bound, and the loop bench stops before its transistor run, which it
-projects at 119 CPU-minutes against its 95-minute bound.
+Several benches still stop on their own checks. The ring bench stops at
+ss_hot on the window check of its join points, and at ff_cold on a window
+check of its first run. The loop bench stops at ff_cold before its transistor
+run, which it projects at 139 CPU-minutes against its 95-minute bound. The
+trim sweep is its own bench (``make trim``), which no row reads and CI does
+not run; at tt it stopped on the unsettled three-ring codes 26 to 31.
 
 The sub-ring is drawn in Magic and has its own configuration of kind analog,
 which passes DRC and LVS and catches a planted open trim varactor in LVS
 (section 8). The loop's configuration still simulates the schematic sub-ring,
 because the extracted ring runs at 0.59 to 0.67 of the schematic. The spacing
-bench runs three rings near 625 MHz over 20 mismatch samples on the schematic
-sub-ring, and gave 13.7 to 33.7 ps against the 10 ps limit (spacing bench, tt,
-CI run of commit 116ad28; design notes, entry 31).
+bench runs three rings at band 4 and 1.00 V at tt over 20 mismatch samples on
+the schematic sub-ring, and gave 14.2 to 33.8 ps against the 10 ps limit
+(spacing bench, CI run of commit 61c3197; design notes, entry 31). The join
+shift over the same samples is its own bench (``make join-mismatch``) and has
+not been run over them.
+
+A lean ring core and a literal drawing of it were built and tried, and are
+not in the design (design notes, entry 34).
 
 The following were not run or not built: the enable-kick figure of the ring
 bench, the relock sweep of the model, the standby bench, the logic's OpenROAD
@@ -441,18 +462,18 @@ would take more than 30 minutes:
   Until the sequencer exists, these controls come from a stimulus through kit
   buffers.
 
-The open runs of the whole deck with the repaired ring cost 2.83 CPU-seconds
-per simulated ns at tt and 4.85 at ff_cold, and the transistor run 2.36 at tt
-(loop bench, CI run); the plan's 1.06 us run from edge 1 would take about 60
-and 94 CPU-minutes, hence the split. After the open runs the bench projects
-the transistor run's cost from theirs and stops when it could not end inside
-its 95-minute bound (119 CPU-minutes projected at ff_cold). The settling run
-continues to REF edge 100, and the fitted model then runs on its stimulus for
-step_error_pct.
+The open runs of the whole deck with the repaired ring cost 2.9 to 3.5
+CPU-seconds per simulated ns at tt and ss_hot and 6.9 at ff_cold, and the
+transistor run 3.19 at tt and 2.36 at ss_hot (loop bench, CI run of commit
+61c3197, on a machine shared by every bench); the plan's 1.06 us run from
+edge 1 would take about 60 and 94 CPU-minutes, hence the split. After the open
+runs the bench projects the transistor run's cost from theirs and stops when
+it could not end inside its 95-minute bound (139 CPU-minutes projected at
+ff_cold). The settling run continues to REF edge 100, and the fitted model
+then runs on its stimulus for step_error_pct.
 
-CPU time of the benches in the CI run, one thread each, is given in the
-following table, in CPU-minutes. A dash marks a bench that stopped before it
-printed its time.
+CPU time of the benches in the CI run of commit 61c3197, one thread each, is
+given in the following table, in CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -464,38 +485,38 @@ printed its time.
      - ff_cold
      - Note
    * - loop
-     - 63.3
-     - 22.3
-     - 51.6
-     - tt leaves the correction figure out, ss_hot stops on its secant,
-       ff_cold at the projection
+     - 72.5
+     - 55.2
+     - 45.8
+     - tt leaves the correction figure out, ff_cold stops at the projection
    * - ring (bands)
-     - -
-     - -
-     - -
-     - stopped on window checks at tt and ss_hot, on its 60-minute bound at
-       ff_cold
+     - 62.5
+     - 43.4
+     - 75.0
+     - ss_hot stops on its join points, ff_cold on its first run
    * - model
-     - 41.5
-     - 36.8
-     - 54.6
-     - most of it is the jitter estimate
+     - 28.5
+     - 45.5
+     - 38.8
+     - jitter estimate at ss_hot only
    * - spur
-     - 13.2
-     - 9.0
-     - 20.1
-     - tt lengthened to 48 REF cycles
+     - 21.5
+     - 15.6
+     - -
+     - ff_cold ran past the bench's 30-minute bound (now 45)
+   * - spacing
+     - 3.1 to 3.9 a sample
+     -
+     -
+     - 20 samples at tt
    * - band order
-     - 4.5
+     - 7.1
      -
      -
      - tt only
 
-The CI run took 6,178 s on 8 cores, 5,882 s of it for the specification rows
-and 287 s for the two planted faults, while other work shared the machine; the
-CI run of the commit before it, alone on the machine, took 4,956 s. The spacing
-bench, new since, cost 4.0 CPU-minutes a mismatch sample in the CI run of
-commit 116ad28, which took 6,120 s in all.
+The whole CI run took 6,261 s on 8 cores. The specification's aim of 30
+minutes is not reached.
 
 8. Layout
 =========

@@ -35,60 +35,54 @@ and the control logic is SystemVerilog in `rtl/`.
 
 ## 2. Results
 
-The following table gives the figures at each corner from the CI run of commit d291c92,
-on the schematic netlists, with the specification's limits. A dash means that
-the run did not reach the figure at that corner, and `signoff/pending` gives
-the reason for every row still open. That run ended `SIGNOFF OPEN`, with every
-failed item on the pending list.
+The following table gives the figures at each corner from the CI run of commit
+61c3197, on the schematic netlists, with the specification's limits. A dash
+means that the run did not reach the figure at that corner, and
+`signoff/pending` gives the reason for every row still open. That run ended
+`SIGNOFF FAIL` on one item, the reference spur at ff_cold, whose bench ran
+past its 30-minute bound on a machine that other work shared. The bound is now
+45 minutes; the spur figure at ff_cold below comes from a run of the spur
+bench alone (SPURFF). Every other failed item was on the pending list.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Status | Run |
 |---|---|---|---|---|---|---|
-| Lock error, largest abs(FB - REF), REF edges 10 to 19 | 13.5 ps | - | - | 50 ps | met at tt (lock_tt row); other corners not reached | loop bench, transistor run started in lock at edge 10 |
-| Output phase movement when rings 2 and 3 join | 23.2 ps | - | - | 80 ps | met at tt | loop bench, transistor run |
-| Supply power, 625 MHz, three rings | 24.4 mW | - | - | 40 mW | met | loop bench, transistor run, edges 29 to 33 |
-| One-ring power as a share of three-ring power | 68.4 % | - | - | 55 % (stretch) | not met | loop bench, transistor run |
-| Model against transistors, phase-step response | 10.8 % | - | - | 20 % | met at tt | loop bench, settling run against the fitted model |
-| Settling from 0.15 ns, largest error over edges 10 to 19 | 35.8 ps | - | - | 50 ps (own row) | met at tt | loop bench, settling run (behavioural oscillator and divider) |
+| Lock error, largest abs(FB - REF), REF edges 10 to 19 | 9.46 ps | 9.93 ps | - | 50 ps | met at tt and ss_hot; ff_cold not reached | loop bench, transistor run started in lock at edge 10 |
+| Output phase movement when rings 2 and 3 join | 21.9 ps | 54.0 ps | - | 80 ps | met at tt and ss_hot | loop bench, transistor run |
+| Supply power, 625 MHz, three rings | 24.4 mW | 18.3 mW | - | 40 mW at tt | met | loop bench, transistor run, edges 29 to 33 |
+| One-ring power as a share of three-ring power | 68.4 % | 71.9 % | - | 55 % at tt (stretch) | not met | loop bench, transistor run |
+| Model against the settling run, phase-step response | 9.2 % | 15.6 % | - | 20 % | met at tt and ss_hot | loop bench, settling run against the fitted model |
+| Settling from 0.15 ns, largest error over edges 10 to 19 | 38.6 ps | 10.3 ps | - | 50 ps (own row) | met at tt and ss_hot | loop bench, settling run (behavioural oscillator and divider) |
 | Loop bandwidth, one, two, three rings | 1.14, 1.11, 1.11 MHz | 3.63, 4.02, 4.03 MHz | 1.86, 1.70, 1.70 MHz | 1.4 to 2.6 MHz | not met | model bench, REF-sampled model on fitted blocks |
 | Phase margin, one, two, three rings | 60.4, 60.2, 60.2 deg | 49.1, 46.5, 46.5 deg | 60.2, 59.9, 59.9 deg | at least 55 deg | not met at ss_hot | model bench |
-| Random jitter 10 kHz to 15 MHz, three rings, estimate | 3.39 ps | 3.54 ps | 3.23 ps | 12 ps at ss_hot | met | model bench, ISF and .noise estimate |
-| Random jitter, one ring, estimate | 3.89 ps | 3.84 ps | 3.46 ps | 20 ps at ss_hot (stretch) | met at ss_hot | model bench, ISF and .noise estimate |
-| Reference spur | -81.3 dBc | -63.3 dBc | -76.1 dBc | -35 dBc | met | spur bench, transistor PFD, pump and filter in lock |
-| Slowest-band bottom | 334.6 MHz | 274.4 MHz | - | at most 500 MHz | reached at tt and ss_hot, not signed: the ring bench stopped later on window checks | ring bench |
-| Fastest-band top | 1079.4 MHz | 837.3 MHz | - | at least 750 MHz | reached at tt and ss_hot, not signed (as above) | ring bench |
-| Smallest adjacent-band overlap | 21.8 % | 2.9 % | - | at least 5 % | not met at ss_hot, not signed (as above) | ring bench |
+| Random jitter 10 kHz to 15 MHz, three rings, estimate | | 3.54 ps | | 12 ps at ss_hot | met | model bench, ISF and .noise estimate |
+| Random jitter, one ring, estimate | | 3.84 ps | | 20 ps at ss_hot (stretch) | met | model bench, ISF and .noise estimate |
+| Reference spur | -81.3 dBc | -63.3 dBc | SPURDBC | -35 dBc | met at tt and ss_hot | spur bench, transistor PFD, pump and filter in lock |
+| Slowest-band bottom | 334.6 MHz | 274.4 MHz | - | at most 500 MHz | met at tt; ss_hot printed but not judged, because the bench stopped later on its join points | ring bench |
+| Fastest-band top | 1079.4 MHz | 837.3 MHz | - | at least 750 MHz | met at tt (as above) | ring bench |
+| Smallest adjacent-band overlap | 21.8 % | 2.9 % | - | at least 5 % | met at tt, not at ss_hot (as above) | ring bench |
+| Gain at 625 MHz, one ring, nearest band | 455.7 MHz/V | - | - | | | ring bench, parabola through three points |
 | Band codes 0 to 4 out of weight order | 0 | | | 0 (own row, tt) | met | band-order bench |
-| Phase spacing error, rings 2 and 3 off, no mismatch | 0.58 ps | - | - | 10 ps (own row) | not signed: the ring bench stopped at its trim sweep | ring bench |
+| Phase spacing error, rings 2 and 3 off, no mismatch | 0.58 ps | - | - | 10 ps (own row) | met at tt | ring bench |
+| Phase spacing error, three rings, 20 mismatch samples | 14.2 to 33.8 ps | | | 10 ps | not met | spacing bench, band 4 at 1.00 V |
 | Free-running change, one ring to two and to three, untrimmed | -0.006, -0.022 % | - | - | | | ring bench |
 | Logic bench: failed checks, cases; unknown outputs after reset | 0, 17; 0 | | | 0, at least 6; 0 | met | logic bench (Icarus) |
-| Lock point: band, control voltage, gain at lock, pump code | band 4, 1.0006 V, 90.8 MHz/V, code 31 | band 1, 0.568 V, 368 MHz/V, code 31 | band 7, 0.9395 V, 123 MHz/V, code 31 | | | loop and model benches, ring points and open runs of the whole deck |
+| Lock point: band, control voltage, gain at lock, pump code | band 4, 1.0009 V, 77.2 MHz/V, code 31 | band 1, 0.5614 V, 388 MHz/V, code 31 | band 7, 0.9395 V, 138 MHz/V, code 31 | | | loop bench, open runs of the whole deck |
 
-The sub-ring is drawn in Magic (section 3) and passes DRC and LVS, but the
-loop's configuration still simulates the schematic sub-ring. The following
-table gives the figures of the drawn sub-ring from runs outside CI.
-
-| Figure | tt | ss_hot | ff_cold | Run |
-|---|---|---|---|---|
-| One sub-ring alone, band 3, about 200 uA of bias, extracted | 397.8 MHz | 305.9 MHz | 498.1 MHz | sub-ring bench (`signoff/subring.toml`), row limit at least 400 MHz |
-| The same on the schematic | 621.7 MHz | 455.0 MHz | 837.5 MHz | sub-ring bench, schematic |
-| Extracted against schematic | 0.64 | 0.67 | 0.59 | |
-| Area | 24,369 um2 | | | `signoff run signoff/subring.toml` |
-| Phase spacing, three rings near 625 MHz (band 4, 610.7 to 621.0 MHz), 20 mismatch samples | 13.7 to 33.7 ps | | | spacing bench, schematic, CI run of commit 116ad28, limit 10 ps |
-
-At tt the loop bench locked, joined and finished its transistor run. Its
-correction check needs four REF cycles with an error over 3 ps and found
-three, so wrong_corrections is left out. The ring bench at tt stopped in its
-three-ring trim sweep, whose window moved 0.27 %. ss_hot stops in the ring
-bench on the window check of its join points in band 1, and in the loop bench
-on its secant, which the steep low end of band 1 leaves 0.54 % from 625 MHz
-after four open runs (design notes, entries 26 and 28). At ff_cold the ring
-bench had not finished its first run within its 60-minute bound, and the loop
-bench stops before its transistor run, projected at 119 CPU-minutes. Jitter
-is an estimate from the impulse sensitivity function and .noise, with the REF
-buffer and divider taken at their 3 ps allowance. The gain code saturates at
-31 at every corner, because the two-point Kvco of the repaired bands is near
-135 MHz/V against the nominal 300 MHz/V (design notes, entry 28). The
-transistor count is 2,209, of which 584 in each sub-ring.
+The loop bench now finds the lock voltage by a bracketed search from a
+parabola through three ring points, and at tt and ss_hot it landed within
+0.005 % of 625 MHz in three 50 ns open runs. At ss_hot the loop then locked,
+joined and finished its transistor run for the first time. At ff_cold the
+bench stops before its transistor run, which it projects at 139 CPU-minutes
+against its 95-minute bound. At tt the correction check needs four REF
+cycles with an error over 3 ps and found three, so wrong_corrections is left
+out there; at ss_hot it gave 0. The ring bench finishes at tt, stops on the
+window check of its join points at ss_hot, and stops on a window check of its
+first run at ff_cold. Jitter is an estimate from the impulse sensitivity
+function and .noise, with the REF buffer and divider taken at their 3 ps
+allowance, and runs at ss_hot only, where its rows are read. The gain code
+saturates at 31 at every corner, because the two-point Kvco of the repaired
+bands is 133 to 150 MHz/V against the nominal 300 MHz/V (design notes, entry
+28). The transistor count is 2,209, of which 584 in each sub-ring.
 
 ## 3. Layout and open items
 
@@ -96,29 +90,40 @@ The sub-ring is drawn by `layout/subring.tcl` (`make layout`), which places
 eight stages in the folded order 0, 7, 1, 6, 2, 5, 3, 4, each a ring cell above
 a drive cell 25 um wide, with the ring-level devices of `layout/periphery.tcl`
 at the left end. `signoff/subring.toml` runs DRC, LVS, extraction, the
-band-3 row and a planted open trim varactor that LVS must catch.
+band-3 row and a planted open trim varactor that LVS must catch. The sub-ring
+bench prints the extracted wiring of the worst ring node and common node,
+27.99 and 37.23 fF at every corner (sub-ring bench, extracted).
 
 ![Sub-ring layout](doc/img/subring_layout.png)
 
+A lean ring core, starved through L = 0.5 um footers with bled band plates and
+the spacing finding's pre-driver, and a literal drawing of it in one Magic
+script were built and tried, but they are not in the design (design notes,
+entry 34). The lean ring reached 759 MHz at ss_hot against 800 MHz, its gain
+at 625 MHz spread 2.8 times over the corners, and it doubled the simulation
+cost of the whole deck, so the loop bench could not finish at tt. Its
+drawing, DRC and LVS clean at 10,765 um2, needed a 36 um stage pitch and ran at
+0.48 of its schematic. Both are kept in the history as parents of commit
+61c3197.
+
 Every row that is not met, and every part of the specification that is not
 built yet, is listed with its reason in `signoff/pending`, which CI prints.
-The largest open items are the speed of the drawn ring, whose nodes carry 26
-to 28 fF of wiring each, the phase spacing under mismatch, the ring's gain,
-which varies so much over the control range that the gain code saturates and
-the bandwidth leaves its range at tt and ss_hot, and the 2.9 % band overlap at
-ss_hot (design notes, entries 26 to 31). The enable-kick figure, the relock
-sweep, the logic's OpenROAD flow and the pump planted fault are not built yet.
-The loop run takes its enables from a stimulus through kit standard cells
-(`sky130_fd_sc_hd__buf_1`), not yet from the logic through d_cosim.
+The largest open items are the ring core itself (speed after extraction, gain
+spread over the corners, device count and a compact drawing), the phase
+spacing under mismatch, the bandwidth at tt and ss_hot, where the gain code
+saturates, and the 2.9 % band overlap at ss_hot. The enable-kick figure, the
+relock sweep, the logic's OpenROAD flow and the pump planted fault are not
+built yet. The loop run takes its enables from a stimulus through kit standard
+cells (`sky130_fd_sc_hd__buf_1`), not yet from the logic through d_cosim.
 
 ## 4. Set-up and commands
 
 The machine needs ngspice 45, xschem, Magic, Netgen, KLayout, OpenVAF,
 Icarus Verilog, GNU make, Python 3, the sky130A kit under `PDK_ROOT`, and
 `signoff`, the project's sign-off tool. Only a run whose last line reads
-`SIGNOFF PASS` is signed off; the last CI run ended `SIGNOFF OPEN`.
+`SIGNOFF PASS` is signed off; the last CI run ended `SIGNOFF FAIL` on one time-out (section 2).
 
-The typical transistor loop run, with its figures (about 70 CPU-minutes):
+The typical transistor loop run, with its figures (about 73 CPU-minutes):
 
     make loop
 
@@ -127,7 +132,7 @@ on every configuration in `signoff/`, then the pending list):
 
     bash .ci/run
 
-The CI run of commit 116ad28 took 6,120 s on 8 cores, of which 5,860 s for the specification rows of the loop; other work shared the machine during that run. The project's CI run of an earlier commit, alone on the machine, took 4,956 s.
+The CI run of commit 61c3197 took 6,261 s on 8 cores, of which 5,844 s for the specification rows of the loop and 298 s for its two planted faults; a single-ring study ran beside it for about 45 minutes. It ended `SIGNOFF FAIL` on the spur bench's time-out at ff_cold (section 2). The CI run of commit 116ad28 took 6,120 s.
 
 `make test` is the same without the package install. `make bands`, `make trim`,
 `make spur` and `make loop CORNER=ff_cold` run one bench at one corner, `make
