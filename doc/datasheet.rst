@@ -462,8 +462,8 @@ would take more than 30 minutes:
   Until the sequencer exists, these controls come from a stimulus through kit
   buffers.
 
-The open runs of the whole deck with the repaired ring cost 2.9 to 3.5
-CPU-seconds per simulated ns at tt and ss_hot and 6.9 at ff_cold, and the
+The open runs of the whole deck with the repaired ring cost 3.6 to 3.9
+CPU-seconds per simulated ns at tt, 2.6 to 3.0 at ss_hot and 6.5 to 6.9 at ff_cold, and the
 transistor run 3.19 at tt and 2.36 at ss_hot (loop bench, CI run of commit
 61c3197, on a machine shared by every bench); the plan's 1.06 us run from
 edge 1 would take about 60 and 94 CPU-minutes, hence the split. After the open

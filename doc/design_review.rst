@@ -400,8 +400,9 @@ pending list.
      - The loop bench starts from a parabola through three ring points and
        keeps a bracket with Illinois steps and bisection, up to six open
        runs of 50 ns (unit tests on an exponential tuning curve and on
-       falling, flat and out-of-range curves). Loop bench at tt: lock in
-       three open runs. lock_all at ss_hot.
+       falling, flat and out-of-range curves). Loop bench at tt and ss_hot:
+       within 0.005 % in three open runs, lock error 9.46 and 9.93 ps (CI
+       run of commit 61c3197). lock_all, which ff_cold still misses.
    * - F28
      - serious
      - The model is compared with a behavioural settling run.
@@ -426,9 +427,9 @@ pending list.
      - CI of about 100 minutes.
      - The trim sweep is its own bench (trim), the ring and band-order
        benches print cpu_minutes when they stop, and the spacing samples run
-       at a stated band and control voltage. The jitter estimate still runs
-       at every corner, and the two-point gain repeats a band-search
-       reading.
+       at a stated band and control voltage. The jitter estimate runs at
+       ss_hot only. The two-point gain still repeats a band-search reading,
+       and the CI run of commit 61c3197 took 6,261 s.
    * - F33
      - serious
      - 38 fF of device load leaves 3 % of margin at ss_hot.
