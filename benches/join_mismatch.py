@@ -9,6 +9,20 @@ from caudal import measure, pll, spice, trim
 from benches.spacing import START, STOP, stated
 
 
+# Calibrated trim codes, two rings and three rings: the codes nearest the one-ring frequency in
+# the trim bench's sweeps at the stated point (tt, schematic ring), where that bench stopped on
+# the unsettled three-ring codes 26 to 31, far from these
+TRIM_CODES = {
+    "tt":      (15, 15),
+}
+
+
+def trim_codes(corner):
+    if corner not in TRIM_CODES:
+        raise measure.MeasureError(f"no calibrated trim codes stated for corner {corner}")
+    return TRIM_CODES[corner]
+
+
 def main():
     corner = spice.Corner()
     band, vctrl = stated(corner.name)
@@ -28,20 +42,6 @@ def main():
     trimmed = [reading.get(f"{label}_trimmed", reading[label]) for label in counts]
     print(f"join_shift_untrimmed_pct = {trim.worst_shift(single, [double, triple]):.4g}")
     print(f"join_shift_trimmed_pct = {trim.worst_shift(single, trimmed):.4g}")
-
-
-# Calibrated trim codes, two rings and three rings: the codes nearest the one-ring frequency in
-# the trim bench's sweeps at the stated point (tt, schematic ring), where that bench stopped on
-# the unsettled three-ring codes 26 to 31, far from these
-TRIM_CODES = {
-    "tt":      (15, 15),
-}
-
-
-def trim_codes(corner):
-    if corner not in TRIM_CODES:
-        raise measure.MeasureError(f"no calibrated trim codes stated for corner {corner}")
-    return TRIM_CODES[corner]
 
 
 if __name__ == "__main__":
