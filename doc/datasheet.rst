@@ -503,7 +503,7 @@ given in the following table, in CPU-minutes.
      - 21.5
      - 15.6
      - -
-     - ff_cold ran past the bench's 30-minute bound (now 45)
+     - ff_cold ran past the bench's 30-minute bound (now 60)
    * - spacing
      - 3.1 to 3.9 a sample
      -

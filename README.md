@@ -41,7 +41,7 @@ means that the run did not reach the figure at that corner, and
 `signoff/pending` gives the reason for every row still open. That run ended
 `SIGNOFF FAIL` on one item, the reference spur at ff_cold, whose bench ran
 past its 30-minute bound on a machine that other work shared. The bound is now
-45 minutes; the spur figure at ff_cold below comes from a run of the spur
+60 minutes, since its seven ring points of the whole deck alone take about 30 minutes there; the spur figure at ff_cold below comes from a run of the spur
 bench alone (SPURFF). Every other failed item was on the pending list.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Status | Run |
