@@ -272,7 +272,7 @@ figure at that corner; section 6 and the pending list give the reasons.
    * - Reference spur
      - -81.3 dBc
      - -63.3 dBc
-     - SPURDBC
+     - -76.1 dBc
      - -35 dBc
      - spur bench, transistor PFD, pump and filter in lock
    * - Slowest-band bottom
@@ -502,8 +502,8 @@ given in the following table, in CPU-minutes.
    * - spur
      - 21.5
      - 15.6
-     - -
-     - ff_cold ran past the bench's 30-minute bound (now 60)
+     - 24.4
+     - ff_cold ran past the bench's 30-minute bound (now 60); 24.4 from a run of the bench alone
    * - spacing
      - 3.1 to 3.9 a sample
      -

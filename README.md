@@ -42,7 +42,7 @@ means that the run did not reach the figure at that corner, and
 `SIGNOFF FAIL` on one item, the reference spur at ff_cold, whose bench ran
 past its 30-minute bound on a machine that other work shared. The bound is now
 60 minutes, since its seven ring points of the whole deck alone take about 30 minutes there; the spur figure at ff_cold below comes from a run of the spur
-bench alone (SPURFF). Every other failed item was on the pending list.
+bench alone at ff_cold on commit 43447f1 (24.4 CPU-minutes). Every other failed item was on the pending list.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Status | Run |
 |---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ bench alone (SPURFF). Every other failed item was on the pending list.
 | Phase margin, one, two, three rings | 60.4, 60.2, 60.2 deg | 49.1, 46.5, 46.5 deg | 60.2, 59.9, 59.9 deg | at least 55 deg | not met at ss_hot | model bench |
 | Random jitter 10 kHz to 15 MHz, three rings, estimate | | 3.54 ps | | 12 ps at ss_hot | met | model bench, ISF and .noise estimate |
 | Random jitter, one ring, estimate | | 3.84 ps | | 20 ps at ss_hot (stretch) | met | model bench, ISF and .noise estimate |
-| Reference spur | -81.3 dBc | -63.3 dBc | SPURDBC | -35 dBc | met at tt and ss_hot | spur bench, transistor PFD, pump and filter in lock |
+| Reference spur | -81.3 dBc | -63.3 dBc | -76.1 dBc | -35 dBc | met at tt and ss_hot; ff_cold from the run alone | spur bench, transistor PFD, pump and filter in lock |
 | Slowest-band bottom | 334.6 MHz | 274.4 MHz | - | at most 500 MHz | met at tt; ss_hot printed but not judged, because the bench stopped later on its join points | ring bench |
 | Fastest-band top | 1079.4 MHz | 837.3 MHz | - | at least 750 MHz | met at tt (as above) | ring bench |
 | Smallest adjacent-band overlap | 21.8 % | 2.9 % | - | at least 5 % | met at tt, not at ss_hot (as above) | ring bench |
