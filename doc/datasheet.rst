@@ -428,8 +428,8 @@ the schematic sub-ring, and gave 14.2 to 33.8 ps against the 10 ps limit
 shift over the same samples is its own bench (``make join-mismatch``) and has
 not been run over them.
 
-A lean ring core and a literal drawing of it were built and tried, and are
-not in the design (design notes, entry 34).
+Two trial ring cores and literal drawings of them were built and tried, and
+are not in the design (design notes, entries 34 to 36).
 
 The following were not run or not built: the enable-kick figure of the ring
 bench, the relock sweep of the model, the standby bench, the logic's OpenROAD

@@ -600,3 +600,83 @@ of about 100 nA, bleeds a plate through about 1 Mohm with no device at the
 node, runs band 0 at ss_hot at 768.3 MHz against 752.3 MHz with the
 res_xhigh_po bleeds, and costs about as little to simulate as no bleed at all
 (the 100 nA came from an ideal bench current, so this is not yet a design).
+
+35. Second ring core on trial
+=============================
+
+A second starved core was built on branch core2 from the lessons of entry 34
+and is not in the design yet. Its footer is 1:1 against a 24/0.5 um diode, so
+the footer limits the current, and the speed that costs comes back from a
+stronger main pair (PMOS 7/0.15 and low-Vt NMOS 4.5/0.15 um, two fingers
+each) and a smaller trim varactor (0.42/0.25 um). The band switches have
+their drain on the plate, in 0.42 um fingers. The res_xhigh_po bleeds are
+gone. An off switch is held just below threshold instead, because its gate
+driver takes its high level from a ring-level node that a 48-finger PMOS
+diode holds, fed by a long NMOS mirrored from the ring's bias. At 20 ns the
+plan's res_xhigh_po would need 60 to 260 um of resistor on every plate, which
+no compact stage can hold, and it costs about 11 % of speed and 30 % of
+simulation time. The held switch gives a plate time constant of at least
+21.2 ns at every corner with no device at the ring node, and band 0 at
+ss_hot moved by only 0.01 % between 20 and 42 ns after a start (single
+sub-ring scratch decks, schematic).
+
+On one sub-ring with its 8 fF wire estimates (scratch decks, schematic) the
+core reached 807.5 MHz at the top of band 0 at ss_hot and 302 MHz at the
+bottom of band 7 at ff_cold, adjacent bands overlapped by more than 50 %,
+and the gain at 625 MHz ran 602, 474 and 631 MHz/V at tt, ss_hot and ff_cold
+(1.33 times). A ring draws 8.2 mW at tt near 625 MHz. Its devices still load
+a ring node with 34.4 fF (read from the charge through sense sources in each
+lead), against the plan's 30 fF, and a sub-ring holds 518 transistors.
+
+The following faults were met on the way.
+
+- With the cross-pair PMOS cut to 1.4 um the ring stayed static after stop
+  was released in the whole-IP deck at tt, with both halves of stage 0 low.
+  The sixteen inverters form an even loop, whose common-mode static state
+  (even stages low, odd stages high on both halves) is stable when the shared
+  footer and the auxiliary pull-downs out-sink the cross PMOS. Stop releases
+  the ring from ring0 held low, which is close to that state. The single
+  sub-ring study decks started from a differential state and hid it. The
+  cross PMOS is back at 2.0 um and the auxiliary inverters are at L = 1 um,
+  which starts the ring at every case run except ff_cold, band 0, 0.5 V.
+  Fix under way: a differential seed, ring0 held low and ring8 held high.
+- At 16 fingers the held-switch diode gave a plate time constant of 8.4 ns at
+  ff_cold, where the bias current is highest. 48 fingers give 21.2 ns.
+- vtoi keeps the lean ring's floor-to-slope ratio of 0.31 to 0.37 V. At
+  1.5 V the ring is no longer starved above about 550 uA and band 0 at ss_hot
+  spans only 1.05 times, and a regular-Vt mirror leaves vtoi's input device
+  in triode near the top of the range.
+- The gain at lock is about twice the 300 MHz/V at which the pump gain code
+  is 16, so the pump's unit current was halved to 2.5 uA on branch pump
+  (Ru doubled, and the replica diode widened from 6.9 to 7.45 um, since
+  halving Ru alone gave 0.534 of the current at tt).
+
+The loop bench at tt on this core (commit 66afe94 with the cross PMOS at
+2.0 um set in the netlist by hand, the old pump, gain code 7) found the lock
+at 0.947 V in three open runs and settled to 7.86 ps with a step error of
+6.2 % against the model.
+
+36. Second compact drawing
+==========================
+
+The second core was drawn by one literal script of 400 lines on branch draw2
+(DRC, LVS and the varactor_open fault clean, 120.1 by 63.8 um, 7,666 um2). A
+stage is 20.4 by 19.9 um with an 11.2 um drive row, the ring node runs on one
+metal2 bus between the PMOS and NMOS rows, and the band plates lie over the
+footers and switches rather than over the ring rows. Every ring node still
+carries 19.6 to 21.9 fF of extracted wiring and every common node 28.5 to
+36.9 fF in one sub-ring, so with the aux inverters removed from scratch
+copies the extracted ring ran band 3 at 0.60 to 0.65 of its schematic (sub-
+ring bench; attempt record 5 of the sub-ring's band-3 row).
+
+- Magic gives each bare cap_mim_m3_1 plate a parasitic of its own, 0.97,
+  1.66 and 2.72 fF for the three plates of a node, so 5.4 fF of every ring
+  node comes before any wire.
+- A metal5 strap over a metal4 top plate couples a common node to a ring
+  node, so the straps run in lanes between the plates, and capm.11 keeps
+  metal3 1.34 um from any unrelated plate. Both widened the stage.
+- Two straps 1.6 um apart in a shared lane couple about 5 fF, and stage k's
+  auxiliary inverter reads vc(k+5), up to three columns away in the
+  two-by-four fold, so the aux wires average 36 um.
+- Erasing mcon in Magic also removes the li under it, so the transistor
+  primitive paints metal1 and mcon only where they are wanted.

@@ -342,10 +342,10 @@ marked not built stand in the pending list.
 
 The repaired loop and the first drawing of the sub-ring were reviewed as
 built, and the revised plan was read once more (F21 to F37). The following
-table gives what covers each finding now. A lean ring core and its literal
-drawing were built and tried against F21 to F26 but are not in the design
-(design notes, entry 34), so most of these findings stay open, each in the
-pending list.
+table gives what covers each finding now. Two trial ring cores and their
+literal drawings were built against F21 to F26 but are not in the design
+(design notes, entries 34 to 36), so most of these findings stay open, each in
+the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -362,12 +362,16 @@ pending list.
      - Not in the design. The lean ring's footers are current sources of
        L = 0.5 um at 2:1, and its vtoi bench checks the input device out of
        triode up to 1.3 V, but its gain at 625 MHz still spreads 2.8 times
-       over the corners. model bench, bandwidth_mhz and phase_margin_deg.
+       over the corners. The second trial core's 1:1 footer gives 474 to
+       631 MHz/V (1.33 times; single sub-ring scratch decks, schematic).
+       model bench, bandwidth_mhz and phase_margin_deg, not run on either.
    * - F22
      - serious
      - About 46 fF of device load on each ring node.
      - Not in the design. The lean ring carries about 35 fF (one sub-ring at
-       ss_hot with 0, 8 and 16 fF of added wire). bands bench, fmax_mhz.
+       ss_hot with 0, 8 and 16 fF of added wire) and the second trial core
+       34.4 fF (charge through sense sources in each lead). bands bench,
+       fmax_mhz, not run on either.
    * - F23
      - serious
      - Phase spacing of 13.7 to 33.7 ps over the mismatch samples.
@@ -379,13 +383,15 @@ pending list.
      - Off band plates float and creep.
      - Not in the design. The lean ring bleeds every plate to VDD in about
        2.5 ns, which costs about 30 % of the whole deck's simulation time.
+       The second trial core holds every off switch just below threshold
+       instead (21.2 ns or more, 0.01 % of creep at ss_hot; scratch decks).
        The ring bench reads every band from its own operating point.
    * - F25
      - serious
      - The layout script is a placer and router.
-     - Not in the design. The lean ring was drawn by one literal script of
-       396 lines (DRC and LVS clean); the drawn sub-ring of the design keeps
-       its earlier script.
+     - Not in the design. The two trial cores were drawn by literal scripts
+       of 396 and 400 lines (DRC and LVS clean); the drawn sub-ring of the
+       design keeps its earlier script.
    * - F26
      - serious
      - 26 to 28 fF of wiring on each ring node and about 123 fF on each common
@@ -393,7 +399,9 @@ pending list.
      - Open. The sub-ring bench prints ring_node_ff and common_node_ff from
        the extracted netlist (27.99 and 37.23 fF for the drawn sub-ring at
        every corner). The literal drawing of the lean ring reached 30 to 34 fF
-       at a 36 um stage pitch.
+       at a 36 um stage pitch, and that of the second trial core 19.6 to
+       21.9 fF a ring node and 28.5 to 36.9 fF a common node in one sub-ring
+       at a 20.4 um pitch.
    * - F27
      - serious
      - The secant ends 0.54 % off at ss_hot.
@@ -434,7 +442,8 @@ pending list.
      - serious
      - 38 fF of device load leaves 3 % of margin at ss_hot.
      - Not in the design. The lean ring reached 759 MHz at ss_hot against
-       800 MHz on the schematic with 8 fF of wire on each ring node.
+       800 MHz on the schematic with 8 fF of wire on each ring node, and the
+       second trial core 807.5 MHz (single sub-ring scratch decks).
    * - F34
      - serious
      - The join run drifts toward the static offset.
@@ -448,7 +457,8 @@ pending list.
      - A 5-bit trim cannot give both the least bit and the range.
      - The trim bench prints trim_lsb_pct, trim_range_pct and the trimmed
        join shift at every corner. For the lean ring five bits cannot give
-       both with three rings; a sixth bit is not built.
+       both with three rings, and the second trial core's smaller varactor
+       spans 1.08 % with one ring at tt; a sixth bit is not built.
    * - F37
      - serious
      - Four windows after wake take 8.19 us.

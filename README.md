@@ -106,6 +106,15 @@ drawing, DRC and LVS clean at 10,765 um2, needed a 36 um stage pitch and ran at
 0.48 of its schematic. Both are kept in the history as parents of commit
 61c3197.
 
+A second trial core limits its current through 1:1 footers, holds its off band
+switches just below threshold instead of bleeding the plates, and reached
+807.5 MHz at ss_hot with a gain at 625 MHz of 474 to 631 MHz/V over the
+corners (single sub-ring scratch decks, schematic). It stays static after
+release at ff_cold in band 0 at 0.5 V, and its literal drawing (400 lines,
+7,666 um2) still carries 19.6 to 21.9 fF of wiring a ring node, so the
+extracted ring ran at 0.60 to 0.65 of its schematic. It is not in the design
+either (design notes, entries 35 and 36).
+
 Every row that is not met, and every part of the specification that is not
 built yet, is listed with its reason in `signoff/pending`, which CI prints.
 The largest open items are the ring core itself (speed after extraction, gain
