@@ -39,10 +39,13 @@ OPEN_RUNS = 6
 # runs bracket it from there.
 START_REACH = 0.15
 
-# The bench must end within its 95-minute bound. Settling and the model take
-# about 5 CPU-minutes, and the transistor run costs what the open runs cost per ns.
-BOUND_MINUTES = 95
-SETTLE_MINUTES = 5
+# The transistor run costs what the open runs cost per ns, counted in ngspice's
+# transient iterations so that every machine stops at the same corners. The open
+# runs take about 160, 225 and 360 iterations a ns at ss_hot, tt and ff_cold
+# (first open run of each corner, schematic). About 800 ns at the ff_cold rate
+# breaks the bench's 95-minute bound on the slower CI machines, so the bound
+# lies between tt and ff_cold.
+BOUND_ITERATIONS = 230_000
 
 
 def figure(name, value):
@@ -61,6 +64,7 @@ class OpenRuns:
         self.band, self.gain_code = band, gain_code
         self.count = 0
         self.seconds_per_ns = []
+        self.iterations_per_ns = []
 
     def __call__(self, vctrl):
         self.count += 1
@@ -70,9 +74,11 @@ class OpenRuns:
         deck = pll.loop_deck(self.corner, vctrl, self.band, self.gain_code, RATIO, timeline, FILTER_NODES,
                              wave=wave.name, pfd_hold=True)
         before = spice.cpu_minutes()
-        spice.run(deck, self.folder, name, minutes=30, outputs=[wave.name])
+        log = spice.run(deck, self.folder, name, minutes=30, outputs=[wave.name])
         self.seconds_per_ns.append((spice.cpu_minutes() - before) * 60 / (OPEN_STOP * 1e9))
+        self.iterations_per_ns.append(spice.iterations(log) / (OPEN_STOP * 1e9))
         figure(f"{name}_cpu_s_per_ns", self.seconds_per_ns[-1])
+        figure(f"{name}_iterations_per_ns", self.iterations_per_ns[-1])
         edges, _, _, _ = pll.read_loop(wave, self.corner.vdd)
         found = measure.settled_frequency(edges["ph0"], *OPEN_WINDOW)
         figure(f"open{self.count}_vctrl_v", vctrl)
@@ -184,6 +190,13 @@ def join_figures(corner, timeline, edges, time, current):
     figure("power_ratio_pct", 100 * one / three)
 
 
+def projected_iterations(length_ns, iterations_per_ns):
+    """Transient iterations of a run of length_ns at the costliest rate of the open runs."""
+    if length_ns <= 0 or not iterations_per_ns or min(iterations_per_ns) <= 0:
+        raise ValueError(f"no projection from a {length_ns} ns run at {iterations_per_ns} iterations a ns")
+    return length_ns * max(iterations_per_ns)
+
+
 def main():
     corner = spice.Corner()
     folder = corner.folder
@@ -219,18 +232,23 @@ def main():
     figure("open_cpu_s_per_ns", max(runs.seconds_per_ns))
     figure("ref_buffer_delay_ps", ref_delay * 1e12)
 
-    # Stop here when the transistor run can't end inside the bound, rather than be cut off in it
-    length = pll.Timeline(first_ref=feedback_first, first=SPLIT_EDGE).stop_time * 1e9
-    projected = spice.cpu_minutes() + SETTLE_MINUTES + length * max(runs.seconds_per_ns) / 60
-    figure("projected_cpu_minutes", projected)
-    if projected > BOUND_MINUTES:
-        raise measure.MeasureError(f"the transistor run would end near {projected:.0f} CPU-minutes, "
-                                   f"beyond the bench's bound of {BOUND_MINUTES}")
-
     # edges 1 to 100 on the behavioural oscillator and divider, then the model on the same stimulus
     settle_timeline, errors, offset = settling(corner, folder, vlock, kvco, band, code)
     model_comparison(corner, folder, vlock, kvco, code, settle_timeline, errors, offset)
     start_error = errors[SPLIT_EDGE - 1]
+
+    # Skip the transistor run when it can't end inside the bound, rather than be cut off in it.
+    # Its rows then get no figure at this corner and stay unmet, while the figures above still count.
+    length = pll.Timeline(first_ref=feedback_first, first=SPLIT_EDGE).stop_time * 1e9
+    projected = projected_iterations(length, runs.iterations_per_ns)
+    figure("projected_iterations", projected)
+    if projected > BOUND_ITERATIONS:
+        reason = (f"transistor run not run: it would take about {projected:.0f} transient iterations, "
+                  f"beyond the bench's bound of {BOUND_ITERATIONS}")
+        print(f"# {reason}", flush=True)
+        print(f"loop.py: {reason}", file=sys.stderr)
+        figure("cpu_minutes", spice.cpu_minutes())
+        return
 
     # edges 10 to 33 on transistors
     codes = (vlock, band, code, RATIO)

@@ -385,7 +385,8 @@ def loop_deck(corner, vlock, band, gain, ratio, timeline, filter_nodes, segments
     lines.append(ring_held(vdd, segments))
     saved = "v(ref) v(fb) v(ph0) v(vctrl) v(xpll.xfilter.vz) i(vsupply)"
     lines += [".option method=trap klu", ".control", "set wr_vecnames=0", f"save {saved}",
-              f"tran {MAX_STEP:g} {timeline.stop_time:.6g}", f"wrdata {wave} {saved}", "quit", ".endc", ".end"]
+              f"tran {MAX_STEP:g} {timeline.stop_time:.6g}", "rusage traniter", f"wrdata {wave} {saved}", "quit",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

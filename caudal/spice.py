@@ -86,6 +86,14 @@ def run(deck, folder, name, minutes=60, outputs=()):
     return text
 
 
+def iterations(text):
+    """Transient iterations that ngspice's rusage printed in a log; the count does not depend on the machine."""
+    found = re.findall(r"(?m)^Transient iterations\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1 or not found[0].isdigit():
+        raise SimulationError(f"the log holds {len(found)} readable transient iteration counts, not one: {found}")
+    return int(found[0])
+
+
 def failures(text):
     """Lines of an ngspice log that void its results."""
     return [line.strip() for line in text.split("\n") if FATAL.search(line)]

@@ -339,9 +339,9 @@ figure at that corner; section 6 and the pending list give the reasons.
 The loop bench now finds the lock voltage by a bracketed search from a
 parabola through three ring points, and at tt and ss_hot it landed within
 0.005 % of 625 MHz in three 50 ns open runs. At ss_hot the loop then locked,
-joined and finished its transistor run for the first time. At ff_cold the
-bench stops before its transistor run, which it projects at 139 CPU-minutes
-against its 95-minute bound. At tt the correction check needs four REF cycles
+joined and finished its transistor run for the first time. At ff_cold the bench stops before its transistor run, whose projected
+transient iterations pass the bench's bound (design notes, entry 37), after
+its settling run and model comparison. At tt the correction check needs four REF cycles
 with an error over 3 ps and found three, so wrong_corrections is left out
 there; at ss_hot it gave 0. The ring bench finishes at tt, stops on the window
 check of its join points at ss_hot, and stops on a window check of its first
@@ -414,7 +414,7 @@ every other failed item was on the pending list, and both faults were caught.
 Several benches still stop on their own checks. The ring bench stops at
 ss_hot on the window check of its join points, and at ff_cold on a window
 check of its first run. The loop bench stops at ff_cold before its transistor
-run, which it projects at 139 CPU-minutes against its 95-minute bound. The
+run, whose projected transient iterations pass the bench's bound. The
 trim sweep is its own bench (``make trim``), which no row reads and CI does
 not run; at tt it stopped on the unsettled three-ring codes 26 to 31.
 
@@ -466,11 +466,13 @@ The open runs of the whole deck with the repaired ring cost 3.6 to 3.9
 CPU-seconds per simulated ns at tt, 2.6 to 3.0 at ss_hot and 6.5 to 6.9 at ff_cold, and the
 transistor run 3.19 at tt and 2.36 at ss_hot (loop bench, CI run of commit
 61c3197, on a machine shared by every bench); the plan's 1.06 us run from
-edge 1 would take about 60 and 94 CPU-minutes, hence the split. After the open
-runs the bench projects the transistor run's cost from theirs and stops when
-it could not end inside its 95-minute bound (139 CPU-minutes projected at
-ff_cold). The settling run continues to REF edge 100, and the fitted model
-then runs on its stimulus for step_error_pct.
+edge 1 would take about 60 and 94 CPU-minutes, hence the split. The settling
+run continues to REF edge 100, and the fitted model then runs on its stimulus
+for step_error_pct. The bench then projects the transistor run's transient
+iterations from the open runs and stops when they pass 230,000, which the
+run of about 800 ns does at ff_cold (about 360 iterations a ns) and not at
+tt (225) or ss_hot (160). Iterations, unlike CPU time, do not depend on the
+machine (design notes, entry 37).
 
 CPU time of the benches in the CI run of commit 61c3197, one thread each, is
 given in the following table, in CPU-minutes.
@@ -488,7 +490,7 @@ given in the following table, in CPU-minutes.
      - 72.5
      - 55.2
      - 45.8
-     - tt leaves the correction figure out, ff_cold stops at the projection
+     - tt leaves the correction figure out, ff_cold stopped at the projection
    * - ring (bands)
      - 62.5
      - 43.4

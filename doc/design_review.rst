@@ -312,8 +312,8 @@ marked not built stand in the pending list.
      - 100 ns of the whole deck timed at tt and ff_cold before the timeline
        was built on (design notes, entry 12); the loop bench prints
        deck_cpu_s_per_ns and open_cpu_s_per_ns, projects the transistor run's
-       cost from its open runs and stops with that reason when the run could
-       not end inside the bench's 95-minute bound (ff_cold).
+       transient iterations from its open runs and stops with that reason when
+       they pass the bench's bound (ff_cold; design notes, entry 37).
    * - F18
      - serious
      - A start 0.02 % off frequency spoils the lock window and the model

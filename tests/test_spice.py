@@ -55,3 +55,26 @@ def test_garbled_deck_fails(tmp_path):
     deck = "* garbled\nr1 a 0 1k\nv1 a 0 dc oops\nxbad a b nosuch\n.control\ntran 1n 10n\nquit\n.endc\n.end\n"
     with pytest.raises(spice.SimulationError):
         spice.run(deck, tmp_path, "garbled", minutes=1)
+
+
+# -----------------------------------------------------------------------------
+# Iteration count
+# -----------------------------------------------------------------------------
+
+def test_iterations_read_from_log():
+    log = CLEAN + "No. of Data Rows : 2021\n\nTransient iterations = 11272\n\n"
+    assert spice.iterations(log) == 11272
+
+
+@pytest.mark.parametrize("tail", ["", "Transient iterations = many\n", "Transient iterations = 12.5\n",
+                                  "Transient iterations = 10\nTransient iterations = 20\n"])
+def test_iterations_missing_or_garbled_fail(tail):
+    with pytest.raises(spice.SimulationError):
+        spice.iterations(CLEAN + tail)
+
+
+def test_iterations_of_a_real_run(tmp_path):
+    deck = ("* rc\nv1 a 0 pulse(0 1 0 1n 1n 5n 12n)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 10p 100n\n"
+            "rusage traniter\nquit\n.endc\n.end\n")
+    count = spice.iterations(spice.run(deck, tmp_path, "rc", minutes=1))
+    assert 10_000 < count < 100_000

@@ -28,7 +28,8 @@ strap at 1.6 um in the shared lanes (about 5 fF), to the substrate and rails
 (about 7 fF) and to the aux wires, which run on average 36 um to a strap in
 another column.
 
-The second ring core and this drawing are not in the design. They are kept in
-the history as parents of the merge commit that records them, and the drawn
-sub-ring of the design is still that of attempt 3 (design notes, entries 35
-and 36).
+The second ring core and this drawing are not in the design. Their branches
+were lost with the machine that held them, so the drawing's sources are gone
+and only the figures above stand. The core was rebuilt on branch lean, kept
+in the history, and the drawn sub-ring of the design is still that of
+attempt 3 (design notes, entries 35 and 36).

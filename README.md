@@ -71,9 +71,9 @@ bench alone at ff_cold on commit 43447f1 (24.4 CPU-minutes). Every other failed 
 The loop bench now finds the lock voltage by a bracketed search from a
 parabola through three ring points, and at tt and ss_hot it landed within
 0.005 % of 625 MHz in three 50 ns open runs. At ss_hot the loop then locked,
-joined and finished its transistor run for the first time. At ff_cold the
-bench stops before its transistor run, which it projects at 139 CPU-minutes
-against its 95-minute bound. At tt the correction check needs four REF
+joined and finished its transistor run for the first time. At ff_cold the bench stops before its transistor run, whose projected
+transient iterations pass the bench's bound (design notes, entry 37), after
+its settling run and model comparison. At tt the correction check needs four REF
 cycles with an error over 3 ps and found three, so wrong_corrections is left
 out there; at ss_hot it gave 0. The ring bench finishes at tt, stops on the
 window check of its join points at ss_hot, and stops on a window check of its
