@@ -236,15 +236,17 @@ figure at that corner; section 6 and the pending list give the reasons.
    * - Model against the settling run, phase-step response
      - 9.2 %
      - 15.6 %
-     - -
+     - 4.2 %
      - 20 %
-     - loop bench, settling run against the fitted model
+     - loop bench, settling run against the fitted model (ff_cold from the
+       clean-clone CI run of 87d8b9d)
    * - Settling from 0.15 ns, largest error over edges 10 to 19
      - 38.6 ps
      - 10.3 ps
-     - -
+     - 31.6 ps
      - 50 ps (own row)
-     - loop bench, settling run (behavioural oscillator and divider)
+     - loop bench, settling run (behavioural oscillator and divider; ff_cold
+       from the clean-clone CI run of 87d8b9d)
    * - Loop bandwidth, one, two, three rings
      - 1.14, 1.11, 1.11 MHz
      - 3.63, 4.02, 4.03 MHz

@@ -711,20 +711,88 @@ ring bench; attempt record 5 of the sub-ring's band-3 row).
 
 The loop bench used to project its transistor run's CPU-minutes from the open
 runs and stop when the projection passed its 95-minute bound. The verdict then
-depended on the machine. On the slower CI machines ff_cold projected 139
-CPU-minutes and stopped, while a clean-clone CI run of commit 65cc5c3 on the
+depended on the machine. On the slower CI machines ff_cold projected 139 CPU-
+minutes and stopped, while a clean-clone CI run of commit 65cc5c3 on the
 development machine projected 67.3 and finished it (lock error 30.3 ps, one
 wrong correction, join step 16.2 ps, 54.6 CPU-minutes). The project's CI
 failed on the same commit at its sign-off step after 5,612 s, and the part of
 its output that was kept does not name the failed item. A verdict that hangs
 on the machine's speed can't stand either way, so the projection is now
 counted in ngspice's transient iterations, which the open runs print through
-rusage and which do not depend on the machine. The first open run took about 160, 225 and 360
-iterations a ns at ss_hot, tt and ff_cold, and the bound of 230,000 for the
-run of about 800 ns lies between tt and ff_cold, so every machine runs the
-transistor run at tt and ss_hot and skips it at ff_cold (278,377 projected).
-The settling run and the model comparison now come before that point, and a
-skipped run ends the bench without an error, so settle_lock and
-model_agreement are read at every corner while the rows of the transistor run
-get no figure at ff_cold and stay unmet.
+rusage and which do not depend on the machine. The first open run took about
+160, 225 and 360 iterations a ns at ss_hot, tt and ff_cold, and the bound of
+230,000 for the run of about 800 ns lies between tt and ff_cold, so every
+machine runs the transistor run at tt and ss_hot and skips it at ff_cold
+(278,377 projected). The settling run and the model comparison now come before
+that point, and a skipped run ends the bench without an error, so settle_lock
+and model_agreement are read at every corner while the rows of the transistor
+run get no figure at ff_cold and stay unmet.
+
+38. Literal drawing of the fourth core
+======================================
+
+The fourth core (commit eda67da) was drawn on branch draw, kept in the
+history and not in the design, by one literal script of 397 lines, started
+again from the lean ring's script of commit 2684766. It is DRC and LVS clean,
+the varactor_open fault fails LVS as it should, and the sub-ring measures
+186.4 by 48.4 um (9,024 um2). A stage is 36 by 23.6 um, two mirrored
+halves side by side with the drive above each, and eight stages sit in two rows
+of four. The script took the core's changes as follows.
+
+- The auxiliary inverters at L = 1 um start 0.5 um further out, so their drain
+  line stays where the cross line meets it.
+- The main PMOS of 7 um runs down to 7.4 um in two fingers, and the well with
+  it. The bleed resistors and the outer VDD strap are gone, which takes 6.7 um
+  off every stage's height.
+- MAHS and MAFS stand in series with MAH and MAF at the right end of the
+  periphery's first row. The 48-finger vbw diode MBW is drawn as four fingers
+  of 5.04 um on the VDD rail extended to the left, with MBN (0.42 by 8 um)
+  under it, and the three band inverters' PMOS sources run up past their gate
+  bars to the vbw track.
+- The sub-ring bench's feed of 6.5 um gave 154 uA into the 24 um bias diode at
+  tt, so it is now 4.6 um (201.5 uA, DC operating point at tt). The extracted
+  ring then ran below 200 MHz, and the 30 to 50 ns window held too few edges
+  for a reading, so the window is now 20 to 60 ns.
+
+One extracted sub-ring ran band 3 at 197.7, 148.4 and 281.3 MHz at tt, ss_hot
+and ff_cold, against 362.7, 281.1 and 500.8 MHz on the schematic, a ratio of
+0.53 to 0.56 (sub-ring bench through signoff). The schematic alone stays under
+the row's 400 MHz at tt and ss_hot, so no drawing of this core can meet the
+band-3 row. Every ring node carries 30.1 to 33.9 fF of wiring and every common
+node 33.2 to 47.0 fF in one sub-ring (signoff extract).
+
+- A ring node is about 120 um of wire. It holds 60 um of metal1 lines from
+  the NMOS to the PMOS rows of its seven columns and the next input, a cross
+  line of 23.5 um to the other half's cross-pair gate and a link of one
+  36 um pitch. Of ring1's 31.3 fF, 8.6 fF go to VSS and VDD, 3.6 fF to its
+  opposite node ring9, 4.5 fF to its band plates' bottom nodes and 4.6 fF to
+  ring2, ring8 and ring10.
+- A common node is mostly its auxiliary spur. Stage k reads vc(k+5), and in
+  the two-by-four fold the spurs on metal4 run 9 to 121 um at a 1.12 um pitch
+  in the drive rows. vc0 couples 5.9 fF to vc5, whose spur runs beside its own.
+- The 36 um pitch comes from both the drive (18 um a half) and the core
+  columns with the footer between the halves, so a compact core needs both
+  redrawn, not this drawing moved.
+
+39. Compact drawing of the fourth core
+======================================
+
+The fourth core was drawn again on branch compact (commit 06f8760, kept in the
+history, not in the design) by one literal script of 399 lines at a stage
+pitch of 22.8 um, against 36 um in entry 38. It is DRC and LVS clean and the
+varactor_open fault fails LVS. Every ring node carries 20.8 to 25.8 fF of
+wiring and every common node 29.3 to 40.4 fF in one sub-ring, and one
+extracted sub-ring runs band 3 at 0.59 to 0.63 of its schematic (attempt
+record 7 of the sub-ring's band-3 row). The sub-ring measures 139.7 by
+66.6 um (9,298 um2), since the two drive cells of entry 38 stand over the core.
+
+- The kit keeps unrelated metal3 1.34 um from a MIM plate, the neighbour's
+  bottom plate included, so plates of 3.6 and 4.8 um set a half stage at
+  11.4 um and the pitch near 23 um. The plates' own parasitic, 4.8 fF a ring
+  node here, already rules out the plan's 8 fF.
+- The schematic crosses the halves on every link (ring_a(k) drives
+  in_b(k+1)), so odd stages carry half b on the left and the wrap crosses the
+  tracks.
+- Lower wiring now needs the drives beside the core and a shorter link; the
+  auxiliary spurs of a two-by-four fold average 43 um.
 

@@ -50,8 +50,8 @@ bench alone at ff_cold on commit 43447f1 (24.4 CPU-minutes). Every other failed 
 | Output phase movement when rings 2 and 3 join | 21.9 ps | 54.0 ps | - | 80 ps | met at tt and ss_hot | loop bench, transistor run |
 | Supply power, 625 MHz, three rings | 24.4 mW | 18.3 mW | - | 40 mW at tt | met | loop bench, transistor run, edges 29 to 33 |
 | One-ring power as a share of three-ring power | 68.4 % | 71.9 % | - | 55 % at tt (stretch) | not met | loop bench, transistor run |
-| Model against the settling run, phase-step response | 9.2 % | 15.6 % | - | 20 % | met at tt and ss_hot | loop bench, settling run against the fitted model |
-| Settling from 0.15 ns, largest error over edges 10 to 19 | 38.6 ps | 10.3 ps | - | 50 ps (own row) | met at tt and ss_hot | loop bench, settling run (behavioural oscillator and divider) |
+| Model against the settling run, phase-step response | 9.2 % | 15.6 % | 4.2 % | 20 % | met | loop bench, settling run against the fitted model (ff_cold from the clean-clone CI run of 87d8b9d) |
+| Settling from 0.15 ns, largest error over edges 10 to 19 | 38.6 ps | 10.3 ps | 31.6 ps | 50 ps (own row) | met | loop bench, settling run (behavioural oscillator and divider; ff_cold from the clean-clone CI run of 87d8b9d) |
 | Loop bandwidth, one, two, three rings | 1.14, 1.11, 1.11 MHz | 3.63, 4.02, 4.03 MHz | 1.86, 1.70, 1.70 MHz | 1.4 to 2.6 MHz | not met | model bench, REF-sampled model on fitted blocks |
 | Phase margin, one, two, three rings | 60.4, 60.2, 60.2 deg | 49.1, 46.5, 46.5 deg | 60.2, 59.9, 59.9 deg | at least 55 deg | not met at ss_hot | model bench |
 | Random jitter 10 kHz to 15 MHz, three rings, estimate | | 3.54 ps | | 12 ps at ss_hot | met | model bench, ISF and .noise estimate |
