@@ -796,3 +796,39 @@ record 7 of the sub-ring's band-3 row). The sub-ring measures 139.7 by
 - Lower wiring now needs the drives beside the core and a shorter link; the
   auxiliary spurs of a two-by-four fold average 43 um.
 
+
+40. Fourth core in the whole loop
+=================================
+
+The fourth core and the halved pump were run together through every bench of
+the loop on branch leanloop (kept in the history, not in the design; signoff
+run of signoff/caudal.toml on that branch, schematic, 8 fF and 20 fF wire
+estimates). The whole deck costs about what the repaired ring's does: the
+open runs took 221 transient iterations a ns at tt (225 for the repaired
+ring) and 348 at ff_cold, so the transistor run ran at tt and ss_hot and was
+skipped at ff_cold as for the design.
+
+The loop found the lock at 0.972 V in band 4 at tt in three open runs, with a
+gain at lock of 622 MHz/V and gain code 14. The model bench set codes 14, 18
+and 15 at tt, ss_hot and ff_cold, and gave a bandwidth of 1.75, 1.59 to 1.60
+and 2.02 MHz and a phase margin of 61.9, 62.3 and 60.3 deg over the three ring
+counts, inside the specification's limits at every corner, where the design
+misses both. The jitter estimate at ss_hot was 4.58 ps with three rings and
+5.48 ps with one, the spur -66.0, -68.1 and -66.0 dBc, the band order
+correct, and the spacing error 4.9 to 14.4 ps over 18 of the 20 mismatch
+samples, against 14.2 to 33.8 ps for the design.
+
+The lock itself failed. At tt the error went from -5.8 ps at edge 10 to
+54.8 ps at edge 19, and at ss_hot to 81.6 ps, against 50 ps, while the
+settling run of the same lock point stayed at 6.4 ps. The ring drifts after
+its start: a 500 ns run of the whole deck at tt with the control voltage held
+at the lock point read 624.97 MHz over 30 to 70 ns and 624.80 to 624.85 MHz
+from 150 ns on, 0.027 % slower, which is what the 50 ns open runs do not see.
+The held band switches give plate time constants of 33 to 83 ns at tt
+(small-signal estimate), which fits a drift that has settled by 150 ns, but
+no run has yet held the plates to confirm it. The same drift stopped the
+ring bench at ss_hot and ff_cold (820.99 then 820.54 MHz in the halves of 20
+to 40 ns at ss_hot) and two spacing samples, and at tt the ring bench read
+only two edges of band 7 at 0.5 V in its window. The plates must settle in
+well under the open runs' window, or start at their settled level, before
+this core can go into the design.
