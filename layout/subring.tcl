@@ -115,36 +115,39 @@ proc periphery {} {
     wire m1 0.26 10.44 1.655 10.44 7.365;  wire m1 0.23 11.315 1.32 11.315 7.7
     mos n 12.16 0.9 2 0.15 1 t 11.86;  mos p 12.16 6.7 4 0.15 2 b 11.86
     wire m1 0.26 11.86 3.235 11.86 4.02;  wire m1 0.26 11.86 4.98 11.86 6.365
-    wire m1 0.23 12.735 2.9 12.735 3.54;  wire m1 0.23 12.735 6.7 12.735 6.42
     mos n 14.01 0.9 4 0.15 2 t 13.71;  mos p 14.01 6.7 8 0.15 4 b 13.71
     wire m1 0.26 13.71 3.06 13.71 3.235;  wire m1 0.26 13.71 5.46 13.71 6.365
     foreach x {14.155 14.585 15.015} {wire m1 0.23 $x 2.9 $x 6.7}
     wire m1 0.23 15.445 6.7 15.445 3.06;  wire m1 0.23 15.875 6.7 15.875 4.5
     mos n 16.72 0.9 1 0.15 1 t 16.42;  wire m1 0.26 16.42 2.235 16.42 5.46;  wire m1 0.23 17.295 1.9 17.295 3.06
+    mos n 18.3 0.9 2 0.15 1 t 18.0;  wire m1 0.26 18.0 2.58 18.0 3.235;  wire m1 0.23 18.875 2.9 18.875 3.54
+    mos p 18.3 6.7 4 0.15 2 b 18.0;  wire m1 0.26 18.0 5.94 18.0 6.365;  wire m1 0.23 18.875 6.7 18.875 6.42
 
     # row A sources, then each track with the lines it meets
     foreach x {0.945 2.365 3.785 5.205 6.625 9.895 10.885 12.305 16.865} {wire m1 0.23 $x 0.24 $x 0.9}
     foreach x {0.945 2.365 3.785 6.625 8.045 9.465 10.885 12.305 13.165} {wire m1 0.23 $x 8.7 $x 9.36}
     foreach {y x0 x1 vias} {
         3.06 0 1.92 {1.92}   3.06 4.215 13.71 {4.215 5.635 6.18 13.71}   3.06 14.585 20.6 {14.585 15.445 17.295}
-        3.54 0 7.6 {4.76 7.6}   3.54 8.475 10.44 {8.475 9.895 10.44}   3.54 12.735 20.6 {12.735}
+        3.54 0 7.6 {4.76 7.6}   3.54 8.475 10.44 {8.475 9.895 10.44}   3.54 18.875 20.6 {18.875}
         4.02 0 20.6 {0.5 9.02 11.86}   4.5 0 17.4 {14.155 15.015 15.875}   4.98 1.375 11.86 {1.375 11.86}
         5.46 2.795 3.34 {2.795 3.34}   5.46 7.055 16.42 {7.055 13.71 16.42}
-        5.94 8.045 9.465 {8.045 9.465}   5.94 11.315 20.6 {11.315}
-        6.42 4.215 5.205 {4.215 5.205}   6.42 12.735 20.6 {12.735}
+        5.94 8.045 9.465 {8.045 9.465}   5.94 11.315 20.6 {11.315 18.0}
+        6.42 4.215 5.205 {4.215 5.205}   6.42 18.875 20.6 {18.875}
+        2.1 12.735 18.445 {12.735 18.445}   2.58 8.475 18.0 {8.475 18.0}   8.2 12.735 19.305 {12.735 18.445 19.305}
     } {wire m2 0.28 $x0 $y $x1 $y;  foreach x $vias {via $x $y 1 2}}
 
-    # row B: trim, band and segment inverters, input on the gate line
-    foreach {x wn wp gin} {
-        1.1 0.42 1 10.62   2.52 1 2.5 11.1   3.94 0.42 1 11.58   5.36 1 2.5 12.06   6.78 0.42 1 12.54
-        8.2 1 2.5 13.02   9.62 0.42 1 13.62   11.04 1 2.5 14.58   12.46 0.42 1 14.1   13.88 1 2.5 15.06
-        15.3 1 2.5 15.54
+    # Row B: trim, band and segment inverters, input on the gate line. The band
+    # inverters' PMOS sources run up past the gate bar to vbw at y 16.2.
+    foreach {x wn wp gin src} {
+        1.1 0.42 1 10.62 9.6   2.52 1 2.5 11.1 16.2   3.94 0.42 1 11.58 9.6   5.36 1 2.5 12.06 16.2
+        6.78 0.42 1 12.54 9.6   8.2 1 2.5 13.02 16.2   9.62 0.42 1 13.62 9.6   11.04 1 2.5 14.58 9.6
+        12.46 0.42 1 14.1 9.6   13.88 1 2.5 15.06 9.6   15.3 1 2.5 15.54 9.6
     } {
         set gl [expr {$x - 0.3}]
         mos p $x 10.5 $wp 0.15 1 t $gl;  mos n $x [expr {18.3 - $wn}] $wn 0.15 1 b $gl
         wire m1 0.26 $gl [expr {min($gin, 10.835 + $wp)}] $gl [expr {17.965 - $wn}]
         wire m1 0.23 [expr {$x + 0.575}] [expr {10.5 + $wp}] [expr {$x + 0.575}] [expr {18.3 - $wn}]
-        wire m1 0.23 [expr {$x + 0.145}] 9.6 [expr {$x + 0.145}] 10.5
+        wire m1 0.23 [expr {$x + 0.145}] $src [expr {$x + 0.145}] 10.5;  if {$src > 10} {via [expr {$x + 0.145}] $src 1 2}
         wire m1 0.23 [expr {$x + 0.145}] 18.3 [expr {$x + 0.145}] 18.96;  via $gl $gin 1 2;  wire m2 0.28 0 $gin $gl $gin
     }
 
@@ -169,9 +172,21 @@ proc periphery {} {
     wire m1 0.25 0.255 19.0 0.255 20.82;  wire m1 0.25 14.455 19.0 14.455 25.82
 
     # ring bias diode at the end of row B, joined to the decoupling plate
-    mos nlvt 16.7 14.3 12 0.5 3 b 16.4;  wire m1 0.26 16.4 13.965 16.4 13.62
-    foreach x {16.845 18.405} {wire m1 0.23 $x 18.3 $x 18.96;  wire m1 0.23 [expr {$x + 0.78}] 14.3 [expr {$x + 0.78}] 13.62}
-    wire m2 0.28 16.4 13.62 19.185 13.62;  foreach x {16.4 17.625 19.185} {via $x 13.62 1 2}
+    mos nlvt 16.7 14.3 24 0.5 6 b 16.4;  wire m1 0.26 16.4 13.965 16.4 13.62;  rect m1 20.6 18.72 21.8 19.2
+    foreach x {16.845 18.405 19.965} {wire m1 0.23 $x 18.3 $x 18.96;  wire m1 0.23 [expr {$x + 0.78}] 14.3 [expr {$x + 0.78}] 13.62}
+    wire m1 0.23 21.525 18.3 21.525 18.96
+    wire m2 0.28 16.4 13.62 20.745 13.62;  foreach x {16.4 17.625 19.185 20.745} {via $x 13.62 1 2}
+
+    # Band gate supply left of row A: the vbw diode MBW on an extended VDD rail
+    # over MBN, fed from ibias, whose drain rises on metal2 to the vbw track.
+    rect m1 -9.3 0 0 0.48;  tap p -9.0 0.03 8.7 0.42;  rect m1 -3.6 9.12 0 10.08;  tap n -3.4 9.39 3.4 0.42
+    rect nwell -3.6 6.3 0 16.3
+    mos p -3.0 10.5 20.16 0.15 4 t -3.3;  wire m1 0.26 -3.3 15.875 -3.3 16.2
+    foreach x {-2.855 -1.995 -1.135} {wire m1 0.23 $x 9.6 $x 10.5}
+    foreach x {-2.425 -1.565} {wire m1 0.23 $x 15.54 $x 16.2}
+    mos nlvt -9.0 0.9 0.42 8 1 t -0.1;  wire m1 0.26 -0.1 1.655 -0.1 4.5;  via -0.1 4.5 1 2
+    wire m1 0.23 -0.575 0.24 -0.575 0.9;  wire m1 0.23 -8.855 1.32 -8.855 2.0;  wire m2 0.28 -8.855 2.0 -8.855 16.2
+    wire m2 0.28 -8.855 16.2 8.345 16.2;  foreach x {-8.855 -3.3 -2.425 -1.565} {via $x [expr {$x < -8 ? 2.0 : 16.2}] 1 2}
 
     # Capacitors, bottom plates on VSS: bias decoupling over the rows, trim filter
     # over the ladder; top plates leave on metal4 to stacks 1.34 um clear.
@@ -223,28 +238,27 @@ proc drive {} {
 
 # Half a of one stage, half b its mirror image. From the centre line up: N row,
 # core tracks 0.78 to 8.46 (the ring's at 0.96 pitch), P row up to 10.9, its
-# bus band, the drive, the stage's bleed resistor rows and the outer VDD strap.
+# bus band and the drive.
 proc half {} {
-    load subring_half;  foreach {y0 y1} {0 0.48  29.84 30.32} {rect m1 0 $y0 18 $y1}
-    tap p 0.3 0 17.4 0.42;  rect nwell 0 8.3 18 17.84;  place subring_drive 0 2.24
+    load subring_half;  rect m1 0 0 18 0.48
+    tap p 0.3 0 17.4 0.42;  rect nwell 0 7.2 18 17.84;  place subring_drive 0 2.24
 
     # Core columns, N under P: A aux inverter; B hold pull-down, band 0 switch;
     # C inverter; D EN1 pull-up; E pre-driver pull-down, band 1 switch; F trim
     # varactor, pre-driver pull-up; G cross pair and band 2 switch.
-    mos n 0.8 0.9 0.42 0.5 1 t 0.5;  mos p 0.8 10.48 0.42 0.5 1 b 0.5
-    wire m1 0.26 0.5 1.655 0.5 10.145;  wire m1 0.23 1.725 1.32 1.725 10.48
-    wire m1 0.23 0.945 1.32 0.945 1.74;  wire m1 0.23 0.945 10.9 0.945 11.26
+    mos n 0.3 0.9 0.42 1 1 t 1.0;  mos p 0.3 10.48 0.42 1 1 b 1.0
+    wire m1 0.26 1.0 1.655 1.0 10.145;  wire m1 0.23 1.725 1.32 1.725 10.48
+    wire m1 0.23 0.445 1.32 0.445 1.74;  wire m1 0.23 0.445 10.9 0.445 11.26
     mos n 2.57 0.9 0.42 0.15 1 t 2.27;  mos p 2.57 10.48 0.42 0.15 1 b 2.27
     wire m1 0.26 2.27 1.26 2.27 1.655;  wire m1 0.26 2.27 10.145 2.27 13.18;  wire m1 0.23 3.145 1.32 3.145 7.18
-    mos nlvt 4.42 0.9 3.5 0.15 2 t 4.12;  mos p 4.42 8.65 4.5 0.15 2 b 4.12
-    wire m1 0.26 4.12 2.985 4.12 8.315;  wire m1 0.23 4.995 2.65 4.995 8.65
-    foreach x {4.565 5.425} {wire m1 0.23 $x 2.65 $x 2.7}
+    mos nlvt 4.42 0.9 4.5 0.15 2 t 4.12;  mos p 4.42 7.4 7 0.15 2 b 4.12
+    wire m1 0.26 4.12 3.485 4.12 7.065;  wire m1 0.23 4.995 3.15 4.995 7.4
     mos p 6.27 10.48 0.42 0.15 1 b 5.97;  wire m1 0.26 5.97 10.145 5.97 11.74;  wire m1 0.23 6.415 10.48 6.415 5.9
     mos n 7.69 0.9 1.26 0.3 1 t 7.39;  mos p 7.69 10.06 0.84 0.15 1 b 7.39
     wire m1 0.26 7.39 2.495 7.39 7.18;  wire m1 0.26 7.39 9.725 7.39 12.7;  wire m1 0.23 8.415 2.16 8.415 8.46
-    mos n 9.26 0.9 0.42 0.5 1 t 8.96;  mos p 9.26 9.64 2.52 0.15 2 b 8.96
+    mos n 9.26 0.9 0.42 0.25 1 t 8.96;  mos p 9.26 9.64 2.52 0.15 2 b 8.96
     wire m1 0.26 8.96 1.655 8.96 9.305;  wire m1 0.23 9.835 9.64 9.835 8.46
-    foreach x {9.405 10.185} {wire m1 0.23 $x 1.32 $x 2.22; via $x 2.22 1 2}
+    foreach x {9.405 9.935} {wire m1 0.23 $x 1.32 $x 2.22; via $x 2.22 1 2}
     mos nlvt 11.11 0.9 0.42 0.15 1 t 10.81;  mos p 11.11 8.9 2 0.15 1 b 10.81;  mos p 12.53 9.22 1.68 0.15 1 b 12.23
     wire m1 0.26 10.81 1.655 10.81 8.565;  wire m1 0.23 11.685 1.32 11.685 8.9;  wire m1 0.23 11.255 1.32 11.255 2.7
     wire m1 0.26 12.23 8.885 12.23 12.22
@@ -253,18 +267,16 @@ proc half {} {
     foreach x {2.715 7.835} {wire m1 0.23 $x 0.24 $x 0.9}
     foreach x {3.145 4.565 5.425 6.845 8.265 9.405 10.265 11.255 13.105} {wire m1 0.23 $x 10.9 $x 13.8}
     foreach {y x0 x1 vias} {
-        0.78 0 18 {}   1.26 2.27 17.7 {2.27}   1.74 0 18 {0.945}   2.22 0 18 {}   2.7 4.565 18 {4.565 5.425 11.255}
-        7.98 0.5 17.6 {0.5}   8.46 8.415 16.9 {8.415 9.835}   11.26 0 18 {0.945}   11.74 0 18 {5.97}
+        0.78 0 18 {}   1.26 2.27 17.7 {2.27}   1.74 0 18 {0.445}   2.22 0 18 {}   2.7 4.565 18 {4.565 5.425 11.255}
+        7.98 1.0 17.6 {1.0}   8.46 8.415 16.9 {8.415 9.835}   11.26 0 18 {0.445}   11.74 0 18 {5.97}
         12.22 0 18 {12.23}   12.7 0 18 {7.39}   13.18 0 18 {2.27}
     } {wire m2 0.28 $x0 $y $x1 $y;  foreach x $vias {via $x $y 1 2}}
 
     # Band capacitors, top plates joined on metal4 and brought down at x 16.3,
     # 1.34 um clear of every plate. Each bottom plate takes its switch through a
-    # stack past the plate's top edge and rises on metal3 to its bleed resistor.
+    # stack past the plate's top edge.
     mim 0.74 7.7 2.6;  mim 4.82 6.7 3.6;  mim 9.9 5.5 4.8
-    foreach {x rise} {2.715 2.715  7.835 6.5  12.675 14.0} {
-        rect m3 [expr {min($x, $rise) - 0.2}] 10.2 [expr {max($x, $rise) + 0.2}] 10.8;  via $x 10.6 1 3;  wire m3 0.3 $rise 10.6 $rise 23.84
-    }
+    foreach x {2.715 7.835 12.675} {rect m3 [expr {$x - 0.2}] 10.2 [expr {$x + 0.2}] 10.8;  via $x 10.6 1 3}
     rect m4 1.1 9.6 16.5 10.0;  rect m4 16.1 5.5 16.5 10.0
 
     # pre-driver output and aux input rise to the drive on metal3
@@ -273,8 +285,7 @@ proc half {} {
 }
 
 # Stage: half a, half b mirrored, the shared footer, the cross wiring (X1 at
-# 6.06 from ring node a to the cross-pair gate of b, X2 at 7.02 the reverse)
-# and the bleed resistors.
+# 6.06 from ring node a to the cross-pair gate of b, X2 at 7.02 the reverse).
 proc stage {} {
     load subring_stage;  place subring_half 0 0;  place subring_half 36 0 h
     mos nlvt 13.175 0.9 24 0.5 12 t 12.875;  wire m1 0.26 12.875 3.235 12.875 0.78;  via 12.875 0.78 1 2
@@ -291,17 +302,6 @@ proc stage {} {
 
     # The hold gate of half b is a dummy on VSS.
     wire m1 0.26 33.73 0.24 33.73 1.26
-
-    # Bleed resistors, one row each (R3 and R6 share one): centre, row, length,
-    # the switch node's rise and the end on the outer VDD strap.
-    foreach {x y length node vdd} {
-        15.295 24.34 23 2.715 27.875   20.705 25.54 23 33.285 8.125   9.17 26.74 7.5 14.0 4.34
-        26.83 26.74 7.5 22.0 31.66   14.08 27.94 13 6.5 21.66   21.92 29.14 13 29.5 14.34
-    } {
-        place [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 l $length guard 0] $x $y 90
-        load subring_stage
-        wire m3 0.3 $node 23.84 $node $y;  via $node $y 1 3;  wire m1 0.25 $vdd $y $vdd 30.08
-    }
 }
 
 # -----------------------------------------------------------------------------
@@ -341,7 +341,7 @@ proc subring {} {
     } {
         set x [expr {$x0 + $x}]
         set track [expr {$y > 0 ? 18.9 : -18.9}]
-        wire m5 1.6 $x -29.52 $x 29.52;  via $x $track 2 3;  wire m3 0.38 $x $track $x $y;  via $x $y 3 5;  pin $name m5 $x 29.7
+        wire m5 1.6 $x -23.4 $x 23.4;  via $x $track 2 3;  wire m3 0.38 $x $track $x $y;  via $x $y 3 5;  pin $name m5 $x 23.0
     }
 
     # aux spurs on metal4, strap (via4) to aux riser (via3), one slot each, no
@@ -371,10 +371,10 @@ proc subring {} {
 
     # rails: bottom row from the periphery, the rest down the join strip
     foreach {y0 y1} {-21.4 -20.92  -12.28 -11.32} {rect m1 20.6 $y0 32.73 $y1}
-    foreach {y0 y1} {-30.32 -29.84  -23.64 -23.16  -14.52 -13.56  -0.48 0.48  13.56 14.52  23.16 23.64  29.84 30.32} {rect m1 31.2 $y0 $x0 $y1}
+    foreach {y0 y1} {-23.64 -23.16  -14.52 -13.56  -0.48 0.48  13.56 14.52  23.16 23.64} {rect m1 31.2 $y0 $x0 $y1}
     wire m1 0.26 32.6 -11.8 32.6 -14.04;  wire m1 0.26 32.6 -21.16 32.6 -23.4
-    wire m3 0.3 31.45 -29.96 31.45 29.96;  wire m3 0.3 32.15 -23.4 32.15 23.4
-    foreach {x y} {31.45 -29.96  31.45 -14.04  31.45 14.04  31.45 29.96  32.15 -23.4  32.15 0  32.15 23.4} {via $x $y 1 3}
+    wire m3 0.3 31.45 -14.04 31.45 14.04;  wire m3 0.3 32.15 -23.4 32.15 23.4
+    foreach {x y} {31.45 -14.04  31.45 14.04  32.15 -23.4  32.15 0  32.15 23.4} {via $x $y 1 3}
 
     # Hold gates of half a: stage 0 on hold0, the others on VSS
     foreach {x y} {69.73 1.26  74.27 1.26  141.73 1.26  110.27 -1.26  105.73 -1.26  38.27 -1.26  33.73 -1.26} {
