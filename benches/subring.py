@@ -12,9 +12,9 @@ from caudal import measure, pll, spice
 BAND = 3
 STOP = 50e-9
 START = 30e-9
-# 6.5 um of res_high_po_0p35 from the supply sets about 200 uA into the ring's own
-# bias diode at tt, near the vtoi output at mid control.
-FEED_LENGTH = 6.5
+# 4.6 um of res_high_po_0p35 from the supply sets about 200 uA into the ring's own
+# 24 um bias diode at tt, near the vtoi output at mid control.
+FEED_LENGTH = 4.6
 
 RING_NODES = [f"ring{k}" for k in range(16)]
 COMMON_NODES = [f"vc{k}" for k in range(16)]
