@@ -680,3 +680,48 @@ ring bench; attempt record 5 of the sub-ring's band-3 row).
   two-by-four fold, so the aux wires average 36 um.
 - Erasing mcon in Magic also removes the li under it, so the transistor
   primitive paints metal1 and mcon only where they are wanted.
+
+37. Literal drawing of the fourth core
+======================================
+
+The fourth core (commit eda67da) is drawn by one literal script of 396 lines,
+started again from the lean ring's script of commit 2684766. It is DRC and LVS
+clean, the varactor_open fault fails LVS as it should, and the sub-ring
+measures 186.4 by 48.4 um (9,024 um2). A stage is 36 by 23.6 um, two mirrored
+halves side by side with the drive above each, and eight stages sit in two rows
+of four. The script took the core's changes as follows.
+
+- The auxiliary inverters at L = 1 um start 0.5 um further out, so their drain
+  line stays where the cross line meets it.
+- The main PMOS of 7 um runs down to 7.4 um in two fingers, and the well with
+  it. The bleed resistors and the outer VDD strap are gone, which takes 6.7 um
+  off every stage's height.
+- MAHS and MAFS stand in series with MAH and MAF at the right end of the
+  periphery's first row. The 48-finger vbw diode MBW is drawn as four fingers
+  of 5.04 um on the VDD rail extended to the left, with MBN (0.42 by 8 um)
+  under it, and the three band inverters' PMOS sources run up past their gate
+  bars to the vbw track.
+- The sub-ring bench's feed of 6.5 um gave 154 uA into the 24 um bias diode at
+  tt, so it is now 4.6 um (201.5 uA, DC operating point at tt). The extracted
+  ring then ran below 200 MHz, and the 30 to 50 ns window held too few edges
+  for a reading, so the window is now 20 to 60 ns.
+
+One extracted sub-ring ran band 3 at 197.7, 148.4 and 281.3 MHz at tt, ss_hot
+and ff_cold, against 362.7, 281.1 and 500.8 MHz on the schematic, a ratio of
+0.53 to 0.56 (sub-ring bench through signoff). The schematic alone stays under
+the row's 400 MHz at tt and ss_hot, so no drawing of this core can meet the
+band-3 row. Every ring node carries 30.1 to 33.9 fF of wiring and every common
+node 33.2 to 47.0 fF in one sub-ring (signoff extract).
+
+- A ring node is about 120 um of wire. It holds 60 um of metal1 lines from
+  the NMOS to the PMOS rows of its seven columns and the next input, a cross
+  line of 23.5 um to the other half's cross-pair gate and a link of one
+  36 um pitch. Of ring1's 31.3 fF, 8.6 fF go to VSS and VDD, 3.6 fF to its
+  opposite node ring9, 4.5 fF to its band plates' bottom nodes and 4.6 fF to
+  ring2, ring8 and ring10.
+- A common node is mostly its auxiliary spur. Stage k reads vc(k+5), and in
+  the two-by-four fold the spurs on metal4 run 18 to 126 um at a 1.12 um pitch
+  in the drive rows. vc0 couples 5.9 fF to vc5, whose spur runs beside its own.
+- The 36 um pitch comes from both the drive (18 um a half) and the core
+  columns with the footer between the halves, so a compact core needs both
+  redrawn, not this drawing moved.

@@ -86,13 +86,16 @@ bands is 133 to 150 MHz/V against the nominal 300 MHz/V (design notes, entry
 
 ## 3. Layout and open items
 
-The sub-ring is drawn by `layout/subring.tcl` (`make layout`), which places
-eight stages in the folded order 0, 7, 1, 6, 2, 5, 3, 4, each a ring cell above
-a drive cell 25 um wide, with the ring-level devices of `layout/periphery.tcl`
-at the left end. `signoff/subring.toml` runs DRC, LVS, extraction, the
-band-3 row and a planted open trim varactor that LVS must catch. The sub-ring
-bench prints the extracted wiring of the worst ring node and common node,
-27.99 and 37.23 fF at every corner (sub-ring bench, extracted).
+The sub-ring is drawn by one literal Magic script, `layout/subring.tcl`
+(`make layout`). It draws one stage at fixed coordinates, places it eight times
+in two rows of four at a 36 um pitch with every other column mirrored, so that
+each link is one pitch long, and draws every link, common-node strap and
+ring-level device explicitly. The drawn sub-ring is the fourth trial core
+(design notes, entry 37) and measures 186.4 by 48.4 um (9,024 um2).
+`signoff/subring.toml` runs DRC, LVS, extraction, the band-3 row and a planted
+open trim varactor that LVS must catch. The sub-ring bench prints the extracted
+wiring of the worst ring node and common node, 33.9 and 47.0 fF (sub-ring
+bench, extracted).
 
 ![Sub-ring layout](doc/img/subring_layout.png)
 
