@@ -720,7 +720,7 @@ node 33.2 to 47.0 fF in one sub-ring (signoff extract).
   opposite node ring9, 4.5 fF to its band plates' bottom nodes and 4.6 fF to
   ring2, ring8 and ring10.
 - A common node is mostly its auxiliary spur. Stage k reads vc(k+5), and in
-  the two-by-four fold the spurs on metal4 run 18 to 126 um at a 1.12 um pitch
+  the two-by-four fold the spurs on metal4 run 9 to 121 um at a 1.12 um pitch
   in the drive rows. vc0 couples 5.9 fF to vc5, whose spur runs beside its own.
 - The 36 um pitch comes from both the drive (18 um a half) and the core
   columns with the footer between the halves, so a compact core needs both
