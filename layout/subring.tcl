@@ -96,7 +96,8 @@ proc periphery {} {
 
     # Row A, left to right: en1 and en2 inverters; run = en2 and not stop, and
     # its inverse; stop_nand = not (stop and en1) and the hold0 inverter; aux
-    # rail switches; EN2 pass gate from ibias to nbias, and nbias off.
+    # rail switches; EN2 pass gate from ibias to nbias, and nbias off; the aux
+    # rails' stop switches in series with the rail switches.
     mos n 0.8 0.9 0.42 0.15 1 t 0.5;  mos p 0.8 7.7 1 0.15 1 b 0.5
     wire m1 0.26 0.5 1.655 0.5 7.365;  wire m1 0.23 1.375 1.32 1.375 7.7
     mos n 2.22 0.9 0.42 0.15 1 t 1.92;  mos p 2.22 7.7 1 0.15 1 b 1.92
