@@ -684,7 +684,7 @@ ring bench; attempt record 5 of the sub-ring's band-3 row).
 37. Literal drawing of the fourth core
 ======================================
 
-The fourth core (commit eda67da) is drawn by one literal script of 396 lines,
+The fourth core (commit eda67da) is drawn by one literal script of 397 lines,
 started again from the lean ring's script of commit 2684766. It is DRC and LVS
 clean, the varactor_open fault fails LVS as it should, and the sub-ring
 measures 186.4 by 48.4 um (9,024 um2). A stage is 36 by 23.6 um, two mirrored

@@ -1,7 +1,7 @@
 subring band3, attempt 6
 ========================
 
-Change: the fourth core (commit eda67da) drawn by one literal script of 396
+Change: the fourth core (commit eda67da) drawn by one literal script of 397
 lines, from the lean ring's script of attempt 4 with the core's changes. Eight
 stages of 36 by 23.6 um sit in two rows of four, every other one mirrored so
 each link is one pitch long. The bleed rows are gone, and the periphery gains
