@@ -237,150 +237,158 @@ proc drive {} {
     } {wire m2 0.28 $x0 $y $x1 $y;  foreach x $vias {via $x $y 1 2}}
 }
 
-# Half a of one stage, half b its mirror image. From the centre line up: N row,
-# core tracks 0.78 to 8.46 (the ring's at 0.96 pitch), P row up to 10.9, its
-# bus band and the drive.
+# Core half, x 0 to 11.4 from the VSS rail at y 0: footer half, N row, the
+# ring tracks at 7.15, 7.65 and 8.15, P row, VDD rail at 12.8
 proc half {} {
-    load subring_half;  rect m1 0 0 18 0.48
-    tap p 0.3 0 17.4 0.42;  rect nwell 0 7.2 18 17.84;  place subring_drive 0 2.24
+    load subring_half
+    rect m1 0 0 11.4 0.48;  tap p 0.3 -0.21 10.8 0.42
+    rect m1 0 12.8 11.4 13.28;  rect nwell 0 8.1 11.4 13.7
 
-    # Core columns, N under P: A aux inverter; B hold pull-down, band 0 switch;
-    # C inverter; D EN1 pull-up; E pre-driver pull-down, band 1 switch; F trim
-    # varactor, pre-driver pull-up; G cross pair and band 2 switch.
-    mos n 0.3 0.9 0.42 1 1 t 1.0;  mos p 0.3 10.48 0.42 1 1 b 1.0
-    wire m1 0.26 1.0 1.655 1.0 10.145;  wire m1 0.23 1.725 1.32 1.725 10.48
-    wire m1 0.23 0.445 1.32 0.445 1.74;  wire m1 0.23 0.445 10.9 0.445 11.26
-    mos n 2.57 0.9 0.42 0.15 1 t 2.27;  mos p 2.57 10.48 0.42 0.15 1 b 2.27
-    wire m1 0.26 2.27 1.26 2.27 1.655;  wire m1 0.26 2.27 10.145 2.27 13.18;  wire m1 0.23 3.145 1.32 3.145 7.18
-    mos nlvt 4.42 0.9 4.5 0.15 2 t 4.12;  mos p 4.42 7.4 7 0.15 2 b 4.12
-    wire m1 0.26 4.12 3.485 4.12 7.065;  wire m1 0.23 4.995 3.15 4.995 7.4
-    mos p 6.27 10.48 0.42 0.15 1 b 5.97;  wire m1 0.26 5.97 10.145 5.97 11.74;  wire m1 0.23 6.415 10.48 6.415 5.9
-    mos n 7.69 0.9 1.26 0.3 1 t 7.39;  mos p 7.69 10.06 0.84 0.15 1 b 7.39
-    wire m1 0.26 7.39 2.495 7.39 7.18;  wire m1 0.26 7.39 9.725 7.39 12.7;  wire m1 0.23 8.415 2.16 8.415 8.46
-    mos n 9.26 0.9 0.42 0.25 1 t 8.96;  mos p 9.26 9.64 2.52 0.15 2 b 8.96
-    wire m1 0.26 8.96 1.655 8.96 9.305;  wire m1 0.23 9.835 9.64 9.835 8.46
-    foreach x {9.405 9.935} {wire m1 0.23 $x 1.32 $x 2.22; via $x 2.22 1 2}
-    mos nlvt 11.11 0.9 0.42 0.15 1 t 10.81;  mos p 11.11 8.9 2 0.15 1 b 10.81;  mos p 12.53 9.22 1.68 0.15 1 b 12.23
-    wire m1 0.26 10.81 1.655 10.81 8.565;  wire m1 0.23 11.685 1.32 11.685 8.9;  wire m1 0.23 11.255 1.32 11.255 2.7
-    wire m1 0.26 12.23 8.885 12.23 12.22
+    # footer half, sources down, drains up to the foot rail
+    mos nlvt 0.6 0.9 12 0.5 6 t 0.3;  via 0.3 3.235 1 2
+    foreach x {0.745 2.305 3.865 5.425} {wire m1 0.23 $x 0.24 $x 0.9}
+    foreach x {1.525 3.085 4.645} {wire m1 0.23 $x 2.9 $x 3.74}
+    rect m1 0.63 3.6 4.76 3.88;  via 4.645 3.74 1 2
 
-    # core sources, then each track with the lines it meets
-    foreach x {2.715 7.835} {wire m1 0.23 $x 0.24 $x 0.9}
-    foreach x {3.145 4.565 5.425 6.845 8.265 9.405 10.265 11.255 13.105} {wire m1 0.23 $x 10.9 $x 13.8}
-    foreach {y x0 x1 vias} {
-        0.78 0 18 {}   1.26 2.27 17.7 {2.27}   1.74 0 18 {0.445}   2.22 0 18 {}   2.7 4.565 18 {4.565 5.425 11.255}
-        7.98 1.0 17.6 {1.0}   8.46 8.415 16.9 {8.415 9.835}   11.26 0 18 {0.445}   11.74 0 18 {5.97}
-        12.22 0 18 {12.23}   12.7 0 18 {7.39}   13.18 0 18 {2.27}
-    } {wire m2 0.28 $x0 $y $x1 $y;  foreach x $vias {via $x $y 1 2}}
+    # N row: main, aux, varactor, pre-driver, hold, cross
+    mos nlvt 0.6 4.1 4.5 0.15 2 t 0.3;  foreach x {0.745 1.605} {wire m1 0.23 $x 3.74 $x 4.1}
+    mos n 2.36 4.1 0.42 1 1 t 2.06;  via 2.505 4.31 1 2
+    mos n 4.54 4.6 0.42 0.25 1 t 4.24;  foreach x {4.685 5.215} {via $x 4.81 1 2}
+    mos n 5.97 4.1 1.26 0.3 1 t 5.52;  wire m1 0.23 6.115 0.24 6.115 4.1
+    mos n 7.45 4.1 0.42 0.15 1 b 7.15;  wire m1 0.23 7.595 0.24 7.595 4.1
+    mos nlvt 8.78 4.1 0.42 0.15 1 t 8.48;  wire m1 0.23 8.925 3.74 8.925 4.1;  via 8.925 3.74 1 2
 
-    # Band capacitors, top plates joined on metal4 and brought down at x 16.3,
-    # 1.34 um clear of every plate. Each bottom plate takes its switch through a
-    # stack past the plate's top edge.
-    mim 0.74 7.7 2.6;  mim 4.82 6.7 3.6;  mim 9.9 5.5 4.8
-    foreach x {2.715 7.835 12.675} {rect m3 [expr {$x - 0.2}] 10.2 [expr {$x + 0.2}] 10.8;  via $x 10.6 1 3}
-    rect m4 1.1 9.6 16.5 10.0;  rect m4 16.1 5.5 16.5 10.0
+    # P row: main; aux under the band 1 switch; band 2 switch; pre-driver;
+    # EN1 pull-up under the band 0 switch; cross
+    mos p 0.6 8.9 7 0.15 2 b 0.3
+    mos p 2.36 8.9 0.42 1 1 b 2.06;  via 2.505 9.11 1 2
+    mos p 3.21 10.34 0.84 0.15 1 t 2.91;  via 2.91 11.515 1 2
+    mos p 4.54 8.9 1.68 0.15 1 t 4.26;  via 4.26 10.915 1 2
+    mos p 6.12 8.9 2.52 0.15 1 b 5.52
+    mos p 7.45 8.9 0.42 0.15 1 t 7.17;  via 7.17 9.655 1 2
+    mos p 7.45 11.7 0.42 0.15 1 t 7.17;  via 7.17 12.455 1 2
+    mos p 8.78 8.9 2 0.15 1 b 8.48
+    foreach {x y} {0.745 12.4  1.605 12.4  3.785 11.18  4.685 10.58  6.265 11.42  7.595 9.32  8.925 10.9} {wire m1 0.23 $x $y $x 13.04}
 
-    # pre-driver output and aux input rise to the drive on metal3
-    wire m3 0.3 16.9 8.46 16.9 20.82;  wire m3 0.3 17.6 7.98 17.6 22.64
-    foreach {x y} {16.9 8.46  16.9 20.82  17.6 7.98} {via $x $y 2 3}
+    # gate lines and drains from N to P
+    foreach {x y0} {0.3 6.685  2.06 4.855  5.52 5.695  8.48 4.855} {wire m1 0.26 $x $y0 $x 8.565}
+    wire m1 0.26 4.24 5.355 4.24 7.65
+    foreach {x y0} {1.175 6.35  3.785 4.52  6.695 5.36  8.025 4.52  9.355 4.52} {wire m1 0.23 $x $y0 $x 8.9}
+
+    # Band capacitors: 3.6 and 4.8 um under the ring tracks, 2.6 um over the
+    # P row; each bottom plate rises to its switch on metal3 1.34 um clear of
+    # the other plates.
+    mim 0.5 1.62 3.6;  mim 5.58 0.75 4.8;  mim 8.4 9.2 2.6
+    foreach {x y} {3.355 10.49  5.115 10.28  8.025 12.0} {via $x $y 1 3}
+    wire m3 0.3 3.355 5.2 3.355 10.49
+    wire m3 0.3 5.6 5.5 5.6 7.4;  wire m3 0.3 5.115 7.4 5.6 7.4;  wire m3 0.3 5.115 7.4 5.115 10.28
+    rect m3 7.855 11.5 8.4 12.17
+
+    # pre-driver output and aux gate to metal3
+    via 6.695 10.28 1 3;  via 2.06 8.565 1 3
 }
 
-# Stage: half a, half b mirrored, the shared footer, the cross wiring (X1 at
-# 6.06 from ring node a to the cross-pair gate of b, X2 at 7.02 the reverse).
+# Stage: half a, half b beside it, drive a over the core, drive b over it
+# flipped; ring a on track 7.15, ring b on 7.65, the cross to half a on 8.15.
 proc stage {} {
-    load subring_stage;  place subring_half 0 0;  place subring_half 36 0 h
-    mos nlvt 13.175 0.9 24 0.5 12 t 12.875;  wire m1 0.26 12.875 3.235 12.875 0.78;  via 12.875 0.78 1 2
-    for {set j 0} {$j <= 12} {incr j} {
-        set x [expr {13.32 + 0.78 * $j}]
-        if {$j % 2} {via $x 2.7 1 2} else {wire m1 0.23 $x 0.24 $x 0.9}
-    }
-    wire m2 0.28 1.725 6.06 25.19 6.06;  wire m2 0.28 10.81 7.02 34.275 7.02
-    foreach x {1.725 3.145 4.995 6.415 7.39 8.96 11.685 25.19} {via $x 6.06 1 2}
-    foreach x {34.275 32.855 31.005 29.585 28.61 27.04 24.315 10.81} {via $x 7.02 1 2}
-    foreach {x y} {16.3 6.06  19.7 7.02} {
-        rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] 5.5;  pad m3 $x $y 0.25 0.25;  via $x $y 2 4
+    load subring_stage;  place subring_half 0 0;  place subring_half 11.4 0
+    place subring_drive 0 1.48;  place subring_drive 0 43.8 v
+    rect nwell 0 8.1 22.8 17.08;  rect nwell 0 28.2 22.8 32.8
+
+    # drive rails and buses across the gap to the next stage
+    foreach {y0 y1} {12.8 13.76  22.4 22.88  31.52 32.48} {rect m1 18 $y0 22.8 $y1}
+    foreach y {16.7 17.18 17.66 18.62 19.1 19.58  25.7 26.18 26.66 27.62 28.1 28.58} {wire m2 0.28 18 $y 22.8 $y}
+    foreach y {3.235 4.31 4.81 9.11 9.655 10.915 11.515 12.455} {wire m2 0.28 0 $y 22.8 $y}
+
+    # ring tracks: the incoming link ends at the input gate, the outgoing
+    # starts at the first drain
+    foreach {y x0 x1 vias} {
+        7.15 0 0.3 {0.3}   7.15 1.175 22.8 {1.175 3.785 4.24 5.52 8.025 9.355 19.88}
+        7.65 0 11.7 {11.7}   7.65 12.575 22.8 {12.575 15.185 15.64 16.92 19.425 20.755}
+        8.15 8.48 12.575 {8.48 12.575}
+    } {wire m2 0.28 $x0 $y $x1 $y;  foreach x $vias {via $x $y 1 2}}
+
+    # foot, and the hold gate of half b on VSS
+    wire m2 0.28 4.645 3.74 20.325 3.74;  wire m1 0.26 18.55 0.24 18.55 3.765
+
+    # band top plates down to their ring track
+    foreach {x y0 y1} {1.8 5.0 7.15  9.0 5.3 7.15  10.3 9.4 7.15  13.2 5.0 7.65  20.4 5.3 7.65  21.7 9.4 7.65} {
+        wire m4 0.4 $x $y0 $x $y1;  via $x $y1 2 4;  pad m3 $x $y1 0.35 0.19
     }
 
-    # The hold gate of half b is a dummy on VSS.
-    wire m1 0.26 33.73 0.24 33.73 1.26
+    # pre-driver risers, and the common-node tracks widened for the straps
+    wire m3 0.3 6.695 10.28 6.695 20.06;  via 6.695 20.06 2 3
+    wire m3 0.3 18.095 10.28 18.095 25.22;  via 18.095 25.22 2 3;  wire m2 0.28 16.9 25.22 18.095 25.22
+    foreach y {18.14 27.14} {wire m2 0.28 0.8 $y 22.2 $y}
 }
 
 # -----------------------------------------------------------------------------
 # Sub-ring: periphery, join strip, two rows of four stages
 # -----------------------------------------------------------------------------
 
-# Stage k sits in column c at x 33 + 36 c: the top row runs 0 to 3 rightwards,
-# the bottom row (flipped about y 0) 4 to 7 leftwards, and every other column is
-# mirrored so that each link is one pitch long.
+# Stage k sits in column c at x 35 + 22.8 c: the top row runs 0 to 3
+# rightwards, the bottom row (turned about the centre line) 4 to 7 leftwards,
+# so each link is one pitch on its own track.
 proc subring {} {
     load subring;  place subring_periphery 0 -21.4
-    foreach {x orient} {33 {}  105 h  105 {}  177 h  141 v  141 180  69 v  69 180} {place subring_stage $x 0 $orient}
+    foreach {x orient} {35 {}  57.8 {}  80.6 {}  103.4 {}  126.2 180  103.4 180  80.6 180  57.8 180} {place subring_stage $x 0 $orient}
 
-    # Links: track, then each end as x from 33 with 1 for a line (via1) or 2 for
-    # a vertical (via2); then the verticals of the turn (3 to 4) and wrap (7 to 0).
-    set x0 33.0
-    foreach {y a ka b kb} {
-        3.18 4.12 1 19.0 2      3.18 31.005 1 67.88 1    3.18 76.995 1 112.12 1
-        3.18 112.995 1 125.0 2  3.18 127.0 2 139.005 1
-        4.14 4.995 1 40.12 1    4.14 40.995 1 76.12 1    4.14 103.005 1 139.88 1
-        5.1 17.1 2 31.88 1      5.1 67.005 1 103.88 1
-        -3.18 4.12 1 40.995 1   -3.18 67.88 1 103.005 1  -3.18 112.12 1 125.0 2   -3.18 127.0 2 139.88 1
-        -4.14 4.995 1 17.1 2    -4.14 19.0 2 31.005 1    -4.14 31.88 1 67.005 1   -4.14 76.12 1 112.995 1
-        -5.1 40.12 1 76.995 1   -5.1 103.88 1 139.005 1
-    } {
-        wire m2 0.28 [expr {$x0 + $a}] $y [expr {$x0 + $b}] $y
-        foreach x [list $a $b] k [list $ka $kb] {via [expr {$x0 + $x}] $y $k [expr {$k + 1}]}
+    # Turn (3 to 4) right of the rows and wrap (7 to 0) left of them on metal3,
+    # 1.49 um clear of the band plates
+    foreach {x0 x y} {126.2 127.4 7.15  126.2 128.1 7.65  35 33.9 7.15  35 33.2 7.65} {
+        wire m2 0.28 $x0 $y $x $y;  wire m2 0.28 $x0 -$y $x -$y;  wire m3 0.3 $x -$y $x $y
+        via $x $y 2 3;  via $x -$y 2 3
     }
-    foreach {x y0 y1} {17.1 -4.14 5.1  19.0 -4.14 3.18  125.0 -3.18 3.18  127.0 -3.18 3.18} {wire m3 0.3 [expr {$x0 + $x}] $y0 [expr {$x0 + $x}] $y1}
 
-    # common-node straps on metal5, fed from the drive's track (y 18.9) at a slot
+    # Common nodes: a metal5 strap each across the cell, fed from its drive's
+    # track; a top stage's halves feed the straps at 4.4 and 15.8 of its
+    # column, a bottom stage's at 10.1 and 21.5.
     foreach {name x y} {
-        vc0 5.0 14.84   vc8 31.0 17.08   vc10 103.0 15.96  vc11 113.0 15.96  vc3 139.0 15.96
-        vc9 41.0 20.44  vc1 67.0 20.44   vc2 77.0 20.44
-        vc12 135.0 -14.84  vc4 117.0 -17.08  vc13 81.0 -19.32  vc6 45.0 -19.32  vc14 63.0 -19.32
-        vc7 27.0 -19.32   vc15 9.0 -19.32   vc5 99.0 -21.56
+        vc0 39.4 18.14    vc8 50.8 27.14    vc1 62.2 18.14    vc9 73.6 27.14
+        vc2 85.0 18.14    vc10 96.4 27.14   vc3 107.8 18.14   vc11 119.2 27.14
+        vc7 45.1 -18.14   vc15 56.5 -27.14  vc6 67.9 -18.14   vc14 79.3 -27.14
+        vc5 90.7 -18.14   vc13 102.1 -27.14 vc4 113.5 -18.14  vc12 124.9 -27.14
+    } {wire m5 1.6 $x -32.48 $x 32.48;  via $x $y 2 5;  pad m3 $x $y 0.19 0.35;  pin $name m5 $x 32.0}
+
+    # Aux inputs: a metal3 riser from the aux gate, a metal4 spur to its strap
+    foreach {riser y strap} {
+        37.06 14.0 90.7    48.46 15.12 102.1   59.86 16.24 67.9    71.26 19.8 79.3
+        82.66 20.92 45.1   94.06 22.04 56.5    105.46 23.16 50.8   116.86 24.28 39.4
+        124.14 -14.0 73.6  112.74 -15.12 62.2  101.34 -16.24 96.4  89.94 -19.8 85.0
+        78.54 -20.92 119.2 67.14 -22.04 107.8  55.74 -23.16 124.9  44.34 -24.28 113.5
     } {
-        set x [expr {$x0 + $x}]
-        set track [expr {$y > 0 ? 18.9 : -18.9}]
-        wire m5 1.6 $x -23.4 $x 23.4;  via $x $track 2 3;  wire m3 0.38 $x $track $x $y;  via $x $y 3 5;  pin $name m5 $x 23.0
+        set gate [expr {$y > 0 ? 8.565 : -8.565}]
+        wire m3 0.3 $riser $gate $riser $y;  via $riser $y 3 4;  wire m4 0.3 $riser $y $strap $y;  via $strap $y 4 5
     }
 
-    # aux spurs on metal4, strap (via4) to aux riser (via3), one slot each, no
-    # two of opposite phase side by side
-    foreach {y s h} {
-        14.84 5.0 125.6   15.96 99.0 17.6   17.08 31.0 126.4  18.2 81.0 18.4
-        19.32 27.0 89.6   20.44 45.0 54.4   21.56 9.0 90.4    22.68 63.0 53.6
-        -14.84 135.0 18.4  -15.96 41.0 125.6  -17.08 117.0 17.6  -18.2 67.0 126.4
-        -19.32 103.0 90.4  -20.44 113.0 53.6  -21.56 77.0 89.6   -22.68 139.0 54.4
-    } {
-        wire m4 0.3 [expr {$x0 + $s}] $y [expr {$x0 + $h}] $y;  via [expr {$x0 + $s}] $y 4 5;  via [expr {$x0 + $h}] $y 3 4
-    }
-
-    # Join strip: each periphery output rises on its own metal3 line to the buses
-    # of both rows; no line has its output level with the bus of a line to its right.
+    # Join strip: each periphery output rises on its own metal3 line to the
+    # buses of both rows; no output runs level with a bus of a line to its left.
     foreach {x out buses} {
-        20.95 -18.34 {0.78 -0.78}       21.65 -17.86 {1.74 -1.74}       22.35 -15.46 {1.26}
-        23.05 -6.82 {20.34 -20.34}      23.75 -17.38 {11.74 -11.74}     24.45 -5.86 {19.38 -19.38}
-        25.15 -6.34 {19.86 -19.86}      25.85 -14.98 {11.26 -11.26}     26.55 -9.34 {17.46 -17.46}
-        27.25 -8.38 {17.94 -17.94}      27.95 -8.86 {18.42 -18.42}      28.65 -10.3 {12.7 -12.7}
-        29.35 -10.78 {13.18 -13.18}     30.05 12.185 {2.22 -2.22}       30.75 -9.82 {12.22 -12.22}
+        20.95 -18.34 {3.235 -3.235}                 21.65 -17.86 {4.31 -4.31}
+        22.35 -15.46 {2.0}                          23.05 -6.82 {19.58 -19.58 25.7 -25.7}
+        23.75 -9.34 {16.7 -16.7 28.58 -28.58}       24.45 12.185 {4.81 -4.81}
+        25.15 -10.78 {12.455 -12.455}               25.85 -9.82 {10.915 -10.915}
+        26.55 -17.38 {9.655 -9.655}                 27.25 -8.86 {17.66 -17.66 27.62 -27.62}
+        27.95 -14.98 {9.11 -9.11}                   28.65 -5.86 {18.62 -18.62 26.66 -26.66}
+        29.35 -6.34 {19.1 -19.1 26.18 -26.18}       30.05 -8.38 {17.18 -17.18 28.1 -28.1}
+        30.75 -10.3 {11.515 -11.515}
     } {
         set ys [concat $out $buses]
         wire m2 0.28 20.6 $out $x $out;  wire m3 0.3 $x [::tcl::mathfunc::min {*}$ys] $x [::tcl::mathfunc::max {*}$ys]
-        foreach y $ys {via $x $y 2 3;  if {$y != $out} {wire m2 0.28 $x $y [expr {$y == 1.26 ? $x0 + 2.27 : $x0}] $y}}
+        foreach y $ys {via $x $y 2 3;  if {$y != $out} {wire m2 0.28 $x $y [expr {$y == 2.0 ? 42.15 : 35}] $y}}
     }
 
     # rails: bottom row from the periphery, the rest down the join strip
     foreach {y0 y1} {-21.4 -20.92  -12.28 -11.32} {rect m1 20.6 $y0 32.73 $y1}
-    foreach {y0 y1} {-23.64 -23.16  -14.52 -13.56  -0.48 0.48  13.56 14.52  23.16 23.64} {rect m1 31.2 $y0 $x0 $y1}
-    wire m1 0.26 32.6 -11.8 32.6 -14.04;  wire m1 0.26 32.6 -21.16 32.6 -23.4
-    wire m3 0.3 31.45 -14.04 31.45 14.04;  wire m3 0.3 32.15 -23.4 32.15 23.4
-    foreach {x y} {31.45 -14.04  31.45 14.04  32.15 -23.4  32.15 0  32.15 23.4} {via $x $y 1 3}
+    foreach {y0 y1} {-32.48 -31.52  -22.88 -22.4  -13.76 -12.8  -0.48 0.48  12.8 13.76  22.4 22.88  31.52 32.48} {rect m1 31.2 $y0 35 $y1}
+    wire m1 0.26 32.6 -11.8 32.6 -13.28;  wire m1 0.26 32.6 -21.16 32.6 -22.64
+    wire m3 0.3 31.45 -32.0 31.45 32.0;  wire m3 0.3 32.15 -22.64 32.15 22.64
+    foreach {x y} {31.45 -32.0  31.45 -13.28  31.45 13.28  31.45 32.0  32.15 -22.64  32.15 0  32.15 22.64} {via $x $y 1 3}
 
     # Hold gates of half a: stage 0 on hold0, the others on VSS
-    foreach {x y} {69.73 1.26  74.27 1.26  141.73 1.26  110.27 -1.26  105.73 -1.26  38.27 -1.26  33.73 -1.26} {
-        wire m1 0.26 [expr {$x0 + $x}] $y [expr {$x0 + $x}] [expr {$y > 0 ? 0.24 : -0.24}]
-    }
+    via 42.15 2.0 1 2;  wire m1 0.26 42.15 2.0 42.15 3.765
+    foreach x {64.95 87.75 110.55} {wire m1 0.26 $x 0.24 $x 3.765}
+    foreach x {119.05 96.25 73.45 50.65} {wire m1 0.26 $x -0.24 $x -3.765}
 
     # ports
     foreach {name layer y h} {
