@@ -334,28 +334,29 @@ proc subring {} {
     foreach {x orient} {35 {}  57.8 {}  80.6 {}  103.4 {}  126.2 180  103.4 180  80.6 180  57.8 180} {place subring_stage $x 0 $orient}
 
     # Turn (3 to 4) right of the rows and wrap (7 to 0) left of them on metal3,
-    # 1.49 um clear of the band plates
-    foreach {x0 x y} {126.2 127.4 7.15  126.2 128.1 7.65  35 33.9 7.15  35 33.2 7.65} {
-        wire m2 0.28 $x0 $y $x $y;  wire m2 0.28 $x0 -$y $x -$y;  wire m3 0.3 $x -$y $x $y
-        via $x $y 2 3;  via $x -$y 2 3
+    # 1.49 um clear of the band plates; the wrap crosses the tracks.
+    foreach {x0 x y0 y1} {126.2 127.4 7.15 -7.15  126.2 128.1 7.65 -7.65  35 33.9 7.65 -7.15  35 33.2 7.15 -7.65} {
+        wire m2 0.28 $x0 $y0 $x $y0;  wire m2 0.28 $x0 $y1 $x $y1;  wire m3 0.3 $x $y1 $x $y0
+        via $x $y0 2 3;  via $x $y1 2 3
     }
 
     # Common nodes: a metal5 strap each across the cell, fed from its drive's
     # track; a top stage's halves feed the straps at 4.4 and 15.8 of its
-    # column, a bottom stage's at 10.1 and 21.5.
+    # column, a bottom stage's at 10.1 and 21.5. In odd stages the left half
+    # is half b.
     foreach {name x y} {
-        vc0 39.4 18.14    vc8 50.8 27.14    vc1 62.2 18.14    vc9 73.6 27.14
-        vc2 85.0 18.14    vc10 96.4 27.14   vc3 107.8 18.14   vc11 119.2 27.14
-        vc7 45.1 -18.14   vc15 56.5 -27.14  vc6 67.9 -18.14   vc14 79.3 -27.14
-        vc5 90.7 -18.14   vc13 102.1 -27.14 vc4 113.5 -18.14  vc12 124.9 -27.14
+        vc0 39.4 18.14    vc8 50.8 27.14    vc9 62.2 18.14    vc1 73.6 27.14
+        vc2 85.0 18.14    vc10 96.4 27.14   vc11 107.8 18.14  vc3 119.2 27.14
+        vc15 45.1 -18.14  vc7 56.5 -27.14   vc6 67.9 -18.14   vc14 79.3 -27.14
+        vc13 90.7 -18.14  vc5 102.1 -27.14  vc4 113.5 -18.14  vc12 124.9 -27.14
     } {wire m5 1.6 $x -32.48 $x 32.48;  via $x $y 2 5;  pad m3 $x $y 0.19 0.35;  pin $name m5 $x 32.0}
 
     # Aux inputs: a metal3 riser from the aux gate, a metal4 spur to its strap
     foreach {riser y strap} {
-        37.06 14.0 90.7    48.46 15.12 102.1   59.86 16.24 67.9    71.26 19.8 79.3
-        82.66 20.92 45.1   94.06 22.04 56.5    105.46 23.16 50.8   116.86 24.28 39.4
-        124.14 -14.0 73.6  112.74 -15.12 62.2  101.34 -16.24 96.4  89.94 -19.8 85.0
-        78.54 -20.92 119.2 67.14 -22.04 107.8  55.74 -23.16 124.9  44.34 -24.28 113.5
+        37.06 14.0 102.1   48.46 15.12 90.7    59.86 16.24 79.3    71.26 19.8 67.9
+        82.66 20.92 56.5   94.06 22.04 45.1    105.46 23.16 39.4   116.86 24.28 50.8
+        124.14 -14.0 62.2  112.74 -15.12 73.6  101.34 -16.24 85.0  89.94 -19.8 96.4
+        78.54 -20.92 107.8 67.14 -22.04 119.2  55.74 -23.16 113.5  44.34 -24.28 124.9
     } {
         set gate [expr {$y > 0 ? 8.565 : -8.565}]
         wire m3 0.3 $riser $gate $riser $y;  via $riser $y 3 4;  wire m4 0.3 $riser $y $strap $y;  via $strap $y 4 5
