@@ -238,7 +238,7 @@ proc drive {} {
 }
 
 # Core half, x 0 to 11.4 from the VSS rail at y 0: footer half, N row, the
-# ring tracks at 7.15, 7.65 and 8.15, P row, VDD rail at 12.8
+# ring tracks at 7.15, 7.6 and 8.1, P row, VDD rail at 12.8
 proc half {} {
     load subring_half
     rect m1 0 0 11.4 0.48;  tap p 0.3 -0.21 10.8 0.42
@@ -272,13 +272,13 @@ proc half {} {
 
     # gate lines and drains from N to P
     foreach {x y0} {0.3 6.685  2.06 4.855  5.52 5.695  8.48 4.855} {wire m1 0.26 $x $y0 $x 8.565}
-    wire m1 0.26 4.24 5.355 4.24 7.65
+    wire m1 0.26 4.24 5.355 4.24 8.1
     foreach {x y0} {1.175 6.35  3.785 4.52  6.695 5.36  8.025 4.52  9.355 4.52} {wire m1 0.23 $x $y0 $x 8.9}
 
     # Band capacitors: 3.6 and 4.8 um under the ring tracks, 2.6 um over the
     # P row; each bottom plate rises to its switch on metal3 1.34 um clear of
     # the other plates.
-    mim 0.5 1.62 3.6;  mim 5.58 0.75 4.8;  mim 8.4 9.2 2.6
+    mim 0.5 1.62 3.6;  mim 5.58 0.75 4.8;  mim 8.4 9.7 2.6
     foreach {x y} {3.355 10.49  5.115 10.28  8.025 12.0} {via $x $y 1 3}
     wire m3 0.3 3.355 5.2 3.355 10.49
     wire m3 0.3 5.6 5.5 5.6 7.4;  wire m3 0.3 5.115 7.4 5.6 7.4;  wire m3 0.3 5.115 7.4 5.115 10.28
@@ -289,7 +289,7 @@ proc half {} {
 }
 
 # Stage: half a, half b beside it, drive a over the core, drive b over it
-# flipped; ring a on track 7.15, ring b on 7.65, the cross to half a on 8.15.
+# flipped; ring a on track 7.15, ring b on 8.1, the cross to half a on 7.6.
 proc stage {} {
     load subring_stage;  place subring_half 0 0;  place subring_half 11.4 0
     place subring_drive 0 1.48;  place subring_drive 0 43.8 v
@@ -304,22 +304,21 @@ proc stage {} {
     # starts at the first drain
     foreach {y x0 x1 vias} {
         7.15 0 0.3 {0.3}   7.15 1.175 22.8 {1.175 3.785 4.24 5.52 8.025 9.355 19.88}
-        7.65 0 11.7 {11.7}   7.65 12.575 22.8 {12.575 15.185 15.64 16.92 19.425 20.755}
-        8.15 8.48 12.575 {8.48 12.575}
+        8.1 0 11.7 {11.7}   8.1 12.575 22.8 {12.575 15.185 15.64 16.92 19.425 20.755}
+        7.6 8.48 12.575 {8.48 12.575}
     } {wire m2 0.28 $x0 $y $x1 $y;  foreach x $vias {via $x $y 1 2}}
 
     # foot, and the hold gate of half b on VSS
     wire m2 0.28 4.645 3.74 20.325 3.74;  wire m1 0.26 18.55 0.24 18.55 3.765
 
     # band top plates down to their ring track
-    foreach {x y0 y1} {1.8 5.0 7.15  9.0 5.3 7.15  10.3 9.4 7.15  13.2 5.0 7.65  20.4 5.3 7.65  21.7 9.4 7.65} {
+    foreach {x y0 y1} {1.8 5.0 7.15  9.0 5.3 7.15  10.3 9.9 7.15  12.6 5.0 8.1  20.4 5.3 8.1  21.7 9.9 8.1} {
         wire m4 0.4 $x $y0 $x $y1;  via $x $y1 2 4;  pad m3 $x $y1 0.35 0.19
     }
 
     # pre-driver risers, and the common-node tracks widened for the straps
     wire m3 0.3 6.695 10.28 6.695 20.06;  via 6.695 20.06 2 3
     wire m3 0.3 18.095 10.28 18.095 25.22;  via 18.095 25.22 2 3;  wire m2 0.28 16.9 25.22 18.095 25.22
-    foreach y {18.14 27.14} {wire m2 0.28 0.8 $y 22.2 $y}
 }
 
 # -----------------------------------------------------------------------------
@@ -335,28 +334,28 @@ proc subring {} {
 
     # Turn (3 to 4) right of the rows and wrap (7 to 0) left of them on metal3,
     # 1.49 um clear of the band plates; the wrap crosses the tracks.
-    foreach {x0 x y0 y1} {126.2 127.4 7.15 -7.15  126.2 128.1 7.65 -7.65  35 33.9 7.65 -7.15  35 33.2 7.15 -7.65} {
+    foreach {x0 x y0 y1} {126.2 127.4 7.15 -7.15  126.2 129.0 8.1 -8.1  35 33.9 8.1 -7.15  35 33.2 7.15 -8.1} {
         wire m2 0.28 $x0 $y0 $x $y0;  wire m2 0.28 $x0 $y1 $x $y1;  wire m3 0.3 $x $y1 $x $y0
         via $x $y0 2 3;  via $x $y1 2 3
     }
 
     # Common nodes: a metal5 strap each across the cell, fed from its drive's
-    # track; a top stage's halves feed the straps at 4.4 and 15.8 of its
-    # column, a bottom stage's at 10.1 and 21.5. In odd stages the left half
+    # track; a top stage's halves feed the straps at 4.4 and 9.4 of its
+    # column, a bottom stage's at 13.4 and 18.4. In odd stages the left half
     # is half b.
     foreach {name x y} {
-        vc0 39.4 18.14    vc8 50.8 27.14    vc9 62.2 18.14    vc1 73.6 27.14
-        vc2 85.0 18.14    vc10 96.4 27.14   vc11 107.8 18.14  vc3 119.2 27.14
-        vc15 45.1 -18.14  vc7 56.5 -27.14   vc6 67.9 -18.14   vc14 79.3 -27.14
-        vc13 90.7 -18.14  vc5 102.1 -27.14  vc4 113.5 -18.14  vc12 124.9 -27.14
+        vc0 39.4 18.14    vc8 44.4 27.14    vc9 62.2 18.14    vc1 67.2 27.14
+        vc2 85.0 18.14    vc10 90.0 27.14   vc11 107.8 18.14  vc3 112.8 27.14
+        vc15 48.4 -18.14  vc7 53.4 -27.14   vc6 71.2 -18.14   vc14 76.2 -27.14
+        vc13 94.0 -18.14  vc5 99.0 -27.14   vc4 116.8 -18.14  vc12 121.8 -27.14
     } {wire m5 1.6 $x -32.48 $x 32.48;  via $x $y 2 5;  pad m3 $x $y 0.19 0.35;  pin $name m5 $x 32.0}
 
     # Aux inputs: a metal3 riser from the aux gate, a metal4 spur to its strap
     foreach {riser y strap} {
-        37.06 14.0 102.1   48.46 15.12 90.7    59.86 16.24 79.3    71.26 19.8 67.9
-        82.66 20.92 56.5   94.06 22.04 45.1    105.46 23.16 39.4   116.86 24.28 50.8
-        124.14 -14.0 62.2  112.74 -15.12 73.6  101.34 -16.24 85.0  89.94 -19.8 96.4
-        78.54 -20.92 107.8 67.14 -22.04 119.2  55.74 -23.16 113.5  44.34 -24.28 124.9
+        37.06 14.0 99.0    48.46 15.12 94.0    59.86 16.24 76.2    71.26 19.8 71.2
+        82.66 20.92 53.4   94.06 22.04 48.4    105.46 23.16 39.4   116.86 24.28 44.4
+        124.14 -14.0 62.2  112.74 -15.12 67.2  101.34 -16.24 85.0  89.94 -19.8 90.0
+        78.54 -20.92 107.8 67.14 -22.04 112.8  55.74 -23.16 116.8  44.34 -24.28 121.8
     } {
         set gate [expr {$y > 0 ? 8.565 : -8.565}]
         wire m3 0.3 $riser $gate $riser $y;  via $riser $y 3 4;  wire m4 0.3 $riser $y $strap $y;  via $strap $y 4 5
