@@ -241,8 +241,7 @@ proc drive {} {
 # ring tracks at 7.15, 7.6 and 8.1, P row, VDD rail at 12.8
 proc half {} {
     load subring_half
-    rect m1 0 0 11.4 0.48;  tap p 0.3 -0.21 10.8 0.42
-    rect m1 0 12.8 11.4 13.28;  rect nwell 0 8.1 11.4 13.7
+    rect m1 0 0 11.4 0.48;  tap p 0.3 -0.21 10.8 0.42;  rect m1 0 12.8 11.4 13.28;  rect nwell 0 8.1 11.4 13.7
 
     # footer half, sources down, drains up to the foot rail
     mos nlvt 0.6 0.9 12 0.5 6 t 0.3;  via 0.3 3.235 1 2
@@ -280,8 +279,7 @@ proc half {} {
     # the other plates.
     mim 0.5 1.62 3.6;  mim 5.58 0.75 4.8;  mim 8.4 9.7 2.6
     foreach {x y} {3.355 10.49  5.115 10.28  8.025 12.0} {via $x $y 1 3}
-    wire m3 0.3 3.355 5.2 3.355 10.49
-    wire m3 0.3 5.6 5.5 5.6 7.4;  wire m3 0.3 5.115 7.4 5.6 7.4;  wire m3 0.3 5.115 7.4 5.115 10.28
+    wire m3 0.3 3.355 5.2 3.355 10.49;  wire m3 0.3 5.6 5.5 5.6 7.4;  wire m3 0.3 5.115 7.4 5.6 7.4;  wire m3 0.3 5.115 7.4 5.115 10.28
     rect m3 7.855 11.5 8.4 12.17
 
     # pre-driver output and aux gate to metal3
@@ -316,9 +314,8 @@ proc stage {} {
         wire m4 0.4 $x $y0 $x $y1;  via $x $y1 2 4;  pad m3 $x $y1 0.35 0.19
     }
 
-    # pre-driver risers, and the common-node tracks widened for the straps
-    wire m3 0.3 6.695 10.28 6.695 20.06;  via 6.695 20.06 2 3
-    wire m3 0.3 18.095 10.28 18.095 25.22;  via 18.095 25.22 2 3;  wire m2 0.28 16.9 25.22 18.095 25.22
+    # pre-driver outputs up to their drives
+    foreach {x y} {6.695 20.06  18.095 25.22} {wire m3 0.3 $x 10.28 $x $y;  via $x $y 2 3};  wire m2 0.28 16.9 25.22 18.095 25.22
 }
 
 # -----------------------------------------------------------------------------
@@ -335,8 +332,7 @@ proc subring {} {
     # Turn (3 to 4) right of the rows and wrap (7 to 0) left of them on metal3,
     # 1.49 um clear of the band plates; the wrap crosses the tracks.
     foreach {x0 x y0 y1} {126.2 127.4 7.15 -7.15  126.2 129.0 8.1 -8.1  35 33.9 8.1 -7.15  35 33.2 7.15 -8.1} {
-        wire m2 0.28 $x0 $y0 $x $y0;  wire m2 0.28 $x0 $y1 $x $y1;  wire m3 0.3 $x $y1 $x $y0
-        via $x $y0 2 3;  via $x $y1 2 3
+        foreach y [list $y0 $y1] {wire m2 0.28 $x0 $y $x $y;  via $x $y 2 3};  wire m3 0.3 $x $y1 $x $y0
     }
 
     # Common nodes: a metal5 strap each across the cell, fed from its drive's
@@ -357,8 +353,8 @@ proc subring {} {
         124.14 -14.0 62.2  112.74 -15.12 67.2  101.34 -16.24 85.0  89.94 -19.8 90.0
         78.54 -20.92 107.8 67.14 -22.04 112.8  55.74 -23.16 116.8  44.34 -24.28 121.8
     } {
-        set gate [expr {$y > 0 ? 8.565 : -8.565}]
-        wire m3 0.3 $riser $gate $riser $y;  via $riser $y 3 4;  wire m4 0.3 $riser $y $strap $y;  via $strap $y 4 5
+        wire m3 0.3 $riser [expr {$y > 0 ? 8.565 : -8.565}] $riser $y;  via $riser $y 3 4
+        wire m4 0.3 $riser $y $strap $y;  via $strap $y 4 5
     }
 
     # Join strip: each periphery output rises on its own metal3 line to the
@@ -387,8 +383,7 @@ proc subring {} {
 
     # Hold gates of half a: stage 0 on hold0, the others on VSS
     via 42.15 2.0 1 2;  wire m1 0.26 42.15 2.0 42.15 3.765
-    foreach x {64.95 87.75 110.55} {wire m1 0.26 $x 0.24 $x 3.765}
-    foreach x {119.05 96.25 73.45 50.65} {wire m1 0.26 $x -0.24 $x -3.765}
+    foreach {x y} {64.95 1  87.75 1  110.55 1  119.05 -1  96.25 -1  73.45 -1  50.65 -1} {wire m1 0.26 $x [expr {0.24 * $y}] $x [expr {3.765 * $y}]}
 
     # ports
     foreach {name layer y h} {
