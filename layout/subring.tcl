@@ -322,16 +322,16 @@ proc stage {} {
 # Sub-ring: periphery, join strip, two rows of four stages
 # -----------------------------------------------------------------------------
 
-# Stage k sits in column c at x 35 + 22.8 c: the top row runs 0 to 3
+# Stage k sits in column c at x 36.2 + 22.8 c: the top row runs 0 to 3
 # rightwards, the bottom row (turned about the centre line) 4 to 7 leftwards,
 # so each link is one pitch on its own track.
 proc subring {} {
     load subring;  place subring_periphery 0 -21.4
-    foreach {x orient} {35 {}  57.8 {}  80.6 {}  103.4 {}  126.2 180  103.4 180  80.6 180  57.8 180} {place subring_stage $x 0 $orient}
+    foreach {x orient} {36.2 {}  59.0 {}  81.8 {}  104.6 {}  127.4 180  104.6 180  81.8 180  59.0 180} {place subring_stage $x 0 $orient}
 
     # Turn (3 to 4) right of the rows and wrap (7 to 0) left of them on metal3,
     # 1.49 um clear of the band plates; the wrap crosses the tracks.
-    foreach {x0 x y0 y1} {126.2 127.4 7.15 -7.15  126.2 129.0 8.1 -8.1  35 33.9 8.1 -7.15  35 33.2 7.15 -8.1} {
+    foreach {x0 x y0 y1} {127.4 128.6 7.15 -7.15  127.4 130.2 8.1 -8.1  36.2 35.2 8.1 -7.15  36.2 33.2 7.15 -8.1} {
         foreach y [list $y0 $y1] {wire m2 0.28 $x0 $y $x $y;  via $x $y 2 3};  wire m3 0.3 $x $y1 $x $y0
     }
 
@@ -340,18 +340,18 @@ proc subring {} {
     # column, a bottom stage's at 13.4 and 18.4. In odd stages the left half
     # is half b.
     foreach {name x y} {
-        vc0 39.4 18.14    vc8 44.4 27.14    vc9 62.2 18.14    vc1 67.2 27.14
-        vc2 85.0 18.14    vc10 90.0 27.14   vc11 107.8 18.14  vc3 112.8 27.14
-        vc15 48.4 -18.14  vc7 53.4 -27.14   vc6 71.2 -18.14   vc14 76.2 -27.14
-        vc13 94.0 -18.14  vc5 99.0 -27.14   vc4 116.8 -18.14  vc12 121.8 -27.14
+        vc0 40.6 18.14    vc8 45.6 27.14    vc9 63.4 18.14    vc1 68.4 27.14
+        vc2 86.2 18.14    vc10 91.2 27.14   vc11 109.0 18.14  vc3 114.0 27.14
+        vc15 49.6 -18.14  vc7 54.6 -27.14   vc6 72.4 -18.14   vc14 77.4 -27.14
+        vc13 95.2 -18.14  vc5 100.2 -27.14  vc4 118.0 -18.14  vc12 123.0 -27.14
     } {wire m5 1.6 $x -32.48 $x 32.48;  via $x $y 2 5;  pad m3 $x $y 0.19 0.35;  pin $name m5 $x 32.0}
 
     # Aux inputs: a metal3 riser from the aux gate, a metal4 spur to its strap
     foreach {riser y strap} {
-        37.06 14.0 99.0    48.46 15.12 94.0    59.86 16.24 76.2    71.26 19.8 71.2
-        82.66 20.92 53.4   94.06 22.04 48.4    105.46 23.16 39.4   116.86 24.28 44.4
-        124.14 -14.0 62.2  112.74 -15.12 67.2  101.34 -16.24 85.0  89.94 -19.8 90.0
-        78.54 -20.92 107.8 67.14 -22.04 112.8  55.74 -23.16 116.8  44.34 -24.28 121.8
+        38.26 14.0 100.2    49.66 15.12 95.2    61.06 16.24 77.4    72.46 19.8 72.4
+        83.86 20.92 54.6    95.26 22.04 49.6    106.66 23.16 40.6   118.06 24.28 45.6
+        125.34 -14.0 63.4   113.94 -15.12 68.4  102.54 -16.24 86.2  91.14 -19.8 91.2
+        79.74 -20.92 109.0  68.34 -22.04 114.0  56.94 -23.16 118.0  45.54 -24.28 123.0
     } {
         wire m3 0.3 $riser [expr {$y > 0 ? 8.565 : -8.565}] $riser $y;  via $riser $y 3 4
         wire m4 0.3 $riser $y $strap $y;  via $strap $y 4 5
@@ -371,19 +371,19 @@ proc subring {} {
     } {
         set ys [concat $out $buses]
         wire m2 0.28 20.6 $out $x $out;  wire m3 0.3 $x [::tcl::mathfunc::min {*}$ys] $x [::tcl::mathfunc::max {*}$ys]
-        foreach y $ys {via $x $y 2 3;  if {$y != $out} {wire m2 0.28 $x $y [expr {$y == 2.0 ? 42.15 : 35}] $y}}
+        foreach y $ys {via $x $y 2 3;  if {$y != $out} {wire m2 0.28 $x $y [expr {$y == 2.0 ? 43.35 : 36.2}] $y}}
     }
 
     # rails: bottom row from the periphery, the rest down the join strip
     foreach {y0 y1} {-21.4 -20.92  -12.28 -11.32} {rect m1 20.6 $y0 32.73 $y1}
-    foreach {y0 y1} {-32.48 -31.52  -22.88 -22.4  -13.76 -12.8  -0.48 0.48  12.8 13.76  22.4 22.88  31.52 32.48} {rect m1 31.2 $y0 35 $y1}
+    foreach {y0 y1} {-32.48 -31.52  -22.88 -22.4  -13.76 -12.8  -0.48 0.48  12.8 13.76  22.4 22.88  31.52 32.48} {rect m1 31.2 $y0 36.2 $y1}
     wire m1 0.26 32.6 -11.8 32.6 -13.28;  wire m1 0.26 32.6 -21.16 32.6 -22.64
     wire m3 0.3 31.45 -32.0 31.45 32.0;  wire m3 0.3 32.15 -22.64 32.15 22.64
     foreach {x y} {31.45 -32.0  31.45 -13.28  31.45 13.28  31.45 32.0  32.15 -22.64  32.15 0  32.15 22.64} {via $x $y 1 3}
 
     # Hold gates of half a: stage 0 on hold0, the others on VSS
-    via 42.15 2.0 1 2;  wire m1 0.26 42.15 2.0 42.15 3.765
-    foreach {x y} {64.95 1  87.75 1  110.55 1  119.05 -1  96.25 -1  73.45 -1  50.65 -1} {wire m1 0.26 $x [expr {0.24 * $y}] $x [expr {3.765 * $y}]}
+    via 43.35 2.0 1 2;  wire m1 0.26 43.35 2.0 43.35 3.765
+    foreach {x y} {66.15 1  88.95 1  111.75 1  120.25 -1  97.45 -1  74.65 -1  51.85 -1} {wire m1 0.26 $x [expr {0.24 * $y}] $x [expr {3.765 * $y}]}
 
     # ports
     foreach {name layer y h} {
