@@ -336,22 +336,22 @@ proc subring {} {
     }
 
     # Common nodes: a metal5 strap each across the cell, fed from its drive's
-    # track; a top stage's halves feed the straps at 4.4 and 9.4 of its
-    # column, a bottom stage's at 13.4 and 18.4. In odd stages the left half
+    # track; a top stage's halves feed the straps at 2.85 and 8.55 of its
+    # column, a bottom stage's at 14.25 and 19.95. In odd stages the left half
     # is half b.
     foreach {name x y} {
-        vc0 40.6 18.14    vc8 45.6 27.14    vc9 63.4 18.14    vc1 68.4 27.14
-        vc2 86.2 18.14    vc10 91.2 27.14   vc11 109.0 18.14  vc3 114.0 27.14
-        vc15 49.6 -18.14  vc7 54.6 -27.14   vc6 72.4 -18.14   vc14 77.4 -27.14
-        vc13 95.2 -18.14  vc5 100.2 -27.14  vc4 118.0 -18.14  vc12 123.0 -27.14
+        vc0 39.05 18.14   vc8 44.75 27.14   vc9 61.85 18.14   vc1 67.55 27.14
+        vc2 84.65 18.14   vc10 90.35 27.14  vc11 107.45 18.14 vc3 113.15 27.14
+        vc15 50.45 -18.14 vc7 56.15 -27.14  vc6 73.25 -18.14  vc14 78.95 -27.14
+        vc13 96.05 -18.14 vc5 101.75 -27.14 vc4 118.85 -18.14 vc12 124.55 -27.14
     } {wire m5 1.6 $x -32.48 $x 32.48;  via $x $y 2 5;  pad m3 $x $y 0.19 0.35;  pin $name m5 $x 32.0}
 
-    # Aux inputs: a metal3 riser from the aux gate, a metal4 spur to its strap
+    # Aux inputs: metal3 riser, metal4 spur to the strap, opposite phases apart
     foreach {riser y strap} {
-        38.26 14.0 100.2    49.66 15.12 95.2    61.06 16.24 77.4    72.46 19.8 72.4
-        83.86 20.92 54.6    95.26 22.04 49.6    106.66 23.16 40.6   118.06 24.28 45.6
-        125.34 -14.0 63.4   113.94 -15.12 68.4  102.54 -16.24 86.2  91.14 -19.8 91.2
-        79.74 -20.92 109.0  68.34 -22.04 114.0  56.94 -23.16 118.0  45.54 -24.28 123.0
+        38.26 13.12 101.75  72.46 14.83 73.25   61.06 16.54 78.95   83.86 19.74 56.15
+        106.66 21.19 39.05  49.66 22.64 96.05   118.06 24.09 44.75  95.26 25.54 50.45
+        102.54 -13.12 84.65 91.14 -14.83 90.35  125.34 -16.54 61.85 79.74 -19.74 107.45
+        56.94 -21.19 118.85 68.34 -22.64 113.15 45.54 -24.09 124.55 113.94 -25.54 67.55
     } {
         wire m3 0.3 $riser [expr {$y > 0 ? 8.565 : -8.565}] $riser $y;  via $riser $y 3 4
         wire m4 0.3 $riser $y $strap $y;  via $strap $y 4 5
