@@ -34,17 +34,19 @@ proc via {x y a b} {
 
 # One transistor: diffusion from (x, y) up by w/nf, fingers to the right,
 # every source and drain stripe with li and metal1, the gate bar below
-# (bar b) or above (bar t) with its contact at gx.
-proc mos {type x y w l nf bar gx} {
+# (bar b) or above (bar t) with its contact at gx. Stripes listed in ends
+# carry metal1 only at their end by the bar.
+proc mos {type x y w l nf bar gx {ends {}}} {
     set fw [expr {double($w) / $nf}]
     set pitch [expr {$l + 0.28}]
     set top [expr {$y + $fw}]
     rect [expr {$type eq "p" ? "pdiff" : "ndiff"}] $x $y [expr {$x + 0.29 + $nf * $pitch}] $top
     for {set j 0} {$j <= $nf} {incr j} {
         set cx [expr {$x + 0.145 + $j * $pitch}]
-        foreach {layer dx dy} [list [expr {$type eq "p" ? "pdc" : "ndc"}] 0.085 -0.06 li 0.085 0.02 mcon 0.085 -0.06 m1 0.115 0] {
-            pad $layer $cx [expr {$y + $fw / 2.0}] $dx [expr {$fw / 2.0 + $dy}]
-        }
+        set h [expr {$j in $ends ? 0.22 : $fw / 2.0}]
+        set cy [expr {$j in $ends && $bar eq "t" ? $top - $h : $y + $h}]
+        foreach {layer dx dy} [list [expr {$type eq "p" ? "pdc" : "ndc"}] 0.085 -0.06 li 0.085 0.02] {pad $layer $cx [expr {$y + $fw / 2.0}] $dx [expr {$fw / 2.0 + $dy}]}
+        foreach {layer dx dy} {mcon 0.085 -0.06 m1 0.115 0} {pad $layer $cx $cy $dx [expr {$h + $dy}]}
     }
     if {$bar eq "b"} {set s -1; set edge $y} else {set s 1; set edge $top}
     set g0 [expr {$x + 0.285}]
@@ -250,7 +252,7 @@ proc half {} {
     rect m1 0.63 3.6 4.76 3.88;  via 4.645 3.74 1 2
 
     # N row: main, aux, varactor, pre-driver, hold, cross
-    mos nlvt 0.6 4.1 4.5 0.15 2 t 0.3;  foreach x {0.745 1.605} {wire m1 0.23 $x 3.74 $x 4.1}
+    mos nlvt 0.6 4.1 4.5 0.15 2 t 0.3 1;  foreach x {0.745 1.605} {wire m1 0.23 $x 3.74 $x 4.1}
     mos n 2.36 4.1 0.42 1 1 t 2.06;  via 2.505 4.31 1 2
     mos n 4.54 4.6 0.42 0.25 1 t 4.24;  foreach x {4.685 5.215} {via $x 4.81 1 2}
     mos n 5.97 4.1 1.26 0.3 1 t 5.52;  wire m1 0.23 6.115 0.24 6.115 4.1
@@ -259,14 +261,14 @@ proc half {} {
 
     # P row: main; aux under the band 1 switch; band 2 switch; pre-driver;
     # EN1 pull-up under the band 0 switch; cross
-    mos p 0.6 8.9 7 0.15 2 b 0.3
+    mos p 0.6 8.9 7 0.15 2 b 0.3 1
     mos p 2.36 8.9 0.42 1 1 b 2.06;  via 2.505 9.11 1 2
     mos p 3.21 10.34 0.84 0.15 1 t 2.91;  via 2.91 11.515 1 2
     mos p 4.54 8.9 1.68 0.15 1 t 4.26;  via 4.26 10.915 1 2
     mos p 6.12 8.9 2.52 0.15 1 b 5.52
     mos p 7.45 8.9 0.42 0.15 1 t 7.17;  via 7.17 9.655 1 2
     mos p 7.45 11.7 0.42 0.15 1 t 7.17;  via 7.17 12.455 1 2
-    mos p 8.78 8.9 2 0.15 1 b 8.48
+    mos p 8.78 8.9 2 0.15 1 b 8.48 1
     foreach {x y} {0.745 12.4  1.605 12.4  3.785 11.18  4.685 10.58  6.265 11.42  7.595 9.32  8.925 10.9} {wire m1 0.23 $x $y $x 13.04}
 
     # gate lines and drains from N to P
@@ -276,22 +278,18 @@ proc half {} {
 
     # Band capacitors: 3.6 and 4.8 um under the ring tracks, 2.6 um over the
     # P row; each bottom plate rises to its switch on metal3 1.34 um clear of
-    # the other plates.
+    # the other plates. The pre-driver output and aux gate go up to metal3.
     mim 0.5 1.62 3.6;  mim 5.58 0.75 4.8;  mim 8.4 9.7 2.6
-    foreach {x y} {3.355 10.49  5.115 10.28  8.025 12.0} {via $x $y 1 3}
+    foreach {x y} {3.355 10.49  5.115 10.28  8.025 12.0  6.695 10.28  2.06 8.565} {via $x $y 1 3}
     wire m3 0.3 3.355 5.2 3.355 10.49;  wire m3 0.3 5.6 5.5 5.6 7.4;  wire m3 0.3 5.115 7.4 5.6 7.4;  wire m3 0.3 5.115 7.4 5.115 10.28
     rect m3 7.855 11.5 8.4 12.17
-
-    # pre-driver output and aux gate to metal3
-    via 6.695 10.28 1 3;  via 2.06 8.565 1 3
 }
 
 # Stage: half a, half b beside it, drive a over the core, drive b over it
 # flipped; ring a on track 7.15, ring b on 8.1, the cross to half a on 7.6.
 proc stage {} {
     load subring_stage;  place subring_half 0 0;  place subring_half 11.4 0
-    place subring_drive 0 1.48;  place subring_drive 0 43.8 v
-    rect nwell 0 8.1 22.8 17.08;  rect nwell 0 28.2 22.8 32.8
+    place subring_drive 0 1.48;  place subring_drive 0 43.8 v;  rect nwell 0 8.1 22.8 17.08;  rect nwell 0 28.2 22.8 32.8
 
     # drive rails and buses across the gap to the next stage
     foreach {y0 y1} {12.8 13.76  22.4 22.88  31.52 32.48} {rect m1 18 $y0 22.8 $y1}
