@@ -240,7 +240,7 @@ proc drive {} {
 }
 
 # Core half, x 0 to 11.4 from the VSS rail at y 0: footer half, N row, the
-# ring tracks at 7.15, 7.6 and 8.1, P row, VDD rail at 12.8
+# ring tracks at 7.15, 8.1 and 8.6, P row, VDD rail at 12.8
 proc half {} {
     load subring_half
     rect m1 0 0 11.4 0.48;  tap p 0.3 -0.21 10.8 0.42;  rect m1 0 12.8 11.4 13.28;  rect nwell 0 8.1 11.4 13.7
@@ -286,7 +286,7 @@ proc half {} {
 }
 
 # Stage: half a, half b beside it, drive a over the core, drive b over it
-# flipped; ring a on track 7.15, ring b on 8.1, the cross to half a on 7.6.
+# flipped; ring a on track 7.15, ring b on 8.1, the cross to half a on 8.6.
 proc stage {} {
     load subring_stage;  place subring_half 0 0;  place subring_half 11.4 0
     place subring_drive 0 1.48;  place subring_drive 0 43.8 v;  rect nwell 0 8.1 22.8 17.08;  rect nwell 0 28.2 22.8 32.8
@@ -301,7 +301,7 @@ proc stage {} {
     foreach {y x0 x1 vias} {
         7.15 0 0.3 {0.3}   7.15 1.175 22.8 {1.175 3.785 4.24 5.52 8.025 9.355 19.88}
         8.1 0 11.7 {11.7}   8.1 12.575 22.8 {12.575 15.185 15.64 16.92 19.425 20.755}
-        7.6 8.48 12.575 {8.48 12.575}
+        8.6 8.48 12.575 {8.48 12.575}
     } {wire m2 0.28 $x0 $y $x1 $y;  foreach x $vias {via $x $y 1 2}}
 
     # foot, and the hold gate of half b on VSS
