@@ -88,14 +88,14 @@ bands is 133 to 150 MHz/V against the nominal 300 MHz/V (design notes, entry
 
 The sub-ring is drawn by one literal Magic script, `layout/subring.tcl`
 (`make layout`). It draws one stage at fixed coordinates, places it eight times
-in two rows of four at a 36 um pitch with every other column mirrored, so that
-each link is one pitch long, and draws every link, common-node strap and
-ring-level device explicitly. The drawn sub-ring is the fourth trial core
-(design notes, entry 37) and measures 186.4 by 48.4 um (9,024 um2).
-`signoff/subring.toml` runs DRC, LVS, extraction, the band-3 row and a planted
-open trim varactor that LVS must catch. The sub-ring bench prints the extracted
-wiring of the worst ring node and common node, 33.9 and 47.0 fF (sub-ring
-bench, extracted).
+in two rows of four at a 22.8 um pitch with the bottom row turned, so that each
+link is one pitch long, and draws every link, common-node strap and ring-level
+device explicitly. The drawn sub-ring is the fourth trial core (design notes,
+entry 37) and measures 139.7 by 66.6 um (9,298 um2). `signoff/subring.toml`
+runs DRC, LVS, extraction, the band-3 row and a planted open trim varactor
+that LVS must catch. The sub-ring bench prints the extracted wiring of the
+worst ring node and common node, 26.3 and 39.8 fF (sub-ring bench, extracted;
+attempt record 7 of the sub-ring's band-3 row).
 
 ![Sub-ring layout](doc/img/subring_layout.png)
 
