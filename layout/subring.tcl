@@ -285,8 +285,8 @@ proc half {} {
     rect m3 7.855 11.5 8.4 12.17
 }
 
-# Stage: half a, half b beside it, drive a over the core, drive b over it
-# flipped; ring a on track 7.15, ring b on 8.1, the cross to half a on 8.6.
+# Stage: two halves side by side, the left half's drive over the core and the
+# right half's flipped over it; rings on tracks 7.15 (left) and 8.1 (right).
 proc stage {} {
     load subring_stage;  place subring_half 0 0;  place subring_half 11.4 0
     place subring_drive 0 1.48;  place subring_drive 0 43.8 v;  rect nwell 0 8.1 22.8 17.08;  rect nwell 0 28.2 22.8 32.8
@@ -297,14 +297,14 @@ proc stage {} {
     foreach y {3.235 4.31 4.81 9.11 9.655 10.915 11.515 12.455} {wire m2 0.28 0 $y 22.8 $y}
 
     # ring tracks: the incoming link ends at the input gate, the outgoing
-    # starts at the first drain
+    # starts at the first drain; the cross to the left half on 8.6
     foreach {y x0 x1 vias} {
         7.15 0 0.3 {0.3}   7.15 1.175 22.8 {1.175 3.785 4.24 5.52 8.025 9.355 19.88}
         8.1 0 11.7 {11.7}   8.1 12.575 22.8 {12.575 15.185 15.64 16.92 19.425 20.755}
         8.6 8.48 12.575 {8.48 12.575}
     } {wire m2 0.28 $x0 $y $x1 $y;  foreach x $vias {via $x $y 1 2}}
 
-    # foot, and the hold gate of half b on VSS
+    # foot, and the right half's hold gate on VSS
     wire m2 0.28 4.645 3.74 20.325 3.74;  wire m1 0.26 18.55 0.24 18.55 3.765
 
     # band top plates down to their ring track
@@ -379,7 +379,7 @@ proc subring {} {
     wire m3 0.3 31.45 -32.0 31.45 32.0;  wire m3 0.3 32.15 -22.64 32.15 22.64
     foreach {x y} {31.45 -32.0  31.45 -13.28  31.45 13.28  31.45 32.0  32.15 -22.64  32.15 0  32.15 22.64} {via $x $y 1 3}
 
-    # Hold gates of half a: stage 0 on hold0, the others on VSS
+    # Hold gates of the left halves: stage 0's on hold0, the others on VSS
     via 43.35 2.0 1 2;  wire m1 0.26 43.35 2.0 43.35 3.765
     foreach {x y} {66.15 1  88.95 1  111.75 1  120.25 -1  97.45 -1  74.65 -1  51.85 -1} {wire m1 0.26 $x [expr {0.24 * $y}] $x [expr {3.765 * $y}]}
 
