@@ -314,6 +314,7 @@ proc stage {} {
 
     # pre-driver outputs up to their drives
     foreach {x y} {6.695 20.06  18.095 25.22} {wire m3 0.3 $x 10.28 $x $y;  via $x $y 2 3};  wire m2 0.28 16.9 25.22 18.095 25.22
+    wire m2 0.28 0 27.14 2.795 27.14
 }
 
 # -----------------------------------------------------------------------------
@@ -334,22 +335,22 @@ proc subring {} {
     }
 
     # Common nodes: a metal5 strap each across the cell, fed from its drive's
-    # track; a top stage's halves feed the straps at 2.85 and 8.55 of its
-    # column, a bottom stage's at 14.25 and 19.95. In odd stages the left half
-    # is half b.
+    # track; a top stage's halves feed the straps at 5.7 and 11.4 of its
+    # column, a bottom stage's at 17.1 and 22.8, mostly between the plates. In
+    # odd stages the left half is half b.
     foreach {name x y} {
-        vc0 39.05 18.14   vc8 44.75 27.14   vc9 61.85 18.14   vc1 67.55 27.14
-        vc2 84.65 18.14   vc10 90.35 27.14  vc11 107.45 18.14 vc3 113.15 27.14
-        vc15 50.45 -18.14 vc7 56.15 -27.14  vc6 73.25 -18.14  vc14 78.95 -27.14
-        vc13 96.05 -18.14 vc5 101.75 -27.14 vc4 118.85 -18.14 vc12 124.55 -27.14
+        vc0 41.9 18.14    vc8 47.6 27.14    vc9 64.7 18.14    vc1 70.4 27.14
+        vc2 87.5 18.14    vc10 93.2 27.14   vc11 110.3 18.14  vc3 116.0 27.14
+        vc15 53.3 -18.14  vc7 59.0 -27.14   vc6 76.1 -18.14   vc14 81.8 -27.14
+        vc13 98.9 -18.14  vc5 104.6 -27.14  vc4 121.7 -18.14  vc12 127.4 -27.14
     } {wire m5 1.6 $x -32.48 $x 32.48;  via $x $y 2 5;  pad m3 $x $y 0.19 0.35;  pin $name m5 $x 32.0}
 
     # Aux inputs: metal3 riser, metal4 spur to the strap, opposite phases apart
     foreach {riser y strap} {
-        38.26 13.12 101.75  72.46 14.83 73.25   61.06 16.54 78.95   83.86 19.74 56.15
-        106.66 21.19 39.05  49.66 22.64 96.05   118.06 24.09 44.75  95.26 25.54 50.45
-        102.54 -13.12 84.65 91.14 -14.83 90.35  125.34 -16.54 61.85 79.74 -19.74 107.45
-        56.94 -21.19 118.85 68.34 -22.64 113.15 45.54 -24.09 124.55 113.94 -25.54 67.55
+        38.26 13.12 104.6   72.46 14.83 76.1    61.06 16.54 81.8    83.86 19.74 59.0
+        106.66 21.19 41.9   49.66 22.64 98.9    118.06 24.09 47.6   95.26 25.54 53.3
+        102.54 -13.12 87.5  91.14 -14.83 93.2   125.34 -16.54 64.7  79.74 -19.74 110.3
+        56.94 -21.19 121.7  68.34 -22.64 116.0  45.54 -24.09 127.4  113.94 -25.54 70.4
     } {
         wire m3 0.3 $riser [expr {$y > 0 ? 8.565 : -8.565}] $riser $y;  via $riser $y 3 4
         wire m4 0.3 $riser $y $strap $y;  via $strap $y 4 5
