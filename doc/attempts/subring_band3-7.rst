@@ -16,20 +16,21 @@ in two rows of four, the bottom row turned about the centre line, and each link
 runs one pitch on its own track. Odd stages carry half b on the left, so the
 links cross the halves as the schematic does. The turn and the wrap cross on
 metal3 outside the plates. The sixteen common nodes are metal5 straps 65 um
-long at a 5.7 um pitch, and the aux spurs run 0.8 to 79 um (43 um on average)
-with no two of opposite phase side by side. The sub-ring measures 139.7 by
+long at a 5.7 um pitch, two of each column in the lanes between the plates,
+and the aux spurs run 2 to 82 um (43 um on average) with no two of opposite
+phase side by side. The sub-ring measures 139.7 by
 66.6 um (9,298 um2).
 
-Figure: 220.3, 165.0 and 313.6 MHz at tt, ss_hot and ff_cold for one extracted
-sub-ring alone in band 3 (sub-ring bench through signoff run, commit 39a5b1d),
+Figure: 221.5, 165.9 and 315.2 MHz at tt, ss_hot and ff_cold for one extracted
+sub-ring alone in band 3 (sub-ring bench through signoff run, commit 06f8760),
 against 362.7, 281.1 and 500.8 MHz on the schematic (attempt 6), a ratio of
-0.61, 0.59 and 0.63. Every ring node carries 21.7 to 26.3 fF of wiring and
-every common node 29.1 to 39.8 fF in one sub-ring, 119.5 fF with three by the
+0.61, 0.59 and 0.63. Every ring node carries 20.8 to 25.8 fF of wiring and
+every common node 29.3 to 40.4 fF in one sub-ring, 121.2 fF with three by the
 bench's rule.
 
-Of ring0's 21.8 fF, 5.4 fF go to VSS and VDD, 4.8 fF to the bottoms of its own
-band plates, 3.4 fF to the common-node straps and spurs that cross its plates,
-and 2.9 fF to its opposite node (extraction of commit 39a5b1d by signoff
-extract). The nodes of the turn and the wrap carry 2 to 4.5 fF more on their
-15 um metal3 crossings. The largest common nodes lose about 5 fF each to the
-neighbouring strap and to the neighbouring spur.
+Of ring0's 20.8 fF, 5.4 fF go to VSS and VDD, 4.8 fF to the bottoms of its own
+band plates, 2.9 fF to its opposite node and 2.5 fF to the common-node straps
+and spurs that cross its plates (extraction of commit 06f8760 by signoff
+extract). The nodes of the turn and the wrap carry 2 to 5 fF more on their
+15 um metal3 crossings. The largest common node, vc8, loses 4.9 fF to the
+neighbouring strap and spur of vc15 and 5.0 fF to VSS.

@@ -94,7 +94,7 @@ device explicitly. The drawn sub-ring is the fourth trial core (design notes,
 entry 37) and measures 139.7 by 66.6 um (9,298 um2). `signoff/subring.toml`
 runs DRC, LVS, extraction, the band-3 row and a planted open trim varactor
 that LVS must catch. The sub-ring bench prints the extracted wiring of the
-worst ring node and common node, 26.3 and 39.8 fF (sub-ring bench, extracted;
+worst ring node and common node, 25.8 and 40.4 fF (sub-ring bench, extracted;
 attempt record 7 of the sub-ring's band-3 row).
 
 ![Sub-ring layout](doc/img/subring_layout.png)
