@@ -2,11 +2,11 @@ subring band3, attempt 7
 ========================
 
 Change: the fourth core of attempt 6 redrawn at a 22.8 um stage pitch by one
-literal script of 400 lines. The two halves of a stage sit side by side, each
+literal script of 399 lines. The two halves of a stage sit side by side, each
 a PMOS row over an NMOS row on shared gate columns with its half of the footer
-under the NMOS row. Ring a runs on one metal2 track between the rows and ring
-b on a second track 0.95 um above it, with the cross to half a on a short
-track above both. The main and cross drains are on li with metal1 only at the
+under the NMOS row. The left half's ring node runs on one metal2 track between
+the rows and the right half's on a second track 0.95 um above it, with the
+cross to the left half on a short track above both. The main and cross drains are on li with metal1 only at the
 end by their gate bar. The two drive cells of attempt 6 stand over the core,
 the second flipped onto the first, so a stage is 22.8 by 32.5 um. The 3.6 and
 4.8 um band plates lie in a row under the ring tracks and the 2.6 um plates
@@ -18,8 +18,7 @@ links cross the halves as the schematic does. The turn and the wrap cross on
 metal3 outside the plates. The sixteen common nodes are metal5 straps 65 um
 long at a 5.7 um pitch, two of each column in the lanes between the plates,
 and the aux spurs run 2 to 82 um (43 um on average) with no two of opposite
-phase side by side. The sub-ring measures 139.7 by
-66.6 um (9,298 um2).
+phase side by side. The sub-ring measures 139.7 by 66.6 um (9,298 um2).
 
 Figure: 221.5, 165.9 and 315.2 MHz at tt, ss_hot and ff_cold for one extracted
 sub-ring alone in band 3 (sub-ring bench through signoff run, commit 06f8760),
