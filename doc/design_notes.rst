@@ -828,8 +828,8 @@ The held band switches give plate time constants of 33 to 83 ns at tt
 (small-signal estimate), which fits a drift that has settled by 150 ns, but
 no run has yet held the plates to confirm it. The same drift stopped the
 ring bench at ss_hot and ff_cold (820.99 then 820.54 MHz in the halves of 20
-to 40 ns at ss_hot) and two spacing samples, and at tt the ring bench read
-only two edges of band 7 at 0.5 V in its window. With the band_bit_order fault
+to 40 ns at ss_hot) and two spacing samples, and at tt the ring bench found
+only two edges in one of its windows and stopped. With the band_bit_order fault
 applied, the band-order bench read band 2 at 710.6 MHz and then found only two
 edges in a window of a slower code, so it stopped and the fault was not
 caught; its windows, like the ring bench's, must hold enough edges of the
