@@ -825,8 +825,13 @@ its start: a 500 ns run of the whole deck at tt with the control voltage held
 at the lock point read 624.97 MHz over 30 to 70 ns and 624.80 to 624.85 MHz
 from 150 ns on, 0.027 % slower, which is what the 50 ns open runs do not see.
 The held band switches give plate time constants of 33 to 83 ns at tt
-(small-signal estimate), which fits a drift that has settled by 150 ns, but
-no run has yet held the plates to confirm it. The same drift stopped the
+(small-signal estimate). With the vbw diode cut from 48 to 16 fingers in a
+copy of that deck, which shortens them about threefold, the same run read
+624.80 to 624.85 MHz in every 40 ns window from 30 to 310 ns, so the drift is
+the off plates settling and the settled frequency does not move. Sixteen
+fingers give only 8.4 ns at ff_cold against the plan's 20 ns, so the hold
+must be strong at the start and weak afterwards, or the plan's bound
+revisited. The same drift stopped the
 ring bench at ss_hot and ff_cold (820.99 then 820.54 MHz in the halves of 20
 to 40 ns at ss_hot) and two spacing samples, and at tt the ring bench found
 only two edges in one of its windows and stopped. With the band_bit_order fault
