@@ -826,7 +826,7 @@ at the lock point read 624.97 MHz over 30 to 70 ns and 624.80 to 624.85 MHz
 from 150 ns on, 0.027 % slower, which is what the 50 ns open runs do not see.
 The held band switches give plate time constants of 33 to 83 ns at tt
 (small-signal estimate). With the vbw diode cut from 48 to 16 fingers in a
-copy of that deck, which shortens them about threefold, the same run read
+copy of that deck (21.2 to 8.4 ns at ff_cold), the same run read
 624.80 to 624.85 MHz in every 40 ns window from 30 to 310 ns, so the drift is
 the off plates settling and the settled frequency does not move. Sixteen
 fingers give only 8.4 ns at ff_cold against the plan's 20 ns, so the hold
