@@ -818,25 +818,25 @@ misses both. The jitter estimate at ss_hot was 4.58 ps with three rings and
 correct, and the spacing error 4.9 to 14.4 ps over 18 of the 20 mismatch
 samples, against 14.2 to 33.8 ps for the design.
 
-The lock itself failed. At tt the error went from -5.8 ps at edge 10 to
-54.8 ps at edge 19, and at ss_hot to 81.6 ps, against 50 ps, while the
-settling run of the same lock point stayed at 6.4 ps. The ring drifts after
-its start: a 500 ns run of the whole deck at tt with the control voltage held
-at the lock point read 624.97 MHz over 30 to 70 ns and 624.80 to 624.85 MHz
-from 150 ns on, 0.027 % slower, which is what the 50 ns open runs do not see.
-The held band switches give plate time constants of 33 to 83 ns at tt
-(small-signal estimate). With the vbw diode cut from 48 to 16 fingers in a
-copy of that deck (21.2 to 8.4 ns at ff_cold), the same run read
-624.80 to 624.85 MHz in every 40 ns window from 30 to 310 ns, so the drift is
-the off plates settling and the settled frequency does not move. Sixteen
-fingers give only 8.4 ns at ff_cold against the plan's 20 ns, so the hold
-must be strong at the start and weak afterwards, or the plan's bound
-revisited. The same drift stopped the
-ring bench at ss_hot and ff_cold (820.99 then 820.54 MHz in the halves of 20
-to 40 ns at ss_hot) and two spacing samples, and at tt the ring bench found
-only two edges in one of its windows and stopped. With the band_bit_order fault
-applied, the band-order bench read band 2 at 710.6 MHz and then found only two
-edges in a window of a slower code, so it stopped and the fault was not
-caught; its windows, like the ring bench's, must hold enough edges of the
-slowest band. The plates must settle in well under the open runs' window, or
-start at their settled level, before this core can go into the design.
+The lock itself failed. At tt the error went from -5.8 ps at edge 10 to 54.8
+ps at edge 19, and at ss_hot to 81.6 ps, against 50 ps, while the settling run
+of the same lock point stayed at 6.4 ps. The ring drifts after its start: a
+500 ns run of the whole deck at tt with the control voltage held at the lock
+point read 624.97 MHz over 30 to 70 ns and 624.80 to 624.85 MHz from 150 ns
+on, 0.027 % slower, which is what the 50 ns open runs do not see. The held
+band switches give plate time constants of 33 to 83 ns at tt (small-signal
+estimate). With the vbw diode cut from 48 to 16 fingers in a copy of that deck
+(21.2 to 8.4 ns at ff_cold), the same run read 624.80 to 624.85 MHz in every
+40 ns window from 30 to 310 ns, so the drift is the off plates settling and
+the settled frequency does not move. Sixteen fingers give only 8.4 ns at
+ff_cold against the plan's 20 ns, so the hold must be strong at the start and
+weak afterwards, or the plan's bound revisited. A drift of the same kind
+stopped the ring bench at ss_hot and ff_cold (820.99 then 820.54 MHz in the
+halves of 20 to 40 ns at ss_hot) and two spacing samples, and at tt the ring
+bench found only two edges in one of its windows and stopped. With the
+band_bit_order fault applied, the band-order bench read band 2 at 710.6 MHz
+and then found only two edges in a window of a slower code, so it stopped and
+the fault was not caught; its windows, like the ring bench's, must hold enough
+edges of the slowest band. The plates must settle in well under the open runs'
+window, or start at their settled level, before this core can go into the
+design.
