@@ -71,7 +71,7 @@ clean:
 
 layout: build/layout/subring.gds
 
-build/layout/subring.gds: layout/subring.tcl layout/periphery.tcl
+build/layout/subring.gds: layout/subring.tcl
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/subring.tcl < /dev/null > build/layout/magic.log 2>&1

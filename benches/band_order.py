@@ -10,6 +10,10 @@ from caudal.bands import ORDER_PAIRS, order_errors
 
 CODES = sorted({code for pair in ORDER_PAIRS for code in pair})
 
+# With two band bits swapped a code can run near 400 MHz at mid control at tt, so a half
+# window holds four of its edges only from about 10 ns
+DWELL, SETTLE = 27e-9, 5e-9
+
 
 def main():
     corner = spice.Corner()
@@ -17,7 +21,7 @@ def main():
     # One stepped run: band 1 read from its own operating point drifts by 0.06 % over 20 to
     # 40 ns at tt (design notes, entry 26), while stepped from band 0 it settles within its window.
     edges, windows = pll.sweep_edges(corner, middle, pll.ONE_RING, [("band", code) for code in CODES],
-                                     corner.folder / "order", "order")
+                                     corner.folder / "order", "order", dwell=DWELL, settle=SETTLE)
     seen = {}
     for code, (start, stop) in zip(CODES, windows):
         first, second = measure.halves(edges, start, stop)

@@ -14,6 +14,9 @@ PATTERNS = {"1ring": pll.ONE_RING, "2ring": pll.TWO_RINGS, "3ring": pll.THREE_RI
 BANDS = range(8)
 TARGET = 625e6
 JOIN_STOP = 40e-9
+
+# The slowest band at 0.5 V runs near 215 MHz at tt, so a 40 ns window left two edges in a half
+POINT_STOP = 60e-9
 START = pll.STOP_RELEASE + pll.RING_SETTLE
 
 
@@ -33,7 +36,8 @@ def main():
     # so the bands of two and three rings follow ring 1's.
     one, three = pll.ONE_RING, pll.THREE_RINGS
     points = [(vctrl, band, one) for band in BANDS for vctrl in (low, high)] + [(low, 7, three), (high, 0, three)]
-    found = pll.ring_points(corner, points, folder / "bands", "bands", minutes=85, start=START)
+    found = pll.ring_points(corner, points, folder / "bands", "bands", stop_time=POINT_STOP, minutes=85,
+                            start=START)
     table = {}
     for (vctrl, band, pattern), (frequency, _) in zip(points, found):
         table[(pattern, band, vctrl)] = frequency

@@ -10,11 +10,13 @@ from pathlib import Path
 from caudal import measure, pll, spice
 
 BAND = 3
-STOP = 50e-9
-START = 30e-9
-# 6.5 um of res_high_po_0p35 from the supply sets about 200 uA into the ring's own
-# bias diode at tt, near the vtoi output at mid control.
-FEED_LENGTH = 6.5
+# Each half of the 20 to 60 ns window holds three periods of a ring as slow as 150 MHz,
+# which an extracted core4 ring runs at ss_hot.
+STOP = 60e-9
+START = 20e-9
+# 4.6 um of res_high_po_0p35 from the supply sets about 200 uA into the ring's own
+# 24 um bias diode at tt, near the vtoi output at mid control.
+FEED_LENGTH = 4.6
 
 RING_NODES = [f"ring{k}" for k in range(16)]
 COMMON_NODES = [f"vc{k}" for k in range(16)]

@@ -11,7 +11,7 @@ from caudal.bands import pick_band
 
 TARGET = 625e6
 RATIO = 20
-NOMINAL_GAIN = 300e6
+NOMINAL_GAIN = 600e6
 RING_STOP = 36e-9
 
 

@@ -29,10 +29,10 @@ module caudal_loop_model (
   localparam real VDD        = 1.8;
   localparam real T_REF      = 32.0;       // ns
   localparam real F_TOP      = 900.0e6;    // band 0 at VDD/2
-  localparam real K_TOP      = 400.0e6;    // Hz/V, band 0
+  localparam real K_TOP      = 800.0e6;    // Hz/V, band 0
   localparam real BAND_RATIO = 1.09;
   localparam real TRIM_LSB   = 0.0004;
-  localparam real I_UNIT     = 5.0e-6;
+  localparam real I_UNIT     = 2.5e-6;
   localparam real R          = 8.4e3;
   localparam real C1         = 45.0e-12;
   localparam real C2         = 2.3e-12;

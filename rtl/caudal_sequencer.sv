@@ -10,8 +10,8 @@ module caudal_sequencer #(
   parameter int KVCO_WINDOW  = 512,
   parameter int TRIM_WINDOW  = 2048,
   // N x (FB count difference over the two presets) at which the gain code is
-  // 16; 23593 puts G = 16 at a Kvco of 300 MHz/V.
-  parameter int KVCO_PRODUCT = 23593
+  // 16; 47186 puts G = 16 at a Kvco of 600 MHz/V.
+  parameter int KVCO_PRODUCT = 47186
 ) (
   input  logic        clk,
   input  logic        rst_n,

@@ -66,33 +66,33 @@ def test_static_codes_take_every_five_bit_gain():
 
 def test_gain_code_is_16_at_the_nominal_gain():
     assert gain_code(NOMINAL_GAIN) == 16
-    assert gain_code(300e6) == 16
+    assert gain_code(600e6) == 16
 
 
 def test_gain_code_known_answers():
-    assert gain_code(171e6) == 28
-    assert gain_code(238e6) == 20
-    assert gain_code(400e6) == 12
+    assert gain_code(342e6) == 28
+    assert gain_code(476e6) == 20
+    assert gain_code(800e6) == 12
 
 
 def test_gain_code_saturates_at_half_and_halves_at_twice_the_nominal():
     assert gain_code(NOMINAL_GAIN / 2) == 31
-    assert gain_code(129e6) == 31
+    assert gain_code(258e6) == 31
     assert gain_code(2 * NOMINAL_GAIN) == 8
     assert gain_code(20 * NOMINAL_GAIN) == 1
 
 
 def test_gain_code_falls_as_kvco_rises():
-    codes = [gain_code(kvco) for kvco in (160e6, 200e6, 250e6, 300e6, 450e6)]
+    codes = [gain_code(kvco) for kvco in (320e6, 400e6, 500e6, 600e6, 900e6)]
     assert codes == sorted(codes, reverse=True)
     assert len(set(codes)) == len(codes)
 
 
 def test_gain_code_rounds_halves_up_like_the_logic():
-    # 16 x 300 / 384 is exactly 12.5
-    assert gain_code(384e6) == 13
-    assert gain_code(383e6) == 13
-    assert gain_code(385e6) == 12
+    # 16 x 600 / 768 is exactly 12.5
+    assert gain_code(768e6) == 13
+    assert gain_code(766e6) == 13
+    assert gain_code(770e6) == 12
 
 
 @pytest.mark.parametrize("kvco", [0.0, -300e6, math.nan, math.inf])

@@ -13,11 +13,11 @@ CASES = spice.ROOT / "tests/cases/vtoi"
 BENCH = spice.ROOT / "benches/cells/vtoi.spice"
 
 
-def run_bench(tmp_path, scale=(1, 1, 1), slope="400u", netlist=True):
+def run_bench(tmp_path, scale=(1, 1, 1), slope="400u", netlist=True, droop="0"):
     stand_in = (CASES / "vtoi.spice").read_text()
     for index, value in enumerate(scale):
         stand_in = stand_in.replace(f"scale{index}=1", f"scale{index}={value}")
-    stand_in = stand_in.replace("slope=400u", f"slope={slope}")
+    stand_in = stand_in.replace("slope=400u", f"slope={slope}").replace("droop=0", f"droop={droop}")
     if netlist:
         (tmp_path / "vtoi.spice").write_text(stand_in)
     deck = BENCH.read_text()
@@ -39,7 +39,21 @@ def test_equal_outputs_read_exactly(tmp_path):
     assert found["mirror_ratio_vctrl0p9"] == pytest.approx(7, rel=1e-4)
     assert found["supply_vctrl0p9_ua"] == pytest.approx(3 * 260 + 260 / 7, rel=1e-4)
     assert found["current_gain_pct_per_v"] == pytest.approx(100 * 320 / 0.8 / 260, rel=1e-4)
+    assert found["floor_to_slope_v"] == pytest.approx(0.25, rel=1e-4)
+    assert found["top_slope_ratio"] == pytest.approx(1, rel=1e-4)
     assert found["measurement_failures"] == 0
+
+
+def test_slope_flattening_near_the_top_fails(tmp_path):
+    status, found = run_bench(tmp_path, droop="200u")
+    assert status != 0
+    assert found["top_slope_ratio"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_slight_flattening_passes(tmp_path):
+    status, found = run_bench(tmp_path, droop="40u")
+    assert status == 0
+    assert found["top_slope_ratio"] == pytest.approx(0.9, rel=1e-3)
 
 
 @pytest.mark.parametrize("scale", [(1.1, 1, 1), (1, 1, 1.1), (1, 0.9, 1)])

@@ -8,7 +8,7 @@ T {loop_filter.sch   Second-order passive loop filter} 40 340 0 0 0.6 0.6 {}
 T {R    8.4 kohm   res_high_po_1p41, L = 35.5, same width as the pump's Ru
 C1   45 pF      10 x 4.5 pF, 47.4 um squares at 2 fF/um2
 C2   2.3 pF     one 33.9 um square, C1 / C2 = 19.6 for 65 deg of margin
-Set for fc = 1.9 MHz with Kvco = 300 MHz/V and Icp = 100 uA at N = 20.} 600 -60 0 0 0.25 0.25 {font=monospace}
+Set for fc = 1.9 MHz with Kvco = 600 MHz/V and Icp = 50 uA at N = 20.} 600 -60 0 0 0.25 0.25 {font=monospace}
 T {C2, ripple pole at 4.4 fc} 220 70 0 0 0.2 0.2 {}
 T {R, zero at fc / 4.4} 450 -20 0 0 0.2 0.2 {}
 T {C1, integrating capacitor} 450 190 0 0 0.2 0.2 {}

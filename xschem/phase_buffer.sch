@@ -7,7 +7,8 @@ E {}
 T {phase_buffer.sch   Two-inverter clock buffer from a common node} 40 240 0 0 0.6 0.6 {}
 T {Input stage} 150 -240 0 0 0.4 0.4 {}
 T {Output stage} 550 -240 0 0 0.4 0.4 {}
-T {small input stage keeps the common node light} 310 50 0 0 0.2 0.2 {}
+T {L = 0.3 for phase matching (sigma Vth about 4 mV),
+with twice the width to keep the drive of 2/0.15} 310 50 0 0 0.2 0.2 {}
 T {twice the NMOS for a mid-rail threshold} 310 -90 0 0 0.2 0.2 {}
 T {falls in about 50 ps into a sampler load at ss} 710 50 0 0 0.2 0.2 {}
 T {2.5 times the NMOS for near-equal edges} 710 -90 0 0 0.2 0.2 {}
@@ -49,8 +50,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 200 70 0 0 {name=M1
-W=2
-L=0.15
+W=4
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -15,8 +15,8 @@ T {Each drives sixteen switches
 and sixteen varactors} 1100 200 0 0 0.2 0.2 {}
 T {Stop acts only on an enabled ring. On an off ring
 it would fight the devices that hold its nodes high.} 2480 360 0 0 0.2 0.2 {}
-T {Same L as the stage footers, which
-carry eight times the diode current.} 340 800 0 0 0.2 0.2 {}
+T {Same size as each stage footer, so the
+footers copy its current 1:1.} 340 800 0 0 0.2 0.2 {}
 T {0.45 pF. The footer gates add about 0.5 pF when
 the ring starts, and a larger capacitor would
 stretch the diode's recovery past 5 ns.} 340 880 0 0 0.2 0.2 {}
@@ -30,10 +30,18 @@ NMOS alone settles the footers over tens of ns.} 340 960 0 0 0.2 0.2 {}
 T {Shared by all sixteen nodes
 for a small drop. The rail ripple
 repeats every T/16 and is the
-same for every phase.} 1160 1000 0 0 0.2 0.2 {}
+same for every phase.} 1160 1100 0 0 0.2 0.2 {}
+T {MAHS and MAFS open the rails
+while the ring is stopped, so the
+stopped ring is static and starts
+from one known state. Sized as MAH
+and MAF for the same rail drop.} 1160 1200 0 0 0.2 0.2 {}
 T {The ladder is driven from trim_n. A higher code
 gives a lower vtrim, more varactor capacitance and
-a slower ring, as the calibration search expects.} 1480 1000 0 0 0.2 0.2 {}
+a slower ring, as the calibration search expects.
+RH, equal to the ladder's output resistance, halves
+the span to 0 to 0.9 V, where the varactor acts:
+above 0.9 V a code moved the ring under 0.03 %.} 1480 1000 0 0 0.2 0.2 {}
 T {0.2 pF against the varactors' charge
 kicks. With about 6 k of ladder it settles
 in a few ns after a trim step.} 2560 790 0 0 0.2 0.2 {}
@@ -114,9 +122,11 @@ N 1520 110 1520 130 {lab=run_n}
 N 1520 190 1520 320 {lab=VSS}
 N 1520 120 1560 120 {lab=run_n}
 N 1260 640 1260 670 {lab=VDD}
-N 1260 730 1260 760 {lab=aux_head}
-N 1260 840 1260 870 {lab=aux_foot}
-N 1260 930 1260 960 {lab=VSS}
+N 1260 730 1260 750 {lab=aux_supply}
+N 1260 810 1260 830 {lab=aux_head}
+N 1260 870 1260 890 {lab=aux_foot}
+N 1260 950 1260 970 {lab=aux_return}
+N 1260 1030 1260 1060 {lab=VSS}
 N 1560 700 1700 700 {lab=ladder0}
 N 1760 700 1900 700 {lab=ladder1}
 N 1960 700 2100 700 {lab=ladder2}
@@ -417,9 +427,9 @@ C {lab_pin.sym} 2880 120 0 1 {name=l28 sig_type=std_logic lab=hold0}
 C {lab_pin.sym} 2840 80 0 1 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2840 160 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 700 0 0 {name=MDIODE
-W=2
-L=0.15
-nf=1
+W=24
+L=0.5
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -482,7 +492,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1240 900 0 0 {name=MAF
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1000 0 0 {name=MAF
 W=2
 L=0.15
 nf=1 
@@ -499,11 +509,45 @@ spiceprefix=X
 C {lab_pin.sym} 1260 640 0 1 {name=l40 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 700 0 0 {name=l41 sig_type=std_logic lab=en1_n}
 C {lab_pin.sym} 1260 700 0 1 {name=l42 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1260 760 0 1 {name=l43 sig_type=std_logic lab=aux_head}
-C {lab_pin.sym} 1260 840 0 1 {name=l44 sig_type=std_logic lab=aux_foot}
-C {lab_pin.sym} 1220 900 0 0 {name=l45 sig_type=std_logic lab=en1}
-C {lab_pin.sym} 1260 900 0 1 {name=l46 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1260 960 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1260 830 0 1 {name=l43 sig_type=std_logic lab=aux_head}
+C {lab_pin.sym} 1260 870 0 1 {name=l44 sig_type=std_logic lab=aux_foot}
+C {lab_pin.sym} 1220 1000 0 0 {name=l45 sig_type=std_logic lab=en1}
+C {lab_pin.sym} 1260 1000 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1260 1060 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 780 0 0 {name=MAHS
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 780 0 0 {name=l117 sig_type=std_logic lab=hold0}
+C {lab_pin.sym} 1260 780 0 1 {name=l118 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 920 0 0 {name=MAFS
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 920 0 0 {name=l119 sig_type=std_logic lab=stop_nand}
+C {lab_pin.sym} 1260 920 0 1 {name=l120 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1260 740 0 0 {name=l121 sig_type=std_logic lab=aux_supply}
+C {lab_wire.sym} 1260 960 0 0 {name=l122 sig_type=std_logic lab=aux_return}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1530 700 1 0 {name=RT
 L=10
 model=res_high_po_0p35
@@ -577,6 +621,14 @@ C {lab_pin.sym} 2400 940 0 0 {name=l67 sig_type=std_logic lab=trim4_n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2480 760 0 0 {name=CT model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2480 820 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2560 700 0 1 {name=l69 sig_type=std_logic lab=vtrim}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2640 790 0 0 {name=RH
+L=5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2640 760 0 1 {name=l114 sig_type=std_logic lab=vtrim}
+C {lab_pin.sym} 2640 820 0 1 {name=l115 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2620 790 0 0 {name=l116 sig_type=std_logic lab=VSS}
 C {xschem/subring_stage.sym} 3600 800 0 0 {name=x[7:0]}
 C {lab_pin.sym} 3250 650 0 0 {name=l70 sig_type=std_logic lab=ring14,ring13,ring12,ring11,ring10,ring9,ring8,ring7}
 C {lab_pin.sym} 3250 670 0 0 {name=l71 sig_type=std_logic lab=ring6,ring5,ring4,ring3,ring2,ring1,ring0,ring15}
@@ -741,7 +793,55 @@ C {lab_pin.sym} 3080 120 0 0 {name=l108 sig_type=std_logic lab=band2,band1,band0
 C {lab_pin.sym} 3200 120 0 1 {name=l109 sig_type=std_logic lab=band2_n,band1_n,band0_n}
 C {lab_pin.sym} 3160 80 0 1 {name=l110 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3160 160 0 1 {name=l111 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3160 50 0 1 {name=l112 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3160 50 0 1 {name=l112 sig_type=std_logic lab=vbw}
 C {lab_pin.sym} 3160 190 0 1 {name=l113 sig_type=std_logic lab=VSS}
 T {Band switches are PMOS, so the
-stages take the inverted code} 3060 230 0 0 0.2 0.2 {}
+stages take the inverted code. The
+high level is vbw, which holds an
+off switch just below threshold.} 3060 230 0 0 0.2 0.2 {}
+N 3360 50 3360 20 {lab=VDD}
+N 3360 110 3360 120 {lab=vbw}
+N 3360 120 3360 130 {lab=vbw}
+N 3320 80 3320 120 {lab=vbw}
+N 3320 120 3360 120 {lab=vbw}
+C {sky130_fd_pr/pfet_01v8.sym} 3340 80 0 0 {name=MBW
+W=1.68
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3360 20 0 1 {name=l123 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3360 80 0 1 {name=l124 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3400 120 0 1 {name=l125 sig_type=std_logic lab=vbw}
+N 3360 120 3400 120 {lab=vbw}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3340 160 0 0 {name=MBN
+W=0.42
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3320 160 0 0 {name=l126 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 3360 160 0 1 {name=l127 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3360 190 0 1 {name=l128 sig_type=std_logic lab=VSS}
+T {4 fingers of the switches' 0.42 um,
+so an off finger carries a quarter of
+the diode current. At 48 fingers the off
+plates crept for 150 ns after a start.} 3440 20 0 0 0.2 0.2 {}
+T {Long, so it draws about 100 nA
+from the ring's bias} 3440 150 0 0 0.2 0.2 {}

@@ -8,28 +8,47 @@ T {subring_stage.sch   One pseudo-differential stage of the sub-ring} 0 -340 0 0
 T {Ring stage} 120 -200 0 0 0.5 0.5 {}
 T {Band capacitors and trim} 1740 -200 0 0 0.5 0.5 {}
 T {Pre-driver} 2840 -200 0 0 0.5 0.5 {}
+T {NMOS at L = 0.3 for phase
+matching, about 6 fF on the
+ring node with its PMOS} 2840 240 0 0 0.2 0.2 {}
 T {Output segments and varactors} 3140 -200 0 0 0.5 0.5 {}
-T {Unstarved, for speed at ss and 125 C} 300 40 0 0 0.2 0.2 {}
-T {Low Vt for speed} 300 140 0 0 0.2 0.2 {}
-T {Same L as the ring's bias diode} 300 240 0 0 0.2 0.2 {}
-T {At 0.6 of the main pair, so the
-main pair overrides it} 700 40 0 0 0.2 0.2 {}
+T {Unstarved, two fingers, for speed at ss
+and 125 C under the 1:1 footer} 300 40 0 0 0.2 0.2 {}
+T {Low Vt, two fingers, for speed} 300 140 0 0 0.2 0.2 {}
+T {One footer for both halves, 1:1 against
+the bias diode at the same L, so it limits
+the current over the whole control range.
+Wider footers sit in triode and the ring
+then follows their resistance.} 300 320 0 0 0.2 0.2 {}
+T {Cross pair of 0.29 (P) and 0.09 (N).
+The PMOS breaks the even static state
+at start-up. At 1.4 um the ring stayed
+static after stop was released.} 700 -10 0 0 0.2 0.2 {}
 T {Shares the footer, so the pair
 is starved with the stage} 700 240 0 0 0.2 0.2 {}
-T {Weak (L = 0.5), so it steers
-the ring without forcing it} 1100 150 0 0 0.2 0.2 {}
+T {Weak (L = 1), so it steers the ring
+without forcing it and cannot hold
+the even static state with the footer} 1100 150 0 0 0.2 0.2 {}
 T {Holds an off ring high
 without static current} 1500 40 0 0 0.2 0.2 {}
 T {Stop hold. Every node carries
 one for equal load.} 1500 150 0 0 0.2 0.2 {}
 T {Gate tied low, kept for
 equal load} 1500 850 0 0 0.2 0.2 {}
-T {Source and drain sit
-on the trim DAC} 1760 240 0 0 0.2 0.2 {}
-T {Binary area, about 10, 20 and 40 fF.
-PMOS switches to VDD: an off plate then
-starts where the running node keeps it,
-so it does not creep after a start.} 2160 260 0 0 0.2 0.2 {}
+T {Source and drain sit on the
+trim DAC. Short (L = 0.25) for
+a small share of the node load.} 1760 240 0 0 0.2 0.2 {}
+T {About 15, 29 and 50 fF. The top bit is a little
+under twice the middle one, which evens the step
+from code 3 to code 4.
+PMOS switches to VDD with the drain on the plate,
+in 0.42 um fingers sized to their plates (about
+80 ps each when on). An off switch is held just
+below threshold by its gate driver, so it bleeds
+its plate to VDD in 20 ns or more with no device
+at the ring node. A resistor bleed of 20 ns would
+not fit the stage and its substrate capacitance
+on the plate cost about 11 % of band 0 at ss_hot.} 2160 260 0 0 0.2 0.2 {}
 T {Weights 4, 2 and 6 for seg[0], seg[1] and seg[2].
 The switches sit next to the common node, so an off segment
 loads every node alike whatever the state of its ring.
@@ -38,15 +57,15 @@ N 120 -60 1420 -60 {lab=VDD}
 N 120 360 1420 360 {lab=VSS}
 N 220 -60 220 50 {lab=VDD}
 N 220 110 220 130 {lab=ring_a}
-N 220 190 220 230 {lab=foot_a}
+N 220 190 220 230 {lab=foot}
 N 220 290 220 360 {lab=VSS}
 N 180 80 180 160 {lab=in_a}
 N 60 120 180 120 {lab=in_a}
 N 220 120 260 120 {lab=ring_a}
-N 220 210 620 210 {lab=foot_a}
+N 220 210 620 210 {lab=foot}
 N 620 -60 620 50 {lab=VDD}
 N 620 110 620 130 {lab=ring_a}
-N 620 190 620 210 {lab=foot_a}
+N 620 190 620 210 {lab=foot}
 N 580 80 580 160 {lab=ring_b}
 N 540 120 580 120 {lab=ring_b}
 N 620 120 660 120 {lab=ring_a}
@@ -64,15 +83,14 @@ N 120 640 1420 640 {lab=VDD}
 N 120 1060 1420 1060 {lab=VSS}
 N 220 640 220 750 {lab=VDD}
 N 220 810 220 830 {lab=ring_b}
-N 220 890 220 930 {lab=foot_b}
-N 220 990 220 1060 {lab=VSS}
+N 220 890 220 930 {lab=foot}
 N 180 780 180 860 {lab=in_b}
 N 60 820 180 820 {lab=in_b}
 N 220 820 260 820 {lab=ring_b}
-N 220 910 620 910 {lab=foot_b}
+N 220 910 620 910 {lab=foot}
 N 620 640 620 750 {lab=VDD}
 N 620 810 620 830 {lab=ring_b}
-N 620 890 620 910 {lab=foot_b}
+N 620 890 620 910 {lab=foot}
 N 580 780 580 860 {lab=ring_a}
 N 540 820 580 820 {lab=ring_a}
 N 620 820 660 820 {lab=ring_b}
@@ -186,7 +204,7 @@ C {lab_pin.sym} 120 360 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 80 0 0 {name=M1
 W=7
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -198,9 +216,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 160 0 0 {name=M2
-W=2.8
+W=4.5
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -212,9 +230,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 260 0 0 {name=M3
-W=16
-L=0.15
-nf=1
+W=24
+L=0.5
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -231,7 +249,7 @@ C {lab_pin.sym} 220 160 0 1 {name=l5 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 260 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 260 120 0 1 {name=l7 sig_type=std_logic lab=ring_a}
 C {sky130_fd_pr/pfet_01v8.sym} 600 80 0 0 {name=M4
-W=4.2
+W=2
 L=0.15
 nf=1
 mult=1
@@ -245,7 +263,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 160 0 0 {name=M5
-W=1.68
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -264,7 +282,7 @@ C {lab_pin.sym} 620 80 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 160 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 80 0 0 {name=M6
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -278,7 +296,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1000 160 0 0 {name=M7
 W=0.42
-L=0.5
+L=1
 nf=1 
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -334,7 +352,7 @@ C {lab_pin.sym} 120 1060 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 780 0 0 {name=M10
 W=7
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -346,9 +364,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 860 0 0 {name=M11
-W=2.8
+W=4.5
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -359,27 +377,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 960 0 0 {name=M12
-W=16
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 180 960 0 0 {name=l25 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 220 930 0 1 {name=l25 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 220 780 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 860 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 960 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 230 0 1 {name=l28 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 260 820 0 1 {name=l29 sig_type=std_logic lab=ring_b}
 C {sky130_fd_pr/pfet_01v8.sym} 600 780 0 0 {name=M13
-W=4.2
+W=2
 L=0.15
 nf=1
 mult=1
@@ -393,7 +397,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 860 0 0 {name=M14
-W=1.68
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -412,7 +416,7 @@ C {lab_pin.sym} 620 780 0 1 {name=l32 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 860 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 780 0 0 {name=M15
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -426,7 +430,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1000 860 0 0 {name=M16
 W=0.42
-L=0.5
+L=1
 nf=1 
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -479,8 +483,8 @@ C {lab_pin.sym} 1420 780 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 860 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1740 360 0 0 {name=l45 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 160 0 0 {name=M19
-W=1.26
-L=0.5
+W=0.42
+L=0.25
 nf=1 
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -496,9 +500,9 @@ C {lab_pin.sym} 1780 160 0 0 {name=l46 sig_type=std_logic lab=ring_a}
 C {lab_pin.sym} 1820 130 0 1 {name=l47 sig_type=std_logic lab=vtrim}
 C {lab_pin.sym} 1820 160 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 190 0 1 {name=l49 sig_type=std_logic lab=vtrim}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2140 80 0 0 {name=C1 model=cap_mim_m3_1 W=2.25 L=2.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2140 80 0 0 {name=C1 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2120 180 0 0 {name=M20
-W=1
+W=0.42
 L=0.15
 nf=1 
 mult=1
@@ -514,11 +518,11 @@ spiceprefix=X
 C {lab_pin.sym} 2140 10 0 1 {name=l50 sig_type=std_logic lab=ring_a}
 C {lab_pin.sym} 2100 180 0 0 {name=l51 sig_type=std_logic lab=band_n[0]}
 C {lab_pin.sym} 2140 180 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 80 0 0 {name=C2 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 80 0 0 {name=C2 model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2360 180 0 0 {name=M21
-W=2
+W=0.84
 L=0.15
-nf=1 
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -532,11 +536,11 @@ spiceprefix=X
 C {lab_pin.sym} 2380 10 0 1 {name=l53 sig_type=std_logic lab=ring_a}
 C {lab_pin.sym} 2340 180 0 0 {name=l54 sig_type=std_logic lab=band_n[1]}
 C {lab_pin.sym} 2380 180 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 80 0 0 {name=C3 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 80 0 0 {name=C3 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 180 0 0 {name=M22
-W=4
+W=1.68
 L=0.15
-nf=1 
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -552,8 +556,8 @@ C {lab_pin.sym} 2580 180 0 0 {name=l57 sig_type=std_logic lab=band_n[2]}
 C {lab_pin.sym} 2620 180 0 1 {name=l58 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1740 1060 0 0 {name=l59 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 860 0 0 {name=M23
-W=1.26
-L=0.5
+W=0.42
+L=0.25
 nf=1 
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -569,9 +573,9 @@ C {lab_pin.sym} 1780 860 0 0 {name=l60 sig_type=std_logic lab=ring_b}
 C {lab_pin.sym} 1820 830 0 1 {name=l61 sig_type=std_logic lab=vtrim}
 C {lab_pin.sym} 1820 860 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 890 0 1 {name=l63 sig_type=std_logic lab=vtrim}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2140 780 0 0 {name=C4 model=cap_mim_m3_1 W=2.25 L=2.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2140 780 0 0 {name=C4 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2120 880 0 0 {name=M24
-W=1
+W=0.42
 L=0.15
 nf=1 
 mult=1
@@ -587,11 +591,11 @@ spiceprefix=X
 C {lab_pin.sym} 2140 710 0 1 {name=l64 sig_type=std_logic lab=ring_b}
 C {lab_pin.sym} 2100 880 0 0 {name=l65 sig_type=std_logic lab=band_n[0]}
 C {lab_pin.sym} 2140 880 0 1 {name=l66 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 780 0 0 {name=C5 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 780 0 0 {name=C5 model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2360 880 0 0 {name=M25
-W=2
+W=0.84
 L=0.15
-nf=1 
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -605,11 +609,11 @@ spiceprefix=X
 C {lab_pin.sym} 2380 710 0 1 {name=l67 sig_type=std_logic lab=ring_b}
 C {lab_pin.sym} 2340 880 0 0 {name=l68 sig_type=std_logic lab=band_n[1]}
 C {lab_pin.sym} 2380 880 0 1 {name=l69 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 780 0 0 {name=C6 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 780 0 0 {name=C6 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 880 0 0 {name=M26
-W=4
+W=1.68
 L=0.15
-nf=1 
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -626,7 +630,7 @@ C {lab_pin.sym} 2620 880 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2860 -60 0 0 {name=l73 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2860 360 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2920 80 0 0 {name=M27
-W=0.84
+W=2.52
 L=0.15
 nf=1
 mult=1
@@ -640,8 +644,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2920 160 0 0 {name=M28
-W=0.42
-L=0.15
+W=1.26
+L=0.3
 nf=1 
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -660,7 +664,7 @@ C {lab_pin.sym} 2940 160 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2860 640 0 0 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2860 1060 0 0 {name=l80 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2920 780 0 0 {name=M29
-W=0.84
+W=2.52
 L=0.15
 nf=1
 mult=1
@@ -674,8 +678,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2920 860 0 0 {name=M30
-W=0.42
-L=0.15
+W=1.26
+L=0.3
 nf=1 
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -1187,3 +1191,9 @@ C {lab_pin.sym} 4020 850 0 0 {name=l157 sig_type=std_logic lab=vc_b}
 C {lab_pin.sym} 4060 820 0 1 {name=l158 sig_type=std_logic lab=seg_n[2]}
 C {lab_pin.sym} 4060 850 0 1 {name=l159 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4060 880 0 1 {name=l160 sig_type=std_logic lab=seg_n[2]}
+C {lab_pin.sym} 2140 150 0 0 {name=l161 sig_type=std_logic lab=band0_a}
+C {lab_pin.sym} 2380 150 0 0 {name=l165 sig_type=std_logic lab=band1_a}
+C {lab_pin.sym} 2620 150 0 0 {name=l169 sig_type=std_logic lab=band2_a}
+C {lab_pin.sym} 2140 850 0 0 {name=l173 sig_type=std_logic lab=band0_b}
+C {lab_pin.sym} 2380 850 0 0 {name=l177 sig_type=std_logic lab=band1_b}
+C {lab_pin.sym} 2620 850 0 0 {name=l181 sig_type=std_logic lab=band2_b}

@@ -12,12 +12,14 @@ T {long diode keeps the bias
 cell's mirror in saturation} 60 180 0 0 0.2 0.2 {}
 T {low threshold and small
 overdrive for headroom at 1.3 V} 280 80 0 0 0.2 0.2 {}
-T {slope, ring current about 90 to
-430 uA from 0.5 to 1.3 V at tt} 250 200 0 0 0.2 0.2 {}
-T {floor current keeps
-the ring at 0.5 V} 590 45 0 0 0.2 0.2 {}
-T {wide diode leaves drain
-headroom for the input} 300 -70 0 0 0.2 0.2 {}
+T {slope, ring current about 245 to
+835 uA from 0.5 to 1.3 V at tt} 250 200 0 0 0.2 0.2 {}
+T {small floor, about 0.33 V of the slope.
+The ring follows its current only as about
+I^0.4, so a 1.5 V floor leaves a band at
+ss_hot spanning under 5 %.} 590 45 0 0 0.2 0.2 {}
+T {low-Vt diode leaves the input
+out of triode up to 1.3 V} 300 -70 0 0 0.2 0.2 {}
 T {one output a ring, ratio 7 and the
 same length as the input diode.
 Each ring carries its own diode
@@ -70,10 +72,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 460 -120 0 1 {name=M3
-W=8
-L=0.3
-nf=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -120 0 1 {name=M3
+W=20
+L=0.5
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -81,13 +83,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 60 0 0 {name=M2
-W=16
+W=40
 L=0.5
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -99,19 +101,19 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_0p69.sym} 440 150 0 0 {name=R1
-L=18
+L=12
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p69.sym} 560 60 0 0 {name=R2
-L=160
+L=120
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 620 -120 0 0 {name=M4[2:0]
-W=56
-L=0.3
-nf=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -120 0 0 {name=M4[2:0]
+W=140
+L=0.5
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -119,7 +121,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 220 120 0 1 {name=l1 sig_type=std_logic lab=VSS}

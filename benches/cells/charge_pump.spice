@@ -71,7 +71,7 @@ foreach vc 0.5 0.9 1.3
   alter Vdn dc = 0
   let vmv = $vc*1000
   set vmv = $&vmv
-  if $iup > 50 & $iup < 200 & $idn > 50 & $idn < 200
+  if $iup > 25 & $iup < 100 & $idn > 25 & $idn < 100
     let mis = 200*($iup - $idn)/($iup + $idn)
     echo "up_ua_$vmv = $iup"
     echo "dn_ua_$vmv = $idn"
@@ -105,7 +105,7 @@ alter Vn3 dc = 0
 alter Vn2 dc = $&supply
 alter Vup dc = 0
 * the ordering test catches a swapped or dead DAC bit
-if $n16 > 40 & $n16 < $icp & $n24 > $icp & $n24 < 250
+if $n16 > 20 & $n16 < $icp & $n24 > $icp & $n24 < 125
   echo "up_ua_n16 = $n16"
   echo "up_ua_n24 = $n24"
 else
@@ -176,7 +176,7 @@ alter Vg2 dc = 0
 alter Vg3 dc = 0
 alter Vg4 dc = $&supply
 alter Vup dc = 0
-if $rising = 1 & $error >= 0 & $g8 > 20 & $g31 < 400
+if $rising = 1 & $error >= 0 & $g8 > 10 & $g31 < 200
   echo "up_ua_g8 = $g8"
   echo "up_ua_g16 = $g16"
   echo "up_ua_g31 = $g31"

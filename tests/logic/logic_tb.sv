@@ -184,7 +184,7 @@ module logic_tb;
   function automatic int expected_gain();
     real kvco, ideal;
     kvco  = model.K_TOP * model.band_scale / model.BAND_RATIO ** band;
-    ideal = 16.0 * 300.0e6 / kvco;
+    ideal = 16.0 * 600.0e6 / kvco;
     return ideal < 8.0 ? 8 : ideal > 31.0 ? 31 : int'(ideal);
   endfunction
 
