@@ -77,7 +77,7 @@ def deck(corner):
         lines.append(f"v_{name} {name} 0 dc {level * vdd:g}")
     lines += ["x1 " + " ".join(ports) + " subring",
               ".ic " + " ".join(f"v(x1.ring{k})={0 if k == 0 else vdd:g}" for k in range(16)),
-              ".option method=trap klu", ".control", "set wr_vecnames=0",
+              pll.INTEGRATION, ".control", "set wr_vecnames=0",
               f"tran {pll.MAX_STEP:g} {STOP:g}", "wrdata ring.txt v(vc0) i(vsupply)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

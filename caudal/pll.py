@@ -9,6 +9,11 @@ from caudal import measure, spice
 LEVELS = ("spice/vco.spice", "spice/divider.spice", "spice/caudal_pll.spice")
 REF_PERIOD = 32e-9
 MAX_STEP = 32e-12
+
+# Trapezoidal steps pinned at MAX_STEP beat against a ring period near a multiple of them, and
+# the period then wanders by 0.1 % over tens of ns; a damping factor of 0.45 keeps it flat
+# (design notes, entry 41).
+INTEGRATION = ".option method=trap klu xmu=0.45"
 PHASES = [f"ph{k}" for k in range(16)]
 RATIO_PINS = [f"n{k}" for k in range(5)]
 GAIN_PINS = [f"gain{k}" for k in range(5)]
@@ -109,7 +114,7 @@ def ring_deck(corner, points, stop_time=40e-9, phases=False):
     for name in CONTROLS:
         if name != "stop":
             lines.append(f"v_{name} {name} 0 dc {fixed[name] * vdd:g}")
-    lines += [ring_held(vdd), ".option method=trap klu", ".control", "set wr_vecnames=0"]
+    lines += [ring_held(vdd), INTEGRATION, ".control", "set wr_vecnames=0"]
     for index, point in enumerate(points):
         vctrl, band, segments, trim = point if len(point) == 4 else (*point, TRIM_MIDDLE)
         levels = static_codes(20, band, NOMINAL_CODE, segments, trim) | {"div_rst": 1, "pfd_rst": 1, "cp_en": 0}
@@ -181,7 +186,7 @@ def sweep_deck(corner, vctrl, segments, steps, trim=TRIM_MIDDLE, band=0, dwell=D
                 edges.append(first + index * dwell)
                 level = code >> bit & 1
         lines.append(f"v_{name} {name} 0 {pwl(vdd, start * vdd, edges)}")
-    lines += [ring_held(vdd, segments), ".option method=trap klu", ".control", "set wr_vecnames=0",
+    lines += [ring_held(vdd, segments), INTEGRATION, ".control", "set wr_vecnames=0",
               f"tran {MAX_STEP:g} {stop_time:.6g}", "wrdata sweep.txt v(ph0) i(vsupply)", "quit", ".endc", ".end"]
     windows = [(first + index * dwell + settle, first + (index + 1) * dwell) for index in range(len(steps))]
     return "\n".join(lines) + "\n", windows
@@ -384,7 +389,7 @@ def loop_deck(corner, vlock, band, gain, ratio, timeline, filter_nodes, segments
     lines.append(".ic " + " ".join(f"v({node})={vlock:.6g}" for node in filter_nodes))
     lines.append(ring_held(vdd, segments))
     saved = "v(ref) v(fb) v(ph0) v(vctrl) v(xpll.xfilter.vz) i(vsupply)"
-    lines += [".option method=trap klu", ".control", "set wr_vecnames=0", f"save {saved}",
+    lines += [INTEGRATION, ".control", "set wr_vecnames=0", f"save {saved}",
               f"tran {MAX_STEP:g} {timeline.stop_time:.6g}", "rusage traniter", f"wrdata {wave} {saved}", "quit",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -440,7 +445,7 @@ def settle_deck(corner, vlock, kvco, band, gain, ratio, first_ref, start_error, 
     lines += buffered_controls(vdd, {"pfd_rst": (1, [pfd_release])})
     lines.append(f".ic v(vctrl)={vlock:.6g} v(xfilter.vz)={vlock:.6g} v(phase)={phase:.9g}")
     saved = "v(ref) v(fb) v(vctrl) v(xfilter.vz)"
-    lines += [".option method=trap klu", ".control", "set wr_vecnames=0", f"save {saved}",
+    lines += [INTEGRATION, ".control", "set wr_vecnames=0", f"save {saved}",
               f"tran {MAX_STEP:g} {stop_time:.6g}", f"wrdata {wave} {saved}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

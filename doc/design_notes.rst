@@ -840,3 +840,37 @@ the fault was not caught; its windows, like the ring bench's, must hold enough
 edges of the slowest band. The plates must settle in well under the open runs'
 window, or start at their settled level, before this core can go into the
 design.
+
+41. Band-gate diode of four fingers
+===================================
+
+The off plates of the fourth core settle through their held switches, whose
+leak is the vbw diode's current divided over its fingers, so the diode's
+finger count sets how fast a plate reaches its running level after a start.
+Copies of the whole deck with one ring and the control voltage held at each
+corner's lock point (300 ns, schematic, 8 fF wire estimates, branch leanloop
+with only the diode changed) read the following frequencies in 20 ns windows
+from 20 ns on.
+
+- At tt (band 4, 0.972 V) 48 fingers went from 625.02 MHz to 624.82 MHz over
+  140 ns, 16 fingers from 624.88 MHz to 624.80 MHz over 100 ns, and 8 fingers
+  stayed within 624.83 to 624.87 MHz from the first window.
+- At ss_hot (band 2, 0.920 V) 48 fingers went from 624.27 MHz to 623.79 MHz
+  over 300 ns, 16 fingers from 623.98 MHz to 623.65 MHz over 100 ns, 8
+  fingers from 623.78 MHz to 623.64 MHz over 60 ns, and 4 fingers stayed
+  within 623.61 to 623.67 MHz from the first window.
+- At ff_cold the lock falls in band 7, where every plate is on, and 16, 24
+  and 48 fingers all read 626.16 to 626.20 MHz with no trend.
+
+The plan asks a plate time constant of at least 20 ns so that an off plate
+costs little at 625 MHz. The held switch costs little at any of these
+strengths: at the top of band 0 at ss_hot (1.21 V, one ring, 80 ns) the
+settled frequency was 819.8 MHz with 48 fingers, 819.2 to 819.5 MHz with 8
+and 819.4 to 819.7 MHz with 4, and the supply current 10.941, 10.944 and
+10.951 mA, and at the tt lock point the current was 10.251 mA with 48 fingers
+and 10.254 mA with 8. The diode is therefore 4 fingers of 0.42 um, its time
+constants are about a twelfth of those of entry 35, and the design departs
+from the plan's 20 ns on this evidence. The ring and band-order benches now
+read over windows that hold at least four edges of the slowest band in each
+half (20 to 60 ns for a ring point, 22 ns after 5 ns for a stepped code),
+since the slowest band at 0.5 V runs near 215 MHz at tt.
