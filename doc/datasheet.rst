@@ -14,17 +14,20 @@ reference by N = 16 to 24 and delivers sixteen phases, 22.5 degrees apart, from
 500 to 750 MHz. Three identical eight-stage sub-rings drive sixteen shared
 common phase nodes through output buffers in three weighted segments each, so
 one, two or three rings can run with the same drive on every common node. Each
-sub-ring starves only its NMOS pull-downs, from its own bias diode fed by its
-own vtoi output, and ring 1 carries a 5-bit trim of its own nodes. Each common
+sub-ring starves its NMOS pull-downs through a 1:1 footer of L = 0.5 um fed by
+its own vtoi output, holds every off band switch just below threshold, and
+ring 1 carries a 5-bit trim of its own nodes. Each common
 node drives a phase buffer and the clock inputs of one sampler in each of the
 four lanes. The loop filter is second-order and passive (res_high_po and
 cap_mim_m3_1), and the pump current follows N and a 5-bit gain code, so the
 loop gain can be held constant when the oscillator gain moves with the corner.
 
-This edition covers the repaired sub-ring on its schematic. Every analog block
-is on transistors, and the whole transistor loop is run at every corner from
-the settled lock state through the join of rings 2 and 3 (section 7). The
-layout and several rows of the specification are still open (section 6).
+This edition covers the fourth ring core on its schematic, with estimated wire
+loads of 8 fF on each ring node and 20 fF on each common node. Every analog
+block is on transistors, and the whole transistor loop is run at tt and ss_hot
+from a stopped ring through the join of rings 2 and 3 (section 7). The
+extracted ring and several rows of the specification are still open
+(section 6).
 
 2. Ports
 ========
@@ -195,9 +198,10 @@ write to address 5 or above, is refused and sets write_error.
 4. Characteristics
 ==================
 
-The following table gives the figures at each corner from the CI run of commit 61c3197,
-on the schematic netlists. A dash means that the run did not reach the
-figure at that corner; section 6 and the pending list give the reasons.
+The following table gives the figures at each corner from one signoff run of commit a9b755b, on
+the schematic netlists with the wire estimates. A dash means that the run did
+not reach the figure at that corner; section 6 and the pending list give the
+reasons.
 
 .. list-table::
    :header-rows: 1
@@ -210,95 +214,93 @@ figure at that corner; section 6 and the pending list give the reasons.
      - Limit
      - Run
    * - Lock error, largest abs(FB - REF), REF edges 10 to 19
-     - 9.46 ps
-     - 9.93 ps
+     - 25.6 ps
+     - 11.7 ps
      - -
      - 50 ps
-     - loop bench, transistor run started in lock at edge 10
+     - loop bench, transistor run started at edge 10
    * - Output phase movement when rings 2 and 3 join
-     - 21.9 ps
-     - 54.0 ps
+     - 51.1 ps
+     - 10.7 ps
      - -
      - 80 ps
      - loop bench, transistor run
    * - Supply power, 625 MHz, three rings
-     - 24.4 mW
-     - 18.3 mW
+     - 25.9 mW
+     - 21.5 mW
      - -
      - 40 mW at tt
-     - loop bench, transistor run, edges 29 to 33
+     - loop bench, transistor run
    * - One-ring power as a share of three-ring power
-     - 68.4 %
-     - 71.9 %
+     - 71.3 %
+     - 73.5 %
      - -
      - 55 % at tt (stretch)
      - loop bench, transistor run
    * - Model against the settling run, phase-step response
-     - 9.2 %
-     - 15.6 %
-     - 4.2 %
+     - 3.2 %
+     - 8.0 %
+     - 6.1 %
      - 20 %
-     - loop bench, settling run against the fitted model (ff_cold from the
-       clean-clone CI run of 87d8b9d)
+     - loop bench, settling run against the fitted model
    * - Settling from 0.15 ns, largest error over edges 10 to 19
-     - 38.6 ps
-     - 10.3 ps
-     - 31.6 ps
+     - 7.5 ps
+     - 11.0 ps
+     - 9.4 ps
      - 50 ps (own row)
-     - loop bench, settling run (behavioural oscillator and divider; ff_cold
-       from the clean-clone CI run of 87d8b9d)
+     - loop bench, settling run (behavioural oscillator and divider)
    * - Loop bandwidth, one, two, three rings
-     - 1.14, 1.11, 1.11 MHz
-     - 3.63, 4.02, 4.03 MHz
-     - 1.86, 1.70, 1.70 MHz
+     - 1.77, 1.79, 1.79 MHz
+     - 1.66, 1.66, 1.66 MHz
+     - 1.91, 1.91, 1.91 MHz
      - 1.4 to 2.6 MHz
      - model bench, REF-sampled model on fitted blocks
    * - Phase margin, one, two, three rings
-     - 60.4, 60.2, 60.2 deg
-     - 49.1, 46.5, 46.5 deg
-     - 60.2, 59.9, 59.9 deg
+     - 61.9, 61.9, 61.9 deg
+     - 62.1, 62.1, 62.1 deg
+     - 60.3, 60.3, 60.3 deg
      - at least 55 deg
      - model bench
    * - Random jitter 10 kHz to 15 MHz, three rings, estimate
      -
-     - 3.54 ps
+     - 4.61 ps
      -
      - 12 ps at ss_hot
      - model bench, ISF and .noise estimate
    * - Random jitter, one ring, estimate
      -
-     - 3.84 ps
+     - 5.53 ps
      -
      - 20 ps at ss_hot (stretch)
      - model bench, ISF and .noise estimate
    * - Reference spur
-     - -81.3 dBc
-     - -63.3 dBc
-     - -76.1 dBc
+     - -65.8 dBc
+     - -67.6 dBc
+     - -66.3 dBc
      - -35 dBc
      - spur bench, transistor PFD, pump and filter in lock
    * - Slowest-band bottom
-     - 334.6 MHz
-     - 274.4 MHz
-     - -
+     - 216.5 MHz
+     - 183.5 MHz
+     - 292.0 MHz
      - at most 500 MHz
      - ring bench
    * - Fastest-band top
-     - 1079.4 MHz
-     - 837.3 MHz
-     - -
+     - 1048.4 MHz
+     - 829.1 MHz
+     - 1352.6 MHz
      - at least 750 MHz
      - ring bench
    * - Smallest adjacent-band overlap
-     - 21.8 %
-     - 2.9 %
-     - -
+     - 87.8 %
+     - 61.7 %
+     - 100.2 %
      - at least 5 %
      - ring bench
    * - Gain at 625 MHz, one ring, nearest band
-     - 455.7 MHz/V
-     - -
-     - -
+     - 671.9 MHz/V
+     - 561.9 MHz/V
+     - 633.2 MHz/V
      -
      - ring bench, parabola through three points
    * - Band codes 0 to 4 out of weight order
@@ -308,21 +310,21 @@ figure at that corner; section 6 and the pending list give the reasons.
      - 0 (own row, tt)
      - band-order bench
    * - Phase spacing error, rings 2 and 3 off, no mismatch
-     - 0.58 ps
-     - -
-     - -
+     - 0.35 ps
+     - 0.03 ps
+     - 0.26 ps
      - 10 ps (own row)
      - ring bench
    * - Phase spacing error, three rings, 20 mismatch samples
-     - 14.2 to 33.8 ps
+     - 5.0 to 14.2 ps over 19
      -
      -
      - 10 ps
-     - spacing bench, band 4 at 1.00 V
+     - spacing bench, band 4 at 1.00 V; sample 8 stopped
    * - Free-running change, one ring to two and to three, untrimmed
-     - -0.006, -0.022 %
-     - -
-     - -
+     - -0.008, -0.011 %
+     - -0.015, -0.024 %
+     - -0.029, -0.094 %
      -
      - ring bench
    * - Logic bench: failed checks, cases; unknown outputs after reset
@@ -332,33 +334,30 @@ figure at that corner; section 6 and the pending list give the reasons.
      - 0, at least 6; 0
      - logic bench (Icarus)
    * - Lock point: band, control voltage, gain at lock, pump code
-     - band 4, 1.0009 V, 77.2 MHz/V, code 31
-     - band 1, 0.5614 V, 388 MHz/V, code 31
-     - band 7, 0.9395 V, 138 MHz/V, code 31
+     - band 4, 0.9645 V, 645 MHz/V, code 14
+     - band 2, 0.9083 V, 490 MHz/V, code 18
+     - band 7, 1.0530 V, 646 MHz/V, code 14
      -
      - loop bench, open runs of the whole deck
 
-The loop bench now finds the lock voltage by a bracketed search from a
-parabola through three ring points, and at tt and ss_hot it landed within
-0.005 % of 625 MHz in three 50 ns open runs. At ss_hot the loop then locked,
-joined and finished its transistor run for the first time. At ff_cold the bench stops before its transistor run, whose projected
-transient iterations pass the bench's bound (design notes, entry 37), after
-its settling run and model comparison. At tt the correction check needs four REF cycles
-with an error over 3 ps and found three, so wrong_corrections is left out
-there; at ss_hot it gave 0. The ring bench finishes at tt, stops on the window
-check of its join points at ss_hot, and stops on a window check of its first
-run at ff_cold. Jitter is an estimate from the impulse sensitivity function
-and .noise, with the REF buffer and divider taken at their 3 ps allowance, and
-runs at ss_hot only, where its rows are read. The gain code saturates at 31 at
-every corner, because the two-point Kvco of the repaired bands is 133 to 150
-MHz/V against the nominal 300 MHz/V (design notes, entry 28). The transistor
-count is 2,209, of which 584 in each sub-ring.
+The loop bench found the lock within 0.005 % of 625 MHz in two, three and
+three 50 ns open runs at tt, ss_hot and ff_cold. Its transistor run starts
+at REF edge 10 from a stopped ring and runs at tt and ss_hot; at ff_cold the
+bench stops before it, since its projected transient iterations (261,442) pass
+the bench's bound of 230,000 (design notes, entry 37), after its settling run
+and model comparison. The lock error settles toward a static offset of about
+26 ps at tt and 12 ps at ss_hot. The correction check counted 2 and 4 wrong
+corrections at tt and ss_hot against 0. One spacing sample stopped on its
+window check. Jitter is an estimate from the impulse sensitivity function and
+.noise, with the REF buffer and divider taken at their 3 ps allowance, and
+runs at ss_hot only, where its rows are read. The transistor count is 1,992,
+of which 520 in each sub-ring.
 
 5. Blocks
 =========
 
-The following table gives the transistors of each block, counted as netlist
-instances (a kit device with mult counts once).
+The following table gives the transistors of each block, counted as kit
+device instances in the expanded netlist of the whole IP.
 
 .. list-table::
    :header-rows: 1
@@ -369,13 +368,13 @@ instances (a kit device with mult counts once).
      - In the IP
      - Note
    * - subring
-     - 584
-     - 1,752
-     - three instances; 48 MIM band capacitors on PMOS switches, 16 trim
-       varactors and a 5-bit R-2R trim ladder each
+     - 520
+     - 1,560
+     - three instances; 48 MIM band capacitors on PMOS switches held just
+       below threshold, 16 trim varactors and a 5-bit R-2R trim ladder each
    * - charge_pump
-     - 129
-     - 129
+     - 110
+     - 110
      - steered sources, replica and dummy-node amplifiers, N and 5-bit G DACs
    * - divider (prescaler, program and swallow counters)
      - 115
@@ -390,13 +389,13 @@ instances (a kit device with mult counts once).
      - 160
      - sixteen of each
    * - bias, vtoi, ref_buffer, loop_filter
-     - 10, 8, 4, 3
-     - 25
+     - 9, 6, 4, 0
+     - 19
      - vtoi has one output a ring
    * - Total
      -
-     - 2,209
-     - budget 2,000, and 450 a sub-ring; both are exceeded (review F9)
+     - 1,992
+     - budget 2,000, and 450 a sub-ring, which is exceeded
 
 6. Verification status
 ======================
@@ -405,39 +404,32 @@ Every block was simulated at tt in its own cell bench with its real load, and
 vtoi, the pump, divider and phase buffers also at ss_hot and ff_cold. The
 divider's cell bench sweeps its clock upwards and counts every N from 16 to 24
 exactly up to at least 1427, 1946 and 2531 MHz at ss_hot, tt and ff_cold
-(divider cell bench, schematic). The loop, ring, model and spur benches run at
-all three corners in CI, and the band-order and logic benches once. Two
-planted faults run in CI: the outer band bits of the sub-ring stage swapped
-(band-order row) and a sequencer that takes the drive step before EN2 (logic
-bench). The CI run of commit 61c3197 ended SIGNOFF FAIL on one item, the spur
-bench at ff_cold, which ran past its 30-minute bound on a shared machine;
-every other failed item was on the pending list, and both faults were caught.
+(divider cell bench, schematic), past 1.2 times the fastest band's top at each
+corner. The loop, ring, model and spur benches run at all three corners, and
+the band-order and logic benches once. Two planted faults run in CI: the outer
+band bits of the sub-ring stage swapped (band-order row) and a sequencer that
+takes the drive step before EN2 (logic bench); the signoff run of commit
+a9b755b caught both.
 
-Several benches still stop on their own checks. The ring bench stops at
-ss_hot on the window check of its join points, and at ff_cold on a window
-check of its first run. The loop bench stops at ff_cold before its transistor
-run, whose projected transient iterations pass the bench's bound. The
-trim sweep is its own bench (``make trim``), which no row reads and CI does
-not run; at tt it stopped on the unsettled three-ring codes 26 to 31.
+The loop bench stops at ff_cold before its transistor run, whose projected
+transient iterations pass the bench's bound. One of the 20 spacing samples
+stops on its window check. The trim sweep is its own bench (``make trim``),
+which no row reads and CI does not run, and it has not been run on the fourth
+core.
 
 The sub-ring is drawn in Magic and has its own configuration of kind analog,
 which passes DRC and LVS and catches a planted open trim varactor in LVS
-(section 8). The loop's configuration still simulates the schematic sub-ring,
-because the extracted ring runs at 0.59 to 0.67 of the schematic. The spacing
-bench runs three rings at band 4 and 1.00 V at tt over 20 mismatch samples on
-the schematic sub-ring, and gave 14.2 to 33.8 ps against the 10 ps limit
-(spacing bench, CI run of commit 61c3197; design notes, entry 31). The join
-shift over the same samples is its own bench (``make join-mismatch``) and has
-not been run over them.
-
-Two trial ring cores and literal drawings of them were built and tried, and
-are not in the design (design notes, entries 34 to 36).
+(section 8). The loop's configuration still simulates the schematic sub-ring
+with its wire estimates, because the extracted ring runs at 0.59 to 0.63 of
+the schematic. The join shift over the mismatch samples is its own bench
+(``make join-mismatch``) and has not been run over them.
 
 The following were not run or not built: the enable-kick figure of the ring
 bench, the relock sweep of the model, the standby bench, the logic's OpenROAD
-flow, the pump's planted fault, and the repaired sub-ring at the crossings of
-the specification's ranges. The pending list (``signoff/pending``) names each
-with its reason, and no figure above replaces it.
+flow, the pump's planted fault, the fourth core at the crossings of the
+specification's ranges, and the loop on the extracted sub-ring. The pending
+list (``signoff/pending``) names each with its reason, and no figure above
+replaces it.
 
 7. Loop runs and CPU time
 =========================
@@ -464,20 +456,19 @@ would take more than 30 minutes:
   Until the sequencer exists, these controls come from a stimulus through kit
   buffers.
 
-The open runs of the whole deck with the repaired ring cost 3.6 to 3.9
-CPU-seconds per simulated ns at tt, 2.6 to 3.0 at ss_hot and 6.5 to 6.9 at ff_cold, and the
-transistor run 3.19 at tt and 2.36 at ss_hot (loop bench, CI run of commit
-61c3197, on a machine shared by every bench); the plan's 1.06 us run from
-edge 1 would take about 60 and 94 CPU-minutes, hence the split. The settling
-run continues to REF edge 100, and the fitted model then runs on its stimulus
-for step_error_pct. The bench then projects the transistor run's transient
-iterations from the open runs and stops when they pass 230,000, which the
-run of about 800 ns does at ff_cold (about 360 iterations a ns) and not at
-tt (225) or ss_hot (160). Iterations, unlike CPU time, do not depend on the
-machine (design notes, entry 37).
+The open runs of the whole deck with the fourth core cost 2.7 to 2.8
+CPU-seconds per simulated ns at tt, 1.9 to 2.0 at ss_hot and 3.3 to 3.5 at
+ff_cold, and the transistor run 2.37 at tt and 1.68 at ss_hot (loop bench,
+signoff run of commit a9b755b, on a machine shared by every bench). The
+settling run continues to REF edge 100, and the fitted model then runs on its
+stimulus for step_error_pct. The bench then projects the transistor run's
+transient iterations from the open runs and stops when they pass 230,000,
+which the run of about 800 ns does at ff_cold (about 338 iterations a ns) and
+not at tt (236 to 243) or ss_hot (162 to 163). Iterations, unlike CPU time, do
+not depend on the machine (design notes, entry 37).
 
-CPU time of the benches in the CI run of commit 61c3197, one thread each, is
-given in the following table, in CPU-minutes.
+CPU time of the benches in the signoff run of commit a9b755b, one thread each,
+is given in the following table, in CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -489,52 +480,47 @@ given in the following table, in CPU-minutes.
      - ff_cold
      - Note
    * - loop
-     - 72.5
-     - 55.2
-     - 45.8
-     - tt leaves the correction figure out, ff_cold stopped at the projection
+     - 46.8
+     - 36.3
+     - 24.9
+     - ff_cold stopped at the projection
    * - ring (bands)
-     - 62.5
-     - 43.4
-     - 75.0
-     - ss_hot stops on its join points, ff_cold on its first run
+     - 48.8
+     - 35.5
+     - 60.2
+     - ring points read over 20 to 60 ns
    * - model
-     - 28.5
-     - 45.5
-     - 38.8
+     - 16.0
+     - 30.5
+     - 20.1
      - jitter estimate at ss_hot only
    * - spur
-     - 21.5
-     - 15.6
-     - 24.4
-     - ff_cold ran past the bench's 30-minute bound (now 60); 24.4 from a run of the bench alone
+     - 10.1
+     - 7.9
+     - 15.8
+     -
    * - spacing
-     - 3.1 to 3.9 a sample
+     - 1.6 to 2.5 a sample
      -
      -
      - 20 samples at tt
    * - band order
-     - 7.1
+     - 5.4
      -
      -
      - tt only
 
-The whole CI run took 6,261 s on 8 cores. The specification's aim of 30
-minutes is not reached.
+The specification rows of that run took 3,626 s on 8 cores. The specification's aim of 30 minutes is not reached.
 
 8. Layout
 =========
 
-The sub-ring is drawn by a Magic script (``layout/subring.tcl``, ``make
-layout``) as eight stages in the folded order 0, 7, 1, 6, 2, 5, 3, 4, all in
-the same orientation. Each stage is a ring cell, holding every device on its
-two ring nodes with the band switches and capacitors, above a drive cell
-holding the output segments, both 25 um wide. The sixteen ring wires run on
-alternate metal2 and metal4 tracks beneath the ring cells, all two stage
-pitches long, and the sixteen common-node lines run the whole row between the
-ring wires and the drive cells. The ring-level devices (enable, segment, band
-and trim inverters, stop gate, bias diode and switch, R-2R trim ladder) form a
-cell 95.2 by 20.4 um at the left end.
+The sub-ring is drawn by one literal Magic script, ``layout/subring.tcl``
+(``make layout``, 399 lines). It draws one stage at fixed coordinates, places
+it eight times in two rows of four at a 22.8 um pitch with the bottom row
+turned, so that each link is one pitch long, and draws every link,
+common-node strap and ring-level device explicitly. The sub-ring measures
+139.7 by 66.6 um.
 
 .. image:: img/subring_layout.png
    :width: 100%
@@ -542,7 +528,7 @@ cell 95.2 by 20.4 um at the left end.
 The following table gives the figures of the drawn sub-ring, from
 ``signoff run signoff/subring.toml`` and its sub-ring bench (one sub-ring
 alone in band 3, all segments on, trim at mid-code, about 200 uA of bias from
-a kit resistor).
+a kit resistor) on commit ac62c04.
 
 .. list-table::
    :header-rows: 1
@@ -554,37 +540,39 @@ a kit resistor).
      - ff_cold
      - Limit
    * - Band 3, extracted
-     - 397.8 MHz
-     - 305.9 MHz
-     - 498.1 MHz
+     - 221.4 MHz
+     - 165.8 MHz
+     - 315.2 MHz
      - at least 400 MHz
    * - Band 3, schematic
-     - 621.7 MHz
-     - 455.0 MHz
-     - 837.5 MHz
+     - 362.7 MHz
+     - 281.1 MHz
+     - 500.8 MHz
      -
    * - Extracted against schematic
-     - 0.64
-     - 0.67
+     - 0.61
      - 0.59
+     - 0.63
      -
-   * - Wiring on each ring node, extracted
-     - 26.3 to 28.0 fF
-     -
-     -
-     -
-   * - Wiring on each common node, extracted
-     - 36.1 to 37.2 fF
+   * - Wiring on the worst ring node, extracted
+     - 25.76 fF
      -
      -
+     - 8 fF (plan)
+   * - Wiring on the worst common node, extracted, one and three sub-rings
+     - 40.41, 121.2 fF
      -
+     -
+     - 20 fF with three (plan)
    * - Area
-     - 24,369 um2
+     - 9,298 um2
      -
      -
      -
 
 DRC (the kit's KLayout deck and Magic's full rules) and LVS pass, and the
 planted fault, one trim varactor of the stage left unconnected, makes LVS
-fail. The wiring on the ring nodes is about three times what the ring can
-afford (design notes, entry 30).
+fail. The wiring on a ring node is about three times the plan's 8 fF, and the
+core's own schematic runs band 3 under 400 MHz at tt and ss_hot at this
+bench's bias, so the band-3 row and the loop on the extracted ring stay open
+(design notes, entries 38, 39 and 41).

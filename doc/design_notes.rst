@@ -841,16 +841,16 @@ edges of the slowest band. The plates must settle in well under the open runs'
 window, or start at their settled level, before this core can go into the
 design.
 
-41. Band-gate diode of four fingers
-===================================
+41. Band-gate diode of four fingers, and trapezoidal damping
+============================================================
 
 The off plates of the fourth core settle through their held switches, whose
 leak is the vbw diode's current divided over its fingers, so the diode's
 finger count sets how fast a plate reaches its running level after a start.
 Copies of the whole deck with one ring and the control voltage held at each
-corner's lock point (300 ns, schematic, 8 fF wire estimates, branch leanloop
-with only the diode changed) read the following frequencies in 20 ns windows
-from 20 ns on.
+corner's lock point (300 ns, schematic, 8 fF wire estimates, 32 ps steps,
+branch leanloop with only the diode changed) read the following frequencies
+in 20 ns windows from 20 ns on.
 
 - At tt (band 4, 0.972 V) 48 fingers went from 625.02 MHz to 624.82 MHz over
   140 ns, 16 fingers from 624.88 MHz to 624.80 MHz over 100 ns, and 8 fingers
@@ -870,7 +870,36 @@ and 819.4 to 819.7 MHz with 4, and the supply current 10.941, 10.944 and
 10.951 mA, and at the tt lock point the current was 10.251 mA with 48 fingers
 and 10.254 mA with 8. The diode is therefore 4 fingers of 0.42 um, its time
 constants are about a twelfth of those of entry 35, and the design departs
-from the plan's 20 ns on this evidence. The ring and band-order benches now
-read over windows that hold at least four edges of the slowest band in each
-half (20 to 60 ns for a ring point, 22 ns after 5 ns for a stepped code),
-since the slowest band at 0.5 V runs near 215 MHz at tt.
+from the plan's 20 ns on this evidence.
+
+With the 4-finger diode in the design, every bench of the loop still stopped
+at tt and ss_hot on a ring point that moved 0.06 % between the halves of 20
+to 36 ns (band 4 at 0.9 V at tt, 576.80 then 576.46 MHz), and the ring bench
+on band 4 at the top of the control range at tt and ff_cold (782.22 then
+781.11 MHz over 20 to 60 ns at tt). The first point, rerun for 60 ns with the
+transient's largest step at 32, 16 and 8 ps, gave periods that rose by about
+1.5 ps for some twenty cycles and came back at 32 ps, and stayed within
+0.3 ps at 16 and 8 ps, where the 48-finger diode still crept by 0.4 ps over
+the run. The bump is the trapezoidal rule's, so part of each creep
+listed above, read at 32 ps, is the rule's too: the steps sit at the largest
+step nearly all the time (2,230 time points in 60 ns), and when a period
+lies near a multiple of the step the error beats slowly against it. Halving
+the step costs 2.4 times the transient iterations of an open run (26,356
+against 11,074 for 50 ns at tt), which the loop bench's transistor run cannot
+afford. A damping factor of 0.45 (xmu) at 32 ps kept every period of that
+point within 0.1 ps at the same cost, with the period 0.4 % shorter than the
+8 ps run's and the undamped 32 ps run 0.3 % longer, so the ring, sweep, loop
+and sub-ring decks now use it. The jitter bench's kick runs keep the
+undamped rule, since damping would take energy out of the kicks it reads.
+
+The ring and band-order benches now read over windows that hold at least four
+edges of the slowest band in each half (20 to 60 ns for a ring point, 22 ns
+after 5 ns for a stepped code), since the slowest band at 0.5 V runs near
+215 MHz at tt.
+
+From this entry on the fourth core with the 4-finger diode, the halved pump
+of entry 35 and the compact drawing of entry 39 are the design. One signoff
+run of signoff/caudal.toml on commit a9b755b (schematic with the wire
+estimates) then met the band rows, bandwidth, phase margin, jitter, spur and
+power at every corner it reached, and the lock at tt and ss_hot (25.6 and
+11.7 ps); the datasheet gives its figures.

@@ -342,10 +342,11 @@ marked not built stand in the pending list.
 
 The repaired loop and the first drawing of the sub-ring were reviewed as
 built, and the revised plan was read once more (F21 to F37). The following
-table gives what covers each finding now. Two trial ring cores and their
-literal drawings were built against F21 to F26 but are not in the design
-(design notes, entries 34 to 36), so most of these findings stay open, each in
-the pending list.
+table gives what covers each finding now. The fourth ring core, the halved
+pump and the literal compact drawing are in the design (design notes, entries
+35, 39 and 41); the figures below are from one signoff run of
+signoff/caudal.toml on commit a9b755b, which landed them, on the schematic with wire
+estimates. Findings that stay open are in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -359,58 +360,59 @@ the pending list.
      - serious
      - Footers in triode, so the ring is not starved and its gain at lock
        runs from 91 to 417 MHz/V.
-     - Not in the design. The lean ring's footers are current sources of
-       L = 0.5 um at 2:1, and its vtoi bench checks the input device out of
-       triode up to 1.3 V, but its gain at 625 MHz still spreads 2.8 times
-       over the corners. The second trial core's 1:1 footer gives 474 to
-       631 MHz/V (1.33 times; single sub-ring scratch decks, schematic).
-       model bench, bandwidth_mhz and phase_margin_deg, not run on either.
+     - In the design. The fourth core's footer is 1:1 against its
+       24/0.5 um diode, and the pump's unit current is halved to follow
+       its gain. Ring bench: gain at 625 MHz 671.9 and 561.9 MHz/V at tt
+       and ss_hot (ff_cold in the pending list); model bench: gain codes
+       14, 18 and 14 at tt, ss_hot and ff_cold, bandwidth and phase margin
+       within the limits at tt and ss_hot (signoff run of commit
+       a9b755b, schematic). vtoi keeps a floor-to-slope ratio of 0.31 to
+       0.37 V against the plan's 1.5 V (design notes, entry 35).
    * - F22
      - serious
      - About 46 fF of device load on each ring node.
-     - Not in the design. The lean ring carries about 35 fF (one sub-ring at
-       ss_hot with 0, 8 and 16 fF of added wire) and the second trial core
-       34.4 fF (charge through sense sources in each lead). bands bench,
-       fmax_mhz, not run on either.
+     - In part. The fourth core loads a ring node with 34.4 fF of devices
+       against 30 fF. Ring bench, fmax_mhz: 1048.4 and 829.1 MHz at tt and
+       ss_hot on the schematic with 8 fF wire estimates.
    * - F23
      - serious
      - Phase spacing of 13.7 to 33.7 ps over the mismatch samples.
-     - Not in the design. The lean ring has the 1.26/0.3 pre-driver NMOS and
-       a 4/0.3 phase-buffer input. spacing bench, spacing_error_ps over 20
-       samples, now at a stated band and control voltage.
+     - In the design: 1.26/0.3 pre-driver NMOS and 4/0.3 phase-buffer
+       input. Spacing bench, 20 samples at tt: 5.0 to 14.2 ps over 19 of
+       them, one stopping on its window check, so the row stays open.
    * - F24
      - moderate
      - Off band plates float and creep.
-     - Not in the design. The lean ring bleeds every plate to VDD in about
-       2.5 ns, which costs about 30 % of the whole deck's simulation time.
-       The second trial core holds every off switch just below threshold
-       instead (21.2 ns or more, 0.01 % of creep at ss_hot; scratch decks).
-       The ring bench reads every band from its own operating point.
+     - In the design. Every off switch is held just below threshold from a
+       4-finger diode, and the ring, sweep, loop and sub-ring decks damp
+       the trapezoidal rule, whose beat against the period read as creep
+       (design notes, entry 41). The ring bench reads every band from its
+       own operating point over 20 to 60 ns and finished at tt and ss_hot.
    * - F25
      - serious
      - The layout script is a placer and router.
-     - Not in the design. The two trial cores were drawn by literal scripts
-       of 396 and 400 lines (DRC and LVS clean); the drawn sub-ring of the
-       design keeps its earlier script.
+     - In the design. layout/subring.tcl is a literal script of 399 lines;
+       the periphery script and the track tool are removed. signoff run of
+       signoff/subring.toml: DRC, LVS and the varactor_open fault pass.
    * - F26
      - serious
      - 26 to 28 fF of wiring on each ring node and about 123 fF on each common
        node with three rings.
-     - Open. The sub-ring bench prints ring_node_ff and common_node_ff from
-       the extracted netlist (27.99 and 37.23 fF for the drawn sub-ring at
-       every corner). The literal drawing of the lean ring reached 30 to 34 fF
-       at a 36 um stage pitch, and that of the second trial core 19.6 to
-       21.9 fF a ring node and 28.5 to 36.9 fF a common node in one sub-ring
-       at a 20.4 um pitch.
+     - Open. Sub-ring bench, extracted: 25.76 fF a ring node, 40.41 fF a
+       common node in one sub-ring and 121.2 fF with three, band 3 at 221.4,
+       165.8 and 315.2 MHz at tt, ss_hot and ff_cold (0.59 to 0.63 of the
+       schematic). The layout key of the loop is not set.
    * - F27
      - serious
      - The secant ends 0.54 % off at ss_hot.
      - The loop bench starts from a parabola through three ring points and
        keeps a bracket with Illinois steps and bisection, up to six open
        runs of 50 ns (unit tests on an exponential tuning curve and on
-       falling, flat and out-of-range curves). Loop bench at tt and ss_hot:
-       within 0.005 % in three open runs, lock error 9.46 and 9.93 ps (CI
-       run of commit 61c3197). lock_all, which ff_cold still misses.
+       falling, flat and out-of-range curves). On the fourth core it landed
+       within 0.005 % in two, three and three open runs at tt, ss_hot and
+       ff_cold, and the lock error was 25.6 and 11.7 ps at tt and ss_hot
+       (loop bench, signoff run of commit a9b755b). lock_all, whose
+       ff_cold run is skipped by the iteration bound.
    * - F28
      - serious
      - The model is compared with a behavioural settling run.
@@ -441,9 +443,10 @@ the pending list.
    * - F33
      - serious
      - 38 fF of device load leaves 3 % of margin at ss_hot.
-     - Not in the design. The lean ring reached 759 MHz at ss_hot against
-       800 MHz on the schematic with 8 fF of wire on each ring node, and the
-       second trial core 807.5 MHz (single sub-ring scratch decks).
+     - Open. The fourth core reached 829.1 MHz at ss_hot on the schematic
+       with 8 fF of wire a ring node (ring bench), but the drawn sub-ring
+       runs at 0.59 of its schematic there, so the extracted ring would not
+       reach 800 MHz.
    * - F34
      - serious
      - The join run drifts toward the static offset.
@@ -455,10 +458,9 @@ the pending list.
    * - F36
      - serious
      - A 5-bit trim cannot give both the least bit and the range.
-     - The trim bench prints trim_lsb_pct, trim_range_pct and the trimmed
-       join shift at every corner. For the lean ring five bits cannot give
-       both with three rings, and the second trial core's smaller varactor
-       spans 1.08 % with one ring at tt; a sixth bit is not built.
+     - Open. The trim bench prints trim_lsb_pct, trim_range_pct and the
+       trimmed join shift at every corner but was not run on the fourth
+       core; a sixth bit is not built.
    * - F37
      - serious
      - Four windows after wake take 8.19 us.
