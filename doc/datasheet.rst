@@ -198,10 +198,10 @@ write to address 5 or above, is refused and sets write_error.
 4. Characteristics
 ==================
 
-The following table gives the figures at each corner from one signoff run of commit a9b755b, on
-the schematic netlists with the wire estimates. A dash means that the run did
-not reach the figure at that corner; section 6 and the pending list give the
-reasons.
+The following table gives the figures at each corner from one signoff run of
+commit a9b755b, on the schematic netlists with the wire estimates. A dash means
+that the run did not reach the figure at that corner; section 6 and the pending
+list give the reasons.
 
 .. list-table::
    :header-rows: 1
@@ -510,7 +510,8 @@ is given in the following table, in CPU-minutes.
      -
      - tt only
 
-The specification rows of that run took 3,626 s on 8 cores. The specification's aim of 30 minutes is not reached.
+The specification rows of that run took 3,626 s on 8 cores. The specification's
+aim of 30 minutes is not reached.
 
 8. Layout
 =========

@@ -342,11 +342,11 @@ marked not built stand in the pending list.
 
 The repaired loop and the first drawing of the sub-ring were reviewed as
 built, and the revised plan was read once more (F21 to F37). The following
-table gives what covers each finding now. The fourth ring core, the halved
-pump and the literal compact drawing are in the design (design notes, entries
-35, 39 and 41); the figures below are from one signoff run of
-signoff/caudal.toml on commit a9b755b, which landed them, on the schematic with wire
-estimates. Findings that stay open are in the pending list.
+table gives what covers each finding now. The fourth ring core, the halved pump
+and the literal compact drawing are in the design (design notes, entries 35, 39
+and 41); the figures below are from one signoff run of signoff/caudal.toml on
+commit a9b755b, which landed them, on the schematic with wire estimates.
+Findings that stay open are in the pending list.
 
 .. list-table::
    :header-rows: 1
