@@ -27,7 +27,12 @@ loads of 8 fF on each ring node and 20 fF on each common node. Every analog
 block is on transistors, and the whole transistor loop is run at tt and ss_hot
 from a stopped ring through the join of rings 2 and 3 (section 7). The
 extracted ring and several rows of the specification are still open
-(section 6).
+(section 6). On the drawn sub-ring, the fastest band fails its 750 MHz row at
+tt and ss_hot, and at ss_hot no band reaches 625 MHz, so calibration fails
+there at N = 20 and above; the loop bandwidth fails its row at tt; the join of
+rings 2 and 3 drops phase-output edges at the segment step at every corner; and
+the adjacent-phase spacing fails its 10 ps row without any mismatch. The
+characteristics of section 4 hold for the schematic sub-ring only.
 
 2. Ports
 ========
@@ -78,7 +83,9 @@ Controls are active high.
      - pump on; low tri-states it
    * - preset0, preset1
      - in
-     - vctrl preset: 00 none, 01, 10, 11 give 5/12, 6/12, 7/12 of VDD
+     - vctrl preset, preset1 preset0: 00 none, 01, 10, 11 give 5/12, 6/12,
+       7/12 of VDD. The logic's preset[1] drives preset0 and its preset[0]
+       drives preset1.
    * - p0 .. p2, sw0, sw1
      - in
      - program value P (4 to 6) and swallow value S (0 to 3), N = 4 P + S
@@ -139,18 +146,21 @@ Control logic
 -------------
 
 The control logic (``rtl/``, SystemVerilog, clocked by REF) sequences start-up
-and calibration: bias settling, band search with the control preset high
-and the pump off, the two-point Kvco reading at VDD/2 - 0.15 V and
-VDD/2 + 0.15 V that sets the gain code, lock of ring 1, the trim calibration by
-counting prescaler cycles over 2,048 REF cycles, and then the further rings.
-Lock is declared after four 64-cycle windows within one count of the REF count
-while a running FB minus REF count stays within two, and loss of lock when a
-window differs by two or more or the running count leaves that range. Standby
-stops the rings, holds the pump off and the PFD and divider in reset, keeps the
-codes and vctrl, and clears locked; wake releases the rings and divider on a
-rising REF edge and the PFD and pump on the following falling edge. The logic
-drives the five gain bits, the segment lines and ring 1's trim code. The loop
-runs of section 7 still take their enables from a stimulus.
+and calibration: bias settling, band search with the control preset high and
+the pump off, the two-point Kvco reading at VDD/2 - 0.15 V and VDD/2 + 0.15 V
+that sets the gain code, lock of ring 1, the trim calibration by counting
+prescaler cycles over 2,048 REF cycles, and then the further rings. Lock is
+declared after four 64-cycle windows within one count of the REF count while a
+running FB minus REF count stays within two, and loss of lock when a window
+differs by two or more or the running count leaves that range. ACQUIRE has no
+time limit, so a lock that never comes, for example with a band override whose
+band cannot reach the target, leaves cal_done and cal_fail low.
+
+Standby stops the rings, holds the pump off and the PFD and divider in reset,
+keeps the codes and vctrl, and clears locked; wake releases the rings and
+divider on a rising REF edge and the PFD and pump on the following falling
+edge. The logic drives the five gain bits, the segment lines and ring 1's trim
+code. The loop runs of section 7 still take their enables from a stimulus.
 
 The registers are given in the following table. An out-of-range write, or a
 write to address 5 or above, is refused and sets write_error.
@@ -420,9 +430,15 @@ core.
 The sub-ring is drawn in Magic and has its own configuration of kind analog,
 which passes DRC and LVS and catches a planted open trim varactor in LVS
 (section 8). The loop's configuration still simulates the schematic sub-ring
-with its wire estimates, because the extracted ring runs at 0.59 to 0.63 of
-the schematic. The join shift over the mismatch samples is its own bench
-(``make join-mismatch``) and has not been run over them.
+with its wire estimates, because the extracted ring runs at 0.59 to 0.63 of the
+schematic. On the drawn sub-ring, the fastest band fails its 750 MHz row at tt
+and ss_hot, and at ss_hot no band reaches 625 MHz, so calibration fails there
+at N = 20 and above; the loop bandwidth fails its row at tt; the join of
+rings 2 and 3 drops phase-output edges at the segment step at every corner; and
+the adjacent-phase spacing fails its 10 ps row without any mismatch. The
+characteristics of section 4 hold for the schematic sub-ring only. The join
+shift over the mismatch samples is its own bench (``make join-mismatch``) and
+has not been run over them.
 
 The following were not run or not built: the enable-kick figure of the ring
 bench, the relock sweep of the model, the standby bench, the logic's OpenROAD

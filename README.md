@@ -92,14 +92,20 @@ prints the extracted wiring of the worst ring node and common node, 25.76 and
 ![Sub-ring layout](doc/img/subring_layout.png)
 
 Every row that is not met, and every part of the specification that is not
-built yet, is listed with its reason in `signoff/pending`, which CI prints.
-The largest open items are the extracted ring (its wiring is about three times
-the plan's 8 fF a ring node, so the loop still runs the schematic sub-ring),
-the phase spacing under mismatch, the lock correction check and the
-transistor run at ff_cold. The enable-kick figure, the relock sweep, the
-logic's OpenROAD flow and the pump planted fault are not built yet. The loop
-run takes its enables from a stimulus through kit standard cells
-(`sky130_fd_sc_hd__buf_1`), not yet from the logic through d_cosim.
+built yet, is listed with its reason in `signoff/pending`, which CI prints. The
+largest open items are the extracted ring (its wiring is about three times the
+plan's 8 fF a ring node, so the loop still runs the schematic sub-ring), the
+phase spacing under mismatch, the lock correction check and the transistor run
+at ff_cold. On the drawn sub-ring, the fastest band fails its 750 MHz row at tt
+and ss_hot, and at ss_hot no band reaches 625 MHz, so calibration fails there
+at N = 20 and above; the loop bandwidth fails its row at tt; the join of
+rings 2 and 3 drops phase-output edges at the segment step at every corner; and
+the adjacent-phase spacing fails its 10 ps row without any mismatch. The
+results of section 2 hold for the schematic sub-ring only. The enable-kick
+figure, the relock sweep, the logic's OpenROAD flow and the pump planted fault
+are not built yet. The loop run takes its enables from a stimulus through kit
+standard cells (`sky130_fd_sc_hd__buf_1`), not yet from the logic through
+d_cosim.
 
 ## 4. Set-up and commands
 
