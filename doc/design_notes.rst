@@ -912,11 +912,12 @@ vco level, which no bench of the project makes yet, failed the band, join,
 spacing and bandwidth rows that the datasheet's section 1 lists. The cause is
 the drawing's wiring of entries 38, 39 and 41, 25.76 fF on a ring node against
 the plan's 8 fF and 121.2 fF on a common node with three sub-rings against
-20 fF (sub-ring bench, extracted). The ring runs slower, so the fastest band
-tops under 750 MHz, and in those runs common node vc0, which also carries the
-divider's tap, stayed under the phase buffer's threshold for a few periods
-after the segment step, so phase-output edges dropped. The logic reads the
-gain between its low and high presets, where the drawn ring is steeper than
-at its lock point, so the gain code it sets leaves the bandwidth under its
-row. No fix is built. The loop's configuration keeps the schematic sub-ring,
-and the rows stand in the pending list.
+20 fF (sub-ring bench, extracted, commit ac62c04). The ring runs slower, so
+the fastest band tops under 750 MHz at tt and ss_hot, and in those runs common
+node vc0, which also carries the divider's tap, stayed under the phase
+buffer's threshold for a few periods after the segment step, so phase-output
+edges dropped. The logic reads the gain between its low and high presets,
+where the drawn ring is steeper than at its lock point, so the gain code it
+sets leaves the bandwidth under its row. No fix is built. The loop's
+configuration keeps the schematic sub-ring, and the rows stand in the pending
+list.
